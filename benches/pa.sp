@@ -1,0 +1,32 @@
+* Radlet pa bench: the whole PA in the high range (lo = 0), 0 dBm at 2.4 GHz, run to settled.
+* Figures (printed by the post script radlet/measure.py from pa.txt): pout_dbm, pae_pct,
+* psupply_mw, s11_db, vdd_ripple_mv.
+.include ../cells/radlet_pa.spice
+
+.param f0 = 2.4e9
+* 0 dBm available from 50 ohm: open-circuit amplitude sqrt(8 * 50 * 1 mW) = 0.632 V
+.param vs_amp = 0.6325
+* Source: amplitude ramped over 2 ns, then held
+bsrc src 0 v = {vs_amp} * min(time / 2e-9, 1) * sin(2 * pi * {f0} * time)
+rsrc src rfin 50
+xdut rfin rfout lo vddi 0 radlet_pa
+* Range pin low (high range) through 1 kohm
+vlo lo_d 0 0
+rlo lo_d lo 1k
+* Supply from {vdd} through a 1 nH, 0.1 ohm lead
+vsup vs 0 {vdd}
+rlead vs vl 0.1
+llead vl vddi 1n
+* 50 ohm load, with a 0 V ammeter
+vload rfout rfo 0
+rload rfo 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 8
+save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi)
+tran 1p 80n 0 2p
+wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi)
+.endc
+.end

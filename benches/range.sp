@@ -1,0 +1,48 @@
+* Radlet range bench: the whole PA in both ranges, two transients in one deck, each from its own
+* start: lo = 0 (high range), then lo = 1 (low range, lo at vdd). In each run the drive stops at
+* 65 ns (ramped down over 2 ns) and the run goes on to 80 ns, so that the stress after the
+* packet's end is recorded until the switch gates rest low.
+* Figures (printed by the post script radlet/measure.py from range_hi.txt and range_lo.txt):
+* step_db, pae_low_pct, vdrain_peak_v, vgd_hv_max_v, vd_cs_max_v, both powers.
+.include ../cells/radlet_pa.spice
+
+.param f0 = 2.4e9
+.param vs_amp = 0.6325
+.param t_off = 65e-9
+.param losel = 0
+bsrc src 0 v = {vs_amp} * min(min(time / 2e-9, 1), max(({t_off} + 2e-9 - time) / 2e-9, 0)) * sin(2 * pi * {f0} * time)
+rsrc src rfin 50
+xdut rfin rfout lo vddi 0 radlet_pa
+* Range pin through 1 kohm: 0 V, then vdd
+vlo lo_d 0 {losel * vdd}
+rlo lo_d lo 1k
+vsup vs 0 {vdd}
+rlead vs vl 0.1
+llead vl vddi 1n
+vload rfout rfo 0
+rload rfo 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 8
+save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2)
+tran 1p 80n 0 2p
+* Every g5v0d10v5 device: gate-to-drain and gate-to-source (the larger of the two is judged)
+let hv_cg_gd = v(xdut.vcg) - v(xdut.d)
+let hv_cg_gs = v(xdut.vcg) - v(xdut.xsw.mid)
+let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
+let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
+let hv_bank_gs = v(xdut.xbank.gbank)
+wrdata range_hi.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs
+alterparam losel = 1
+reset
+tran 1p 80n 0 2p
+let hv_cg_gd = v(xdut.vcg) - v(xdut.d)
+let hv_cg_gs = v(xdut.vcg) - v(xdut.xsw.mid)
+let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
+let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
+let hv_bank_gs = v(xdut.xbank.gbank)
+wrdata range_lo.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs
+.endc
+.end

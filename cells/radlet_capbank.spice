@@ -1,0 +1,32 @@
+* radlet_capbank: the range bank of the output L-match, at rfout.
+* High range (lo = 0): the g5v0d10v5 switches are on and the MIMs load rfout, so that 50 ohm is
+* transformed down to R_high at the switch. Low range (lo = 1): the switches are off, only their
+* residual C (off C in series with the MIM) stays, and the load at the switch rises.
+* The off switch nodes are held at vdd through res_high_po, so that the rfout swing in the low
+* range (about 1.6 V peak) keeps every drain junction reverse-biased.
+* A weak res_high_po pull-down on lo makes an open pin the high range.
+.subckt radlet_capbank rfout lo vdd vss
+* Bank MIMs: 4 x 19 x 19 um, 4 x 0.73 pF = 2.94 pF at typical (the design script's C_bank
+* plus about 2% for the on switch's series resistance).
+xcb1 rfout n1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcb2 rfout n1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcb3 rfout n2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcb4 rfout n2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* Bank switches: g5v0d10v5 (rfout swings about 3.2 V peak in the high range, and the off drain
+* sits at vdd plus the coupled swing). 2 x 1500 um, L 0.5: 4 kohm*um at Vgs 1.8 V gives 1.3 ohm
+* in all, about 0.6 dB of bank loss at tt; the off C, 0.4 fF/um (1.2 pF), leaves about 29% of the
+* bank C in the low range. Larger switches lose the range step, smaller ones lose high-range power.
+* 150 fingers of 10 um each: ad = 75*10*0.29, as = 76*10*0.29, pd = 2*75*10.29, ps = 2*76*10.29
+xsw1 n1 gbank vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1500 l=0.5 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08
+xsw2 n2 gbank vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1500 l=0.5 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08
+* Off-state hold of the switch nodes at vdd: res_high_po, w 0.35, l 60 um, about 55 kohm each;
+* in the high range they draw 33 uA each from vdd through the on switch.
+xrh1 vdd n1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrh2 vdd n2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+* Gate drive: gbank = not lo, a thin-oxide inverter on vdd. The two gates (about 7 pF of thick
+* oxide) charge in about 1 ns through the pfet (W 24 um, about 100 ohm).
+xip gbank lo vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xin gbank lo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* lo pull-down: res_high_po, w 0.35, l 200 um, about 180 kohm (10 uA from a driven-high pin).
+xrpd lo vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+.ends radlet_capbank

@@ -1,0 +1,111 @@
+"""Tests of the Class-E design script: infinite-feed limits, bad ratios, no root, the network solver."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from radlet import classe
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_infinite_feed_limits():
+    # At 50% duty and k toward infinity: B R = 0.1836, X / R = 1.1525, Po R / VDD^2 = 0.5768 (within 0.5%)
+    s = classe.solve(1e4, 0.5)
+    assert s.b == pytest.approx(0.1836, rel=0.005)
+    assert s.x == pytest.approx(1.1525, rel=0.005)
+    assert s.po == pytest.approx(0.5768, rel=0.005)
+    # the ideal drain peak at infinite feed is about 3.56 VDD
+    assert s.peak == pytest.approx(3.562, rel=0.005)
+
+
+def test_finite_feed_branch_reaches_zero_excess_reactance():
+    # The branch followed from infinite feed has X / R crossing zero near k = 0.73 at 50% duty,
+    # with B R near 0.68 and Po R / VDD^2 near 1.36 (the parallel-circuit Class-E point).
+    s = classe.solve(0.755, 0.5)
+    assert abs(s.x) < 0.06
+    assert s.b == pytest.approx(0.676, rel=0.02)
+    assert s.po == pytest.approx(1.361, rel=0.02)
+
+
+def test_fit_reproduces_solutions():
+    sols = classe.sweep([0.8, 1.0, 1.5, 2.5, 4, 7, 12, 20, 35], 0.5)
+    poly = classe.fit(sols)
+    for s in sols:
+        lk = math.log(s.k)
+        assert classe.np.polyval(poly["b"], lk) == pytest.approx(s.b, rel=0.02)
+        assert classe.np.polyval(poly["po"], lk) == pytest.approx(s.po, rel=0.02)
+
+
+@pytest.mark.parametrize("bad", [None, "", "abc", "0", "-1", "nan", "inf"])
+def test_bad_ratio_is_refused(bad):
+    with pytest.raises(classe.DesignError):
+        classe.check_ratio(bad)
+
+
+@pytest.mark.parametrize("bad", ["abc", "0", "-2", ""])
+def test_bad_ratio_on_the_command_line(bad):
+    done = subprocess.run([sys.executable, "-m", "radlet.classe", "--k", bad], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "classe:" in done.stderr and len(done.stderr.strip().split("\n")) == 1
+
+
+def test_missing_ratio_value_on_the_command_line():
+    done = subprocess.run([sys.executable, "-m", "radlet.classe", "--k"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "usage" in done.stderr
+
+
+def test_no_root_fails():
+    # Below the branch's end (about k = 0.6 at 50% duty) there is no Class-E solution.
+    with pytest.raises(classe.DesignError, match="no Class-E root"):
+        classe.solve(0.3, 0.5)
+
+
+def test_steady_state_of_a_known_network():
+    # The ideal infinite-feed design built as a real network: a huge feed coil, the shunt C of
+    # B R = 0.1836, a series branch of loaded Q 100 tuned to leave X = 1.1525 R, a near-ideal
+    # switch. Its steady state must give Po = 0.5768 VDD^2 / R, all of the supply power, and the
+    # ideal drain peak of 3.56 VDD (the finite Q moves them by under 1%).
+    r, vdd, w = 10.0, 1.0, classe.OMEGA
+    ls = 100 * r / w
+    net = dict(lfeed=1e-3, rfeed=0.0, cd=0.1836 / (w * r), c0=1 / (w * (w * ls - 1.1525 * r)), ls=ls,
+               rls=0.0, cout=1e-15, rload=r, ron=1e-4)
+    pout, pdc, v = classe.periodic_steady_state(net, 0.5, vdd)
+    assert pout == pytest.approx(0.5768 * vdd ** 2 / r, rel=0.01)
+    assert pdc == pytest.approx(pout, rel=0.01)
+    assert v.max() == pytest.approx(3.562, rel=0.01)
+
+
+def _series_equivalent(net, c_out):
+    """The same network with 50 ohm and the shunt C at rfout turned by hand into their series
+    equivalent at f0: R = 50 / (1 + Q^2) as the load, -jQR folded into C0."""
+    w = classe.OMEGA
+    q = w * c_out * 50.0
+    r_eq = 50.0 / (1 + q * q)
+    x_c0 = 1 / (w * net["c0"]) + q * r_eq
+    return dict(net, c0=1 / (w * x_c0), cout=1e-15, rload=r_eq)
+
+
+@pytest.mark.parametrize("residual", [1.0, 0.25])
+def test_low_range_power_of_a_known_network(residual):
+    # High- and low-range bank at rfout against its series equivalent worked by hand: with a
+    # series branch of high loaded Q both give the same power within 0.2 dB, so the low-range
+    # power ratio that the design places is that of the hand-worked networks.
+    w = classe.OMEGA
+    base = dict(lfeed=0.6e-9, rfeed=0.0, cd=4.5e-12, c0=0.6e-12, ls=12e-9, rls=0.0, cout=2.9e-12 * residual,
+                rload=50.0, ron=0.5)
+    p, _, _ = classe.periodic_steady_state(base, 0.45, 1.8)
+    p_eq, _, _ = classe.periodic_steady_state(_series_equivalent(base, base["cout"]), 0.45, 1.8)
+    assert 10 * math.log10(p / p_eq) == pytest.approx(0.0, abs=0.2)
+
+
+def test_low_range_ratio_is_below_high_range():
+    base = dict(lfeed=0.6e-9, rfeed=0.09, cd=4.5e-12, c0=8e-12, ls=2.1e-9, rls=0.3, cout=2.9e-12, rload=50.0, ron=0.8)
+    p_hi, _, _ = classe.periodic_steady_state(base, 0.45, 1.8)
+    p_lo, _, _ = classe.periodic_steady_state(dict(base, cout=0.25 * 2.9e-12), 0.45, 1.8)
+    assert p_lo < p_hi
