@@ -1,0 +1,411 @@
+"""Tests of radlet.measure on short synthetic wrdata files written to a temporary folder.
+
+Each run is a carrier of known amplitude on a non-uniform time axis (steps T/100 on average,
+jittered by +-50% with a fixed seed), the drive ramped up over 2 ns and, in range runs, down over
+2 ns before a tail. The library functions and the command line (a subprocess) are both tested.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from radlet import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+F0 = 2.4e9
+T = 1.0 / F0
+VDD = 1.8
+VS_PEAK = math.sqrt(8 * 50 * 1e-3)      # open-circuit source peak for 0 dBm available
+
+
+def envelope(t, stop=None, ramp=2e-9):
+    """Drive envelope: up over `ramp` from 0, and down over `ramp` from `stop` if given."""
+    env = np.clip(t / ramp, 0.0, 1.0)
+    if stop is not None:
+        env = env * np.clip((stop + ramp - t) / ramp, 0.0, 1.0)
+    return env
+
+
+def make_run(pout_w=0.1, idc_a=0.2, t_stop=80e-9, drive_stop=None, tau=None, rfin="match",
+             seed=1, stress=False, swap=False, gates_on=False, spikes=None):
+    """Columns of one synthetic run, as an ordered dict of name to array.
+
+    pout_w: fundamental power in the 50 ohm load; idc_a: supply current (drawn from v(vs) = VDD);
+    drive_stop: start of the 2 ns ramp-down; tau: the output amplitude settles as
+    1 - 0.3 exp(-t/tau); rfin: 'match' (50 ohm), 'open', or a load resistance in ohm;
+    spikes: {column: (time, value)}, each value set at the sample nearest its time.
+    """
+    rng = np.random.default_rng(seed)
+    steps = (T / 100) * rng.uniform(0.5, 1.5, size=int(1.2 * t_stop / (T / 100)) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < t_stop]
+    t = np.append(t, t_stop)
+    w = 2 * np.pi * F0
+    env = envelope(t, drive_stop)
+    settle = 1.0 if tau is None else 1.0 - 0.3 * np.exp(-t / tau)
+    amp = math.sqrt(2 * 50 * pout_w) * env * settle
+    vout = amp * np.sin(w * t + 0.7)
+    iload = vout / 50.0
+    isup = -(idc_a * env * settle ** 2) * (1 + 0.05 * np.sin(2 * w * t))
+    vsrc = VS_PEAK * env * np.sin(w * t)
+    if rfin == "match":
+        vrfin = vsrc / 2
+    elif rfin == "open":
+        vrfin = vsrc.copy()
+    else:
+        vrfin = vsrc * rfin / (rfin + 50.0)
+    vddi = VDD + 0.1 * isup + 0.02 * env * np.sin(w * t + 0.3)
+    cols = {"time": t, "v(rfout)": vout,
+            "i(vload)": isup if swap else iload,
+            "v(vs)": np.full_like(t, VDD),
+            "i(vsup)": iload if swap else isup,
+            "v(src)": vsrc, "v(rfin)": vrfin, "v(vddi)": vddi}
+    if stress:
+        gate = VDD * (np.sin(w * t) > 0) * (env > 0.05 if not gates_on else 1.0)
+        cols["v(xdut.d)"] = 3.5 * VDD * env * np.clip(np.sin(w * t + 1.0), 0, None)
+        cols["v(xdut.xsw.mid)"] = 1.2 * env * np.clip(np.sin(w * t + 1.0), 0, None)
+        cols["v(xdut.ga)"] = gate
+        cols["v(xdut.gb)"] = gate
+        cols["hv_cg_gd"] = cols["v(xdut.d)"] - 2.4
+        cols["HV_bank1_gd"] = -0.5 * cols["v(xdut.d)"]
+        for column, (when, value) in (spikes or {}).items():
+            cols[column] = cols[column].copy()
+            cols[column][np.argmin(np.abs(t - when))] = value
+    return cols
+
+
+def write_run(folder, name, cols, drop=None):
+    """Write columns as ngspice wrdata (header of names, then rows), leaving out `drop`."""
+    names = [n for n in cols if n != drop]
+    data = np.column_stack([cols[n] for n in names])
+    path = os.path.join(folder, name)
+    np.savetxt(path, data, fmt="%.9e", header=" ".join(names), comments="")
+    return path
+
+
+def make_range(folder, hi=None, lo=None):
+    """Write range_hi.txt and range_lo.txt: 95 ns runs, drive stopping at 78 ns."""
+    base = dict(t_stop=95e-9, drive_stop=78e-9, stress=True)
+    write_run(folder, "range_hi.txt", make_run(**{**base, "pout_w": 0.1, **(hi or {})}))
+    write_run(folder, "range_lo.txt",
+              make_run(**{**base, "pout_w": 0.025, "idc_a": 0.09, "seed": 2, **(lo or {})}))
+
+
+def run_cli(folder, *args):
+    """Run the command line as signoff does; return (exit code, stdout, stderr)."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    proc = subprocess.run([sys.executable, "-m", "radlet.measure", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+    return proc.returncode, proc.stdout, proc.stderr
+
+
+def assert_failed(code, out, err, words):
+    """Non-zero exit, no figure on stdout, one line on stderr that holds `words`."""
+    assert code != 0
+    assert "=" not in out and out == ""
+    assert len(err.strip().splitlines()) == 1
+    assert words.lower() in err.lower()
+
+
+# --- pa: power, PAE, supply ------------------------------------------------------------------
+
+def test_pout_pae_psupply_of_known_sine(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(pout_w=0.1, idc_a=0.2))
+    fig = measure.measure_pa(str(tmp_path))
+    assert fig["pout_dbm"] == pytest.approx(20.0, abs=0.01)
+    # supply current carries a 5% second harmonic, which adds no mean power
+    assert fig["psupply_mw"] == pytest.approx(1e3 * VDD * 0.2, rel=1e-3)
+    assert fig["pae_pct"] == pytest.approx(100 * (0.1 - 1e-3) / (VDD * 0.2), rel=2e-3)
+    assert abs(fig["pout_drift_db"]) < 0.005 and abs(fig["pdc_drift_pct"]) < 0.05
+    # v(vddi) ripple: 20 mV at f0 plus 0.1 ohm times the supply current's 10 mA second harmonic
+    x = np.linspace(0, 2 * np.pi, 100001)
+    ripple = np.max(np.abs(20.0 * np.sin(x + 0.3) - 1.0 * np.sin(2 * x)))
+    assert fig["vdd_ripple_mv"] == pytest.approx(ripple, rel=2e-3)
+    assert list(fig) == ["pout_dbm", "pae_pct", "psupply_mw", "s11_db", "vdd_ripple_mv",
+                         "pdc_drift_pct", "pout_drift_db"]
+
+
+def test_half_power_is_3db_down(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(pout_w=0.05, idc_a=0.2))
+    assert measure.measure_pa(str(tmp_path))["pout_dbm"] == pytest.approx(16.9897, abs=0.01)
+
+
+def test_cli_prints_only_figures(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run())
+    code, out, err = run_cli(tmp_path, "pa")
+    assert code == 0, err
+    lines = out.strip().splitlines()
+    assert [line.split(" = ")[0] for line in lines] == list(measure.measure_pa(str(tmp_path)))
+    pout = float(lines[0].split(" = ")[1])
+    assert pout == pytest.approx(20.0, abs=0.01)
+
+
+def test_cli_f0_argument(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run())
+    code, out, err = run_cli(tmp_path, "pa", "--f0", "2.4e9")
+    assert code == 0, err
+    assert_failed(*run_cli(tmp_path, "pa", "--f0", "zero"), "usage")
+    assert_failed(*run_cli(tmp_path, "pa", "--f0", "-1"), "positive")
+    assert_failed(*run_cli(tmp_path, "amp"), "usage")
+
+
+def test_column_names_are_case_insensitive_and_branch_alias(tmp_path):
+    cols = make_run()
+    renamed = {("V(RFOUT)" if k == "v(rfout)" else "vload#branch" if k == "i(vload)" else k): v
+               for k, v in cols.items()}
+    write_run(tmp_path, "pa.txt", renamed)
+    assert measure.measure_pa(str(tmp_path))["pout_dbm"] == pytest.approx(20.0, abs=0.01)
+
+
+# --- swapped supply and load -----------------------------------------------------------------
+
+def test_swapped_supply_and_load_currents_fail(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(swap=True))
+    with pytest.raises(measure.MeasureError, match="swapped"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "swapped")
+
+
+def test_reversed_load_ammeter_fails(tmp_path):
+    cols = make_run()
+    cols["i(vload)"] = -cols["i(vload)"]
+    write_run(tmp_path, "pa.txt", cols)
+    with pytest.raises(measure.MeasureError, match="disagrees"):
+        measure.measure_pa(str(tmp_path))
+
+
+def test_supply_sign_and_efficiency_checks():
+    def wp(**kw):
+        base = dict(pout_w=0.1, pout_v_w=0.1, pdc_w=0.3, iload_mean_a=0.0, iload_1_a=0.06,
+                    isup_mean_a=-0.17, isup_1_a=0.01)
+        return measure.WindowPower(**{**base, **kw})
+    run = measure.Run("x.txt", np.zeros(2), {})
+    measure.check_power(run, wp())
+    with pytest.raises(measure.MeasureError, match="no power"):
+        measure.check_power(run, wp(pdc_w=-0.3))
+    with pytest.raises(measure.MeasureError, match="above 100%"):
+        measure.check_power(run, wp(pdc_w=0.09))
+    with pytest.raises(measure.MeasureError, match="DC-dominated"):
+        measure.check_power(run, wp(isup_1_a=0.2))
+
+
+def test_efficiency_above_100_percent_fails_on_cli(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(pout_w=0.1, idc_a=0.05))
+    assert_failed(*run_cli(tmp_path, "pa"), "efficiency above 100%")
+
+
+# --- settle rule (R7) ------------------------------------------------------------------------
+
+def test_50ns_settling_sine_fails_settle_rule(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(tau=50e-9))
+    with pytest.raises(measure.MeasureError, match=r"pa\.txt: not settled"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "not settled")
+
+
+def test_fast_settling_sine_passes(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(tau=3e-9))
+    fig = measure.measure_pa(str(tmp_path))
+    assert abs(fig["pout_drift_db"]) < 0.05
+
+
+def test_settle_rule_applies_to_each_range_run(tmp_path):
+    make_range(tmp_path, lo={"tau": 50e-9})
+    with pytest.raises(measure.MeasureError, match=r"range_lo\.txt: not settled"):
+        measure.measure_range(str(tmp_path))
+    make_range(tmp_path, hi={"tau": 50e-9})
+    assert_failed(*run_cli(tmp_path, "range"), "range_hi.txt: not settled")
+
+
+def test_run_too_short_for_both_windows(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(t_stop=30e-9))
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "too short")
+
+
+def test_last_window_ends_before_drive_ramp_down(tmp_path):
+    path = write_run(tmp_path, "range_hi.txt", make_run(t_stop=95e-9, drive_stop=78e-9))
+    run = measure.read_wrdata(path)
+    drive = measure.find_drive(run, F0)
+    assert drive.stopped
+    assert 78e-9 - T < drive.t_end <= 78e-9
+    assert drive.t_off == pytest.approx(79e-9, abs=T / 2)
+
+
+# --- range: powers, stress maxima, gates -----------------------------------------------------
+
+def test_range_figures(tmp_path):
+    make_range(tmp_path)
+    fig = measure.measure_range(str(tmp_path))
+    assert list(fig) == ["step_db", "pae_low_pct", "pae_high_pct", "pout_high_dbm",
+                         "pout_low_dbm", "vdrain_peak_v", "vgd_hv_max_v", "vd_cs_max_v",
+                         "gate_end_v", "vdd_ripple_mv"]
+    assert fig["pout_high_dbm"] == pytest.approx(20.0, abs=0.01)
+    assert fig["pout_low_dbm"] == pytest.approx(13.9794, abs=0.01)
+    assert fig["step_db"] == pytest.approx(6.0206, abs=0.01)
+    assert fig["pae_low_pct"] == pytest.approx(100 * 0.024 / (VDD * 0.09), rel=2e-3)
+    assert fig["pae_high_pct"] == pytest.approx(100 * 0.099 / (VDD * 0.2), rel=2e-3)
+    assert fig["vdrain_peak_v"] == pytest.approx(3.5 * VDD, rel=1e-3)
+    assert fig["vd_cs_max_v"] == pytest.approx(1.2, rel=1e-3)
+    assert fig["vgd_hv_max_v"] == pytest.approx(3.5 * VDD - 2.4, rel=1e-3)
+    assert fig["gate_end_v"] == 0.0
+    code, out, err = run_cli(tmp_path, "range")
+    assert code == 0, err
+    assert len(out.strip().splitlines()) == 10
+
+
+STRESS = [("v(xdut.d)", "vdrain_peak_v", 7.1, 6.4),
+          ("v(xdut.xsw.mid)", "vd_cs_max_v", 1.9, 1.5),
+          ("HV_bank1_gd", "vgd_hv_max_v", -5.3, -4.6)]     # hv_: the magnitude counts
+
+
+@pytest.mark.parametrize("column, figure, big, small", STRESS)
+@pytest.mark.parametrize("high_larger", [True, False])
+def test_stress_worst_of_both_ranges(tmp_path, column, figure, big, small, high_larger):
+    first, second = (big, small) if high_larger else (small, big)
+    make_range(tmp_path, hi={"spikes": {column: (40e-9, first)}},
+               lo={"spikes": {column: (40e-9, second)}})
+    assert measure.measure_range(str(tmp_path))[figure] == pytest.approx(abs(big))
+
+
+@pytest.mark.parametrize("column, figure, big, small", STRESS)
+@pytest.mark.parametrize("when", [1e-9, 88e-9])
+def test_stress_at_turn_on_or_in_tail(tmp_path, column, figure, big, small, when):
+    # 1 ns: turn-on, before any window; 88 ns: the tail after the drive stops at 78 ns
+    make_range(tmp_path, lo={"spikes": {column: (when, big)}})
+    assert measure.measure_range(str(tmp_path))[figure] == pytest.approx(abs(big))
+
+
+def test_no_hv_column_fails(tmp_path):
+    make_range(tmp_path)
+    cols = make_run(t_stop=95e-9, drive_stop=78e-9, stress=True)
+    del cols["hv_cg_gd"], cols["HV_bank1_gd"]
+    write_run(tmp_path, "range_lo.txt", cols)
+    with pytest.raises(measure.MeasureError, match="no hv_ column"):
+        measure.measure_range(str(tmp_path))
+
+
+def test_gates_still_on_after_drive_stop(tmp_path):
+    make_range(tmp_path, lo={"gates_on": True})
+    with pytest.raises(measure.MeasureError, match="gates still on after drive stop"):
+        measure.measure_range(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "range"), "gates still on after drive stop")
+
+
+def test_range_drive_that_never_stops_fails(tmp_path):
+    make_range(tmp_path, hi={"drive_stop": None})
+    with pytest.raises(measure.MeasureError, match="never stops"):
+        measure.measure_range(str(tmp_path))
+
+
+# --- S11 -------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rfin, expected", [("open", 0.0),
+                                            (100.0, 20 * math.log10(1 / 3)),
+                                            (12.5, 20 * math.log10(0.6))])
+def test_s11_of_known_reflection(tmp_path, rfin, expected):
+    write_run(tmp_path, "pa.txt", make_run(rfin=rfin))
+    assert measure.measure_pa(str(tmp_path))["s11_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_s11_of_matched_input_is_very_low(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(rfin="match"))
+    assert measure.measure_pa(str(tmp_path))["s11_db"] < -60
+
+
+# --- bad input -------------------------------------------------------------------------------
+
+def test_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="pa.txt: file not found"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "file not found")
+    write_run(tmp_path, "range_hi.txt", make_run(t_stop=95e-9, drive_stop=78e-9, stress=True))
+    assert_failed(*run_cli(tmp_path, "range"), "range_lo.txt: file not found")
+
+
+@pytest.mark.parametrize("column", ["i(vload)", "v(vddi)"])
+def test_missing_column_pa(tmp_path, column):
+    write_run(tmp_path, "pa.txt", make_run(), drop=column)
+    with pytest.raises(measure.MeasureError, match=rf"missing column {re.escape(column)}"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), f"missing column {column}")
+
+
+def test_missing_column_range(tmp_path):
+    make_range(tmp_path)
+    write_run(tmp_path, "range_hi.txt",
+              make_run(t_stop=95e-9, drive_stop=78e-9, stress=True), drop="v(xdut.xsw.mid)")
+    assert_failed(*run_cli(tmp_path, "range"), "range_hi.txt: missing column v(xdut.xsw.mid)")
+
+
+def garble(path, lineno, edit):
+    """Replace line `lineno` (1-based) of a file by edit(line)."""
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[lineno - 1] = edit(lines[lineno - 1])
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+
+
+def test_non_numeric_value(tmp_path):
+    path = write_run(tmp_path, "pa.txt", make_run())
+    garble(path, 500, lambda line: line.replace(line.split()[2], "1.2.3e-4", 1))
+    with pytest.raises(measure.MeasureError, match=r"line 500: '1\.2\.3e-4' is not a number"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "is not a number")
+
+
+def test_short_row(tmp_path):
+    path = write_run(tmp_path, "pa.txt", make_run())
+    garble(path, 700, lambda line: " ".join(line.split()[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError, match="line 700 has 7 values"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "line 700 has 7 values")
+
+
+def test_non_finite_value_and_backward_time(tmp_path):
+    path = write_run(tmp_path, "pa.txt", make_run())
+    garble(path, 300, lambda line: line.replace(line.split()[1], "nan", 1))
+    with pytest.raises(measure.MeasureError, match="non-finite"):
+        measure.measure_pa(str(tmp_path))
+    path = write_run(tmp_path, "pa.txt", make_run())
+    garble(path, 300, lambda line: "5e-9 " + " ".join(line.split()[1:]) + "\n")
+    with pytest.raises(measure.MeasureError, match="time goes backwards"):
+        measure.measure_pa(str(tmp_path))
+
+
+def test_time_written_twice_is_kept_once(tmp_path):
+    cols = make_run()
+    path = write_run(tmp_path, "pa.txt", cols)
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines = [line.split()[0] + " " + line for line in lines]      # ngspice: wrdata time ...
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    assert measure.measure_pa(str(tmp_path))["pout_dbm"] == pytest.approx(20.0, abs=0.01)
+    garble(path, 1, lambda line: line.replace("time time", "time v(vddi)", 1))
+    assert_failed(*run_cli(tmp_path, "pa"), "column v(vddi) appears twice")
+
+
+def test_figures_print_without_exponent():
+    text = measure.format_figures({"a_v": 4.4e-13, "b_db": -0.0000004, "c_mw": 356.0438})
+    assert text == "a_v = 0.000000\nb_db = 0.000000\nc_mw = 356.043800\n"
+
+
+def test_header_must_start_with_time(tmp_path):
+    path = write_run(tmp_path, "pa.txt", make_run())
+    garble(path, 1, lambda line: line.replace("time", "t", 1))
+    assert_failed(*run_cli(tmp_path, "pa"), "not 'time'")
+
+
+def test_signoff_dir_unset():
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    proc = subprocess.run([sys.executable, "-m", "radlet.measure", "pa"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert_failed(proc.returncode, proc.stdout, proc.stderr, "SIGNOFF_DIR is not set")
