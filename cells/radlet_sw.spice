@@ -1,0 +1,22 @@
+* radlet_sw: cascode switch of the Radlet Class-E stage.
+* Two equal common-source nfet_01v8 halves (a, b) share the inner node mid; one common-gate
+* nfet_g5v0d10v5 stands over them, gate vcg, drain d. Bulks at vss.
+* Ports: d (drain, to the load network), ga gb (half gates, rail to rail from the last driver
+* stage), vcg (cascode gate bias from radlet_cgbias), vss.
+* Finger rule: 10 um fingers; ad/as/pd/ps from W total, nf fingers, 0.29 um contacted diffusion.
+.subckt radlet_sw d ga gb vcg vss
+* CS halves: W = 1000 um each (nf 100 x 10 um), L 0.15. About 0.43 ohm for both at 1.8 V gate
+* (tt); each half is about 1.45 pF of gate C, the load the last driver stage is sized for.
+xcsa mid ga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100
++ ad=145 as=147.9 pd=1029 ps=1049.58
+xcsb mid gb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100
++ ad=145 as=147.9 pd=1029 ps=1049.58
+* CG: W = 6000 um (nf 600 x 10 um), L 0.5 (the kit's least for g5v0d10v5). Chosen where the
+* switch's off-state drain C at d = 4 V stays about 2.2 pF (inside the 2.5 pF share of the
+* Class-E shunt C); a wider CG lowers the stack drop at the peak current but adds about
+* 0.37 fF/um at d (4 V) and about 1.15 fF/um of gate-channel C while d is below ~1.7 V.
+xcg d vcg mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6000 nf=600
++ ad=870 as=872.9 pd=6174 ps=6194.58
+* estimated wire load: mid strap between the CS halves and the CG source
+cw_mid mid vss 20f
+.ends radlet_sw
