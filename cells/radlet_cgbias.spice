@@ -20,8 +20,8 @@ xdcl vss s sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
 xdrc s hold sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80
 * Hold MIM: 5 pF (49 x 49 um), to vdd like the decap so that the supply ramp lifts it too
 xch hold vdd sky130_fd_pr__cap_mim_m3_1 w=49 l=49
-* Ladder. Rt about 0.2 kohm (w 5.73, l 3 um) with the decap filters the rectifier's pulses
-* (0.2 kohm * 40 pF = 8 ns would be too slow alone, so the hold MIM carries the fast part).
+* Ladder. Rt, a short wide res_high_po (w 5.73, l 3 um, a few hundred ohm by hand estimate,
+* not simulated alone), with the decap filters the rectifier's pulses.
 xrt hold vcg vss sky130_fd_pr__res_high_po w=5.73 l=3
 * Rb about 240 kohm (w 0.35, l 235 um): 10 uA at vcg = 2.4 V
 xrb vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=235
@@ -29,7 +29,8 @@ xrb vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=235
 * at vcg = 2.4 V, so 40 uA in all from the rectifier (<= 50 uA)
 xrf vdd vcg vss sky130_fd_pr__res_high_po w=0.35 l=19.5
 * Decap vcg to vdd: 40 pF (139 x 139 um). The CG draws and returns about 10 pC of gate-channel
-* charge and 8 pC through its overlap C each period; 40 pF plus the hold keeps that near 0.3 V.
+* charge and its overlap charge each period (hand estimate 10 pC + 8 pC); the cgbias bench
+* measures 0.65 V peak-to-peak at tt with this 40 pF, over the 0.3 V budget (first cut).
 xcd vcg vdd sky130_fd_pr__cap_mim_m3_1 w=139 l=139
 * estimated wire load
 cw_s s vss 5f
