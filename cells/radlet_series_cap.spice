@@ -9,7 +9,7 @@ xc01 d x sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc02 d x sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc03 d x sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc04 d x sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* C_sh: 2 x 22 x 22 um, 2 x 0.98 pF = 1.97 pF (design script C_sh, first cut).
-xcs1 d vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcs2 d vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* C_sh: 16.2 x 16.2 um, 0.535 pF (the design script's C_sh: 3.98 pF needed at d, less the
+* switch's 2.9 pF and 0.55 pF of bias sample and wiring).
+xcs1 d vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 .ends radlet_series_cap

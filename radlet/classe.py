@@ -256,7 +256,14 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_residual, c0, step_target=6.5
                     pdc_lo=pdc_lo, vpk_hi=float(v_hi.max()), vpk_lo=float(v_lo.max()),
                     step=10 * math.log10(p_hi / p_lo))
 
-    grid = [for_r(r) for r in np.linspace(12.0, 16.0, 9)]
+    grid, refused = [], []
+    for r in np.linspace(12.0, 16.0, 9):
+        try:
+            grid.append(for_r(r))
+        except DesignError as why:
+            refused.append(str(why))
+    if not grid:
+        raise DesignError(refused[0])
     target = None
     for lo_, hi_ in zip(grid, grid[1:]):
         if (lo_["step"] - step_target) * (hi_["step"] - step_target) <= 0:
@@ -266,6 +273,7 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_residual, c0, step_target=6.5
     if target is None:
         # No R_high of the plan's range places the step: take the one nearest the target and say so.
         target = min(grid, key=lambda g: abs(g["step"] - step_target))
+    target["grid"] = [(g["r_high"], g["k"], g["step"], 10 * math.log10(g["p_hi"] / 1e-3)) for g in grid]
     target["step_short"] = step_target - target["step"] if abs(target["step"] - step_target) > 0.05 else 0.0
     target.update(poly=poly, sols=sols, ev=ev, duty=duty, cd_switch=cd_switch, c_wire=c_wire, ron=ron,
                   c0=c0, vdd=vdd, bank_residual=bank_residual, ron_low=ron_low or ron, step_target=step_target)
@@ -307,6 +315,8 @@ def report(d):
         f"from {d['pdc_lo']*1e3:.0f} mW, drain peak {d['vpk_lo']:.2f} V; step {d['step']:.2f} dB "
         f"(switch {d['ron_low']:.2f} ohm with half the CS off)",
     ]
+    lines.append("  R_high grid (ohm, k, step dB, high-range dBm): " + "; ".join(
+        f"{r:.1f}, {k:.2f}, {st:.2f}, {p:.2f}" for r, k, st, p in d.get("grid", [])))
     if d["step_short"]:
         lines.append(f"  NOT MET: no R_high in 12 to 16 ohm places the low range {d['step_target']:.1f} dB down; "
                      f"the nearest is {d['step']:.2f} dB at {d['r_high']:.2f} ohm")
