@@ -5,6 +5,8 @@
 * vdd (1.62 to 1.98 V), vss.
 .include coil.spice
 .include classe_values.spice
+* Input coil of the L-section (radlet_ibuf holds its shunt C): 6 nH, tuned with Cm near 2.4 GHz
+.param lin=6n
 
 .subckt radlet_pa rfin rfout lo vdd vss
 * Input L-section: series coil, shunt C is the buffer's input (and its Cm)

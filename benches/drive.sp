@@ -1,0 +1,98 @@
+* drive: input L-section, radlet_ibuf, radlet_drv_pre and radlet_drv_last into the switch's gates.
+* Fixture: 0 dBm available at 2.4 GHz from a 50 ohm source (open-circuit amplitude 0.6325 V),
+* amplitude ramped over 2 ns, held, then stopped at t = 25 ns (a zero crossing, 0.1 ns ramp down);
+* lo through 1 kohm; vdd from {vdd} through a 1 nH, 0.1 ohm lead. Each gate (ga, gb) is loaded by
+* a kit nfet_01v8 of the switch's half size (W = 1000, L = 0.15, nf = 100), drain held at {vdd} by
+* its own source so its current stays out of the driver's supply figure, and by the top level's
+* 30 fF estimated wire load. Run 1: lo = 0 (high range); run 2: lo = 1 (low range).
+.include ../cells/coil.spice
+* Input coil: the same value as in cells/radlet_pa.spice
+.param lin=6n
+.param losel=0
+
+* Supply and its lead
+vsup vsrc 0 {vdd}
+rlead vsrc vl 0.1
+llead vl vdd 1n
+* Supply decoupling of the IP (stands in for radlet_decap until that cell is in the deck):
+* 100 pF MIM directly at vdd and 200 pF MIM behind a 2.9 ohm res_high_po (w 200, l 0.5) that
+* damps the 1 nH lead's resonance (without it vdd rings for about 40 ns).
+xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrdamp vdd vdamp 0 sky130_fd_pr__res_high_po w=200 l=0.5
+xdamp1 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp2 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp3 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp4 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp5 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp6 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp7 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp8 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp9 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp10 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* RF source: 50 ohm, ramp up 0..2 ns, stop at 25 ns
+bsrc src 0 v = 0.6325*min(time/2n,1)*max(0,min(1,(25n-time)/0.1n))*sin(2*3.14159265*2.4e9*time)
+rsrc src rfin 50
+* lo pin through 1 kohm
+vlo lop 0 {losel*vdd}
+rlo lop lo 1k
+
+xlin rfin gin radlet_coil l={lin}
+xibuf gin bo vdd 0 radlet_ibuf
+xpre bo lo pa pb vdd 0 radlet_drv_pre
+xlast pa pb ga gb vdd 0 radlet_drv_last
+* Switch gate loads: one half each, drain at {vdd} from its own source
+vdsw dsw 0 {vdd}
+xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xswb dsw gb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+* estimated wire load
+cw_ga ga 0 30f
+* estimated wire load
+cw_gb gb 0 30f
+
+.options method=gear
+.control
+save v(ga) v(gb) v(vsrc) v(xibuf.g) i(vsup)
+tran 1p 55n 0 1p
+let vd = v(vsrc)[0]
+let v20 = 0.2*vd
+let v50 = 0.5*vd
+let v80 = 0.8*vd
+* Settled window: 15 ns to 20 ns, twelve carrier periods
+meas tran tr1 trig v(ga) val=$&v20 rise=1 td=15n targ v(ga) val=$&v80 rise=1 td=15n
+meas tran tr2 trig v(ga) val=$&v20 rise=2 td=15n targ v(ga) val=$&v80 rise=2 td=15n
+meas tran tf1 trig v(ga) val=$&v80 fall=1 td=15n targ v(ga) val=$&v20 fall=1 td=15n
+meas tran tf2 trig v(ga) val=$&v80 fall=2 td=15n targ v(ga) val=$&v20 fall=2 td=15n
+let edge_ps = 1e12*max(max(tr1,tr2),max(tf1,tf2))
+let hi = v(ga) gt v50
+meas tran hiavg avg hi from=15n to=20n
+let duty_pct = 100*hiavg
+meas tran iavg avg i(vsup) from=15n to=20n
+let drive_mw = -1000*vd*iavg
+meas tran gmax max v(xibuf.g) from=15n to=20n
+meas tran gmin min v(xibuf.g) from=15n to=20n
+let gswing_v = (gmax-gmin)/2
+meas tran gbmax_hi max v(gb) from=15n to=20n
+meas tran gaa max v(ga) from=30n to=55n
+meas tran gba max v(gb) from=30n to=55n
+let gate_after_v = max(gaa,gba)
+meas tran idle_hi avg i(vsup) from=50n to=55n
+let idle_ma = -1000*idle_hi
+print edge_ps duty_pct drive_mw gswing_v gate_after_v idle_ma
+alterparam losel=1
+reset
+tran 1p 55n 0 1p
+let vd = v(vsrc)[0]
+meas tran iavg_lo avg i(vsup) from=15n to=20n
+let drive_lo_mw = -1000*vd*iavg_lo
+meas tran gb_lo_v max v(gb) from=2n to=25n
+meas tran galo max v(ga) from=30n to=55n
+meas tran gblo max v(gb) from=30n to=55n
+let gate_after_lo_v = max(galo,gblo)
+print drive_lo_mw gb_lo_v gate_after_lo_v
+.endc
+.end

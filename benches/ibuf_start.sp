@@ -1,0 +1,76 @@
+* ibuf_start: start-up of radlet_ibuf's self-bias. The supply ramps from 0 to {vdd} in 10 ns
+* (1 ns to 11 ns) through a 1 nH, 0.1 ohm lead, with no drive: rfin is held at 0 V by the 50 ohm
+* source through the input coil. The buffer is loaded by radlet_drv_pre, which is loaded by
+* radlet_drv_last and the switch's two gate halves (kit nfet_01v8 W = 1000, L = 0.15, drain at
+* {vdd} by its own source) with their 30 fF wire loads; lo is 0 through 1 kohm.
+* settle_ns: time after the IP's vdd first reaches 90% of {vdd} until the buffer's gate and output
+* both stay within 2% of {vdd} of their values at the end of the run (120 ns).
+* Also printed: the switch gates and the supply current at the end of the run (idle, no drive).
+.include ../cells/coil.spice
+* Input coil: the same value as in cells/radlet_pa.spice
+.param lin=6n
+
+vsup vsrc 0 pwl(0 0 1n 0 11n {vdd})
+rlead vsrc vl 0.1
+llead vl vdd 1n
+* Supply decoupling of the IP (stands in for radlet_decap until that cell is in the deck):
+* 100 pF MIM directly at vdd and 200 pF MIM behind a 2.9 ohm res_high_po (w 200, l 0.5) that
+* damps the 1 nH lead's resonance (without it vdd rings for about 40 ns).
+xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrdamp vdd vdamp 0 sky130_fd_pr__res_high_po w=200 l=0.5
+xdamp1 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp2 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp3 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp4 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp5 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp6 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp7 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp8 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp9 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdamp10 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* No drive: the 50 ohm source at 0 V
+vsrc_rf src 0 0
+rsrc src rfin 50
+vlo lop 0 0
+rlo lop lo 1k
+
+xlin rfin gin radlet_coil l={lin}
+xibuf gin bo vdd 0 radlet_ibuf
+xpre bo lo pa pb vdd 0 radlet_drv_pre
+xlast pa pb ga gb vdd 0 radlet_drv_last
+vdsw dsw 0 {vdd}
+xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xswb dsw gb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+* estimated wire load
+cw_ga ga 0 30f
+* estimated wire load
+cw_gb gb 0 30f
+
+.control
+save v(vdd) v(vsrc) v(xibuf.g) v(bo) v(ga) v(gb) i(vsup)
+tran 10p 120n 0 20p uic
+let vd = vecmax(v(vsrc))
+let v90 = 0.9*vd
+meas tran t90 when v(vdd)=$&v90 rise=1
+meas tran gfin find v(xibuf.g) at=120n
+meas tran ofin find v(bo) at=120n
+let band = 0.02*vd
+let outg = abs(v(xibuf.g) - gfin) gt band
+let outo = abs(v(bo) - ofin) gt band
+let outany = (outg + outo) gt 0
+let tlast = vecmax(time * outany)
+let settle_ns = 1e9*max(tlast - t90, 0)
+meas tran gate_v max v(ga) from=110n to=120n
+meas tran gbmax max v(gb) from=110n to=120n
+meas tran iend avg i(vsup) from=110n to=120n
+let idle_ma = -1000*iend
+let gate_v = max(gate_v, gbmax)
+let bias_v = gfin
+print settle_ns gate_v idle_ma bias_v
+.endc
+.end

@@ -1,0 +1,32 @@
+* radlet_drv_pre: Radlet driver chain ahead of the last stage. Skewed first stage s1, taper s2,
+* split into halves a (s3a) and b (s3b, a NAND with lob so that lo = 1 holds outb high, which
+* holds gb low through radlet_drv_last and keeps CS half b off; its drive power is saved).
+* Ports: in (buffer output), lo (static, 1 = vdd = low range), outa, outb, vdd, vss.
+* Polarity: in -> s1 -> n1 -> s2 -> n2 -> s3 -> out -> last stage -> gate: three inversions after
+* s1, so s1's output parked high means the switch gates parked low.
+.subckt radlet_drv_pre in lo outa outb vdd vss
+* lob: static inverse of lo; minimum devices, it only holds the gates of s3b's lo pair.
+xl1n lob lo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1p lob lo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* s1, skewed: pfet 40 um against an nfet of 8 um at L = 0.3 puts its trip near 0.97 V (tt), about
+* 0.2 V above the buffer's resting output (its own trip, about 0.78 V), so with no drive n1 sits high
+* and the gates low; the long nfet also keeps s1's idle current small (a few tens of uA).
+xs1n n1 in vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* s2: fanout about 4 into both s3 halves. The strong pfet (40 um) makes n2's rising edge early,
+* which widens the gates' high pulse back toward 45% after s1's slow falling edge narrowed it.
+xs2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12.0 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xs2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40.0 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* s3a: the same NAND as s3b with its second input tied to vdd, so both halves have equal delay.
+* Stacked nfets of 64 um each act as one of about 32 um; pfet 64 um. Fanout about 4 into the
+* last stage's half (440 um of gate).
+xs3an outa n2 na vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xs3am na vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xs3ap outa n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* s3b: NAND(n2, lob). lo = 1: lob = 0 opens the stack and the 1 um pfet holds outb at vdd
+* (static, so the small pfet is enough).
+xs3bn outb n2 nb vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xs3bm nb lob vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xs3bp outb n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xs3bh outb lob vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends radlet_drv_pre
