@@ -1,38 +1,50 @@
 * radlet_cgbias: gate bias vcg of the cascode's common-gate device.
-* A MIM divider samples d (C1 over C2), a kit n+/p-well junction diode clamps the sample's low
-* end at about -0.5 V (DC restore), and a kit p+/n-well junction diode rectifies the sample's peak
-* into the hold MIM at the ladder's top. The res_high_po ladder hold - Rt - vcg - Rb - vss, with
-* the floor Rf from vdd into vcg, gives vcg = vdd*Rb/(Rf+Rb) = 0.92 vdd with no RF; the decap
-* sits between vcg and vdd so that vcg rises with the supply ramp at once.
-* No g5v0d10v5 device here: no junction or gate in this cell sees more than about 3.5 V (the
-* second review's case 2: a diode-connected g5v0d10v5 from d would see 5.8 V gate-to-source).
+* vcg must sit at 2.2 to 2.6 V in operation over 1.62 to 1.98 V, which a rectifier whose output
+* is proportional to the drain peak cannot do (the peak spans 22% over the supply range, the
+* budget 16%). So a rectified sample of d pumps vcg up, and a pfet clamps it at a reference
+* that tracks vdd plus one pfet threshold. With no RF the res_high_po floor holds vcg near
+* vdd (start-up >= 0.9 vdd), and the decap between vcg and vdd lifts vcg with the supply ramp.
+* The pump is a voltage doubler on a sample of d: C1 couples d to s, the restore device clamps
+* s's low end near vdd - Vt (the DC path through which the pump's charge comes), the rectifier
+* passes s's peak into vcg. No kit junction diode is used: their models hang the operating
+* point here in reverse bias. No gate here sees more than about 4 V; a diode-connected
+* g5v0d10v5 straight on d would see 5.8 V gate-to-source at ff_hot.
 * Ports: vcg (out), d (switch drain), vdd, vss.
 .subckt radlet_cgbias vcg d vdd vss
-* Divider: C1 = 1.0 pF (22 x 22 um), C2 = 0.6 pF (17 x 17 um) plus the two diodes' junction C;
-* the sample swings about 0.55 of d's 0 to 6.5 V. Load on d: about 0.45 pF, linear, counted
-* into the Class-E shunt C. C1 also sets how fast the hold charges (about C1*f per volt short).
-xc1 d s sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2 s vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* Clamp: n+ in p-well, anode on vss; reverse at most the sample's peak (about 3.5 V < 5.5 V)
-xdcl vss s sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
-* Rectifier: p+ in n-well, sample to hold; reverse at most hold minus the sample's low end
-* (about 3 V < 5.5 V)
-xdrc s hold sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80
-* Hold MIM: 5 pF (49 x 49 um), to vdd like the decap so that the supply ramp lifts it too
-xch hold vdd sky130_fd_pr__cap_mim_m3_1 w=49 l=49
-* Ladder. Rt, a short wide res_high_po (w 5.73, l 3 um, a few hundred ohm by hand estimate,
-* not simulated alone), with the decap filters the rectifier's pulses.
-xrt hold vcg vss sky130_fd_pr__res_high_po w=5.73 l=3
-* Rb about 240 kohm (w 0.35, l 235 um): 10 uA at vcg = 2.4 V
-xrb vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=235
-* Floor Rf about 20 kohm (w 0.35, l 19.5 um): vcg = 0.92 vdd with no RF; 30 uA back into vdd
-* at vcg = 2.4 V, so 40 uA in all from the rectifier (<= 50 uA)
+* Pump capacitor C1: 1.8 pF (30 x 30 um). s sees only the two devices' own C (about 0.3 pF)
+* besides, so it swings about 0.85 of d's swing. C1 sets the pump's strength: vcg reaches its
+* clamp in about 30 ns from the first RF (1.0 pF took over 60 ns). Its linear C on d (about
+* 0.3 pF in series with s's C while the pump is idle) is counted into the Class-E shunt C.
+xc1 d s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Restore: nfet_g5v0d10v5, gate and drain on vdd, source on s: holds s's low end near vdd - Vt;
+* |Vgs| at most about 4 V when s peaks. W 100 um (nf 10), L 0.5: 20 um was too resistive to
+* carry the pump's current within a half period.
+xmre vdd vdd s vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
+* Rectifier: nfet_g5v0d10v5, gate and drain on s, source on vcg; drop about 1.3 V with the body
+* at vss. W 100 um (nf 10), L 0.5.
+xmrc s s vcg vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
+* Clamp: pfet_01v8 from vcg to vdd (source and n-well on vcg, drain on vdd), its gate on a
+* reference at 0.72 vdd: conducts once vcg passes the reference plus |Vtp| (about 1.0 V), so
+* vcg is about 2.45 V at 1.8 V (|Vtp| of pfet_01v8 is near 1 V: a diode-connected pfet to vdd
+* clamps only at vdd + 1 V). No oxide or channel here sees more than about 1.1 V.
+* W 200 um (nf 20), L 0.5: sinks the pump's surplus back into vdd with little overdrive.
+xmcp vdd ref vcg vcg sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* Reference: res_high_po divider, w 0.35, l 52 and 128 um (about 48 and 118 kohm): 0.72 vdd,
+* 11 uA; a 2 pF MIM (31.5 x 31.5 um) from ref to vdd makes it follow the supply ramp and hold
+* against the clamp's gate coupling.
+xrr1 vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrr2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=128
+xcr ref vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Floor: Rf about 20 kohm (w 0.35, l 19.5 um) from vdd, against Rb about 600 kohm (w 0.35,
+* l 600 um) to vss: vcg = 0.97 vdd with no RF; under RF they draw about 35 uA from vcg.
 xrf vdd vcg vss sky130_fd_pr__res_high_po w=0.35 l=19.5
-* Decap vcg to vdd: 40 pF (139 x 139 um). The CG draws and returns about 10 pC of gate-channel
-* charge and its overlap charge each period (hand estimate 10 pC + 8 pC); the cgbias bench
-* measures 0.65 V peak-to-peak at tt with this 40 pF, over the 0.3 V budget (first cut).
-xcd vcg vdd sky130_fd_pr__cap_mim_m3_1 w=139 l=139
+xrb vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=600
+* Decap vcg to vdd against the CG's gate charge drawn and returned each period: linear MIM,
+* 2 x 87 x 87 um, 2 x 15.2 pF = 30 pF (15 pF let the ripple cost 0.3 dB of output power).
+* A thin-oxide pfet between vcg and vdd is no decap here: vcg starts below vdd, where the pfet
+* is depleted, and 1 V of ripple was seen with one.
+xcd1 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+xcd2 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 * estimated wire load
 cw_s s vss 5f
-cw_hold hold vss 5f
 .ends radlet_cgbias
