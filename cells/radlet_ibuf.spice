@@ -16,7 +16,16 @@ xrf out g vss sky130_fd_pr__res_high_po w=1 l=30
 * output's edges sharp into that first stage (about 70 fF) at ss_cold: with 12/8 the output's
 * mean fell below the trip there and the gates went high for 8 ns after the drive stopped.
 xmn out g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24.0 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xmp out g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16.0 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmp out g vq vq sky130_fd_pr__pfet_01v8 L=0.15 W=16.0 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* Quiet supply vq for the inverter: with no drive the inverter rests at its own trip point, where
+* its output moves by its gain times any step of its supply's trip. On the bare vdd (1 nH lead,
+* decap, switch current) that closed a loop through the whole chain: the PA oscillated near
+* 625 MHz with no drive (idle bench, 270 mA). Rq about 30 ohm (res_high_po w 10.5, l 1 um) into
+* Cq about 100 pF (thin-oxide nfet capacitor, W 12000 um, L 1, 1200 fingers of 10 um) filters
+* vdd with a 3 ns time constant, about 20 times down at 625 MHz; the inverter's few mA drop
+* under 0.1 V across Rq.
+xrq vdd vq vss sky130_fd_pr__res_high_po w=10.5 l=1
+xcq vss vq vss vss sky130_fd_pr__nfet_01v8 L=1 W=12000 nf=1200 ad=1740 as=1742.9 pd=12348 ps=12368.58
 * Cm: 0.52 pF (16 x 16 um MIM). With the buffer's input C (about 0.15 pF with Miller C) it tunes
 * the 6 nH input coil near 2.4 GHz; the series resonance lifts 0.63 V open-circuit to about 1 V
 * peak at the gate (tt). The resonance's Q is low (about 1.5), so the cap corners barely detune it.
