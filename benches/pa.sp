@@ -1,6 +1,7 @@
 * Radlet pa bench: the whole PA in the high range (lo = 0), 0 dBm at 2.4 GHz, run to settled.
 * Figures (printed by the post script radlet/measure.py from pa.txt): pout_dbm, pae_pct,
-* psupply_mw, s11_db, vdd_ripple_mv.
+* psupply_mw, s11_db, vdd_ripple_mv; from .meas lines: vcg_v and vcg_ripple_v, the cascode gate
+* bias and its peak-to-peak ripple over the last 4 ns.
 .include ../cells/radlet_pa.spice
 
 .param f0 = 2.4e9
@@ -21,11 +22,14 @@ llead vl vddi 1n
 vload rfout rfo 0
 rload rfo 0 50
 
+.meas tran vcg_v avg v(xdut.vcg) from = 76n to = 80n
+.meas tran vcg_ripple_v pp v(xdut.vcg) from = 76n to = 80n
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
-save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi)
+save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.vcg)
 tran 1p 80n 0 2p
 wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi)
 .endc

@@ -1,6 +1,6 @@
 * Radlet range bench: the whole PA in both ranges, two transients in one deck, each from its own
 * start: lo = 0 (high range), then lo = 1 (low range, lo at vdd). In each run the drive stops at
-* 65 ns (ramped down over 2 ns) and the run goes on to 80 ns, so that the stress after the
+* 70 ns (ramped down over 2 ns) and the run goes on to 80 ns, so that the stress after the
 * packet's end is recorded until the switch gates rest low.
 * Figures (printed by the post script radlet/measure.py from range_hi.txt and range_lo.txt):
 * step_db, pae_low_pct, vdrain_peak_v, vgd_hv_max_v, vd_cs_max_v, both powers.
@@ -8,7 +8,7 @@
 
 .param f0 = 2.4e9
 .param vs_amp = 0.6325
-.param t_off = 65e-9
+.param t_off = 70e-9
 .param losel = 0
 bsrc src 0 v = {vs_amp} * min(min(time / 2e-9, 1), max(({t_off} + 2e-9 - time) / 2e-9, 0)) * sin(2 * pi * {f0} * time)
 rsrc src rfin 50

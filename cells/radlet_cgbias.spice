@@ -11,11 +11,11 @@
 * g5v0d10v5 straight on d would see 5.8 V gate-to-source at ff_hot.
 * Ports: vcg (out), d (switch drain), vdd, vss.
 .subckt radlet_cgbias vcg d vdd vss
-* Pump capacitor C1: 1.8 pF (30 x 30 um). s sees only the two devices' own C (about 0.3 pF)
+* Pump capacitor C1: 2.6 pF (36 x 36 um). s sees only the two devices' own C (about 0.3 pF)
 * besides, so it swings about 0.85 of d's swing. C1 sets the pump's strength: vcg reaches its
 * clamp in about 30 ns from the first RF (1.0 pF took over 60 ns). Its linear C on d (about
 * 0.3 pF in series with s's C while the pump is idle) is counted into the Class-E shunt C.
-xc1 d s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1 d s sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * Restore: nfet_g5v0d10v5, gate and drain on vdd, source on s: holds s's low end near vdd - Vt;
 * |Vgs| at most about 4 V when s peaks. W 100 um (nf 10), L 0.5: 20 um was too resistive to
 * carry the pump's current within a half period.
