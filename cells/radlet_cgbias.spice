@@ -11,11 +11,11 @@
 * g5v0d10v5 straight on d would see 5.8 V gate-to-source at ff_hot.
 * Ports: vcg (out), d (switch drain), vdd, vss.
 .subckt radlet_cgbias vcg d vdd vss
-* Pump capacitor C1: 2.6 pF (36 x 36 um). s sees only the two devices' own C (about 0.3 pF)
-* besides, so it swings about 0.85 of d's swing. C1 sets the pump's strength: vcg reaches its
-* clamp in about 30 ns from the first RF (1.0 pF took over 60 ns). Its linear C on d (about
-* 0.3 pF in series with s's C while the pump is idle) is counted into the Class-E shunt C.
-xc1 d s sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* Pump capacitor C1: 5.0 pF (50 x 50 um). s sees only the two devices' own C (about 0.3 pF)
+* besides, so it swings about 0.9 of d's swing. C1 sets the pump's strength: with 1.0 pF vcg took
+* over 60 ns to reach its clamp at tt. Its linear C on d (C1 in series with s's C while the pump
+* is idle, about 0.3 pF) is counted into the Class-E shunt C.
+xc1 d s sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * Restore: nfet_g5v0d10v5, gate and drain on vdd, source on s: holds s's low end near vdd - Vt;
 * |Vgs| at most about 4 V when s peaks. W 100 um (nf 10), L 0.5: 20 um was too resistive to
 * carry the pump's current within a half period.
@@ -24,16 +24,16 @@ xmre vdd vdd s vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.
 * at vss. W 100 um (nf 10), L 0.5.
 xmrc s s vcg vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
 * Clamp: pfet_01v8 from vcg to vdd (source and n-well on vcg, drain on vdd), its gate on a
-* reference at 0.70 vdd: conducts once vcg passes the reference plus |Vtp| (about 1.0 V), so
+* reference at 0.66 vdd: conducts once vcg passes the reference plus |Vtp| (about 1.0 V), so
 * vcg is about 2.4 V at 1.8 V (|Vtp| of pfet_01v8 is near 1 V: a diode-connected pfet to vdd
 * clamps only at vdd + 1 V). No oxide or channel here sees more than about 1.1 V.
 * W 600 um (nf 60), L 0.5: sinks the pump's surplus back into vdd with little overdrive; at
 * 200 um the pump overpowered it at ff_hot (vcg 2.56 V, CS drain 2.12 V after the drive stopped).
 xmcp vdd ref vcg vcg sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
-* Reference: res_high_po divider, w 0.35, l 55 and 128 um (about 51 and 118 kohm): 0.70 vdd,
+* Reference: res_high_po divider, w 0.35, l 66 and 128 um (about 61 and 118 kohm): 0.66 vdd,
 * 11 uA; a 2 pF MIM (31.5 x 31.5 um) from ref to vdd makes it follow the supply ramp and hold
 * against the clamp's gate coupling.
-xrr1 vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=55
+xrr1 vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=66
 xrr2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=128
 xcr ref vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * Floor: Rf about 20 kohm (w 0.35, l 19.5 um) from vdd, against Rb about 600 kohm (w 0.35,

@@ -1,4 +1,4 @@
-* radlet_drv_pre: Radlet driver chain ahead of the last stage. Skewed first stage s1, taper s2,
+* radlet_drv_pre: Radlet driver chain ahead of the last stage. AC-coupled, offset first stage s1, taper s2,
 * split into halves a (s3a) and b (s3b, a NAND with lob so that lo = 1 holds outb high, which
 * holds gb low through radlet_drv_last and keeps CS half b off; its drive power is saved).
 * Ports: in (buffer output), lo (static, 1 = vdd = low range), outa, outb, vdd, vss.
@@ -8,11 +8,23 @@
 * lob: static inverse of lo; minimum devices, it only holds the gates of s3b's lo pair.
 xl1n lob lo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl1p lob lo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* s1, skewed: pfet 40 um against an nfet of 8 um at L = 0.3 puts its trip near 0.97 V (tt), about
-* 0.2 V above the buffer's resting output (its own trip, about 0.78 V), so with no drive n1 sits high
-* and the gates low; the long nfet also keeps s1's idle current small (a few tens of uA).
-xs1n n1 in vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* s1 input: the buffer's output is AC-coupled (Cc2, 1 pF MIM, 22 x 22 um, about 14 times s1's
+* gate C) onto in1, whose DC level a res_high_po divider sets at 0.40 vdd (w 0.35, l 15 and
+* 10 um: about 15 and 10 kohm, 70 uA, 6 ns with Cc2). s1 trips near 0.5 vdd, so with no drive
+* in1 rests about 0.1 vdd below its trip whatever the buffer does: the buffer rests at its own
+* trip point with high gain, and when s1 took the buffer's output directly (with a skewed s1
+* giving 0.1 to 0.2 V of margin) supply ripple after a packet's end moved the buffer's output
+* across s1's trip, and the whole PA oscillated through the supply lead with the gates on
+* (range bench, tt). Under drive in1 swings about +-0.8 V around 0.40 vdd, so s1 toggles
+* with an on-duty a little under half.
+xcc2 in in1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrb1 vdd in1 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrb2 in1 vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+* s1: pfet 40 um against an nfet of 11 um (L 0.15). Its skew is now mild: with the nfet at
+* L = 0.3 and 8 um (the first cut) n1's low pulse was so short at ss_cold that the taper
+* swallowed it and the switch gates never rose there.
+xs1n n1 in1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xs1p n1 in1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * s2: fanout about 4 into both s3 halves. The strong pfet (40 um) makes n2's rising edge early,
 * which widens the gates' high pulse back toward 45% after s1's slow falling edge narrowed it.
 xs2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12.0 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16

@@ -109,3 +109,17 @@ def test_low_range_ratio_is_below_high_range():
     p_hi, _, _ = classe.periodic_steady_state(base, 0.45, 1.8)
     p_lo, _, _ = classe.periodic_steady_state(dict(base, cout=0.25 * 2.9e-12), 0.45, 1.8)
     assert p_lo < p_hi
+
+
+def test_committed_values_are_the_scripts_own(tmp_path):
+    # cells/classe_values.spice is generated: the command in its header, run again, writes the same
+    # .param lines (the top level reads them).
+    committed = (ROOT / "cells" / "classe_values.spice").read_text()
+    command = [line for line in committed.split("\n") if "python3 -m radlet.classe" in line][0]
+    args = command.split("python3 -m radlet.classe", 1)[1].split()
+    args[args.index("--write") + 1] = str(tmp_path / "values.spice")
+    done = subprocess.run([sys.executable, "-m", "radlet.classe", *args], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    fresh = (tmp_path / "values.spice").read_text()
+    params = lambda text: [line for line in text.split("\n") if line.startswith(".param")]
+    assert params(fresh) == params(committed)

@@ -1,0 +1,44 @@
+# Radlet: 2.4 GHz Class-E power amplifier hard IP on SKY130.
+#   make run    set-up, the design script, and the pa bench at the typical corner
+#   make test   set-up, the unit tests, the whole sign-off on each configuration, the pending list
+# Tools the project needs on PATH: python3, ngspice, signoff.
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
+# The design script's inputs: on-duty, the switch's drain C from the sw_cd block bench (about
+# 3.6 pF at 1.8 V and 2.2 pF at 4 V, taken as 2.9 pF), the bias sample and wiring at d, the
+# switch stack's on-resistance in each range, the bank's off-state residual and C0.
+CLASSE_ARGS := --duty 0.45 --cd 2.9e-12 --cwire 0.55e-12 --ron 1.1 --ron-low 1.55 --residual 0.29 --c0 8e-12
+
+.PHONY: setup tools run design test unit signoff pending sweeps clean
+
+setup: tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+tools:
+	@for tool in $(PYTHON) ngspice signoff; do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "radlet: $$tool is not on PATH; it is needed" >&2; exit 1; }; done
+
+design: setup
+	$(PYTHON) -m radlet.classe $(CLASSE_ARGS) --write cells/classe_values.spice
+
+run: setup
+	$(PYTHON) -m radlet.classe $(CLASSE_ARGS)
+	signoff sim signoff/radlet.toml pa --corner tt --samples 0
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending (what is not met or not built yet):"; cat signoff/pending
+
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build .pytest_cache
