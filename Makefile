@@ -8,8 +8,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # The design script's inputs: on-duty, the switch's drain C from the sw_cd block bench (about
 # 3.6 pF at 1.8 V and 2.2 pF at 4 V, taken as 2.9 pF), the bias sample and wiring at d, the
-# switch stack's on-resistance in each range, the bank's off-state residual and C0.
-CLASSE_ARGS := --duty 0.45 --cd 2.9e-12 --cwire 0.55e-12 --ron 1.1 --ron-low 1.55 --residual 0.29 --c0 8e-12
+# switch stack's on-resistance in each range, the bank's off-state residual (2.8 pF of off
+# switch C in series with 2.5 pF of MIM: 53%) and C0.
+CLASSE_ARGS := --duty 0.45 --cd 2.9e-12 --cwire 0.55e-12 --ron 1.1 --ron-low 1.55 --residual 0.53 --c0 8e-12
 
 .PHONY: setup tools run design test unit signoff pending sweeps clean
 

@@ -5,34 +5,16 @@
 * a kit nfet_01v8 of the switch's half size (W = 1000, L = 0.15, nf = 100), drain held at {vdd} by
 * its own source so its current stays out of the driver's supply figure, and by the top level's
 * 30 fF estimated wire load. Run 1: lo = 0 (high range); run 2: lo = 1 (low range).
-.include ../cells/coil.spice
-* Input coil: the same value as in cells/radlet_pa.spice
-.param lin=6n
+* The top level, for the input coil (radlet_coil, lin); its radlet_pa is not instantiated
+.include ../cells/radlet_pa.spice
 .param losel=0
 
 * Supply and its lead
 vsup vsrc 0 {vdd}
 rlead vsrc vl 0.1
 llead vl vdd 1n
-* Supply decoupling of the IP (stands in for radlet_decap until that cell is in the deck):
-* 100 pF MIM directly at vdd and 200 pF MIM behind a 2.9 ohm res_high_po (w 200, l 0.5) that
-* damps the 1 nH lead's resonance (without it vdd rings for about 40 ns).
-xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrdamp vdd vdamp 0 sky130_fd_pr__res_high_po w=200 l=0.5
-xdamp1 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp2 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp3 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp4 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp5 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp6 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp7 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp8 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp9 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp10 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Supply decoupling of the IP
+xdecap vdd 0 radlet_decap
 
 * RF source: 50 ohm, ramp up 0..2 ns, stop at 25 ns
 bsrc src 0 v = 0.6325*min(time/2n,1)*max(0,min(1,(25n-time)/0.1n))*sin(2*3.14159265*2.4e9*time)

@@ -6,32 +6,14 @@
 * settle_ns: time after the IP's vdd first reaches 90% of {vdd} until the buffer's gate and output
 * both stay within 2% of {vdd} of their values at the end of the run (120 ns).
 * Also printed: the switch gates and the supply current at the end of the run (idle, no drive).
-.include ../cells/coil.spice
-* Input coil: the same value as in cells/radlet_pa.spice
-.param lin=6n
+* The top level, for the input coil (radlet_coil, lin); its radlet_pa is not instantiated
+.include ../cells/radlet_pa.spice
 
 vsup vsrc 0 pwl(0 0 1n 0 11n {vdd})
 rlead vsrc vl 0.1
 llead vl vdd 1n
-* Supply decoupling of the IP (stands in for radlet_decap until that cell is in the deck):
-* 100 pF MIM directly at vdd and 200 pF MIM behind a 2.9 ohm res_high_po (w 200, l 0.5) that
-* damps the 1 nH lead's resonance (without it vdd rings for about 40 ns).
-xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrdamp vdd vdamp 0 sky130_fd_pr__res_high_po w=200 l=0.5
-xdamp1 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp2 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp3 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp4 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp5 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp6 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp7 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp8 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp9 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdamp10 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Supply decoupling of the IP
+xdecap vdd 0 radlet_decap
 
 * No drive: the 50 ohm source at 0 V
 vsrc_rf src 0 0

@@ -24,16 +24,16 @@ xmre vdd vdd s vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.
 * at vss. W 100 um (nf 10), L 0.5.
 xmrc s s vcg vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
 * Clamp: pfet_01v8 from vcg to vdd (source and n-well on vcg, drain on vdd), its gate on a
-* reference at 0.66 vdd: conducts once vcg passes the reference plus |Vtp| (about 1.0 V), so
+* reference at 0.64 vdd: conducts once vcg passes the reference plus |Vtp| (about 1.0 V), so
 * vcg is about 2.4 V at 1.8 V (|Vtp| of pfet_01v8 is near 1 V: a diode-connected pfet to vdd
 * clamps only at vdd + 1 V). No oxide or channel here sees more than about 1.1 V.
 * W 600 um (nf 60), L 0.5: sinks the pump's surplus back into vdd with little overdrive; at
 * 200 um the pump overpowered it at ff_hot (vcg 2.56 V, CS drain 2.12 V after the drive stopped).
 xmcp vdd ref vcg vcg sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
-* Reference: res_high_po divider, w 0.35, l 66 and 128 um (about 61 and 118 kohm): 0.66 vdd,
+* Reference: res_high_po divider, w 0.35, l 72 and 128 um (about 66 and 118 kohm): 0.64 vdd,
 * 11 uA; a 2 pF MIM (31.5 x 31.5 um) from ref to vdd makes it follow the supply ramp and hold
 * against the clamp's gate coupling.
-xrr1 vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=66
+xrr1 vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=72
 xrr2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=128
 xcr ref vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * Floor: Rf about 20 kohm (w 0.35, l 19.5 um) from vdd, against Rb about 600 kohm (w 0.35,

@@ -15,9 +15,9 @@ i(vinj) is the current from the junction into the return side. The phase margin 
 unwrapped from the low-frequency end, where a negative-feedback loop has a phase near 0.
 
 The buffer sits in the drive fixture: the input coil to a 50 ohm source at 0 V, vdd from the
-corner's supply through a 1 nH, 0.1 ohm lead with the decoupling stand-in, and radlet_drv_pre
-loaded by radlet_drv_last (its schematic, cells/radlet_drv_last.spice, since the bench's cells
-are radlet_ibuf and radlet_drv_pre) and the switch's gate halves. Prints `pm_deg = ...`; exits non-zero
+corner's supply through a 1 nH, 0.1 ohm lead, and radlet_drv_pre
+loaded by radlet_drv_last and the switch's gate halves; radlet_decap on vdd. The cells come from
+$SIGNOFF_NETLIST; the input coil's value and model from the top level, cells/radlet_pa.spice. Prints `pm_deg = ...`; exits non-zero
 on an ngspice failure, a missing or unparsed table, a non-negative-feedback loop at low
 frequency, or no unity-gain crossing.
 """
@@ -28,8 +28,6 @@ import subprocess
 import sys
 
 import numpy as np
-
-LIN = "6n"  # input coil, the same value as in cells/radlet_pa.spice
 
 
 class LoopError(Exception):
@@ -136,23 +134,15 @@ def broken_ibuf(netlist_text):
 DECK = """* ibuf_loop: radlet_ibuf's self-bias loop broken at Rf (double injection)
 .include {header}
 .include {netlist}
-.include {root}/cells/coil.spice
-* radlet_drv_pre's load: the last stage's schematic from the project (not a cell of this bench)
-.include {root}/cells/radlet_drv_last.spice
+* the top level, for the input coil's model and value (lin); its radlet_pa is not instantiated
+.include {root}/cells/radlet_pa.spice
 {ibuf_lb}
-.param lin={lin}
 .param va=1
 .param ia=0
 vsup vsrc 0 {{vdd}}
 rlead vsrc vl 0.1
 llead vl vdd 1n
-xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrdamp vdd vdamp 0 sky130_fd_pr__res_high_po w=200 l=0.5
-xdamp1 vdamp 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=500
+xdecap vdd 0 radlet_decap
 vrf src 0 0
 rsrc src rfin 50
 vlo lop 0 0
@@ -199,7 +189,7 @@ def run(env):
     deck = os.path.join(work, "ibuf_loop.sp")
     with open(deck, "w") as f:
         f.write(DECK.format(header=header, netlist=netlist, root=root, ibuf_lb=ibuf_lb,
-                            lin=LIN, dir=work))
+                            dir=work))
     for name in ("loop_v.txt", "loop_i.txt"):
         p = os.path.join(work, name)
         if os.path.exists(p):

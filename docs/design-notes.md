@@ -1,74 +1,90 @@
-# Design notes: cascode switch and its gate bias (radlet_sw, radlet_cgbias)
+# Radlet design notes
 
-Figures are from `signoff sim signoff/radlet.toml BENCH --corner C`, schematic, first cut.
+Each design failure met so far, with its cause and fix. "Block run" means a `signoff sim` of one
+bench at one corner, or an ngspice run of a block outside the project (named as such);
+"signoff run" means `signoff run signoff/radlet.toml` on the schematics.
 
-## Failures met, with cause and fix
+## Input buffer and driver chain
 
-- sw_stack printed -0.42 V: the bench's current source pulled 0.4 A out of d instead of into it.
-  Fix: source written `ipk 0 d` (current pushed into d).
-- sw_stack printed 1.04 V at tt: vcg, held through 1 kohm onto 10 pF, sagged to 1.76 V when the
-  CG's gate-channel charge (about 10 pC) was drawn at turn-on. Fix: 20 ohm onto 50 pF (the bias
-  decap's size), current step 5 ns after the gates rise.
-- sw_stack printed 258 V: the gate pulse width was 5 ns, so the gates fell before the current
-  step. Fix: 20 ns pulse width.
-- cgbias: vdd rang at 160 MHz (1 nH lead into an undamped 1 nF stand-in), d peaked at 10.2 V.
-  Fix: the stand-in decap carries 1 ohm in series (critical damping is 2 ohm).
-- cgbias: vcg started at 0.44 vdd, then 0.8 vdd: the floor (Rf against Rb, 18 kohm into 45 pF)
-  is microseconds slow, and the hold MIM to vss divided the supply step. Fix: decap and hold MIM
-  both between vcg/hold and vdd, so vcg follows the supply ramp; vcg_start = 0.90 vdd at tt.
-- cgbias: the rectifier's 25 um2 junction diodes could not carry the peak current (sample clamped
-  at -0.83 V). Fix: 400 um2 each.
+1. **Switch gates did not toggle.** The first stage's 1 um nfet (against a 6 um pfet, for skew)
+   could not pull n1 down within half a carrier period. Fix: nfet 8 um against a 40 um pfet.
+2. **The buffer pulled its own bias the wrong way.** A weak-pfet buffer left its output's rising
+   edge slow, so the output's mean (which Rf copies to the gate) fell below the trip, and at drive
+   stop the output rose toward the first stage's trip. Fix: skew the buffer with a stronger nfet
+   (24/16 um).
+3. **Pulses died in the taper.** The NAND split doubled s3's nfets, giving s2 a fanout of about
+   12. Fix: s2 resized (12/40 um) for a fanout of about 4.
+4. **ibuf_start settled in 34 ns.** The bench's undamped stand-in decoupling rang with the 1 nH
+   lead. Fix at the time: a damped stand-in; now the benches use radlet_decap itself.
+5. **The ibuf_loop deck could not find the last stage.** Fix: radlet_drv_last and radlet_decap
+   are cells of the bench, so signoff supplies them.
+6. **The whole PA oscillated with no drive (idle bench, tt: 270 mA, gates toggling every 1.6 ns).**
+   The self-biased buffer rests at its own trip point with high gain; the supply lead (1 nH) and
+   decap ring when the switch draws current, the buffer's output follows its supply's trip shift,
+   and the chain closes a loop through vdd. Fix: the buffer's inverter runs on its own RC-filtered
+   supply (30 ohm res_high_po into a 100 pF MOS capacitor, 3 ns).
+7. **No drive at the slow corners (signoff run: pout -44 dBm at ss_cold and ss_hot).** The first
+   stage's heavy skew (nfet at L = 0.3) made n1's low pulse so short at 1.62 V that the taper
+   swallowed it; the gates reached 0.33 V. Fix attempt: nfet at L = 0.15.
+8. **End of a packet left the switch on (range bench, tt, with fix 7: gates at 1.6 V 8 ns after the
+   drive stopped; vdd swinging 0.8 to 2.7 V).** After the drive stops, the buffer settles to its own
+   trip point within 1 ns and then wanders with the remaining supply ripple across the first
+   stage's trip, which fix 7 had brought within about 0.1 V: the supply loop of note 6 again,
+   through the first stage. Filtering the first stage's supply too did not cure it (block run).
+   Fix: the first stage takes the buffer's output through a 1 pF MIM onto a res_high_po bias at
+   0.40 vdd, below its trip, so that whatever the buffer does at rest, s1 sits below its trip; its
+   skew is milder (nfet 11 um, L = 0.15). Tried in block runs: bias 0.28 vdd (no drive at ss_cold,
+   duty 42% at tt), 0.44 vdd (drive at ss_cold, 18.1 dBm, but the gates stayed on after the drive
+   stopped at tt), 0.36 and 0.40 vdd (safe at tt and ff_hot). 0.40 vdd was kept.
 
-## Open (not met in this first cut)
+## Cascode switch and its gate bias
 
-- sw_stack (<= 0.3 V): 0.45 V tt, 0.41 V ss_cold, 0.51 V ff_hot. The CS halves alone drop
-  0.17 to 0.19 V at 0.4 A; the CG (6000 um) drops the rest. About 11000 um of CG would meet
-  0.3 V at ss_cold, but its drain C at 4 V would be near 4 pF against the 2.5 pF share. The two
-  budgets conflict at W(CS) = 2 x 1000 um and vcg = 2.2 V.
-- C_d at d (sw_cd, tt, vcg 2.4 V): 3.60 pF at 1.8 V, 2.19 pF at 4 V. Below about 1.6 V the CG is
-  on and d sees its gate-channel C and the CS drains: about 11 pF at 0.1 V (from a C(V) sweep
-  of the same cell, W(CG) = 5000 um). The charge-equivalent C over 0 to 6.5 V is well above 3 pF.
-- cgbias: vcg_v 1.66 V tt (1.49 ss_cold, 1.79 ff_hot) against 2.2 to 2.6 V; ripple 0.65 V tt
-  (0.47, 0.79) against 0.3 V. The CG draws and returns its gate charge each period through the
-  vcg node, and the 1 pF sampling MIM does not pump the hold above the supply ramp's start value.
-  hv_stress_v 4.58 V tt, 5.02 V ff_hot (<= 5.5); vcg_start 1.62 V tt, 1.47 V ss_cold (>= 1.46);
-  vmid_max 1.17 V tt, 1.45 V ff_hot (<= 1.8).
-- A plain proportional rectifier cannot hold 2.2 to 2.6 V over 1.62 to 1.98 V alone: the drain
-  peak spans 5.8 to 7.1 V (22%) while the range allows 16%, and junction drops move the wrong way
-  with temperature.
-# Design notes: input buffer and driver chain
+9. **sw_stack bench read -0.42 V, then 1.04 V, then 258 V.** The bench's current source pulled
+   0.4 A out of d; then vcg (held through 1 kohm) sagged when the CG drew its gate charge; then the
+   gate pulse ended before the current step. Fixes: `ipk 0 d`, vcg through 20 ohm onto 50 pF, a
+   20 ns gate pulse.
+10. **A rectifier proportional to the drain peak cannot hold vcg in 2.2 to 2.6 V** over 1.62 to
+    1.98 V (the peak spans 22%, the range 16%). Fix: pump vcg up against a clamp that tracks vdd.
+11. **The kit's junction diodes hang the operating point.** A reverse-biased pd2nw_05v5 with a
+    resistor alone failed to converge in ngspice here, and the bias cell made every PA run take
+    over 4 minutes for 5 ns (160000 time points in 1 ns). Fix: no kit diode in the cell; the pump is
+    a MOS voltage doubler (restore and rectifier both g5v0d10v5) and the sample node has a DC path.
+12. **A diode-connected pfet to vdd does not clamp near vdd + 0.6 V.** |Vtp| of pfet_01v8 is near
+    1 V, so vcg rose to 2.6 to 2.7 V and the CS drain toward 1.9 V. Fix: the clamp pfet's gate on a
+    res_high_po reference (now 0.66 vdd), its drain on vdd.
+13. **A thin-oxide pfet decap between vcg and vdd was no decap.** vcg starts below vdd, where that
+    pfet is depleted: 1 V of ripple. Fix: linear MIM (30 pF).
+14. **The pump did not start from a small swing.** With a 0.6 divider ratio and 20 um devices vcg
+    stayed at 1.53 V and the stage at 10.7 dBm (block run, tt). Fix: the sample capacitor alone
+    (5 pF) against only the devices' own C (ratio about 0.9), restore and rectifier at 100 um.
+15. **CS drain over 2.0 V at ff_hot (2.12 V, range bench).** The pump overpowered a 200 um clamp and
+    vcg reached 2.56 V; after the drive stops mid drifts to vcg minus a threshold. Fix: 600 um clamp,
+    reference 0.66 vdd: 2.01 V now, still over the row (open).
+16. **Slow start at the slow corners (open).** With vcg at its floor (about vdd) the CG starves the
+    stage (about 10 to 12 dBm at ss_cold and ss_hot), the drain swing is small, and the pump, which
+    needs the swing to exceed two thresholds, lifts vcg slowly: at ss_hot Pout is still rising at
+    140 ns (11.3 to 12.5 dBm, block run). Tried: a larger pump capacitor, wider pump devices, a
+    thin-oxide pfet rectifier (no body effect; pumps more but costs 3 points of PAE at tt), a 15 pF
+    decap (almost settles, but 0.85 V of ripple and less PAE), a 1.5 times larger last driver stage
+    (no cure), 140 ns runs (not settled either). Not fixed: the bias needs a start-up that does not
+    depend on the drain swing.
 
-Each failure met while sizing radlet_ibuf, radlet_drv_pre and radlet_drv_last, with its cause and
-fix. Figures are from `signoff sim signoff/radlet.toml BENCH --corner C` on the schematics.
+## Output network
 
-1. **Switch gates did not toggle (first stage, first cut).** s1's nfet was 1 um (L 0.15) against a
-   6 um pfet to raise its trip; it could not pull n1 down within half a carrier period.
-   Fix: nfet 8 um at L 0.3 against a 40 um pfet: same skew (trip about 0.97 V at tt), 8 times the pull-down.
-2. **Buffer output pulled its own bias the wrong way.** Skewing the buffer by a weak pfet
-   (3 um, L 0.3) left its output's rising edge slow, so the output's mean (which Rf copies to the
-   gate) fell below the trip; at drive stop the output rose toward s1's trip. Fix: skew by a
-   stronger nfet and keep the pfet strong (Wn/Wp 24/16).
-3. **Pulses died in the taper.** The NAND split doubled s3's nfets, so s2 saw a fanout of about 12
-   and n2 never rose past 0.9 V. Fix: s2 resized (12/40) for a fanout of about 4.
-4. **End of packet at ss_cold: switch gates high for 8 ns.** With a 12/8 buffer, its output
-   reached only 1.46 V of 1.62 V at ss_cold, so its mean under drive sat 80 mV below its trip; at
-   drive stop the output rose past s1's trip and ga, gb went to 1.6 V from 25.5 to 33.5 ns.
-   Fix: buffer doubled to 24/16; now at ss_cold the gates stay below 1 uV after the stop.
-5. **ibuf_start settled in 34 ns, not 10.** The bench's undamped 200 pF decoupling with the 1 nH
-   lead rang (Q about 22, 20 ns decay) and the buffer's output followed vdd.
-   Fix: the decoupling stand-in is 100 pF plus 200 pF behind a 2.9 ohm res_high_po; settle 5.8 ns at tt.
-6. **ibuf_loop deck did not run.** The bench's cells are radlet_ibuf and radlet_drv_pre only, so
-   radlet_drv_last was unknown. Fix: the script includes cells/radlet_drv_last.spice as the load.
+17. **The low range is 2.5 to 2.8 dB down, not 6.5 dB (design script and range bench).** Even with
+    no residual bank C and an ideal switch the network gives 4.3 dB; the off g5v0d10v5 switches
+    leave 29% of the bank's C. A smaller bank switch leaves less but loses more in the high range
+    (a 1.3 ohm switch costs about 0.5 dB already). Open; the plan's bank alone cannot place the step.
+18. **Drain efficiency 33% at tt with an ideal gate drive (block run).** The losses are mostly the
+    Q = 10 coils: 46% with Q = 30 coils in the same run; an ideal bank capacitor gives 36.6%. The
+    network's tuning is not the limit (feed coil, series coil, bank and duty swept by +-10 to 30%:
+    31 to 35%).
 
-## Open
+## Measurement
 
-- **ss_cold under drive: the chain does not pass the pulses.** ga never crosses vdd/2 in the
-  15-20 ns window (n1's low pulses are too short after s1's slow L = 0.3 pull-down at 1.62 V,
-  -40 C), so drive_edge and drive_duty have no value at ss_cold. The end-of-packet case still
-  holds there (gates < 1 uV after the stop). Not yet mended; candidates: less skew in s1 with
-  more margin taken from the buffer's trip, or a five-inversion chain with smaller fanout.
-- **Edges:** 43 ps at tt against the 35 ps budget (the 50 ps row holds at tt and ff_hot); 35 ps
-  needs about 1.4 times the last stage and about 40 mW, above the 35 mW budget.
-- **Input match:** the L-section is a series resonance with almost no resistive load at the gate,
-  so pa.s11_db (stretch) will read poor (about -3 dB estimated; not simulated, the pa bench is not
-  in this worktree).
+19. A deck that names `time` in wrdata gets a second time column; the reader keeps a repeated
+    column only if its values are identical.
+20. Figures printed with `%.6g` can carry an exponent that reads as a missing unit prefix; the
+    measurement prints plain decimals.
+21. ngspice's three-argument `min()` stops the deck with "bad node type"; the range source nests
+    two-argument ones.
