@@ -8,7 +8,7 @@ solved numerically by the design script `radlet/classe.py`, whose shunt capacita
 switch's own drain capacitance.
 
 This is the first whole circuit, on first-cut transistors, simulated from hand-written schematics.
-It meets its main function at typical (19.55 dBm at tt). Many rows are not met yet at the corners;
+It meets its main function at typical (19.82 dBm at tt) and its PAE row at tt and ff_hot. Many rows are not met yet at the corners;
 `signoff/pending` lists each with its figure and reason, and the table below gives every figure.
 
 ## Block diagram
@@ -60,7 +60,40 @@ no mismatch except the rows with samples). "none" is a run that printed no figur
 reason; the verdict is signoff's ("error" means that a corner gave no figure). Every figure here
 comes from the schematic; none comes from a model or an extracted layout yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict |
+|---|---|---|---|---|---|---|
+| function_tt | >= 17 dBm | 19.82 |  |  |  | pass |
+| pout_high | >= 17 dBm | 19.82 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | 20.68 | error |
+| pae_high | >= 28 % | 28.08 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | 28.3 | error |
+| pae_high_mismatch | >= 28 % | 28.06827 % (at least 28) at tt sample 2 |  |  |  | pass |
+| psupply_high | <= 400 mW | 337.9 |  |  |  | pass |
+| range_step | >= 5 <= 8 dB | 2.322 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 2.39 | error |
+| pae_low | >= 18 % | 25.83 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 24.71 | error |
+| vdrain_peak | <= 7.3 V | 4.964 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 5.749 | error |
+| vgd_hv | <= 5.5 V | 3.219 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 3.547 | error |
+| vd_cs | <= 2.0 V | 1.763 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 1.968 | error |
+| ibuf_stability | >= 45 deg | 90.1 | 85.55 | 87.19 | 94.69 | pass |
+| ibuf_startup | <= 100 ns | 14.64 | 30.36 | 19.55 | 11.22 | pass |
+| model_agreement | <= 0.7 dB | not run | not run | not run | not run | fail |
+| pae_high_stretch (stretch) | >= 40 % | 28.08 |  |  |  | not judged |
+| s11_stretch (stretch) | <= -10 dB | -3.309 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | -2.801 | not judged |
+| idle_current | <= 5 mA | 1.126 | 0.5621 | 0.7142 | 2.429 | pass |
+| idle_gate | <= 0.1 V | 1.74e-06 | 2.118e-05 | 2.878e-06 | 0.0001191 | pass |
+| idle_current_mismatch | <= 5 mA | 1.15732 mA (at most 5) at tt sample 8 |  |  |  | pass |
+| idle_gate_mismatch | <= 0.1 V | 1.75203e-06 V (at most 0.1) at tt sample 5 |  |  |  | pass |
+| sw_stack | <= 0.3 V | 0.4523 | 0.4125 | 0.7286 | 0.5092 | fail |
+| vdd_ripple | <= 50 mV | 21.17 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | 22.53 | error |
+| vcg_range_lo | >= 2.2 V | 2.362 | 1.547 | 1.509 | 2.406 | error |
+| vcg_range_hi | <= 2.6 V | 2.362 | 1.547 | 1.509 | 2.406 | error |
+| vcg_ripple | <= 0.3 V | 0.5295 | 0.2046 | 0.1775 | 0.6688 | error |
+| vcg_start | >= 1.46 V | 1.657 | 1.486 | 1.502 | 1.827 | pass |
+| drive_edge | <= 50 ps | 43.62 | 55.54 | 55.63 | 42.37 | fail |
+| drive_duty | >= 43 <= 47 % | 54.63 | 49.23 | 50.87 | 55.45 | fail |
+| drive_power_high | <= 35 mW | 35.84 |  |  |  | fail |
+| drive_power_low | <= 20 mW | 20.04 |  |  |  | fail |
+| drive_stop_gate | <= 0.1 V | 6.944e-05 | 5.332e-05 | 8.27e-05 | 0.0001997 | pass |
+| ibuf_swing | >= 0.6 V | 1.042 | 1.011 | 1.009 | 1.041 | pass |
+| packet_end_gate | <= 0.1 V | 0.000922 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 0.001204 | error |
 
 The supply power, PAE and S11 figures are at 0 dBm available drive from 50 ohm. The stretch rows
 gate nothing.
@@ -71,7 +104,20 @@ gate nothing.
 `cells/classe_values.spice` and prints (run of 2026-12-23):
 
 ```
-CLASSE_REPORT
+Class-E, finite DC feed, on-duty 0.450; fits in ln k over k = 0.7 to 40:
+  B R    = +0.00139 -0.02245 +0.14033 -0.41850 +0.73821
+  X / R  = -0.00230 +0.02515 -0.15065 +0.57411 +0.42074
+  Po R / VDD^2 = -0.00106 -0.00300 +0.09780 -0.43172 +1.05378
+chosen k = X_feed / R = 0.750: B R = 0.8709, X / R = 0.2418, Po R / VDD^2 = 1.1857, ideal drain peak = 3.315 VDD, switch peak current = 3.653 VDD/R
+R_high = 14.50 ohm (L-match 11.23 ohm plus the series coil's 3.27 ohm), match Q = 1.858
+shunt C at d: 3.983 pF = switch 2.900 + wiring 0.550 + linear MIM C_sh 0.533 pF (15% over the fixed C)
+Lfeed = 0.721 nH, Ls = 2.166 nH, C0 = 8.00 pF, C_bank = 2.464 pF
+loss budget at VDD = 1.80 V (ideal switch of 1.10 ohm, coils Q = 10, same R at DC):
+  ideal Po 264.9 mW; feed coil 62.9 mW; switch 62.3 mW; series coil 59.7 mW (first-order estimates)
+  network with the ideal switch: high range 20.59 dBm from 234 mW, drain peak 4.92 V
+  low range (bank at 53% residual C): 18.80 dBm from 145 mW, drain peak 4.82 V; step 1.80 dB (switch 1.55 ohm with half the CS off)
+  R_high grid (ohm, k, step dB, high-range dBm): 12.0, 1.05, 1.57, 20.39; 12.5, 0.98, 1.63, 20.43; 13.0, 0.91, 1.68, 20.49; 13.5, 0.85, 1.73, 20.53; 14.0, 0.80, 1.77, 20.56; 14.5, 0.75, 1.80, 20.59
+  NOT MET: no R_high in 12 to 16 ohm places the low range 6.5 dB down; the nearest is 1.80 dB at 14.50 ohm
 ```
 
 The switch's drain C comes from the sw_cd block bench (3.60 pF at 1.8 V, 2.19 pF at 4 V at tt,
@@ -81,7 +127,7 @@ PA loses more (drivers, nonlinear C, the bank switch).
 ## Bench and CI times
 
 Wall time of one run at tt (`signoff sim signoff/radlet.toml BENCH --corner tt --samples 0`, one
-ngspice thread, on the 8-core development machine, 2026-12-23): BENCH_TIMES.
+ngspice thread, on the 8-core development machine, 2026-12-23): pa 8.6 s, range 17.6 s, idle 2.9 s, ibuf_loop 1.4 s, ibuf_start 1.7 s, drive 12.2 s, sw_stack 0.8 s, sw_cd 0.8 s.
 The whole `signoff run signoff/radlet.toml` (every bench at every corner, 20 mismatch runs) took
 43 s of wall time and 4.6 CPU-minutes. CI_TIME
 

@@ -59,7 +59,7 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     (5 pF) against only the devices' own C (ratio about 0.9), restore and rectifier at 100 um.
 15. **CS drain over 2.0 V at ff_hot (2.12 V, range bench).** The pump overpowered a 200 um clamp and
     vcg reached 2.56 V; after the drive stops mid drifts to vcg minus a threshold. Fix: 600 um clamp,
-    reference 0.66 vdd: 2.01 V now, still over the row (open).
+    reference 0.64 vdd: 1.97 V (signoff run).
 16. **Slow start at the slow corners (open).** With vcg at its floor (about vdd) the CG starves the
     stage (about 10 to 12 dBm at ss_cold and ss_hot), the drain swing is small, and the pump, which
     needs the swing to exceed two thresholds, lifts vcg slowly: at ss_hot Pout is still rising at
@@ -71,20 +71,25 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
 
 ## Output network
 
-17. **The low range is 2.5 to 2.8 dB down, not 6.5 dB (design script and range bench).** Even with
+17. **The low range is 2.3 to 2.8 dB down, not 6.5 dB (design script and range bench).** Even with
     no residual bank C and an ideal switch the network gives 4.3 dB; the off g5v0d10v5 switches
-    leave 29% of the bank's C. A smaller bank switch leaves less but loses more in the high range
-    (a 1.3 ohm switch costs about 0.5 dB already). Open; the plan's bank alone cannot place the step.
-18. **Drain efficiency 33% at tt with an ideal gate drive (block run).** The losses are mostly the
+    leave their off C in series with the MIMs. The bank switch trades the step against high-range
+    PAE (range and pa benches, tt): 2 x 1500 um, 2.69 dB and 26.75%; 2 x 2500 um, 2.47 dB and
+    27.79%; 2 x 3500 um, 2.31 dB and 28.24%; 2 x 5000 um, 2.17 dB and 28.58%. 2 x 3500 um is kept:
+    pae_high is met, and no size brings the step near 5 dB. Open; the plan's bank alone cannot
+    place the step.
+18. **The low range's supply power drifted (range bench, ff_hot: +0.53% in 30 ns).** The bank's
+    off-state nodes were held at vdd through 55 kohm against about 2.7 pF (150 ns). Fix: 5 kohm.
+19. **Drain efficiency 33% at tt with an ideal gate drive (block run).** The losses are mostly the
     Q = 10 coils: 46% with Q = 30 coils in the same run; an ideal bank capacitor gives 36.6%. The
     network's tuning is not the limit (feed coil, series coil, bank and duty swept by +-10 to 30%:
     31 to 35%).
 
 ## Measurement
 
-19. A deck that names `time` in wrdata gets a second time column; the reader keeps a repeated
+20. A deck that names `time` in wrdata gets a second time column; the reader keeps a repeated
     column only if its values are identical.
-20. Figures printed with `%.6g` can carry an exponent that reads as a missing unit prefix; the
+21. Figures printed with `%.6g` can carry an exponent that reads as a missing unit prefix; the
     measurement prints plain decimals.
-21. ngspice's three-argument `min()` stops the deck with "bad node type"; the range source nests
+22. ngspice's three-argument `min()` stops the deck with "bad node type"; the range source nests
     two-argument ones.
