@@ -129,7 +129,8 @@ PA loses more (drivers, nonlinear C, the bank switch).
 Wall time of one run at tt (`signoff sim signoff/radlet.toml BENCH --corner tt --samples 0`, one
 ngspice thread, on the 8-core development machine, 2026-12-23): pa 8.6 s, range 17.6 s, idle 2.9 s, ibuf_loop 1.4 s, ibuf_start 1.7 s, drive 12.2 s, sw_stack 0.8 s, sw_cd 0.8 s.
 The whole `signoff run signoff/radlet.toml` (every bench at every corner, 20 mismatch runs) took
-43 s of wall time and 4.6 CPU-minutes. CI_TIME
+43 s of wall time and 4.6 CPU-minutes. `.ci/run` on a clean clone with an empty HOME (2026-12-23): 134 s in all,
+of which the unit tests took 80 s.
 
 ## Layout of the repository
 
