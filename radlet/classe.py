@@ -43,7 +43,7 @@ OMEGA = 2 * math.pi * F0
 Z0 = 50.0
 COIL_Q = 10.0
 MIM_F_PER_UM2 = 2e-15      # cap_mim_m3_1 area capacitance (kit model, typical)
-MIM_DW_UM = 0.15           # cap_mim_m3_1 edge growth of each side (kit model, typical)
+MIM_DW_UM = 0.15           # cap_mim_m3_1: C = ca (w + dw)(l + dw), dw 0.15 um (kit model, typical)
 
 
 class DesignError(Exception):
@@ -100,7 +100,6 @@ class Solution:
         self.x = quad / amp                        # X / R
         self.po = amp ** 2 / 2                     # Po R / VDD^2
         self.peak = float(v.max())                 # v_peak / VDD
-        self.idc = self.po                         # ideal: P_DC = Po, VDD = 1
         # currents over one period, for the loss budget
         theta_s = np.linspace(theta_on, 2 * math.pi, 2001)
         il_s = self._sol.y[0, -1] + (theta_s - theta_on) / k
@@ -153,7 +152,7 @@ def fit(solutions, degree=4):
 
 def mim_side_um(c):
     """Side of a square cap_mim_m3_1 of capacitance c (typical corner)."""
-    return math.sqrt(c / MIM_F_PER_UM2 * 1e12) - MIM_DW_UM
+    return math.sqrt(c / MIM_F_PER_UM2) - MIM_DW_UM
 
 
 def periodic_steady_state(net, duty, vdd, points=2048):
@@ -216,7 +215,6 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_residual, c0, step_target=6.5
     sols = sweep(ks, duty)
     fine = sweep(np.linspace(*k_range, 46), duty)
     poly = fit(sols)
-    ev = {name: (lambda lk, c=c: float(np.polyval(c, lk))) for name, c in poly.items()}
     c_fixed = cd_switch + c_wire
 
     def for_r(r_high):
@@ -275,7 +273,7 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_residual, c0, step_target=6.5
         target = min(grid, key=lambda g: abs(g["step"] - step_target))
     target["grid"] = [(g["r_high"], g["k"], g["step"], 10 * math.log10(g["p_hi"] / 1e-3)) for g in grid]
     target["step_short"] = step_target - target["step"] if abs(target["step"] - step_target) > 0.05 else 0.0
-    target.update(poly=poly, sols=sols, ev=ev, duty=duty, cd_switch=cd_switch, c_wire=c_wire, ron=ron,
+    target.update(poly=poly, duty=duty, cd_switch=cd_switch, c_wire=c_wire, ron=ron,
                   c0=c0, vdd=vdd, bank_residual=bank_residual, ron_low=ron_low or ron, step_target=step_target)
     return target
 
@@ -296,6 +294,8 @@ def report(d):
         f"({(d['c_req']/(d['cd_switch']+d['c_wire'])-1)*100:.0f}% over the fixed C)",
         f"Lfeed = {d['lfeed']*1e9:.3f} nH, Ls = {d['ls']*1e9:.3f} nH, C0 = {d['c0']*1e12:.2f} pF, "
         f"C_bank = {d['cbank']*1e12:.3f} pF",
+        f"square cap_mim_m3_1 sides (typical): C_sh {mim_side_um(d['c_sh']):.1f} um, C0 {mim_side_um(d['c0']):.1f} um "
+        f"(or 4 x {mim_side_um(d['c0'] / 4):.1f} um), C_bank {mim_side_um(d['cbank']):.1f} um (or 4 x {mim_side_um(d['cbank'] / 4):.1f} um)",
         "loss budget at VDD = %.2f V (ideal switch of %.2f ohm, coils Q = %g, same R at DC):"
         % (d["vdd"], d["ron"], COIL_Q),
     ]

@@ -123,3 +123,9 @@ def test_committed_values_are_the_scripts_own(tmp_path):
     fresh = (tmp_path / "values.spice").read_text()
     params = lambda text: [line for line in text.split("\n") if line.startswith(".param")]
     assert params(fresh) == params(committed)
+
+
+def test_mim_side_of_a_known_capacitor():
+    # cap_mim_m3_1 at typical: C = 2 fF/um2 x (w + 0.15)(l + 0.15); a 31.5 um square is 2.003 pF
+    assert classe.mim_side_um(2.003445e-12) == pytest.approx(31.5, abs=0.01)
+    assert classe.mim_side_um(2 * 2.003445e-12) > 31.5 * 1.4

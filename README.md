@@ -112,6 +112,7 @@ chosen k = X_feed / R = 0.750: B R = 0.8709, X / R = 0.2418, Po R / VDD^2 = 1.18
 R_high = 14.50 ohm (L-match 11.23 ohm plus the series coil's 3.27 ohm), match Q = 1.858
 shunt C at d: 3.983 pF = switch 2.900 + wiring 0.550 + linear MIM C_sh 0.533 pF (15% over the fixed C)
 Lfeed = 0.721 nH, Ls = 2.166 nH, C0 = 8.00 pF, C_bank = 2.464 pF
+square cap_mim_m3_1 sides (typical): C_sh 16.2 um, C0 63.1 um (or 4 x 31.5 um), C_bank 34.9 um (or 4 x 17.4 um)
 loss budget at VDD = 1.80 V (ideal switch of 1.10 ohm, coils Q = 10, same R at DC):
   ideal Po 264.9 mW; feed coil 62.9 mW; switch 62.3 mW; series coil 59.7 mW (first-order estimates)
   network with the ideal switch: high range 20.59 dBm from 234 mW, drain peak 4.92 V
