@@ -85,11 +85,20 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     network's tuning is not the limit (feed coil, series coil, bank and duty swept by +-10 to 30%:
     31 to 35%).
 
+20. **No zero-voltage turn-on at tt (pa bench waveform, signoff run's deck with d and ga saved).**
+    The switch gate rises while d is still at 1.2 to 1.5 V, and the gate's on-duty above vdd/2 is
+    about 55% where the network was designed for 45%. A network redesigned for 55% does not exist
+    here: at that duty the Class-E solution wants B R of about 0.45 (2.1 pF at 14.5 ohm, less than
+    the switch's own C) and an ideal peak of 4.03 VDD. Narrowing the drive's duty lowered PAE in the
+    whole PA (first-stage bias 0.36 vdd: duty 48.8%, PAE 27.7%; 0.40 vdd: 54.6%, 28.1%; block
+    runs): with 43 ps edges the switch is fully on for less time than the gate is above vdd/2.
+    Open: faster edges at the same driver power, or a switch with less C, would let both meet.
+
 ## Measurement
 
-20. A deck that names `time` in wrdata gets a second time column; the reader keeps a repeated
+21. A deck that names `time` in wrdata gets a second time column; the reader keeps a repeated
     column only if its values are identical.
-21. Figures printed with `%.6g` can carry an exponent that reads as a missing unit prefix; the
+22. Figures printed with `%.6g` can carry an exponent that reads as a missing unit prefix; the
     measurement prints plain decimals.
-22. ngspice's three-argument `min()` stops the deck with "bad node type"; the range source nests
+23. ngspice's three-argument `min()` stops the deck with "bad node type"; the range source nests
     two-argument ones.
