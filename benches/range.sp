@@ -27,26 +27,26 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 8
 save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.s)
-tran 1p 80n 0 2p
-* Every g5v0d10v5 device: gate-to-drain and gate-to-source (the larger of the two is judged)
-let hv_cg_gd = v(xdut.vcg) - v(xdut.d)
-let hv_cg_gs = v(xdut.vcg) - v(xdut.xsw.mid)
-let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
-let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
-let hv_bank_gs = v(xdut.xbank.gbank)
-let hv_pump_restore_gs = v(vddi) - v(xdut.xcgb.s)
-let hv_pump_rect_gs = v(xdut.xcgb.s) - v(xdut.vcg)
-wrdata range_hi.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_restore_gs hv_pump_rect_gs
-alterparam losel = 1
-reset
-tran 1p 80n 0 2p
-let hv_cg_gd = v(xdut.vcg) - v(xdut.d)
-let hv_cg_gs = v(xdut.vcg) - v(xdut.xsw.mid)
-let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
-let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
-let hv_bank_gs = v(xdut.xbank.gbank)
-let hv_pump_restore_gs = v(vddi) - v(xdut.xcgb.s)
-let hv_pump_rect_gs = v(xdut.xcgb.s) - v(xdut.vcg)
-wrdata range_lo.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_restore_gs hv_pump_rect_gs
+* One pass for each range, each from its own start: losel = 0 writes range_hi.txt, 1 range_lo.txt
+foreach sel 0 1
+  alterparam losel = $sel
+  reset
+  tran 1p 80n 0 2p
+  if $sel = 0
+    set range = hi
+  else
+    set range = lo
+  end
+  * Every g5v0d10v5 device: gate-to-drain and gate-to-source (the larger of the two is judged)
+  let hv_cg_gd = v(xdut.vcg) - v(xdut.d)
+  let hv_cg_gs = v(xdut.vcg) - v(xdut.xsw.mid)
+  let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
+  let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
+  let hv_bank_gs = v(xdut.xbank.gbank)
+  let hv_pump_restore_gs = v(vddi) - v(xdut.xcgb.s)
+  let hv_pump_rect_gs = v(xdut.xcgb.s) - v(xdut.vcg)
+  set file = range_{$range}.txt
+  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_restore_gs hv_pump_rect_gs
+end
 .endc
 .end
