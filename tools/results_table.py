@@ -9,6 +9,7 @@ of its error. Usage: python3 tools/results_table.py [build/signoff/radlet]
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -45,19 +46,18 @@ def main(argv):
     rows = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     spec = {}
     for config in ("signoff/radlet.limits.toml", "signoff/radlet.toml"):
-        for block in Path(config).read_text().split("[[spec]]")[1:]:
-            name = re.search(r'name = "(\w+)"', block)[1]
-            spec[name] = {key: re.search(rf'^{key} = (.+)$', block, re.M) for key in ("figure", "min", "max", "unit", "corners", "samples", "stretch")}
+        with open(config, "rb") as handle:
+            spec.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Verdict |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
-    for name, keys in spec.items():
-        bench, figure = keys["figure"][1].strip('"').split(".")
-        limit = " ".join(x for x in (f">= {keys['min'][1]}" if keys["min"] else "", f"<= {keys['max'][1]}" if keys["max"] else "") if x)
-        unit = keys["unit"][1].strip('"') if keys["unit"] else ""
-        only = re.findall(r'"(\w+)"', keys["corners"][1]) if keys["corners"] else CORNERS
+    for name, row in spec.items():
+        bench, figure = row["figure"].split(".")
+        limit = " ".join(x for x in (f">= {row['min']}" if "min" in row else "", f"<= {row['max']}" if "max" in row else "") if x)
+        unit = row.get("unit", "")
+        only = row.get("corners", CORNERS)
         cells = []
         for corner in CORNERS:
-            if keys["samples"] or corner not in only:
+            if "samples" in row or corner not in only:
                 cells.append("")
                 continue
             folder = out / "spec" / bench / corner
@@ -65,11 +65,10 @@ def main(argv):
             cells.append(f"{value:.4g}" if value is not None else ("not run" if not folder.exists() else f"none ({failure(folder)})"))
         verdict = rows.get(name, {}).get("status", "not judged")
         text = rows.get(name, {}).get("text", "")
-        if keys["samples"]:
+        if "samples" in row:
             cells[0] = text.split(";")[0]
-        stretch = " (stretch)" if keys["stretch"] else ""
+        stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{stretch} | {limit} {unit} | " + " | ".join(cells) + f" | {verdict} |")
-
 
 if __name__ == "__main__":
     main(sys.argv)
