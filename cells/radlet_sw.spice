@@ -17,6 +17,10 @@ xcsb mid gb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100
 * 0.37 fF/um at d (4 V) and about 1.15 fF/um of gate-channel C while d is below ~1.7 V.
 xcg d vcg mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6000 nf=600
 + ad=870 as=872.9 pd=6174 ps=6194.58
+* Bleeder from mid to vss: res_high_po, w 0.35, l 19.5 um, about 20 kohm (85 uA at 1.7 V, under
+* 0.2 mW). After the drive stops, the CG's subthreshold current would otherwise lift mid toward
+* vcg minus a threshold, over the CS's 2.0 V limit at ff_hot.
+xrbl mid vss vss sky130_fd_pr__res_high_po w=0.35 l=19.5
 * estimated wire load: mid strap between the CS halves and the CG source
 cw_mid mid vss 20f
 .ends radlet_sw
