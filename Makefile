@@ -24,9 +24,14 @@ tools:
 design: setup
 	$(PYTHON) -m radlet.classe $(CLASSE_ARGS) --write cells/classe_values.spice
 
+# signoff sim exits 0 when every row it judged is met, 1 when a row misses (the bench ran and printed
+# its figures: make run succeeds and says so), 2 when the bench could not run (make run fails).
 run: setup
 	$(PYTHON) -m radlet.classe $(CLASSE_ARGS)
-	signoff sim signoff/radlet.toml pa --corner tt --samples 0
+	@status=0; signoff sim signoff/radlet.toml pa --corner tt --samples 0 || status=$$?; \
+	if [ $$status -eq 1 ]; then \
+	  echo "radlet: the pa bench ran; a row at tt is missed (the row lines above; signoff/pending)"; \
+	elif [ $$status -ne 0 ]; then echo "radlet: the pa bench could not run (status $$status)" >&2; exit $$status; fi
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

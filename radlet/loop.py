@@ -14,10 +14,10 @@ i(vinj) is the current from the junction into the return side. The phase margin 
 180 deg plus the phase of T at the first frequency where |T| falls through 1, with the phase
 unwrapped from the low-frequency end, where a negative-feedback loop has a phase near 0.
 
-The buffer sits in the drive fixture: the input coil to a 50 ohm source at 0 V, vdd from the
-corner's supply through a 1 nH, 0.1 ohm lead, and radlet_drv_pre
-loaded by radlet_drv_last and the switch's gate halves; radlet_decap on vdd. The cells come from
-$SIGNOFF_NETLIST; the input coil's value and model from the top level, cells/radlet_pa.spice. Prints `pm_deg = ...`; exits non-zero
+The deck is the plain ngspice deck benches/ibuf_loop.sp (the buffer in the drive fixture). This
+command copies it into $SIGNOFF_DIR with loop_cells.spice beside it: the kit header
+($SIGNOFF_HEADER), the cells ($SIGNOFF_NETLIST), the top level cells/radlet_pa.spice (for the input
+coil) and the broken buffer radlet_ibuf_lb; it runs ngspice there. Prints `pm_deg = ...`; exits non-zero
 on an ngspice failure, a missing or unparsed table, a non-negative-feedback loop at low
 frequency, or no unity-gain crossing.
 """
@@ -131,50 +131,17 @@ def broken_ibuf(netlist_text):
             "\n.ends radlet_ibuf_lb\n")
 
 
-DECK = """* ibuf_loop: radlet_ibuf's self-bias loop broken at Rf (double injection)
-.include {header}
-.include {netlist}
-* the top level, for the input coil's model and value (lin); its radlet_pa is not instantiated
-.include {root}/cells/radlet_pa.spice
-{ibuf_lb}
-.param va=1
-.param ia=0
-vsup vsrc 0 {{vdd}}
-rlead vsrc vl 0.1
-llead vl vdd 1n
-xdecap vdd 0 radlet_decap
-vrf src 0 0
-rsrc src rfin 50
-vlo lop 0 0
-rlo lop lo 1k
-xlin rfin gin radlet_coil l={{lin}}
-xibuf gin bo vdd 0 g r radlet_ibuf_lb
-* injection at the break: series source from g to r, shunt current into g; both 0 at DC
-vinj g r dc 0 ac {{va}}
-iinj 0 g dc 0 ac {{ia}}
-xpre bo lo pa pb vdd 0 radlet_drv_pre
-xlast pa pb ga gb vdd 0 radlet_drv_last
-vdsw dsw 0 {{vdd}}
-xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-xswb dsw gb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-* estimated wire load
-cw_ga ga 0 30f
-* estimated wire load
-cw_gb gb 0 30f
-.control
-set wr_singlescale
-set wr_vecnames
-save v(g) v(r) i(vinj)
-ac dec 40 10k 100g
-wrdata {dir}/loop_v.txt v(g) v(r)
-alterparam va=0
-alterparam ia=1
-reset
-ac dec 40 10k 100g
-wrdata {dir}/loop_i.txt i(vinj)
-.endc
-.end
-"""
+DECK = "benches/ibuf_loop.sp"         # the plain deck, relative to the project's root
+CELLS = "loop_cells.spice"             # written into the run folder; the deck includes it
+
+
+def cells_text(header, netlist, root, ibuf_lb):
+    """The include file of the deck: kit header, signoff's cells, the top level, the broken buffer."""
+    return (f"* Written by radlet/loop.py for benches/ibuf_loop.sp: kit header, cells, top level,\n"
+            f"* and radlet_ibuf with its Rf opened at the gate end.\n"
+            f".include {header}\n.include {netlist}\n"
+            f"* the top level, for the input coil's model and value (lin); radlet_pa is not instantiated\n"
+            f".include {root}/cells/radlet_pa.spice\n{ibuf_lb}")
 
 
 def run(env):
@@ -186,10 +153,13 @@ def run(env):
     with open(netlist) as f:
         ibuf_lb = broken_ibuf(f.read())
     root = os.path.abspath(os.getcwd())
+    with open(os.path.join(root, DECK)) as f:
+        deck_text = f.read()
     deck = os.path.join(work, "ibuf_loop.sp")
     with open(deck, "w") as f:
-        f.write(DECK.format(header=header, netlist=netlist, root=root, ibuf_lb=ibuf_lb,
-                            dir=work))
+        f.write(deck_text)
+    with open(os.path.join(work, CELLS), "w") as f:
+        f.write(cells_text(header, netlist, root, ibuf_lb))
     for name in ("loop_v.txt", "loop_i.txt"):
         p = os.path.join(work, name)
         if os.path.exists(p):

@@ -129,3 +129,13 @@ def test_main_fails_on_missing_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loop.main() != 0
+
+
+def test_deck_is_a_plain_file_that_takes_the_broken_buffer():
+    deck = open(loop.DECK).read()
+    assert f".include {loop.CELLS}" in deck
+    assert "radlet_ibuf_lb" in deck and deck.rstrip().endswith(".end")
+    text = loop.cells_text("/h.spice", "/n.spice", "/root", loop.broken_ibuf(IBUF))
+    assert ".include /h.spice" in text and ".include /n.spice" in text
+    assert ".include /root/cells/radlet_pa.spice" in text
+    assert ".subckt radlet_ibuf_lb in out vdd vss gbrk rbrk" in text
