@@ -1,6 +1,7 @@
 # Radlet: 2.4 GHz Class-E power amplifier hard IP on SKY130.
 #   make run    set-up, the design script, and the pa bench at the typical corner
 #   make test   set-up, the unit tests, the whole sign-off on each configuration, the pending list
+#   make crossings  (outside CI) the short benches at the crossings of the ranges, docs/crossings.md
 # Tools the project needs on PATH: python3, ngspice, signoff.
 
 PYTHON ?= python3
@@ -12,7 +13,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # switch C in series with 2.5 pF of MIM: 53%) and C0.
 CLASSE_ARGS := --duty 0.45 --cd 2.9e-12 --cwire 0.55e-12 --ron 1.1 --ron-low 1.55 --residual 0.53 --c0 8e-12
 
-.PHONY: setup tools run design test unit signoff pending sweeps clean
+.PHONY: setup tools run design test unit signoff pending crossings clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,6 +39,11 @@ unit: setup
 
 signoff: setup
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
+
+# Outside CI (several minutes): each block's short bench at the crossings of the specification's
+# ranges; writes docs/crossings.md (generated), failures included.
+crossings: setup
+	$(PYTHON) tools/crossings.py --out docs/crossings.md
 
 pending:
 	@echo "signoff/pending (what is not met or not built yet):"; cat signoff/pending
