@@ -2,6 +2,9 @@
 * Figures (printed by the post script radlet/measure.py from pa.txt): pout_dbm, pae_pct,
 * psupply_mw, s11_db, vdd_ripple_mv; from .meas lines: vcg_v and vcg_ripple_v, the cascode gate
 * bias and its peak-to-peak ripple over the last 4 ns.
+* Loss figures (radlet/measure.py): the power each part takes over the settled window, from the
+* coils' branch currents, the C_sh MIM's current (i_csh) and the labelled nodes d, x, mid, gin; ga
+* gives the CS's turn-on, where d and mid are read (vd_turnon_v, vmid_turnon_v).
 .include ../cells/radlet_pa.spice
 
 .param f0 = 2.4e9
@@ -30,7 +33,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 8
 save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.vcg)
+* Loss and turn-on figures: coil currents, C_sh's current, labelled nodes
+save v(xdut.d) v(xdut.x) v(xdut.xsw.mid) v(xdut.gin) v(xdut.ga) i(l.xdut.xlfeed.lcoil) i(l.xdut.xls.lcoil) i(l.xdut.xlin.lcoil) @c.xdut.xsc.xcs1.c1[i]
 tran 1p 80n 0 2p
-wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi)
+let i_csh = @c.xdut.xsc.xcs1.c1[i]
+wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.x) v(xdut.xsw.mid) v(xdut.gin) v(xdut.ga) i(l.xdut.xlfeed.lcoil) i(l.xdut.xls.lcoil) i(l.xdut.xlin.lcoil) i_csh
 .endc
 .end

@@ -32,6 +32,36 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
                   I = I1_in:  a = (V + Z0 I) / 2,  b = (V - Z0 I) / 2,  s11_db = 20 log10 |b / a|
                   (|b / a| is floored at 1e-15, so an exact match reads -300 dB).
     vdd ripple    max |v(vddi) - <v(vddi)>| over the window (raw samples and resampled points), mV.
+    Part losses   Means over the same window (64 uniform points a period) of the power that each
+                  part takes from its ports, from node voltages and branch currents (i_lead =
+                  -i(vsup), i_feed = i(l.xdut.xlfeed.lcoil) from vdd to d, i_ls =
+                  i(l.xdut.xls.lcoil) from x to rfout, i_lin = i(l.xdut.xlin.lcoil) from rfin to
+                  gin, i_in = (v(src) - v(rfin)) / Z0), in mW:
+                    loss_lead_mw    < (v(vs) - v(vddi)) i_lead >          supply lead (in P_DC)
+                    loss_feed_mw    < (v(vddi) - v(xdut.d)) i_feed >      feed coil
+                    loss_series_mw  < (v(xdut.x) - v(rfout)) i_ls >       series coil
+                    loss_lin_mw     < (v(rfin) - v(xdut.gin)) i_lin >     input coil
+                    loss_bank_mw    < v(rfout) (i_ls - i(vload)) >        bank (the 50 ohm load
+                                    and the linear wire C at rfout take the rest)
+                    switch at d     P_sw = < v(xdut.d) i_feed > - < v(xdut.x) i_ls >: what leaves
+                                    d other than into C0 and the linear C at d (C_sh, wiring)
+                    loss_cs_mw      < v(xdut.xsw.mid) i_sw >, i_sw = i_feed - i_ls - i_csh, the
+                                    current into the switch at d (i_csh: the C_sh MIM)
+                    loss_cg_mw      P_sw - loss_cs_mw
+                    loss_vdd_cells_mw  < v(vddi) (i_lead - i_feed) > + < v(xdut.gin) i_lin >:
+                                    everything else on vdd and from the input coil: drivers
+                                    (input buffer and chain), cascode bias, decap, the bank's
+                                    hold resistors and gate inverter, and the switch's gate and
+                                    vcg ports, which the top level does not let the bench split
+                    balance_pct     100 (Pout + sum of the losses - P_DC - P_in) / (P_DC + P_in),
+                                    P_in = < v(rfin) i_in > the drive power taken from rfin
+                  A linear capacitor takes no mean power over whole periods of a settled run, so
+                  the wire C at d, x and rfout needs no current column. The CS/CG split counts
+                  the CG's own capacitive current from d (junction, gate overlap), the bias
+                  cell's sample of d and the 60 fF of wiring at d and x as if they reached mid.
+    Turn-on       vd_turnon_v, vmid_turnon_v: v(xdut.d) and v(xdut.xsw.mid) where v(xdut.ga) crosses
+                  <v(vddi)>/2 rising (linear interpolation between raw samples), averaged over
+                  the window's crossings; the window must hold exactly one rising crossing a period.
     Drive stop    t_off = the last time |v(src)| exceeds half its peak. The drive counts as stopped
                   when t_off is more than one period before the run's end. The last window then ends
                   one period before the last time the one-period envelope of v(src),
@@ -83,6 +113,8 @@ RANGE_FILES = (("high", "range_hi.txt"), ("low", "range_lo.txt"))
 
 POWER_COLUMNS = ("v(rfout)", "i(vload)", "v(vs)", "i(vsup)", "v(src)", "v(vddi)")
 PA_COLUMNS = POWER_COLUMNS + ("v(rfin)",)
+LOSS_COLUMNS = ("v(xdut.d)", "v(xdut.x)", "v(xdut.xsw.mid)", "v(xdut.gin)", "v(xdut.ga)",
+                "i(l.xdut.xlfeed.lcoil)", "i(l.xdut.xls.lcoil)", "i(l.xdut.xlin.lcoil)", "i_csh")
 STRESS_COLUMNS = ("v(xdut.d)", "v(xdut.xsw.mid)", "v(xdut.ga)", "v(xdut.gb)")
 
 
@@ -373,16 +405,86 @@ def vdd_ripple_mv(run, t_end, f0):
     return 1e3 * float(max(np.max(np.abs(uniform - mean)), np.max(np.abs(raw - mean), initial=0.0)))
 
 
+# --- Part losses and turn-on ---------------------------------------------------------------
+
+def window_mean(run, values, t_end, f0):
+    """Mean of `values` over the window ending at t_end (uniform resampling)."""
+    return float(np.mean(resample(run, values, t_end, f0)))
+
+
+def part_losses(run, t_end, f0, pout_w):
+    """Power taken by each part over the window ending at t_end, in W (see the module docstring).
+
+    Returns an ordered dict of figure name (without the _mw unit) to watts, then P_DC and P_in.
+    """
+    col = run.col
+    i_lead = -col("i(vsup)")
+    i_feed = col("i(l.xdut.xlfeed.lcoil)")
+    i_ls = col("i(l.xdut.xls.lcoil)")
+    i_lin = col("i(l.xdut.xlin.lcoil)")
+    i_in = (col("v(src)") - col("v(rfin)")) / Z0_OHM
+    vdd, vd, vx = col("v(vddi)"), col("v(xdut.d)"), col("v(xdut.x)")
+    vout, vmid = col("v(rfout)"), col("v(xdut.xsw.mid)")
+
+    def mean(values):
+        return window_mean(run, values, t_end, f0)
+
+    p_sw = mean(vd * i_feed) - mean(vx * i_ls)
+    p_cs = mean(vmid * (i_feed - i_ls - col("i_csh")))
+    losses = {
+        "loss_lead": mean((col("v(vs)") - vdd) * i_lead),
+        "loss_feed": mean((vdd - vd) * i_feed),
+        "loss_series": mean((vx - vout) * i_ls),
+        "loss_lin": mean((col("v(rfin)") - col("v(xdut.gin)")) * i_lin),
+        "loss_bank": mean(vout * (i_ls - col("i(vload)"))),
+        "loss_cs": p_cs,
+        "loss_cg": p_sw - p_cs,
+        "loss_vdd_cells": mean(vdd * (i_lead - i_feed)) + mean(col("v(xdut.gin)") * i_lin),
+    }
+    pdc = mean(col("v(vs)") * i_lead)
+    pin = mean(col("v(rfin)") * i_in)
+    total_in = pdc + pin
+    if total_in <= 0:
+        raise MeasureError(f"{run.label}: no power enters the PA (P_DC + P_in = "
+                           f"{total_in * 1e3:.4g} mW)")
+    balance = 100.0 * (pout_w + sum(losses.values()) - total_in) / total_in
+    return losses, balance
+
+
+def turn_on(run, t_end, f0):
+    """v(xdut.d) and v(xdut.xsw.mid) where v(xdut.ga) crosses <v(vddi)>/2 rising, window mean.
+
+    Exactly one rising crossing a period must fall in the window; otherwise an error.
+    """
+    t_start = t_end - WINDOW_PERIODS / f0
+    half = 0.5 * window_mean(run, run.col("v(vddi)"), t_end, f0)
+    time, gate = run.time, run.col("v(xdut.ga)")
+    below = gate < half
+    rising = np.nonzero(below[:-1] & ~below[1:])[0]
+    t_cross = time[rising] + (half - gate[rising]) * (time[rising + 1] - time[rising]) / (
+        gate[rising + 1] - gate[rising])
+    t_cross = t_cross[(t_cross >= t_start) & (t_cross < t_end)]
+    if len(t_cross) != WINDOW_PERIODS or np.any(np.diff(t_cross) < 0.5 / f0):
+        raise MeasureError(f"{run.label}: v(xdut.ga) crosses {half:.4g} V rising {len(t_cross)} "
+                           f"times in the last window, not once a period "
+                           f"({WINDOW_PERIODS} times)")
+    vd = np.interp(t_cross, time, run.col("v(xdut.d)"))
+    vmid = np.interp(t_cross, time, run.col("v(xdut.xsw.mid)"))
+    return float(np.mean(vd)), float(np.mean(vmid))
+
+
 # --- Benches ---------------------------------------------------------------------------------
 
 def measure_pa(folder, f0=F0_HZ):
     """Figures of the pa bench from folder/pa.txt, as an ordered dict of name to value."""
     run = read_wrdata(os.path.join(folder, PA_FILE))
-    run.require(PA_COLUMNS)
+    run.require(PA_COLUMNS + LOSS_COLUMNS)
     drive = find_drive(run, f0)
     result = settle(run, drive, f0)
     last = result.last
-    return _finite(run.label, {
+    losses, balance = part_losses(run, drive.t_end, f0, last.pout_w)
+    vd_on, vmid_on = turn_on(run, drive.t_end, f0)
+    figures = {
         "pout_dbm": dbm(last.pout_w),
         "pae_pct": pae_pct(last),
         "psupply_mw": 1e3 * last.pdc_w,
@@ -390,7 +492,10 @@ def measure_pa(folder, f0=F0_HZ):
         "vdd_ripple_mv": vdd_ripple_mv(run, drive.t_end, f0),
         "pdc_drift_pct": result.pdc_drift_pct,
         "pout_drift_db": result.pout_drift_db,
-    })
+    }
+    figures.update({name + "_mw": 1e3 * value for name, value in losses.items()})
+    figures.update({"balance_pct": balance, "vd_turnon_v": vd_on, "vmid_turnon_v": vmid_on})
+    return _finite(run.label, figures)
 
 
 @dataclass

@@ -23,6 +23,29 @@ VDD = 1.8
 VS_PEAK = math.sqrt(8 * 50 * 1e-3)      # open-circuit source peak for 0 dBm available
 
 
+# Loss columns of the synthetic pa run: name -> (DC, sine amplitude, phase in rad). The mean of a
+# product of two such columns over whole periods is dc1 dc2 + a1 a2 cos(p1 - p2) / 2.
+LOSS = {
+    "i(l.xdut.xlfeed.lcoil)": (0.17, 0.15, -0.4),
+    "v(xdut.d)": (1.70, 2.50, -2.0),
+    "v(xdut.x)": (0.0, 2.80, -1.7),
+    "i(l.xdut.xls.lcoil)": (0.0, 0.12, -1.1),
+    "v(xdut.xsw.mid)": (0.60, 0.50, -2.2),
+    "i_csh": (0.0, 0.05, -2.0 + math.pi / 2),
+    "v(xdut.gin)": (0.0, 0.30, 0.2),
+    "i(l.xdut.xlin.lcoil)": (0.0, 0.004, 0.5),
+}
+
+
+TURN_ON = 1.0          # phase (rad) of the synthetic CS turn-on
+
+
+def product_mean(*terms):
+    """Mean of the product of two (dc, amp, phase) columns over whole periods."""
+    (d1, a1, p1), (d2, a2, p2) = terms
+    return d1 * d2 + a1 * a2 * math.cos(p1 - p2) / 2
+
+
 def envelope(t, stop=None, ramp=2e-9):
     """Drive envelope: up over `ramp` from 0, and down over `ramp` from `stop` if given."""
     env = np.clip(t / ramp, 0.0, 1.0)
@@ -65,6 +88,11 @@ def make_run(pout_w=0.1, idc_a=0.2, t_stop=80e-9, drive_stop=None, tau=None, rfi
             "v(vs)": np.full_like(t, VDD),
             "i(vsup)": iload if swap else isup,
             "v(src)": vsrc, "v(rfin)": vrfin, "v(vddi)": vddi}
+    # Part-loss and turn-on columns: a DC term and one sine each (LOSS below), scaled by the
+    # drive's envelope; ga crosses the window's mean vdd / 2 rising where w t = 1 (mod 2 pi).
+    for name, (dc, amp, phase) in LOSS.items():
+        cols[name] = dc + amp * env * np.sin(w * t + phase)
+    cols["v(xdut.ga)"] = 0.5 * (VDD - 0.1 * idc_a) + 0.9 * env * np.sin(w * t - TURN_ON)
     if stress:
         gate = VDD * (np.sin(w * t) > 0) * (env > 0.05 if not gates_on else 1.0)
         cols["v(xdut.d)"] = 3.5 * VDD * env * np.clip(np.sin(w * t + 1.0), 0, None)
@@ -127,7 +155,93 @@ def test_pout_pae_psupply_of_known_sine(tmp_path):
     ripple = np.max(np.abs(20.0 * np.sin(x + 0.3) - 1.0 * np.sin(2 * x)))
     assert fig["vdd_ripple_mv"] == pytest.approx(ripple, rel=2e-3)
     assert list(fig) == ["pout_dbm", "pae_pct", "psupply_mw", "s11_db", "vdd_ripple_mv",
-                         "pdc_drift_pct", "pout_drift_db"]
+                         "pdc_drift_pct", "pout_drift_db", "loss_lead_mw", "loss_feed_mw",
+                         "loss_series_mw", "loss_lin_mw", "loss_bank_mw", "loss_cs_mw",
+                         "loss_cg_mw", "loss_vdd_cells_mw", "balance_pct", "vd_turnon_v",
+                         "vmid_turnon_v"]
+
+
+def expected_losses(pout_w=0.1, idc_a=0.2):
+    """Each part's loss in mW, worked by hand from the columns of make_run (settled, env = 1)."""
+    L = LOSS
+    feed, vd, vx, ls = (L["i(l.xdut.xlfeed.lcoil)"], L["v(xdut.d)"], L["v(xdut.x)"],
+                        L["i(l.xdut.xls.lcoil)"])
+    mid, csh, gin, lin = (L["v(xdut.xsw.mid)"], L["i_csh"], L["v(xdut.gin)"],
+                          L["i(l.xdut.xlin.lcoil)"])
+    vout = (0.0, math.sqrt(2 * 50 * pout_w), 0.7)
+    iload = (0.0, vout[1] / 50, 0.7)
+    vddi = (VDD - 0.1 * idc_a, 0.02, 0.3)     # its 2f term from the supply current drops out
+    rfin = (0.0, VS_PEAK / 2, 0.0)            # matched input: v(rfin) = v(src) / 2
+    i_in = (0.0, VS_PEAK / 100, 0.0)
+    # the lead: 0.1 ohm times the supply current, whose 5% second harmonic adds 0.05^2 / 2
+    lead = 0.1 * idc_a ** 2 * (1 + 0.05 ** 2 / 2)
+    feed_loss = product_mean(vddi, feed) - product_mean(vd, feed)
+    series = product_mean(vx, ls) - product_mean(vout, ls)
+    lin_loss = product_mean(rfin, lin) - product_mean(gin, lin)
+    bank = product_mean(vout, ls) - product_mean(vout, iload)
+    p_sw = product_mean(vd, feed) - product_mean(vx, ls)
+    cs = product_mean(mid, feed) - product_mean(mid, ls) - product_mean(mid, csh)
+    cells = VDD * idc_a - lead - product_mean(vddi, feed) + product_mean(gin, lin)
+    losses = {"loss_lead_mw": lead, "loss_feed_mw": feed_loss, "loss_series_mw": series,
+              "loss_lin_mw": lin_loss, "loss_bank_mw": bank, "loss_cs_mw": cs,
+              "loss_cg_mw": p_sw - cs, "loss_vdd_cells_mw": cells}
+    pdc, pin = VDD * idc_a, product_mean(rfin, i_in)
+    balance = 100 * (pout_w + sum(losses.values()) - pdc - pin) / (pdc + pin)
+    return {k: 1e3 * v for k, v in losses.items()}, balance
+
+
+def test_part_losses_of_known_waveforms(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(pout_w=0.1, idc_a=0.2))
+    fig = measure.measure_pa(str(tmp_path))
+    losses, balance = expected_losses(0.1, 0.2)
+    for name, value in losses.items():
+        assert fig[name] == pytest.approx(value, rel=2e-3, abs=2e-3), name
+    assert fig["balance_pct"] == pytest.approx(balance, abs=0.05)   # linear interpolation: 0.02%
+    # turn-on at w t = TURN_ON: d and mid there
+    vd, mid = LOSS["v(xdut.d)"], LOSS["v(xdut.xsw.mid)"]
+    assert fig["vd_turnon_v"] == pytest.approx(vd[0] + vd[1] * math.sin(TURN_ON + vd[2]),
+                                               abs=2e-3)
+    assert fig["vmid_turnon_v"] == pytest.approx(mid[0] + mid[1] * math.sin(TURN_ON + mid[2]),
+                                                 abs=2e-3)
+
+
+def test_part_losses_follow_the_current_sign(tmp_path):
+    # A reversed feed-coil current must reverse the feed coil's loss, not leave it in place.
+    cols = make_run()
+    cols["i(l.xdut.xlfeed.lcoil)"] = -cols["i(l.xdut.xlfeed.lcoil)"]
+    write_run(tmp_path, "pa.txt", cols)
+    fig = measure.measure_pa(str(tmp_path))
+    assert fig["loss_feed_mw"] == pytest.approx(-expected_losses()[0]["loss_feed_mw"], rel=2e-3)
+
+
+def test_balance_of_a_consistent_network(tmp_path):
+    # Columns that obey Kirchhoff's laws (the series coil carries the load current, 2 ohm of it,
+    # the input coil the source's current): the bank takes nothing, the coil its I^2 R / 2, and
+    # the parts with Pout add up to P_DC + P_in.
+    cols = make_run(pout_w=0.1, idc_a=0.2)
+    t = cols["time"]
+    w = 2 * np.pi * F0
+    env = envelope(t)
+    i_feed = cols["i(l.xdut.xlfeed.lcoil)"]
+    cols["v(xdut.d)"] = cols["v(vddi)"] - 0.3 * i_feed - 0.4 * env * np.cos(w * t - 0.4)
+    i_ls = cols["i(vload)"]
+    cols["i(l.xdut.xls.lcoil)"] = i_ls
+    cols["v(xdut.x)"] = cols["v(rfout)"] + 2.0 * i_ls
+    cols["i(l.xdut.xlin.lcoil)"] = (cols["v(src)"] - cols["v(rfin)"]) / 50
+    write_run(tmp_path, "pa.txt", cols)
+    fig = measure.measure_pa(str(tmp_path))
+    assert fig["loss_bank_mw"] == pytest.approx(0.0, abs=1e-3)
+    assert fig["loss_series_mw"] == pytest.approx(1e3 * 2.0 * 0.1 / 50, rel=2e-3)
+    assert abs(fig["balance_pct"]) < 0.05
+
+
+def test_gate_that_does_not_toggle_fails(tmp_path):
+    cols = make_run()
+    cols["v(xdut.ga)"] = np.zeros_like(cols["time"])
+    write_run(tmp_path, "pa.txt", cols)
+    with pytest.raises(measure.MeasureError, match="crosses .* rising 0 times"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "not once a period")
 
 
 def test_half_power_is_3db_down(tmp_path):
@@ -329,7 +443,9 @@ def test_missing_file(tmp_path):
     assert_failed(*run_cli(tmp_path, "range"), "range_lo.txt: file not found")
 
 
-@pytest.mark.parametrize("column", ["i(vload)", "v(vddi)"])
+@pytest.mark.parametrize("column", ["i(vload)", "v(vddi)", "i(l.xdut.xlfeed.lcoil)",
+                                    "i(l.xdut.xls.lcoil)", "i_csh", "v(xdut.xsw.mid)",
+                                    "v(xdut.ga)"])
 def test_missing_column_pa(tmp_path, column):
     write_run(tmp_path, "pa.txt", make_run(), drop=column)
     with pytest.raises(measure.MeasureError, match=rf"missing column {re.escape(column)}"):
@@ -363,10 +479,19 @@ def test_non_numeric_value(tmp_path):
 
 def test_short_row(tmp_path):
     path = write_run(tmp_path, "pa.txt", make_run())
+    width = len(make_run())
     garble(path, 700, lambda line: " ".join(line.split()[:-1]) + "\n")
-    with pytest.raises(measure.MeasureError, match="line 700 has 7 values"):
+    with pytest.raises(measure.MeasureError, match=f"line 700 has {width - 1} values"):
         measure.measure_pa(str(tmp_path))
-    assert_failed(*run_cli(tmp_path, "pa"), "line 700 has 7 values")
+    assert_failed(*run_cli(tmp_path, "pa"), f"line 700 has {width - 1} values")
+
+
+def test_garbled_loss_column(tmp_path):
+    # the last column (a loss column) garbled on one line
+    path = write_run(tmp_path, "pa.txt", make_run())
+    garble(path, 900, lambda line: " ".join(line.split()[:-1] + ["0.1x"]) + "\n")
+    with pytest.raises(measure.MeasureError, match=r"line 900: '0\.1x' is not a number"):
+        measure.measure_pa(str(tmp_path))
 
 
 def test_non_finite_value_and_backward_time(tmp_path):
