@@ -155,12 +155,14 @@ def mim_side_um(c):
     return math.sqrt(c / MIM_F_PER_UM2) - MIM_DW_UM
 
 
-def periodic_steady_state(net, duty, vdd, points=2048):
+def periodic_steady_state(net, duty, vdd, points=2048, full=False):
     """Periodic steady state of the real network with a switch of on-resistance ron.
 
     net: dict with lfeed, rfeed, cd (total shunt C at d), c0, ls, rls, cout (shunt C at rfout),
     rload, ron. States: feed current, v(d), series-branch current, v(C0), v(rfout).
-    Returns (pout, pdc, v_d waveform)."""
+    The switch is on for the first share `duty` of the period. Returns (pout, pdc, v_d waveform);
+    with full=True a dict that adds the states over one period and the loss of each part
+    (feed coil, series coil, switch) in W."""
     g_on, g_off = 1.0 / net["ron"], 1e-9
 
     def matrices(g):
@@ -178,6 +180,8 @@ def periodic_steady_state(net, duty, vdd, points=2048):
         a[4, 2], a[4, 4] = 1 / net["cout"], -1 / (net["cout"] * net["rload"])
         return a, b * vdd
 
+    if not 0 < duty < 1:
+        raise DesignError(f"on-duty {duty} outside 0 to 1")
     period = 1 / F0
     t_on = duty * period
     steps_on = max(int(round(points * duty)), 1)
@@ -206,11 +210,114 @@ def periodic_steady_state(net, duty, vdd, points=2048):
     fund = 2 * np.fft.rfft(vout)[1] / len(vout)
     pout = abs(fund) ** 2 / (2 * net["rload"])
     pdc = vdd * states[:, 0].mean()
-    return pout, pdc, states[:, 1]
+    if not full:
+        return pout, pdc, states[:, 1]
+    # Losses by part; each state is the value at the start of its step, weighted by its step.
+    weights = np.array([dt_on] * steps_on + [dt_off] * steps_off) / period
+    on = np.array([True] * steps_on + [False] * steps_off)
+    return dict(pout=pout, pdc=pdc, v_d=states[:, 1], states=states,
+                feed=net["rfeed"] * float(np.sum(weights * states[:, 0] ** 2)),
+                series=net["rls"] * float(np.sum(weights * states[:, 2] ** 2)),
+                switch=float(np.sum((weights * states[:, 1] ** 2)[on])) / net["ron"],
+                v_turn_on=float(states[0, 1]), peak=float(states[:, 1].max()))
 
 
-def design(cd_switch, c_wire, ron, duty, vdd, bank_residual, c0, step_target=6.5, k_range=(0.75, 1.2), ron_low=None):
-    """The whole design at the typical corner; returns a dict of values and a text report."""
+def network(s, r_high, k, c_req, c0, ron):
+    """The L-match, coils and bank at R_high for the ideal solution s (at feed ratio k).
+
+    50 ohm with the bank's shunt C looks like r_m - j q r_m; the series coil and C0 add the Class-E
+    excess reactance. The series coil's own R counts in the design R."""
+    r_m = r_high
+    for _ in range(50):
+        q = math.sqrt(Z0 / r_m - 1)
+        x_ls = s.x * r_high + q * r_m + 1 / (OMEGA * c0)
+        r_ls = x_ls / COIL_Q
+        r_m = r_high - r_ls
+    if r_m <= 0:
+        raise DesignError(f"at R = {r_high:.1f} ohm the series coil alone exceeds R")
+    lfeed = k * r_high / OMEGA
+    return dict(lfeed=lfeed, rfeed=OMEGA * lfeed / COIL_Q, cd=c_req, c0=c0, ls=x_ls / OMEGA,
+                rls=r_ls, cout=q / (OMEGA * Z0), rload=Z0, ron=ron), r_m, q
+
+
+def low_range_duty(net_hi, net_lo, duty, vdd, step_target, duty_min=0.05):
+    """On-duty of the low-range network that puts it step_target dB below the high range.
+
+    The step 10 log10(P_high / P_low(D)) is tabled over D from duty_min to the high range's duty
+    in steps of 0.01; the first bracket of the target, from the long duty down, is refined by
+    Brent's method to 1e-5. DesignError when no duty in that span reaches the target."""
+    p_hi = periodic_steady_state(net_hi, duty, vdd)[0]
+
+    def step(d):
+        return 10 * math.log10(p_hi / periodic_steady_state(net_lo, d, vdd)[0]) - step_target
+
+    grid = np.arange(duty, duty_min - 1e-9, -0.01)
+    values = [step(d) for d in grid]
+    for (d1, v1), (d2, v2) in zip(zip(grid, values), zip(grid[1:], values[1:])):
+        if v1 * v2 <= 0:
+            return optimize.brentq(step, d2, d1, xtol=1e-5)
+    raise DesignError(f"no low-range on-duty in {duty_min:.2f} to {duty:.2f} puts the low range "
+                      f"{step_target:.1f} dB down (step {values[0] + step_target:.2f} to "
+                      f"{values[-1] + step_target:.2f} dB)")
+
+
+def r_at_drain(net):
+    """R_high of a network: the L-match's resistance from 50 ohm and the bank, plus the series coil's R."""
+    q = OMEGA * net["cout"] * Z0
+    return Z0 / (1 + q * q) + net["rls"]
+
+
+def trim(net, duty, vdd, drive_w, pout_floor_w, k_range, r_range, c_fixed):
+    """The network near a Class-E start point with the highest PAE in the periodic steady state.
+
+    Free: Lfeed, Ls (each coil keeps Q = 10), the linear C at d and the bank's C. Bounds, as a
+    penalty: the network's Pout at least pout_floor_w, k = X_feed / R_high in k_range, R_high in
+    r_range, the shunt C at d at least 1.15 x c_fixed. Nelder-Mead from the start point. With
+    Q = 10 coils the PAE optimum is not the zero-voltage point: a little less current through the
+    coils and the switch pays more than the turn-on charge costs."""
+    def build(u):
+        lfeed, ls = net["lfeed"] * u[0], net["ls"] * u[1]
+        return dict(net, lfeed=lfeed, rfeed=OMEGA * lfeed / COIL_Q, ls=ls, rls=OMEGA * ls / COIL_Q,
+                    cd=net["cd"] * u[2], cout=net["cout"] * u[3])
+
+    def cost(u):
+        n = build(u)
+        r = r_at_drain(n)
+        k = OMEGA * n["lfeed"] / r
+        pen = max(0.0, k_range[0] - k) + max(0.0, k - k_range[1]) \
+            + max(0.0, r_range[0] - r) / r + max(0.0, r - r_range[1]) / r \
+            + max(0.0, 1.15 * c_fixed - n["cd"]) / c_fixed
+        if pen > 0:
+            return 1.0 + pen
+        pout, pdc, _ = periodic_steady_state(n, duty, vdd)
+        pae = (pout - 1e-3) / (pdc + drive_w)
+        return -pae + max(0.0, 10 * math.log10(pout_floor_w / pout)) * 0.2
+
+    res = optimize.minimize(cost, [1.0, 1.0, 1.0, 1.0], method="Nelder-Mead",
+                            options=dict(xatol=1e-3, fatol=1e-6, maxiter=600))
+    if res.fun >= 0:
+        raise DesignError("no network near the Class-E start point meets the trim's bounds")
+    return build(res.x)
+
+
+def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_range=(0.75, 1.2),
+           ron_low=None, drive_mw=35.0, drive_low_mw=15.0, vdd_low=1.62, r_range=(12.0, 20.0),
+           duty_now=None, pout_floor_dbm=20.2):
+    """The whole design at the typical corner; returns a dict of values for report().
+
+    R_high is chosen over r_range (0.5 ohm steps) for the highest PAE of the network with the
+    switch of ron and the drivers' power drive_mw: (Pout - 1 mW) / (P_DC + drive). At each R the
+    feed ratio k in k_range gives the least coil and switch loss such that the required shunt C
+    holds the switch's drain C and wiring plus 15%. The low range (bank off, leaving the MIM in
+    series with the bank switches' off C bank_coff; switch of ron_low with half the CS off) gets
+    the on-duty that puts it step_target dB down; its PAE is printed with the drivers' low-range
+    power drive_low_mw at vdd_low, where the ideal network's powers scale with vdd^2.
+
+    The Class-E solution is the start point; trim() then moves Lfeed, Ls, the C at d and the bank
+    to the highest PAE of the steady state with the network's Pout at least pout_floor_dbm, and
+    the values written are the trimmed network's."""
+    if not 0 < duty_now < 1 if duty_now is not None else False:
+        raise DesignError(f"present on-duty {duty_now} outside 0 to 1")
     ks = np.exp(np.linspace(math.log(0.7), math.log(40.0), 25))
     sols = sweep(ks, duty)
     fine = sweep(np.linspace(*k_range, 46), duty)
@@ -218,108 +325,123 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_residual, c0, step_target=6.5
     c_fixed = cd_switch + c_wire
 
     def for_r(r_high):
-        """Best k at this R, the network, and its two-range steady states."""
         best = None
         for s in fine:
-            k = s.k
             c_req = s.b / (OMEGA * r_high)
             if c_req < 1.15 * c_fixed:
                 continue
-            # loss budget, per unit of ideal output power: feed coil, series coil, switch
-            lfeed = k * r_high / OMEGA
-            rfeed = OMEGA * lfeed / COIL_Q
+            # loss budget per unit of ideal output power: feed coil and switch
+            rfeed = s.k * r_high / COIL_Q
             loss = (rfeed * s.il_rms2 + ron * s.isw_rms2) / r_high / s.po
             if best is None or loss < best[0]:
-                best = (loss, k, s, c_req)
+                best = (loss, s, c_req)
         if best is None:
-            raise DesignError(f"at R = {r_high:.1f} ohm no k in {k_range} gives a shunt C above 1.15 x {c_fixed*1e12:.2f} pF")
-        _, k, s, c_req = best
-        # L-match: 50 ohm with shunt C_bank looks like r_m - j q r_m; the series coil and C0 add
-        # the Class-E excess reactance. The series coil's own R counts in the design R.
-        r_m = r_high
-        for _ in range(50):
-            q = math.sqrt(Z0 / r_m - 1)
-            x_ls = s.x * r_high + q * r_m + 1 / (OMEGA * c0)
-            r_ls = x_ls / COIL_Q
-            r_m = r_high - r_ls
-        cbank = q / (OMEGA * Z0)
-        ls = x_ls / OMEGA
-        lfeed = k * r_high / OMEGA
-        net = dict(lfeed=lfeed, rfeed=OMEGA * lfeed / COIL_Q, cd=c_req, c0=c0, ls=ls, rls=r_ls,
-                   cout=cbank, rload=Z0, ron=ron)
-        p_hi, pdc_hi, v_hi = periodic_steady_state(net, duty, vdd)
-        p_lo, pdc_lo, v_lo = periodic_steady_state(dict(net, cout=cbank * bank_residual, ron=ron_low or ron), duty, vdd)
-        return dict(r_high=r_high, k=k, sol=s, c_req=c_req, c_sh=c_req - c_fixed, cbank=cbank, ls=ls,
-                    lfeed=lfeed, r_match=r_m, q_match=q, p_hi=p_hi, p_lo=p_lo, pdc_hi=pdc_hi,
-                    pdc_lo=pdc_lo, vpk_hi=float(v_hi.max()), vpk_lo=float(v_lo.max()),
-                    step=10 * math.log10(p_hi / p_lo))
+            raise DesignError(f"R = {r_high:.1f} ohm: no k in {k_range[0]:g} to {k_range[1]:g} "
+                              f"gives a shunt C above 1.15 x {c_fixed * 1e12:.2f} pF")
+        _, s, c_req = best
+        net, r_m, q = network(s, r_high, s.k, c_req, c0, ron)
+        hi = periodic_steady_state(net, duty, vdd, full=True)
+        pae = (hi["pout"] - 1e-3) / (hi["pdc"] + drive_mw * 1e-3)
+        return dict(r_high=r_high, k=s.k, sol=s, c_req=c_req, c_sh=c_req - c_fixed, net=net,
+                    r_match=r_m, q_match=q, hi=hi, pae=pae)
 
     grid, refused = [], []
-    for r in np.linspace(12.0, 16.0, 9):
+    for r in np.arange(r_range[0], r_range[1] + 1e-9, 0.5):
         try:
-            grid.append(for_r(r))
+            grid.append(for_r(float(r)))
         except DesignError as why:
             refused.append(str(why))
     if not grid:
         raise DesignError(refused[0])
-    target = None
-    for lo_, hi_ in zip(grid, grid[1:]):
-        if (lo_["step"] - step_target) * (hi_["step"] - step_target) <= 0:
-            r = optimize.brentq(lambda r: for_r(r)["step"] - step_target, lo_["r_high"], hi_["r_high"], xtol=1e-3)
-            target = for_r(r)
-            break
-    if target is None:
-        # No R_high of the plan's range places the step: take the one nearest the target and say so.
-        target = min(grid, key=lambda g: abs(g["step"] - step_target))
-    target["grid"] = [(g["r_high"], g["k"], g["step"], 10 * math.log10(g["p_hi"] / 1e-3)) for g in grid]
-    target["step_short"] = step_target - target["step"] if abs(target["step"] - step_target) > 0.05 else 0.0
-    target.update(poly=poly, duty=duty, cd_switch=cd_switch, c_wire=c_wire, ron=ron,
-                  c0=c0, vdd=vdd, bank_residual=bank_residual, ron_low=ron_low or ron, step_target=step_target)
-    return target
+    d = dict(max(grid, key=lambda g: g["pae"]))
+    start = d["net"]
+    net = trim(start, duty, vdd, drive_mw * 1e-3, 1e-3 * 10 ** (pout_floor_dbm / 10), k_range,
+               r_range, c_fixed)
+    hi = periodic_steady_state(net, duty, vdd, full=True)
+    d.update(start=start, start_hi=d["hi"], start_r=d["r_high"], hi=hi, net=net,
+             r_high=r_at_drain(net), k=OMEGA * net["lfeed"] / r_at_drain(net),
+             c_req=net["cd"], c_sh=net["cd"] - c_fixed, pout_floor_dbm=pout_floor_dbm,
+             pae=(hi["pout"] - 1e-3) / (hi["pdc"] + drive_mw * 1e-3))
+    cbank = net["cout"]
+    residual = bank_coff / (bank_coff + cbank)
+    net_lo = dict(net, cout=cbank * residual, ron=ron_low or ron)
+    duty_lo = low_range_duty(net, net_lo, duty, vdd, step_target)
+    lo = periodic_steady_state(net_lo, duty_lo, vdd, full=True)
+    scale = (vdd_low / vdd) ** 2
+    d.update(grid=grid, refused=refused, poly=poly, duty=duty, cd_switch=cd_switch, c_wire=c_wire,
+             ron=ron, c0=c0, vdd=vdd, bank_coff=bank_coff, residual=residual, ron_low=ron_low or ron,
+             step_target=step_target, duty_lo=duty_lo, lo=lo, drive_mw=drive_mw,
+             drive_low_mw=drive_low_mw, vdd_low=vdd_low,
+             step=10 * math.log10(d["hi"]["pout"] / lo["pout"]),
+             pae_lo=(lo["pout"] - 1e-3) / (lo["pdc"] + drive_mw * 1e-3 / 2),
+             pae_lo_low_vdd=(lo["pout"] * scale - 1e-3) / (lo["pdc"] * scale + drive_low_mw * 1e-3),
+             cbank=cbank, ls=net["ls"], lfeed=net["lfeed"])
+    if duty_now is not None:
+        d["now"] = (duty_now, periodic_steady_state(net, duty_now, vdd, full=True))
+    return d
+
+
+def _dbm(p):
+    return 10 * math.log10(p / 1e-3)
 
 
 def report(d):
-    s = d["sol"]
+    s, hi, lo = d["sol"], d["hi"], d["lo"]
     lines = [
         f"Class-E, finite DC feed, on-duty {d['duty']:.3f}; fits in ln k over k = 0.7 to 40:",
         "  B R    = " + " ".join(f"{c:+.5f}" for c in d["poly"]["b"]),
         "  X / R  = " + " ".join(f"{c:+.5f}" for c in d["poly"]["x"]),
         "  Po R / VDD^2 = " + " ".join(f"{c:+.5f}" for c in d["poly"]["po"]),
-        f"chosen k = X_feed / R = {d['k']:.3f}: B R = {s.b:.4f}, X / R = {s.x:.4f}, "
-        f"Po R / VDD^2 = {s.po:.4f}, ideal drain peak = {s.peak:.3f} VDD, switch peak current = {s.isw_peak:.3f} VDD/R",
-        f"R_high = {d['r_high']:.2f} ohm (L-match {d['r_match']:.2f} ohm plus the series coil's "
-        f"{d['r_high'] - d['r_match']:.2f} ohm), match Q = {d['q_match']:.3f}",
+        "R_high grid (network with the switch of %.2f ohm, drivers %.1f mW): ohm, k, dBm, PAE %%:"
+        % (d["ron"], d["drive_mw"]),
+        "  " + "; ".join(f"{g['r_high']:.1f}, {g['k']:.2f}, {_dbm(g['hi']['pout']):.2f}, "
+                         f"{100 * g['pae']:.1f}" for g in d["grid"]),
+    ]
+    if d["refused"]:
+        lines.append(f"  refused: {d['refused'][0]}" + (f" (and {len(d['refused']) - 1} more R)"
+                                                        if len(d["refused"]) > 1 else ""))
+    st = d["start"]
+    lines += [
+        f"Class-E start point: R_high = {d['start_r']:.2f} ohm (L-match {d['r_match']:.2f} ohm plus the "
+        f"series coil's {d['start_r'] - d['r_match']:.2f} ohm), match Q = {d['q_match']:.3f}, "
+        f"k = {s.k:.3f}: B R = {s.b:.4f}, X / R = {s.x:.4f}, Po R / VDD^2 = {s.po:.4f}, "
+        f"ideal drain peak = {s.peak:.3f} VDD, switch peak current = {s.isw_peak:.3f} VDD/R",
+        f"  Lfeed {st['lfeed']*1e9:.3f} nH, Ls {st['ls']*1e9:.3f} nH, C at d {st['cd']*1e12:.3f} pF, "
+        f"C_bank {st['cout']*1e12:.3f} pF: {_dbm(d['start_hi']['pout']):.2f} dBm, PAE "
+        f"{100*(d['start_hi']['pout']-1e-3)/(d['start_hi']['pdc']+d['drive_mw']*1e-3):.1f}%, "
+        f"d at turn-on {d['start_hi']['v_turn_on']:.2f} V",
+        f"trimmed for the highest PAE (network Pout at least {d['pout_floor_dbm']:.1f} dBm, k and "
+        f"R_high in their ranges): R_high = {d['r_high']:.2f} ohm, k = X_feed / R = {d['k']:.3f}",
         f"shunt C at d: {d['c_req']*1e12:.3f} pF = switch {d['cd_switch']*1e12:.3f} + wiring "
         f"{d['c_wire']*1e12:.3f} + linear MIM C_sh {d['c_sh']*1e12:.3f} pF "
         f"({(d['c_req']/(d['cd_switch']+d['c_wire'])-1)*100:.0f}% over the fixed C)",
         f"Lfeed = {d['lfeed']*1e9:.3f} nH, Ls = {d['ls']*1e9:.3f} nH, C0 = {d['c0']*1e12:.2f} pF, "
         f"C_bank = {d['cbank']*1e12:.3f} pF",
         f"square cap_mim_m3_1 sides (typical): C_sh {mim_side_um(d['c_sh']):.1f} um, C0 {mim_side_um(d['c0']):.1f} um "
-        f"(or 4 x {mim_side_um(d['c0'] / 4):.1f} um), C_bank {mim_side_um(d['cbank']):.1f} um (or 4 x {mim_side_um(d['cbank'] / 4):.1f} um)",
-        "loss budget at VDD = %.2f V (ideal switch of %.2f ohm, coils Q = %g, same R at DC):"
-        % (d["vdd"], d["ron"], COIL_Q),
+        f"(or 4 x {mim_side_um(d['c0'] / 4):.1f} um), C_bank {mim_side_um(d['cbank']):.1f} um "
+        f"(or 4 x {mim_side_um(d['cbank'] / 4):.1f} um)",
+        f"high range, VDD = {d['vdd']:.2f} V (switch {d['ron']:.2f} ohm, coils Q = {COIL_Q:g}, same R at DC): "
+        f"{_dbm(hi['pout']):.2f} dBm from {hi['pdc']*1e3:.0f} mW, drain efficiency {100*hi['pout']/hi['pdc']:.1f}%, "
+        f"PAE {100*d['pae']:.1f}% with the drivers, drain peak {hi['peak']:.2f} V",
+        f"  losses: feed coil {hi['feed']*1e3:.1f} mW, series coil {hi['series']*1e3:.1f} mW, "
+        f"switch {hi['switch']*1e3:.1f} mW, drivers {d['drive_mw']:.1f} mW; d at turn-on {hi['v_turn_on']:.2f} V",
     ]
-    rfeed = OMEGA * d["lfeed"] / COIL_Q
-    r = d["r_high"]
-    scale = d["vdd"] ** 2 / r  # watts per normalised unit
-    p_ideal = s.po * scale
-    feed_loss = rfeed * s.il_rms2 * scale / r
-    sw_loss = d["ron"] * s.isw_rms2 * scale / r
-    ls_loss = p_ideal * (r - d["r_match"]) / r
+    if "now" in d:
+        duty_now, now = d["now"]
+        lines.append(f"  the same network at the drive's present on-duty {duty_now:.3f}: "
+                     f"{_dbm(now['pout']):.2f} dBm from {now['pdc']*1e3:.0f} mW, drain efficiency "
+                     f"{100*now['pout']/now['pdc']:.1f}%, d at turn-on {now['v_turn_on']:.2f} V, "
+                     f"switch loss {now['switch']*1e3:.1f} mW (with the turn-on charge), drain peak {now['peak']:.2f} V")
     lines += [
-        f"  ideal Po {p_ideal*1e3:.1f} mW; feed coil {feed_loss*1e3:.1f} mW; switch {sw_loss*1e3:.1f} mW; "
-        f"series coil {ls_loss*1e3:.1f} mW (first-order estimates)",
-        f"  network with the ideal switch: high range {10*math.log10(d['p_hi']/1e-3):.2f} dBm from "
-        f"{d['pdc_hi']*1e3:.0f} mW, drain peak {d['vpk_hi']:.2f} V",
-        f"  low range (bank at {d['bank_residual']*100:.0f}% residual C): {10*math.log10(d['p_lo']/1e-3):.2f} dBm "
-        f"from {d['pdc_lo']*1e3:.0f} mW, drain peak {d['vpk_lo']:.2f} V; step {d['step']:.2f} dB "
-        f"(switch {d['ron_low']:.2f} ohm with half the CS off)",
+        f"low range: bank off ({d['bank_coff']*1e12:.2f} pF of off switch C in series with the MIM: "
+        f"{100*d['residual']:.0f}% residual), switch {d['ron_low']:.2f} ohm (half the CS), "
+        f"on-duty {d['duty_lo']:.3f} for {d['step']:.2f} dB down (target {d['step_target']:.1f} dB)",
+        f"  {_dbm(lo['pout']):.2f} dBm from {lo['pdc']*1e3:.0f} mW, drain efficiency "
+        f"{100*lo['pout']/lo['pdc']:.1f}%, drain peak {lo['peak']:.2f} V, d at turn-on {lo['v_turn_on']:.2f} V",
+        f"  PAE {100*d['pae_lo']:.1f}% at {d['vdd']:.2f} V with half the drivers' high-range power; "
+        f"{100*d['pae_lo_low_vdd']:.1f}% at {d['vdd_low']:.2f} V with the drivers' low-range "
+        f"{d['drive_low_mw']:.1f} mW",
     ]
-    lines.append("  R_high grid (ohm, k, step dB, high-range dBm): " + "; ".join(
-        f"{r:.1f}, {k:.2f}, {st:.2f}, {p:.2f}" for r, k, st, p in d.get("grid", [])))
-    if d["step_short"]:
-        lines.append(f"  NOT MET: no R_high in 12 to 16 ohm places the low range {d['step_target']:.1f} dB down; "
-                     f"the nearest is {d['step']:.2f} dB at {d['r_high']:.2f} ohm")
     return "\n".join(lines)
 
 
@@ -328,15 +450,18 @@ def values_file(d, command):
         "* Radlet Class-E load network values.",
         "* Generated by radlet/classe.py; do not edit. Made with:",
         f"*   {command}",
-        f"* k = X_feed / R = {d['k']:.4f}, R_high = {d['r_high']:.3f} ohm, on-duty {d['duty']:.3f}",
+        f"* k = X_feed / R = {d['k']:.4f}, R_high = {d['r_high']:.3f} ohm, on-duty {d['duty']:.3f}"
+        f" (the Class-E start point trimmed for PAE)",
         f"* shunt C at d {d['c_req']*1e12:.4f} pF, of which the linear MIM C_sh {d['c_sh']*1e12:.4f} pF",
         f"* C_bank (high range, at rfout) {d['cbank']*1e12:.4f} pF",
-        f"* low range with the ideal switch: {d['step']:.2f} dB down (target {d['step_target']:.1f} dB)",
+        f"* low range with the ideal switch: on-duty {d['duty_lo']:.4f} for {d['step']:.2f} dB down "
+        f"(target {d['step_target']:.1f} dB)",
         f".param lfeed = {d['lfeed']:.4e}",
         f".param ls = {d['ls']:.4e}",
         f".param c0_design = {d['c0']:.4e}",
         f".param csh_design = {d['c_sh']:.4e}",
         f".param cbank_design = {d['cbank']:.4e}",
+        f".param duty_low_design = {d['duty_lo']:.4f}",
         "",
     ])
 
@@ -345,17 +470,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m radlet.classe",
         description="Finite-feed Class-E design of the Radlet load network.",
-        usage="python3 -m radlet.classe [--k K] [--duty D] [--cd F] [--cwire F] [--ron OHM] "
-              "[--residual FRACTION] [--c0 F] [--vdd V] [--write FILE]")
+        usage="python3 -m radlet.classe [--k K] [--duty D] [--duty-now D] [--cd F] [--cwire F] "
+              "[--ron OHM] [--ron-low OHM] [--bank-coff F] [--c0 F] [--drive-mw MW] "
+              "[--drive-low-mw MW] [--pout-floor-dbm DBM] [--vdd V] [--vdd-low V] [--write FILE]")
     parser.add_argument("--k", help="solve at this feed ratio only and print B R, X / R, Po R / VDD^2, peak")
     parser.add_argument("--duty", type=float, default=0.45, help="on-duty of the switch (0.45)")
+    parser.add_argument("--duty-now", type=float, default=None,
+                        help="the drive's present on-duty: print the network's figures there too")
     parser.add_argument("--cd", type=float, default=2.2e-12, help="switch drain C from its block simulation (F)")
     parser.add_argument("--cwire", type=float, default=0.1e-12, help="wiring C at d (F)")
     parser.add_argument("--ron", type=float, default=0.8, help="switch stack on-resistance (ohm)")
     parser.add_argument("--ron-low", type=float, default=None, help="switch stack on-resistance with half the CS off (ohm)")
-    parser.add_argument("--residual", type=float, default=0.25, help="bank C left with its switches off (fraction)")
-    parser.add_argument("--c0", type=float, default=8e-12, help="series C0 (F)")
+    parser.add_argument("--bank-coff", type=float, default=2.8e-12,
+                        help="off-state C of the bank's switches, in series with its MIM in the low range (F)")
+    parser.add_argument("--c0", type=float, default=20e-12, help="series C0 (F), at least 20 pF")
+    parser.add_argument("--drive-mw", type=float, default=35.0, help="drivers' power, high range (mW)")
+    parser.add_argument("--drive-low-mw", type=float, default=15.0,
+                        help="drivers' power, low range, at --vdd-low (mW)")
+    parser.add_argument("--pout-floor-dbm", type=float, default=20.2,
+                        help="least output power of the trimmed network with the ideal switch (dBm)")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--vdd-low", type=float, default=1.62, help="supply of the low-range PAE figure (V)")
     parser.add_argument("--write", help="write the .param file here")
     try:
         args = parser.parse_args(argv)
@@ -367,7 +502,12 @@ def main(argv=None):
             print(f"k = {s.k:g}, duty = {s.duty:g}: B R = {s.b:.5f}, X / R = {s.x:.5f}, "
                   f"Po R / VDD^2 = {s.po:.5f}, drain peak = {s.peak:.4f} VDD")
             return 0
-        d = design(args.cd, args.cwire, args.ron, args.duty, args.vdd, args.residual, args.c0, ron_low=args.ron_low)
+        if args.c0 < 20e-12:
+            raise DesignError(f"C0 of {args.c0 * 1e12:.2f} pF is under the 20 pF budget")
+        d = design(args.cd, args.cwire, args.ron, args.duty, args.vdd, args.bank_coff, args.c0,
+                   ron_low=args.ron_low, drive_mw=args.drive_mw, drive_low_mw=args.drive_low_mw,
+                   vdd_low=args.vdd_low, duty_now=args.duty_now,
+                   pout_floor_dbm=args.pout_floor_dbm)
     except DesignError as error:
         print(f"classe: {error}", file=sys.stderr)
         return 1

@@ -129,3 +129,67 @@ def test_mim_side_of_a_known_capacitor():
     # cap_mim_m3_1 at typical: C = 2 fF/um2 x (w + 0.15)(l + 0.15); a 31.5 um square is 2.003 pF
     assert classe.mim_side_um(2.003445e-12) == pytest.approx(31.5, abs=0.01)
     assert classe.mim_side_um(2 * 2.003445e-12) > 31.5 * 1.4
+
+
+def _integrated_pout(net, duty, vdd, periods=150, average=20):
+    """Output power of the switched network found independently of the script's solver: the same
+    circuit equations integrated in time (scipy's Radau) from rest, interval by interval, over
+    `periods` carrier periods, with the fundamental taken at 256 uniform points a period over the
+    last `average` of them."""
+    from scipy import integrate
+    import numpy as np
+    w = classe.OMEGA
+    T = 1 / classe.F0
+
+    def rhs(g):
+        def f(t, y):
+            i_f, v_d, i_s, v_c0, v_o = y
+            return [(vdd - net["rfeed"] * i_f - v_d) / net["lfeed"],
+                    (i_f - g * v_d - i_s) / net["cd"],
+                    (v_d - v_c0 - net["rls"] * i_s - v_o) / net["ls"],
+                    i_s / net["c0"],
+                    (i_s - v_o / net["rload"]) / net["cout"]]
+        return f
+
+    on, off = rhs(1 / net["ron"]), rhs(1e-9)
+    y = np.zeros(5)
+    times, vout = [], []
+    for n in range(periods):
+        grid = n * T + np.arange(256) * T / 256
+        for f, t0, t1 in ((on, n * T, (n + duty) * T), (off, (n + duty) * T, (n + 1) * T)):
+            sol = integrate.solve_ivp(f, (t0, t1), y, method="Radau", rtol=1e-8, atol=1e-11,
+                                      dense_output=True)
+            y = sol.y[:, -1]
+            if n >= periods - average:
+                tt = grid[(grid >= t0) & (grid < t1)]
+                times.append(tt)
+                vout.append(sol.sol(tt)[4])
+    t, v = np.concatenate(times), np.concatenate(vout)
+    phasor = 2 * np.mean(v * np.exp(-1j * w * t))
+    return abs(phasor) ** 2 / (2 * net["rload"])
+
+
+def test_low_range_duty_against_time_integration():
+    # A small network with known values; the script finds the low range's on-duty for a 6.5 dB
+    # step. Integrating the same circuit in time at that duty, and at the high range's, must give
+    # the 6.5 dB within 0.1 dB; a duty 0.03 shorter must give a visibly different step.
+    w = classe.OMEGA
+    hi = dict(lfeed=0.83e-9, rfeed=w * 0.83e-9 / 10, cd=4.0e-12, c0=20e-12, ls=1.67e-9,
+              rls=w * 1.67e-9 / 10, cout=2.1e-12, rload=50.0, ron=1.1)
+    lo = dict(hi, cout=0.57 * 2.1e-12, ron=1.55)
+    duty = classe.low_range_duty(hi, lo, 0.45, 1.8, 6.5)
+    assert 0.1 < duty < 0.3
+    step = 10 * math.log10(_integrated_pout(hi, 0.45, 1.8) / _integrated_pout(lo, duty, 1.8))
+    assert step == pytest.approx(6.5, abs=0.1)
+    shorter = 10 * math.log10(_integrated_pout(hi, 0.45, 1.8) / _integrated_pout(lo, duty - 0.03, 1.8))
+    assert abs(shorter - 6.5) > 0.5
+
+
+def test_low_range_duty_out_of_reach_fails():
+    # With the bank's C fully kept and the same switch, shortening the duty alone cannot reach a
+    # 30 dB step from 0.45 down to 0.05: a clear error, not a duty.
+    w = classe.OMEGA
+    hi = dict(lfeed=0.83e-9, rfeed=w * 0.83e-9 / 10, cd=4.0e-12, c0=20e-12, ls=1.67e-9,
+              rls=w * 1.67e-9 / 10, cout=2.1e-12, rload=50.0, ron=1.1)
+    with pytest.raises(classe.DesignError, match="no low-range on-duty"):
+        classe.low_range_duty(hi, dict(hi), 0.45, 1.8, 30.0)
