@@ -102,3 +102,52 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     measurement prints plain decimals.
 23. ngspice's three-argument `min()` stops the deck with "bad node type"; the range source nests
     two-argument ones.
+
+## Output network, second cut
+
+24. **The switch, not the coils, took most of the power (pa bench with the loss figures, tt, first
+    cut).** Of 338 mW from the supply: Pout 96.5 mW, switch stack 113 mW (CS 47, CG 66), feed
+    coil 49 mW, drivers, bias and decap on vdd 41 mW, series coil 31 mW, bank 3.9 mW, supply lead
+    3.5 mW. The drain fell to 1.17 V and mid sat at 1.39 V when the CS turned on (ga at vdd/2).
+    C0 raised from 8 to 20 pF (less series coil): 28.84% (block run).
+25. **The Class-E (zero-voltage) network was not the PAE optimum with Q = 10 coils.** The design
+    script's Class-E point at 45% (k 0.75, R_high 14.5 ohm) gave 28.84% with the present drive
+    and, with an ideal 45% gate drive of 35 ps edges in its place (an ngspice run of the pa deck
+    outside the project, the drivers' 41 mW counted), about 28.2%, still turning on at 1.34 V.
+    Hand trims at tt (Lfeed, Ls, C_sh, bank, ngspice runs outside the project) showed that less
+    current through coils and switch pays more than the turn-on charge costs. Fix: the script
+    now trims its Class-E start point for the highest PAE of its own steady state (network Pout
+    at least 20.2 dBm, k and R_high in range): R_high 16.7 ohm, Lfeed 0.83 nH, Ls 1.67 nH,
+    C_bank 2.11 pF, C_sh 0.52 pF. pa, tt: 32.05%, 20.03 dBm, 311 mW; ff_hot: 30.26%, 20.63 dBm,
+    drain peak 5.49 V (range bench); both block runs.
+26. **No zero-voltage turn-on at any on-duty (open).** With the trimmed network the drain's
+    valley before turn-on is about 1.6 V: with an ideal gate drive (runs outside the project)
+    d at turn-on is 1.63 V at 45% and 50% duty, 1.86 V at 40%, 1.97 V at 55%; PAE (drivers'
+    41 mW counted) 31.7% at 45%, 32.6% at 50%, 32.3% at 55%; 20-80% edges of 20, 35 and 50 ps
+    at 45% give 32.2, 31.7 and 31.1%. mid sits at 1.4 V at turn-on whatever the network does
+    (the CG's source follows vcg). The 0.3 V turn-on budget is not met.
+27. **The ideal switch's low-range duty is too short for the transistor switch (open).** The
+    script puts the low range 6.5 dB down at 18.7% on-duty. In the pa deck with the bank off,
+    gb low and an ideal 35 ps drive on ga (runs outside the project, vcg still rising 0.2 to
+    0.35 dB in 30 ns): 18.7% gives about 8.0 dB, 22% 6.9 dB, 25% 6.0 dB, at 20 to 25% drain
+    efficiency against the script's 44%: at 20% duty a 35 ps edge leaves the switch fully on
+    for only about half the pulse. The low range's PAE is near its 18% row there.
+28. **The slow corners do not settle (pa bench, ss_cold and ss_hot, open; the cascode bias).**
+    ss_cold: Pout +1.11 dB and P_DC +12.1% over 30 ns; ss_hot: +0.34 dB and +2.9%. ss_hot's last
+    window, unsettled: 14.7 dBm, PAE 17.8%, of 160 mW the CG takes 63.7 mW and the CS 15.0 mW:
+    the CG, with vcg still low, limits the current.
+
+## Measurement of the losses
+
+29. **ngspice's .probe reaches only the deck's own top-level instances.** `.probe p(xo.xi)` on a
+    nested instance stops with "Could not find the instance line" (ngspice-45, a two-level test
+    deck), so the supply pins of the cells inside radlet_pa cannot be measured from the bench,
+    and device currents inside a drawn cell change names after extraction. The pa bench's loss
+    figures use the three coils' branch currents, C_sh's MIM current and the labelled nodes d, x,
+    mid, gin; what the drivers, the bias, the decap and the bank's hold resistors take from vdd
+    is one figure (loss_vdd_cells_mw). Splitting it needs a current sense at each cell's supply
+    pin in the top level.
+30. **The balance is exact by construction.** Each figure is the power at a part's ports, and
+    the parts tile the circuit, so their sum with Pout equals P_DC + P_in (Tellegen's theorem);
+    what the balance shows is the energy stored in the window's reactances and the load's
+    harmonics (-0.35% at tt, -0.67% at ff_hot). It catches a part left out or a sign reversed.
