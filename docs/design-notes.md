@@ -126,12 +126,15 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     41 mW counted) 31.7% at 45%, 32.6% at 50%, 32.3% at 55%; 20-80% edges of 20, 35 and 50 ps
     at 45% give 32.2, 31.7 and 31.1%. mid sits at 1.4 V at turn-on whatever the network does
     (the CG's source follows vcg). The 0.3 V turn-on budget is not met.
-27. **The ideal switch's low-range duty is too short for the transistor switch (open).** The
-    script puts the low range 6.5 dB down at 18.7% on-duty. In the pa deck with the bank off,
-    gb low and an ideal 35 ps drive on ga (runs outside the project, vcg still rising 0.2 to
-    0.35 dB in 30 ns): 18.7% gives about 8.0 dB, 22% 6.9 dB, 25% 6.0 dB, at 20 to 25% drain
-    efficiency against the script's 44%: at 20% duty a 35 ps edge leaves the switch fully on
-    for only about half the pulse. The low range's PAE is near its 18% row there.
+27. **The low range's duty holds on the transistor switch, its efficiency does not (open).** The
+    script puts the low range 6.5 dB down at 18.7% on-duty (ideal switch: 44% drain efficiency).
+    In the pa deck with the bank off, gb low, an ideal 35 ps drive on ga and vcg held at 2.36 V
+    (runs outside the project): 18.7% gives 6.9 dB, 22% 6.0 dB, 25% 5.4 dB, so about 19.5% places
+    6.5 dB; drain efficiency is only 22 to 26%: d is at 1.6 V and mid at 1.4 V at each turn-on,
+    and that charge is the same each period in both ranges while the output is 7 dB lower (CS
+    figure 35 mW of 88 mW at 18.7%). With the drivers' 20 mW the low range's PAE is about 17%
+    at tt, under its 18% row. With the present bias, vcg sags to 2.06 to 2.19 V in the low range
+    and the steps grow by about 1 dB (runs outside the project, not settled).
 28. **The slow corners do not settle (pa bench, ss_cold and ss_hot, open; the cascode bias).**
     ss_cold: Pout +1.11 dB and P_DC +12.1% over 30 ns; ss_hot: +0.34 dB and +2.9%. ss_hot's last
     window, unsettled: 14.7 dBm, PAE 17.8%, of 160 mW the CG takes 63.7 mW and the CS 15.0 mW:
