@@ -125,7 +125,12 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     d at turn-on is 1.63 V at 45% and 50% duty, 1.86 V at 40%, 1.97 V at 55%; PAE (drivers'
     41 mW counted) 31.7% at 45%, 32.6% at 50%, 32.3% at 55%; 20-80% edges of 20, 35 and 50 ps
     at 45% give 32.2, 31.7 and 31.1%. mid sits at 1.4 V at turn-on whatever the network does
-    (the CG's source follows vcg). The 0.3 V turn-on budget is not met.
+    (the CG's source follows vcg). With vcg held at 2.0, 2.2, 2.36 and 2.6 V (45% ideal drive),
+    d at turn-on is 1.47, 1.46, 1.50 and 1.64 V and mid 1.07, 1.23, 1.36 and 1.56 V; no C_sh, or
+    Ls 10% longer, or Lfeed 20% shorter bring d to 1.28 to 1.48 V and each costs 0.7 to 2.3
+    points of PAE. The valley is the switch's: below about 1.7 V the CG's gate-channel C (about
+    1.15 fF/um) joins d to mid, and the linear-C Class-E solution does not swing that C to zero.
+    The 0.3 V turn-on budget is not met.
 27. **The low range's duty holds on the transistor switch, its efficiency does not (open).** The
     script puts the low range 6.5 dB down at 18.7% on-duty (ideal switch: 44% drain efficiency).
     In the pa deck with the bank off, gb low, an ideal 35 ps drive on ga and vcg held at 2.36 V
