@@ -23,12 +23,16 @@ and the quadrature part of the fundamental gives the excess reactance X. Output 
 Po R / VDD^2 = I^2 / 2. As k grows without bound at D = 0.5 these tend to B R = 0.1836,
 X / R = 1.1525, Po R / VDD^2 = 0.5768 (the infinite-feed limits).
 
-The script fits B R, X / R and Po R / VDD^2 as polynomials in ln k, picks k for least coil and
-switch loss such that the shunt C the design needs holds the switch's own drain C plus wiring plus
-15% for extraction (the rest is a linear MIM), then places R_high, the L-match and the range bank so
-that the low range, with the bank's off-state residual C, sits 6.5 dB below the high range (found by
-a periodic steady state of the real network with an ideal switch). It writes
-cells/classe_values.spice.
+The script fits B R, X / R and Po R / VDD^2 as polynomials in ln k. For each R_high in 12 to 20 ohm
+it picks k in 0.75 to 1.2 for least coil and switch loss such that the shunt C the design needs
+holds the switch's own drain C plus wiring plus 15% for extraction (the rest is a linear MIM), and
+builds the L-match, series coil (C0 at least 20 pF) and bank; the R_high with the highest PAE of
+the real network's periodic steady state (ideal switch of the given on-resistance, Q = 10 coils,
+the drivers' power added) is the Class-E start point. That start point is then trimmed (Lfeed, Ls,
+C at d, bank) for the highest PAE of the same steady state with a floor on output power. The low
+range (bank off, leaving its MIM in series with the off switches' C; half the CS off) gets the
+on-duty that puts it 6.5 dB below the high range, and its drain efficiency and PAE (drivers at
+1.62 V) are printed. It writes cells/classe_values.spice.
 """
 
 import argparse
