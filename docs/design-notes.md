@@ -153,8 +153,12 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     and device currents inside a drawn cell change names after extraction. The pa bench's loss
     figures use the three coils' branch currents, C_sh's MIM current and the labelled nodes d, x,
     mid, gin; what the drivers, the bias, the decap and the bank's hold resistors take from vdd
-    is one figure (loss_vdd_cells_mw). Splitting it needs a current sense at each cell's supply
-    pin in the top level.
+    is one figure (loss_vdd_cells_mw). Splitting it needs the leaf cells as the deck's own
+    instances: the pa deck with radlet_pa's instance lines at its top level and `.probe p(x...)`
+    on each (an ngspice run outside the project, tt, same P_DC of 310.92 mW) gives drivers
+    38.3 mW (buffer 0.8, chain 11.7, last stage 25.8), bias 3.7 mW, bank 4.0 mW, decap 0.02 mW,
+    switch 95.9 mW at all its ports (98.1 mW enter it and the bias sample at d), and the coils
+    within 0.01 mW of the bench's figures; 40.8 mW on vdd in the bench's figure.
 30. **The balance is exact by construction.** Each figure is the power at a part's ports, and
     the parts tile the circuit, so their sum with Pout equals P_DC + P_in (Tellegen's theorem);
     what the balance shows is the energy stored in the window's reactances and the load's
