@@ -1,7 +1,8 @@
 # Radlet: 2.4 GHz Class-E power amplifier hard IP on SKY130.
 #   make run    set-up, the design script, and the pa bench at the typical corner
 #   make test   set-up, the unit tests, the whole sign-off on each configuration, the pending list
-# Tools the project needs on PATH: python3, ngspice, signoff.
+#   make layout the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout/
+# Tools the project needs on PATH: python3, ngspice, signoff; magic for the layouts ($PDK_ROOT set).
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -12,7 +13,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # switch C in series with 2.5 pF of MIM: 53%) and C0.
 CLASSE_ARGS := --duty 0.45 --cd 2.9e-12 --cwire 0.55e-12 --ron 1.1 --ron-low 1.55 --residual 0.53 --c0 8e-12
 
-.PHONY: setup tools run design test unit signoff pending sweeps clean
+.PHONY: setup tools run design test unit signoff pending sweeps clean layout
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,7 +32,22 @@ run: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := radlet_drv_last radlet_sw radlet_capbank
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "radlet: $(MAGIC) is not on PATH; it is needed" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "radlet: $(MAGICRC) not found (PDK_ROOT)" >&2; exit 1; }
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "radlet: $< wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
+
+signoff: setup layout
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
 pending:
