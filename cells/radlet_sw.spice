@@ -21,6 +21,5 @@ xcg d vcg mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6000 nf=600
 * 0.2 mW). After the drive stops, the CG's subthreshold current would otherwise lift mid toward
 * vcg minus a threshold, over the CS's 2.0 V limit at ff_hot.
 xrbl mid vss vss sky130_fd_pr__res_high_po w=0.35 l=19.5
-* estimated wire load: mid strap between the CS halves and the CG source
-cw_mid mid vss 20f
+* mid's wiring is drawn (layout/radlet_sw.tcl): its capacitance comes from the extracted layout.
 .ends radlet_sw
