@@ -1,0 +1,253 @@
+# radlet_capbank: the range bank at rfout, drawn from the kit's device generators.
+# Two halves mirrored about x = 0: half 1 (left, node n1) and half 2 (right, node n2). Each half:
+# the g5v0d10v5 switch in rows over the vss strap, metal 3 stripes up from the rows (n1: to the
+# MIMs' bottom plate; vss: down to the vss strap), two MIMs above, their top plates on the rfout
+# strap (metal 4) across the top; the hold resistor from the vdd line to the MIMs' bottom plate.
+# Centre column: the lo pull-down (four res_high_po segments in series), the gbank inverter, and the gbank
+# line out to each half's gate strap.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#        layout/radlet_capbank.tcl      (from the project's root; writes build/layout/)
+
+# ---- sizes (cells/radlet_capbank.spice; the circuit's sizes, not the layout's) ----
+# The MIMs are the network's (they may be resized with the design script): every position
+# below follows MIM_W and MIM_L.
+set MIM_W    17.6   ;# bank MIM, 4 x 17.6 x 17.6 um (about 0.63 pF each)
+set MIM_L    17.6
+set FW       10.0   ;# switch finger width (the schematic's ad/as/pd/ps assume 10 um)
+set L_SW     0.5
+set NF_ROW   70     ;# switch fingers a row
+set N_ROW    5      ;# rows a half: 5 x 70 x 10 um = 3500 um
+set RH_L     5.5    ;# hold resistor (res_high_po, w 0.35), about 5 kohm
+set RPD_SEG  50.0   ;# lo pull-down: four segments of 50 um (200 um, about 180 kohm)
+set RPD_N    4
+set RPD_DX   2.5    ;# pull-down segments' pitch (their tap rings 0.85 um apart)
+set WP 24; set NFP 4 ;# gbank inverter pfet: 24 um in 4 fingers of 6 um
+set WN 8;  set NFN 2 ;# nfet: 8 um in 2 fingers of 4 um
+# ---- layout choices ----
+set P_SW     0.79   ;# contacted finger pitch of nfet_g5v0d10v5 at L 0.5
+set P_LV     0.48   ;# the same for the thin-oxide devices at L 0.15
+set ROW_DY   11.93  ;# switch rows: neighbouring tap rings drawn on one another
+set XH       40.0   ;# centre of each half
+set BAR_IN   0.5    ;# source and drain metal 2 straps: 0.5 to 4.4 um off the row's centre
+set BAR_OUT  4.4
+# Currents: rfout swings about 3.2 V peak on 2.5 pF at 2.4 GHz, about 0.12 A peak, 85 mA rms,
+# half of it in each half. n1 (n2) and vss run on 9 metal 3 stripes of 2 um a half (18 um of
+# metal 3: 0.27 A rms at the kit's 14.9 mA/um, Tj 90 C); the vss strap is 6 um of metal 3 and
+# metal 4 (0.18 A rms). The MIMs' top plates join on 4 um of metal 4 (60 mA rms).
+set ST_W     2.0
+set ST_P     5.6
+set VSS_H    6.0
+set RF_H     4.0
+
+set out build/layout
+file mkdir $out
+
+# ---- helpers: paint in um; vias with their metals grown around ----
+proc f {v} { return [format %.3f $v] }
+proc r {layer x1 y1 x2 y2} {
+    box [f [expr {min($x1,$x2)}]]um [f [expr {min($y1,$y2)}]]um \
+        [f [expr {max($x1,$x2)}]]um [f [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc via {kind x1 y1 x2 y2} {
+    set lo [dict get {v1 m1 v2 m2 v3 m3} $kind]
+    set hi [dict get {v1 m2 v2 m3 v3 m4} $kind]
+    set cut [dict get {v1 via1 v2 via2 v3 via3} $kind]
+    set g [dict get {v1 0.06 v2 0.07 v3 0.07} $kind]
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    r $lo [expr {$xa-$g}] [expr {$ya-$g}] [expr {$xb+$g}] [expr {$yb+$g}]
+    r $hi [expr {$xa-$g}] [expr {$ya-$g}] [expr {$xb+$g}] [expr {$yb+$g}]
+    r $cut $xa $ya $xb $yb
+}
+proc lab {name layer x y {port 1}} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    label $name c $layer
+    if {$port} { port make }
+}
+proc device {name gen params} {
+    load $name -force
+    box 0 0 0 0
+    sky130::sky130_fd_pr__${gen}_draw [dict merge [sky130::sky130_fd_pr__${gen}_defaults] $params]
+}
+proc place {name x y {orient 0}} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    getcell $name $orient child 0 0
+}
+proc columns {xc nf pitch parity y1 y2} {
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set x [expr {$xc + ($k - $nf/2.0)*$pitch}]
+        r m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
+        r via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
+    }
+}
+
+# ---- devices ----
+# Switch row: even columns (outer, the generator's drains) to vss in the lower half, odd columns
+# to n1 in the upper half; each column's metal 1 only over its own half (less n1-to-vss C).
+device radlet_capbank_sw nfet_g5v0d10v5 [list w $FW l $L_SW nf $NF_ROW guard 1 \
+    viagt 100 viagb 100 viagl 0 viagr 0 viadrn +45 viasrc -45]
+device radlet_capbank_mim cap_mim_m3_1 [list w $MIM_W l $MIM_L bconnect 0]
+device radlet_capbank_rh res_high_po_0p35 [list w 0.35 l $RH_L]
+device radlet_capbank_rpd res_high_po_0p35 [list w 0.35 l $RPD_SEG]
+device radlet_capbank_in nfet_01v8 [list w [expr {$WN/double($NFN)}] l 0.15 nf $NFN guard 1 \
+    viagb 100 viagt 0 viagl 0 viagr 0]
+device radlet_capbank_ip pfet_01v8 [list w [expr {$WP/double($NFP)}] l 0.15 nf $NFP guard 1 \
+    viagt 100 viagb 0 viagl 0 viagr 0]
+
+load radlet_capbank -force
+# generator extents about each device's centre (um): switch row tap ring +-(NF_ROW*0.79/2+0.815)
+# x +-6.11, ring centre line 5.965 (metal 1 5.85..6.08), thick-oxide marker +-6.295 in y, gate
+# contacts +-(5.16..5.39); MIM bottom plate (metal 3) +-(MIM/2+0.93) x +-(MIM/2+0.2), top plate's
+# metal 4 from -(MIM/2+0.535) to MIM/2-0.925 in x, +-(MIM/2-0.195) in y; hold resistor terminals'
+# and the pull-down segments' terminals' metal 1 +-(L/2-0.055 .. L/2+2.05), 0.25 um wide;
+# each segment's tap ring +-0.825 x +-(L/2+2.73).
+set xrow [expr {$NF_ROW*$P_SW/2.0}]
+set yvss_t -1.0; set yvss_b [expr {$yvss_t - $VSS_H}]
+set y0 [expr {6.295 + 1.0}]
+set yN [expr {$y0 + ($N_ROW-1)*$ROW_DY}]
+set xmim [expr {$MIM_W/2.0 + 0.93}]         ;# half width of a MIM's bottom plate
+set ymim_b [expr {$yN + 6.295 + 8.0}]       ;# bottom edge of the MIMs' bottom plate
+set ymim_c [expr {$ymim_b + $MIM_L/2.0 + 0.2}]
+set ytop [expr {$ymim_c + $MIM_L/2.0 + 0.2}]
+set yrf_b [expr {$ytop + 0.6}]; set yrf_t [expr {$yrf_b + $RF_H}]
+set xg [expr {$XH - $xrow - 0.815 - 1.0}]   ;# gate strap of each half, inner side
+set xedge [expr {$XH + $xrow + 2.0}]
+
+foreach {half s nnode} {1 -1 n1 2 1 n2} {
+    set xc [expr {$s*$XH}]
+    # switch rows
+    for {set i 0} {$i < $N_ROW} {incr i} {
+        set y [expr {$y0 + $i*$ROW_DY}]
+        place radlet_capbank_sw $xc $y
+        columns $xc $NF_ROW $P_SW 0 [expr {$y-$BAR_OUT}] [expr {$y-$BAR_IN}]
+        columns $xc $NF_ROW $P_SW 1 [expr {$y+$BAR_IN}] [expr {$y+$BAR_OUT}]
+        r m2 [expr {$xc-$xrow-0.25}] [expr {$y-$BAR_OUT}] [expr {$xc+$xrow+0.25}] [expr {$y-$BAR_IN}]
+        r m2 [expr {$xc-$xrow-0.25}] [expr {$y+$BAR_IN}] [expr {$xc+$xrow+0.25}] [expr {$y+$BAR_OUT}]
+        # gate contact rows (metal 1) in to the gate strap
+        foreach sy {1 -1} {
+            r m1 [expr {$s*$xg}] [expr {$y+$sy*5.16}] [expr {$xc+$s*($xrow+0.1)}] [expr {$y+$sy*5.5}]
+        }
+    }
+    r m1 [expr {$s*$xg-0.3*$s}] [expr {$y0-5.5}] [expr {$s*$xg+0.3*$s}] [expr {$yN+5.5}]
+    # stripes: n stripe (metal 3) from the lowest row's drain strap up into the MIMs' plate;
+    # vss stripe from the vss strap up to the top row's source strap, tied to every ring line
+    set xs0 [expr {$xc - (9*$ST_P)/2.0 + $ST_W/2.0}]
+    set h [expr {$ST_W/2.0}]
+    for {set j 0} {$j < 9} {incr j} {
+        set xn [expr {$xs0 + $j*$ST_P}]
+        set xv [expr {$xn + $ST_P/2.0}]
+        r m3 [expr {$xn-$h}] [expr {$y0+$BAR_IN}] [expr {$xn+$h}] [expr {$ymim_b+1.0}]
+        r m3 [expr {$xv-$h}] $yvss_t [expr {$xv+$h}] [expr {$yN+6.2}]
+        for {set i 0} {$i < $N_ROW} {incr i} {
+            set y [expr {$y0 + $i*$ROW_DY}]
+            via v2 [expr {$xn-$h+0.15}] [expr {$y+$BAR_IN+0.15}] [expr {$xn+$h-0.15}] [expr {$y+$BAR_OUT-0.15}]
+            via v2 [expr {$xv-$h+0.15}] [expr {$y-$BAR_OUT+0.15}] [expr {$xv+$h-0.15}] [expr {$y-$BAR_IN-0.15}]
+        }
+        for {set i 0} {$i <= $N_ROW} {incr i} {
+            set yl [expr {$y0 - 5.965 + $i*$ROW_DY}]
+            via v1 [expr {$xv-0.8}] [expr {$yl-0.13}] [expr {$xv+0.8}] [expr {$yl+0.13}]
+            via v2 [expr {$xv-0.8}] [expr {$yl-0.14}] [expr {$xv+0.8}] [expr {$yl+0.14}]
+        }
+    }
+    # MIMs: two side by side on one bottom plate (metal 3), the node n1 (n2)
+    # the right half's MIMs mirrored, so that each half's top-plate contact faces the same way
+    set mo [expr {$s == 1 ? "h" : "0"}]
+    foreach k {-1 1} {
+        place radlet_capbank_mim [expr {$xc + $k*($xmim+0.2)}] $ymim_c $mo
+    }
+    r m3 [expr {$xc-2*$xmim-0.2}] $ymim_b [expr {$xc+2*$xmim+0.2}] $ytop
+    lab $nnode m3 [expr {$xc}] [expr {$ymim_b+0.5}] 0
+    # top plates up to the rfout strap (metal 4 tabs over the top plates' own metal 4)
+    foreach k {-1 1} {
+        set xm [expr {$xc + $k*($xmim+0.2)}]
+        r m4 [expr {$xm-$s*$MIM_W/2.0}] [expr {$ymim_c+$MIM_L/2.0-1.0}] [expr {$xm+$s*($MIM_W/2.0-1.2)}] $yrf_t
+    }
+    # hold resistor: vdd (top terminal) to the MIMs' bottom plate (bottom terminal)
+    set xr [expr {$s*($XH - 2*$xmim - 0.2 - 3.0)}]
+    set yr [expr {$ymim_b + 6.0}]
+    place radlet_capbank_rh $xr $yr
+    set rt [expr {$RH_L/2.0}]
+    via v1 [expr {$xr-0.13}] [expr {$yr+$rt+0.3}] [expr {$xr+0.13}] [expr {$yr+$rt+2.2}]
+    via v1 [expr {$xr-0.13}] [expr {$yr-$rt-2.2}] [expr {$xr+0.13}] [expr {$yr-$rt-0.3}]
+    r m2 $xr [expr {$yr-$rt-2.2}] [expr {$s*($XH-2*$xmim+0.8)}] [expr {$yr-$rt-1.0}]
+    via v2 [expr {$s*($XH-2*$xmim+0.1)}] [expr {$yr-$rt-2.1}] [expr {$s*($XH-2*$xmim+0.7)}] [expr {$yr-$rt-1.1}]
+    r m2 [expr {$xr-0.4}] [expr {$yr+$rt+0.3}] [expr {$xr+0.4}] [expr {$ytop+0.0}]
+}
+# rfout strap (metal 4) across both halves
+r m4 -$xedge $yrf_b $xedge $yrf_t
+lab rfout m4 0 [expr {($yrf_b+$yrf_t)/2.0}]
+# vss strap (metal 3 + metal 4), across the block
+r m3 -$xedge $yvss_b $xedge $yvss_t
+via v3 [expr {-$xedge+0.3}] [expr {$yvss_b+0.3}] [expr {$xedge-0.3}] [expr {$yvss_t-0.3}]
+lab vss m4 0 [expr {($yvss_b+$yvss_t)/2.0}]
+
+# ---- centre column ----
+# vdd line (metal 2) between the hold resistors' top terminals, over the inverter's pfet
+set yvdd_b [expr {$ytop - 2.0}]; set yvdd_t $ytop
+set xvdd [expr {$XH - 2*$xmim - 0.2 - 2.5}]
+r m2 -$xvdd $yvdd_b $xvdd $yvdd_t
+lab vdd m2 0 [expr {($yvdd_b+$yvdd_t)/2.0}]
+# gbank inverter: nfet below, pfet above
+set yin [expr {$yN + 6.295 + 4.0}]
+set yip [expr {$yin + 3.0 + 1.5 + 4.1}]
+place radlet_capbank_in 0 $yin
+place radlet_capbank_ip 0 $yip
+set hn [expr {$WN/double($NFN)/2.0}]; set hp [expr {$WP/double($NFP)/2.0}]
+columns 0 $NFN $P_LV 0 [expr {$yin-$hn+0.2}] [expr {$yin-0.3}]
+columns 0 $NFN $P_LV 1 [expr {$yin+0.3}] [expr {$yin+$hn-0.2}]
+columns 0 $NFP $P_LV 0 [expr {$yip+0.3}] [expr {$yip+$hp-0.2}]
+columns 0 $NFP $P_LV 1 [expr {$yip-$hp+0.2}] [expr {$yip-0.3}]
+# gbank: the drains' plate (metal 2), and the gbank line to both gate straps
+r m2 -0.7 [expr {$yin+0.3}] 0.7 [expr {$yip-0.3}]
+r m2 -1.3 [expr {$yip-$hp+0.2}] 1.3 [expr {$yip-0.3}]
+set ygb [expr {$yin+0.3}]
+r m2 -$xg $ygb $xg [expr {$ygb+1.0}]
+foreach s {-1 1} {
+    r m1 [expr {$s*$xg-0.3}] [expr {$yN+5.0}] [expr {$s*$xg+0.3}] [expr {$ygb+1.0}]
+    via v1 [expr {$s*$xg-0.13}] [expr {$ygb+0.1}] [expr {$s*$xg+0.13}] [expr {$ygb+0.9}]
+}
+lab gbank m2 [expr {-$xg+1.0}] [expr {$ygb+0.5}] 0
+# pfet sources and ring to vdd
+r m2 -1.3 [expr {$yip+0.3}] 1.3 $yvdd_t
+r m1 -1.5 [expr {$yip+3.68}] 1.5 [expr {$yip+4.0}]
+via v1 -1.3 [expr {$yip+3.70}] 1.3 [expr {$yip+3.98}]
+# nfet sources and ring to vss: metal 2 out to a vss column (metal 3) down to the vss strap
+set xvl 6.2
+r m2 -0.9 [expr {$yin-$hn+0.2}] [expr {$xvl+0.8}] [expr {$yin-0.3}]
+r m1 -1.0 [expr {$yin-2.98}] 1.0 [expr {$yin-2.62}]
+via v1 -0.8 [expr {$yin-2.94}] 0.8 [expr {$yin-2.66}]
+r m2 -0.9 [expr {$yin-2.94}] 0.9 [expr {$yin-$hn+0.2}]
+r m3 [expr {$xvl-0.75}] $yvss_t [expr {$xvl+0.75}] [expr {$yin-0.3}]
+via v2 [expr {$xvl-0.6}] [expr {$yin-$hn+0.3}] [expr {$xvl+0.6}] [expr {$yin-0.4}]
+# lo: gate bars of both devices, a strap on the left, down to the pull-down's terminal
+set xlo -5.6
+r m1 $xlo [expr {$yin+2.16}] 0.5 [expr {$yin+2.45}]
+r m1 $xlo [expr {$yin-2.45}] 0.5 [expr {$yin-2.16}]
+r m1 $xlo [expr {$yip+3.205}] 1.0 [expr {$yip+3.48}]
+r m1 $xlo [expr {$yip-3.48}] 1.0 [expr {$yip-3.205}]
+set yrpd [expr {$yvss_t + 2.5 + $RPD_SEG/2.0 + 2.855}]
+set yt0 [expr {$yrpd - $RPD_SEG/2.0 - 2.05}]   ;# bottom of the segments' lower terminals
+r m1 [expr {$xlo-0.3}] [expr {$yt0+0.2}] [expr {$xlo+0.3}] [expr {$yip+3.48}]
+lab lo m1 $xlo [expr {$yin}]
+# four straight segments in series, jumpered on metal 1: 1 top to 2 top, 2 bottom to 3 bottom,
+# 3 top to 4 top; segment 1's bottom is lo, segment 4's bottom is vss
+set rt [expr {$RPD_SEG/2.0}]
+for {set q 0} {$q < $RPD_N} {incr q} {
+    place radlet_capbank_rpd [expr {($q - ($RPD_N-1)/2.0)*$RPD_DX}] $yrpd
+}
+for {set q 0} {$q < $RPD_N-1} {incr q} {
+    set xa [expr {($q - ($RPD_N-1)/2.0)*$RPD_DX}]
+    set xb [expr {$xa + $RPD_DX}]
+    if {$q % 2 == 0} { set yj [expr {$yrpd+$rt+1.0}] } else { set yj [expr {$yrpd-$rt-1.0}] }
+    r m1 [expr {$xa-0.125}] [expr {$yj-0.3}] [expr {$xb+0.125}] [expr {$yj+0.3}]
+}
+set x1 [expr {-($RPD_N-1)/2.0*$RPD_DX}]
+r m1 [expr {$xlo-0.3}] [expr {$yt0+0.4}] [expr {$x1+0.125}] [expr {$yt0+1.0}]
+r m1 [expr {-$x1-0.125}] [expr {$yt0+0.4}] [expr {$xvl+0.5}] [expr {$yt0+1.0}]
+via v1 [expr {$xvl-0.4}] [expr {$yt0+0.3}] [expr {$xvl+0.4}] [expr {$yt0+1.1}]
+via v2 [expr {$xvl-0.4}] [expr {$yt0+0.3}] [expr {$xvl+0.4}] [expr {$yt0+1.1}]
+
+select top cell
+gds write $out/radlet_capbank.gds
+quit -noprompt
