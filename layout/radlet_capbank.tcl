@@ -31,11 +31,13 @@ set XH       40.0   ;# centre of each half
 set BAR_IN   0.5    ;# source and drain metal 2 straps: 0.5 to 4.4 um off the row's centre
 set BAR_OUT  4.4
 # Currents: rfout swings about 3.2 V peak on 2.5 pF at 2.4 GHz, about 0.12 A peak, 85 mA rms,
-# half of it in each half. n1 (n2) and vss run on 9 metal 3 stripes of 2 um a half (18 um of
-# metal 3: 0.27 A rms at the kit's 14.9 mA/um, Tj 90 C); the vss strap is 6 um of metal 3 and
+# half of it in each half. n1 (n2) and vss run on 3 stripes of 2 um a half (6 um of metal 3,
+# and of metal 4: 89 mA rms at the kit's 14.9 mA/um, Tj 90 C; no more, since every stripe of n1
+# adds to the off-state residual C); the vss strap is 6 um of metal 3 and
 # metal 4 (0.18 A rms). The MIMs' top plates join on 4 um of metal 4 (60 mA rms).
 set ST_W     2.0
-set ST_P     5.6
+set ST_P     18.4   ;# pitch of n stripes (a vss stripe halfway between)
+set N_ST     3      ;# stripes of each net a half
 set VSS_H    6.0
 set RF_H     4.0
 
@@ -131,23 +133,27 @@ foreach {half s nnode} {1 -1 n1 2 1 n2} {
     }
     r m1 [expr {$s*$xg-0.3*$s}] [expr {$y0-5.5}] [expr {$s*$xg+0.3*$s}] [expr {$yN+5.5}]
     # stripes: n stripe (metal 3) from the lowest row's drain strap up into the MIMs' plate;
-    # vss stripe from the vss strap up to the top row's source strap, tied to every ring line
-    set xs0 [expr {$xc - (9*$ST_P)/2.0 + $ST_W/2.0}]
+    # vss stripe (metal 4) from the vss strap up to the top row's source strap, tied to every
+    # ring line. vss takes metal 4 so that it lies beside no n stripe on one layer and crosses
+    # the n straps from farther up: every femtofarad from n1 to ground is off-state residual C.
+    set xs0 [expr {$xc - ($N_ST*$ST_P)/2.0 + $ST_W/2.0}]
     set h [expr {$ST_W/2.0}]
-    for {set j 0} {$j < 9} {incr j} {
+    for {set j 0} {$j < $N_ST} {incr j} {
         set xn [expr {$xs0 + $j*$ST_P}]
         set xv [expr {$xn + $ST_P/2.0}]
         r m3 [expr {$xn-$h}] [expr {$y0+$BAR_IN}] [expr {$xn+$h}] [expr {$ymim_b+1.0}]
-        r m3 [expr {$xv-$h}] $yvss_t [expr {$xv+$h}] [expr {$yN+6.2}]
+        r m4 [expr {$xv-$h}] $yvss_b [expr {$xv+$h}] [expr {$yN+6.2}]
         for {set i 0} {$i < $N_ROW} {incr i} {
             set y [expr {$y0 + $i*$ROW_DY}]
             via v2 [expr {$xn-$h+0.15}] [expr {$y+$BAR_IN+0.15}] [expr {$xn+$h-0.15}] [expr {$y+$BAR_OUT-0.15}]
             via v2 [expr {$xv-$h+0.15}] [expr {$y-$BAR_OUT+0.15}] [expr {$xv+$h-0.15}] [expr {$y-$BAR_IN-0.15}]
+            via v3 [expr {$xv-$h+0.15}] [expr {$y-$BAR_OUT+0.15}] [expr {$xv+$h-0.15}] [expr {$y-$BAR_IN-0.15}]
         }
         for {set i 0} {$i <= $N_ROW} {incr i} {
             set yl [expr {$y0 - 5.965 + $i*$ROW_DY}]
             via v1 [expr {$xv-0.8}] [expr {$yl-0.13}] [expr {$xv+0.8}] [expr {$yl+0.13}]
             via v2 [expr {$xv-0.8}] [expr {$yl-0.14}] [expr {$xv+0.8}] [expr {$yl+0.14}]
+            via v3 [expr {$xv-0.8}] [expr {$yl-0.14}] [expr {$xv+0.8}] [expr {$yl+0.14}]
         }
     }
     # MIMs: two side by side on one bottom plate (metal 3), the node n1 (n2)

@@ -67,10 +67,14 @@ proc columns {xc nf pitch parity y1 y2} {
 
 # ---- devices (ring: the generator's tap ring, with its metal on the side that a rail takes) ----
 # nfet ring ties the substrate to vss (its bottom side has metal 1); pfet ring ties the n-well to
-# vdd (its top side). Sides that the input strap crosses stay local interconnect only.
+# vdd (its top side). Each contact column's metal 1 covers only the half where its own strap
+# runs (the generator's even columns are its drains: viadrn), so that no output finger's metal
+# runs beside a supply finger's: on the first cut, with full-height metal 1, ga had 68 fF to vdd.
 device radlet_drv_last_n nfet_01v8 \
-    [list w $FW l $L nf $NF_N guard 1 viagb 100 viagt 0 viagl 0 viagr 0]
-set pdict [list w $FW l $L nf $NF_P guard 1 viagt 100 viagb 0 viagl 0 viagr 0]
+    [list w $FW l $L nf $NF_N guard 1 viagb 100 viagt 0 viagl 0 viagr 0 \
+    viadrn +45 viasrc -45]
+set pdict [list w $FW l $L nf $NF_P guard 1 viagt 100 viagb 0 viagl 0 viagr 0 \
+    viadrn -45 viasrc +45]
 device radlet_drv_last_p pfet_01v8 $pdict
 
 load radlet_drv_last -force

@@ -102,3 +102,46 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     measurement prints plain decimals.
 23. ngspice's three-argument `min()` stops the deck with "bad node type"; the range source nests
     two-argument ones.
+
+## Layout
+
+24. **The last stage's nfets lost their body (drv_last LVS: bodies on an untied substrate).** The
+    via1 that ties each tap ring's metal 1 to the vss plate was drawn 0.24 um tall, under via1's
+    least size; Magic wrote no cut for it and said nothing. Fix: ring vias 0.28 um tall.
+25. **A switch group's gate floated (radlet_sw LVS: an extra nfet_01v8 with its gate on no net;
+    DRC m2 spacing).** The last CS group's gate strap landed 0.2 um past the end of the gate bus.
+    Fix: the buses run past the last group's strap.
+26. **The drawn switch doubled the drain's extra C (sw_cd block run, tt: 3.82 pF at d = 4 V against
+    2.19 pF on the schematic; d to mid 1.14 pF).** The kit's generator puts metal 1 over the whole
+    height of every contact column, so each d finger's metal ran beside two mid fingers' for 10 um.
+    Fix: the generator's metal 1 only over the half where that net's strap runs (viadrn +45,
+    viasrc -45), straps 1 um apart (d to mid 0.60 pF); d on metal 4 stripes, which cross the mid
+    straps from farther up, and narrower mid stripes (0.48 pF). Now 3.11 pF at 4 V and 3.47 pF at
+    1.8 V (sw_cd, tt), still 0.92 pF over the schematic: d to vcg is 0.30 pF and d to mid 0.48 pF.
+    About 500 fF of these are the generator's own fingers (an extraction of one 20-finger CG row
+    with the least straps: 0.45 fF of drain to source and 0.38 fF of drain to gate a finger, from
+    the contacts' local interconnect and metal beside the poly), which the kit's transistor model
+    does not hold. Open: the design script takes --cd 2.9 pF; the drawn switch wants about 3.8 pF,
+    which leaves no room for C_sh (0.53 pF) and about 0.4 pF over the finite-feed shunt C.
+27. **The same cure for the last stage (drv_last_edge, tt: 45.3 ps extracted against 41.9 ps on
+    the schematic; ga to vdd 68 fF).** Fix: half-height metal 1 on the contact columns: ga to vdd
+    30 fF, 44.1 ps at tt; 59.7 ps at ss_cold (56.7 ps on the schematic: the stage's sizes miss the
+    50 ps row at the slow corners before any wiring).
+28. **The drawn bank kept too much C when off (bank_rc block run, tt: residual 55.1% against 45.8%
+    on the schematic; n1 to vss 0.40 pF).** Fix: vss stripes on metal 4 (none beside an n1 stripe
+    on one layer), three stripes a net a half instead of nine (still 89 mA rms of metal 3 against
+    43 mA): n1 to vss 0.26 pF, residual 52.8% at tt, 50.7% at ss_cold and ss_hot, but 54.9% at
+    ff_hot (47.8% on the schematic) against the design script's 53%: open. Magic also puts 28 fF
+    between a MIM's plates beside the MIM device (a bare 17.6 um MIM, extracted alone), which the
+    kit's MIM model already counts as its perimeter C (cperim): 56 fF at each bank node.
+29. **The lo pull-down failed LVS as one snaked resistor (L 196.23 um extracted for 200 um).** Fix:
+    four straight 50 um segments in series, jumpered on metal 1 (series resistors are merged).
+30. **drv_last_edge read a negative fall time at the slow corners.** Its trigger and target both
+    searched from one time, which fell inside an edge there. Fix: each edge's second crossing is
+    searched from its first.
+31. **The switch extracted with wire resistance did not simulate (sw_stack block run with
+    parasitics "rc", tt: ngspice had not finished after 5 minutes).** The drawn blocks are
+    extracted with capacitance only, so sw_stack reads the schematic's 0.45 V at tt. From the kit's
+    sheet resistance the stripes add about 0.1 ohm in the stack (d 21 metal 4 stripes of 2 x 45 um,
+    mid 21 metal 3 stripes of 1.2 x 45 um, vss 21 of 2 x 20 um, each fed along its length): about
+    40 mV more at 0.4 A, not simulated.
