@@ -187,12 +187,14 @@ for {set j 0} {$j < $N_ST} {incr j} {
     set xo [expr {$xm + $ST_P/2.0}]                ;# d (CG) or vss (CS) stripe centre
     set h [expr {$ST_W/2.0}]
     set hm [expr {$ST_WM/2.0}]
-    # mid (metal 3): from the CS row's drain strap up to the top CG row's source strap
+    # mid (metal 3): from the CS row's drain strap up to the top CG row's source strap; 21 of
+    # 1.2 um in parallel carry 0.38 A rms and 0.17 A mean at 14.9 and 6.8 mA/um (Tj 90 C)
     r m3 [expr {$xm-$hm}] [expr {$ycs+$BAR_IN}] [expr {$xm+$hm}] [expr {$ycgN-$BAR_IN}]
     via v2 [expr {$xm-$hm+0.12}] [expr {$ycs+$BAR_IN+0.15}] [expr {$xm+$hm-0.12}] [expr {$ycs+$BAR_OUT-0.15}]
-    # d (metal 4): from the lowest CG row's drain strap up into the d strap
+    # d (metal 4): from the lowest CG row's drain strap up into the d strap; 21 of 2 um in
+    # parallel carry 0.63 A rms and 0.29 A mean (the supply's 0.15 A mean flows in at d)
     r m4 [expr {$xo-$h}] [expr {$ycg0+$BAR_IN}] [expr {$xo+$h}] $yd_t
-    # vss (metal 3): from the vss strap up to the CS row's source strap
+    # vss (metal 3): from the vss strap up to the CS row's source strap; 21 of 2 um as for d
     r m3 [expr {$xo-$h}] $yvss_t [expr {$xo+$h}] [expr {$ycs-$BAR_IN}]
     via v2 [expr {$xo-$h+0.15}] [expr {$ycs-$BAR_OUT+0.15}] [expr {$xo+$h-0.15}] [expr {$ycs-$BAR_IN-0.15}]
     for {set i 0} {$i < $N_ROW} {incr i} {
@@ -205,6 +207,9 @@ for {set j 0} {$j < $N_ST} {incr j} {
 }
 
 # ---- d and vss straps (metal 3 + metal 4, via3 along them) ----
+# Each 12 um tall across the block: 12 um of metal 3 and metal 4 in parallel carry 0.36 A rms
+# and 0.16 A mean across any section (14.9 and 6.8 mA/um each, Tj 90 C), against 0.2 A rms and
+# 0.15 A mean. The d strap is where the feed coil and C0 land (label d, metal 4).
 set xw [expr {$xss_o}]
 r m3 -$xw $yd_b $xw $yd_t
 via v3 [expr {-$xw+0.3}] [expr {$yd_b+0.3}] [expr {$xw-0.3}] [expr {$yd_t-0.3}]
