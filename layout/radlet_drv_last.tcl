@@ -2,6 +2,8 @@
 # Two equal inverter halves, a (left) and b (right), drawn as mirror images about x = 0:
 # pfet on top in its n-well, nfet below, the output plate (ga or gb, metal 2) between them,
 # vdd rail on top and vss rail at the bottom, the input strap (ina or inb) on the outer side.
+# Each output leaves on metal 4 over the vdd rail at the top edge, where the switch's gate buses
+# are meant to be.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/radlet_drv_last.tcl      (from the project's root; writes build/layout/)
 
@@ -112,7 +114,14 @@ foreach {half s orient inp outp} {a -1 h ina ga b 1 0 inb gb} {
     # output plate (metal 2): pfet drain strap, down over both gate rows to the nfet drain strap
     r m2 [expr {$xc-$px}] [expr {$yp-$BAR_OUT}] [expr {$xc+$px}] [expr {$yp-$BAR_IN}]
     r m2 [expr {$xc-$nx}] [expr {$yn+$BAR_IN}] [expr {$xc+$nx}] [expr {$yp-$BAR_IN}]
-    lab $outp m2 $xc [expr {($yn+$yp)/2.0}]
+    # the output leaves upward to the block's top edge, toward the switch's gate bus: via2 and
+    # via3 on the output plate between the two devices, then 3 um of metal 4 over the pfet and the
+    # vdd rail (about 28 mA rms of gate current: 45 mA rms at the kit's 14.9 mA/um)
+    set ym [expr {($yn+$yp)/2.0}]
+    via v2 [expr {$xc-1.2}] [expr {$ym-1.0}] [expr {$xc+1.2}] [expr {$ym+1.0}]
+    via v3 [expr {$xc-1.2}] [expr {$ym-1.0}] [expr {$xc+1.2}] [expr {$ym+1.0}]
+    r m4 [expr {$xc-1.5}] [expr {$ym-1.07}] [expr {$xc+1.5}] [expr {$yvdd+$RAIL_H+1.0}]
+    lab $outp m4 $xc [expr {$yvdd+$RAIL_H+0.5}]
     # input: gate bars over each row of gate contacts, out over the ring's side to one strap
     set xs [expr {$xc + $s*($NW_X + 0.6)}]     ;# strap on the outer side of the half
     set xi [expr {$xc - $s*($NF_P*$PITCH/2.0)}] ;# inner end of the pfet's bars
