@@ -1,8 +1,9 @@
 # Radlet: 2.4 GHz Class-E power amplifier hard IP on SKY130.
 #   make run    set-up, the design script, and the pa bench at the typical corner
 #   make test   set-up, the unit tests, the whole sign-off on each configuration, the pending list
+#   make layout the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout/
 #   make crossings  (outside CI) the short benches at the crossings of the ranges, docs/crossings.md
-# Tools the project needs on PATH: python3, ngspice, signoff.
+# Tools the project needs on PATH: python3, ngspice, signoff; magic for the layouts ($PDK_ROOT set).
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -14,7 +15,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # range at tt; low range at 1.62 V), and the least Pout of the network trimmed for PAE.
 CLASSE_ARGS := --duty 0.45 --duty-now 0.55 --cd 2.9e-12 --cwire 0.55e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 35.8 --drive-low-mw 16 --pout-floor-dbm 20.2
 
-.PHONY: setup tools run design test unit signoff pending crossings clean
+.PHONY: setup tools run design test unit signoff pending crossings clean layout
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,12 +39,27 @@ run: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := radlet_drv_last radlet_sw radlet_capbank
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "radlet: $(MAGIC) is not on PATH; it is needed" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "radlet: $(MAGICRC) not found (PDK_ROOT)" >&2; exit 1; }
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "radlet: $< wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
+
+signoff: setup layout
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
 # Outside CI (several minutes): each block's short bench at the crossings of the specification's
 # ranges; writes docs/crossings.md (generated), failures included.
-crossings: setup
+crossings: setup layout
 	$(PYTHON) tools/crossings.py --out docs/crossings.md
 
 pending:
