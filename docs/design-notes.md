@@ -126,7 +126,9 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
 27. **The same cure for the last stage (drv_last_edge, tt: 45.3 ps extracted against 41.9 ps on
     the schematic; ga to vdd 68 fF).** Fix: half-height metal 1 on the contact columns: ga to vdd
     30 fF, 44.1 ps at tt; 59.7 ps at ss_cold (56.7 ps on the schematic: the stage's sizes miss the
-    50 ps row at the slow corners before any wiring).
+    50 ps row at the slow corners before any wiring). With the outputs taken up on metal 4 to the
+    top edge: 44.2 ps tt, 59.9 ps ss_cold, 56.7 ps ss_hot, 43.2 ps ff_hot (schematic 41.9, 56.7,
+    54.0 and 41.1 ps).
 28. **The drawn bank kept too much C when off (bank_rc block run, tt: residual 55.1% against 45.8%
     on the schematic; n1 to vss 0.40 pF).** Fix: vss stripes on metal 4 (none beside an n1 stripe
     on one layer), three stripes a net a half instead of nine (still 89 mA rms of metal 3 against
@@ -145,3 +147,12 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     sheet resistance the stripes add about 0.1 ohm in the stack (d 21 metal 4 stripes of 2 x 45 um,
     mid 21 metal 3 stripes of 1.2 x 45 um, vss 21 of 2 x 20 um, each fed along its length): about
     40 mV more at 0.4 A, not simulated.
+32. **With the three drawn blocks the PA moved (pa and range block runs, tt, extracted drv_last,
+    sw and capbank).** pa: 20.05 dBm, 31.83% PAE, 315 mW from the supply (the same bench on the
+    schematics: 19.82 dBm, 28.08%, 338 mW). range: step 1.55 dB (2.32 dB on the schematics), low
+    range 18.51 dBm at 35.5% PAE, drain peak 4.79 V. Over the last period of the pa deck, rerun
+    outside signoff with d, ga and mid saved: d peaks at 4.79 V (4.96 V on the schematics) and
+    the CS turns on with d at 1.35 V and mid at 1.37 V (1.17 and 1.43 V). The network was sized
+    by the design script for 2.9 pF of switch drain C and a 53% bank residual; the extracted
+    blocks hold about 0.9 pF more at d (note 26) and 50.7 to 54.9% (note 28). Open: the design
+    script rerun with the extracted figures, and the network (C_sh, bank, coils) sized from it.
