@@ -1,10 +1,10 @@
 # radlet_capbank: the range bank at rfout, drawn from the kit's device generators.
 # Two halves mirrored about x = 0: half 1 (left, node n1) and half 2 (right, node n2). Each half:
-# the g5v0d10v5 switch in rows over the vss strap, metal 3 stripes up from the rows (n1: to the
-# MIMs' bottom plate; vss: down to the vss strap), two MIMs above, their top plates on the rfout
-# strap (metal 4) across the top; the hold resistor from the vdd line to the MIMs' bottom plate.
-# Centre column: the lo pull-down (four res_high_po segments in series), the gbank inverter, and the gbank
-# line out to each half's gate strap.
+# the g5v0d10v5 switch in rows over the vss strap, stripes over the rows (n1 on metal 3, up to
+# the MIMs' bottom plate; vss on metal 4, down to the vss strap), two MIMs above, their top
+# plates on the rfout strap (metal 4) across the top; the hold resistor from the vdd line to the
+# MIMs' bottom plate. Centre column: the lo pull-down (four res_high_po segments in series), the
+# gbank inverter, and the gbank line out to each half's gate strap.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/radlet_capbank.tcl      (from the project's root; writes build/layout/)
 

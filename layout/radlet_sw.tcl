@@ -1,10 +1,11 @@
 # radlet_sw: the cascode switch of the Radlet Class-E stage, drawn from the kit's device generators.
 # From the bottom up: the vss strap; the gate buses ga and gb; one row of common-source groups
 # (nfet_01v8, halves a and b interleaved group by group, ABAB...); four rows of the common-gate
-# nfet_g5v0d10v5 over them; the d strap on top, where the feed coil and C0 land. Metal 3 stripes
-# run up over the rows, alternating: mid (CS drains to CG sources) and d (CG drains to the d strap)
-# over the CG rows, mid and vss over the CS row. vcg straps on both sides, vss side straps outside
-# them tie the tap rings. The bleeder (res_high_po) stands at the left, from mid down to vss.
+# nfet_g5v0d10v5 over them; the d strap on top, where the feed coil and C0 land. Stripes run up
+# over the rows, alternating: mid (metal 3, CS drains to CG sources) with d (metal 4, CG drains to
+# the d strap) over the CG rows, and with vss (metal 3) over the CS row. vcg straps on both sides,
+# vss side straps outside them tie the tap rings. The bleeder (res_high_po) stands at the left,
+# from mid down to vss.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/radlet_sw.tcl      (from the project's root; writes build/layout/)
 
