@@ -25,7 +25,11 @@ rlo lop lo 1k
 
 xlin rfin gin radlet_coil l={lin}
 xibuf gin bo vdd 0 radlet_ibuf
-xpre bo lo pa pb vdd 0 radlet_drv_pre
+xpre bo lo pa pb ck vdd 0 radlet_drv_pre
+* ck loaded by the vcg pump itself (radlet_cgbias), on its own supply source so that drive_mw
+* counts the input buffer and the driver chain (ck's own inverter included) and pump_mw the pump
+xcgb vcg ck vddb 0 radlet_cgbias
+vsupb vddb 0 {vdd}
 xlast pa pb ga gb vdd 0 radlet_drv_last
 * Switch gate loads: one half each, drain at {vdd} from its own source
 vdsw dsw 0 {vdd}
@@ -38,7 +42,7 @@ cw_gb gb 0 30f
 
 .options method=gear
 .control
-save v(ga) v(gb) v(vsrc) v(xibuf.g) i(vsup)
+save v(ga) v(gb) v(vsrc) v(xibuf.g) i(vsup) i(vsupb)
 tran 1p 55n 0 1p
 let vd = v(vsrc)[0]
 let v20 = 0.2*vd
@@ -55,6 +59,8 @@ meas tran hiavg avg hi from=15n to=20n
 let duty_pct = 100*hiavg
 meas tran iavg avg i(vsup) from=15n to=20n
 let drive_mw = -1000*vd*iavg
+meas tran ipump avg i(vsupb) from=15n to=20n
+let pump_mw = -1000*vd*ipump
 meas tran gmax max v(xibuf.g) from=15n to=20n
 meas tran gmin min v(xibuf.g) from=15n to=20n
 let gswing_v = (gmax-gmin)/2
@@ -64,7 +70,7 @@ meas tran gba max v(gb) from=30n to=55n
 let gate_after_v = max(gaa,gba)
 meas tran idle_hi avg i(vsup) from=50n to=55n
 let idle_ma = -1000*idle_hi
-print edge_ps duty_pct drive_mw gswing_v gate_after_v idle_ma
+print edge_ps duty_pct drive_mw pump_mw gswing_v gate_after_v idle_ma
 alterparam losel=1
 reset
 tran 1p 55n 0 1p

@@ -27,7 +27,9 @@ xibuf gin bo vdd 0 g r radlet_ibuf_lb
 * injection at the break: series source from g to r, shunt current into g; both 0 at DC
 vinj g r dc 0 ac {va}
 iinj 0 g dc 0 ac {ia}
-xpre bo lo pa pb vdd 0 radlet_drv_pre
+xpre bo lo pa pb ck vdd 0 radlet_drv_pre
+* ck loaded by the vcg pump (radlet_cgbias)
+xcgb vcg ck vdd 0 radlet_cgbias
 xlast pa pb ga gb vdd 0 radlet_drv_last
 vdsw dsw 0 {vdd}
 xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050

@@ -23,7 +23,9 @@ rlo lop lo 1k
 
 xlin rfin gin radlet_coil l={lin}
 xibuf gin bo vdd 0 radlet_ibuf
-xpre bo lo pa pb vdd 0 radlet_drv_pre
+xpre bo lo pa pb ck vdd 0 radlet_drv_pre
+* ck loaded by the vcg pump (radlet_cgbias)
+xcgb vcg ck vdd 0 radlet_cgbias
 xlast pa pb ga gb vdd 0 radlet_drv_last
 vdsw dsw 0 {vdd}
 xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050

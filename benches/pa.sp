@@ -1,7 +1,7 @@
 * Radlet pa bench: the whole PA in the high range (lo = 0), 0 dBm at 2.4 GHz, run to settled.
 * Figures (printed by the post script radlet/measure.py from pa.txt): pout_dbm, pae_pct,
 * psupply_mw, s11_db, vdd_ripple_mv; from .meas lines: vcg_v and vcg_ripple_v, the cascode gate
-* bias and its peak-to-peak ripple over the last 4 ns.
+* bias and its peak-to-peak ripple over the last 4 ns; vcg_early_v, its lowest value from 20 ns on.
 .include ../cells/radlet_pa.spice
 
 .param f0 = 2.4e9
@@ -24,6 +24,8 @@ rload rfo 0 50
 
 .meas tran vcg_v avg v(xdut.vcg) from = 76n to = 80n
 .meas tran vcg_ripple_v pp v(xdut.vcg) from = 76n to = 80n
+* vcg_early_v: lowest cascode gate bias from 20 ns after the drive starts to the end of the run
+.meas tran vcg_early_v min v(xdut.vcg) from = 20n to = 80n
 
 .control
 set wr_singlescale

@@ -26,7 +26,7 @@ rload rfo 0 50
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
-save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.s)
+save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.rt)
 * One pass for each range, each from its own start: losel = 0 writes range_hi.txt, 1 range_lo.txt
 foreach sel 0 1
   alterparam losel = $sel
@@ -43,10 +43,20 @@ foreach sel 0 1
   let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
   let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
   let hv_bank_gs = v(xdut.xbank.gbank)
-  let hv_pump_restore_gs = v(vddi) - v(xdut.xcgb.s)
-  let hv_pump_rect_gs = v(xdut.xcgb.s) - v(xdut.vcg)
+  * vcg pump: input switches mn1, mn2 (gates on the other flying node, sources on vdd), output
+  * switches mp1, mp2 (gates on the clock phases, sources on vcg), CG replica, MOS decap on vcg
+  let hv_pump_n1_gd = v(xdut.xcgb.t2) - v(xdut.xcgb.t1)
+  let hv_pump_n1_gs = v(xdut.xcgb.t2) - v(vddi)
+  * (mn2 gate-to-drain is minus hv_pump_n1_gd: the magnitude is judged)
+  let hv_pump_n2_gs = v(xdut.xcgb.t1) - v(vddi)
+  let hv_pump_p1_gd = v(xdut.xcgb.p2) - v(xdut.xcgb.t1)
+  let hv_pump_p1_gs = v(xdut.xcgb.p2) - v(xdut.vcg)
+  let hv_pump_p2_gd = v(xdut.xcgb.p1) - v(xdut.xcgb.t2)
+  let hv_pump_p2_gs = v(xdut.xcgb.p1) - v(xdut.vcg)
+  let hv_replica_gs = v(xdut.vcg) - v(xdut.xcgb.rt)
+  let hv_vcg_decap_gs = v(xdut.vcg)
   set file = range_{$range}.txt
-  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_restore_gs hv_pump_rect_gs
+  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_n1_gd hv_pump_n1_gs hv_pump_n2_gs hv_pump_p1_gd hv_pump_p1_gs hv_pump_p2_gd hv_pump_p2_gs hv_replica_gs hv_vcg_decap_gs
 end
 .endc
 .end

@@ -1,51 +1,77 @@
 * radlet_cgbias: gate bias vcg of the cascode's common-gate device.
-* vcg must sit at 2.2 to 2.6 V in operation over 1.62 to 1.98 V, which a rectifier whose output
-* is proportional to the drain peak cannot do (the peak spans 22% over the supply range, the
-* budget 16%). So a rectified sample of d pumps vcg up, and a pfet clamps it at a reference
-* that tracks vdd plus one pfet threshold. With no RF the res_high_po floor holds vcg near
-* vdd (start-up >= 0.9 vdd), and the decap between vcg and vdd lifts vcg with the supply ramp.
-* The pump is a voltage doubler on a sample of d: C1 couples d to s, the restore device clamps
-* s's low end near vdd - Vt (the DC path through which the pump's charge comes), the rectifier
-* passes s's peak into vcg. No kit junction diode is used: their models hang the operating
-* point here in reverse bias. No gate here sees more than about 4 V; a diode-connected
-* g5v0d10v5 straight on d would see 5.8 V gate-to-source at ff_hot.
-* Ports: vcg (out), d (switch drain), vdd, vss.
-.subckt radlet_cgbias vcg d vdd vss
-* Pump capacitor C1: 5.0 pF (50 x 50 um). s sees only the two devices' own C (about 0.3 pF)
-* besides, so it swings about 0.9 of d's swing. C1 sets the pump's strength: with 1.0 pF vcg took
-* over 60 ns to reach its clamp at tt. Its linear C on d (C1 in series with s's C while the pump
-* is idle, about 0.3 pF) is counted into the Class-E shunt C.
-xc1 d s sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* Restore: nfet_g5v0d10v5, gate and drain on vdd, source on s: holds s's low end near vdd - Vt;
-* |Vgs| at most about 4 V when s peaks. W 100 um (nf 10), L 0.5: 20 um was too resistive to
-* carry the pump's current within a half period.
-xmre vdd vdd s vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
-* Rectifier: nfet_g5v0d10v5, gate and drain on s, source on vcg; drop about 1.3 V with the body
-* at vss. W 100 um (nf 10), L 0.5.
-xmrc s s vcg vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
-* Clamp: pfet_01v8 from vcg to vdd (source and n-well on vcg, drain on vdd), its gate on a
-* reference at 0.64 vdd: conducts once vcg passes the reference plus |Vtp| (about 1.0 V), so
-* vcg is about 2.4 V at 1.8 V (|Vtp| of pfet_01v8 is near 1 V: a diode-connected pfet to vdd
-* clamps only at vdd + 1 V). No oxide or channel here sees more than about 1.1 V.
-* W 600 um (nf 60), L 0.5: sinks the pump's surplus back into vdd with little overdrive; at
-* 200 um the pump overpowered it at ff_hot (vcg 2.56 V, CS drain 2.12 V after the drive stopped).
-xmcp vdd ref vcg vcg sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
-* Reference: res_high_po divider, w 0.35, l 72 and 128 um (about 66 and 118 kohm): 0.64 vdd,
-* 11 uA; a 2 pF MIM (31.5 x 31.5 um) from ref to vdd makes it follow the supply ramp and hold
-* against the clamp's gate coupling.
-xrr1 vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=72
-xrr2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=128
-xcr ref vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* Floor: Rf about 20 kohm (w 0.35, l 19.5 um) from vdd, against Rb about 600 kohm (w 0.35,
-* l 600 um) to vss: vcg = 0.97 vdd with no RF; under RF they draw about 35 uA from vcg.
-xrf vdd vcg vss sky130_fd_pr__res_high_po w=0.35 l=19.5
-xrb vcg vss vss sky130_fd_pr__res_high_po w=0.35 l=600
-* Decap vcg to vdd against the CG's gate charge drawn and returned each period: linear MIM,
-* 2 x 87 x 87 um, 2 x 15.2 pF = 30 pF (15 pF let the ripple cost 0.3 dB of output power).
-* A thin-oxide pfet between vcg and vdd is no decap here: vcg starts below vdd, where the pfet
-* is depleted, and 1 V of ripple was seen with one.
+* vcg = V_tap + V_GS(replica): a res_high_po ladder tap at 0.75 vdd plus the V_GS of a
+* diode-connected nfet_g5v0d10v5 replica of the CG (body at vss like the CG), so that the CS drain
+* mid, which the CG lets rise only to about vcg - V_GS, tops out near the tap at every corner.
+* vcg is lifted above vdd by a cross-coupled voltage doubler of g5v0d10v5 switches clocked by ck
+* (the driver chain's own small inverter), so it pumps from the first drive period whatever the
+* drain does. The pump is regulated at its input: a comparator (error pair on the replica's
+* source against the tap) gates the clock into the pump, which stops once vcg reaches
+* V_tap + V_GS; nothing is dumped into a clamp. A linear regulation of the pump's input rail was
+* tried first: it kept the clock tree toggling, 12 mW at tt (drive bench, pump_mw), against a
+* driver budget of 35 mW. Stopped, the pump holds vcg on its decap: what leaks out (floor and
+* replica, about 35 uA) lowers vcg by about 0.4 mV/ns, and the comparator restarts the pump.
+* With no drive a res_high_po floor holds vcg near vdd.
+* Ports: vcg (out), ck (pump clock, from radlet_drv_pre), vdd, vss.
+.subckt radlet_cgbias vcg ck vdd vss
+* --- Ladder: Ra 15 um over Rb 45 um of res_high_po (w 0.35): tap at 0.75 vdd, about 30 uA.
+xra vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=14
+xrb tap vss vss sky130_fd_pr__res_high_po w=0.35 l=46
+* --- Replica of the CG: nfet_g5v0d10v5 W 10 um, L 0.5 (the CG's L), gate and drain on vcg, source rt,
+* body at vss (the CG's body). Biased by Rt (res_high_po, 200 um, about 200 kohm: about 6 uA at
+* 1.3 V), so rt = vcg - V_GS(replica); Ct (1 pF MIM) smooths the CG's ripple out of rt.
+xmr vcg vcg rt vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrt rt vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xct rt vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* --- Error pair: nfet_01v8 4/0.5 um, rt against tap, tail res_high_po 50 um (about 14 uA at tt);
+* output e on the tap side with a 128 um load: e is low while vcg is below V_tap + V_GS(replica)
+* and crosses about vdd/2 where rt meets the tap.
+xme1 vdd rt cs vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xme2 e tap cs vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrtl cs vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrl vdd e vss sky130_fd_pr__res_high_po w=0.35 l=128
+* --- Comparator output: en = not e (small inverter at vdd/2)
+xen en e vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xep en e vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- Clock gate and phases: ca = NAND(ck, en); with en low ca rests high and nothing in the
+* pump toggles. cq = not ca (buffer), then two paths into the flying capacitors' drivers:
+* p1 = not cpa with cpa = not cq (two inverters), p2 = not cpb with cpb = cq through a transmission
+* gate (as slow as one inverter), so p1 and p2 are in antiphase with equal delay; a weak
+* cross-coupled inverter pair between cpa and cpb holds them in step. Fanout about 4 a stage.
+xcan1 ca ck cg vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xcan2 cg en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xcap1 ca ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=45 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74
+xcap2 ca en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcqn cq ca vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=45 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74
+xcqp cq ca vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=110 nf=11 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xcan cpa cq vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=45 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74
+xcap cpa cq vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=110 nf=11 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xcbn cpb ca vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=45 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74
+xcbp cpb ca vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=110 nf=11 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xkan cpa cpb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkap cpa cpb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=25 nf=3 ad=4.8333 as=4.8333 pd=34.4933 ps=34.4933
+xkbn cpb cpa vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkbp cpb cpa vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=25 nf=3 ad=4.8333 as=4.8333 pd=34.4933 ps=34.4933
+xi1n p1 cpa vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xi1p p1 cpa vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+xi2n p2 cpb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xi2p p2 cpb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+* --- Flying capacitors: 2 x 31.5 x 31.5 um MIM, about 2 pF each, top plate on t1, t2
+xcf1 t1 p1 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+xcf2 t2 p2 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+* --- Input switches: cross-coupled nfet_g5v0d10v5 from vdd, each body on its own source (vdd)
+xmn1 t1 t2 vdd vdd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmn2 t2 t1 vdd vdd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* --- Output switches: pfet_g5v0d10v5 to vcg, body on its own source (vcg), gates on the clock
+* phases: mp1 is driven 0 V below t1's high (vdd + vdd) while p1 is high, off while p1 is low
+xmp1 t1 p2 vcg vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xmp2 t2 p1 vcg vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* --- Floor from vdd with no drive: res_high_po 20 um (about 20 kohm)
+xrf vdd vcg vss sky130_fd_pr__res_high_po w=0.35 l=20
+* --- Decap on vcg: g5v0d10v5 MOS capacitor to vss, plus MIM to vdd
+xmcd vss vcg vss vss sky130_fd_pr__nfet_g5v0d10v5 l=4 w=4400 nf=440 ad=638 as=640.9 pd=4527.6 ps=4548.18
 xcd1 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 xcd2 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
-* estimated wire load
-cw_s s vss 5f
+* estimated wire loads
+cw_t1 t1 vss 5f
+cw_t2 t2 vss 5f
 .ends radlet_cgbias

@@ -4,7 +4,7 @@
 * Ports: in (buffer output), lo (static, 1 = vdd = low range), outa, outb, vdd, vss.
 * Polarity: in -> s1 -> n1 -> s2 -> n2 -> s3 -> out -> last stage -> gate: three inversions after
 * s1, so s1's output parked high means the switch gates parked low.
-.subckt radlet_drv_pre in lo outa outb vdd vss
+.subckt radlet_drv_pre in lo outa outb ck vdd vss
 * lob: static inverse of lo; minimum devices, it only holds the gates of s3b's lo pair.
 xl1n lob lo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl1p lob lo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -41,4 +41,12 @@ xs3bn outb n2 nb vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd
 xs3bm nb lob vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xs3bp outb n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xs3bh outb lob vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ck: the vcg pump's clock, off the path to the switch gates: a small inverter on the buffer's
+* output `in` (about 25 fF more on it), then a buffer into the pump's clock gate. `in` is a square
+* wave of about half duty in both ranges, whereas n2's high pulse is about 35% long at ss_cold
+* (pa bench), which the pump's clock tree could not pass there.
+xck0n ck0 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xck0p ck0 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xckn ck ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xckp ck ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends radlet_drv_pre

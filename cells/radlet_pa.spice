@@ -13,11 +13,11 @@
 xlin rfin gin radlet_coil l={lin}
 xibuf gin bo vdd vss radlet_ibuf
 * Driver chain: skewed first stage, taper, split into halves a and b; lo holds b low
-xpre bo lo pa pb vdd vss radlet_drv_pre
+xpre bo lo pa pb ck vdd vss radlet_drv_pre
 xlast pa pb ga gb vdd vss radlet_drv_last
 * Cascode switch and its gate bias
 xsw d ga gb vcg vss radlet_sw
-xcgb vcg d vdd vss radlet_cgbias
+xcgb vcg ck vdd vss radlet_cgbias
 * Class-E load network: finite DC feed, shunt MIM and series C0, series coil, switched bank
 xlfeed vdd d radlet_coil l={lfeed}
 xsc d x vss radlet_series_cap
@@ -31,4 +31,5 @@ cw_d d vss 40f
 cw_x x vss 20f
 cw_out rfout vss 30f
 cw_vcg vcg vss 10f
+cw_ck ck vss 10f
 .ends radlet_pa
