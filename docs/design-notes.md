@@ -37,6 +37,24 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
    duty 42% at tt), 0.44 vdd (drive at ss_cold, 18.1 dBm, but the gates stayed on after the drive
    stopped at tt), 0.36 and 0.40 vdd (safe at tt and ff_hot). 0.40 vdd was kept.
 
+24. **The vcg pump's clock inherited the chain's narrow pulses (pa bench, ss_cold, scratch deck with
+    ck and the pump's nodes saved).** With ck taken from n2, ck was low for only about 30% of the
+    period at ss_cold (n2's high pulse about 35%), the pump's gate and phase stages could not pass
+    it, and vcg stayed at 1.55 V. Fix: ck from a small inverter on the buffer's output `in` (a
+    square wave of about half duty in both ranges) and a buffer; vcg then reached its regulation
+    level at every corner.
+25. **The pump costs the driver budget if it runs all the time (drive bench, tt: pump_mw 11.9 mW,
+    with the pump's input rail regulated and its clock running).** See note 29: the pump's clock is
+    gated. ck's own inverter and buffer still toggle and count in drive_mw.
+26. **Open: the high range's on-duty and the low range's 20% duty are not reached.** The pa bench's
+    waveforms (tt and ss_cold) show that the buffer's output is a near rail-to-rail square wave and
+    the first stage's input in1 follows it (0.02 to 1.65 V at tt): the first stage's duty is the
+    square wave's, so moving its AC-coupled bias to a second tap shifts the crossing by only the
+    square wave's edge (about 0.1 of a period for 0.5 V). A second tap places a 20% duty only on a
+    slow input, a sine or a triangle (a low-pass in front of s1, or s1 fed from the buffer's gate),
+    and its spread then follows the first stage's trip (a tracking reference). Not built yet; the
+    gates' on-duty in the high range is 53 to 55% at tt (pa bench).
+
 ## Cascode switch and its gate bias
 
 9. **sw_stack bench read -0.42 V, then 1.04 V, then 258 V.** The bench's current source pulled
@@ -68,6 +86,36 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     decap (almost settles, but 0.85 V of ripple and less PAE), a 1.5 times larger last driver stage
     (no cure), 140 ns runs (not settled either). Not fixed: the bias needs a start-up that does not
     depend on the drain swing.
+
+27. **The drain-fed pump starves at ss (first circuit, pa bench at ss_hot, scratch deck).** vcg
+    stayed at 1.47 to 1.66 V (mean 1.55 V) for the whole 80 ns; d swung only 0.65 to 3.08 V, the
+    CG saturated. Fix: radlet_cgbias is a cross-coupled doubler clocked by ck, independent of d.
+28. **A cross-coupled pfet output pair does not switch at 1.62 V (pa bench, tt and ss_cold, scratch
+    deck).** With each output pfet's gate on the other flying node, its V_SG is only the flying
+    node's swing (about 1.3 to 1.5 V after the node's parasitic C), against |Vt| of the
+    g5v0d10v5 pfet of 1.1 to 1.2 V at ss_cold (kit model, 10/0.5 um at 0.3 V: 0.08 uA at
+    V_SG = 1.0 V, 43 uA at 1.4 V): vcg rose 1 to 2 mV/ns. Fix: the output pfets' gates on the
+    opposite clock phase, so a conducting pfet sees about 2 vdd of V_SG and an idle one
+    vcg - vdd (0.3 to 0.7 V, off).
+29. **A pump regulated by its input rail keeps its clock tree toggling (drive bench, tt: 12 mW).**
+    The input rail (a pass pfet under an error pair) worked, but the flying capacitors' drivers
+    and the switches' gate C still swung every period. Fix: the comparator (the replica's source
+    against the tap) gates the pump's clock instead; once vcg reaches V_tap + V_GS the pump stops
+    and nothing toggles past ck's own buffer. The stopped pump holds vcg on its decap; the floor
+    and the replica draw about 45 uA, so vcg falls about 0.4 mV/ns until the pump restarts.
+30. **Node names are case-blind (pa bench, tt).** Two clock nodes named cA and ca were one node, and
+    the clock gate could not swing. Fix: cpa and cpb.
+31. **Phases p1 and p2 overlapped (pa bench, tt, scratch deck: both flying nodes low together,
+    each pulled 0.5 to 0.8 V below vdd).** One phase came through one more inverter than the other,
+    and a transmission gate in its place was too slow at ss_cold. Fix: both phases from the gated
+    clock through one and two inverters, held in antiphase by a cross-coupled inverter pair.
+32. **Open: vcg_early at ss_hot, and the pa run at ss_cold does not settle (pa bench).** The pump
+    lifts vcg about 30 mV/ns at ss and 70 mV/ns at tt (pa bench, scratch deck): at ss_hot vcg is
+    about 2.07 V at 20 ns; at ss_cold Pout fell 0.078 dB and P_DC 0.52% over the last 30 ns, the
+    stopped pump's vcg falling about 0.4 mV/ns (see 29). The regulated vcg spans 2.24 V (ss_hot)
+    to 2.5 V (tt, ff_hot above it), the tap's vdd ratio and the replica's V_GS at 85 C both
+    lowering ss_hot. Tried: doubler sizes 1, 2, 3 and 4 pF with switches to 200/120 um (each step
+    faster, with more overshoot at ff_hot), the decap from 90 to 83 pF (ripple 0.26 V at ff_hot).
 
 ## Output network
 
