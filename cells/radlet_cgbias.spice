@@ -14,14 +14,14 @@
 * Ports: vcg (out), ck (pump clock, from radlet_drv_pre), vdd, vss.
 .subckt radlet_cgbias vcg ck vdd vss
 * --- Ladder: Ra 15 um over Rb 45 um of res_high_po (w 0.35): tap at 0.75 vdd, about 30 uA.
-xra vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=14
+xra vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrb tap vss vss sky130_fd_pr__res_high_po w=0.35 l=46
 * --- Replica of the CG: nfet_g5v0d10v5 W 10 um, L 0.5 (the CG's L), gate and drain on vcg, source rt,
 * body at vss (the CG's body). Biased by Rt (res_high_po, 200 um, about 200 kohm: about 6 uA at
 * 1.3 V), so rt = vcg - V_GS(replica); Ct (1 pF MIM) smooths the CG's ripple out of rt.
 xmr vcg vcg rt vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrt rt vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-xct rt vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xct rt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * --- Error pair: nfet_01v8 4/0.5 um, rt against tap, tail res_high_po 50 um (about 14 uA at tt);
 * output e on the tap side with a 128 um load: e is low while vcg is below V_tap + V_GS(replica)
 * and crosses about vdd/2 where rt meets the tap.
@@ -67,8 +67,10 @@ xmp1 t1 p2 vcg vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=120 nf=12 ad=17.4 as=20.
 xmp2 t2 p1 vcg vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 * --- Floor from vdd with no drive: res_high_po 20 um (about 20 kohm)
 xrf vdd vcg vss sky130_fd_pr__res_high_po w=0.35 l=20
-* --- Decap on vcg: g5v0d10v5 MOS capacitor to vss, plus MIM to vdd
-xmcd vss vcg vss vss sky130_fd_pr__nfet_g5v0d10v5 l=4 w=4400 nf=440 ad=638 as=640.9 pd=4527.6 ps=4548.18
+* --- Decap on vcg, all MIM to vdd so that vcg follows the supply ramp: 2 x 87 x 87 um and
+* 2 x 115 x 115 um, about 83 pF (ripple 0.26 V p-p at ff_hot with 83 pF, pa bench)
+xcd3 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=115 l=115
+xcd4 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=115 l=115
 xcd1 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 xcd2 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 * estimated wire loads

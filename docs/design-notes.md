@@ -109,13 +109,18 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     each pulled 0.5 to 0.8 V below vdd).** One phase came through one more inverter than the other,
     and a transmission gate in its place was too slow at ss_cold. Fix: both phases from the gated
     clock through one and two inverters, held in antiphase by a cross-coupled inverter pair.
-32. **Open: vcg_early at ss_hot, and the pa run at ss_cold does not settle (pa bench).** The pump
-    lifts vcg about 30 mV/ns at ss and 70 mV/ns at tt (pa bench, scratch deck): at ss_hot vcg is
-    about 2.07 V at 20 ns; at ss_cold Pout fell 0.078 dB and P_DC 0.52% over the last 30 ns, the
-    stopped pump's vcg falling about 0.4 mV/ns (see 29). The regulated vcg spans 2.24 V (ss_hot)
-    to 2.5 V (tt, ff_hot above it), the tap's vdd ratio and the replica's V_GS at 85 C both
-    lowering ss_hot. Tried: doubler sizes 1, 2, 3 and 4 pF with switches to 200/120 um (each step
-    faster, with more overshoot at ff_hot), the decap from 90 to 83 pF (ripple 0.26 V at ff_hot).
+32. **Open: vcg_early at ss_hot (pa bench, ss_hot: 1.97 V against 2.2 V).** The pump lifts vcg
+    about 30 mV/ns at ss and 70 mV/ns at tt (scratch deck): at ss_hot vcg is about 2.07 V at 20 ns.
+    The regulated vcg spans 2.28 V (ss_hot) to 2.53 V (tt), the tap's vdd ratio and the replica's
+    V_GS at 85 C both lowering ss_hot. Tried: flying capacitors of 1, 2, 3 and 4 pF with switches
+    up to 200/120 um (each step faster, with more overshoot at ff_hot). With part of the decap a
+    g5v0d10v5 MOS capacitor to vss, vcg lagged the supply ramp (idle bench, ss_cold: vcg_start
+    1.01 V) and the pa run at ss_cold drifted (P_DC -0.52% in 30 ns); all-MIM to vdd fixed both
+    (1.62 V; ss_cold settles).
+33. **Open: the pa run at ff_hot runs for minutes (pa bench, ff_hot, stopped after 200 s; the same
+    deck took about 10 s before the pump's last enlargement and the smaller rt filter).**
+    Suspected: the comparator toggling the pump every period at ff_hot, where the ripple is
+    largest; not yet looked at.
 
 ## Output network
 
