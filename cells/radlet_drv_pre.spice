@@ -45,8 +45,8 @@ xs3bh outb lob vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 * output `in` (about 25 fF more on it), then a buffer into the pump's clock gate. `in` is a square
 * wave of about half duty in both ranges, whereas n2's high pulse is about 35% long at ss_cold
 * (pa bench), which the pump's clock tree could not pass there.
-xck0n ck0 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xck0p ck0 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xckn ck ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xckp ck ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xck0n ck0 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xck0p ck0 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25 nf=3 ad=4.8333 as=4.8333 pd=34.4933 ps=34.4933
+xckn ck ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xckp ck ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=75 nf=8 ad=10.875 as=13.5937 pd=77.32 ps=96.65
 .ends radlet_drv_pre
