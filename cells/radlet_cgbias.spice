@@ -14,8 +14,8 @@
 * Ports: vcg (out), ck (pump clock, from radlet_drv_pre), vdd, vss.
 .subckt radlet_cgbias vcg ck vdd vss
 * --- Ladder: Ra 15 um over Rb 45 um of res_high_po (w 0.35): tap at 0.75 vdd, about 30 uA.
-xra vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrb tap dn vss sky130_fd_pr__res_high_po w=0.35 l=33
+xra vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=28
+xrb tap dn vss sky130_fd_pr__res_high_po w=0.35 l=32
 xmd dn dn vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * --- Replica of the CG: nfet_g5v0d10v5 W 10 um, L 0.5 (the CG's L), gate and drain on vcg, source rt,
 * body at vss (the CG's body). Biased by Rt (res_high_po, 200 um, about 200 kohm: about 6 uA at

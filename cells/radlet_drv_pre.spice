@@ -41,12 +41,19 @@ xs3bn outb n2 nb vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd
 xs3bm nb lob vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xs3bp outb n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xs3bh outb lob vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ck: the vcg pump's clock, off the path to the switch gates: a small inverter on the buffer's
-* output `in` (about 25 fF more on it), then a buffer into the pump's clock gate. `in` is a square
-* wave of about half duty in both ranges, whereas n2's high pulse is about 35% long at ss_cold
-* (pa bench), which the pump's clock tree could not pass there.
-xck0n ck0 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xck0p ck0 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25 nf=3 ad=4.8333 as=4.8333 pd=34.4933 ps=34.4933
-xckn ck ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xckp ck ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=75 nf=8 ad=10.875 as=13.5937 pd=77.32 ps=96.65
+* ck: the vcg pump's clock, off the path to the switch gates: a taper of four inverters from the
+* buffer's output `in`, a square wave of about half duty in both ranges. The first is small
+* (4/10 um, about 10 fF on `in`): a 10/25 um first stage moved the buffer's mean enough that at the
+* end of a packet the first stage's input stayed above its trip for 2 ns (range bench, tt: the
+* drain kicked to 8.4 V). From n2 (the chain's own node) ck's low pulse was about 30% long at
+* ss_cold, and an odd count of inverters hands the pump's clock gate the same narrow pulse: the
+* pump's phases then did not toggle at ss_cold (pa bench).
+xck0n ck0 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck0p ck0 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xck1n ck1 ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xck1p ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=25 nf=3 ad=4.8333 as=4.8333 pd=34.4933 ps=34.4933
+xck2n ck2 ck1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=25 nf=3 ad=4.8333 as=4.8333 pd=34.4933 ps=34.4933
+xck2p ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xckn ck ck2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xckp ck ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 .ends radlet_drv_pre
