@@ -78,9 +78,13 @@ let vd = v(vsrc)[0]
 meas tran iavg_lo avg i(vsup) from=15n to=20n
 let drive_lo_mw = -1000*vd*iavg_lo
 meas tran gb_lo_v max v(gb) from=2n to=25n
+let vd50 = 0.5*v(vsrc)[0]
+let hilo = v(ga) gt vd50
+meas tran hiavg_lo avg hilo from=15n to=20n
+let duty_lo_pct = 100*hiavg_lo
 meas tran galo max v(ga) from=30n to=55n
 meas tran gblo max v(gb) from=30n to=55n
 let gate_after_lo_v = max(galo,gblo)
-print drive_lo_mw gb_lo_v gate_after_lo_v
+print drive_lo_mw gb_lo_v gate_after_lo_v duty_lo_pct
 .endc
 .end

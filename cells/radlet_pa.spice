@@ -12,10 +12,11 @@
 * Input L-section: series coil, shunt C is the buffer's input (and its Cm)
 xlin rfin gin radlet_coil l={lin}
 xibuf gin bo vdd vss radlet_ibuf
-* Driver chain: skewed first stage, taper, split into halves a and b; lo holds b low
+* Driver chain: skewed first stage, taper, split into halves a and b; lo holds b low; ck, the
+* vcg pump's clock, from the chain's own inverter taper
 xpre bo lo pa pb ck vdd vss radlet_drv_pre
 xlast pa pb ga gb vdd vss radlet_drv_last
-* Cascode switch and its gate bias
+* Cascode switch and its gate bias (vcg pumped by a doubler clocked by ck)
 xsw d ga gb vcg vss radlet_sw
 xcgb vcg ck vdd vss radlet_cgbias
 * Class-E load network: finite DC feed, shunt MIM and series C0, series coil, switched bank
@@ -31,5 +32,6 @@ cw_d d vss 40f
 cw_x x vss 20f
 cw_out rfout vss 30f
 cw_vcg vcg vss 10f
+* estimated wire load of ck from the driver chain to the pump
 cw_ck ck vss 10f
 .ends radlet_pa
