@@ -37,23 +37,50 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
    duty 42% at tt), 0.44 vdd (drive at ss_cold, 18.1 dBm, but the gates stayed on after the drive
    stopped at tt), 0.36 and 0.40 vdd (safe at tt and ff_hot). 0.40 vdd was kept.
 
-24. **The vcg pump's clock inherited the chain's narrow pulses (pa bench, ss_cold, scratch deck with
-    ck and the pump's nodes saved).** With ck taken from n2, ck was low for only about 30% of the
-    period at ss_cold (n2's high pulse about 35%), the pump's gate and phase stages could not pass
-    it, and vcg stayed at 1.55 V. Fix: ck from a small inverter on the buffer's output `in` (a
-    square wave of about half duty in both ranges) and a buffer; vcg then reached its regulation
-    level at every corner.
-25. **The pump costs the driver budget if it runs all the time (drive bench, tt: pump_mw 11.9 mW,
-    with the pump's input rail regulated and its clock running).** See note 29: the pump's clock is
-    gated. ck's own inverter and buffer still toggle and count in drive_mw.
-26. **Open: the high range's on-duty and the low range's 20% duty are not reached.** The pa bench's
-    waveforms (tt and ss_cold) show that the buffer's output is a near rail-to-rail square wave and
-    the first stage's input in1 follows it (0.02 to 1.65 V at tt): the first stage's duty is the
-    square wave's, so moving its AC-coupled bias to a second tap shifts the crossing by only the
-    square wave's edge (about 0.1 of a period for 0.5 V). A second tap places a 20% duty only on a
-    slow input, a sine or a triangle (a low-pass in front of s1, or s1 fed from the buffer's gate),
-    and its spread then follows the first stage's trip (a tracking reference). Not built yet; the
-    gates' on-duty in the high range is 53 to 55% at tt (pa bench).
+24. **The vcg pump's clock inherited the chain's narrow pulses (pa bench, ss_cold, a scratch deck
+    with ck and the pump's nodes saved).** With ck from n2, ck was low for about 30% of the period
+    at ss_cold, and the pump's clock gate and phase stages could not pass it: vcg stayed at
+    1.55 V. Fix: ck from its own taper on the buffer's output `in`, a square wave of about half
+    duty in both ranges.
+25. **The taper's first stage moved the end of a packet (range bench, tt: the drain kicked to
+    8.4 V after the drive stopped, CS drain 2.68 V, g5v0d10v5 gate-to-drain 5.61 V).** A 10/25 um
+    first stage on `in` shifted the buffer's mean enough that, when the drive stopped, in1 stayed
+    above s1's trip and the gates stayed on for 2 ns; vdd sagged to 1.2 V and rang to 3 V. Fix:
+    a 4/10 um first stage (drain 5.45 V, CS drain 1.87 V at tt).
+26. **An odd count of inverters handed the pump the narrow pulse (pa bench, ss_cold).** The pump's
+    clock gate (a NAND) passes ck's low pulse; with three inverters from `in` that pulse was 30%
+    long at ss_cold and the pump's phases did not toggle (vcg 1.6 to 2.0 V over 80 ns). Fix: four
+    inverters.
+27. **Open: the end of a packet at ss_hot (range bench, ss_hot: CS drain 2.16 V, drain 6.4 V after
+    the drive stops).** At ss_hot the buffer's output averages 0.60 to 0.65 V under drive, below
+    its own trip (0.72 V, ibuf_start bias_v), so when the drive stops its input sits below the trip
+    and its output rises, to 0.95 to 1.1 V for several ns (range deck with the chain's nodes
+    saved). in1 follows it through Cc2 to 0.93 to 0.98 V, above s1's trip: the gates stay on for
+    2.3 ns, vdd sags and then rings to 2.5 V, and vcg, whose decap is to vdd, follows to 3.3 V;
+    mid then reaches 2.16 V. Tried: s1's bias at 0.36 vdd (range bench: the high-range run at
+    ss_cold does not settle, -0.087 dB in 30 ns, ss_hot 15.9 dBm, CS drain still 2.16 V); s1 as a
+    Schmitt trigger with 4/8 um feedback devices (drive bench: on-duty 45.8% at tt and 45.0% at
+    ff_hot, but at ss_hot the pulses vanished and the gates stayed on after the packet) and with
+    2/4 um (no drive at ss_hot, an 8.9 V kick at tt); a more nmos-heavy buffer, 32/12 um (an
+    8.5 V kick at tt). The cause is the self-biased buffer's rest level against its mean under
+    drive, which the AC coupling turns into a step at in1; a first stage that does not see that
+    step is still to be found.
+28. **Open: the high range's on-duty and the low range's 20% duty.** The buffer's output is a near
+    rail-to-rail square wave and in1 follows it (0.02 to 1.65 V at tt, pa bench): the first
+    stage's on-duty is the square wave's, and moving its bias to a second tap shifts the crossing
+    only by the square wave's edge. A 20% duty needs a slow waveform at in1. Tried: in the low range
+    a 2.5 kohm res_high_po in series (shorted by a transmission gate in the high range), 0.1 pF at
+    in1 and a second tap through 20 kohm to vss (drive bench: low-range duty 0% at tt and ff_hot,
+    no pulse crossed the trip; high-range duty 41.5% at tt, 44.9% at ff_hot from the 0.1 pF).
+    The same with 0.05 pF and the second tap through 60 kohm: low-range duty 0% at tt, ff_hot
+    and ss_hot; high-range duty 45.7% at tt, 48.2% at ff_hot and no pulse at ss_hot (the
+    transmission gate and the 0.05 pF slowed in1). Both were taken out. The on-duty in the high range stays 48 to 54% over the corners (drive bench), the step
+    2.0 to 2.4 dB (range bench).
+29. **Open: edges at ss and driver power (drive bench).** The 20-80% edges are 56 ps at ss_cold
+    (row 50 ps), 43.6 ps at tt (budget 35 ps); the buffer and drivers take 40.1 mW at tt
+    (35.84 mW before ck's taper; row 35 mW) and 24.3 mW in the low range (row 20 mW). Note 20's
+    estimate stands: 35 ps edges need about 1.4 times the last stage and about 40 mW. The last
+    stage's sizes are unchanged.
 
 ## Cascode switch and its gate bias
 
@@ -87,40 +114,48 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     (no cure), 140 ns runs (not settled either). Not fixed: the bias needs a start-up that does not
     depend on the drain swing.
 
-27. **The drain-fed pump starves at ss (first circuit, pa bench at ss_hot, scratch deck).** vcg
-    stayed at 1.47 to 1.66 V (mean 1.55 V) for the whole 80 ns; d swung only 0.65 to 3.08 V, the
-    CG saturated. Fix: radlet_cgbias is a cross-coupled doubler clocked by ck, independent of d.
-28. **A cross-coupled pfet output pair does not switch at 1.62 V (pa bench, tt and ss_cold, scratch
-    deck).** With each output pfet's gate on the other flying node, its V_SG is only the flying
-    node's swing (about 1.3 to 1.5 V after the node's parasitic C), against |Vt| of the
-    g5v0d10v5 pfet of 1.1 to 1.2 V at ss_cold (kit model, 10/0.5 um at 0.3 V: 0.08 uA at
-    V_SG = 1.0 V, 43 uA at 1.4 V): vcg rose 1 to 2 mV/ns. Fix: the output pfets' gates on the
-    opposite clock phase, so a conducting pfet sees about 2 vdd of V_SG and an idle one
-    vcg - vdd (0.3 to 0.7 V, off).
-29. **A pump regulated by its input rail keeps its clock tree toggling (drive bench, tt: 12 mW).**
-    The input rail (a pass pfet under an error pair) worked, but the flying capacitors' drivers
-    and the switches' gate C still swung every period. Fix: the comparator (the replica's source
-    against the tap) gates the pump's clock instead; once vcg reaches V_tap + V_GS the pump stops
-    and nothing toggles past ck's own buffer. The stopped pump holds vcg on its decap; the floor
-    and the replica draw about 45 uA, so vcg falls about 0.4 mV/ns until the pump restarts.
-30. **Node names are case-blind (pa bench, tt).** Two clock nodes named cA and ca were one node, and
-    the clock gate could not swing. Fix: cpa and cpb.
-31. **Phases p1 and p2 overlapped (pa bench, tt, scratch deck: both flying nodes low together,
-    each pulled 0.5 to 0.8 V below vdd).** One phase came through one more inverter than the other,
-    and a transmission gate in its place was too slow at ss_cold. Fix: both phases from the gated
-    clock through one and two inverters, held in antiphase by a cross-coupled inverter pair.
-32. **Open: vcg_early at ss_hot (pa bench, ss_hot: 1.97 V against 2.2 V).** The pump lifts vcg
-    about 30 mV/ns at ss and 70 mV/ns at tt (scratch deck): at ss_hot vcg is about 2.07 V at 20 ns.
-    The regulated vcg spans 2.28 V (ss_hot) to 2.53 V (tt), the tap's vdd ratio and the replica's
-    V_GS at 85 C both lowering ss_hot. Tried: flying capacitors of 1, 2, 3 and 4 pF with switches
-    up to 200/120 um (each step faster, with more overshoot at ff_hot). With part of the decap a
-    g5v0d10v5 MOS capacitor to vss, vcg lagged the supply ramp (idle bench, ss_cold: vcg_start
-    1.01 V) and the pa run at ss_cold drifted (P_DC -0.52% in 30 ns); all-MIM to vdd fixed both
-    (1.62 V; ss_cold settles).
-33. **Open: the pa run at ff_hot runs for minutes (pa bench, ff_hot, stopped after 200 s; the same
-    deck took about 10 s before the pump's last enlargement and the smaller rt filter).**
-    Suspected: the comparator toggling the pump every period at ff_hot, where the ripple is
-    largest; not yet looked at.
+30. **The drain-fed pump starves at ss (first circuit, pa bench at ss_hot, scratch deck with d,
+    mid, ga and vcg saved).** vcg stayed at 1.47 to 1.66 V (mean 1.55 V) for the whole 80 ns; d
+    swung only 0.65 to 3.08 V, the CG saturated. Fix: radlet_cgbias is a cross-coupled doubler
+    clocked by ck, independent of d.
+31. **A cross-coupled pfet output pair does not switch at 1.62 V (pa bench, tt and ss_cold).** With
+    each output pfet's gate on the other flying node, its V_SG is only the node's swing (1.3 to
+    1.5 V after the node's parasitic C), against |Vt| of the g5v0d10v5 pfet of 1.1 to 1.2 V at
+    ss_cold (kit model, 10/0.5 um at 0.3 V: 0.08 uA at V_SG = 1.0 V, 43 uA at 1.4 V): vcg rose
+    1 to 2 mV/ns. Fix: the output pfets' gates on the opposite clock phase (about 2 vdd of V_SG
+    when on, vcg - vdd when off).
+32. **A pump regulated by its input rail keeps its clock tree toggling (drive bench, tt: pump_mw
+    11.9 mW).** Fix: the comparator gates the pump's clock; once vcg reaches V_tap + V_GS the pump
+    stops (pump_mw 0.06 mW at tt once settled, drive bench).
+33. **Node names are case-blind.** Clock nodes named cA and ca were one node and the clock gate
+    could not swing (pa bench, tt). Fix: cpa and cpb.
+34. **Phases p1 and p2 overlapped (pa bench, tt and ss_cold: both flying nodes low together, each
+    0.5 to 0.8 V below vdd).** One phase came through one more inverter than the other, and a
+    transmission gate in its place was too slow at ss_cold. Fix: a cross-coupled inverter pair
+    holds the two phase paths in antiphase.
+35. **g5v0d10v5 input switches could not restore the flying nodes at 1.62 V (pa bench, ss_hot: both
+    nodes sagged to 1.0 to 1.2 V, vdd 1.62 V; vcg rose 28 mV/ns).** Their gate drive is the other
+    node's swing, about 1.2 V, against a threshold near 0.9 V. Fix: thin-oxide nfet_01v8 input
+    switches (each sees at most vdd across any two terminals; body on source): 45 mV/ns.
+36. **A forward-biased drain junction made the pa run at ff_hot take minutes (pa deck, ff_hot: 301 s
+    against 16 s at tt).** At ff_hot start-up each flying node rose up to 1 V above vcg, where the
+    output pfets' wells sat, and the time step fell to 1e-15 s at each phase edge. Fix: each output
+    pfet's well on the higher of its flying node and vcg, by two cross-gated 5 um pfets (16 s).
+37. **vcg overshot at ff_hot (pa bench: 2.85 V at the end of start-up, mean 2.635 V against 2.6 V).**
+    A 1 pF filter on the replica's source delayed the comparator while the pump lifted vcg about
+    100 mV/ns. Fix: no filter; the comparator then acts on vcg's dips (mean 2.55 V at ff_hot).
+38. **The regulated vcg spanned 2.19 V (ss_hot) to 2.50 V (ff_hot) with a plain 0.75 vdd ladder (pa
+    bench).** Almost all of it was the tap following vdd. Fix: the ladder's bottom leg on a
+    diode-connected g5v0d10v5 (tap = V_D + 0.53 (vdd - V_D)): 2.34 V (ss_hot) to 2.55 V (tt, ff_hot).
+39. **vcg lagged the supply ramp with part of the decap to vss (idle bench, ss_cold: vcg_start
+    1.01 V against 1.46 V).** A g5v0d10v5 MOS capacitor to vss took 60 pF of the decap; vcg then
+    rose only through the floor's 20 kohm (about 2 us). Fix: all 88 pF MIM to vdd (1.56 to 1.91 V
+    over the corners).
+40. **Open: the CS drain at ff_hot (range bench, ff_hot: 2.05 V against 2.0 V).** mid reaches 1.91 V
+    under drive and 2.05 V at the end of the packet, with vcg at 2.55 V: at the CS's turn-off mid
+    rises about 0.4 V above the tap, so "mid's ceiling is about V_tap" holds only at rest. A lower
+    vcg at ff_hot would need the tap's spread over the corners narrowed further, since ss_hot
+    (2.34 V) sits 0.13 V above the 2.2 V floor with 0.15 V of ripple (vcg_early 2.27 V).
 
 ## Output network
 
