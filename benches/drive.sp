@@ -49,10 +49,19 @@ let v20 = 0.2*vd
 let v50 = 0.5*vd
 let v80 = 0.8*vd
 * Settled window: 15 ns to 20 ns, twelve carrier periods
-meas tran tr1 trig v(ga) val=$&v20 rise=1 td=15n targ v(ga) val=$&v80 rise=1 td=15n
-meas tran tr2 trig v(ga) val=$&v20 rise=2 td=15n targ v(ga) val=$&v80 rise=2 td=15n
-meas tran tf1 trig v(ga) val=$&v80 fall=1 td=15n targ v(ga) val=$&v20 fall=1 td=15n
-meas tran tf2 trig v(ga) val=$&v80 fall=2 td=15n targ v(ga) val=$&v20 fall=2 td=15n
+* Each 20-80% edge measured on one edge: the later crossing is searched from the earlier one
+meas tran r20a when v(ga)=$&v20 rise=1 td=15n
+meas tran r80a when v(ga)=$&v80 rise=1 td=$&r20a
+meas tran r20b when v(ga)=$&v20 rise=1 td=$&r80a
+meas tran r80b when v(ga)=$&v80 rise=1 td=$&r20b
+meas tran f80a when v(ga)=$&v80 fall=1 td=15n
+meas tran f20a when v(ga)=$&v20 fall=1 td=$&f80a
+meas tran f80b when v(ga)=$&v80 fall=1 td=$&f20a
+meas tran f20b when v(ga)=$&v20 fall=1 td=$&f80b
+let tr1 = r80a - r20a
+let tr2 = r80b - r20b
+let tf1 = f20a - f80a
+let tf2 = f20b - f80b
 let edge_ps = 1e12*max(max(tr1,tr2),max(tf1,tf2))
 let hi = v(ga) gt v50
 meas tran hiavg avg hi from=15n to=20n

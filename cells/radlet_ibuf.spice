@@ -9,6 +9,15 @@ xcc in g sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Rf: about 10 kohm (w 1, l 30 um, 317 ohm/sq). Large against the gate's 2.4 GHz impedance, so the
 * drive is not loaded; small enough that the closed loop settles in nanoseconds (Rf*C/(1+A)).
 xrf out g vss sky130_fd_pr__res_high_po w=1 l=30
+* Rp: res_high_po (w 0.35, l 100 um, about 100 kohm) from the quiet supply vq to g. With Rf it
+* holds g about 0.09 V above the output's mean, so that under drive g's mean sits above the
+* inverter's trip: when the drive stops the output falls toward its rest level instead of rising.
+* Without it, at ss_hot the output averaged 0.60 to 0.65 V under drive against a 0.72 V trip and
+* rose to 0.95 to 1.1 V when the drive stopped; through the first driver stage's AC coupling that
+* held the switch gates on for 2.3 ns, and the CS drain reached 2.16 V (range bench, ss_hot).
+* With 100 kohm: 1.56 V there. 58 kohm (0.15 V) also cleared it but cost 1.2 dB of output power
+* at ss_cold (pa bench: 16.46 dBm against 17.05 dBm with 100 kohm).
+xrp vq g vss sky130_fd_pr__res_high_po w=0.35 l=100
 * Inverter: nmos-heavy (Wn/Wp = 24/16) so that its trip point (about 0.78 V at tt, 1.8 V) sits
 * below vdd/2. Under drive Rf holds the gate's mean at the output's mean, which is then above the
 * trip; when the drive stops the output first falls, away from the high trip of radlet_drv_pre's
