@@ -15,7 +15,7 @@ xrf out g vss sky130_fd_pr__res_high_po w=1 l=30
 * Without it, at ss_hot the output averaged 0.60 to 0.65 V under drive against a 0.72 V trip and
 * rose to 0.95 to 1.1 V when the drive stopped; through the first driver stage's AC coupling that
 * held the switch gates on for 2.3 ns, and the CS drain reached 2.16 V (range bench, ss_hot).
-* With 100 kohm: 1.56 V there. 58 kohm (0.15 V) also cleared it but cost 1.2 dB of output power
+* With 100 kohm: 1.56 V there. 58 kohm (0.15 V) also cleared it but cost 0.6 dB of output power
 * at ss_cold (pa bench: 16.46 dBm against 17.05 dBm with 100 kohm).
 xrp vq g vss sky130_fd_pr__res_high_po w=0.35 l=100
 * Inverter: nmos-heavy (Wn/Wp = 24/16) so that its trip point (about 0.78 V at tt, 1.8 V) sits

@@ -51,20 +51,21 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     clock gate (a NAND) passes ck's low pulse; with three inverters from `in` that pulse was 30%
     long at ss_cold and the pump's phases did not toggle (vcg 1.6 to 2.0 V over 80 ns). Fix: four
     inverters.
-27. **Open: the end of a packet at ss_hot (range bench, ss_hot: CS drain 2.16 V, drain 6.4 V after
-    the drive stops).** At ss_hot the buffer's output averages 0.60 to 0.65 V under drive, below
-    its own trip (0.72 V, ibuf_start bias_v), so when the drive stops its input sits below the trip
-    and its output rises, to 0.95 to 1.1 V for several ns (range deck with the chain's nodes
-    saved). in1 follows it through Cc2 to 0.93 to 0.98 V, above s1's trip: the gates stay on for
-    2.3 ns, vdd sags and then rings to 2.5 V, and vcg, whose decap is to vdd, follows to 3.3 V;
-    mid then reaches 2.16 V. Tried: s1's bias at 0.36 vdd (range bench: the high-range run at
-    ss_cold does not settle, -0.087 dB in 30 ns, ss_hot 15.9 dBm, CS drain still 2.16 V); s1 as a
-    Schmitt trigger with 4/8 um feedback devices (drive bench: on-duty 45.8% at tt and 45.0% at
-    ff_hot, but at ss_hot the pulses vanished and the gates stayed on after the packet) and with
-    2/4 um (no drive at ss_hot, an 8.9 V kick at tt); a more nmos-heavy buffer, 32/12 um (an
-    8.5 V kick at tt). The cause is the self-biased buffer's rest level against its mean under
-    drive, which the AC coupling turns into a step at in1; a first stage that does not see that
-    step is still to be found.
+27. **The end of a packet at ss_hot (range bench, ss_hot: CS drain 2.16 V, drain 6.4 V after the
+    drive stops).** At ss_hot the buffer's output averaged 0.60 to 0.65 V under drive, below its
+    own trip (0.72 V, ibuf_start bias_v), so when the drive stopped its input sat below the trip
+    and its output rose, to 0.95 to 1.1 V for several ns (range deck with the chain's nodes
+    saved). in1 followed it through Cc2 to 0.93 to 0.98 V, above s1's trip: the gates stayed on
+    for 2.3 ns, vdd sagged and then rang to 2.5 V, and vcg, whose decap is to vdd, followed to
+    3.3 V; mid then reached 2.16 V. Tried: s1's bias at 0.36 vdd (the high-range run at ss_cold
+    did not settle, -0.087 dB in 30 ns; CS drain still 2.16 V at ss_hot); s1 as a Schmitt trigger
+    with 4/8 um feedback devices (drive bench: on-duty 45.8% at tt and 45.0% at ff_hot, but at
+    ss_hot the pulses vanished and the gates stayed on after the packet) and with 2/4 um (no
+    drive at ss_hot, an 8.9 V kick at tt); a more nmos-heavy buffer, 32/12 um (an 8.5 V kick at
+    tt). Fix: a 100 kohm res_high_po from the buffer's quiet supply to its gate holds the gate
+    about 0.09 V above the output's mean, so that the output falls when the drive stops (range
+    bench: CS drain 1.56 V at ss_hot, 1.61 V at ss_cold, 1.86 V at tt). 58 kohm also cleared it
+    but cost 0.6 dB at ss_cold (pa bench: 16.46 against 17.05 dBm).
 28. **Open: the high range's on-duty and the low range's 20% duty.** The buffer's output is a near
     rail-to-rail square wave and in1 follows it (0.02 to 1.65 V at tt, pa bench): the first
     stage's on-duty is the square wave's, and moving its bias to a second tap shifts the crossing
@@ -74,11 +75,13 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     no pulse crossed the trip; high-range duty 41.5% at tt, 44.9% at ff_hot from the 0.1 pF).
     The same with 0.05 pF and the second tap through 60 kohm: low-range duty 0% at tt, ff_hot
     and ss_hot; high-range duty 45.7% at tt, 48.2% at ff_hot and no pulse at ss_hot (the
-    transmission gate and the 0.05 pF slowed in1). Both were taken out. The on-duty in the high range stays 48 to 54% over the corners (drive bench), the step
-    2.0 to 2.4 dB (range bench).
+    transmission gate and the 0.05 pF slowed in1). Both were taken out. The on-duty in the high
+    range is 46.4% (ss_cold), 47.9% (ss_hot), 52.4% (tt) and 53.3% (ff_hot) (drive bench), the
+    step 1.7 to 2.4 dB (range bench).
 29. **Open: edges at ss and driver power (drive bench).** The 20-80% edges are 56 ps at ss_cold
-    (row 50 ps), 43.6 ps at tt (budget 35 ps); the buffer and drivers take 40.1 mW at tt
-    (35.84 mW before ck's taper; row 35 mW) and 24.3 mW in the low range (row 20 mW). Note 20's
+    and 56.0 ps at ss_hot (row 50 ps), 43.6 ps at tt (budget 35 ps); the buffer and drivers take
+    40.0 mW at tt (35.84 mW before ck's taper; row 35 mW) and 24.3 mW in the low range (row
+    20 mW). Note 20's
     estimate stands: 35 ps edges need about 1.4 times the last stage and about 40 mW. The last
     stage's sizes are unchanged.
 
@@ -151,11 +154,12 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     1.01 V against 1.46 V).** A g5v0d10v5 MOS capacitor to vss took 60 pF of the decap; vcg then
     rose only through the floor's 20 kohm (about 2 us). Fix: all 88 pF MIM to vdd (1.56 to 1.91 V
     over the corners).
-40. **Open: the CS drain at ff_hot (range bench, ff_hot: 2.05 V against 2.0 V).** mid reaches 1.91 V
-    under drive and 2.05 V at the end of the packet, with vcg at 2.55 V: at the CS's turn-off mid
-    rises about 0.4 V above the tap, so "mid's ceiling is about V_tap" holds only at rest. A lower
-    vcg at ff_hot would need the tap's spread over the corners narrowed further, since ss_hot
-    (2.34 V) sits 0.13 V above the 2.2 V floor with 0.15 V of ripple (vcg_early 2.27 V).
+40. **Open: the CS drain at ff_hot (range bench, ff_hot: 2.011 V against 2.0 V, at 72.8 ns, as the
+    drive ramps down; 1.89 V before 70 ns).** vcg there is 2.54 V, set by the pump's overshoot at
+    the end of start-up rather than by the regulation point (the pump lifts vcg about 100 mV/ns
+    at ff_hot). At the CS's turn-off mid rises about 0.4 V above the tap, so "mid's ceiling is
+    about V_tap" holds only at rest. Tried: the ladder at 29/31 um (tap 0.517): 2.0065 V at
+    ff_hot, and vcg_early at ss_hot fell to 2.223 V (pa bench); kept at 28/32 um.
 
 ## Output network
 
