@@ -28,13 +28,17 @@ xmd dn dn vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd
 * on the dips of vcg, near the end of start-up.
 xmr vcg vcg rt vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrt rt vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-* --- Error pair: nfet_01v8 4/0.5 um, rt against the tap, tail res_high_po l 50 um (about 14 uA
-* at tt); output e on the tap side with a 128 um load: e is low while vcg is below
-* V_tap + V_GS(replica) and crosses about vdd/2 where rt meets the tap.
+* --- Error pair: nfet_01v8 4/0.5 um, rt against the tap, tail res_high_po l 31 um (about 20 uA
+* at tt); output e on the tap side with an 80 um load: e is low while vcg is below
+* V_tap + V_GS(replica) and crosses about vdd/2 where rt meets the tap. The comparator's delay sets
+* the overshoot at the end of start-up, largest at ff_hot where the pump lifts vcg about
+* 100 mV/ns: with a 128 um load and a 50 um tail the CS drain reached 2.011 V at ff_hot at the
+* end of a packet (range bench), with 64/25 um vcg at ss_hot dipped to 2.198 V after 20 ns
+* (vcg_early, pa bench); 80/31 um: 1.971 V and 2.214 V.
 xme1 vdd rt cs vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xme2 e tap cs vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtl cs vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrl vdd e vss sky130_fd_pr__res_high_po w=0.35 l=128
+xrtl cs vss vss sky130_fd_pr__res_high_po w=0.35 l=31
+xrl vdd e vss sky130_fd_pr__res_high_po w=0.35 l=80
 * --- Comparator output: en = not e (1/2 um inverter)
 xen en e vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xep en e vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

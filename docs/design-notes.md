@@ -154,12 +154,14 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     1.01 V against 1.46 V).** A g5v0d10v5 MOS capacitor to vss took 60 pF of the decap; vcg then
     rose only through the floor's 20 kohm (about 2 us). Fix: all 88 pF MIM to vdd (1.56 to 1.91 V
     over the corners).
-40. **Open: the CS drain at ff_hot (range bench, ff_hot: 2.011 V against 2.0 V, at 72.8 ns, as the
-    drive ramps down; 1.89 V before 70 ns).** vcg there is 2.54 V, set by the pump's overshoot at
-    the end of start-up rather than by the regulation point (the pump lifts vcg about 100 mV/ns
-    at ff_hot). At the CS's turn-off mid rises about 0.4 V above the tap, so "mid's ceiling is
-    about V_tap" holds only at rest. Tried: the ladder at 29/31 um (tap 0.517): 2.0065 V at
-    ff_hot, and vcg_early at ss_hot fell to 2.223 V (pa bench); kept at 28/32 um.
+40. **The CS drain at ff_hot (range bench, ff_hot: 2.011 V against 2.0 V, at 72.8 ns as the drive
+    ramps down; 1.89 V before 70 ns).** vcg there was 2.54 V, set by the pump's overshoot at the
+    end of start-up rather than by the regulation point (the pump lifts vcg about 100 mV/ns at
+    ff_hot); at the CS's turn-off mid rises about 0.4 V above the tap, so "mid's ceiling is about
+    V_tap" holds only at rest. Tried: the ladder at 29/31 um (2.0065 V at ff_hot; vcg_early
+    2.223 V at ss_hot); a faster comparator, load 64 um and tail 25 um (1.970 V, but vcg_early
+    2.198 V at ss_hot, pa bench). Fix: load 80 um, tail 31 um: 1.971 V at ff_hot, vcg_early
+    2.214 V at ss_hot. Both margins are small.
 
 ## Output network
 
