@@ -4,12 +4,12 @@
 * bias and its peak-to-peak ripple over the last 4 ns.
 * The PA's leaf cells and wire loads are this deck's own instances (radlet_pa_body.spice, the body
 * of radlet_pa), on nodes named as radlet_pa's ports and inner nets (vdd, d, x, gin, ga, vcg), so
-* that .probe p(x...) gives each cell's power at all its ports; every other bench instantiates
-* radlet_pa as xdut.
+* that .probe reaches each cell's ports; every other bench instantiates radlet_pa as xdut.
 * Loss figures (radlet/measure.py): the power each part takes over the settled window: each leaf
-* cell's probed power (p_*), the switch's drain current (i_swd) with mid for its CS/CG split, the
-* coils' branch currents and the nodes d, x, gin; ga gives the CS's turn-on, where d and mid are
-* read (vd_turnon_v, vmid_turnon_v).
+* cell's power at all its ports (p_*, from its probed port currents and the port nodes), the
+* switch's drain current (i_swd) with mid for its CS/CG split, the coils' branch currents and the
+* nodes d, x, gin; ga gives the CS's turn-on, where d and mid are read (vd_turnon_v,
+* vmid_turnon_v).
 .include ../cells/radlet_pa.spice
 
 .param f0 = 2.4e9
@@ -35,28 +35,38 @@ rload rfo 0 50
 .meas tran vcg_v avg v(vcg) from = 76n to = 80n
 .meas tran vcg_ripple_v pp v(vcg) from = 76n to = 80n
 
-* Each leaf cell's power at all its ports (vector xNAME:power), and the switch's drain current
-.probe p(xibuf) p(xpre) p(xlast) p(xsw) p(xcgb) p(xsc) p(xbank) p(xdecap)
-.probe i(xsw,1)
+* Each leaf cell's port currents (0 V sources on all its ports: vectors xNAME:PORT#branch, the
+* current into the cell at PORT). ngspice's .probe p(x...) was not used: its power node stopped
+* the run at ff_hot ("Timestep too small; initial timepoint: trouble with node xibuf:power").
+.probe i(xibuf) i(xpre) i(xlast) i(xsw) i(xcgb) i(xsc) i(xbank) i(xdecap)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
 save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vdd) v(vcg)
-* Loss and turn-on figures: cell powers, the switch's drain current, coil currents, nodes
-save xibuf:power xpre:power xlast:power xsw:power xcgb:power xsc:power xbank:power xdecap:power
-save xsw:d#branch
-save v(d) v(x) v(xsw.mid) v(gin) v(ga) i(l.xlfeed.lcoil) i(l.xls.lcoil) i(l.xlin.lcoil)
+* Loss and turn-on figures: the cells' port currents (vss ports left out: vss is ground), the
+* nodes at their ports, coil currents
+save xibuf:in#branch xibuf:out#branch xibuf:vdd#branch
+save xpre:in#branch xpre:lo#branch xpre:outa#branch xpre:outb#branch xpre:vdd#branch
+save xlast:ina#branch xlast:inb#branch xlast:ga#branch xlast:gb#branch xlast:vdd#branch
+save xsw:d#branch xsw:ga#branch xsw:gb#branch xsw:vcg#branch
+save xcgb:vcg#branch xcgb:d#branch xcgb:vdd#branch
+save xsc:d#branch xsc:x#branch
+save xbank:rfout#branch xbank:lo#branch xbank:vdd#branch
+save xdecap#branch
+save v(d) v(x) v(xsw.mid) v(gin) v(bo) v(pa) v(pb) v(ga) v(gb) v(lo)
+save i(l.xlfeed.lcoil) i(l.xls.lcoil) i(l.xlin.lcoil)
 tran 1p 80n 0 2p
-let p_ibuf = xibuf:power
-let p_pre = xpre:power
-let p_last = xlast:power
-let p_sw = xsw:power
-let p_cgb = xcgb:power
-let p_sc = xsc:power
-let p_bank = xbank:power
-let p_decap = xdecap:power
+* Each cell's power at all its ports: the sum of port voltage times the current into the port
+let p_ibuf = v(gin) * xibuf:in#branch + v(bo) * xibuf:out#branch + v(vdd) * xibuf:vdd#branch
+let p_pre = v(bo) * xpre:in#branch + v(lo) * xpre:lo#branch + v(pa) * xpre:outa#branch + v(pb) * xpre:outb#branch + v(vdd) * xpre:vdd#branch
+let p_last = v(pa) * xlast:ina#branch + v(pb) * xlast:inb#branch + v(ga) * xlast:ga#branch + v(gb) * xlast:gb#branch + v(vdd) * xlast:vdd#branch
+let p_sw = v(d) * xsw:d#branch + v(ga) * xsw:ga#branch + v(gb) * xsw:gb#branch + v(vcg) * xsw:vcg#branch
+let p_cgb = v(vcg) * xcgb:vcg#branch + v(d) * xcgb:d#branch + v(vdd) * xcgb:vdd#branch
+let p_sc = v(d) * xsc:d#branch + v(x) * xsc:x#branch
+let p_bank = v(rfout) * xbank:rfout#branch + v(lo) * xbank:lo#branch + v(vdd) * xbank:vdd#branch
+let p_decap = v(vdd) * xdecap#branch
 let i_swd = xsw:d#branch
 wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vdd) v(d) v(x) v(xsw.mid) v(gin) v(ga) i(l.xlfeed.lcoil) i(l.xls.lcoil) i(l.xlin.lcoil) p_ibuf p_pre p_last p_sw p_cgb p_sc p_bank p_decap i_swd
 .endc

@@ -34,10 +34,12 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
     vdd ripple    max |v(vdd) - <v(vdd)>| over the window (raw samples and resampled points), mV;
                   the IP's vdd is v(vdd) in the pa bench, v(vddi) in the range bench.
     Part losses   pa bench. Its PA is flat: the leaf cells are the deck's own instances, on nets
-                  named as in radlet_pa (v(d), v(x), v(gin), v(xsw.mid), ...), and ngspice's
-                  .probe gives each cell's power at all its ports: p_ibuf, p_pre, p_last (input
-                  buffer, driver chain, last stage), p_sw (switch), p_cgb (cascode bias), p_sc
-                  (C0 and C_sh), p_bank, p_decap; i_swd is the current into the switch at d.
+                  named as in radlet_pa (v(d), v(x), v(gin), v(xsw.mid), ...). The deck gives each
+                  cell's power at all its ports, the sum of port voltage times the current into the
+                  port (ngspice's .probe i(x...) on each cell; vss is ground): p_ibuf, p_pre,
+                  p_last (input buffer, driver chain, last stage), p_sw (switch), p_cgb (cascode
+                  bias), p_sc (C0 and C_sh), p_bank, p_decap; i_swd is the current into the
+                  switch at d.
                   Means over the same window (64 uniform points a period) of the power that each
                   part takes from its ports, from these columns, node voltages and branch currents
                   (i_lead = -i(vsup), i_feed = i(l.xlfeed.lcoil) from vdd to d, i_ls =
@@ -62,7 +64,7 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
                     balance_pct       100 (Pout + sum of the losses - P_DC - P_in) / (P_DC + P_in),
                                       P_in = < v(rfin) i_in > the drive power taken from rfin
                   The coils' figures come from their branch currents, the cells' from their probed
-                  port powers: two independent measurements, so the balance checks both (a part
+                  port currents: two independent measurements, so the balance checks both (a part
                   left out or a sign reversed moves it by that part's share). What it keeps is the
                   energy change of the window's reactances and the load's harmonic power (Pout
                   counts the fundamental). The linear wire C at ga, gb, d, x, rfout and vcg takes no
