@@ -149,20 +149,35 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
 
 29. **ngspice's .probe reaches only the deck's own top-level instances.** `.probe p(xo.xi)` on a
     nested instance stops with "Could not find the instance line" (ngspice-45, a two-level test
-    deck), so the supply pins of the cells inside radlet_pa cannot be measured from the bench,
-    and device currents inside a drawn cell change names after extraction. The pa bench's loss
-    figures use the three coils' branch currents, C_sh's MIM current and the labelled nodes d, x,
-    mid, gin; what the drivers, the bias, the decap and the bank's hold resistors take from vdd
-    is one figure (loss_vdd_cells_mw). Splitting it needs the leaf cells as the deck's own
-    instances: the pa deck with radlet_pa's instance lines at its top level and `.probe p(x...)`
-    on each (an ngspice run outside the project, tt, same P_DC of 310.92 mW) gives drivers
-    38.3 mW (buffer 0.8, chain 11.7, last stage 25.8), bias 3.7 mW, bank 4.0 mW, decap 0.02 mW,
-    switch 95.9 mW at all its ports (98.1 mW enter it and the bias sample at d), and the coils
-    within 0.01 mW of the bench's figures; 40.8 mW on vdd in the bench's figure.
+    deck), and device currents inside a drawn cell change names after extraction, so the pa bench
+    gave what the drivers, the bias, the decap and the bank's hold resistors take from vdd as one
+    figure (loss_vdd_cells_mw, 44.8 mW at tt). Fix: radlet_pa's instance lines and wire loads are
+    one file, which radlet_pa includes inside its .subckt and the pa bench includes at its own top
+    level (its vss to ground through a 0 V source; every other bench keeps radlet_pa as xdut).
+    Each leaf cell has `.probe i(x...)`, 0 V sources on all its ports, and the deck writes its
+    power at all its ports (port voltage times the current into the port, summed) and the
+    switch's drain current; no device inside a cell is named. `.probe p(x...)` gave the same
+    powers at tt, but its power node stopped the run at ff_hot ("Timestep too small; initial
+    timepoint: trouble with node xibuf:power"). The bench now prints loss_drivers_mw (input
+    buffer, driver chain and last stage, the drive from gin included), loss_bias_mw,
+    loss_bank_mw (MIMs, switches, hold resistors, gate inverter, lo pull-down), loss_decap_mw,
+    loss_caps_mw (C0 and C_sh), loss_sw_gates_mw (the switch's ga, gb and vcg ports), and the
+    CS/CG split from the switch's own drain current. pa, tt (extracted drv_last,
+    sw and capbank): Pout 20.46 dBm, PAE 34.11%, P_DC 322.96 mW; drivers 42.34 mW (buffer 0.82,
+    chain 12.02, last stage 29.50), bias 2.96, bank 5.99, decap 0.00, caps 0.01, switch gates
+    1.45, CS 40.29, CG 40.04 (80.32 mW at d; the split from the coil currents, 83.29 mW, also held
+    the bias cell's sample and the wiring at d), feed coil 45.49, series coil 29.59, input coil
+    0.40, supply lead 3.22 mW; balance -0.18%. ff_hot: Pout 21.17 dBm, PAE 32.17%,
+    P_DC 403.87 mW; drivers 55.13 mW (buffer 1.16, chain 16.58, last stage 37.39), bias 7.10,
+    bank 5.96, decap 0.01, caps 0.00, switch gates 2.03, CS 57.23, CG 52.85, feed coil 57.97,
+    series coil 29.34, input coil 0.33, supply lead 4.16 mW; balance -0.33%.
 30. **The balance is exact by construction.** Each figure is the power at a part's ports, and
     the parts tile the circuit, so their sum with Pout equals P_DC + P_in (Tellegen's theorem);
     what the balance shows is the energy stored in the window's reactances and the load's
     harmonics (-0.35% at tt, -0.67% at ff_hot). It catches a part left out or a sign reversed.
+    Fix (note 29): the cells' figures now come from their probed port currents and the coils' from
+    their branch currents, two independent measurements, so the balance checks both; a cell left
+    out or reversed moves it by that cell's share of P_DC (the measurement's tests).
 
 ## Layout
 
