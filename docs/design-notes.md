@@ -157,15 +157,16 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     Each leaf cell has `.probe i(x...)`, 0 V sources on all its ports, and the deck writes its
     power at all its ports (port voltage times the current into the port, summed) and the
     switch's drain current; no device inside a cell is named. `.probe p(x...)` gave the same
-    powers at tt, but its power node stopped the run at ff_hot ("Timestep too small; initial
-    timepoint: trouble with node xibuf:power"). The bench now prints loss_drivers_mw (input
+    powers at tt (within 0.002 mW), but its power node stopped the run at ff_hot ("Timestep too
+    small; initial timepoint: trouble with node xibuf:power"). The bench now prints
+    loss_drivers_mw (input
     buffer, driver chain and last stage, the drive from gin included), loss_bias_mw,
     loss_bank_mw (MIMs, switches, hold resistors, gate inverter, lo pull-down), loss_decap_mw,
     loss_caps_mw (C0 and C_sh), loss_sw_gates_mw (the switch's ga, gb and vcg ports), and the
     CS/CG split from the switch's own drain current. pa, tt (extracted drv_last,
-    sw and capbank): Pout 20.46 dBm, PAE 34.11%, P_DC 322.96 mW; drivers 42.34 mW (buffer 0.82,
+    sw and capbank): Pout 20.46 dBm, PAE 34.11%, P_DC 322.97 mW; drivers 42.34 mW (buffer 0.82,
     chain 12.02, last stage 29.50), bias 2.96, bank 5.99, decap 0.00, caps 0.01, switch gates
-    1.45, CS 40.29, CG 40.04 (80.32 mW at d; the split from the coil currents, 83.29 mW, also held
+    1.44, CS 40.29, CG 40.03 (80.32 mW at d; the split from the coil currents, 83.29 mW, also held
     the bias cell's sample and the wiring at d), feed coil 45.49, series coil 29.59, input coil
     0.40, supply lead 3.22 mW; balance -0.18%. ff_hot: Pout 21.17 dBm, PAE 32.17%,
     P_DC 403.87 mW; drivers 55.13 mW (buffer 1.16, chain 16.58, last stage 37.39), bias 7.10,
