@@ -8,12 +8,13 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
-# The design script's inputs: on-duty (the drive's aim, 45%, and its present 55%), the switch's
-# drain C from the sw_cd block bench (about 3.6 pF at 1.8 V and 2.2 pF at 4 V, taken as 2.9 pF),
-# the bias sample and wiring at d, the switch stack's on-resistance in each range, the bank
-# switches' off C (0.4 fF/um, 2 x 3500 um), C0, and the drivers' power from the drive bench (high
-# range at tt; low range at 1.62 V), and the least Pout of the network trimmed for PAE.
-CLASSE_ARGS := --duty 0.45 --duty-now 0.55 --cd 2.9e-12 --cwire 0.55e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 35.8 --drive-low-mw 16 --pout-floor-dbm 20.2
+# The design script's inputs: on-duty (the drive's aim, 45%, and its present 52% at tt), the drawn
+# switch's drain C from the sw_cd bench on its extracted netlist (3.47 pF at 1.8 V and 3.11 pF at
+# 4 V at tt, taken as 3.3 pF), the wiring at d (the cascode bias no longer samples d), the switch
+# stack's on-resistance in each range, the bank switches' off C (0.4 fF/um, 2 x 3500 um), C0, the
+# drivers' power from the drive bench at tt (high range 40.0 mW, low range 24.3 mW), and the least
+# Pout of the network trimmed for PAE.
+CLASSE_ARGS := --duty 0.45 --duty-now 0.52 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 40.0 --drive-low-mw 24.3 --pout-floor-dbm 20.2
 
 .PHONY: setup tools run design test unit signoff pending crossings clean layout
 

@@ -12,7 +12,7 @@ xc01 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc02 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc03 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc04 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-* C_sh: 15.94 x 15.94 um, 0.518 pF (the design script's C_sh: 3.97 pF needed at d, less the
-* switch's 2.9 pF and 0.55 pF of bias sample and wiring).
-xcs1 d vss sky130_fd_pr__cap_mim_m3_1 w=15.94 l=15.94
+* C_sh: 16.2 x 16.2 um, 0.533 pF (the design script's C_sh: 4.08 pF needed at d, less the drawn
+* switch's 3.3 pF from its extracted sw_cd bench and 0.25 pF of wiring).
+xcs1 d vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 .ends radlet_series_cap
