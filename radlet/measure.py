@@ -31,48 +31,36 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
     S11           I_in = (v(src) - v(rfin)) / Z0,  Z0 = 50 ohm;  with phasors V = V1(rfin),
                   I = I1_in:  a = (V + Z0 I) / 2,  b = (V - Z0 I) / 2,  s11_db = 20 log10 |b / a|
                   (|b / a| is floored at 1e-15, so an exact match reads -300 dB).
-    vdd ripple    max |v(vdd) - <v(vdd)>| over the window (raw samples and resampled points), mV;
-                  the IP's vdd is v(vdd) in the pa bench, v(vddi) in the range bench.
-    Part losses   pa bench. Its PA is flat: the leaf cells are the deck's own instances, on nets
-                  named as in radlet_pa (v(d), v(x), v(gin), v(xsw.mid), ...). The deck gives each
-                  cell's power at all its ports, the sum of port voltage times the current into the
-                  port (ngspice's .probe i(x...) on each cell; vss is ground): p_ibuf, p_pre,
-                  p_last (input buffer, driver chain, last stage), p_sw (switch), p_cgb (cascode
-                  bias), p_sc (C0 and C_sh), p_bank, p_decap; i_swd is the current into the
-                  switch at d.
-                  Means over the same window (64 uniform points a period) of the power that each
-                  part takes from its ports, from these columns, node voltages and branch currents
-                  (i_lead = -i(vsup), i_feed = i(l.xlfeed.lcoil) from vdd to d, i_ls =
-                  i(l.xls.lcoil) from x to rfout, i_lin = i(l.xlin.lcoil) from rfin to gin,
-                  i_in = (v(src) - v(rfin)) / Z0), in mW:
-                    loss_lead_mw      < (v(vs) - v(vdd)) i_lead >         supply lead (in P_DC)
-                    loss_feed_mw      < (v(vdd) - v(d)) i_feed >          feed coil
-                    loss_series_mw    < (v(x) - v(rfout)) i_ls >          series coil
-                    loss_lin_mw       < (v(rfin) - v(gin)) i_lin >        input coil
-                    loss_bank_mw      < p_bank >        bank: MIMs, switches, hold resistors,
-                                                        gate inverter, lo pull-down
-                    loss_cs_mw        < v(xsw.mid) i_swd >                CS
-                    loss_cg_mw        < (v(d) - v(xsw.mid)) i_swd >       CG
-                    loss_sw_gates_mw  < p_sw > - < v(d) i_swd >           the switch's ga, gb and
-                                                                          vcg ports
-                    loss_caps_mw      < p_sc >                            C0 and C_sh
-                    loss_bias_mw      < p_cgb >                           cascode bias
-                    loss_drivers_mw   < p_ibuf + p_pre + p_last >         input buffer and driver
-                                                                          chain (drive from gin
-                                                                          included)
-                    loss_decap_mw     < p_decap >                         decap
-                    balance_pct       100 (Pout + sum of the losses - P_DC - P_in) / (P_DC + P_in),
-                                      P_in = < v(rfin) i_in > the drive power taken from rfin
-                  The coils' figures come from their branch currents, the cells' from their probed
-                  port currents: two independent measurements, so the balance checks both (a part
-                  left out or a sign reversed moves it by that part's share). What it keeps is the
-                  energy change of the window's reactances and the load's harmonic power (Pout
-                  counts the fundamental). The linear wire C at ga, gb, d, x, rfout and vcg takes no
-                  mean power over whole periods of a settled run and has no column. The CS/CG split
-                  counts the CG's own capacitive current from d (junction, gate overlap) as if it
-                  reached mid.
-    Turn-on       vd_turnon_v, vmid_turnon_v (pa bench): v(d) and v(xsw.mid) where v(ga) crosses
-                  <v(vdd)>/2 rising (linear interpolation between raw samples), averaged over
+    vdd ripple    max |v(vddi) - <v(vddi)>| over the window (raw samples and resampled points), mV.
+    Part losses   Means over the same window (64 uniform points a period) of the power that each
+                  part takes from its ports, from node voltages and branch currents (i_lead =
+                  -i(vsup), i_feed = i(l.xdut.xlfeed.lcoil) from vdd to d, i_ls =
+                  i(l.xdut.xls.lcoil) from x to rfout, i_lin = i(l.xdut.xlin.lcoil) from rfin to
+                  gin, i_in = (v(src) - v(rfin)) / Z0), in mW:
+                    loss_lead_mw    < (v(vs) - v(vddi)) i_lead >          supply lead (in P_DC)
+                    loss_feed_mw    < (v(vddi) - v(xdut.d)) i_feed >      feed coil
+                    loss_series_mw  < (v(xdut.x) - v(rfout)) i_ls >       series coil
+                    loss_lin_mw     < (v(rfin) - v(xdut.gin)) i_lin >     input coil
+                    loss_bank_mw    < v(rfout) (i_ls - i(vload)) >        bank (the 50 ohm load
+                                    and the linear wire C at rfout take the rest)
+                    switch at d     P_sw = < v(xdut.d) i_feed > - < v(xdut.x) i_ls >: what leaves
+                                    d other than into C0 and the linear C at d (C_sh, wiring)
+                    loss_cs_mw      < v(xdut.xsw.mid) i_sw >, i_sw = i_feed - i_ls - i_csh, the
+                                    current into the switch at d (i_csh: the C_sh MIM)
+                    loss_cg_mw      P_sw - loss_cs_mw
+                    loss_vdd_cells_mw  < v(vddi) (i_lead - i_feed) > + < v(xdut.gin) i_lin >:
+                                    everything else on vdd and from the input coil: drivers
+                                    (input buffer and chain), cascode bias, decap, the bank's
+                                    hold resistors and gate inverter, and the switch's gate and
+                                    vcg ports, which the top level does not let the bench split
+                    balance_pct     100 (Pout + sum of the losses - P_DC - P_in) / (P_DC + P_in),
+                                    P_in = < v(rfin) i_in > the drive power taken from rfin
+                  A linear capacitor takes no mean power over whole periods of a settled run, so
+                  the wire C at d, x and rfout needs no current column. The CS/CG split counts
+                  the CG's own capacitive current from d (junction, gate overlap), the bias
+                  cell's sample of d and the 60 fF of wiring at d and x as if they reached mid.
+    Turn-on       vd_turnon_v, vmid_turnon_v: v(xdut.d) and v(xdut.xsw.mid) where v(xdut.ga) crosses
+                  <v(vddi)>/2 rising (linear interpolation between raw samples), averaged over
                   the window's crossings; the window must hold exactly one rising crossing a period.
     Drive stop    t_off = the last time |v(src)| exceeds half its peak. The drive counts as stopped
                   when t_off is more than one period before the run's end. The last window then ends
@@ -123,16 +111,10 @@ S11_FLOOR = 1e-15           # |b/a| floor, so an exact match prints a number
 PA_FILE = "pa.txt"
 RANGE_FILES = (("high", "range_hi.txt"), ("low", "range_lo.txt"))
 
-POWER_COLUMNS = ("v(rfout)", "i(vload)", "v(vs)", "i(vsup)", "v(src)")
-# The IP's vdd: the range bench's node behind the lead at xdut's port; the pa bench's flat vdd net
-RANGE_VDD = "v(vddi)"
-PA_VDD = "v(vdd)"
-PA_COLUMNS = POWER_COLUMNS + (PA_VDD, "v(rfin)")
-# The pa bench's PA is flat (its leaf cells are the deck's own instances): nets by their names in
-# radlet_pa, each cell's probed power at all its ports (p_*), the switch's drain current (i_swd)
-CELL_POWERS = ("p_ibuf", "p_pre", "p_last", "p_sw", "p_cgb", "p_sc", "p_bank", "p_decap")
-LOSS_COLUMNS = ("v(d)", "v(x)", "v(xsw.mid)", "v(gin)", "v(ga)", "i(l.xlfeed.lcoil)",
-                "i(l.xls.lcoil)", "i(l.xlin.lcoil)", "i_swd") + CELL_POWERS
+POWER_COLUMNS = ("v(rfout)", "i(vload)", "v(vs)", "i(vsup)", "v(src)", "v(vddi)")
+PA_COLUMNS = POWER_COLUMNS + ("v(rfin)",)
+LOSS_COLUMNS = ("v(xdut.d)", "v(xdut.x)", "v(xdut.xsw.mid)", "v(xdut.gin)", "v(xdut.ga)",
+                "i(l.xdut.xlfeed.lcoil)", "i(l.xdut.xls.lcoil)", "i(l.xdut.xlin.lcoil)", "i_csh")
 STRESS_COLUMNS = ("v(xdut.d)", "v(xdut.xsw.mid)", "v(xdut.ga)", "v(xdut.gb)")
 
 
@@ -413,10 +395,9 @@ def s11_db(run, t_end, f0):
     return 20.0 * math.log10(max(abs(reflected / incident), S11_FLOOR))
 
 
-def vdd_ripple_mv(run, t_end, f0, node=RANGE_VDD):
-    """Peak of |v(node) - mean| over the window (node: the IP's vdd), mean from the uniform
-    samples, in mV."""
-    vddi = run.col(node)
+def vdd_ripple_mv(run, t_end, f0):
+    """Peak of |v(vddi) - mean| over the window, mean from the uniform samples, in mV."""
+    vddi = run.col("v(vddi)")
     uniform = resample(run, vddi, t_end, f0)
     mean = float(np.mean(uniform))
     t_start = t_end - WINDOW_PERIODS / f0
@@ -434,36 +415,31 @@ def window_mean(run, values, t_end, f0):
 def part_losses(run, t_end, f0, pout_w):
     """Power taken by each part over the window ending at t_end, in W (see the module docstring).
 
-    Returns an ordered dict of figure name (without the _mw unit) to watts, and the balance in %.
+    Returns an ordered dict of figure name (without the _mw unit) to watts, then P_DC and P_in.
     """
     col = run.col
     i_lead = -col("i(vsup)")
-    i_feed = col("i(l.xlfeed.lcoil)")
-    i_ls = col("i(l.xls.lcoil)")
-    i_lin = col("i(l.xlin.lcoil)")
-    i_swd = col("i_swd")
+    i_feed = col("i(l.xdut.xlfeed.lcoil)")
+    i_ls = col("i(l.xdut.xls.lcoil)")
+    i_lin = col("i(l.xdut.xlin.lcoil)")
     i_in = (col("v(src)") - col("v(rfin)")) / Z0_OHM
-    vdd, vd, vx = col(PA_VDD), col("v(d)"), col("v(x)")
-    vout, vmid, vgin = col("v(rfout)"), col("v(xsw.mid)"), col("v(gin)")
+    vdd, vd, vx = col("v(vddi)"), col("v(xdut.d)"), col("v(xdut.x)")
+    vout, vmid = col("v(rfout)"), col("v(xdut.xsw.mid)")
 
     def mean(values):
         return window_mean(run, values, t_end, f0)
 
-    p_cs = mean(vmid * i_swd)
-    p_sw_d = mean(vd * i_swd)
+    p_sw = mean(vd * i_feed) - mean(vx * i_ls)
+    p_cs = mean(vmid * (i_feed - i_ls - col("i_csh")))
     losses = {
         "loss_lead": mean((col("v(vs)") - vdd) * i_lead),
         "loss_feed": mean((vdd - vd) * i_feed),
         "loss_series": mean((vx - vout) * i_ls),
-        "loss_lin": mean((col("v(rfin)") - vgin) * i_lin),
-        "loss_bank": mean(col("p_bank")),
+        "loss_lin": mean((col("v(rfin)") - col("v(xdut.gin)")) * i_lin),
+        "loss_bank": mean(vout * (i_ls - col("i(vload)"))),
         "loss_cs": p_cs,
-        "loss_cg": p_sw_d - p_cs,
-        "loss_sw_gates": mean(col("p_sw")) - p_sw_d,
-        "loss_caps": mean(col("p_sc")),
-        "loss_bias": mean(col("p_cgb")),
-        "loss_drivers": mean(col("p_ibuf") + col("p_pre") + col("p_last")),
-        "loss_decap": mean(col("p_decap")),
+        "loss_cg": p_sw - p_cs,
+        "loss_vdd_cells": mean(vdd * (i_lead - i_feed)) + mean(col("v(xdut.gin)") * i_lin),
     }
     pdc = mean(col("v(vs)") * i_lead)
     pin = mean(col("v(rfin)") * i_in)
@@ -476,24 +452,24 @@ def part_losses(run, t_end, f0, pout_w):
 
 
 def turn_on(run, t_end, f0):
-    """v(d) and v(xsw.mid) where v(ga) crosses <v(vdd)>/2 rising, window mean (pa bench).
+    """v(xdut.d) and v(xdut.xsw.mid) where v(xdut.ga) crosses <v(vddi)>/2 rising, window mean.
 
     Exactly one rising crossing a period must fall in the window; otherwise an error.
     """
     t_start = t_end - WINDOW_PERIODS / f0
-    half = 0.5 * window_mean(run, run.col(PA_VDD), t_end, f0)
-    time, gate = run.time, run.col("v(ga)")
+    half = 0.5 * window_mean(run, run.col("v(vddi)"), t_end, f0)
+    time, gate = run.time, run.col("v(xdut.ga)")
     below = gate < half
     rising = np.nonzero(below[:-1] & ~below[1:])[0]
     t_cross = time[rising] + (half - gate[rising]) * (time[rising + 1] - time[rising]) / (
         gate[rising + 1] - gate[rising])
     t_cross = t_cross[(t_cross >= t_start) & (t_cross < t_end)]
     if len(t_cross) != WINDOW_PERIODS or np.any(np.diff(t_cross) < 0.5 / f0):
-        raise MeasureError(f"{run.label}: v(ga) crosses {half:.4g} V rising {len(t_cross)} "
+        raise MeasureError(f"{run.label}: v(xdut.ga) crosses {half:.4g} V rising {len(t_cross)} "
                            f"times in the last window, not once a period "
                            f"({WINDOW_PERIODS} times)")
-    vd = np.interp(t_cross, time, run.col("v(d)"))
-    vmid = np.interp(t_cross, time, run.col("v(xsw.mid)"))
+    vd = np.interp(t_cross, time, run.col("v(xdut.d)"))
+    vmid = np.interp(t_cross, time, run.col("v(xdut.xsw.mid)"))
     return float(np.mean(vd)), float(np.mean(vmid))
 
 
@@ -513,7 +489,7 @@ def measure_pa(folder, f0=F0_HZ):
         "pae_pct": pae_pct(last),
         "psupply_mw": 1e3 * last.pdc_w,
         "s11_db": s11_db(run, drive.t_end, f0),
-        "vdd_ripple_mv": vdd_ripple_mv(run, drive.t_end, f0, PA_VDD),
+        "vdd_ripple_mv": vdd_ripple_mv(run, drive.t_end, f0),
         "pdc_drift_pct": result.pdc_drift_pct,
         "pout_drift_db": result.pout_drift_db,
     }
@@ -557,7 +533,7 @@ def measure_range(folder, f0=F0_HZ):
     runs = {}
     for key, name in RANGE_FILES:
         runs[key] = read_wrdata(os.path.join(folder, name))
-        runs[key].require(POWER_COLUMNS + (RANGE_VDD,) + STRESS_COLUMNS)
+        runs[key].require(POWER_COLUMNS + STRESS_COLUMNS)
     power, peaks, ripple = {}, {}, {}
     for key, run in runs.items():
         drive = find_drive(run, f0)

@@ -23,28 +23,18 @@ VDD = 1.8
 VS_PEAK = math.sqrt(8 * 50 * 1e-3)      # open-circuit source peak for 0 dBm available
 
 
-# Loss columns of the synthetic pa run (the flat PA's nets, cell powers and the switch's drain
-# current): name -> (DC, sine amplitude, phase in rad). The mean of a product of two such columns
-# over whole periods is dc1 dc2 + a1 a2 cos(p1 - p2) / 2; a power column's mean is its DC.
+# Loss columns of the synthetic pa run: name -> (DC, sine amplitude, phase in rad). The mean of a
+# product of two such columns over whole periods is dc1 dc2 + a1 a2 cos(p1 - p2) / 2.
 LOSS = {
-    "i(l.xlfeed.lcoil)": (0.17, 0.15, -0.4),
-    "v(d)": (1.70, 2.50, -2.0),
-    "v(x)": (0.0, 2.80, -1.7),
-    "i(l.xls.lcoil)": (0.0, 0.12, -1.1),
-    "v(xsw.mid)": (0.60, 0.50, -2.2),
-    "i_swd": (0.17, 0.11, -0.9),
-    "v(gin)": (0.0, 0.30, 0.2),
-    "i(l.xlin.lcoil)": (0.0, 0.004, 0.5),
-    "p_ibuf": (0.0008, 0.002, 0.3),
-    "p_pre": (0.0117, 0.030, -0.6),
-    "p_last": (0.0258, 0.090, 1.2),
-    "p_sw": (0.0990, 0.400, -2.1),
-    "p_cgb": (0.0037, 0.010, 0.8),
-    "p_sc": (-0.0005, 0.200, 2.4),
-    "p_bank": (0.0040, 0.150, -1.3),
-    "p_decap": (0.00002, 0.001, 0.1),
+    "i(l.xdut.xlfeed.lcoil)": (0.17, 0.15, -0.4),
+    "v(xdut.d)": (1.70, 2.50, -2.0),
+    "v(xdut.x)": (0.0, 2.80, -1.7),
+    "i(l.xdut.xls.lcoil)": (0.0, 0.12, -1.1),
+    "v(xdut.xsw.mid)": (0.60, 0.50, -2.2),
+    "i_csh": (0.0, 0.05, -2.0 + math.pi / 2),
+    "v(xdut.gin)": (0.0, 0.30, 0.2),
+    "i(l.xdut.xlin.lcoil)": (0.0, 0.004, 0.5),
 }
-CELLS = ("p_ibuf", "p_pre", "p_last", "p_sw", "p_cgb", "p_sc", "p_bank", "p_decap")
 
 
 TURN_ON = 1.0          # phase (rad) of the synthetic CS turn-on
@@ -67,9 +57,6 @@ def envelope(t, stop=None, ramp=2e-9):
 def make_run(pout_w=0.1, idc_a=0.2, t_stop=80e-9, drive_stop=None, tau=None, rfin="match",
              seed=1, stress=False, swap=False, gates_on=False, spikes=None):
     """Columns of one synthetic run, as an ordered dict of name to array.
-
-    A pa run names the IP's vdd v(vdd) and carries the flat PA's loss columns; a range run
-    (stress=True) names it v(vddi) and carries the xdut stress columns instead.
 
     pout_w: fundamental power in the 50 ohm load; idc_a: supply current (drawn from v(vs) = VDD);
     drive_stop: start of the 2 ns ramp-down; tau: the output amplitude settles as
@@ -100,12 +87,12 @@ def make_run(pout_w=0.1, idc_a=0.2, t_stop=80e-9, drive_stop=None, tau=None, rfi
             "i(vload)": isup if swap else iload,
             "v(vs)": np.full_like(t, VDD),
             "i(vsup)": iload if swap else isup,
-            "v(src)": vsrc, "v(rfin)": vrfin, "v(vddi)" if stress else "v(vdd)": vddi}
+            "v(src)": vsrc, "v(rfin)": vrfin, "v(vddi)": vddi}
     # Part-loss and turn-on columns: a DC term and one sine each (LOSS below), scaled by the
     # drive's envelope; ga crosses the window's mean vdd / 2 rising where w t = 1 (mod 2 pi).
     for name, (dc, amp, phase) in LOSS.items():
         cols[name] = dc + amp * env * np.sin(w * t + phase)
-    cols["v(ga)"] = 0.5 * (VDD - 0.1 * idc_a) + 0.9 * env * np.sin(w * t - TURN_ON)
+    cols["v(xdut.ga)"] = 0.5 * (VDD - 0.1 * idc_a) + 0.9 * env * np.sin(w * t - TURN_ON)
     if stress:
         gate = VDD * (np.sin(w * t) > 0) * (env > 0.05 if not gates_on else 1.0)
         cols["v(xdut.d)"] = 3.5 * VDD * env * np.clip(np.sin(w * t + 1.0), 0, None)
@@ -163,43 +150,41 @@ def test_pout_pae_psupply_of_known_sine(tmp_path):
     assert fig["psupply_mw"] == pytest.approx(1e3 * VDD * 0.2, rel=1e-3)
     assert fig["pae_pct"] == pytest.approx(100 * (0.1 - 1e-3) / (VDD * 0.2), rel=2e-3)
     assert abs(fig["pout_drift_db"]) < 0.005 and abs(fig["pdc_drift_pct"]) < 0.05
-    # v(vdd) ripple: 20 mV at f0 plus 0.1 ohm times the supply current's 10 mA second harmonic
+    # v(vddi) ripple: 20 mV at f0 plus 0.1 ohm times the supply current's 10 mA second harmonic
     x = np.linspace(0, 2 * np.pi, 100001)
     ripple = np.max(np.abs(20.0 * np.sin(x + 0.3) - 1.0 * np.sin(2 * x)))
     assert fig["vdd_ripple_mv"] == pytest.approx(ripple, rel=2e-3)
     assert list(fig) == ["pout_dbm", "pae_pct", "psupply_mw", "s11_db", "vdd_ripple_mv",
                          "pdc_drift_pct", "pout_drift_db", "loss_lead_mw", "loss_feed_mw",
                          "loss_series_mw", "loss_lin_mw", "loss_bank_mw", "loss_cs_mw",
-                         "loss_cg_mw", "loss_sw_gates_mw", "loss_caps_mw", "loss_bias_mw",
-                         "loss_drivers_mw", "loss_decap_mw", "balance_pct", "vd_turnon_v",
+                         "loss_cg_mw", "loss_vdd_cells_mw", "balance_pct", "vd_turnon_v",
                          "vmid_turnon_v"]
 
 
 def expected_losses(pout_w=0.1, idc_a=0.2):
     """Each part's loss in mW, worked by hand from the columns of make_run (settled, env = 1)."""
     L = LOSS
-    feed, vd, vx, ls = L["i(l.xlfeed.lcoil)"], L["v(d)"], L["v(x)"], L["i(l.xls.lcoil)"]
-    mid, swd, gin, lin = L["v(xsw.mid)"], L["i_swd"], L["v(gin)"], L["i(l.xlin.lcoil)"]
+    feed, vd, vx, ls = (L["i(l.xdut.xlfeed.lcoil)"], L["v(xdut.d)"], L["v(xdut.x)"],
+                        L["i(l.xdut.xls.lcoil)"])
+    mid, csh, gin, lin = (L["v(xdut.xsw.mid)"], L["i_csh"], L["v(xdut.gin)"],
+                          L["i(l.xdut.xlin.lcoil)"])
     vout = (0.0, math.sqrt(2 * 50 * pout_w), 0.7)
+    iload = (0.0, vout[1] / 50, 0.7)
     vddi = (VDD - 0.1 * idc_a, 0.02, 0.3)     # its 2f term from the supply current drops out
     rfin = (0.0, VS_PEAK / 2, 0.0)            # matched input: v(rfin) = v(src) / 2
     i_in = (0.0, VS_PEAK / 100, 0.0)
     # the lead: 0.1 ohm times the supply current, whose 5% second harmonic adds 0.05^2 / 2
     lead = 0.1 * idc_a ** 2 * (1 + 0.05 ** 2 / 2)
-    cs = product_mean(mid, swd)
-    sw_d = product_mean(vd, swd)
-    losses = {"loss_lead_mw": lead,
-              "loss_feed_mw": product_mean(vddi, feed) - product_mean(vd, feed),
-              "loss_series_mw": product_mean(vx, ls) - product_mean(vout, ls),
-              "loss_lin_mw": product_mean(rfin, lin) - product_mean(gin, lin),
-              "loss_bank_mw": L["p_bank"][0],
-              "loss_cs_mw": cs,
-              "loss_cg_mw": sw_d - cs,
-              "loss_sw_gates_mw": L["p_sw"][0] - sw_d,
-              "loss_caps_mw": L["p_sc"][0],
-              "loss_bias_mw": L["p_cgb"][0],
-              "loss_drivers_mw": L["p_ibuf"][0] + L["p_pre"][0] + L["p_last"][0],
-              "loss_decap_mw": L["p_decap"][0]}
+    feed_loss = product_mean(vddi, feed) - product_mean(vd, feed)
+    series = product_mean(vx, ls) - product_mean(vout, ls)
+    lin_loss = product_mean(rfin, lin) - product_mean(gin, lin)
+    bank = product_mean(vout, ls) - product_mean(vout, iload)
+    p_sw = product_mean(vd, feed) - product_mean(vx, ls)
+    cs = product_mean(mid, feed) - product_mean(mid, ls) - product_mean(mid, csh)
+    cells = VDD * idc_a - lead - product_mean(vddi, feed) + product_mean(gin, lin)
+    losses = {"loss_lead_mw": lead, "loss_feed_mw": feed_loss, "loss_series_mw": series,
+              "loss_lin_mw": lin_loss, "loss_bank_mw": bank, "loss_cs_mw": cs,
+              "loss_cg_mw": p_sw - cs, "loss_vdd_cells_mw": cells}
     pdc, pin = VDD * idc_a, product_mean(rfin, i_in)
     balance = 100 * (pout_w + sum(losses.values()) - pdc - pin) / (pdc + pin)
     return {k: 1e3 * v for k, v in losses.items()}, balance
@@ -213,7 +198,7 @@ def test_part_losses_of_known_waveforms(tmp_path):
         assert fig[name] == pytest.approx(value, rel=2e-3, abs=2e-3), name
     assert fig["balance_pct"] == pytest.approx(balance, abs=0.05)   # linear interpolation: 0.02%
     # turn-on at w t = TURN_ON: d and mid there
-    vd, mid = LOSS["v(d)"], LOSS["v(xsw.mid)"]
+    vd, mid = LOSS["v(xdut.d)"], LOSS["v(xdut.xsw.mid)"]
     assert fig["vd_turnon_v"] == pytest.approx(vd[0] + vd[1] * math.sin(TURN_ON + vd[2]),
                                                abs=2e-3)
     assert fig["vmid_turnon_v"] == pytest.approx(mid[0] + mid[1] * math.sin(TURN_ON + mid[2]),
@@ -223,121 +208,36 @@ def test_part_losses_of_known_waveforms(tmp_path):
 def test_part_losses_follow_the_current_sign(tmp_path):
     # A reversed feed-coil current must reverse the feed coil's loss, not leave it in place.
     cols = make_run()
-    cols["i(l.xlfeed.lcoil)"] = -cols["i(l.xlfeed.lcoil)"]
+    cols["i(l.xdut.xlfeed.lcoil)"] = -cols["i(l.xdut.xlfeed.lcoil)"]
     write_run(tmp_path, "pa.txt", cols)
     fig = measure.measure_pa(str(tmp_path))
     assert fig["loss_feed_mw"] == pytest.approx(-expected_losses()[0]["loss_feed_mw"], rel=2e-3)
 
 
-def consistent_network():
-    """Columns of make_run that obey Kirchhoff's laws, with every cell power at its ports.
-
-    The series coil carries the load current (2 ohm of it), the input coil the source's current;
-    C0 and C_sh (p_sc) take the series coil's current and a C_sh current from d, the switch the
-    rest of the feed coil's current (i_swd); the vdd current that the feed coil does not carry is
-    shared by the buffer, driver chain, last stage, bias and decap (10, 20, 40, 20, 10%), the
-    buffer also takes the input coil's current at gin, and the last stage delivers a gate power
-    g to the switch. The bank takes nothing. Returns the columns and P_DC + P_in in W.
-    """
+def test_balance_of_a_consistent_network(tmp_path):
+    # Columns that obey Kirchhoff's laws (the series coil carries the load current, 2 ohm of it,
+    # the input coil the source's current): the bank takes nothing, the coil its I^2 R / 2, and
+    # the parts with Pout add up to P_DC + P_in.
     cols = make_run(pout_w=0.1, idc_a=0.2)
     t = cols["time"]
     w = 2 * np.pi * F0
     env = envelope(t)
-    vdd, vout = cols["v(vdd)"], cols["v(rfout)"]
-    i_feed = cols["i(l.xlfeed.lcoil)"]
-    vd = vdd - 0.3 * i_feed - 0.4 * env * np.cos(w * t - 0.4)
-    cols["v(d)"] = vd
+    i_feed = cols["i(l.xdut.xlfeed.lcoil)"]
+    cols["v(xdut.d)"] = cols["v(vddi)"] - 0.3 * i_feed - 0.4 * env * np.cos(w * t - 0.4)
     i_ls = cols["i(vload)"]
-    cols["i(l.xls.lcoil)"] = i_ls
-    vx = vout + 2.0 * i_ls
-    cols["v(x)"] = vx
-    i_lin = (cols["v(src)"] - cols["v(rfin)"]) / 50
-    cols["i(l.xlin.lcoil)"] = i_lin
-    i_csh = 0.05 * env * np.cos(w * t - 2.0)
-    i_swd = i_feed - i_ls - i_csh
-    cols["i_swd"] = i_swd
-    p_rest = vdd * (-cols["i(vsup)"] - i_feed)
-    gate = 0.02 * env * (1 + np.sin(2 * w * t))
-    cols["p_ibuf"] = 0.1 * p_rest + cols["v(gin)"] * i_lin
-    cols["p_pre"] = 0.2 * p_rest
-    cols["p_last"] = 0.4 * p_rest - gate
-    cols["p_sw"] = vd * i_swd + gate
-    cols["p_cgb"] = 0.2 * p_rest
-    cols["p_sc"] = vd * (i_ls + i_csh) - vx * i_ls
-    cols["p_bank"] = vout * (i_ls - cols["i(vload)"])
-    cols["p_decap"] = 0.1 * p_rest
-    pdc = VDD * 0.2
-    pin = product_mean((0.0, VS_PEAK / 2, 0.0), (0.0, VS_PEAK / 100, 0.0))
-    return cols, pdc + pin
-
-
-def settled_mean(cols, name):
-    """Mean of a column over the settled 40 to 80 ns (96 whole periods), trapezoidal."""
-    t = cols["time"]
-    keep = t >= 40e-9
-    t, y = t[keep], cols[name][keep]
-    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
-
-
-def test_balance_of_a_consistent_network(tmp_path):
-    # The parts with Pout add up to P_DC + P_in; the coil takes its I^2 R / 2.
-    cols, _ = consistent_network()
+    cols["i(l.xdut.xls.lcoil)"] = i_ls
+    cols["v(xdut.x)"] = cols["v(rfout)"] + 2.0 * i_ls
+    cols["i(l.xdut.xlin.lcoil)"] = (cols["v(src)"] - cols["v(rfin)"]) / 50
     write_run(tmp_path, "pa.txt", cols)
     fig = measure.measure_pa(str(tmp_path))
     assert fig["loss_bank_mw"] == pytest.approx(0.0, abs=1e-3)
     assert fig["loss_series_mw"] == pytest.approx(1e3 * 2.0 * 0.1 / 50, rel=2e-3)
     assert abs(fig["balance_pct"]) < 0.05
-    # the split of the vdd current and the gate power, each part on its own
-    rest = 1e3 * settled_mean(cols, "p_pre") / 0.2
-    assert rest > 40
-    assert fig["loss_bias_mw"] == pytest.approx(0.2 * rest, rel=2e-3)
-    assert fig["loss_decap_mw"] == pytest.approx(0.1 * rest, rel=2e-3)
-    assert fig["loss_sw_gates_mw"] == pytest.approx(20.0, rel=2e-3)
-    drive = 1e3 * product_mean((0.0, 0.30, 0.2), (0.0, VS_PEAK / 100, 0.0))
-    assert fig["loss_drivers_mw"] == pytest.approx(0.7 * rest - 20.0 + drive, rel=2e-3)
-    assert fig["loss_caps_mw"] == pytest.approx(1e3 * settled_mean(cols, "p_sc"), rel=2e-3)
-
-
-@pytest.mark.parametrize("column", CELLS)
-def test_balance_reads_off_when_a_part_is_left_out(tmp_path, column):
-    # A cell's power column read as zero: the balance falls by that cell's share of P_DC + P_in.
-    cols, total = consistent_network()
-    share = 100 * settled_mean(cols, column) / total
-    cols[column] = np.zeros_like(cols[column])
-    write_run(tmp_path, "pa.txt", cols)
-    balance = measure.measure_pa(str(tmp_path))["balance_pct"]
-    assert balance == pytest.approx(-share, abs=0.05)
-    if abs(share) > 1:
-        assert abs(balance) > 1
-
-
-def test_balance_reads_off_when_a_cell_power_is_reversed(tmp_path):
-    cols, total = consistent_network()
-    share = 100 * settled_mean(cols, "p_pre") / total
-    cols["p_pre"] = -cols["p_pre"]
-    write_run(tmp_path, "pa.txt", cols)
-    balance = measure.measure_pa(str(tmp_path))["balance_pct"]
-    assert balance == pytest.approx(-2 * share, abs=0.05)
-    assert abs(balance) > 2
-
-
-def test_switch_split_follows_the_drain_current_sign(tmp_path):
-    # A reversed drain current reverses CS and CG and moves the gates' figure by twice <d i_swd>.
-    cols = make_run()
-    cols["i_swd"] = -cols["i_swd"]
-    write_run(tmp_path, "pa.txt", cols)
-    fig = measure.measure_pa(str(tmp_path))
-    losses = expected_losses()[0]
-    assert fig["loss_cs_mw"] == pytest.approx(-losses["loss_cs_mw"], rel=2e-3)
-    assert fig["loss_cg_mw"] == pytest.approx(-losses["loss_cg_mw"], rel=2e-3)
-    sw_d = losses["loss_cs_mw"] + losses["loss_cg_mw"]
-    assert fig["loss_sw_gates_mw"] == pytest.approx(losses["loss_sw_gates_mw"] + 2 * sw_d,
-                                                    rel=2e-3)
 
 
 def test_gate_that_does_not_toggle_fails(tmp_path):
     cols = make_run()
-    cols["v(ga)"] = np.zeros_like(cols["time"])
+    cols["v(xdut.ga)"] = np.zeros_like(cols["time"])
     write_run(tmp_path, "pa.txt", cols)
     with pytest.raises(measure.MeasureError, match="crosses .* rising 0 times"):
         measure.measure_pa(str(tmp_path))
@@ -543,9 +443,9 @@ def test_missing_file(tmp_path):
     assert_failed(*run_cli(tmp_path, "range"), "range_lo.txt: file not found")
 
 
-@pytest.mark.parametrize("column", ["i(vload)", "v(vdd)", "i(l.xlfeed.lcoil)",
-                                    "i(l.xls.lcoil)", "i_swd", "v(xsw.mid)", "v(ga)",
-                                    *CELLS])
+@pytest.mark.parametrize("column", ["i(vload)", "v(vddi)", "i(l.xdut.xlfeed.lcoil)",
+                                    "i(l.xdut.xls.lcoil)", "i_csh", "v(xdut.xsw.mid)",
+                                    "v(xdut.ga)"])
 def test_missing_column_pa(tmp_path, column):
     write_run(tmp_path, "pa.txt", make_run(), drop=column)
     with pytest.raises(measure.MeasureError, match=rf"missing column {re.escape(column)}"):
@@ -594,31 +494,6 @@ def test_garbled_loss_column(tmp_path):
         measure.measure_pa(str(tmp_path))
 
 
-@pytest.mark.parametrize("column", [*CELLS, "i_swd"])
-def test_garbled_cell_power_column(tmp_path, column):
-    cols = make_run()
-    path = write_run(tmp_path, "pa.txt", cols)
-    where = list(cols).index(column)
-
-    def edit(line):
-        fields = line.split()
-        fields[where] = "4.1e-0.3"
-        return " ".join(fields) + "\n"
-    garble(path, 1200, edit)
-    with pytest.raises(measure.MeasureError, match=r"line 1200: '4\.1e-0\.3' is not a number"):
-        measure.measure_pa(str(tmp_path))
-    assert_failed(*run_cli(tmp_path, "pa"), "line 1200: '4.1e-0.3' is not a number")
-
-
-def test_pa_file_of_the_nested_deck_fails(tmp_path):
-    # A pa.txt with radlet_pa as xdut (no cell powers) cannot give the split: an error.
-    cols = make_run()
-    old = {"v(vddi)" if k == "v(vdd)" else "v(xdut.d)" if k == "v(d)" else k: v
-           for k, v in cols.items() if k not in CELLS}
-    write_run(tmp_path, "pa.txt", old)
-    assert_failed(*run_cli(tmp_path, "pa"), "missing column")
-
-
 def test_non_finite_value_and_backward_time(tmp_path):
     path = write_run(tmp_path, "pa.txt", make_run())
     garble(path, 300, lambda line: line.replace(line.split()[1], "nan", 1))
@@ -639,8 +514,8 @@ def test_time_written_twice_is_kept_once(tmp_path):
     with open(path, "w") as handle:
         handle.writelines(lines)
     assert measure.measure_pa(str(tmp_path))["pout_dbm"] == pytest.approx(20.0, abs=0.01)
-    garble(path, 1, lambda line: line.replace("time time", "time v(vdd)", 1))
-    assert_failed(*run_cli(tmp_path, "pa"), "column v(vdd) appears twice")
+    garble(path, 1, lambda line: line.replace("time time", "time v(vddi)", 1))
+    assert_failed(*run_cli(tmp_path, "pa"), "column v(vddi) appears twice")
 
 
 def test_figures_print_without_exponent():
