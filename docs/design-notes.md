@@ -84,6 +84,52 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     20 mW). Note 20's
     estimate stands: 35 ps edges need about 1.4 times the last stage and about 40 mW. The last
     stage's sizes are unchanged.
+41. **The low range's short pulse: a delay chain too slow (drive deck, low range only, run
+    outside the project, tt).** Tried: s3a as a NAND of n2 and ea, where ea = NAND(n2, lo) through
+    two inverters (4 to 12 um stages, a 24 to 32 um pfet on outa to end the pulse, a matching pfet
+    on lob in s3b); with lo = 0 ea rests high and the chain is still. ga was high for 42% of the
+    period: ea fell 115 ps after n2 rose, and outa, through the small pfet, rose only at n2's own
+    fall. Larger stages (to 16, 24/48, 48/96 um) and a 64 um pfet on outa gave 31 to 35%: n2's own
+    rise takes about 60 ps and each stage 30 to 40 ps.
+42. **A single NAND stage for ea was too steep (same deck, tt).** ea = NAND(n2, lo) driving 128 um
+    of gate: with a 4 um pull-up ea never rose past 0.9 V and no pulse passed; with a 20 um pull-up
+    and the stack at 6, 10 and 16 um, ga was high for 45% (ea's slow ramp did not end the pulse),
+    11.7% peaking at 1.03 V, and 0% (the pulse swallowed). A chain with 4 to 6 um recovery devices
+    (fast falling path only) left ea low for most of each period: no pulse.
+43. **Three stages sized per edge: the step met at tt and ff_hot, not at ss (range and drive
+    benches).** sp1 = NAND(n2, lo) 16/12 um, sp2 16/40 um, sp3 40/64 um, 64 um pfet on outa and
+    on lob in s3b, and the pump-clock taper's later stages at 6/15, 12/30, 20/50 um. Drive bench,
+    low-range on-duty at ga (duty_lo_pct): 26.5% tt, 23.9% ss_cold, 25.5% ss_hot, 20.5% ff_hot;
+    the pulse's peak at ga (same deck outside the project): 1.62 V tt, 1.26 V ss_cold and 1.36 V
+    ss_hot (of 1.62 V), 1.68 V ff_hot. Range bench: tt 6.16 dB, pae_low 22.98% (vdrain_peak
+    4.70 V, vgd_hv 3.07 V, vd_cs 1.82 V, packet_end_gate 0.6 mV); ff_hot 6.97 dB, 20.66% (5.37 V,
+    3.36 V, 1.96 V, 1.2 mV); ss_hot 8.97 dB, pae_low 8.7% (missed); ss_cold: the low range did not
+    settle (Pout +0.109 dB over 30 ns), no figure. A narrower pulse (sp2 10/40, sp3 40/40 um: 18.7%
+    at tt, peaking at 1.27 V) gave 13.3 dB and 7.0% at tt. Cause: ga's pulse leaves s3a and the
+    last stage with 45 to 60 ps edges, so a pulse under about 110 ps at tt does not reach the rail,
+    and at ss it peaks 0.3 to 0.4 V short: the step then follows the pulse's height as much as its
+    width, and the height falls at ss where the width does not grow. The on-duty alone spreads only
+    20.5 to 26.5%.
+44. **The chain's load on n2 moved the high range at ss (drive bench).** With sp1's 28 um of gate
+    on n2: ss_cold on-duty 41.2% (was 46.3%), edge 72.4 ps (was 60.1 ps); ss_hot 45.4% and 61.3 ps
+    (was 47.6% and 59.4 ps); tt 52.41%, 46.1 ps, 40.05 mW (was 52.65%, 45.5 ps, 41.51 mW). High-range
+    runs at ss_cold outside the project: sp1 at 4/3 um with the 64 um pfets kept 45.7%, sp1 at
+    28 um without them 42.1%, so the n2 load is the cause. With sp1 at 6/4 um and sp3's pfet at
+    24 um (26.7% at tt) ea did not recover within a period at ss_cold and ss_hot: no pulse. Some of
+    these chains stalled ngspice's time step near 9 ns at ss_cold (tiny steps, no progress in
+    240 s). The cell was put back as before; the figures of notes 28 and 29 stand.
+45. **Low-range driver power (drive deck outside the project, tt, pfet currents).** Of 25.05 mW
+    (drive bench, tt, with the drawn last stage):
+    last stage half a 11.6, s3a 4.9, s2 2.4, s1 0.8, the pump-clock taper 5.1, buffer 0.9 mW.
+    The taper's later stages are about three times the pump's clock NAND (95 um of gate); at
+    6/15, 12/30 and 20/50 um the high range drew 1.5 mW less at tt (with the chain in place;
+    pump start-up at ss_cold not run). Without the taper the rest is about 20 mW, so the 20 mW row
+    needs the taper near 1 mW and nothing added; the chain of note 43 drew 25.65 mW at tt.
+46. **Open: the low range's pulse.** Note 43's chain places the step at tt and ff_hot; what fails
+    is the pulse's height at ss. A pulse that reaches the rail at every corner needs about 110 ps
+    at tt through s3a and the last stage, which is already 26% of the period, or faster edges
+    there (note 29), or a width that grows with the edge time at ss, and a chain input that adds
+    no load to n2 (note 44).
 
 ## Cascode switch and its gate bias
 
