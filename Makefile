@@ -2,6 +2,7 @@
 #   make run    set-up, the design script, and the pa bench at the typical corner
 #   make test   set-up, the unit tests, the whole sign-off on each configuration, the pending list
 #   make layout the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout/
+#   make extract   their extracted netlists, fingers merged, into build/merged/ (the PA benches')
 #   make crossings  (outside CI) the short benches at the crossings of the ranges, docs/crossings.md
 # Tools the project needs on PATH: python3, ngspice, signoff; magic for the layouts ($PDK_ROOT set).
 
@@ -16,7 +17,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # Pout of the network trimmed for PAE.
 CLASSE_ARGS := --duty 0.45 --duty-now 0.52 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 40.0 --drive-low-mw 24.3 --pout-floor-dbm 20.2
 
-.PHONY: setup tools run design test unit signoff pending crossings clean layout
+.PHONY: setup tools run design test unit signoff pending crossings clean layout extract
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,7 +31,7 @@ design: setup
 
 # signoff sim exits 0 when every row it judged is met, 1 when a row misses (the bench ran and printed
 # its figures: make run succeeds and says so), 2 when the bench could not run (make run fails).
-run: setup
+run: setup layout extract
 	$(PYTHON) -m radlet.classe $(CLASSE_ARGS)
 	@status=0; signoff sim signoff/radlet.toml pa --corner tt --samples 0 || status=$$?; \
 	if [ $$status -eq 1 ]; then \
@@ -55,12 +56,23 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "radlet: $< wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
 
-signoff: setup layout
+# The drawn blocks as the whole-PA benches simulate them: signoff's extraction (Magic, capacitance
+# only) with parallel fingers merged into one device per connection (tools/merge_fingers.py).
+MERGED := $(DRAWN:%=build/merged/%.spice)
+
+extract: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds
+	signoff extract signoff/$*.toml $*
+	@mkdir -p build/merged
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+
+signoff: setup layout extract
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
 # Outside CI (several minutes): each block's short bench at the crossings of the specification's
 # ranges; writes docs/crossings.md (generated), failures included.
-crossings: setup layout
+crossings: setup layout extract
 	$(PYTHON) tools/crossings.py --out docs/crossings.md
 
 pending:
