@@ -37,21 +37,21 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
    duty 42% at tt), 0.44 vdd (drive at ss_cold, 18.1 dBm, but the gates stayed on after the drive
    stopped at tt), 0.36 and 0.40 vdd (safe at tt and ff_hot). 0.40 vdd was kept.
 
-24. **The vcg pump's clock inherited the chain's narrow pulses (pa bench, ss_cold, a scratch deck
+9. **The vcg pump's clock inherited the chain's narrow pulses (pa bench, ss_cold, a scratch deck
     with ck and the pump's nodes saved).** With ck from n2, ck was low for about 30% of the period
     at ss_cold, and the pump's clock gate and phase stages could not pass it: vcg stayed at
     1.55 V. Fix: ck from its own taper on the buffer's output `in`, a square wave of about half
     duty in both ranges.
-25. **The taper's first stage moved the end of a packet (range bench, tt: the drain kicked to
+10. **The taper's first stage moved the end of a packet (range bench, tt: the drain kicked to
     8.4 V after the drive stopped, CS drain 2.68 V, g5v0d10v5 gate-to-drain 5.61 V).** A 10/25 um
     first stage on `in` shifted the buffer's mean enough that, when the drive stopped, in1 stayed
     above s1's trip and the gates stayed on for 2 ns; vdd sagged to 1.2 V and rang to 3 V. Fix:
     a 4/10 um first stage (drain 5.45 V, CS drain 1.87 V at tt).
-26. **An odd count of inverters handed the pump the narrow pulse (pa bench, ss_cold).** The pump's
+11. **An odd count of inverters handed the pump the narrow pulse (pa bench, ss_cold).** The pump's
     clock gate (a NAND) passes ck's low pulse; with three inverters from `in` that pulse was 30%
     long at ss_cold and the pump's phases did not toggle (vcg 1.6 to 2.0 V over 80 ns). Fix: four
     inverters.
-27. **The end of a packet at ss_hot (range bench, ss_hot: CS drain 2.16 V, drain 6.4 V after the
+12. **The end of a packet at ss_hot (range bench, ss_hot: CS drain 2.16 V, drain 6.4 V after the
     drive stops).** At ss_hot the buffer's output averaged 0.60 to 0.65 V under drive, below its
     own trip (0.72 V, ibuf_start bias_v), so when the drive stopped its input sat below the trip
     and its output rose, to 0.95 to 1.1 V for several ns (range deck with the chain's nodes
@@ -66,7 +66,7 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     about 0.09 V above the output's mean, so that the output falls when the drive stops (range
     bench: CS drain 1.56 V at ss_hot, 1.61 V at ss_cold, 1.86 V at tt). 58 kohm also cleared it
     but cost 0.6 dB at ss_cold (pa bench: 16.46 against 17.05 dBm).
-28. **Open: the high range's on-duty and the low range's 20% duty.** The buffer's output is a near
+13. **Open: the high range's on-duty and the low range's 20% duty.** The buffer's output is a near
     rail-to-rail square wave and in1 follows it (0.02 to 1.65 V at tt, pa bench): the first
     stage's on-duty is the square wave's, and moving its bias to a second tap shifts the crossing
     only by the square wave's edge. A 20% duty needs a slow waveform at in1. Tried: in the low range
@@ -78,25 +78,25 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     transmission gate and the 0.05 pF slowed in1). Both were taken out. The on-duty in the high
     range is 46.4% (ss_cold), 47.9% (ss_hot), 52.4% (tt) and 53.3% (ff_hot) (drive bench), the
     step 1.7 to 2.4 dB (range bench).
-29. **Open: edges at ss and driver power (drive bench).** The 20-80% edges are 56 ps at ss_cold
+14. **Open: edges at ss and driver power (drive bench).** The 20-80% edges are 56 ps at ss_cold
     and 56.0 ps at ss_hot (row 50 ps), 43.6 ps at tt (budget 35 ps); the buffer and drivers take
     40.0 mW at tt (35.84 mW before ck's taper; row 35 mW) and 24.3 mW in the low range (row
-    20 mW). Note 20's
+    20 mW). Note 43's
     estimate stands: 35 ps edges need about 1.4 times the last stage and about 40 mW. The last
     stage's sizes are unchanged.
-41. **The low range's short pulse: a delay chain too slow (drive deck, low range only, run
+15. **The low range's short pulse: a delay chain too slow (drive deck, low range only, run
     outside the project, tt).** Tried: s3a as a NAND of n2 and ea, where ea = NAND(n2, lo) through
     two inverters (4 to 12 um stages, a 24 to 32 um pfet on outa to end the pulse, a matching pfet
     on lob in s3b); with lo = 0 ea rests high and the chain is still. ga was high for 42% of the
     period: ea fell 115 ps after n2 rose, and outa, through the small pfet, rose only at n2's own
     fall. Larger stages (to 16, 24/48, 48/96 um) and a 64 um pfet on outa gave 31 to 35%: n2's own
     rise takes about 60 ps and each stage 30 to 40 ps.
-42. **A single NAND stage for ea was too steep (same deck, tt).** ea = NAND(n2, lo) driving 128 um
+16. **A single NAND stage for ea was too steep (same deck, tt).** ea = NAND(n2, lo) driving 128 um
     of gate: with a 4 um pull-up ea never rose past 0.9 V and no pulse passed; with a 20 um pull-up
     and the stack at 6, 10 and 16 um, ga was high for 45% (ea's slow ramp did not end the pulse),
     11.7% peaking at 1.03 V, and 0% (the pulse swallowed). A chain with 4 to 6 um recovery devices
     (fast falling path only) left ea low for most of each period: no pulse.
-43. **Three stages sized per edge: the step met at tt and ff_hot, not at ss (range and drive
+17. **Three stages sized per edge: the step met at tt and ff_hot, not at ss (range and drive
     benches).** sp1 = NAND(n2, lo) 16/12 um, sp2 16/40 um, sp3 40/64 um, 64 um pfet on outa and
     on lob in s3b, and the pump-clock taper's later stages at 6/15, 12/30, 20/50 um. Drive bench,
     low-range on-duty at ga (duty_lo_pct): 26.5% tt, 23.9% ss_cold, 25.5% ss_hot, 20.5% ff_hot;
@@ -110,51 +110,51 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     and at ss it peaks 0.3 to 0.4 V short: the step then follows the pulse's height as much as its
     width, and the height falls at ss where the width does not grow. The on-duty alone spreads only
     20.5 to 26.5%.
-44. **The chain's load on n2 moved the high range at ss (drive bench).** With sp1's 28 um of gate
+18. **The chain's load on n2 moved the high range at ss (drive bench).** With sp1's 28 um of gate
     on n2: ss_cold on-duty 41.2% (was 46.3%), edge 72.4 ps (was 60.1 ps); ss_hot 45.4% and 61.3 ps
     (was 47.6% and 59.4 ps); tt 52.41%, 46.1 ps, 40.05 mW (was 52.65%, 45.5 ps, 41.51 mW). High-range
     runs at ss_cold outside the project: sp1 at 4/3 um with the 64 um pfets kept 45.7%, sp1 at
     28 um without them 42.1%, so the n2 load is the cause. With sp1 at 6/4 um and sp3's pfet at
     24 um (26.7% at tt) ea did not recover within a period at ss_cold and ss_hot: no pulse. Some of
     these chains stalled ngspice's time step near 9 ns at ss_cold (tiny steps, no progress in
-    240 s). The cell was put back as before; the figures of notes 28 and 29 stand.
-45. **Low-range driver power (drive deck outside the project, tt, pfet currents).** Of 25.05 mW
+    240 s). The cell was put back as before; the figures of notes 13 and 14 stand.
+19. **Low-range driver power (drive deck outside the project, tt, pfet currents).** Of 25.05 mW
     (drive bench, tt, with the drawn last stage):
     last stage half a 11.6, s3a 4.9, s2 2.4, s1 0.8, the pump-clock taper 5.1, buffer 0.9 mW.
     The taper's later stages are about three times the pump's clock NAND (95 um of gate); at
     6/15, 12/30 and 20/50 um the high range drew 1.5 mW less at tt (with the chain in place;
     pump start-up at ss_cold not run). Without the taper the rest is about 20 mW, so the 20 mW row
-    needs the taper near 1 mW and nothing added; the chain of note 43 drew 25.65 mW at tt.
-46. **Open: the low range's pulse.** Note 43's chain places the step at tt and ff_hot; what fails
+    needs the taper near 1 mW and nothing added; the chain of note 17 drew 25.65 mW at tt.
+20. **Open: the low range's pulse.** Note 17's chain places the step at tt and ff_hot; what fails
     is the pulse's height at ss. A pulse that reaches the rail at every corner needs about 110 ps
     at tt through s3a and the last stage, which is already 26% of the period, or faster edges
-    there (note 29), or a width that grows with the edge time at ss, and a chain input that adds
-    no load to n2 (note 44).
+    there (note 14), or a width that grows with the edge time at ss, and a chain input that adds
+    no load to n2 (note 18).
 
 ## Cascode switch and its gate bias
 
-9. **sw_stack bench read -0.42 V, then 1.04 V, then 258 V.** The bench's current source pulled
+21. **sw_stack bench read -0.42 V, then 1.04 V, then 258 V.** The bench's current source pulled
    0.4 A out of d; then vcg (held through 1 kohm) sagged when the CG drew its gate charge; then the
    gate pulse ended before the current step. Fixes: `ipk 0 d`, vcg through 20 ohm onto 50 pF, a
    20 ns gate pulse.
-10. **A rectifier proportional to the drain peak cannot hold vcg in 2.2 to 2.6 V** over 1.62 to
+22. **A rectifier proportional to the drain peak cannot hold vcg in 2.2 to 2.6 V** over 1.62 to
     1.98 V (the peak spans 22%, the range 16%). Fix: pump vcg up against a clamp that tracks vdd.
-11. **The kit's junction diodes hang the operating point.** A reverse-biased pd2nw_05v5 with a
+23. **The kit's junction diodes hang the operating point.** A reverse-biased pd2nw_05v5 with a
     resistor alone failed to converge in ngspice here, and the bias cell made every PA run take
     over 4 minutes for 5 ns (160000 time points in 1 ns). Fix: no kit diode in the cell; the pump is
     a MOS voltage doubler (restore and rectifier both g5v0d10v5) and the sample node has a DC path.
-12. **A diode-connected pfet to vdd does not clamp near vdd + 0.6 V.** |Vtp| of pfet_01v8 is near
+24. **A diode-connected pfet to vdd does not clamp near vdd + 0.6 V.** |Vtp| of pfet_01v8 is near
     1 V, so vcg rose to 2.6 to 2.7 V and the CS drain toward 1.9 V. Fix: the clamp pfet's gate on a
     res_high_po reference (now 0.66 vdd), its drain on vdd.
-13. **A thin-oxide pfet decap between vcg and vdd was no decap.** vcg starts below vdd, where that
+25. **A thin-oxide pfet decap between vcg and vdd was no decap.** vcg starts below vdd, where that
     pfet is depleted: 1 V of ripple. Fix: linear MIM (30 pF).
-14. **The pump did not start from a small swing.** With a 0.6 divider ratio and 20 um devices vcg
+26. **The pump did not start from a small swing.** With a 0.6 divider ratio and 20 um devices vcg
     stayed at 1.53 V and the stage at 10.7 dBm (block run, tt). Fix: the sample capacitor alone
     (5 pF) against only the devices' own C (ratio about 0.9), restore and rectifier at 100 um.
-15. **CS drain over 2.0 V at ff_hot (2.12 V, range bench).** The pump overpowered a 200 um clamp and
+27. **CS drain over 2.0 V at ff_hot (2.12 V, range bench).** The pump overpowered a 200 um clamp and
     vcg reached 2.56 V; after the drive stops mid drifts to vcg minus a threshold. Fix: 600 um clamp,
     reference 0.64 vdd: 1.97 V (signoff run).
-16. **Slow start at the slow corners (open).** With vcg at its floor (about vdd) the CG starves the
+28. **Slow start at the slow corners (open).** With vcg at its floor (about vdd) the CG starves the
     stage (about 10 to 12 dBm at ss_cold and ss_hot), the drain swing is small, and the pump, which
     needs the swing to exceed two thresholds, lifts vcg slowly: at ss_hot Pout is still rising at
     140 ns (11.3 to 12.5 dBm, block run). Tried: a larger pump capacitor, wider pump devices, a
@@ -163,44 +163,44 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     (no cure), 140 ns runs (not settled either). Not fixed: the bias needs a start-up that does not
     depend on the drain swing.
 
-30. **The drain-fed pump starves at ss (first circuit, pa bench at ss_hot, scratch deck with d,
+29. **The drain-fed pump starves at ss (first circuit, pa bench at ss_hot, scratch deck with d,
     mid, ga and vcg saved).** vcg stayed at 1.47 to 1.66 V (mean 1.55 V) for the whole 80 ns; d
     swung only 0.65 to 3.08 V, the CG saturated. Fix: radlet_cgbias is a cross-coupled doubler
     clocked by ck, independent of d.
-31. **A cross-coupled pfet output pair does not switch at 1.62 V (pa bench, tt and ss_cold).** With
+30. **A cross-coupled pfet output pair does not switch at 1.62 V (pa bench, tt and ss_cold).** With
     each output pfet's gate on the other flying node, its V_SG is only the node's swing (1.3 to
     1.5 V after the node's parasitic C), against |Vt| of the g5v0d10v5 pfet of 1.1 to 1.2 V at
     ss_cold (kit model, 10/0.5 um at 0.3 V: 0.08 uA at V_SG = 1.0 V, 43 uA at 1.4 V): vcg rose
     1 to 2 mV/ns. Fix: the output pfets' gates on the opposite clock phase (about 2 vdd of V_SG
     when on, vcg - vdd when off).
-32. **A pump regulated by its input rail keeps its clock tree toggling (drive bench, tt: pump_mw
+31. **A pump regulated by its input rail keeps its clock tree toggling (drive bench, tt: pump_mw
     11.9 mW).** Fix: the comparator gates the pump's clock; once vcg reaches V_tap + V_GS the pump
     stops (pump_mw 0.06 mW at tt once settled, drive bench).
-33. **Node names are case-blind.** Clock nodes named cA and ca were one node and the clock gate
+32. **Node names are case-blind.** Clock nodes named cA and ca were one node and the clock gate
     could not swing (pa bench, tt). Fix: cpa and cpb.
-34. **Phases p1 and p2 overlapped (pa bench, tt and ss_cold: both flying nodes low together, each
+33. **Phases p1 and p2 overlapped (pa bench, tt and ss_cold: both flying nodes low together, each
     0.5 to 0.8 V below vdd).** One phase came through one more inverter than the other, and a
     transmission gate in its place was too slow at ss_cold. Fix: a cross-coupled inverter pair
     holds the two phase paths in antiphase.
-35. **g5v0d10v5 input switches could not restore the flying nodes at 1.62 V (pa bench, ss_hot: both
+34. **g5v0d10v5 input switches could not restore the flying nodes at 1.62 V (pa bench, ss_hot: both
     nodes sagged to 1.0 to 1.2 V, vdd 1.62 V; vcg rose 28 mV/ns).** Their gate drive is the other
     node's swing, about 1.2 V, against a threshold near 0.9 V. Fix: thin-oxide nfet_01v8 input
     switches (each sees at most vdd across any two terminals; body on source): 45 mV/ns.
-36. **A forward-biased drain junction made the pa run at ff_hot take minutes (pa deck, ff_hot: 301 s
+35. **A forward-biased drain junction made the pa run at ff_hot take minutes (pa deck, ff_hot: 301 s
     against 16 s at tt).** At ff_hot start-up each flying node rose up to 1 V above vcg, where the
     output pfets' wells sat, and the time step fell to 1e-15 s at each phase edge. Fix: each output
     pfet's well on the higher of its flying node and vcg, by two cross-gated 5 um pfets (16 s).
-37. **vcg overshot at ff_hot (pa bench: 2.85 V at the end of start-up, mean 2.635 V against 2.6 V).**
+36. **vcg overshot at ff_hot (pa bench: 2.85 V at the end of start-up, mean 2.635 V against 2.6 V).**
     A 1 pF filter on the replica's source delayed the comparator while the pump lifted vcg about
     100 mV/ns. Fix: no filter; the comparator then acts on vcg's dips (mean 2.55 V at ff_hot).
-38. **The regulated vcg spanned 2.19 V (ss_hot) to 2.50 V (ff_hot) with a plain 0.75 vdd ladder (pa
+37. **The regulated vcg spanned 2.19 V (ss_hot) to 2.50 V (ff_hot) with a plain 0.75 vdd ladder (pa
     bench).** Almost all of it was the tap following vdd. Fix: the ladder's bottom leg on a
     diode-connected g5v0d10v5 (tap = V_D + 0.53 (vdd - V_D)): 2.34 V (ss_hot) to 2.55 V (tt, ff_hot).
-39. **vcg lagged the supply ramp with part of the decap to vss (idle bench, ss_cold: vcg_start
+38. **vcg lagged the supply ramp with part of the decap to vss (idle bench, ss_cold: vcg_start
     1.01 V against 1.46 V).** A g5v0d10v5 MOS capacitor to vss took 60 pF of the decap; vcg then
     rose only through the floor's 20 kohm (about 2 us). Fix: all 88 pF MIM to vdd (1.56 to 1.91 V
     over the corners).
-40. **The CS drain at ff_hot (range bench, ff_hot: 2.011 V against 2.0 V, at 72.8 ns as the drive
+39. **The CS drain at ff_hot (range bench, ff_hot: 2.011 V against 2.0 V, at 72.8 ns as the drive
     ramps down; 1.89 V before 70 ns).** vcg there was 2.54 V, set by the pump's overshoot at the
     end of start-up rather than by the regulation point (the pump lifts vcg about 100 mV/ns at
     ff_hot); at the CS's turn-off mid rises about 0.4 V above the tap, so "mid's ceiling is about
@@ -211,21 +211,21 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
 
 ## Output network
 
-17. **The low range is 2.3 to 2.8 dB down, not 6.5 dB (design script and range bench).** Even with
+40. **The low range is 2.3 to 2.8 dB down, not 6.5 dB (design script and range bench).** Even with
     no residual bank C and an ideal switch the network gives 4.3 dB; the off g5v0d10v5 switches
     leave their off C in series with the MIMs. The bank switch trades the step against high-range
     PAE (range and pa benches, tt): 2 x 1500 um, 2.69 dB and 26.75%; 2 x 2500 um, 2.47 dB and
     27.79%; 2 x 3500 um, 2.31 dB and 28.24%; 2 x 5000 um, 2.17 dB and 28.58%. 2 x 3500 um is kept:
     pae_high is met, and no size brings the step near 5 dB. Open; the plan's bank alone cannot
     place the step.
-18. **The low range's supply power drifted (range bench, ff_hot: +0.53% in 30 ns).** The bank's
+41. **The low range's supply power drifted (range bench, ff_hot: +0.53% in 30 ns).** The bank's
     off-state nodes were held at vdd through 55 kohm against about 2.7 pF (150 ns). Fix: 5 kohm.
-19. **Drain efficiency 33% at tt with an ideal gate drive (block run).** The losses are mostly the
+42. **Drain efficiency 33% at tt with an ideal gate drive (block run).** The losses are mostly the
     Q = 10 coils: 46% with Q = 30 coils in the same run; an ideal bank capacitor gives 36.6%. The
     network's tuning is not the limit (feed coil, series coil, bank and duty swept by +-10 to 30%:
     31 to 35%).
 
-20. **No zero-voltage turn-on at tt (pa bench waveform, signoff run's deck with d and ga saved).**
+43. **No zero-voltage turn-on at tt (pa bench waveform, signoff run's deck with d and ga saved).**
     The switch gate rises while d is still at 1.2 to 1.5 V, and the gate's on-duty above vdd/2 is
     about 55% where the network was designed for 45%. A network redesigned for 55% does not exist
     here: at that duty the Class-E solution wants B R of about 0.45 (2.1 pF at 14.5 ohm, less than
@@ -245,12 +245,12 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
 
 ## Output network, second cut
 
-24. **The switch, not the coils, took most of the power (pa bench with the loss figures, tt, first
+44. **The switch, not the coils, took most of the power (pa bench with the loss figures, tt, first
     cut).** Of 338 mW from the supply: Pout 96.5 mW, switch stack 113 mW (CS 47, CG 66), feed
     coil 49 mW, drivers, bias and decap on vdd 41 mW, series coil 31 mW, bank 3.9 mW, supply lead
     3.5 mW. The drain fell to 1.17 V and mid sat at 1.39 V when the CS turned on (ga at vdd/2).
     C0 raised from 8 to 20 pF (less series coil): 28.84% (block run).
-25. **The Class-E (zero-voltage) network was not the PAE optimum with Q = 10 coils.** The design
+45. **The Class-E (zero-voltage) network was not the PAE optimum with Q = 10 coils.** The design
     script's Class-E point at 45% (k 0.75, R_high 14.5 ohm) gave 28.84% with the present drive
     and, with an ideal 45% gate drive of 35 ps edges in its place (an ngspice run of the pa deck
     outside the project, the drivers' 41 mW counted), about 28.2%, still turning on at 1.34 V.
@@ -260,7 +260,7 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     at least 20.2 dBm, k and R_high in range): R_high 16.7 ohm, Lfeed 0.83 nH, Ls 1.67 nH,
     C_bank 2.11 pF, C_sh 0.52 pF. pa, tt: 32.05%, 20.03 dBm, 311 mW; ff_hot: 30.26%, 20.63 dBm,
     drain peak 5.49 V (range bench); both block runs.
-26. **No zero-voltage turn-on at any on-duty (open).** With the trimmed network the drain's
+46. **No zero-voltage turn-on at any on-duty (open).** With the trimmed network the drain's
     valley before turn-on is about 1.6 V: with an ideal gate drive (runs outside the project)
     d at turn-on is 1.63 V at 45% and 50% duty, 1.86 V at 40%, 1.97 V at 55%; PAE (drivers'
     41 mW counted) 31.7% at 45%, 32.6% at 50%, 32.3% at 55%; 20-80% edges of 20, 35 and 50 ps
@@ -271,7 +271,7 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     points of PAE. The valley is the switch's: below about 1.7 V the CG's gate-channel C (about
     1.15 fF/um) joins d to mid, and the linear-C Class-E solution does not swing that C to zero.
     The 0.3 V turn-on budget is not met.
-27. **The low range's duty holds on the transistor switch, its efficiency does not (open).** The
+47. **The low range's duty holds on the transistor switch, its efficiency does not (open).** The
     script puts the low range 6.5 dB down at 18.7% on-duty (ideal switch: 44% drain efficiency).
     In the pa deck with the bank off, gb low, an ideal 35 ps drive on ga and vcg held at 2.36 V
     (runs outside the project): 18.7% gives 6.9 dB, 22% 6.0 dB, 25% 5.4 dB, so about 19.5% places
@@ -280,55 +280,45 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     figure 35 mW of 88 mW at 18.7%). With the drivers' 20 mW the low range's PAE is about 17%
     at tt, under its 18% row. With the present bias, vcg sags to 2.06 to 2.19 V in the low range
     and the steps grow by about 1 dB (runs outside the project, not settled).
-28. **The slow corners do not settle (pa bench, ss_cold and ss_hot, open; the cascode bias).**
+48. **The slow corners do not settle (pa bench, ss_cold and ss_hot, open; the cascode bias).**
     ss_cold: Pout +1.11 dB and P_DC +12.1% over 30 ns; ss_hot: +0.34 dB and +2.9%. ss_hot's last
     window, unsettled: 14.7 dBm, PAE 17.8%, of 160 mW the CG takes 63.7 mW and the CS 15.0 mW:
     the CG, with vcg still low, limits the current.
 
 ## Measurement of the losses
 
-29. **ngspice's .probe reaches only the deck's own top-level instances.** `.probe p(xo.xi)` on a
-    nested instance stops with "Could not find the instance line" (ngspice-45, a two-level test
-    deck), and device currents inside a drawn cell change names after extraction, so the pa bench
-    gave what the drivers, the bias, the decap and the bank's hold resistors take from vdd as one
-    figure (loss_vdd_cells_mw, 44.8 mW at tt). Fix: radlet_pa's instance lines and wire loads are
-    one file, which radlet_pa includes inside its .subckt and the pa bench includes at its own top
-    level (its vss to ground through a 0 V source; every other bench keeps radlet_pa as xdut).
-    Each leaf cell has `.probe i(x...)`, 0 V sources on all its ports, and the deck writes its
-    power at all its ports (port voltage times the current into the port, summed) and the
-    switch's drain current; no device inside a cell is named. `.probe p(x...)` gave the same
-    powers at tt (within 0.002 mW), but its power node stopped the run at ff_hot ("Timestep too
-    small; initial timepoint: trouble with node xibuf:power"). The bench now prints
-    loss_drivers_mw (input
-    buffer, driver chain and last stage, the drive from gin included), loss_bias_mw,
-    loss_bank_mw (MIMs, switches, hold resistors, gate inverter, lo pull-down), loss_decap_mw,
-    loss_caps_mw (C0 and C_sh), loss_sw_gates_mw (the switch's ga, gb and vcg ports), and the
-    CS/CG split from the switch's own drain current. pa, tt (extracted drv_last,
-    sw and capbank): Pout 20.46 dBm, PAE 34.11%, P_DC 322.97 mW; drivers 42.34 mW (buffer 0.82,
-    chain 12.02, last stage 29.50), bias 2.96, bank 5.99, decap 0.00, caps 0.01, switch gates
-    1.44, CS 40.29, CG 40.03 (80.32 mW at d; the split from the coil currents, 83.29 mW, also held
-    the bias cell's sample and the wiring at d), feed coil 45.49, series coil 29.59, input coil
-    0.40, supply lead 3.22 mW; balance -0.18%. ff_hot: Pout 21.17 dBm, PAE 32.17%,
-    P_DC 403.87 mW; drivers 55.13 mW (buffer 1.16, chain 16.58, last stage 37.39), bias 7.10,
-    bank 5.96, decap 0.01, caps 0.00, switch gates 2.03, CS 57.23, CG 52.85, feed coil 57.97,
-    series coil 29.34, input coil 0.33, supply lead 4.16 mW; balance -0.33%.
-30. **The balance is exact by construction.** Each figure is the power at a part's ports, and
+49. **ngspice's .probe reaches only the deck's own top-level instances (open: the pa bench's
+    drivers and bias are one figure).** `.probe p(xo.xi)` on a nested instance stops with "Could
+    not find the instance line" (ngspice-45, a two-level test deck), and device currents inside a
+    drawn cell change names after extraction, so the pa bench gives what the drivers, the bias,
+    the decap and the bank's hold resistors take from vdd as one figure, loss_vdd_cells_mw.
+    Tried: the pa deck with radlet_pa's instance lines at its own top level and `.probe i(x...)`
+    (0 V sources on every port of each leaf cell), each cell's power summed at its ports. It ran
+    at tt (pa deck outside CI, drawn blocks extracted with fingers merged: 20.27 dBm, 32.55%,
+    323.7 mW; drivers 46.53 mW, bias 0.20, bank 4.76, decap 0.01, C0 and C_sh 0.00, switch gates
+    1.25, CS 59.45, CG 34.94, feed coil 43.71, series coil 22.75, input coil 0.40, supply lead
+    3.23 mW; balance -0.20%), but at ff_hot the run stopped at its first step ("Timestep too
+    small ... trouble with node xpre.ck1"; with method=gear at "xpre.n2"); `.probe p(x...)`
+    stopped the same way at ff_hot ("trouble with node xibuf:power"), and probes on named ports
+    (`.probe i(xpre,vdd)`) were ignored after the first cells ("Node vdd is not available"). The
+    pa bench therefore keeps radlet_pa as xdut and the one figure. Earlier, per-finger extracted
+    blocks made that flattened deck take about 10 minutes a run (tt: drivers 42.34 mW, bias
+    2.96 mW, with the drain-fed bias of the time).
+50. **The balance is exact by construction.** Each figure is the power at a part's ports, and
     the parts tile the circuit, so their sum with Pout equals P_DC + P_in (Tellegen's theorem);
     what the balance shows is the energy stored in the window's reactances and the load's
-    harmonics (-0.35% at tt, -0.67% at ff_hot). It catches a part left out or a sign reversed.
-    Fix (note 29): the cells' figures now come from their probed port currents and the coils' from
-    their branch currents, two independent measurements, so the balance checks both; a cell left
-    out or reversed moves it by that cell's share of P_DC (the measurement's tests).
+    harmonics (-0.35% at tt, -0.67% at ff_hot, first network). It catches a part left out or a
+    sign reversed, not a wrong split between parts.
 
 ## Layout
 
-24. **The last stage's nfets lost their body (drv_last LVS: bodies on an untied substrate).** The
+51. **The last stage's nfets lost their body (drv_last LVS: bodies on an untied substrate).** The
     via1 that ties each tap ring's metal 1 to the vss plate was drawn 0.24 um tall, under via1's
     least size; Magic wrote no cut for it and said nothing. Fix: ring vias 0.28 um tall.
-25. **A switch group's gate floated (radlet_sw LVS: an extra nfet_01v8 with its gate on no net;
+52. **A switch group's gate floated (radlet_sw LVS: an extra nfet_01v8 with its gate on no net;
     DRC m2 spacing).** The last CS group's gate strap landed 0.2 um past the end of the gate bus.
     Fix: the buses run past the last group's strap.
-26. **The drawn switch doubled the drain's extra C (sw_cd block run, tt: 3.82 pF at d = 4 V against
+53. **The drawn switch doubled the drain's extra C (sw_cd block run, tt: 3.82 pF at d = 4 V against
     2.19 pF on the schematic; d to mid 1.14 pF).** The kit's generator puts metal 1 over the whole
     height of every contact column, so each d finger's metal ran beside two mid fingers' for 10 um.
     Fix: the generator's metal 1 only over the half where that net's strap runs (viadrn +45,
@@ -340,36 +330,36 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     the contacts' local interconnect and metal beside the poly), which the kit's transistor model
     does not hold. Open: the design script takes --cd 2.9 pF; the drawn switch wants about 3.8 pF,
     which leaves no room for C_sh (0.53 pF) and about 0.4 pF over the finite-feed shunt C.
-27. **The same cure for the last stage (drv_last_edge, tt: 45.3 ps extracted against 41.9 ps on
+54. **The same cure for the last stage (drv_last_edge, tt: 45.3 ps extracted against 41.9 ps on
     the schematic; ga to vdd 68 fF).** Fix: half-height metal 1 on the contact columns: ga to vdd
     30 fF, 44.1 ps at tt; 59.7 ps at ss_cold (56.7 ps on the schematic: the stage's sizes miss the
     50 ps row at the slow corners before any wiring). With the outputs taken up on metal 4 to the
     top edge: 44.2 ps tt, 59.9 ps ss_cold, 56.7 ps ss_hot, 43.2 ps ff_hot (schematic 41.9, 56.7,
     54.0 and 41.1 ps).
-28. **The drawn bank kept too much C when off (bank_rc block run, tt: residual 55.1% against 45.8%
+55. **The drawn bank kept too much C when off (bank_rc block run, tt: residual 55.1% against 45.8%
     on the schematic; n1 to vss 0.40 pF).** Fix: vss stripes on metal 4 (none beside an n1 stripe
     on one layer), three stripes a net a half instead of nine (still 89 mA rms of metal 3 against
     43 mA): n1 to vss 0.26 pF, residual 52.8% at tt, 50.7% at ss_cold and ss_hot, but 54.9% at
     ff_hot (47.8% on the schematic) against the design script's 53%: open. Magic also puts 28 fF
     between a MIM's plates beside the MIM device (a bare 17.6 um MIM, extracted alone), which the
     kit's MIM model already counts as its perimeter C (cperim): 56 fF at each bank node.
-29. **The lo pull-down failed LVS as one snaked resistor (L 196.23 um extracted for 200 um).** Fix:
+56. **The lo pull-down failed LVS as one snaked resistor (L 196.23 um extracted for 200 um).** Fix:
     four straight 50 um segments in series, jumpered on metal 1 (series resistors are merged).
-30. **drv_last_edge read a negative fall time at the slow corners.** Its trigger and target both
+57. **drv_last_edge read a negative fall time at the slow corners.** Its trigger and target both
     searched from one time, which fell inside an edge there. Fix: each edge's second crossing is
     searched from its first.
-31. **The switch extracted with wire resistance did not simulate (sw_stack block run with
+58. **The switch extracted with wire resistance did not simulate (sw_stack block run with
     parasitics "rc", tt: ngspice had not finished after 5 minutes).** The drawn blocks are
     extracted with capacitance only, so sw_stack reads the schematic's 0.45 V at tt. From the kit's
     sheet resistance the stripes add about 0.1 ohm in the stack (d 21 metal 4 stripes of 2 x 45 um,
     mid 21 metal 3 stripes of 1.2 x 45 um, vss 21 of 2 x 20 um, each fed along its length): about
     40 mV more at 0.4 A, not simulated.
-32. **With the three drawn blocks the PA moved (pa and range block runs, tt, extracted drv_last,
+59. **With the three drawn blocks the PA moved (pa and range block runs, tt, extracted drv_last,
     sw and capbank).** pa: 20.05 dBm, 31.83% PAE, 315 mW from the supply (the same bench on the
     schematics: 19.82 dBm, 28.08%, 338 mW). range: step 1.55 dB (2.32 dB on the schematics), low
     range 18.51 dBm at 35.5% PAE, drain peak 4.79 V. Over the last period of the pa deck, rerun
     outside signoff with d, ga and mid saved: d peaks at 4.79 V (4.96 V on the schematics) and
     the CS turns on with d at 1.35 V and mid at 1.37 V (1.17 and 1.43 V). The network was sized
     by the design script for 2.9 pF of switch drain C and a 53% bank residual; the extracted
-    blocks hold about 0.9 pF more at d (note 26) and 50.7 to 54.9% (note 28). Open: the design
+    blocks hold about 0.9 pF more at d (note 53) and 50.7 to 54.9% (note 55). Open: the design
     script rerun with the extracted figures, and the network (C_sh, bank, coils) sized from it.
