@@ -1,7 +1,8 @@
 * radlet_drv_pre: Radlet driver chain ahead of the last stage. AC-coupled, offset first stage s1, taper s2,
 * split into halves a (s3a) and b (s3b, a NAND with lob so that lo = 1 holds outb high, which
 * holds gb low through radlet_drv_last and keeps CS half b off; its drive power is saved).
-* Ports: in (buffer output), lo (static, 1 = vdd = low range), outa, outb, vdd, vss.
+* Ports: in (buffer output), lo (static, 1 = vdd = low range), outa, outb, ck (the vcg pump's
+* clock, from its own inverter taper on in), vdd, vss.
 * Polarity: in -> s1 -> n1 -> s2 -> n2 -> s3 -> out -> last stage -> gate: three inversions after
 * s1, so s1's output parked high means the switch gates parked low.
 .subckt radlet_drv_pre in lo outa outb ck vdd vss

@@ -3,7 +3,10 @@
 Reads build/signoff/radlet/report.json (the verdict of each row) and each bench run's own printed
 figures (`name = number` lines in run.log, post.log and command.log under build/signoff/radlet/spec/BENCH/CORNER).
 A run that printed no figure (for example a run that did not settle) is shown with the first line
-of its error. Usage: python3 tools/results_table.py [build/signoff/radlet]
+of its error. The column "From" says which netlists the row's bench simulates: the drawn blocks
+(a [[cell]] with a layout in the configuration) as their extracted netlists, the others as their
+schematics, read from the cells that the bench's deck or command names (a deck that instantiates
+the top level uses every cell). Usage: python3 tools/results_table.py [build/signoff/radlet]
 """
 
 import json
@@ -40,6 +43,34 @@ def failure(folder):
     return "no figure"
 
 
+SHORT = {"radlet_sw": "sw", "radlet_drv_last": "drv_last", "radlet_capbank": "capbank"}
+
+
+def sources(config):
+    """{bench: 'schematic' | 'extracted' | 'extracted sw, ...; rest schematic'} of a configuration."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = data.get("library", {}).get("cells", [])
+    drawn = [c["name"] for c in data.get("cell", []) if c.get("layout")]
+    out = {}
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            models = {line.split()[-1] for line in Path(bench["deck"]).read_text().splitlines()
+                      if line[:1].lower() == "x" and len(line.split()) > 1}
+            used = cells if "radlet_pa" in models else [c for c in cells if c in models]
+        else:
+            used = bench.get("cell", [])
+            used = [used] if isinstance(used, str) else used
+        ext = [c for c in used if c in drawn]
+        if not ext:
+            out[bench["name"]] = "schematic"
+        elif len(ext) == len(used):
+            out[bench["name"]] = "extracted"
+        else:
+            out[bench["name"]] = "extracted " + ", ".join(SHORT.get(c, c) for c in ext) + "; rest schematic"
+    return out
+
+
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/signoff/radlet")
     report = json.loads((out / "report.json").read_text())
@@ -48,8 +79,9 @@ def main(argv):
     for config in ("signoff/radlet.limits.toml", "signoff/radlet.toml"):
         with open(config, "rb") as handle:
             spec.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Verdict |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    source = sources("signoff/radlet.toml")
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Verdict | From |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for name, row in spec.items():
         bench, figure = row["figure"].split(".")
         limit = " ".join(x for x in (f">= {row['min']}" if "min" in row else "", f"<= {row['max']}" if "max" in row else "") if x)
@@ -68,7 +100,7 @@ def main(argv):
         if "samples" in row:
             cells[0] = text.split(";")[0]
         stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {name}{stretch} | {limit} {unit} | " + " | ".join(cells) + f" | {verdict} |")
+        print(f"| {name}{stretch} | {limit} {unit} | " + " | ".join(cells) + f" | {verdict} | {source.get(bench, 'not built')} |")
 
 if __name__ == "__main__":
     main(sys.argv)
