@@ -7,9 +7,12 @@ with no trim and no logic. The technique is a Class-E load network with a finite
 solved numerically by the design script `radlet/classe.py`, whose shunt capacitance absorbs the
 switch's own drain capacitance.
 
-This is the first whole circuit, on first-cut transistors, simulated from hand-written schematics.
-It meets its main function at typical (19.82 dBm at tt) and its PAE row at tt and ff_hot. Many rows are not met yet at the corners;
-`signoff/pending` lists each with its figure and reason, and the table below gives every figure.
+This is the second whole circuit: the cascode switch, the last driver stage and the range bank are
+drawn in Magic Tcl (layout/) and simulated from their extracted netlists, the other blocks from
+hand-written schematics. Output power is met at every corner (17.13 dBm at ss_hot to 21.0 dBm at
+ff_hot) and PAE at tt and ff_hot (32.54%, 31.68%); PAE at the slow corners, the low range's step
+(about 2 dB against 5 to 8 dB) and several driver rows are not met yet. `signoff/pending` lists
+each with its figure and reason, and the table below gives every figure.
 
 ## Block diagram
 
@@ -17,32 +20,36 @@ It meets its main function at typical (19.82 dBm at tt) and its PAE row at tt an
            coil lin 6 nH    radlet_ibuf           radlet_drv_pre             radlet_drv_last      radlet_sw
  rfin ─────[L, Q=10]──┬─ Cc ─►[inv on RC-filtered ──Cc2─►[s1 on a 0.40 vdd ─┬─►[half a]── ga ─►│ CS a ┐
  0 dBm, 50 ohm        │         supply, Rf]              bias, taper, split] └─►[half b]── gb ─►│ CS b ┴ mid ─ CG ─┐ d
-                     Cm                                   lo holds b low                    vcg ▲               │
-                                            radlet_cgbias: 5 pF sample of d, MOS doubler ───────┘◄──────────────┤
-                                            pumping vcg against a pfet clamp at 0.66 vdd + |Vtp|                 │
- vdd pin ─┬─ radlet_decap ──────────────────────────────[Lfeed 0.72 nH, Q=10] (finite DC feed) ─────────────────┤ d
+                     Cm                                   lo holds b low;                   vcg ▲  (20 k bleeder) │
+                                                          ck from its own taper ──► radlet_cgbias:                │
+                                            doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica)│
+ vdd pin ─┬─ radlet_decap ──────────────────────────────[Lfeed 0.78 nH, Q=10] (finite DC feed) ─────────────────┤ d
           │                                                       radlet_series_cap: C_sh 0.53 pF (MIM) ───────┤
-          │                                   rfout ◄──[Ls 2.17 nH, Q=10]──[C0 8 pF MIM]───────────────────────┘
-                                                └─ radlet_capbank: 2.5 pF of MIM through g5v0d10v5 switches,
+          │                                   rfout ◄──[Ls 1.60 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
+                                                └─ radlet_capbank: 2.25 pF of MIM through g5v0d10v5 switches,
                                                    on in the high range; lo pull-down               50 ohm load
 ```
 
-| Cell (cells/) | Ports | Contents |
-|---|---|---|
-| radlet_pa (top level, not a listed cell) | rfin rfout lo vdd vss | wires the leaf cells, holds the three coils (cells/coil.spice, Q = 10, same R at DC) and the estimated wire loads |
-| radlet_ibuf | in out vdd vss | Cc, inverter on an RC-filtered supply, res_high_po Rf, Cm of the input L-section |
-| radlet_drv_pre | in lo outa outb vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into a and b; lo holds b low |
-| radlet_drv_last | ina inb ga gb vdd vss | last inverter stage in two halves |
-| radlet_sw | d ga gb vcg vss | CS nfet_01v8 2 x 1000 um (L 0.15) under one CG nfet_g5v0d10v5 6000 um (L 0.5) |
-| radlet_cgbias | vcg d vdd vss | drain sample into a MOS voltage doubler, pfet clamp at a vdd-tracking reference, res_high_po floor, 30 pF MIM decap |
-| radlet_series_cap | d x vss | C0 and the linear shunt MIM C_sh |
-| radlet_capbank | rfout lo vdd vss | bank MIMs through g5v0d10v5 switches, hold resistors, gate inverter, lo pull-down |
-| radlet_decap | vdd vss | 196 pF MOS and 13 pF MIM decoupling |
+| Cell (cells/) | Ports | Contents | Drawn |
+|---|---|---|---|
+| radlet_pa (top level, not a listed cell) | rfin rfout lo vdd vss | wires the leaf cells, holds the three coils (cells/coil.spice, Q = 10, same R at DC) and the estimated wire loads between cells | no |
+| radlet_ibuf | in out vdd vss | Cc, inverter on an RC-filtered supply, res_high_po Rf, Cm of the input L-section | no |
+| radlet_drv_pre | in lo outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into a and b; lo holds b low; ck taper for the pump | no |
+| radlet_drv_last | ina inb ga gb vdd vss | last inverter stage in two mirrored halves | layout/radlet_drv_last.tcl |
+| radlet_sw | d ga gb vcg vss | CS nfet_01v8 2 x 1000 um (L 0.15) interleaved under one CG nfet_g5v0d10v5 6000 um (L 0.5); 20 kohm bleeder at mid | layout/radlet_sw.tcl |
+| radlet_cgbias | vcg ck vdd vss | cross-coupled doubler clocked by ck, comparator-gated at ladder tap + V_GS of a CG replica, res_high_po floor, 88 pF MIM decap | no |
+| radlet_series_cap | d x vss | C0 (20 pF) and the linear shunt MIM C_sh | no |
+| radlet_capbank | rfout lo vdd vss | bank MIMs through g5v0d10v5 switches in mirrored halves, hold resistors, gate inverter, lo pull-down | layout/radlet_capbank.tcl |
+| radlet_decap | vdd vss | 196 pF MOS and 13 pF MIM decoupling | no |
+
+Layout pictures: docs/layout_radlet_sw.png, docs/layout_radlet_drv_last.png,
+docs/layout_radlet_capbank.png.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine (they install the Python packages of
-requirements.txt; ngspice and signoff must be on PATH):
+requirements.txt; ngspice, magic and signoff must be on PATH, $PDK_ROOT set; the drawn blocks are
+built from layout/*.tcl into build/ by `make layout` and `make extract`):
 
     make run     # the design script's report, then the pa bench at the typical corner
     make test    # the unit tests, signoff run on each configuration in signoff/, the pending list
@@ -55,48 +62,57 @@ sign-off.
 ## Results
 
 Generated by `python3 tools/results_table.py` from the signoff run of 2026-12-23
-(`signoff run signoff/radlet.toml`, schematic netlists with estimated wire loads, no layout,
-no mismatch except the rows with samples). "none" is a run that printed no figure, with the
-reason; the verdict is signoff's ("error" means that a corner gave no figure). Every figure here
-comes from the schematic; none comes from a model or an extracted layout yet.
+(`signoff run signoff/radlet.toml`; fixed-seed mismatch only in the rows with samples). "From" says
+which netlists the row's bench simulates: the drawn switch, last stage and bank as Magic's
+extraction (capacitance only) with their parallel fingers merged (tools/merge_fingers.py), the rest
+as schematics with estimated wire loads. With signoff's own one-device-a-finger extraction a pa run
+at tt gave 20.50 dBm and 35.37% against 20.27 dBm and 32.54% here (block run, 12 minutes against
+30 s); that difference is open (signoff/pending, extraction_fingers). The verdict is signoff's.
+No figure here comes from a model.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict |
-|---|---|---|---|---|---|---|
-| function_tt | >= 17 dBm | 19.82 |  |  |  | pass |
-| pout_high | >= 17 dBm | 19.82 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | 20.68 | error |
-| pae_high | >= 28 % | 28.08 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | 28.3 | error |
-| pae_high_mismatch | >= 28 % | 28.06827 % (at least 28) at tt sample 2 |  |  |  | pass |
-| psupply_high | <= 400 mW | 337.9 |  |  |  | pass |
-| range_step | >= 5 <= 8 dB | 2.322 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 2.39 | error |
-| pae_low | >= 18 % | 25.83 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 24.71 | error |
-| vdrain_peak | <= 7.3 V | 4.964 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 5.749 | error |
-| vgd_hv | <= 5.5 V | 3.219 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 3.547 | error |
-| vd_cs | <= 2.0 V | 1.763 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 1.968 | error |
-| ibuf_stability | >= 45 deg | 90.1 | 85.55 | 87.19 | 94.69 | pass |
-| ibuf_startup | <= 100 ns | 14.64 | 30.36 | 19.55 | 11.22 | pass |
-| model_agreement | <= 0.7 dB | not run | not run | not run | not run | fail |
-| pae_high_stretch (stretch) | >= 40 % | 28.08 |  |  |  | not judged |
-| s11_stretch (stretch) | <= -10 dB | -3.309 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | -2.801 | not judged |
-| idle_current | <= 5 mA | 1.126 | 0.5621 | 0.7142 | 2.429 | pass |
-| idle_gate | <= 0.1 V | 1.74e-06 | 2.118e-05 | 2.878e-06 | 0.0001191 | pass |
-| idle_current_mismatch | <= 5 mA | 1.15732 mA (at most 5) at tt sample 8 |  |  |  | pass |
-| idle_gate_mismatch | <= 0.1 V | 1.75203e-06 V (at most 0.1) at tt sample 5 |  |  |  | pass |
-| sw_stack | <= 0.3 V | 0.4523 | 0.4125 | 0.7286 | 0.5092 | fail |
-| vdd_ripple | <= 50 mV | 21.17 | none (not settled: +0.746 dB in 30 ns) | none (not settled: +0.193 dB in 30 ns) | 22.53 | error |
-| vcg_range_lo | >= 2.2 V | 2.362 | 1.547 | 1.509 | 2.406 | error |
-| vcg_range_hi | <= 2.6 V | 2.362 | 1.547 | 1.509 | 2.406 | error |
-| vcg_ripple | <= 0.3 V | 0.5295 | 0.2046 | 0.1775 | 0.6688 | error |
-| vcg_start | >= 1.46 V | 1.657 | 1.486 | 1.502 | 1.827 | pass |
-| drive_edge | <= 50 ps | 43.62 | 55.54 | 55.63 | 42.37 | fail |
-| drive_duty | >= 43 <= 47 % | 54.63 | 49.23 | 50.87 | 55.45 | fail |
-| drive_power_high | <= 35 mW | 35.84 |  |  |  | fail |
-| drive_power_low | <= 20 mW | 20.04 |  |  |  | fail |
-| drive_stop_gate | <= 0.1 V | 6.944e-05 | 5.332e-05 | 8.27e-05 | 0.0001997 | pass |
-| ibuf_swing | >= 0.6 V | 1.042 | 1.011 | 1.009 | 1.041 | pass |
-| packet_end_gate | <= 0.1 V | 0.000922 | none (not settled: +0.555 dB in 30 ns) | none (not settled: +0.185 dB in 30 ns) | 0.001204 | error |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict | From |
+|---|---|---|---|---|---|---|---|
+| function_tt | >= 17 dBm | 20.27 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| pout_high | >= 17 dBm | 20.27 | 17.23 | 17.13 | 21 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high | >= 28 % | 32.54 | 27.07 | 24.92 | 31.68 | fail | extracted drv_last, sw, capbank; rest schematic |
+| pae_high_mismatch | >= 28 % | 32.50407 % (at least 28) at tt sample 1 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| psupply_high | <= 400 mW | 323.8 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step | >= 5 <= 8 dB | 2.314 | 1.616 | 1.882 | 2.13 | fail | extracted drv_last, sw, capbank; rest schematic |
+| pae_low | >= 18 % | 29.65 | 26.94 | 24.71 | 29.44 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vdrain_peak | <= 7.3 V | 4.711 | 3.651 | 3.331 | 5.455 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vgd_hv | <= 5.5 V | 3.05 | 2.831 | 2.624 | 3.358 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vd_cs | <= 2.0 V | 1.806 | 1.568 | 1.522 | 1.939 | pass | extracted drv_last, sw, capbank; rest schematic |
+| ibuf_stability | >= 45 deg | 89.91 | 86.53 | 86.67 | 95.12 | pass | extracted drv_last; rest schematic |
+| ibuf_startup | <= 100 ns | 14.47 | 29.48 | 19.93 | 11.36 | pass | extracted drv_last; rest schematic |
+| model_agreement | <= 0.7 dB | not run | not run | not run | not run | fail | not built |
+| pae_high_stretch (stretch) | >= 40 % | 32.54 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
+| s11_stretch (stretch) | <= -10 dB | -3.338 | -3.678 | -3.672 | -2.834 | not judged | extracted drv_last, sw, capbank; rest schematic |
+| idle_current | <= 5 mA | 1.227 | 0.6129 | 0.7827 | 2.692 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate | <= 0.1 V | 3.051e-07 | 6.444e-08 | 6.695e-07 | 0.000117 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_current_mismatch | <= 5 mA | 1.24744 mA (at most 5) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate_mismatch | <= 0.1 V | 3.1411e-07 V (at most 0.1) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| sw_stack | <= 0.3 V | 0.4521 | 0.4123 | 0.7278 | 0.509 | fail | extracted |
+| vdd_ripple | <= 50 mV | 23.25 | 16.78 | 14.36 | 34 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_lo | >= 2.2 V | 2.506 | 2.497 | 2.282 | 2.492 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_hi | <= 2.6 V | 2.506 | 2.497 | 2.282 | 2.492 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_ripple | <= 0.3 V | 0.2488 | 0.1731 | 0.1569 | 0.3211 | fail | extracted drv_last, sw, capbank; rest schematic |
+| vcg_start | >= 1.46 V | 1.731 | 1.559 | 1.565 | 1.901 | pass | extracted drv_last, sw, capbank; rest schematic |
+| drive_edge | <= 50 ps | 45.73 | 60.67 | 59.75 | 44.74 | fail | extracted drv_last; rest schematic |
+| drive_duty | >= 43 <= 47 % | 52.63 | 46.27 | 47.63 | 53.53 | fail | extracted drv_last; rest schematic |
+| drive_power_high | <= 35 mW | 41.5 |  |  |  | fail | extracted drv_last; rest schematic |
+| drive_power_low | <= 20 mW | 25.04 |  |  |  | fail | extracted drv_last; rest schematic |
+| drive_stop_gate | <= 0.1 V | 0.0001061 | 7.84e-05 | 0.0001244 | 0.0002453 | pass | extracted drv_last; rest schematic |
+| ibuf_swing | >= 0.6 V | 1.04 | 1.007 | 1.005 | 1.039 | pass | extracted drv_last; rest schematic |
+| packet_end_gate | <= 0.1 V | 0.0006 | 0.00041 | 0.00058 | 0.001155 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early | >= 2.2 V | 2.391 | 2.403 | 2.203 | 2.345 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change | <= 100 ns | 14.84 | 16.24 | 12.49 | 14.01 | pass | extracted drv_last, sw, capbank; rest schematic |
 
 The supply power, PAE and S11 figures are at 0 dBm available drive from 50 ohm. The stretch rows
-gate nothing.
+gate nothing. The drawn blocks' own configurations (signoff/radlet_sw.toml, radlet_drv_last.toml,
+radlet_capbank.toml, signoff's own extraction): DRC, LVS and extraction pass; sw_stack 0.41 to
+0.73 V, drv_last_edge 43.2 to 59.9 ps, bank_residual 53.5 to 57.8% (missed, pending), bank_ron
+0.53 ohm at tt (met); the planted layout fault (tests/faults/sw_gate_via_on_ga.patch) is caught
+by LVS, the planted circuit fault (tests/faults/drv_bias_divider_swapped.patch) by drive_stop_gate.
 
 ## The design script's report
 
@@ -108,37 +124,37 @@ Class-E, finite DC feed, on-duty 0.450; fits in ln k over k = 0.7 to 40:
   B R    = +0.00139 -0.02245 +0.14033 -0.41850 +0.73821
   X / R  = -0.00230 +0.02515 -0.15065 +0.57411 +0.42074
   Po R / VDD^2 = -0.00106 -0.00300 +0.09780 -0.43172 +1.05378
-chosen k = X_feed / R = 0.750: B R = 0.8709, X / R = 0.2418, Po R / VDD^2 = 1.1857, ideal drain peak = 3.315 VDD, switch peak current = 3.653 VDD/R
-R_high = 14.50 ohm (L-match 11.23 ohm plus the series coil's 3.27 ohm), match Q = 1.858
-shunt C at d: 3.983 pF = switch 2.900 + wiring 0.550 + linear MIM C_sh 0.533 pF (15% over the fixed C)
-Lfeed = 0.721 nH, Ls = 2.166 nH, C0 = 8.00 pF, C_bank = 2.464 pF
-square cap_mim_m3_1 sides (typical): C_sh 16.2 um, C0 63.1 um (or 4 x 31.5 um), C_bank 34.9 um (or 4 x 17.4 um)
-loss budget at VDD = 1.80 V (ideal switch of 1.10 ohm, coils Q = 10, same R at DC):
-  ideal Po 264.9 mW; feed coil 62.9 mW; switch 62.3 mW; series coil 59.7 mW (first-order estimates)
-  network with the ideal switch: high range 20.59 dBm from 234 mW, drain peak 4.92 V
-  low range (bank at 53% residual C): 18.80 dBm from 145 mW, drain peak 4.82 V; step 1.80 dB (switch 1.55 ohm with half the CS off)
-  R_high grid (ohm, k, step dB, high-range dBm): 12.0, 1.05, 1.57, 20.39; 12.5, 0.98, 1.63, 20.43; 13.0, 0.91, 1.68, 20.49; 13.5, 0.85, 1.73, 20.53; 14.0, 0.80, 1.77, 20.56; 14.5, 0.75, 1.80, 20.59
-  NOT MET: no R_high in 12 to 16 ohm places the low range 6.5 dB down; the nearest is 1.80 dB at 14.50 ohm
+R_high grid (network with the switch of 1.10 ohm, drivers 40.0 mW): ohm, k, dBm, PAE %:
+  12.0, 1.00, 20.71, 41.1; 12.5, 0.93, 20.74, 41.6; 13.0, 0.87, 20.77, 42.0; 13.5, 0.81, 20.81, 42.4; 14.0, 0.76, 20.83, 42.8
+  refused: R = 14.5 ohm: no k in 0.75 to 1.2 gives a shunt C above 1.15 x 3.55 pF (and 11 more R)
+Class-E start point: R_high = 14.00 ohm (L-match 11.23 ohm plus the series coil's 2.77 ohm), match Q = 1.858, k = 0.760: B R = 0.8646, X / R = 0.2517, Po R / VDD^2 = 1.1801, ideal drain peak = 3.314 VDD, switch peak current = 3.636 VDD/R
+  Lfeed 0.706 nH, Ls 1.837 nH, C at d 4.095 pF, C_bank 2.464 pF: 20.83 dBm, PAE 42.8%, d at turn-on 0.76 V
+trimmed for the highest PAE (network Pout at least 20.2 dBm, k and R_high in their ranges): R_high = 15.70 ohm, k = X_feed / R = 0.750
+shunt C at d: 4.083 pF = switch 3.300 + wiring 0.250 + linear MIM C_sh 0.533 pF (15% over the fixed C)
+Lfeed = 0.781 nH, Ls = 1.603 nH, C0 = 20.00 pF, C_bank = 2.205 pF
+square cap_mim_m3_1 sides (typical): C_sh 16.2 um, C0 99.8 um (or 4 x 49.8 um), C_bank 33.1 um (or 4 x 16.5 um)
+high range, VDD = 1.80 V (switch 1.10 ohm, coils Q = 10, same R at DC): 20.35 dBm from 199 mW, drain efficiency 54.6%, PAE 45.0% with the drivers, drain peak 4.33 V
+  losses: feed coil 31.8 mW, series coil 20.2 mW, switch 37.9 mW, drivers 40.0 mW; d at turn-on 1.52 V
+  the same network at the drive's present on-duty 0.520: 20.85 dBm from 231 mW, drain efficiency 52.7%, d at turn-on 1.67 V, switch loss 46.3 mW (with the turn-on charge), drain peak 4.54 V
+low range: bank off (2.80 pF of off switch C in series with the MIM: 56% residual), switch 1.55 ohm (half the CS), on-duty 0.192 for 6.50 dB down (target 6.5 dB)
+  13.85 dBm from 56 mW, drain efficiency 43.1%, drain peak 3.55 V, d at turn-on 1.64 V
+  PAE 30.5% at 1.80 V with half the drivers' high-range power; 26.7% at 1.62 V with the drivers' low-range 24.3 mW
 ```
-
-The switch's drain C comes from the sw_cd block bench (3.60 pF at 1.8 V, 2.19 pF at 4 V at tt,
-taken as 2.9 pF). Its loss budget is a first-order estimate with an ideal switch; the transistor
-PA loses more (drivers, nonlinear C, the bank switch).
 
 ## Bench and CI times
 
-Wall time of one run at tt (`signoff sim signoff/radlet.toml BENCH --corner tt --samples 0`, one
-ngspice thread, on the 8-core development machine, 2026-12-23): pa 8.6 s, range 17.6 s, idle 2.9 s, ibuf_loop 1.4 s, ibuf_start 1.7 s, drive 12.2 s, sw_stack 0.8 s, sw_cd 0.8 s.
-The whole `signoff run signoff/radlet.toml` (every bench at every corner, 20 mismatch runs) took
-43 s of wall time and 4.6 CPU-minutes. `.ci/run` on a clean clone with an empty HOME (2026-12-23): 134 s in all,
-of which the unit tests took 80 s.
+The whole `signoff run signoff/radlet.toml` (every bench at every corner, 20 mismatch runs, the
+circuit fault) took 10.5 minutes of wall time on the 8-core development machine (2026-12-23); a pa
+run at tt takes about 30 s, the range bench about a minute a corner. Each drawn block's own
+configuration takes under a minute. `.ci/run` on a clean clone: see the commit that records it.
 
 ## Layout of the repository
 
-`cells/` netlists (one block a file) · `benches/` ngspice decks · `radlet/` Python: the design
-script (`classe.py`), the RF measurement (`measure.py`), the loop-gain bench (`loop.py`) ·
+`cells/` netlists (one block a file) · `layout/` Magic Tcl of the drawn blocks · `benches/` ngspice
+decks · `radlet/` Python: the design script (`classe.py`), the RF measurement (`measure.py`), the
+loop-gain bench (`loop.py`), the range-change measurement (`change.py`) ·
 `signoff/` configuration, copies of the locked rows and corners, `pending` · `tests/` unit tests ·
-`tools/` the results-table generator · `docs/` design-review table and design notes ·
+`tools/` the results-table generator, the crossings runner, the finger merger · `docs/` design-review table and design notes ·
 `.ci/run` CI.
 
 Documents: `docs/design-review.md` (each finding of the reviews of the plan, with the test that

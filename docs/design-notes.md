@@ -363,3 +363,16 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     by the design script for 2.9 pF of switch drain C and a 53% bank residual; the extracted
     blocks hold about 0.9 pF more at d (note 53) and 50.7 to 54.9% (note 55). Open: the design
     script rerun with the extracted figures, and the network (C_sh, bank, coils) sized from it.
+60. **One device a finger made a whole-PA run take 12 minutes (pa bench, tt, the three drawn
+    blocks as signoff extracts them: 800 transistors in the switch, 700 in the bank).** A
+    schematic run takes 17 s. Fix: `make extract` merges the fingers that share all four nets,
+    the model and L into one device (W, nf and junction areas summed; every extracted capacitor
+    kept) and the models configuration simulates that netlist (extracted key): 30 s. Open: the
+    merged netlist gives 20.27 dBm and 32.54% at tt, signoff's per-finger one 20.50 dBm and
+    35.37% (pa block runs, same circuit), and 24.92% against 28.13% PAE at ss_hot; the cause
+    (the kit model's treatment of nf against single fingers) is not found yet.
+61. **The network resized for the drawn switch moved the bank's residual (bank_rc, radlet_capbank
+    configuration).** The design script rerun with the drawn switch's 3.3 pF, no bias sample at
+    d and the measured 40 mW of drivers trimmed R_high to 15.7 ohm and C_bank to 2.21 pF (bank
+    MIMs 4 x 16.6 um): pa at tt 20.27 dBm and 32.54% (signoff run), but the smaller MIMs leave
+    the off switches' C a larger share: 53.5 to 57.8% against the 53% row (open).
