@@ -146,7 +146,9 @@ low range: bank off (2.80 pF of off switch C in series with the MIM: 56% residua
 The whole `signoff run signoff/radlet.toml` (every bench at every corner, 20 mismatch runs, the
 circuit fault) took 10.5 minutes of wall time on the 8-core development machine (2026-12-23); a pa
 run at tt takes about 30 s, the range bench about a minute a corner. Each drawn block's own
-configuration takes under a minute. `.ci/run` on a clean clone: see the commit that records it.
+configuration takes under a minute. `.ci/run` on a clean clone beside ../shared with an empty HOME
+(2026-12-23): exit 0, every configuration SIGNOFF OPEN, `make test` 800 s, of which the unit tests
+took 150 s.
 
 ## Layout of the repository
 
