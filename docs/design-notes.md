@@ -376,3 +376,15 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     d and the measured 40 mW of drivers trimmed R_high to 15.7 ohm and C_bank to 2.21 pF (bank
     MIMs 4 x 16.6 um): pa at tt 20.27 dBm and 32.54% (signoff run), but the smaller MIMs leave
     the off switches' C a larger share: 53.5 to 57.8% against the 53% row (open).
+
+## Crossings
+
+62. **The short block benches at the crossings (make crossings, 2026-12-23; every figure in
+    docs/crossings.md, 42 runs, none failed to run).** The buffer (ibuf_start, ibuf_loop), the
+    idle PA (idle) and the drawn bank (bank_rc) meet their rows at all six crossings. The drive
+    rows miss there as at the locked corners, and more: drive_edge 51.9 ps at ff with 1.62 V and
+    60.4 ps at ss with low passives; drive_duty 52.5 to 54.5% at the fast crossings;
+    drive_power_high 54 to 55 mW and drive_power_low 33 mW at 1.98 V (rows at tt only, printed).
+    sw_stack misses at every crossing (0.33 V sf_cold to 0.62 V fs_hot). pa, range and
+    range_change, and the stress rows with the feed coil's DC resistance at zero, were not run at
+    the crossings (listed in signoff/pending).
