@@ -31,18 +31,15 @@ final windows or one that has not settled at its end, it prints one line on stde
 exits with status 2.
 """
 
-import argparse
 import math
 import os
 import sys
 
 import numpy as np
 
-from radlet.measure import MeasureError, format_figures, read_wrdata
+from radlet.measure import (F0_HZ, POINTS_PER_PERIOD, Z0_OHM, FigureParser, MeasureError,
+                            read_wrdata, run_post)
 
-F0_HZ = 2.4e9
-Z0_OHM = 50.0
-POINTS_PER_PERIOD = 64
 FINAL_S = 10e-9             # final level: mean over the run's last 10 ns
 FINAL_AGREE_DB = 0.05       # ... which must agree with the 10 ns before (settled run)
 BAND_DB = 0.1               # settle band around the final level
@@ -116,33 +113,13 @@ def measure_change(folder, f0=F0_HZ):
     return figures
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise MeasureError(f"usage: {message} (python3 -m radlet.change [--f0 HZ])")
-
-
 def main(argv=None):
     """Command-line entry: 0 with the figures on stdout, 2 with one line on stderr."""
-    parser = _Parser(prog="python3 -m radlet.change",
-                     description="Settle time of the low range after a range change.")
-    parser.add_argument("--f0", type=float, default=F0_HZ, help="carrier in Hz (default 2.4e9)")
-    try:
-        args = parser.parse_args(argv)
-        if not (math.isfinite(args.f0) and args.f0 > 0):
-            raise MeasureError(f"--f0 must be a positive frequency in Hz, not {args.f0}")
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set (it names the run folder)")
-        text = format_figures(measure_change(folder, args.f0))
-    except MeasureError as exc:
-        print(f"radlet.change: error: {exc}", file=sys.stderr)
-        return 2
-    except Exception as exc:  # noqa: BLE001 - any fault must end in one line and no figure
-        print(f"radlet.change: error: {type(exc).__name__}: {exc}".replace("\n", " "),
-              file=sys.stderr)
-        return 2
-    sys.stdout.write(text)
-    return 0
+    parser = FigureParser(prog="python3 -m radlet.change",
+                          description="Settle time of the low range after a range change.",
+                          usage_hint="python3 -m radlet.change [--f0 HZ]")
+    return run_post("radlet.change", parser, argv,
+                    lambda args, folder: measure_change(folder, args.f0))
 
 
 if __name__ == "__main__":

@@ -578,24 +578,24 @@ def format_figures(figures):
 
 # --- Command line ----------------------------------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
+class FigureParser(argparse.ArgumentParser):
     """Argument errors become MeasureError; help goes to stderr, keeping stdout for figures."""
 
+    def __init__(self, *args, usage_hint, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.usage_hint = usage_hint
+
     def error(self, message):
-        raise MeasureError(f"usage: {message} (python3 -m radlet.measure pa|range [--f0 HZ])")
+        raise MeasureError(f"usage: {message} ({self.usage_hint})")
 
     def print_help(self, file=None):
         super().print_help(sys.stderr)
 
 
-BENCHES = {"pa": measure_pa, "range": measure_range}
-
-
-def main(argv=None):
-    """Command-line entry: compute every figure, then print them; 0 on success, 2 on error."""
-    parser = _Parser(prog="python3 -m radlet.measure",
-                     description="Figures of the pa and range benches from $SIGNOFF_DIR.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run_post(label, parser, argv, compute):
+    """Shared body of the post scripts: parse argv (with --f0), read $SIGNOFF_DIR, compute the
+    figures with compute(args, folder) and print them; 0 on success, 2 with one line on stderr
+    and no figure on any error."""
     parser.add_argument("--f0", type=float, default=F0_HZ, help="carrier in Hz (default 2.4e9)")
     try:
         args = parser.parse_args(argv)
@@ -604,16 +604,28 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set (it names the run folder)")
-        text = format_figures(BENCHES[args.bench](folder, args.f0))
+        text = format_figures(compute(args, folder))
     except MeasureError as exc:
-        print(f"radlet.measure: error: {exc}", file=sys.stderr)
+        print(f"{label}: error: {exc}", file=sys.stderr)
         return 2
     except Exception as exc:  # noqa: BLE001 - any fault must still end in one line, no figure
-        print(f"radlet.measure: error: {type(exc).__name__}: {exc}".replace("\n", " "),
-              file=sys.stderr)
+        print(f"{label}: error: {type(exc).__name__}: {exc}".replace("\n", " "), file=sys.stderr)
         return 2
     sys.stdout.write(text)
     return 0
+
+
+BENCHES = {"pa": measure_pa, "range": measure_range}
+
+
+def main(argv=None):
+    """Command-line entry: compute every figure, then print them; 0 on success, 2 on error."""
+    parser = FigureParser(prog="python3 -m radlet.measure",
+                          description="Figures of the pa and range benches from $SIGNOFF_DIR.",
+                          usage_hint="python3 -m radlet.measure pa|range [--f0 HZ]")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    return run_post("radlet.measure", parser, argv,
+                    lambda args, folder: BENCHES[args.bench](folder, args.f0))
 
 
 if __name__ == "__main__":
