@@ -76,9 +76,10 @@ def rdc0_copy():
             shutil.copytree(src, dest / item, ignore=shutil.ignore_patterns("__pycache__"))
         elif src.exists():
             shutil.copy2(src, dest / item)
-    built = ROOT / "build" / "layout"
-    if built.is_dir():
-        shutil.copytree(built, dest / "build" / "layout")
+    # the drawn blocks' GDS and the merged extractions that the models configuration simulates
+    for built in ("layout", "merged"):
+        if (ROOT / "build" / built).is_dir():
+            shutil.copytree(ROOT / "build" / built, dest / "build" / built)
     top = dest / "cells" / "radlet_pa.spice"
     text = top.read_text()
     feed = re.compile(r"^(xlfeed\s+\S+\s+\S+\s+)radlet_coil(\s)", re.M)
@@ -104,8 +105,11 @@ def run(cwd, config, bench, corner, at):
         if row:
             rows.append((row[1], row[2], row[3]))
     if proc.returncode == 2 or not figures:
-        tail = (proc.stderr.strip() or proc.stdout.strip()).splitlines()[-1:] or ["no output"]
-        return "could not run", f"status {proc.returncode}: {tail[0][:160]}", rows
+        # the first line that says why (signoff prints the cause before its closing line)
+        lines = (proc.stdout + "\n" + proc.stderr).splitlines()
+        why = [l for l in lines if "error" in l or "exited" in l or "no file" in l]
+        tail = why[:1] or [l for l in lines if l.strip()][-1:] or ["no output"]
+        return "could not run", f"status {proc.returncode}: {tail[0][:200]}", rows
     return ("ran", figures, rows)
 
 
