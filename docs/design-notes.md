@@ -388,3 +388,19 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     sw_stack misses at every crossing (0.33 V sf_cold to 0.62 V fs_hot). pa, range and
     range_change, and the stress rows with the feed coil's DC resistance at zero, were not run at
     the crossings (listed in signoff/pending).
+63. **The whole PA at the crossings (python3 tools/crossings.py pa range range_change,
+    2026-12-23; every figure in docs/crossings_pa.md, 22 runs).** pout_high, pae_high, pae_low
+    and the stress rows hold at the five crossings that settled: pae_high 29.3% at ss with low
+    passives, 33.2% sf_cold, 30.5% ff at 1.62 V, 31.2% ff with high passives, 34.3% ss at
+    1.98 V; drain peak at most 5.37 V, CG gate-to-drain at most 3.39 V. range_change settles in
+    11.9 to 18.7 ns at all six. Missed there: vd_cs 2.022 V at ss, -40 C, 1.98 V (range bench);
+    vcg 2.83 V at ss, -40 C, 1.98 V (vcg_range_hi 2.6 V); vcg 2.19 V and vcg_early 2.08 V at ff,
+    85 C, 1.62 V (2.2 V); and at fs, 85 C, 1.98 V neither pa nor range settled (P_DC -0.54% and
+    -0.59% over 30 ns, limit 0.5%). A rerun of the fs_hot pa deck to 120 ns with vcg and mid
+    saved (outside the project) shows why: the pump lifts vcg to 2.75 V in the first 10 ns and
+    only the floor's and the replica's ~40 uA bring it down, about 1 mV/ns (2.64 V at 110 ns);
+    mid's peak follows (1.89 V falling to 1.78 V) and the supply current with it. So the bias's
+    regulated value moves with the supply more than its tap should allow, and the pump
+    overshoots at the high supply. The stress rows with the feed coil's DC resistance at zero
+    (range bench, the four locked corners): drain peak 5.87 V at ff_hot (row 7.3 V), vgd_hv
+    3.47 V, vd_cs 1.96 V: met.
