@@ -2,7 +2,7 @@
 #   make run    set-up, the design script, and the pa bench at the typical corner
 #   make test   set-up, the unit tests, the whole sign-off on each configuration, the pending list
 #   make layout the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout/
-#   make extract   their extracted netlists, fingers merged, into build/merged/ (the PA benches')
+#   make extract   their extracted netlists, fingers as m copies, into build/merged/ (the PA benches')
 #   make crossings  (outside CI) the short benches at the crossings of the ranges, docs/crossings.md
 # Tools the project needs on PATH: python3, ngspice, signoff; magic for the layouts ($PDK_ROOT set).
 
@@ -57,7 +57,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "radlet: $< wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
 
 # The drawn blocks as the whole-PA benches simulate them: signoff's extraction (Magic, capacitance
-# only) with parallel fingers merged into one device per connection (tools/merge_fingers.py).
+# only) with identical parallel fingers as one kit instance with m copies (tools/merge_fingers.py).
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
 extract: $(MERGED)
