@@ -62,7 +62,7 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 
 extract: $(MERGED)
 
-build/merged/%.spice: build/layout/%.gds
+build/merged/%.spice: build/layout/%.gds tools/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	@mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
