@@ -4,6 +4,7 @@
 #   make layout the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout/
 #   make extract   their extracted netlists, fingers as m copies, into build/merged/ (the PA benches')
 #   make crossings  (outside CI) the short benches at the crossings of the ranges, docs/crossings.md
+#   make pictures  the drawn cells' PNGs in docs/ (generated from build/layout by tools/layout_png.py)
 # Tools the project needs on PATH: python3, ngspice, signoff; magic for the layouts ($PDK_ROOT set).
 
 PYTHON ?= python3
@@ -14,10 +15,13 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # 4 V at tt, taken as 3.3 pF), the wiring at d (the cascode bias no longer samples d), the switch
 # stack's on-resistance in each range, the bank switches' off C (0.4 fF/um, 2 x 3500 um), C0, the
 # drivers' power from the drive bench at tt (high range 40.0 mW, low range 24.3 mW), and the least
-# Pout of the network trimmed for PAE.
-CLASSE_ARGS := --duty 0.45 --duty-now 0.52 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 40.0 --drive-low-mw 24.3 --pout-floor-dbm 20.2
+# Pout of the network trimmed for PAE; the MIM spread of the corners (the kit's cap high and low,
+# +-11.5% in C per area): the bank is drawn 11.5% under its trimmed C, so that the slow corners,
+# which have the MIMs high, sit at the trim (pa bench, ss_hot: 28.13% with the bank at the trim,
+# 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Output network).
+CLASSE_ARGS := --duty 0.45 --duty-now 0.52 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 40.0 --drive-low-mw 24.3 --pout-floor-dbm 20.2 --mim-spread 0.115
 
-.PHONY: setup tools run design test unit signoff pending crossings clean layout extract
+.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -66,6 +70,11 @@ build/merged/%.spice: build/layout/%.gds tools/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	@mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+
+# Pictures of the drawn cells (KLayout, the kit's layer colours), committed in docs/ with this rule.
+PYTHON_EXE ?= python3
+pictures: layout
+	@for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds docs/layout_$$cell.png || exit 1; done
 
 signoff: setup layout extract
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status

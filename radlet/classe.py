@@ -306,7 +306,7 @@ def trim(net, duty, vdd, drive_w, pout_floor_w, k_range, r_range, c_fixed):
 
 def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_range=(0.75, 1.2),
            ron_low=None, drive_mw=35.0, drive_low_mw=15.0, vdd_low=1.62, r_range=(12.0, 20.0),
-           duty_now=None, pout_floor_dbm=20.2):
+           duty_now=None, pout_floor_dbm=20.2, mim_spread=0.0):
     """The whole design at the typical corner; returns a dict of values for report().
 
     R_high is chosen over r_range (0.5 ohm steps) for the highest PAE of the network with the
@@ -319,7 +319,12 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_
 
     The Class-E solution is the start point; trim() then moves Lfeed, Ls, the C at d and the bank
     to the highest PAE of the steady state with the network's Pout at least pout_floor_dbm, and
-    the values written are the trimmed network's."""
+    the values written are the trimmed network's, but for the bank: its MIMs are drawn at the
+    trimmed C_bank / (1 + mim_spread), so that the corners with high MIM C (the kit's cap 'high',
+    where the slow switch sits) see the trimmed C_bank and the typical corner sees less; the low
+    range is placed with the bank as drawn."""
+    if not 0 <= mim_spread < 0.5:
+        raise DesignError(f"MIM spread {mim_spread} outside 0 to 0.5")
     if not 0 < duty_now < 1 if duty_now is not None else False:
         raise DesignError(f"present on-duty {duty_now} outside 0 to 1")
     ks = np.exp(np.linspace(math.log(0.7), math.log(40.0), 25))
@@ -366,20 +371,24 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_
              r_high=r_at_drain(net), k=OMEGA * net["lfeed"] / r_at_drain(net),
              c_req=net["cd"], c_sh=net["cd"] - c_fixed, pout_floor_dbm=pout_floor_dbm,
              pae=(hi["pout"] - 1e-3) / (hi["pdc"] + drive_mw * 1e-3))
-    cbank = net["cout"]
+    cbank_trim = net["cout"]
+    cbank = cbank_trim / (1 + mim_spread)
+    drawn = periodic_steady_state(dict(net, cout=cbank), duty, vdd, full=True)
     residual = bank_coff / (bank_coff + cbank)
     net_lo = dict(net, cout=cbank * residual, ron=ron_low or ron)
-    duty_lo = low_range_duty(net, net_lo, duty, vdd, step_target)
+    duty_lo = low_range_duty(dict(net, cout=cbank), net_lo, duty, vdd, step_target)
     lo = periodic_steady_state(net_lo, duty_lo, vdd, full=True)
     scale = (vdd_low / vdd) ** 2
     d.update(grid=grid, refused=refused, poly=poly, duty=duty, cd_switch=cd_switch, c_wire=c_wire,
              ron=ron, c0=c0, vdd=vdd, bank_coff=bank_coff, residual=residual, ron_low=ron_low or ron,
              step_target=step_target, duty_lo=duty_lo, lo=lo, drive_mw=drive_mw,
              drive_low_mw=drive_low_mw, vdd_low=vdd_low,
-             step=10 * math.log10(d["hi"]["pout"] / lo["pout"]),
+             step=10 * math.log10(drawn["pout"] / lo["pout"]),
              pae_lo=(lo["pout"] - 1e-3) / (lo["pdc"] + drive_mw * 1e-3 / 2),
              pae_lo_low_vdd=(lo["pout"] * scale - 1e-3) / (lo["pdc"] * scale + drive_low_mw * 1e-3),
-             cbank=cbank, ls=net["ls"], lfeed=net["lfeed"])
+             cbank=cbank, cbank_trim=cbank_trim, mim_spread=mim_spread, drawn=drawn,
+             pae_drawn=(drawn["pout"] - 1e-3) / (drawn["pdc"] + drive_mw * 1e-3),
+             ls=net["ls"], lfeed=net["lfeed"])
     if duty_now is not None:
         d["now"] = (duty_now, periodic_steady_state(net, duty_now, vdd, full=True))
     return d
@@ -420,7 +429,9 @@ def report(d):
         f"{d['c_wire']*1e12:.3f} + linear MIM C_sh {d['c_sh']*1e12:.3f} pF "
         f"({(d['c_req']/(d['cd_switch']+d['c_wire'])-1)*100:.0f}% over the fixed C)",
         f"Lfeed = {d['lfeed']*1e9:.3f} nH, Ls = {d['ls']*1e9:.3f} nH, C0 = {d['c0']*1e12:.2f} pF, "
-        f"C_bank = {d['cbank']*1e12:.3f} pF",
+        f"C_bank = {d['cbank_trim']*1e12:.3f} pF trimmed; drawn at {d['cbank']*1e12:.3f} pF = trimmed / "
+        f"(1 + MIM spread {d['mim_spread']:.3f}), so that the MIM-high corners see the trimmed value: "
+        f"at typical {_dbm(d['drawn']['pout']):.2f} dBm, PAE {100*d['pae_drawn']:.1f}%",
         f"square cap_mim_m3_1 sides (typical): C_sh {mim_side_um(d['c_sh']):.1f} um, C0 {mim_side_um(d['c0']):.1f} um "
         f"(or 4 x {mim_side_um(d['c0'] / 4):.1f} um), C_bank {mim_side_um(d['cbank']):.1f} um "
         f"(or 4 x {mim_side_um(d['cbank'] / 4):.1f} um)",
@@ -457,7 +468,8 @@ def values_file(d, command):
         f"* k = X_feed / R = {d['k']:.4f}, R_high = {d['r_high']:.3f} ohm, on-duty {d['duty']:.3f}"
         f" (the Class-E start point trimmed for PAE)",
         f"* shunt C at d {d['c_req']*1e12:.4f} pF, of which the linear MIM C_sh {d['c_sh']*1e12:.4f} pF",
-        f"* C_bank (high range, at rfout) {d['cbank']*1e12:.4f} pF",
+        f"* C_bank (high range, at rfout) {d['cbank']*1e12:.4f} pF as drawn: the trimmed "
+        f"{d['cbank_trim']*1e12:.4f} pF / (1 + MIM spread {d['mim_spread']:.3f})",
         f"* low range with the ideal switch: on-duty {d['duty_lo']:.4f} for {d['step']:.2f} dB down "
         f"(target {d['step_target']:.1f} dB)",
         f".param lfeed = {d['lfeed']:.4e}",
@@ -476,7 +488,7 @@ def main(argv=None):
         description="Finite-feed Class-E design of the Radlet load network.",
         usage="python3 -m radlet.classe [--k K] [--duty D] [--duty-now D] [--cd F] [--cwire F] "
               "[--ron OHM] [--ron-low OHM] [--bank-coff F] [--c0 F] [--drive-mw MW] "
-              "[--drive-low-mw MW] [--pout-floor-dbm DBM] [--vdd V] [--vdd-low V] [--write FILE]")
+              "[--drive-low-mw MW] [--pout-floor-dbm DBM] [--mim-spread S] [--vdd V] [--vdd-low V] [--write FILE]")
     parser.add_argument("--k", help="solve at this feed ratio only and print B R, X / R, Po R / VDD^2, peak")
     parser.add_argument("--duty", type=float, default=0.45, help="on-duty of the switch (0.45)")
     parser.add_argument("--duty-now", type=float, default=None,
@@ -495,6 +507,9 @@ def main(argv=None):
                         help="least output power of the trimmed network with the ideal switch (dBm)")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--vdd-low", type=float, default=1.62, help="supply of the low-range PAE figure (V)")
+    parser.add_argument("--mim-spread", type=float, default=0.0,
+                        help="MIM C spread of the corners as a fraction; the bank is drawn at the "
+                             "trimmed C_bank / (1 + spread) (0)")
     parser.add_argument("--write", help="write the .param file here")
     try:
         args = parser.parse_args(argv)
@@ -511,7 +526,7 @@ def main(argv=None):
         d = design(args.cd, args.cwire, args.ron, args.duty, args.vdd, args.bank_coff, args.c0,
                    ron_low=args.ron_low, drive_mw=args.drive_mw, drive_low_mw=args.drive_low_mw,
                    vdd_low=args.vdd_low, duty_now=args.duty_now,
-                   pout_floor_dbm=args.pout_floor_dbm)
+                   pout_floor_dbm=args.pout_floor_dbm, mim_spread=args.mim_spread)
     except DesignError as error:
         print(f"classe: {error}", file=sys.stderr)
         return 1

@@ -193,3 +193,23 @@ def test_low_range_duty_out_of_reach_fails():
               rls=w * 1.67e-9 / 10, cout=2.1e-12, rload=50.0, ron=1.1)
     with pytest.raises(classe.DesignError, match="no low-range on-duty"):
         classe.low_range_duty(hi, dict(hi), 0.45, 1.8, 30.0)
+
+
+@pytest.mark.parametrize("spread", [-0.1, 0.5, 2.0])
+def test_mim_spread_out_of_range_fails(spread):
+    with pytest.raises(classe.DesignError, match="MIM spread"):
+        classe.design(3.3e-12, 0.25e-12, 1.1, 0.45, 1.8, 2.8e-12, 20e-12, mim_spread=spread)
+
+
+def test_committed_bank_is_the_trimmed_bank_over_the_spread():
+    # The header names the trimmed C_bank and the spread; the drawn value (.param cbank_design) is
+    # trimmed / (1 + spread): 2.2052 pF / 1.115 = 1.9778 pF for the committed network.
+    text = (ROOT / "cells" / "classe_values.spice").read_text()
+    line = [l for l in text.split("\n") if "C_bank (high range" in l][0]
+    drawn = float(line.split("rfout) ")[1].split(" pF")[0])
+    trimmed = float(line.split("the trimmed ")[1].split(" pF")[0])
+    spread = float(line.split("MIM spread ")[1].rstrip(")"))
+    assert spread == pytest.approx(0.115)
+    assert drawn == pytest.approx(trimmed / (1 + spread), rel=1e-3)
+    param = [l for l in text.split("\n") if l.startswith(".param cbank_design")][0]
+    assert float(param.split("=")[1]) * 1e12 == pytest.approx(drawn, rel=1e-3)
