@@ -370,7 +370,7 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     kept) and the models configuration simulates that netlist (extracted key): 30 s. Open: the
     merged netlist gives 20.27 dBm and 32.54% at tt, signoff's per-finger one 20.50 dBm and
     35.37% (pa block runs, same circuit), and 24.92% against 28.13% PAE at ss_hot; the cause
-    (the kit model's treatment of nf against single fingers) is not found yet.
+    was found later (note 64).
 61. **The network resized for the drawn switch moved the bank's residual (bank_rc, radlet_capbank
     configuration).** The design script rerun with the drawn switch's 3.3 pF, no bias sample at
     d and the measured 40 mW of drivers trimmed R_high to 15.7 ohm and C_bank to 2.21 pF (bank
@@ -404,3 +404,90 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     overshoots at the high supply. The stress rows with the feed coil's DC resistance at zero
     (range bench, the four locked corners): drain peak 5.87 V at ff_hot (row 7.3 V), vgd_hv
     3.47 V, vd_cs 1.96 V: met.
+
+## Corners, second pass
+
+64. **The merged fingers lost about 3 points of PAE (pa bench, tt: 32.54% merged, 35.37% one
+    device a finger; ss_hot 24.92% against 28.13%).** Short benches at tt, merged against
+    per-finger: sw_stack equal (0.4521 V), sw_cd 3.403 against 3.473 pF, drv_last_edge 44.40
+    against 44.16 ps, bank_rc residual 54.98 against 55.66%: DC agreed and capacitance did not.
+    On a deck of the 600 CG fingers alone (2.4 GHz, switch off at 1.8 V, outside the project)
+    the merged device (w 6000, nf 600) had 2.17 mS of conductance at d against 17.8 uS for the
+    fingers, with the same on-current. Cause: the kit's models (BSIM4, rbodyMod = 1) give every
+    instance 50 ohm body resistors (rbpb, rbpd, rbps, rbdb, rbsb) that do not scale with nf; one
+    merged device put 50 ohm in series with the junction C of all its fingers (with those
+    resistors set to 50/600 ohm it matched the fingers). Binning (W/nf is 10 um either way), the
+    wrapper's nf terms and the junction areas were not the cause. Fix: tools/merge_fingers.py
+    writes each group of identical fingers (nets, model, W, L, junction areas and perimeters) as
+    one kit instance of one finger with m = mult = N; ngspice multiplies every conductance by m.
+    The short benches then equal the per-finger ones; pa: tt 20.495 dBm, 35.37%; ss_cold
+    17.51 dBm, 30.03%; ss_hot 17.53 dBm, 28.13% (the per-finger run, 9 min 56 s, printed the
+    same figures); ff_hot 21.20 dBm, 34.03%; about 31 s a run. Copies share one mismatch draw
+    with the sigma of their whole area (mult): the CS half's Id sigma 1.08% against 0.87% one
+    device a finger over 20 seeds (9.0% without mult); pae_high_mismatch 35.23 to 35.41% and
+    idle_current_mismatch 1.204 to 1.239 mA (pa and idle benches, tt, 10 samples). The
+    schematic cells' devices with nf > 1 keep one set of body resistors each, as the kit's finger
+    rule gives them.
+65. **vcg ripple over the row at ff_hot (pa bench, ff_hot: 0.321 V).** The pa deck rerun outside
+    signoff with vcg, the comparator's output, rt and the tap saved: the pump was stopped for the
+    whole last 20 ns; the ripple is at 2.4 GHz, vcg peaking while d is high and the CG off and
+    dipping while the CG conducts: the CG's channel charge as mid swings 0.1 to 1.8 V, plus the
+    overlap charge from d, about 25 pC against 88 pF; vdd's ripple on the decap's other plate
+    adds about 0.04 V. Tried: 176 pF gave 0.188 V but vcg reached 2.2 V at ss_hot only at
+    31.75 ns. Fix: 144 pF in the same area (cap_mim_m3_2 plates stacked over the two
+    cap_mim_m3_1 plates, 4 um shorter so that the lower plates' via3 contacts stay open; the cell
+    is not drawn, so the stack has not been through DRC), with the stronger pump of note 66:
+    0.221 V at ff_hot, 0.168 V at tt.
+66. **The pump's clock chain, not its devices, limited start-up (pa deck with more nodes saved,
+    ss_hot).** ck's high pulse was about 140 ps of 417 ps at ss_hot; driven straight from the
+    clock gate, p2 was low too briefly (t2 peaked at 2.46 V against t1's 2.84 V). Alone, 3x output
+    switches, 2x flying capacitors or 2x input switches gained nothing; 2x drivers without a
+    taper stopped the clock. Fix: a taper of two inverters (80/200, 160/400 um) ahead of 300/750
+    um drivers, 260 um input and 300 um output switches, 9.2 pF flying capacitors (m3_2 over m3_1):
+    vcg reaches 2.2 V at 11.75 ns on 144 pF (18.75 ns before).
+67. **The stronger pump overshot at ff_hot (vcg 2.80 V at 5.4 ns, still 2.55 V at 80 ns; CS drain
+    1.978 V, range bench).** The comparator's output took about 1 ns to fall (its 80 um load
+    resistor on a 20 uA tail): at about 200 mV/ns that is 0.2 V of overshoot, which the floor
+    removes at only 0.3 mV/ns. A three-inverter buffer on its output alone changed nothing. Fix:
+    tail resistor 12 um (about 55 uA), load 31 um, and the buffer: vcg peak 2.61 V, CS drain
+    1.867 V at ff_hot; the ladder then 27/33 um for vcg_early at ss_hot (2.256 V against 2.238 V
+    at 28/32): CS drain 1.919 V at ff_hot (range bench).
+68. **The range deck stopped at ff_hot ("Timestep too small" at the bias's new buffer node,
+    2.89 ns).** The buffer's inner nodes had no capacitance. Fix: 2 fF estimated wire loads there.
+69. **The on-duty moved with the corner and cost PAE at ss (pa and drive benches).** On-duty was
+    46.3% ss_cold, 47.6% ss_hot, 52.6% tt and 53.5% ff_hot. A drive deck outside the project,
+    timing each stage's crossings, found why: s1's 11 um nfet driving s2's 52 um of gate was the
+    one delay whose share grew at ss, so the switch turned on late at ss only, and PAE at ss
+    follows the on-time. Narrowing the duty toward 45% made it worse (attempt 3 below). Fix: s1's
+    nfet 16 um; s3a a plain inverter (64 um pfet, one 36 um nfet) in place of the stacked NAND;
+    s3b 44 um over a 96 um footer (ga and gb within 1 point). Duty 51.8 to 53.3% at every corner
+    (the spread was 8 points), drivers 39.3 mW high and 22.9 mW low at tt (41.5 and 25.0 before):
+    pae_high 31.18% ss_cold, 26.82% ss_hot, 32.68% tt, 31.95% ff_hot with the old merged netlist.
+    drive_duty now misses at every corner: the 45 +- 2% budget and PAE at ss conflict on this
+    network (no zero-voltage turn-on at any duty, note 46). Attempts (pa bench, old merged
+    netlist; duty from the drive deck outside the project): (1) taper shrunk to 6/15, 10/25,
+    16/40 um alone: 1.83 mW less at tt, ss_hot 25.07%; (2) s1 nfet 16 um with it: ss_cold 31.41%,
+    ss_hot 27.09% but vcg_early 2.120 V (13 um: 2.190 V; 14 um: 2.168 V, both failing); (3) with
+    s3's pfets 80 um (duty 51.25% tt, 47.05% ss_hot): ss_cold 25.80%, ss_hot 25.28%; (4) with the
+    8/6 um ck stage of note 70: s1 nfet 13 um gave psupply 403.4 mW at ff_hot, 16 um 414.1 mW
+    (both over 400 mW with the NAND s3a), 20 um 26.98% at ss_hot; s2's nfet 10 um 26.90%, 8 um a
+    67% duty; (5) s1's bias at 0.38 or 0.36 vdd narrowed the duty more at ss than at ff_hot.
+70. **The pump's clock was high 36% of the period at ss_hot (drive deck outside the project).**
+    The ck taper's 4/10 um first stage tripped above the buffer output's mean, and the pump
+    started slowly (vcg_early 2.2004 V at ss_hot; 2.13 to 2.19 V once the duty was widened). Fix:
+    first stage 8/6 um (the same gate area on the buffer), then 6/15, 10/25, 16/40 um: ck high 48
+    to 50% at every corner, vcg_early 2.27 V at ss_hot.
+71. **The slow corners' MIMs detuned the bank (pa bench, ss_hot, fingers as note 64).** ss_hot
+    with the MIMs at the kit's cap low instead of high (a configuration outside the project):
+    30.58% against 28.13%; with the resistors low instead: 28.135%, no change. C_sh 11.5%
+    smaller: 28.08%; the bank's MIMs 11.5% smaller (4 x 15.62 um): 29.63% at ss_hot, 31.36%
+    ss_cold, 35.41% tt (35.37% before, 20.28 dBm against 20.50), 33.61% ff_hot; 18% smaller:
+    30.38% ss_hot but tt 35.19% and 20.11 dBm. The kit's MIM corners are +-11.5% in C per area
+    and the slow corners carry the high one, so the network trimmed at typical sat off its trim
+    exactly where the switch is weakest. Fix: the design script draws the bank at its trimmed
+    C / (1 + 0.115) (--mim-spread; 4 x 15.6 um MIMs, 1.98 pF): tt 35.39%, ss_cold 31.44%, ss_hot
+    29.71%, ff_hot 33.57% (pa bench). The price is in the low range: bank_residual 56.6 to 60.7%
+    (radlet_capbank configuration) and range_step 1.95 dB at tt (2.05 dB before).
+72. **The whole PA with notes 64 to 71 together (pa bench, the four locked corners).** tt 20.30
+    dBm, 35.61%, 298.3 mW; ss_cold 18.93 dBm, 35.59%; ss_hot 18.43 dBm, 31.50%; ff_hot 20.91 dBm,
+    34.10%, 359.0 mW; vcg ripple at most 0.20 V (ff_hot), vcg_early at least 2.28 V (ss_hot).
