@@ -61,6 +61,16 @@ lshunt m b {l}
 """
 
 FIGURES = re.compile(r"^(\S+) (\S+)(?: (\S+))?: (.*)$")
+# A figures line is nothing but NAME=NUMBER (or NAME=LOW..HIGH over samples) items; an error line
+# that happens to hold an '=' (ngspice's "timestep = 2.5e-24") is not one.
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_ITEM = re.compile(rf"^[A-Za-z_]\w*={NUMBER}(?:\.\.{NUMBER})?$")
+
+
+def is_figures(text):
+    """True when text is a comma-separated list of NAME=NUMBER figures."""
+    items = [item.strip() for item in text.split(",")]
+    return bool(items) and all(FIGURE_ITEM.match(item) for item in items)
 ROW = re.compile(r"^row (\S+), (met|missed)\b.*?: (.*)$")
 
 
@@ -99,7 +109,7 @@ def run(cwd, config, bench, corner, at):
     figures, rows = "", []
     for line in proc.stdout.splitlines():
         match = FIGURES.match(line)
-        if match and match[1] == bench and "=" in match[4]:
+        if match and match[1] == bench and is_figures(match[4]):
             figures = match[4]
         row = ROW.match(line)
         if row:
