@@ -55,6 +55,23 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
                                     vcg ports, which the top level does not let the bench split
                     balance_pct     100 (Pout + sum of the losses - P_DC - P_in) / (P_DC + P_in),
                                     P_in = < v(rfin) i_in > the drive power taken from rfin
+                                    (the split of loss_vdd_cells_mw below is not added again)
+                  Split of loss_vdd_cells_mw, from the current each part takes from vdd, summed by
+                  the deck over the part's elements on vdd (i_vdd_ibuf, i_vdd_pre, i_vdd_bias,
+                  i_vdd_rest; A, into the part):
+                    loss_ibuf_mw    < v(vddi) i_vdd_ibuf > + < v(xdut.gin) i_lin >   input buffer
+                    loss_drv_pre_mw < v(vddi) i_vdd_pre >                            radlet_drv_pre
+                    loss_bias_mw    < v(vddi) i_vdd_bias >                           radlet_cgbias
+                    loss_vdd_rest_mw < v(vddi) i_vdd_rest >      decap and the bank's hold resistors
+                    loss_drivers_mw loss_vdd_cells_mw - loss_bias_mw - loss_vdd_rest_mw: the
+                                    buffer and the whole driver chain, with the switch's gate
+                                    ports that they drive
+                    loss_drv_last_mw  loss_drivers_mw - loss_ibuf_mw - loss_drv_pre_mw
+                  The three figures drivers, bias and rest add up to loss_vdd_cells_mw exactly;
+                  drv_last and the drivers, as remainders, also hold what the deck's sums leave
+                  out: the MOS devices' charge currents on vdd (ngspice gives a BSIM4 device's
+                  conduction current [id] only), whose mean power is their product with vdd's
+                  ripple alone.
                   A linear capacitor takes no mean power over whole periods of a settled run, so
                   the wire C at d, x and rfout needs no current column. The CS/CG split counts
                   the CG's own capacitive current from d (junction, gate overlap), the bias
@@ -114,7 +131,8 @@ RANGE_FILES = (("high", "range_hi.txt"), ("low", "range_lo.txt"))
 POWER_COLUMNS = ("v(rfout)", "i(vload)", "v(vs)", "i(vsup)", "v(src)", "v(vddi)")
 PA_COLUMNS = POWER_COLUMNS + ("v(rfin)",)
 LOSS_COLUMNS = ("v(xdut.d)", "v(xdut.x)", "v(xdut.xsw.mid)", "v(xdut.gin)", "v(xdut.ga)",
-                "i(l.xdut.xlfeed.lcoil)", "i(l.xdut.xls.lcoil)", "i(l.xdut.xlin.lcoil)", "i_csh")
+                "i(l.xdut.xlfeed.lcoil)", "i(l.xdut.xls.lcoil)", "i(l.xdut.xlin.lcoil)", "i_csh",
+                "i_vdd_ibuf", "i_vdd_pre", "i_vdd_bias", "i_vdd_rest")
 STRESS_COLUMNS = ("v(xdut.d)", "v(xdut.xsw.mid)", "v(xdut.ga)", "v(xdut.gb)")
 
 
@@ -451,6 +469,23 @@ def part_losses(run, t_end, f0, pout_w):
     return losses, balance
 
 
+def vdd_split(run, t_end, f0, vdd_cells_w):
+    """Split of loss_vdd_cells (W) into the parts on vdd (see the module docstring), in W."""
+    col = run.col
+    vdd = col("v(vddi)")
+
+    def mean(values):
+        return window_mean(run, values, t_end, f0)
+
+    ibuf = mean(vdd * col("i_vdd_ibuf")) + mean(col("v(xdut.gin)") * col("i(l.xdut.xlin.lcoil)"))
+    pre = mean(vdd * col("i_vdd_pre"))
+    bias = mean(vdd * col("i_vdd_bias"))
+    rest = mean(vdd * col("i_vdd_rest"))
+    drivers = vdd_cells_w - bias - rest
+    return {"loss_drivers": drivers, "loss_ibuf": ibuf, "loss_drv_pre": pre,
+            "loss_drv_last": drivers - ibuf - pre, "loss_bias": bias, "loss_vdd_rest": rest}
+
+
 def turn_on(run, t_end, f0):
     """v(xdut.d) and v(xdut.xsw.mid) where v(xdut.ga) crosses <v(vddi)>/2 rising, window mean.
 
@@ -495,6 +530,8 @@ def measure_pa(folder, f0=F0_HZ):
     }
     figures.update({name + "_mw": 1e3 * value for name, value in losses.items()})
     figures.update({"balance_pct": balance, "vd_turnon_v": vd_on, "vmid_turnon_v": vmid_on})
+    split = vdd_split(run, drive.t_end, f0, losses["loss_vdd_cells"])
+    figures.update({name + "_mw": 1e3 * value for name, value in split.items()})
     return _finite(run.label, figures)
 
 

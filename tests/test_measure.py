@@ -34,6 +34,11 @@ LOSS = {
     "i_csh": (0.0, 0.05, -2.0 + math.pi / 2),
     "v(xdut.gin)": (0.0, 0.30, 0.2),
     "i(l.xdut.xlin.lcoil)": (0.0, 0.004, 0.5),
+    # currents that parts take from vdd (split of loss_vdd_cells_mw)
+    "i_vdd_ibuf": (0.0006, 0.001, 0.9),
+    "i_vdd_pre": (0.008, 0.02, 0.1),
+    "i_vdd_bias": (0.0005, 0.01, 1.0),
+    "i_vdd_rest": (0.0007, 0.05, -2.5),
 }
 
 
@@ -158,7 +163,8 @@ def test_pout_pae_psupply_of_known_sine(tmp_path):
                          "pdc_drift_pct", "pout_drift_db", "loss_lead_mw", "loss_feed_mw",
                          "loss_series_mw", "loss_lin_mw", "loss_bank_mw", "loss_cs_mw",
                          "loss_cg_mw", "loss_vdd_cells_mw", "balance_pct", "vd_turnon_v",
-                         "vmid_turnon_v"]
+                         "vmid_turnon_v", "loss_drivers_mw", "loss_ibuf_mw", "loss_drv_pre_mw",
+                         "loss_drv_last_mw", "loss_bias_mw", "loss_vdd_rest_mw"]
 
 
 def expected_losses(pout_w=0.1, idc_a=0.2):
@@ -212,6 +218,76 @@ def test_part_losses_follow_the_current_sign(tmp_path):
     write_run(tmp_path, "pa.txt", cols)
     fig = measure.measure_pa(str(tmp_path))
     assert fig["loss_feed_mw"] == pytest.approx(-expected_losses()[0]["loss_feed_mw"], rel=2e-3)
+
+
+def expected_vdd_split(pout_w=0.1, idc_a=0.2):
+    """The split of loss_vdd_cells_mw in mW, worked by hand from the columns of make_run."""
+    L = LOSS
+    vddi = (VDD - 0.1 * idc_a, 0.02, 0.3)
+    part = {name: 1e3 * product_mean(vddi, L["i_vdd_" + name]) for name in
+            ("ibuf", "pre", "bias", "rest")}
+    ibuf = part["ibuf"] + 1e3 * product_mean(L["v(xdut.gin)"], L["i(l.xdut.xlin.lcoil)"])
+    cells = expected_losses(pout_w, idc_a)[0]["loss_vdd_cells_mw"]
+    drivers = cells - part["bias"] - part["rest"]
+    return {"loss_drivers_mw": drivers, "loss_ibuf_mw": ibuf, "loss_drv_pre_mw": part["pre"],
+            "loss_drv_last_mw": drivers - ibuf - part["pre"], "loss_bias_mw": part["bias"],
+            "loss_vdd_rest_mw": part["rest"]}
+
+
+def test_vdd_split_of_known_waveforms(tmp_path):
+    write_run(tmp_path, "pa.txt", make_run(pout_w=0.1, idc_a=0.2))
+    fig = measure.measure_pa(str(tmp_path))
+    expected = expected_vdd_split(0.1, 0.2)
+    # hand figures: drivers 51.08, buffer 1.649, drv_pre 14.44, drv_last 34.99, bias 0.966,
+    # rest 0.775 mW (rest: 1.78 V * 0.7 mA = 1.246 mW less 0.471 mW of the ripple's product
+    # with its sine)
+    for name, value in (("loss_drivers_mw", 51.08), ("loss_ibuf_mw", 1.649),
+                        ("loss_drv_pre_mw", 14.44), ("loss_drv_last_mw", 34.99),
+                        ("loss_bias_mw", 0.966), ("loss_vdd_rest_mw", 0.775)):
+        assert expected[name] == pytest.approx(value, abs=0.01), name
+    for name, value in expected.items():
+        assert fig[name] == pytest.approx(value, rel=2e-3, abs=2e-3), name
+    # the three parts tile loss_vdd_cells_mw, and the drivers' three parts tile the drivers
+    assert (fig["loss_drivers_mw"] + fig["loss_bias_mw"] + fig["loss_vdd_rest_mw"]
+            == pytest.approx(fig["loss_vdd_cells_mw"], abs=1e-9))
+    assert (fig["loss_ibuf_mw"] + fig["loss_drv_pre_mw"] + fig["loss_drv_last_mw"]
+            == pytest.approx(fig["loss_drivers_mw"], abs=1e-9))
+    # the split adds nothing to the balance
+    assert fig["balance_pct"] == pytest.approx(expected_losses(0.1, 0.2)[1], abs=0.05)
+
+
+@pytest.mark.parametrize("column", ["i_vdd_ibuf", "i_vdd_pre", "i_vdd_bias", "i_vdd_rest"])
+def test_vdd_split_follows_scale_and_sign(tmp_path, column):
+    # A part's current doubled, or reversed, must double or reverse its figure, and the drivers'
+    # remainder must move the other way by as much.
+    names = {"i_vdd_ibuf": "loss_ibuf_mw", "i_vdd_pre": "loss_drv_pre_mw",
+             "i_vdd_bias": "loss_bias_mw", "i_vdd_rest": "loss_vdd_rest_mw"}
+    expected = expected_vdd_split()
+    own = 1e3 * product_mean((VDD - 0.1 * 0.2, 0.02, 0.3), LOSS[column])
+    for scale in (2.0, -1.0):
+        cols = make_run()
+        cols[column] = scale * cols[column]
+        write_run(tmp_path, "pa.txt", cols)
+        fig = measure.measure_pa(str(tmp_path))
+        assert fig[names[column]] == pytest.approx(expected[names[column]] + (scale - 1) * own,
+                                                   rel=2e-3, abs=2e-3)
+        moved = "loss_drv_last_mw" if column in ("i_vdd_ibuf", "i_vdd_pre") else "loss_drivers_mw"
+        assert fig[moved] == pytest.approx(expected[moved] - (scale - 1) * own, rel=2e-3,
+                                           abs=2e-3)
+        assert fig["loss_vdd_cells_mw"] == pytest.approx(expected_losses()[0]["loss_vdd_cells_mw"],
+                                                         rel=2e-3)
+
+
+@pytest.mark.parametrize("column", ["i_vdd_bias", "i_vdd_rest"])
+def test_garbled_vdd_split_column(tmp_path, column):
+    cols = make_run()
+    path = write_run(tmp_path, "pa.txt", cols)
+    index = list(cols).index(column)
+    garble(path, 800, lambda line: " ".join(
+        f if i != index else "4.2e-3e" for i, f in enumerate(line.split())) + "\n")
+    with pytest.raises(measure.MeasureError, match=r"line 800: '4\.2e-3e' is not a number"):
+        measure.measure_pa(str(tmp_path))
+    assert_failed(*run_cli(tmp_path, "pa"), "is not a number")
 
 
 def test_balance_of_a_consistent_network(tmp_path):
@@ -445,7 +521,8 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("column", ["i(vload)", "v(vddi)", "i(l.xdut.xlfeed.lcoil)",
                                     "i(l.xdut.xls.lcoil)", "i_csh", "v(xdut.xsw.mid)",
-                                    "v(xdut.ga)"])
+                                    "v(xdut.ga)", "i_vdd_ibuf", "i_vdd_pre", "i_vdd_bias",
+                                    "i_vdd_rest"])
 def test_missing_column_pa(tmp_path, column):
     write_run(tmp_path, "pa.txt", make_run(), drop=column)
     with pytest.raises(measure.MeasureError, match=rf"missing column {re.escape(column)}"):
