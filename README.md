@@ -26,7 +26,7 @@ each with its figure and reason, and the table below gives every figure.
  vdd pin ─┬─ radlet_decap ──────────────────────────────[Lfeed 0.78 nH, Q=10] (finite DC feed) ─────────────────┤ d
           │                                                       radlet_series_cap: C_sh 0.53 pF (MIM) ───────┤
           │                                   rfout ◄──[Ls 1.60 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
-                                                └─ radlet_capbank: 2.25 pF of MIM through g5v0d10v5 switches,
+                                                └─ radlet_capbank: 1.98 pF of MIM through g5v0d10v5 switches,
                                                    on in the high range; lo pull-down               50 ohm load
 ```
 
@@ -37,7 +37,7 @@ each with its figure and reason, and the table below gives every figure.
 | radlet_drv_pre | in lo outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into a and b; lo holds b low; ck taper for the pump | no |
 | radlet_drv_last | ina inb ga gb vdd vss | last inverter stage in two mirrored halves | layout/radlet_drv_last.tcl |
 | radlet_sw | d ga gb vcg vss | CS nfet_01v8 2 x 1000 um (L 0.15) interleaved under one CG nfet_g5v0d10v5 6000 um (L 0.5); 20 kohm bleeder at mid | layout/radlet_sw.tcl |
-| radlet_cgbias | vcg ck vdd vss | cross-coupled doubler clocked by ck, comparator-gated at ladder tap + V_GS of a CG replica, res_high_po floor, 88 pF MIM decap | no |
+| radlet_cgbias | vcg ck vdd vss | cross-coupled doubler clocked by ck, comparator-gated at ladder tap + V_GS of a CG replica, res_high_po floor, 144 pF stacked MIM decap | no |
 | radlet_series_cap | d x vss | C0 (20 pF) and the linear shunt MIM C_sh | no |
 | radlet_capbank | rfout lo vdd vss | bank MIMs through g5v0d10v5 switches in mirrored halves, hold resistors, gate inverter, lo pull-down | layout/radlet_capbank.tcl |
 | radlet_decap | vdd vss | 196 pF MOS and 13 pF MIM decoupling | no |
@@ -156,7 +156,7 @@ took 150 s.
 decks · `radlet/` Python: the design script (`classe.py`), the RF measurement (`measure.py`), the
 loop-gain bench (`loop.py`), the range-change measurement (`change.py`) ·
 `signoff/` configuration, copies of the locked rows and corners, `pending` · `tests/` unit tests ·
-`tools/` the results-table generator, the crossings runner, the finger merger · `docs/` design-review table and design notes ·
+`tools/` the results-table generator, the crossings runner, the finger merger, the layout pictures (`make pictures`) · `docs/` design-review table and design notes ·
 `.ci/run` CI.
 
 Documents: `docs/design-review.md` (each finding of the reviews of the plan, with the test that

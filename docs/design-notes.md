@@ -491,3 +491,27 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
 72. **The whole PA with notes 64 to 71 together (pa bench, the four locked corners).** tt 20.30
     dBm, 35.61%, 298.3 mW; ss_cold 18.93 dBm, 35.59%; ss_hot 18.43 dBm, 31.50%; ff_hot 20.91 dBm,
     34.10%, 359.0 mW; vcg ripple at most 0.20 V (ff_hot), vcg_early at least 2.28 V (ss_hot).
+73. **ngspice gives a pfet's `[id]` as a magnitude (pa bench loss split, tt).** ngspice-45 gives a
+    BSIM4 device only its conduction current `[id]` (`.option savecurrents` leaves `[is]`, `[ig]`
+    and `[ib]` empty), and a pfet's `[id]` loses its sign when it conducts in reverse: a pfet with
+    its drain at vdd, charging and discharging its node as vdd ripples, read +|i| on both
+    half-cycles, and the bias counted 1.65 mA against 0.057 mA on an ammeter (scratch copy); the
+    parts summed to 28.45 mA against the whole 26.16 mA. Fix: each device counts |`[id]`| times
+    the sign of its drain-source voltage. The parts then sum to 26.1546 mA against 26.1565 mA, and
+    drv_last summed directly by Magic's names (30.110 mW) matches it as the remainder (30.117 mW).
+    Ammeters on every leaf cell's vdd port stalled the pa run near 3.67 ns at tt (one ammeter ran),
+    as in note 49: the bench uses saves only. pa bench, tt: drivers 45.74 mW (buffer 1.11, drv_pre
+    14.51, drv_last 30.12), bias 0.045 mW, decap and bank holds 0.99 mW, balance -0.40%; ss_hot:
+    drivers 34.00, bias 0.19 mW; ff_hot: drivers 59.41, bias 0.11 mW, balance -0.82%. The bias and
+    the rest are direct sums over named elements, so a device added to radlet_cgbias or a renamed
+    bank element must be added to the bench (a renamed one fails the run; an added one would land
+    in drv_last's remainder). A pa run at ff_hot takes about 130 s of ngspice (tt and ss_hot about
+    25 s): not explained.
+74. **The bias's inner nodes had no capacitance (drive, pa and range benches at the crossing ff,
+    85 C, 1.98 V with high passives, and range at tt with the feed coil's DC resistance at zero:
+    "Timestep too small" at 1.3 to 3.7 ns on the pump's clock, driver and well nodes).** The
+    stronger pump of notes 66 and 67 added nodes with no estimated wire load, as the rest of the
+    schematics have. Fix: 2 to 20 fF estimated wire loads on every inner node of radlet_cgbias: the
+    drive, pa (34.21%, 21.38 dBm, 398.7 mW) and range runs at that crossing then ran (block runs).
+    The crossings runner had read those ngspice errors, which hold an '=', as figures: it now takes
+    only a line of NAME=NUMBER items (tests/test_crossings.py).
