@@ -515,3 +515,30 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     drive, pa (34.21%, 21.38 dBm, 398.7 mW) and range runs at that crossing then ran (block runs).
     The crossings runner had read those ngspice errors, which hold an '=', as figures: it now takes
     only a line of NAME=NUMBER items (tests/test_crossings.py).
+75. **The bias did not settle at fs, 85 C, 1.98 V (pa and range benches at that crossing: P_DC
+    -0.52% and -0.57% over 30 ns against the 0.5% limit; open).** The pa deck rerun to 100 ns
+    with the bias nodes saved: the large pump's 40 to 80 mV steps, stopped 2 to 3 steps late, put
+    vcg's mean at 2.79 V by 6 ns; the pump then stayed stopped while the floor and the replica
+    (about 40 uA) brought vcg down at about 1 mV/ns; the resistor-loaded comparator (gain about 3)
+    tripped about 0.1 V of rt below the tap. Tried, in a copy of radlet_cgbias (block runs, not
+    kept in this circuit): the large pump stopping at a lower tap (0.15 to 0.27 V below) and a pump
+    a sixteenth its size on its own clock gate finishing at the tap, both comparators on 4/0.15 um
+    pfet mirrors. The pa bench at fs_hot then settled (drift 0.003%, vcg 2.639 V), the locked
+    corners held (pa: tt 20.31 dBm, 35.95%; ss_cold 18.92 dBm, 35.47%; ss_hot 18.43 dBm, 31.54%;
+    ff_hot 20.92 dBm, 34.84%; range at ff_hot: vd_cs 1.797 V), but each restart of the small
+    pump draws about 2 mA for 4 to 8 ns, and the range bench's low range at fs_hot caught one
+    (P_DC -2.17%); an earlier form on the large pump's phases drew +10 mA a restart (range at
+    ss_cold +6.5%). Its new g5v0d10v5 devices are not in the range bench's gate-oxide columns,
+    and idle, range_change and the drive bench were not run on it. Next: a small pump that runs
+    all the time under proportional control, so that its supply current stays constant.
+76. **vcg cannot stay in 2.2 to 2.6 V at the supply crossings (pa bench: 2.83 V at ss, -40 C,
+    1.98 V; 2.17 V and vcg_early 2.10 V at ff, 85 C, 1.62 V).** A DC deck of the ladder and the
+    replica alone (outside the project), solved for rt at the tap: the static vcg is 2.771 V at
+    ss_cold with 1.98 V and 2.172 V at ff_hot with 1.62 V; the static supply slope is 0.69 V/V
+    (the tap 0.58, the replica's V_GS 0.10; the rest of the 0.85 V/V seen on the benches is the
+    pump's overshoot). At 1.8 V the replica's V_GS spans 0.943 V (ff_hot) to 1.210 V (ss_cold)
+    and the tap's diode adds 0.086 V: 0.352 V of the 0.4 V window, which leaves at most 0.13 V/V
+    of supply slope with nothing for offset or ripple. While vcg = V_tap + V_GS (which holds the
+    CS drain's ceiling at the tap, note 37) the window holds at the locked corners, where process
+    and supply cancel, and not at the crossings, where they add. The stress rows hold there:
+    vd_cs 1.975 V and vgd_hv 5.04 V at ss, -40 C, 1.98 V (range bench; 2.0 and 5.5 V).
