@@ -541,4 +541,5 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     of supply slope with nothing for offset or ripple. While vcg = V_tap + V_GS (which holds the
     CS drain's ceiling at the tap, note 37) the window holds at the locked corners, where process
     and supply cancel, and not at the crossings, where they add. The stress rows hold there:
-    vd_cs 1.975 V and vgd_hv 5.04 V at ss, -40 C, 1.98 V (range bench; 2.0 and 5.5 V).
+    vd_cs 1.968 V and vgd_hv 3.41 V at ss, -40 C, 1.98 V (range bench at that crossing, with
+    notes 64 to 72; rows 2.0 and 5.5 V).
