@@ -151,29 +151,4 @@ cw_t2 t2 vss 5f
 * ff_hot, 2.89 ns: "Timestep too small ... node xdut.xcgb.e2")
 cw_e1 e1 vss 2f
 cw_e2 e2 vss 2f
-* Estimated wire loads on the other inner nodes (the cell is not drawn): about 0.1 fF/um of
-* metal 1-2 route, 2 fF on a short local node, 5 to 10 fF on the taper's and drivers' nodes that
-* span their devices, 20 fF on the drivers' outputs to the flying capacitors. Without them the
-* pump's nodes had no capacitance of their own, and drive, pa and range runs stopped ("Timestep
-* too small") at the crossings ff, 85 C, 1.98 V with high passives and tt with the feed coil's DC
-* resistance at zero (tools/crossings.py).
-cw_tap tap vss 2f
-cw_dn dn vss 2f
-cw_rt rt vss 2f
-cw_cs cs vss 2f
-cw_e e vss 2f
-cw_en en vss 5f
-cw_ca ca vss 5f
-cw_cg cg vss 2f
-cw_cq cq vss 5f
-cw_cpa cpa vss 5f
-cw_cpb cpb vss 5f
-cw_a1 a1 vss 5f
-cw_b1 b1 vss 5f
-cw_a2 a2 vss 10f
-cw_b2 b2 vss 10f
-cw_p1 p1 vss 20f
-cw_p2 p2 vss 20f
-cw_w1 w1 vss 2f
-cw_w2 w2 vss 2f
 .ends radlet_cgbias

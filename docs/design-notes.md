@@ -512,8 +512,12 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     "Timestep too small" at 1.3 to 3.7 ns on the pump's clock, driver and well nodes).** The
     stronger pump of notes 66 and 67 added nodes with no estimated wire load, as the rest of the
     schematics have. Fix: 2 to 20 fF estimated wire loads on every inner node of radlet_cgbias: the
-    drive, pa (34.21%, 21.38 dBm, 398.7 mW) and range runs at that crossing then ran (block runs).
-    The crossings runner had read those ngspice errors, which hold an '=', as figures: it now takes
+    drive, pa (34.21%, 21.38 dBm, 398.7 mW) and range runs at that crossing then ran (block runs),
+    but the drive bench at ss_cold, a locked corner, then stalled at a timestep near 1e-24 and did
+    not finish in 20 minutes (signoff run, 2026-12-23; the same deck without those loads ran in
+    about 90 s). The loads were taken out again, and the crossing's failures stand (pending,
+    crossings); the drive bench at sf_cold (sf, -40 C, 1.62 V) stalls the same way with or without
+    them. The crossings runner had read those ngspice errors, which hold an '=', as figures: it now takes
     only a line of NAME=NUMBER items (tests/test_crossings.py).
 75. **The bias did not settle at fs, 85 C, 1.98 V (pa and range benches at that crossing: P_DC
     -0.52% and -0.57% over 30 ns against the 0.5% limit; open).** The pa deck rerun to 100 ns
