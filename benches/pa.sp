@@ -50,14 +50,14 @@ save @c.xdut.xibuf.xrq.xc0.c0[i] @r.xdut.xibuf.xrq.rhead[i]
 * radlet_drv_pre: the divider's upper resistor and the pfets
 save @c.xdut.xpre.xrb1.xc0.c0[i] @m.xdut.xpre.xck0p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xck1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xck2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xckp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xl1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xs1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xs2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xs3ap.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xs3bh.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre.xs3bp.msky130_fd_pr__pfet_01v8[id] @r.xdut.xpre.xrb1.rhead[i] v(xdut.ck) v(xdut.pa) v(xdut.pb) v(xdut.xpre.ck0) v(xdut.xpre.ck1) v(xdut.xpre.ck2) v(xdut.xpre.lob) v(xdut.xpre.n1) v(xdut.xpre.n2)
 * radlet_cgbias: ladder, load and floor resistors, pfets, xme1, the input switches, the vcg decap (MIMs to vdd)
-save @c.xdut.xcgb.xcd1.c1[i] @c.xdut.xcgb.xcd2.c1[i] @c.xdut.xcgb.xcd3.c1[i] @c.xdut.xcgb.xcd4.c1[i] @c.xdut.xcgb.xcd5.c1[i] @c.xdut.xcgb.xcd6.c1[i] @c.xdut.xcgb.xra.xc0.c0[i] @c.xdut.xcgb.xrf.xc0.c0[i] @c.xdut.xcgb.xrl.xc0.c0[i] @m.xdut.xcgb.xa1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xa2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xb1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xb2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcap.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcap1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcap2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcbp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcqp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xe1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xe2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xep.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xi1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xi2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xkap.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xkbp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xme1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcgb.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcgb.xmn2.msky130_fd_pr__nfet_01v8[id] @r.xdut.xcgb.xra.rhead[i] @r.xdut.xcgb.xrf.rhead[i] @r.xdut.xcgb.xrl.rhead[i] v(xdut.xcgb.a1) v(xdut.xcgb.a2) v(xdut.xcgb.b1) v(xdut.xcgb.b2) v(xdut.xcgb.ca) v(xdut.xcgb.cpa) v(xdut.xcgb.cpb) v(xdut.xcgb.cq) v(xdut.xcgb.cs) v(xdut.xcgb.e1) v(xdut.xcgb.e2) v(xdut.xcgb.en) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.t1) v(xdut.xcgb.t2)
+save @c.xdut.xcgb.xcd1.c1[i] @c.xdut.xcgb.xcd2.c1[i] @c.xdut.xcgb.xcd3.c1[i] @c.xdut.xcgb.xcd4.c1[i] @c.xdut.xcgb.xra.xc0.c0[i] @c.xdut.xcgb.xrf.xc0.c0[i] @c.xdut.xcgb.xrl.xc0.c0[i] @m.xdut.xcgb.xcap.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcap1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcap2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcbp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xcqp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xep.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xi1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xi2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xkap.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xkbp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcgb.xme1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcgb.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcgb.xmn2.msky130_fd_pr__nfet_01v8[id] @r.xdut.xcgb.xra.rhead[i] @r.xdut.xcgb.xrf.rhead[i] @r.xdut.xcgb.xrl.rhead[i] v(xdut.xcgb.ca) v(xdut.xcgb.cpa) v(xdut.xcgb.cpb) v(xdut.xcgb.cq) v(xdut.xcgb.cs) v(xdut.xcgb.en) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.t1) v(xdut.xcgb.t2)
 * decap (MIMs; the MOS capacitor's gate carries charge current only) and the bank (hold resistors, gate inverter pfets, Magic's wire C on vdd)
 save @c.xdut.xbank.cw12[i] @c.xdut.xbank.cw15[i] @c.xdut.xbank.cw21[i] @c.xdut.xbank.cw23[i] @c.xdut.xbank.cw4[i] @c.xdut.xbank.cw9[i] @c.xdut.xbank.x31.x0.xc0.c0[i] @c.xdut.xbank.x683.x0.xc0.c0[i] @c.xdut.xdecap.xcm1.c1[i] @c.xdut.xdecap.xcm2.c1[i] @c.xdut.xdecap.xcm3.c1[i] @c.xdut.xdecap.xcm4.c1[i] @m.xdut.xbank.xm4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbank.xm6.msky130_fd_pr__pfet_01v8[id] @r.xdut.xbank.x31.x0.rhead[i] @r.xdut.xbank.x683.x0.rhead[i] v(xdut.xbank.gbank)
 tran 1p 80n 0 2p
 let i_csh = @c.xdut.xsc.xcs1.c1[i]
 let i_vdd_ibuf = @r.xdut.xibuf.xrq.rhead[i] + @c.xdut.xibuf.xrq.xc0.c0[i]
 let i_vdd_pre = @r.xdut.xpre.xrb1.rhead[i] + @c.xdut.xpre.xrb1.xc0.c0[i] + abs(@m.xdut.xpre.xl1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.lob)) - (v(vddi) lt v(xdut.xpre.lob))) + abs(@m.xdut.xpre.xs1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.n1)) - (v(vddi) lt v(xdut.xpre.n1))) + abs(@m.xdut.xpre.xs2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.n2)) - (v(vddi) lt v(xdut.xpre.n2))) + abs(@m.xdut.xpre.xs3ap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.pa)) - (v(vddi) lt v(xdut.pa))) + abs(@m.xdut.xpre.xs3bp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.pb)) - (v(vddi) lt v(xdut.pb))) + abs(@m.xdut.xpre.xs3bh.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.pb)) - (v(vddi) lt v(xdut.pb))) + abs(@m.xdut.xpre.xck0p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.ck0)) - (v(vddi) lt v(xdut.xpre.ck0))) + abs(@m.xdut.xpre.xck1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.ck1)) - (v(vddi) lt v(xdut.xpre.ck1))) + abs(@m.xdut.xpre.xck2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.ck2)) - (v(vddi) lt v(xdut.xpre.ck2))) + abs(@m.xdut.xpre.xckp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.ck)) - (v(vddi) lt v(xdut.ck)))
-let i_vdd_bias = @r.xdut.xcgb.xra.rhead[i] + @c.xdut.xcgb.xra.xc0.c0[i] + @r.xdut.xcgb.xrl.rhead[i] + @c.xdut.xcgb.xrl.xc0.c0[i] + @r.xdut.xcgb.xrf.rhead[i] + @c.xdut.xcgb.xrf.xc0.c0[i] + abs(@m.xdut.xcgb.xe1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.e1)) - (v(vddi) lt v(xdut.xcgb.e1))) + abs(@m.xdut.xcgb.xe2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.e2)) - (v(vddi) lt v(xdut.xcgb.e2))) + abs(@m.xdut.xcgb.xep.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.en)) - (v(vddi) lt v(xdut.xcgb.en))) + abs(@m.xdut.xcgb.xcap1.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.ca)) - (v(vddi) lt v(xdut.xcgb.ca))) + abs(@m.xdut.xcgb.xcap2.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.ca)) - (v(vddi) lt v(xdut.xcgb.ca))) + abs(@m.xdut.xcgb.xcqp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cq)) - (v(vddi) lt v(xdut.xcgb.cq))) + abs(@m.xdut.xcgb.xcap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpa)) - (v(vddi) lt v(xdut.xcgb.cpa))) + abs(@m.xdut.xcgb.xcbp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpb)) - (v(vddi) lt v(xdut.xcgb.cpb))) + abs(@m.xdut.xcgb.xkap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpa)) - (v(vddi) lt v(xdut.xcgb.cpa))) + abs(@m.xdut.xcgb.xkbp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpb)) - (v(vddi) lt v(xdut.xcgb.cpb))) + abs(@m.xdut.xcgb.xa1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.a1)) - (v(vddi) lt v(xdut.xcgb.a1))) + abs(@m.xdut.xcgb.xa2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.a2)) - (v(vddi) lt v(xdut.xcgb.a2))) + abs(@m.xdut.xcgb.xb1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.b1)) - (v(vddi) lt v(xdut.xcgb.b1))) + abs(@m.xdut.xcgb.xb2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.b2)) - (v(vddi) lt v(xdut.xcgb.b2))) + abs(@m.xdut.xcgb.xi1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.p1)) - (v(vddi) lt v(xdut.xcgb.p1))) + abs(@m.xdut.xcgb.xi2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.p2)) - (v(vddi) lt v(xdut.xcgb.p2))) + abs(@m.xdut.xcgb.xme1.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cs)) - (v(vddi) lt v(xdut.xcgb.cs))) + abs(@m.xdut.xcgb.xmn1.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.t1)) - (v(vddi) lt v(xdut.xcgb.t1))) + abs(@m.xdut.xcgb.xmn2.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.t2)) - (v(vddi) lt v(xdut.xcgb.t2))) - @c.xdut.xcgb.xcd1.c1[i] - @c.xdut.xcgb.xcd2.c1[i] - @c.xdut.xcgb.xcd3.c1[i] - @c.xdut.xcgb.xcd4.c1[i] - @c.xdut.xcgb.xcd5.c1[i] - @c.xdut.xcgb.xcd6.c1[i]
+let i_vdd_bias = @r.xdut.xcgb.xra.rhead[i] + @c.xdut.xcgb.xra.xc0.c0[i] + @r.xdut.xcgb.xrl.rhead[i] + @c.xdut.xcgb.xrl.xc0.c0[i] + @r.xdut.xcgb.xrf.rhead[i] + @c.xdut.xcgb.xrf.xc0.c0[i] + abs(@m.xdut.xcgb.xep.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.en)) - (v(vddi) lt v(xdut.xcgb.en))) + abs(@m.xdut.xcgb.xcap1.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.ca)) - (v(vddi) lt v(xdut.xcgb.ca))) + abs(@m.xdut.xcgb.xcap2.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.ca)) - (v(vddi) lt v(xdut.xcgb.ca))) + abs(@m.xdut.xcgb.xcqp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cq)) - (v(vddi) lt v(xdut.xcgb.cq))) + abs(@m.xdut.xcgb.xcap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpa)) - (v(vddi) lt v(xdut.xcgb.cpa))) + abs(@m.xdut.xcgb.xcbp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpb)) - (v(vddi) lt v(xdut.xcgb.cpb))) + abs(@m.xdut.xcgb.xkap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpa)) - (v(vddi) lt v(xdut.xcgb.cpa))) + abs(@m.xdut.xcgb.xkbp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpb)) - (v(vddi) lt v(xdut.xcgb.cpb))) + abs(@m.xdut.xcgb.xi1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.p1)) - (v(vddi) lt v(xdut.xcgb.p1))) + abs(@m.xdut.xcgb.xi2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.p2)) - (v(vddi) lt v(xdut.xcgb.p2))) + abs(@m.xdut.xcgb.xme1.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cs)) - (v(vddi) lt v(xdut.xcgb.cs))) + abs(@m.xdut.xcgb.xmn1.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.t1)) - (v(vddi) lt v(xdut.xcgb.t1))) + abs(@m.xdut.xcgb.xmn2.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.t2)) - (v(vddi) lt v(xdut.xcgb.t2))) - @c.xdut.xcgb.xcd1.c1[i] - @c.xdut.xcgb.xcd2.c1[i] - @c.xdut.xcgb.xcd3.c1[i] - @c.xdut.xcgb.xcd4.c1[i]
 let i_vdd_rest = @c.xdut.xdecap.xcm1.c1[i] + @c.xdut.xdecap.xcm2.c1[i] + @c.xdut.xdecap.xcm3.c1[i] + @c.xdut.xdecap.xcm4.c1[i] + @r.xdut.xbank.x31.x0.rhead[i] + @c.xdut.xbank.x31.x0.xc0.c0[i] + @r.xdut.xbank.x683.x0.rhead[i] + @c.xdut.xbank.x683.x0.xc0.c0[i] + abs(@m.xdut.xbank.xm4.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xbank.gbank)) - (v(vddi) lt v(xdut.xbank.gbank))) + abs(@m.xdut.xbank.xm6.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xbank.gbank)) - (v(vddi) lt v(xdut.xbank.gbank))) + @c.xdut.xbank.cw23[i] - @c.xdut.xbank.cw4[i] - @c.xdut.xbank.cw9[i] - @c.xdut.xbank.cw12[i] - @c.xdut.xbank.cw15[i] - @c.xdut.xbank.cw21[i]
 wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.x) v(xdut.xsw.mid) v(xdut.gin) v(xdut.ga) i(l.xdut.xlfeed.lcoil) i(l.xdut.xls.lcoil) i(l.xdut.xlin.lcoil) i_csh i_vdd_ibuf i_vdd_pre i_vdd_bias i_vdd_rest
 .endc
