@@ -428,7 +428,8 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     idle_current_mismatch 1.204 to 1.239 mA (pa and idle benches, tt, 10 samples). The
     schematic cells' devices with nf > 1 keep one set of body resistors each, as the kit's finger
     rule gives them.
-65. **vcg ripple over the row at ff_hot (pa bench, ff_hot: 0.321 V).** The pa deck rerun outside
+65. **vcg ripple over the row at ff_hot (pa bench, ff_hot: 0.321 V; the cell of notes 65 to 67 was
+    taken out again, note 77).** The pa deck rerun outside
     signoff with vcg, the comparator's output, rt and the tap saved: the pump was stopped for the
     whole last 20 ns; the ripple is at 2.4 GHz, vcg peaking while d is high and the CG off and
     dipping while the CG conducts: the CG's channel charge as mid swings 0.1 to 1.8 V, plus the
@@ -547,3 +548,14 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     and supply cancel, and not at the crossings, where they add. The stress rows hold there:
     vd_cs 1.968 V and vgd_hv 3.41 V at ss, -40 C, 1.98 V (range bench at that crossing, with
     notes 64 to 72; rows 2.0 and 5.5 V).
+77. **With the stronger pump of notes 65 to 67 the drive bench stalled (signoff runs of
+    radlet.toml, 2026-12-23: at ss_cold with the wire loads of note 74, at tt and one more corner
+    without them; ngspice's timestep collapsed near 1e-24 s at 4.4 ns and the run crept on until
+    its 20-minute limit).** Tried on the tt deck (outside signoff): trapezoidal integration,
+    rshunt 1e12, reltol 0.002, half the largest step, 2 fF on the wells: all stalled; gmin 1e-11
+    ran at tt, ss_hot and ff_hot but stalled at ss_cold, as did gmin 1e-10, 3e-12 and an abstol of
+    1e-11. Not solved: the cascode bias is back to its form before note 65 (88 pF, the single pump
+    with the 150/375 um drivers), with which the drive bench runs at every corner, and the pa
+    bench's bias loss sums that cell's elements. vcg_ripple and vcg_early are as the signoff run
+    of 2026-12-23 (README) gives them; the faster comparator and the stacked decap stand as
+    attempts for the next pass, with a numerically robust pump (note 75).
