@@ -489,7 +489,8 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     C / (1 + 0.115) (--mim-spread; 4 x 15.6 um MIMs, 1.98 pF): tt 35.39%, ss_cold 31.44%, ss_hot
     29.71%, ff_hot 33.57% (pa bench). The price is in the low range: bank_residual 56.6 to 60.7%
     (radlet_capbank configuration) and range_step 1.95 dB at tt (2.05 dB before).
-72. **The whole PA with notes 64 to 71 together (pa bench, the four locked corners).** tt 20.30
+72. **The whole PA with notes 64 to 71 together (pa bench, the four locked corners; the bias as
+    notes 65 to 67 had it, taken out again by note 77).** tt 20.30
     dBm, 35.61%, 298.3 mW; ss_cold 18.93 dBm, 35.59%; ss_hot 18.43 dBm, 31.50%; ff_hot 20.91 dBm,
     34.10%, 359.0 mW; vcg ripple at most 0.20 V (ff_hot), vcg_early at least 2.28 V (ss_hot).
 73. **ngspice gives a pfet's `[id]` as a magnitude (pa bench loss split, tt).** ngspice-45 gives a
