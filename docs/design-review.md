@@ -4,28 +4,28 @@ The findings of the design review of the plan (R1 to R8, by reading; described i
 review of the plan), of the second review of the plan (S1, S2) and of the review of the first
 circuit (F1 to F8), each with the test or run of this project that shows it and where it stands.
 Figures name the run that made them: "signoff run" is `signoff run signoff/radlet.toml` of
-2026-12-23 with the switch, last stage and bank drawn and extracted (fingers merged) and the rest
+2026-12-23 with the switch, last stage and bank drawn and extracted (identical fingers as m copies) and the rest
 schematic, whose figures stand in the README's table; "block run" is a single `signoff sim` or a
 scratch ngspice run named in the design notes. Rows R1 to S2 kept their first-circuit text where
 the later circuit did not change them; their figures are the later run's.
 
 | Finding | What the project does | Test or run that shows it | Where it stands |
 |---|---|---|---|
-| R1 The cascode gate cannot carry the Class-E peak current with vcg at vdd | vcg = ladder tap + V_GS of a CG replica, pumped above vdd by a cross-coupled doubler clocked by the driver's ck, regulated by a comparator that gates the clock, res_high_po floor from vdd (radlet_cgbias; F2) | rows sw_stack (sw_stack bench, every corner, and radlet_sw's own configuration), vcg_range_lo/hi, vcg_ripple, vcg_early (pa bench), vcg_start (idle bench); pa rows at ss_cold and ss_hot | vcg 2.28 to 2.51 V at every corner, vcg_early 2.20 V at ss_hot and up (signoff run). The stack still drops 0.41 to 0.73 V at 0.4 A against 0.3 V; vcg_ripple 0.32 V at ff_hot. Both in signoff/pending |
-| R2 Removing the bank gives about 4 dB, not 6.5 dB | C_fix = 0; the design script computes the low range with the off switches' residual C (53% with the 2 x 3500 um switches) and searches R_high in 12 to 16 ohm for a 6.5 dB step | row range_step (range bench, every corner); design-script test `test_low_range_power_of_a_known_network` | Confirmed, open. The script finds at most 1.80 dB with the ideal switch (2.84 dB with 29% residual, 4.3 dB with none) and prints NOT MET; the transistors give 1.62 to 2.31 dB over the corners (signoff run); the bank switch trades this step against PAE (design notes 17). Listed in signoff/pending |
+| R1 The cascode gate cannot carry the Class-E peak current with vcg at vdd | vcg = ladder tap + V_GS of a CG replica, pumped above vdd by a cross-coupled doubler clocked by the driver's ck, regulated by a comparator that gates the clock, res_high_po floor from vdd (radlet_cgbias; F2) | rows sw_stack (sw_stack bench, every corner, and radlet_sw's own configuration), vcg_range_lo/hi, vcg_ripple, vcg_early (pa bench), vcg_start (idle bench); pa rows at ss_cold and ss_hot | vcg 2.35 to 2.53 V at every corner, vcg_early 2.28 V at ss_hot and up (signoff run). The stack still drops 0.41 to 0.73 V at 0.4 A against 0.3 V; vcg_ripple 0.303 V at ff_hot; at the supply crossings vcg leaves 2.2 to 2.6 V (design notes 76). Both in signoff/pending |
+| R2 Removing the bank gives about 4 dB, not 6.5 dB | C_fix = 0; the design script computes the low range with the off switches' residual C (53% with the 2 x 3500 um switches) and searches R_high in 12 to 16 ohm for a 6.5 dB step | row range_step (range bench, every corner); design-script test `test_low_range_power_of_a_known_network` | Confirmed, open. The script finds at most 1.80 dB with the ideal switch (2.84 dB with 29% residual, 4.3 dB with none) and prints NOT MET; the transistors give 1.77 to 2.08 dB over the corners (signoff run); the bank switch trades this step against PAE (design notes 17). Listed in signoff/pending |
 | R3 Coil losses had no budget; required C equals drain C ties the feed coil's loss to the switch | k chosen in 0.75 to 1.2 for least coil and switch loss; shunt C = switch 2.9 pF + bias and wiring 0.55 pF + linear MIM 0.53 pF (15% over); the script prints its loss budget | `python3 -m radlet.classe` report (README); pa and range rows | Done in the script (k = 0.75, R_high = 15.7 ohm after its PAE trim). The pa bench's loss figures at tt: feed coil 43.7, series coil 22.7, CS and CG together about 80, drivers, bias, decap and holds 49 mW (signoff run); pae_high 32.54% tt, missed at ss (see F3) |
-| R4 With no drive the switch rests half on | first driver stage AC-coupled onto a 0.40 vdd bias, below its trip (radlet_drv_pre); the input buffer and first stage cannot park the gates high | rows idle_current, idle_gate (idle bench, every corner), idle_current_mismatch, idle_gate_mismatch (10 samples at tt) | Met: at most 2.69 mA and 0.12 mV at ff_hot; over the samples at most 1.25 mA (signoff run). The first whole-PA idle run found the PA oscillating near 625 MHz through the supply lead (270 mA); fixed by the buffer's filtered supply (design notes) |
-| R5 The drain-peak budget sat below the ideal peak; the coil's DC drop hides stress | the script solves at 45% on-duty and prints the ideal peak (3.31 VDD at k = 0.75) | rows vdrain_peak, vgd_hv, vd_cs (range bench, every corner, turn-on and drive stop included) | Met at every corner: vdrain_peak 3.33 to 5.46 V, vgd_hv 2.62 to 3.36 V, vd_cs 1.52 to 1.94 V (signoff run). The crossing with the feed coil's DC resistance at zero is not run yet (pending: crossings_pa) |
-| R6 The finite feed puts 2.4 GHz current into vdd, hidden by an ideal supply | radlet_decap (196 pF MOS plus 13 pF MIM) at the top of Lfeed; every bench feeds vdd through 1 nH and 0.1 ohm | row vdd_ripple (pa bench) | Met at every corner: 14.4 to 34.0 mV (signoff run) |
+| R4 With no drive the switch rests half on | first driver stage AC-coupled onto a 0.40 vdd bias, below its trip (radlet_drv_pre); the input buffer and first stage cannot park the gates high | rows idle_current, idle_gate (idle bench, every corner), idle_current_mismatch, idle_gate_mismatch (10 samples at tt) | Met: at most 3.13 mA and 0.12 mV at ff_hot; over the samples at most 1.35 mA (signoff run). The first whole-PA idle run found the PA oscillating near 625 MHz through the supply lead (270 mA); fixed by the buffer's filtered supply (design notes) |
+| R5 The drain-peak budget sat below the ideal peak; the coil's DC drop hides stress | the script solves at 45% on-duty and prints the ideal peak (3.31 VDD at k = 0.75) | rows vdrain_peak, vgd_hv, vd_cs (range bench, every corner, turn-on and drive stop included) | Met at every corner: vdrain_peak 3.71 to 5.66 V, vgd_hv 2.79 to 3.39 V, vd_cs 1.59 to 1.96 V (signoff run). With the feed coil's DC resistance at zero (range bench at the locked corners, the earlier circuit of design notes 63): drain peak 5.87 V at ff_hot, vgd_hv 3.47 V, vd_cs 1.96 V, met |
+| R6 The finite feed puts 2.4 GHz current into vdd, hidden by an ideal supply | radlet_decap (196 pF MOS plus 13 pF MIM) at the top of Lfeed; every bench feeds vdd through 1 nH and 0.1 ohm | row vdd_ripple (pa bench) | Met at every corner: 9.4 to 28.3 mV (signoff run) |
 | R7 The settle check could not see slow drifts | radlet/measure.py compares the last 8-period window with one 30 ns earlier, in Pout and P_DC, for each range's own run | `tests/test_measure.py` (a sine settling with a 50 ns time constant fails) | Done; every pa, range and range_change run now passes it |
-| R8 CI time had no per-run budget | one PA transient is 80 ns; bias nodes fast; the drawn blocks simulated with their fingers merged (make extract) | bench times and CI time in the README | A PA transient takes about 30 s with the merged netlists; with signoff's one-device-a-finger netlists it took 12 minutes, over the 5 CPU-minute budget (design notes). The whole sign-off took 10.5 minutes on 8 cores (signoff run) |
+| R8 CI time had no per-run budget | one PA transient is 80 ns; bias nodes fast; the drawn blocks simulated with their fingers merged (make extract) | bench times and CI time in the README | A PA transient takes about 30 s at tt (about 130 s at ff_hot) with identical fingers as m copies, which gives the same figures as signoff's one-device-a-finger netlists (12 minutes a run, over the 5 CPU-minute budget; design notes 64). The whole sign-off of radlet.toml took about 7 minutes on 8 cores (signoff run) |
 | S1 The end of a packet can leave the switch on, then overvolt the drain; no bench ended the drive | the range bench stops the drive at 70 ns and records until 80 ns; the measurement refuses a run whose gates are not at rest over the last 2 ns; the first driver stage is AC-coupled onto a bias below its trip | row packet_end_gate (range bench, every corner), drive_stop_gate (drive bench) | Fixed. The case held: with a milder first-stage skew the range bench at tt found the gates on (1.6 V) 8 ns after the drive stopped, the whole PA oscillating through the supply. With the AC-coupled first stage: at most 1.2 mV at every corner (signoff run) |
 | S2 The gate-to-drain figure read zero on a diode-connected rectifier while its oxide was overstressed | the range bench writes both gate-to-drain and gate-to-source of every g5v0d10v5 device (CG, both bank switches, the pump's restore and rectifier); the bias no longer samples the drain | row vgd_hv (range bench) | Fixed: the new pump's g5v0d10v5 devices replace the old columns; the worst magnitude is 3.05 V at tt and 3.36 V at ff_hot (signoff run) |
 | F1 The bank alone cannot place the step | the plan's fix is a low-range on-duty of about 20%; the design script finds it (19.2% for 6.5 dB with half the CS and the bank's residual) and prints the low range's PAE at 1.62 V | range_step (range bench, every corner); design-script test of the low range's duty against a time integration (tests/test_classe.py) | Open. The script's duty is built and tested; the driver's short duty is not: a second bias tap, a switched low-pass and a delayed-edge pulse were tried (design notes); range_step 1.62 to 2.31 dB (signoff run). In signoff/pending |
-| F2 The slow corners never settle | cross-coupled doubler clocked by ck from its own taper, thin-oxide input switches, wells of the output switches on the higher node, comparator-gated clock | every pa and range run settles at every corner; row vcg_early | Fixed: every pa, range and range_change run settles at every corner; vcg_early 2.20 V at ss_hot, 2.39 V tt (signoff run) |
-| F3 High-range PAE had 0.08 points of margin | loss figures by part (pa bench), C0 20 pF, R_high 15.7 ohm from the script's PAE trim, the network resized for the drawn switch's 3.3 pF | loss_*_mw and balance_pct (pa bench, every corner; measurement tests); pae_high at every corner | PAE 32.54% tt, 31.68% ff_hot (was 28.08%); 27.07% ss_cold and 24.92% ss_hot miss (signoff run); turn-on at d = 2.37 V, no ZVS (design notes); the drivers, bias, decap and hold resistors are one loss figure (pending loss_split) |
-| F4 vd_cs is closest at ff_hot | vcg = tap + replica V_GS; 20 kohm bleeder from mid (radlet_sw); the buffer's gate pulled toward its quiet supply so that its output falls at a packet's end | vd_cs (range bench, every corner, the drive's stop included) | Met: 1.94 V at ff_hot, 1.81 V tt (signoff run); 60 mV of margin at ff_hot, over the 1.8 V budget |
-| F5 A lower cascode gate is a current limit | vcg is the same in both ranges | range_step at every corner | Taken: vcg is range-independent; the crossings with the range bench are not run (pending crossings_pa) |
+| F2 The slow corners never settle | cross-coupled doubler clocked by ck from its own taper, thin-oxide input switches, wells of the output switches on the higher node, comparator-gated clock | every pa and range run settles at every corner; row vcg_early | Fixed at the locked corners: every pa, range and range_change run settles; vcg_early 2.28 V at ss_hot, 2.42 V tt (signoff run). At the crossing fs, 85 C, 1.98 V pa and range do not settle (design notes 75; pending crossings) |
+| F3 High-range PAE had 0.08 points of margin | loss figures by part (pa bench), C0 20 pF, R_high 15.7 ohm from the script's PAE trim, the network resized for the drawn switch's 3.3 pF | loss_*_mw and balance_pct (pa bench, every corner; measurement tests); pae_high at every corner | Met at every corner: PAE 35.47% tt, 35.61% ss_cold, 31.32% ss_hot, 33.83% ff_hot (was 28.08% at tt; signoff run), from the fingers' body resistors (design notes 64), the on-duty held near 52% (69) and the bank drawn for the MIM spread (71); no ZVS (46); the pa bench prints the buffer, drv_pre, drv_last, bias and the rest apart (73) |
+| F4 vd_cs is closest at ff_hot | vcg = tap + replica V_GS; 20 kohm bleeder from mid (radlet_sw); the buffer's gate pulled toward its quiet supply so that its output falls at a packet's end | vd_cs (range bench, every corner, the drive's stop included) | Met: 1.96 V at ff_hot, 1.76 V tt (signoff run); 45 mV of margin at ff_hot, over the 1.8 V budget |
+| F5 A lower cascode gate is a current limit | vcg is the same in both ranges | range_step at every corner | Taken: vcg is range-independent; the range bench at six crossings (design notes 63, the earlier drive and bank) gave 1.68 to 2.49 dB |
 | F6 A range change must settle | vcg range-independent; bank nodes 5 kohm holds | row range_change (range_change bench: a high-range packet, lo rises, a low-range packet) | Met: 12.5 to 16.2 ns against 100 ns (signoff run) |
-| F7 Low-range PAE at ss_hot | half b's last stage idle in the low range; the script prints the low range's PAE with the drivers' low-range power | pae_low at every corner | Met: 24.71% at ss_hot, 29.65% tt (signoff run), with the low range at today's 2 dB step, not at the 6.5 dB one |
+| F7 Low-range PAE at ss_hot | half b's last stage idle in the low range; the script prints the low range's PAE with the drivers' low-range power | pae_low at every corner | Met: 31.12% at ss_hot, 34.60% tt (signoff run), with the low range at today's 2 dB step, not at the 6.5 dB one |
 | F8 Stray files and a deck inside Python | os_q.sp, os_v.sp and q30/ removed; the loop bench's deck is benches/ibuf_loop.sp, which radlet/loop.py copies beside the broken buffer | the tree; tests/test_loop.py (the deck is a plain file) | Fixed |
