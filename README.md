@@ -148,8 +148,8 @@ The whole `signoff run signoff/radlet.toml` (every bench at every corner, 20 mis
 circuit fault) took about 7 minutes of wall time on the 8-core development machine (2026-12-23); a pa
 run at tt takes about 30 s (about 130 s at ff_hot), the range bench about a minute a corner. Each drawn block's own
 configuration takes under a minute. `.ci/run` on a clean clone beside ../shared with an empty HOME
-(2026-12-23): exit 0, every configuration SIGNOFF OPEN, `make test` 800 s, of which the unit tests
-took 150 s.
+(2026-12-23): exit 0, every configuration SIGNOFF OPEN, `make test` 408 s, of which the unit tests
+took 174 s (123 tests).
 
 ## Layout of the repository
 
