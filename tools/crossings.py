@@ -61,6 +61,7 @@ lshunt m b {l}
 """
 
 FIGURES = re.compile(r"^(\S+) (\S+)(?: (\S+))?: (.*)$")
+ROW = re.compile(r"^row (\S+), (met|missed)\b.*?: (.*)$")
 # A figures line is nothing but NAME=NUMBER (or NAME=LOW..HIGH over samples) items; an error line
 # that happens to hold an '=' (ngspice's "timestep = 2.5e-24") is not one.
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -71,7 +72,6 @@ def is_figures(text):
     """True when text is a comma-separated list of NAME=NUMBER figures."""
     items = [item.strip() for item in text.split(",")]
     return bool(items) and all(FIGURE_ITEM.match(item) for item in items)
-ROW = re.compile(r"^row (\S+), (met|missed)\b.*?: (.*)$")
 
 
 def rdc0_copy():
