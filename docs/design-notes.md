@@ -560,3 +560,11 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     bench's bias loss sums that cell's elements. vcg_ripple and vcg_early are as the signoff run
     of 2026-12-23 (README) gives them; the faster comparator and the stacked decap stand as
     attempts for the next pass, with a numerically robust pump (note 75).
+78. **The whole PA at tt after notes 64 to 77 (signoff run of 2026-12-23, the pa bench's pa.txt,
+    last period).** The drain peaks at 4.43 V and falls to 0.10 V; ga swings -0.03 to 1.83 V
+    (rail to rail) with a 53.3% on-duty above vdd/2; the CS turns on with d at 2.85 V and mid at
+    1.55 V (2.38 V before notes 69 and 71: the wider duty and the smaller bank move the valley
+    later), so there is still no zero-voltage turn-on (note 46); rfout's envelope is settled
+    (6.608 V peak-to-peak over the four periods to 50 ns, 6.610 V to 80 ns). Also met on the way:
+    `make extract` did not rebuild the merged netlists when only tools/merge_fingers.py changed
+    (its rule named the GDS alone); the rule now names the merger too.
