@@ -21,3 +21,11 @@ def test_ngspice_error_is_not_figures():
     assert not crossings.is_figures("ngspice had not finished after 20 minutes")
     assert not crossings.is_figures("")
     assert not crossings.is_figures("pout_dbm=nan")
+
+
+def test_shortened_figures_line_is_recorded_with_its_count():
+    text = "edge_ps=50.91, duty_pct=53.951, drive_lo_mw=18.801 and 2 more"
+    assert crossings.figures_text(text) == ("edge_ps=50.91, duty_pct=53.951, drive_lo_mw=18.801 "
+                                            "(2 more in the run's log)")
+    assert crossings.figures_text("edge_ps=50.91") == "edge_ps=50.91"
+    assert crossings.figures_text("error: timestep too small and 2 more") is None

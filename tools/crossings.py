@@ -66,6 +66,20 @@ ROW = re.compile(r"^row (\S+), (met|missed)\b.*?: (.*)$")
 # that happens to hold an '=' (ngspice's "timestep = 2.5e-24") is not one.
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_ITEM = re.compile(rf"^[A-Za-z_]\w*={NUMBER}(?:\.\.{NUMBER})?$")
+# signoff shortens a long figures line: "..., drive_lo_mw=18.801 and 2 more"
+SHORTENED = re.compile(r"^(.*\S) and (\d+) more$")
+
+
+def figures_text(text):
+    """The figures of a figures line as recorded, or None when the line is not one.
+
+    A line that signoff shortened keeps its shown figures and says how many more its run printed
+    (they stand in the run's log and are not recorded here)."""
+    shortened = SHORTENED.match(text)
+    shown = shortened[1] if shortened else text
+    if not is_figures(shown):
+        return None
+    return f"{shown} ({shortened[2]} more in the run's log)" if shortened else shown
 
 
 def is_figures(text):
@@ -109,8 +123,8 @@ def run(cwd, config, bench, corner, at):
     figures, rows = "", []
     for line in proc.stdout.splitlines():
         match = FIGURES.match(line)
-        if match and match[1] == bench and is_figures(match[4]):
-            figures = match[4]
+        if match and match[1] == bench and figures_text(match[4]) is not None:
+            figures = figures_text(match[4])
         row = ROW.match(line)
         if row:
             rows.append((row[1], row[2], row[3]))
