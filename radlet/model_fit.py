@@ -1,0 +1,566 @@
+"""Parameters of the Radlet behavioural model, fitted to block simulations at one corner.
+
+Three plain ngspice decks (model/fit_switch.sp, model/fit_drive.sp, model/fit_bank.sp) simulate
+the blocks on the corner's kit header and cells; this module fits the model's parameters to the
+tables they write. All values in SI units.
+
+Switch radlet_sw (fit_switch.sp):
+  ron_a, ron_b   each half's stack (CS half plus the CG) on-resistance: the chord of V(d) against
+                 I from 0 to the Class-E peak current IPK = 0.4 A, ron = V(d)(IPK) / IPK (the line
+                 through the origin and the curve at IPK), gates at vdd, vcg at its given value.
+  vth, vgw       gate state s(Vg) = G(Vg) / G(vdd) = 0.5 (1 + tanh((Vg - vth) / vgw)), G the
+                 conductance at V(d) = 50 mV with ga swept 0 to vdd and gb at 0; least squares.
+  cfix, cj0,     the off switch's small-signal drain C at 2.4 GHz at 13 DC points of d from 0 to
+  vj, mj         6 V, C(V) = cfix + cj0 / (1 + V/vj)^mj; least squares in relative error, with
+                 cfix and cj0 solved linearly (and not negative) for each vj, mj, vj within
+                 1e-3 to 1e3 V and mj within 0.01 to 5. (Below about vcg - 1 V the CG is on and d
+                 also sees mid and the CG's channel: C steps from about 3.4 pF to 14 pF, which
+                 this form cannot follow; the fit's largest error is in the by-products.)
+Driver chain into the switch's gates (fit_drive.sp), over a window of whole carrier periods from
+T_SETTLE to the end of the run:
+  duty_hi, duty_lo   fraction of time ga is above vdd/2 (high range, low range)
+  edge           mean 20-80% rise and fall time of ga (high range), 20 and 80% of the way from
+                 ga's low level to its high level (the means of each period's least and greatest
+                 value: ga has no flat top, it rises toward vdd until it falls)
+  kswing         ga's high level over vdd (high range)
+  vin_pk         peak of the fundamental of v(gin) (high range)
+  rin, cin       gin's admittance at f0, Y = I1/V1 (I1 the input coil's current into gin):
+                 rin = 1/Re(Y), cin = Im(Y)/(2 pi f0) (high range)
+  cdrv_hi, cdrv_lo   supply power of the buffer, the driver chain and the vcg pump over
+                 vdd^2 f0 (each range), measured at the IP's vdd node behind the decap (the
+                 supply lead's ringing with the decap leaves the window's average alone)
+Bank radlet_capbank (fit_bank.sp): cmim from rfout to x; from x to vss, 1/ron in the high range
+only and cswoff in both. cmim, ron and cswoff solve the three equations Re and Im of the high
+range's Z and Im of the low range's Y at f0 exactly.
+"""
+import math
+import os
+import re
+import subprocess
+from collections import OrderedDict
+
+import numpy as np
+from scipy import optimize
+
+F0 = 2.4e9              # carrier [Hz]
+IPK = 0.4               # Class-E peak switch current [A], the chord's end
+VD_GATE = 0.05          # V(d) of the gate-state sweep [V]
+T_SETTLE = 15e-9        # start of the drive's settled window [s]
+MIN_PERIODS = 8         # least whole carrier periods in the drive's window
+DECKS = ("fit_switch", "fit_drive", "fit_bank")
+CELLS = "fit_cells.spice"
+NGSPICE_TIMEOUT = 600   # [s] a deck that runs longer has stalled
+
+NAMES = ("ron_a", "ron_b", "vth", "vgw", "cfix", "cj0", "vj", "mj",
+         "duty_hi", "duty_lo", "edge", "kswing", "vin_pk", "rin", "cin", "cdrv_hi", "cdrv_lo",
+         "cmim", "ron", "cswoff", "f0")
+
+
+class FitError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# tables
+
+def read_table(path, ncols, min_rows=1):
+    """An ngspice wrdata table (wr_vecnames: a header line of ncols names, then rows of ncols
+    numbers; a complex vector takes two columns, real and imaginary). Returns an array of shape
+    (rows, ncols). FitError on a missing file, a header or row of another width, an unparsed
+    number, fewer than min_rows rows, or a value that is not finite."""
+    if not os.path.isfile(path):
+        raise FitError(f"missing table {path}")
+    with open(path) as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if not lines:
+        raise FitError(f"empty table {path}")
+    if len(lines[0].split()) != ncols:
+        raise FitError(f"{path}: header has {len(lines[0].split())} names, expected {ncols}")
+    rows = []
+    for line in lines[1:]:
+        try:
+            vals = [float(x) for x in line.split()]
+        except ValueError:
+            raise FitError(f"unparsed line in {path}: {line[:60]!r}") from None
+        if len(vals) != ncols:
+            raise FitError(f"{path}: a row of {len(vals)} columns, expected {ncols}")
+        rows.append(vals)
+    if len(rows) < min_rows:
+        raise FitError(f"{path}: {len(rows)} rows, expected at least {min_rows}")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: a value is not finite")
+    return data
+
+
+def _finite(name, *arrays):
+    for a in arrays:
+        if not np.all(np.isfinite(np.asarray(a, dtype=complex))):
+            raise FitError(f"{name}: input is not finite")
+
+
+# ---------------------------------------------------------------------------------------------
+# switch
+
+def chord_ron(i, v, ipk=IPK):
+    """The chord resistance V(ipk)/ipk of an I-V curve that starts at or below I = 0 (line through
+    the origin and the curve at ipk; v linearly interpolated)."""
+    i = np.asarray(i, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _finite("chord_ron", i, v)
+    if i.ndim != 1 or i.shape != v.shape or i.size < 2:
+        raise FitError("chord_ron: I-V table too short or misshapen")
+    if np.any(np.diff(i) <= 0):
+        raise FitError("chord_ron: currents do not increase")
+    if i[0] > 0 or i[-1] < ipk * (1 - 1e-9):
+        raise FitError(f"chord_ron: currents {i[0]:.3g} to {i[-1]:.3g} A do not span 0 to {ipk} A")
+    vpk = float(np.interp(ipk, i, v))
+    ron = vpk / ipk
+    if not ron > 0:
+        raise FitError(f"chord_ron: V(d) at {ipk} A is {vpk:.3g} V")
+    return ron
+
+
+def gate_state(vg, vth, vgw):
+    """The model's gate state s(Vg) = 0.5 (1 + tanh((Vg - vth)/vgw))."""
+    return 0.5 * (1.0 + np.tanh((np.asarray(vg, dtype=float) - vth) / vgw))
+
+
+def fit_gate_state(vg, s):
+    """vth, vgw of s(Vg) = 0.5 (1 + tanh((Vg - vth)/vgw)) fitted (least squares) to the gate state
+    s, the conductance over its value at the full gate drive."""
+    vg = np.asarray(vg, dtype=float)
+    s = np.asarray(s, dtype=float)
+    _finite("fit_gate_state", vg, s)
+    if vg.ndim != 1 or vg.shape != s.shape or vg.size < 5:
+        raise FitError("fit_gate_state: table too short or misshapen")
+    if np.any(np.diff(vg) <= 0):
+        raise FitError("fit_gate_state: gate voltages do not increase")
+    if not 0.9 < s[-1] < 1.1:
+        raise FitError(f"fit_gate_state: s = {s[-1]:.3g} at the full drive, not normalised")
+    if s[0] > 0.1:
+        raise FitError(f"fit_gate_state: the switch is not off at {vg[0]:.3g} V (s = {s[0]:.3g})")
+    # start: the 50% point and the 10-90% width (2 atanh(0.8) vgw)
+    k = int(np.argmax(s >= 0.5))
+    v50 = np.interp(0.5, [s[k - 1], s[k]], [vg[k - 1], vg[k]]) if k > 0 else vg[0]
+    k10, k90 = int(np.argmax(s >= 0.1)), int(np.argmax(s >= 0.9))
+    w0 = max((vg[k90] - vg[k10]) / (2 * math.atanh(0.8)), 1e-3)
+    span = vg[-1] - vg[0]
+
+    def res(p):
+        return gate_state(vg, p[0], p[1]) - s
+
+    sol = optimize.least_squares(res, [v50, w0], bounds=([vg[0] - span, 1e-4], [vg[-1] + span, 10 * span]),
+                                 xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+    if not sol.success:
+        raise FitError(f"fit_gate_state: {sol.message}")
+    return float(sol.x[0]), float(sol.x[1])
+
+
+def junction_c(v, cfix, cj0, vj, mj):
+    """The model's drain C: cfix + cj0 / (1 + V/vj)^mj."""
+    return cfix + cj0 / (1.0 + np.asarray(v, dtype=float) / vj) ** mj
+
+
+def _cv_linear(v, c, vj, mj):
+    """cfix, cj0 (not negative) for given vj, mj, least squares in relative error."""
+    b = (1.0 + v / vj) ** (-mj)
+    a = np.column_stack([np.ones_like(v), b]) / c[:, None]
+    x, _ = optimize.nnls(a, np.ones_like(v))
+    return x
+
+
+def fit_junction_c(v, c):
+    """cfix, cj0, vj, mj of C(V) = cfix + cj0/(1 + V/vj)^mj fitted to C at DC voltages v (>= 0),
+    least squares in relative error; cfix and cj0 solved linearly for each (vj, mj), which a grid
+    starts and least_squares refines."""
+    v = np.asarray(v, dtype=float)
+    c = np.asarray(c, dtype=float)
+    _finite("fit_junction_c", v, c)
+    if v.ndim != 1 or v.shape != c.shape or v.size < 5:
+        raise FitError("fit_junction_c: table too short or misshapen")
+    if np.any(np.diff(v) <= 0) or v[0] < 0:
+        raise FitError("fit_junction_c: voltages do not increase from 0 or above")
+    if np.any(c <= 0):
+        raise FitError("fit_junction_c: a capacitance is not positive")
+    lvj_lo, lvj_hi = math.log(1e-3), math.log(1e3)
+    mj_lo, mj_hi = 0.01, 5.0
+
+    def res(p):
+        vj, mj = math.exp(p[0]), p[1]
+        cfix, cj0 = _cv_linear(v, c, vj, mj)
+        return junction_c(v, cfix, cj0, vj, mj) / c - 1.0
+
+    best = None
+    for lvj in np.linspace(math.log(0.01), math.log(100.0), 25):
+        for mj in np.linspace(0.05, 3.0, 30):
+            r = float(np.sum(res([lvj, mj]) ** 2))
+            if best is None or r < best[0]:
+                best = (r, lvj, mj)
+    sol = optimize.least_squares(res, [best[1], best[2]], bounds=([lvj_lo, mj_lo], [lvj_hi, mj_hi]),
+                                 x_scale=[1.0, 0.1], xtol=1e-15, ftol=1e-15, gtol=1e-15,
+                                 max_nfev=5000)
+    vj, mj = math.exp(sol.x[0]), float(sol.x[1])
+    cfix, cj0 = _cv_linear(v, c, vj, mj)
+    return float(cfix), float(cj0), float(vj), mj
+
+
+def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
+    """The switch's parameters from fit_switch.sp's four tables (arrays as read_table gives)."""
+    vgh = ron_table[:, 4]
+    if np.max(np.abs(vgh - vdd)) > 1e-3:
+        raise FitError(f"fit_switch: the deck's vdd is {vgh[0]:.4g} V, expected {vdd:.4g} V")
+    if np.max(np.abs(ron_table[:, 5] - vcg)) > 1e-3:
+        raise FitError(f"fit_switch: the deck's vcg is {ron_table[0, 5]:.4g} V, expected {vcg:.4g} V")
+    i = ron_table[:, 0]
+    out = OrderedDict()
+    out["ron_a"] = chord_ron(i, ron_table[:, 1])
+    out["ron_b"] = chord_ron(i, ron_table[:, 2])
+    vg = gate_table[:, 1]
+    if abs(vg[-1] - vdd) > 1e-3:
+        raise FitError(f"fit_switch: the gate sweep ends at {vg[-1]:.4g} V, not at vdd")
+    g = -gate_table[:, 2] / VD_GATE
+    if not g[-1] > 0:
+        raise FitError("fit_switch: no conductance at the full gate drive")
+    out["vth"], out["vgw"] = fit_gate_state(vg, g / g[-1])
+    vdc = cdv_table[0, 1:]
+    cur = cd_table[0, 1::2] + 1j * cd_table[0, 2::2]
+    if vdc.size != cur.size:
+        raise FitError("fit_switch: the C table's DC points and currents differ in number")
+    if abs(cd_table[0, 0] - f0) > 1e-6 * f0:
+        raise FitError(f"fit_switch: the .ac ran at {cd_table[0, 0]:.4g} Hz, not at f0")
+    c = -cur.imag / (2 * math.pi * f0)
+    out["cfix"], out["cj0"], out["vj"], out["mj"] = fit_junction_c(vdc, c)
+    fit = junction_c(vdc, out["cfix"], out["cj0"], out["vj"], out["mj"])
+    return out, {"ron_ab": chord_ron(i, ron_table[:, 3]), "cd_v": vdc, "cd_c": c,
+                 "cd_fit_err_max": float(np.max(np.abs(fit / c - 1)))}
+
+
+# ---------------------------------------------------------------------------------------------
+# drive waveforms
+
+def settled_window(t, f0=F0, t_settle=T_SETTLE, min_periods=MIN_PERIODS):
+    """(t0, t1): whole carrier periods from t_settle to at most the table's end."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 10 or np.any(np.diff(t) <= 0):
+        raise FitError("waveform: times too few or not increasing")
+    if t[0] > t_settle + 1e-15:
+        raise FitError(f"waveform starts at {t[0]:.4g} s, after the window's start {t_settle:.4g} s")
+    n = int(math.floor((t[-1] - t_settle) * f0 + 1e-6))
+    if n < min_periods:
+        raise FitError(f"waveform: {n} whole periods after {t_settle:.3g} s, expected {min_periods}")
+    return t_settle, t_settle + n / f0
+
+
+def _clip(t, x, t0, t1):
+    """The piecewise-linear waveform restricted to [t0, t1], with interpolated end points."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x)
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    if np.iscomplexobj(x):
+        xe = np.interp([t0, t1], t, x.real) + 1j * np.interp([t0, t1], t, x.imag)
+    else:
+        xe = np.interp([t0, t1], t, x)
+    xx = np.concatenate([[xe[0]], x[inside], [xe[1]]])
+    return tt, xx
+
+
+def window_mean(t, x, t0, t1):
+    """Time average of the piecewise-linear x over [t0, t1]."""
+    tt, xx = _clip(t, x, t0, t1)
+    return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def fundamental(t, x, f0, t0, t1):
+    """Complex peak amplitude X1 of x's component at f0 over [t0, t1] (whole periods), x(t) ~
+    Re(X1 exp(j w t)): X1 = 2/T int x exp(-j w t) dt, x piecewise linear (integrated exactly)."""
+    tt, xx = _clip(t, np.asarray(x, dtype=float), t0, t1)
+    w = 2 * math.pi * f0
+    # exact integral of a linear segment times exp(-j w t)
+    ta, tb = tt[:-1], tt[1:]
+    xa, xb = xx[:-1], xx[1:]
+    h = tb - ta
+    ea, eb = np.exp(-1j * w * ta), np.exp(-1j * w * tb)
+    slope = (xb - xa) / h
+    # int (xa + slope (t - ta)) e^{-jwt} dt from ta to tb
+    seg = (xa * ea - xb * eb) / (1j * w) + slope * (eb - ea) / (w * w)
+    return complex(2.0 / (t1 - t0) * np.sum(seg))
+
+
+def time_above(t, x, thr, t0, t1):
+    """Fraction of [t0, t1] where the piecewise-linear x is above thr (crossings interpolated)."""
+    tt, xx = _clip(t, np.asarray(x, dtype=float), t0, t1)
+    h = np.diff(tt)
+    a, b = xx[:-1] - thr, xx[1:] - thr
+    frac = np.where((a > 0) & (b > 0), 1.0, 0.0)
+    cross = (a > 0) != (b > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(a > 0, a / (a - b), b / (b - a))
+    frac = np.where(cross, part, frac)
+    return float(np.sum(frac * h) / (t1 - t0))
+
+
+def levels(t, x, t0, t1, f0=F0):
+    """Low and high levels of a periodic two-level waveform over [t0, t1] (whole periods): the
+    means over the periods of each period's least and greatest value. (The switch gate has no flat
+    top: it rises toward vdd until it falls, so its top is its peak.)"""
+    n = int(round((t1 - t0) * f0))
+    lows, highs = [], []
+    for k in range(n):
+        _, xx = _clip(t, x, t0 + k / f0, t0 + (k + 1) / f0)
+        lows.append(np.min(xx))
+        highs.append(np.max(xx))
+    return float(np.mean(lows)), float(np.mean(highs))
+
+
+def _cross_time(t, x, k, level):
+    """Time where x crosses level between samples k and k+1."""
+    return t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+
+def edge_times(t, x, lo, hi, t0, t1):
+    """20-80% rise and fall times (levels lo + 0.2 and 0.8 (hi - lo)) of each edge whose 50%
+    crossing lies in [t0, t1]: from the 50% crossing back to the last crossing of the start level
+    and on to the first crossing of the end level. Returns (rises, falls) as arrays."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    sw = hi - lo
+    if not sw > 0:
+        raise FitError("waveform: high level not above low level")
+    v20, v50, v80 = lo + 0.2 * sw, lo + 0.5 * sw, lo + 0.8 * sw
+    rises, falls = [], []
+    up = np.nonzero((x[:-1] < v50) & (x[1:] >= v50))[0]
+    dn = np.nonzero((x[:-1] >= v50) & (x[1:] < v50))[0]
+    for ks, rising in ((up, True), (dn, False)):
+        for k in ks:
+            tc = _cross_time(t, x, k, v50)
+            if not (t0 <= tc <= t1):
+                continue
+            start, end = (v20, v80) if rising else (v80, v20)
+            # back: last sample on the far side of the start level
+            j = k
+            while j >= 0 and ((x[j] > start) if rising else (x[j] < start)):
+                j -= 1
+            # forward: first sample past the end level
+            m = k + 1
+            while m < x.size and ((x[m] < end) if rising else (x[m] > end)):
+                m += 1
+            if j < 0 or m >= x.size:
+                continue
+            ta = _cross_time(t, x, j, start)
+            tb = _cross_time(t, x, m - 1, end)
+            (rises if rising else falls).append(tb - ta)
+    return np.array(rises), np.array(falls)
+
+
+def gate_waveform(t, ga, vdd, f0=F0, t_settle=T_SETTLE):
+    """duty (fraction above vdd/2), mean 20-80% edge, high level over vdd of a gate waveform."""
+    t = np.asarray(t, dtype=float)
+    ga = np.asarray(ga, dtype=float)
+    _finite("gate_waveform", t, ga)
+    t0, t1 = settled_window(t, f0, t_settle)
+    duty = time_above(t, ga, 0.5 * vdd, t0, t1)
+    lo, hi = levels(t, ga, t0, t1, f0)
+    if not (lo < 0.5 * vdd < hi):
+        raise FitError(f"gate waveform: levels {lo:.3g} to {hi:.3g} V do not straddle vdd/2")
+    rises, falls = edge_times(t, ga, lo, hi, t0, t1)
+    n = int(round((t1 - t0) * f0))
+    if rises.size < n - 1 or falls.size < n - 1:
+        raise FitError(f"gate waveform: {rises.size} rises and {falls.size} falls in {n} periods")
+    edge = float(np.mean(np.concatenate([rises, falls])))
+    return duty, edge, hi / vdd
+
+
+def drive_params(hi_table, lo_table, vdd, f0=F0, t_settle=T_SETTLE):
+    """The drive's parameters from fit_drive.sp's two tables (time, v(ga), v(gin), i(vii),
+    i(vmeas), v(vdd), i(vsupb), v(vsrc)): the supply power is v(vdd) i(vmeas) (buffer and driver
+    chain) plus the pump's, vdd (-i(vsupb))."""
+    out = OrderedDict()
+    power = {}
+    for name, tab in (("hi", hi_table), ("lo", lo_table)):
+        if tab.shape[1] != 8:
+            raise FitError(f"fit_drive ({name}): {tab.shape[1]} columns, expected 8")
+        vd = float(np.mean(tab[:, 7]))
+        if np.max(np.abs(tab[:, 7] - vdd)) > 1e-3:
+            raise FitError(f"fit_drive ({name}): the deck's vdd is {vd:.4g} V, expected {vdd:.4g} V")
+        t = tab[:, 0]
+        duty, edge, kswing = gate_waveform(t, tab[:, 1], vdd, f0, t_settle)
+        out["duty_" + name] = duty
+        t0, t1 = settled_window(t, f0, t_settle)
+        power[name] = (window_mean(t, tab[:, 5] * tab[:, 4], t0, t1)
+                       - vd * window_mean(t, tab[:, 6], t0, t1))
+        if name == "hi":
+            out["edge"], out["kswing"] = edge, kswing
+            v1 = fundamental(t, tab[:, 2], f0, t0, t1)
+            i1 = fundamental(t, tab[:, 3], f0, t0, t1)
+            if abs(v1) == 0:
+                raise FitError("fit_drive: no fundamental at gin")
+            y = i1 / v1
+            if not (y.real > 0 and y.imag > 0):
+                raise FitError(f"fit_drive: gin's admittance {y:.4g} S is not a lossy capacitance")
+            vin_pk, rin, cin = abs(v1), 1.0 / y.real, y.imag / (2 * math.pi * f0)
+    out["vin_pk"], out["rin"], out["cin"] = vin_pk, rin, cin
+    for name in ("hi", "lo"):
+        if not power[name] > 0:
+            raise FitError(f"fit_drive ({name}): supply power {power[name]:.4g} W is not positive")
+        out["cdrv_" + name] = power[name] / (vdd * vdd * f0)
+    order = ("duty_hi", "duty_lo", "edge", "kswing", "vin_pk", "rin", "cin", "cdrv_hi", "cdrv_lo")
+    return OrderedDict((k, out[k]) for k in order), {"p_hi": power["hi"], "p_lo": power["lo"]}
+
+
+# ---------------------------------------------------------------------------------------------
+# bank
+
+def bank_model(f0, cmim, ron, cswoff):
+    """The model's (Z in the high range, Y in the low range) at f0."""
+    w = 2 * math.pi * f0
+    z_hi = 1 / (1j * w * cmim) + 1 / (1 / ron + 1j * w * cswoff)
+    y_lo = 1 / (1 / (1j * w * cmim) + 1 / (1j * w * cswoff))
+    return z_hi, y_lo
+
+
+def solve_bank(z_hi, y_lo, f0=F0):
+    """cmim, ron, cswoff with Re Z_hi, Im Z_hi and Im Y_lo of the model equal to the given ones.
+
+    With G = 1/ron and B = w cswoff the high range's inner branch is (G - jB)/(G^2 + B^2):
+    Re Z = G/(G^2 + B^2) gives G for each B (the root on the switch-on side, G > B), Im Z then
+    cmim, and the low range's series C, cmim cswoff/(cmim + cswoff) = Im Y/w, rises with cswoff
+    from 0 toward cmim: one root in cswoff, found by bisection (brentq)."""
+    _finite("solve_bank", z_hi, y_lo)
+    w = 2 * math.pi * f0
+    r, x = z_hi.real, z_hi.imag
+    cser = y_lo.imag / w
+    if not (r > 0 and x < 0 and cser > 0):
+        raise FitError(f"solve_bank: Z_hi {z_hi:.4g} ohm, Y_lo {y_lo:.4g} S are not a bank")
+
+    def branch(coff):
+        b = w * coff
+        disc = 1.0 - 4.0 * r * r * b * b
+        g = (1.0 + math.sqrt(max(disc, 0.0))) / (2.0 * r)
+        xin = -b / (g * g + b * b)
+        cm = -1.0 / (w * (x - xin))
+        return g, cm
+
+    def f(coff):
+        _, cm = branch(coff)
+        return cm * coff / (cm + coff) - cser
+
+    # cswoff up to where Re Z = G/(G^2 + B^2) has a root at all: B = 1/(2 r)
+    lo, hi = cser * 1e-9, 1.0 / (2.0 * r * w) * (1 - 1e-12)
+    if f(lo) >= 0:
+        raise FitError("solve_bank: no off C small enough")
+    if not f(hi) > 0:
+        raise FitError("solve_bank: the low range's C is not reached")
+    coff = optimize.brentq(f, lo, hi, xtol=1e-30, rtol=1e-14, maxiter=500)
+    g, cm = branch(coff)
+    if not (cm > 0 and g > 0):
+        raise FitError("solve_bank: no positive solution")
+    return cm, 1.0 / g, coff
+
+
+def bank_params(hi_table, lo_table, f0=F0):
+    for tab in (hi_table, lo_table):
+        if abs(tab[0, 0] - f0) > 1e-6 * f0:
+            raise FitError(f"fit_bank: the .ac ran at {tab[0, 0]:.4g} Hz, not at f0")
+    y_hi = -(hi_table[0, 1] + 1j * hi_table[0, 2])
+    y_lo = -(lo_table[0, 1] + 1j * lo_table[0, 2])
+    cmim, ron, cswoff = solve_bank(1.0 / y_hi, y_lo, f0)
+    return OrderedDict([("cmim", cmim), ("ron", ron), ("cswoff", cswoff)])
+
+
+# ---------------------------------------------------------------------------------------------
+# block simulations
+
+def cells_text(header, netlist, root):
+    return (f"* Written by radlet/model_fit.py for the model's fit decks (model/fit_*.sp): the kit\n"
+            f"* header, the cells, the top level (the input coil's model and lin; radlet_pa is not\n"
+            f"* instantiated).\n"
+            f".include {header}\n.include {netlist}\n.include {root}/cells/radlet_pa.spice\n")
+
+
+def deck_text(text, vcg):
+    """The deck with its `.param vcg=...` line set to vcg."""
+    pat = re.compile(r"^\.param\s+vcg\s*=\s*\S+\s*$", re.M | re.I)
+    if len(pat.findall(text)) != 1:
+        raise FitError("a fit deck must hold exactly one `.param vcg=...` line")
+    return pat.sub(f".param vcg={vcg:.6g}", text)
+
+
+TABLES = {
+    "fit_switch": ("fit_sw_ron.txt", "fit_sw_gate.txt", "fit_sw_cdv.txt", "fit_sw_cd.txt"),
+    "fit_drive": ("fit_drv_hi.txt", "fit_drv_lo.txt"),
+    "fit_bank": ("fit_bank_hi.txt", "fit_bank_lo.txt"),
+}
+
+
+def run_deck(name, work, root, vcg):
+    """Copy model/NAME.sp into work with vcg set, run `ngspice -b` there. FitError on a failure."""
+    with open(os.path.join(root, "model", name + ".sp")) as f:
+        text = deck_text(f.read(), vcg)
+    with open(os.path.join(work, name + ".sp"), "w") as f:
+        f.write(text)
+    for table in TABLES[name]:
+        p = os.path.join(work, table)
+        if os.path.exists(p):
+            os.remove(p)
+    try:
+        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, capture_output=True,
+                              text=True, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise FitError(f"{name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
+    except OSError as e:
+        raise FitError(f"{name}: ngspice could not start: {e}") from None
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(work, name + ".log"), "w") as f:
+        f.write(log)
+    if proc.returncode != 0:
+        raise FitError(f"{name}: ngspice exited with {proc.returncode} (see {name}.log)")
+    if re.search(r"error", log, flags=re.I):
+        raise FitError(f"{name}: ngspice reported an error (see {name}.log)")
+
+
+def block_params(header, netlist, work, vdd, vcg, root, details=None):
+    """Simulate the three fit decks on the corner's header and netlist in the folder work, one at
+    a time, and return the model's parameters (OrderedDict, SI units, NAMES' order). root is the
+    project's root (model/ and cells/). If details is a dict, the fits' by-products go into it
+    (ron_ab, the C table and the fit's largest relative error, the drive's power). Writes nothing
+    outside work. ngspice's start-up file is the caller's (signoff's, with the kit's compatibility
+    mode): a .spiceinit in work would shadow it, so the decks set num_threads=1 themselves."""
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise FitError(f"missing file {p}")
+    root = os.path.abspath(root)
+    work = os.path.abspath(work)
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, CELLS), "w") as f:
+        f.write(cells_text(os.path.abspath(header), os.path.abspath(netlist), root))
+    for name in DECKS:
+        run_deck(name, work, root, vcg)
+
+    def tab(name, ncols, rows):
+        return read_table(os.path.join(work, name), ncols, rows)
+
+    sw, sw_more = switch_params(tab("fit_sw_ron.txt", 6, 21), tab("fit_sw_gate.txt", 3, 21),
+                                tab("fit_sw_cdv.txt", 14, 1), tab("fit_sw_cd.txt", 27, 1), vdd, vcg)
+    drv, drv_more = drive_params(tab("fit_drv_hi.txt", 8, 1000), tab("fit_drv_lo.txt", 8, 1000), vdd)
+    bank = bank_params(tab("fit_bank_hi.txt", 3, 1), tab("fit_bank_lo.txt", 3, 1))
+    out = OrderedDict()
+    out.update(sw)
+    out.update(drv)
+    out.update(bank)
+    out["f0"] = F0
+    if list(out) != list(NAMES):
+        raise FitError(f"parameter order {list(out)}")
+    for k, v in out.items():
+        if not math.isfinite(v):
+            raise FitError(f"{k} is not finite")
+    if details is not None:
+        details.update(sw_more)
+        details.update(drv_more)
+    return out
+
+
+def param_lines(params):
+    """`.param m_NAME = VALUE` lines, one a parameter, in the given order."""
+    return [f".param m_{k} = {float(v):.8g}" for k, v in params.items()]
