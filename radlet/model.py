@@ -1,0 +1,230 @@
+"""The model bench: Radlet's Verilog-A model against its transistors at one corner (command `model`).
+
+Run by signoff once a corner, from the project's root, with SIGNOFF_HEADER (the kit at the
+corner), SIGNOFF_NETLIST (the leaf cells, drawn blocks as their extracted netlists), SIGNOFF_DIR
+(the run folder) and SIGNOFF_VDD set:
+
+    python3 -m radlet.model
+
+Steps, each in its own folder under $SIGNOFF_DIR:
+
+  transistor/   the whole PA on transistors in the high range (model/pa_point.sp, the pa bench's
+                fixture): Pout_t, and vcg, the cascode gate bias that the block benches hold;
+  fit/          the block benches and the parameter fit (radlet/model_fit.py): the switch's
+                on-resistance, gate state and C(V); the driver chain's swing, on-duty, edge,
+                input admittance and supply power in each range; the bank's R and C;
+  model_hi/     the model PA (model/radlet_model.sp: model/radlet_pa.va's devices with the
+  model_lo/     passives of cells/) with those parameters, lo = 0 and lo = 1.
+
+Figures (`name = number`, signoff prefixes them with `model.`):
+
+    pout_err_db         |Pout_model - Pout_t|, high range, dB (the row model_agreement)
+    pout_dbm, pae_pct   the model's high-range output power and PAE
+    pout_low_dbm, pae_low_pct, step_db   the model's low range, and Pout_high - Pout_low
+    vdrain_peak_v       the model's drain peak over its high-range run
+    pout_t_dbm, pae_t_pct, vcg_v         the transistor PA's, at the same corner
+    and the fitted parameters in engineering units (ron_a_ohm, cj0_pf, edge_ps, ...).
+
+Pout, PAE and settling are radlet/measure.py's (8-period window, 30 ns settle rule). Nothing is
+written outside $SIGNOFF_DIR, and no other bench reads what this one writes. Any failed
+simulation, missing or garbled table or unsettled run ends with one line on stderr, no figure,
+and exit status 2.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+
+from radlet import measure
+from radlet import model_fit
+
+POINT_DECK = "model/pa_point.sp"          # transistor PA at one point
+MODEL_DECK = "model/radlet_model.sp"      # model PA
+MODEL_TOP = "model/radlet_pa_model.spice"
+TOP = "cells/radlet_pa.spice"
+OSDI = "build/model/radlet_pa.osdi"
+F0_HZ = 2.4e9
+
+# ngspice start-up lines of every run folder (as signoff's own start-up file has them)
+SPICEINIT = ("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
+class ModelError(Exception):
+    """A model bench step that cannot give a figure; its text is the one-line message."""
+
+
+def set_param(text, name, value):
+    """Deck text with its one `.param NAME = ...` line set to value; an error unless exactly one."""
+    pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.M | re.I)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the deck has {len(found)} '.param {name} =' lines, expected one")
+    return pattern.sub(f".param {name} = {value!r}", text)
+
+
+def run_ngspice(deck_text, folder, name, spiceinit=SPICEINIT):
+    """Write deck_text as folder/NAME.sp, run ngspice -b on it there; return its output.
+
+    An error: a non-zero exit, or a line of its output that starts with 'error'."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True,
+                          text=True)
+    output = proc.stdout + proc.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(output)
+    if proc.returncode != 0:
+        raise ModelError(f"{folder}: ngspice exited with {proc.returncode} (see {name}.log)")
+    if re.search(r"^\s*error", output, flags=re.M | re.I):
+        raise ModelError(f"{folder}: ngspice reported an error (see {name}.log)")
+    return output
+
+
+def meas_value(output, name):
+    """The number of a `name = number` line in ngspice's output; an error when missing."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, flags=re.M)
+    if not found:
+        raise ModelError(f"ngspice printed no {name}")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not a finite number")
+    return value
+
+
+@dataclass
+class Point:
+    """Figures of one settled PA run."""
+
+    pout_dbm: float
+    pae_pct: float
+    pdc_mw: float
+    vdrain_peak_v: float
+    s11_db: float
+
+
+def point_figures(path, f0=F0_HZ):
+    """Pout, PAE, P_DC, the drain peak and S11 of one wrdata file (radlet/measure.py's definitions)."""
+    run = measure.read_wrdata(path)
+    run.require(measure.POWER_COLUMNS + ("v(xdut.d)",))
+    drive = measure.find_drive(run, f0)
+    last = measure.settle(run, drive, f0).last
+    return Point(pout_dbm=measure.dbm(last.pout_w), pae_pct=measure.pae_pct(last),
+                 pdc_mw=1e3 * last.pdc_w, vdrain_peak_v=float(max(run.col("v(xdut.d)"))),
+                 s11_db=measure.s11_db(run, drive.t_end, f0))
+
+
+def include_text(title, header, netlist, root, extra):
+    """An include file: the kit header, the cell netlist, then the extra lines."""
+    return (f"* Written by radlet/model.py: {title}\n.include {header}\n.include {netlist}\n"
+            + extra)
+
+
+def transistor_point(header, netlist, root, folder, f0=F0_HZ, losel=0):
+    """The transistor PA at one point; returns (Point, vcg_v)."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "point_cells.spice"), "w") as handle:
+        handle.write(include_text("kit, cells and the top level for model/pa_point.sp",
+                                  header, netlist, root, f".include {root}/{TOP}\n"))
+    with open(os.path.join(root, POINT_DECK)) as handle:
+        text = handle.read()
+    text = set_param(set_param(text, "f0", f0), "losel", losel)
+    output = run_ngspice(text, folder, "point")
+    figures = point_figures(os.path.join(folder, "point.txt"), f0)
+    return figures, meas_value(output, "vcg_v")
+
+
+def model_point(header, netlist, root, folder, params, f0=F0_HZ, losel=0):
+    """The model PA at one point with the fitted params; returns its Point."""
+    osdi = os.path.join(root, OSDI)
+    if not os.path.isfile(osdi):
+        raise ModelError(f"{OSDI} is missing (make model compiles it)")
+    os.makedirs(folder, exist_ok=True)
+    lines = model_fit.param_lines(params)
+    with open(os.path.join(folder, "model_cells.spice"), "w") as handle:
+        handle.write(include_text("kit, cells, the model top level and its parameters",
+                                  header, netlist, root,
+                                  "\n".join(lines) + f"\n.include {root}/{MODEL_TOP}\n"))
+    with open(os.path.join(root, MODEL_DECK)) as handle:
+        text = handle.read()
+    text = set_param(set_param(text, "f0", f0), "losel", losel)
+    run_ngspice(text, folder, "model", SPICEINIT + f"pre_osdi {osdi}\n")
+    return point_figures(os.path.join(folder, "model.txt"), f0)
+
+
+# Fitted parameters as printed: (parameter, printed name, scale to the printed unit)
+DISPLAY = [
+    ("ron_a", "ron_a_ohm", 1.0), ("ron_b", "ron_b_ohm", 1.0), ("vth", "vth_v", 1.0),
+    ("vgw", "vgw_v", 1.0), ("cfix", "cfix_pf", 1e12), ("cj0", "cj0_pf", 1e12),
+    ("vj", "vj_v", 1.0), ("mj", "mj", 1.0), ("vin_pk", "vin_pk_v", 1.0),
+    ("duty_hi", "duty_hi_pct", 100.0), ("duty_lo", "duty_lo_pct", 100.0),
+    ("edge", "edge_ps", 1e12), ("kswing", "kswing", 1.0), ("rin", "rin_ohm", 1.0),
+    ("cin", "cin_ff", 1e15), ("cdrv_hi", "cdrv_hi_pf", 1e12), ("cdrv_lo", "cdrv_lo_pf", 1e12),
+    ("cmim", "bank_cmim_pf", 1e12), ("ron", "bank_ron_ohm", 1.0),
+    ("cswoff", "bank_cswoff_pf", 1e12),
+]
+
+
+def display(params):
+    """The fitted parameters under their printed names; an error when one is missing."""
+    missing = [name for name, _, _ in DISPLAY if name not in params]
+    if missing:
+        raise ModelError(f"the fit gave no {', '.join(missing)}")
+    return {printed: scale * float(params[name]) for name, printed, scale in DISPLAY}
+
+
+def figures_of(params, transistor, vcg, high, low):
+    """The bench's figures in print order."""
+    out = {
+        "pout_err_db": abs(high.pout_dbm - transistor.pout_dbm),
+        "pout_dbm": high.pout_dbm,
+        "pae_pct": high.pae_pct,
+        "pout_low_dbm": low.pout_dbm,
+        "pae_low_pct": low.pae_pct,
+        "step_db": high.pout_dbm - low.pout_dbm,
+        "vdrain_peak_v": high.vdrain_peak_v,
+        "pout_t_dbm": transistor.pout_dbm,
+        "pae_t_pct": transistor.pae_pct,
+        "vcg_v": vcg,
+    }
+    out.update(display(params))
+    for name, value in out.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not a finite number")
+    return out
+
+
+def run(env):
+    header, netlist, work = (env.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                                  "SIGNOFF_DIR"))
+    if not (header and netlist and work):
+        raise ModelError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    try:
+        vdd = float(env.get("SIGNOFF_VDD", ""))
+    except ValueError:
+        raise ModelError("SIGNOFF_VDD is not a number") from None
+    root = os.path.abspath(os.getcwd())
+    transistor, vcg = transistor_point(header, netlist, root, os.path.join(work, "transistor"))
+    params = model_fit.block_params(header, netlist, os.path.join(work, "fit"), vdd, vcg, root)
+    high = model_point(header, netlist, root, os.path.join(work, "model_hi"), params, losel=0)
+    low = model_point(header, netlist, root, os.path.join(work, "model_lo"), params, losel=1)
+    return figures_of(params, transistor, vcg, high, low)
+
+
+def main():
+    try:
+        figures = run(os.environ)
+    except (ModelError, model_fit.FitError, measure.MeasureError, OSError) as exc:
+        print(f"model: {exc}".replace("\n", " "), file=sys.stderr)
+        return 2
+    sys.stdout.write(measure.format_figures(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
