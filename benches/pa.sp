@@ -42,6 +42,7 @@ rload rfo 0 50
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
+* vcg: its .meas lines, and written to pa.txt for the datasheet's waveform curve (tools/curves.py)
 save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.vcg)
 * Loss and turn-on figures: coil currents, C_sh's current, labelled nodes
 save v(xdut.d) v(xdut.x) v(xdut.xsw.mid) v(xdut.gin) v(xdut.ga) i(l.xdut.xlfeed.lcoil) i(l.xdut.xls.lcoil) i(l.xdut.xlin.lcoil) @c.xdut.xsc.xcs1.c1[i]
@@ -59,6 +60,6 @@ let i_vdd_ibuf = @r.xdut.xibuf.xrq.rhead[i] + @c.xdut.xibuf.xrq.xc0.c0[i]
 let i_vdd_pre = @r.xdut.xpre.xrb1.rhead[i] + @c.xdut.xpre.xrb1.xc0.c0[i] + abs(@m.xdut.xpre.xl1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.lob)) - (v(vddi) lt v(xdut.xpre.lob))) + abs(@m.xdut.xpre.xs1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.n1)) - (v(vddi) lt v(xdut.xpre.n1))) + abs(@m.xdut.xpre.xs2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.n2)) - (v(vddi) lt v(xdut.xpre.n2))) + abs(@m.xdut.xpre.xs3ap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.pa)) - (v(vddi) lt v(xdut.pa))) + abs(@m.xdut.xpre.xs3bp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.pb)) - (v(vddi) lt v(xdut.pb))) + abs(@m.xdut.xpre.xs3bh.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.pb)) - (v(vddi) lt v(xdut.pb))) + abs(@m.xdut.xpre.xck0p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.ck0)) - (v(vddi) lt v(xdut.xpre.ck0))) + abs(@m.xdut.xpre.xck1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.ck1)) - (v(vddi) lt v(xdut.xpre.ck1))) + abs(@m.xdut.xpre.xck2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xpre.ck2)) - (v(vddi) lt v(xdut.xpre.ck2))) + abs(@m.xdut.xpre.xckp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.ck)) - (v(vddi) lt v(xdut.ck)))
 let i_vdd_bias = @r.xdut.xcgb.xra.rhead[i] + @c.xdut.xcgb.xra.xc0.c0[i] + @r.xdut.xcgb.xrl.rhead[i] + @c.xdut.xcgb.xrl.xc0.c0[i] + @r.xdut.xcgb.xrf.rhead[i] + @c.xdut.xcgb.xrf.xc0.c0[i] + abs(@m.xdut.xcgb.xep.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.en)) - (v(vddi) lt v(xdut.xcgb.en))) + abs(@m.xdut.xcgb.xcap1.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.ca)) - (v(vddi) lt v(xdut.xcgb.ca))) + abs(@m.xdut.xcgb.xcap2.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.ca)) - (v(vddi) lt v(xdut.xcgb.ca))) + abs(@m.xdut.xcgb.xcqp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cq)) - (v(vddi) lt v(xdut.xcgb.cq))) + abs(@m.xdut.xcgb.xcap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpa)) - (v(vddi) lt v(xdut.xcgb.cpa))) + abs(@m.xdut.xcgb.xcbp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpb)) - (v(vddi) lt v(xdut.xcgb.cpb))) + abs(@m.xdut.xcgb.xkap.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpa)) - (v(vddi) lt v(xdut.xcgb.cpa))) + abs(@m.xdut.xcgb.xkbp.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cpb)) - (v(vddi) lt v(xdut.xcgb.cpb))) + abs(@m.xdut.xcgb.xi1p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.p1)) - (v(vddi) lt v(xdut.xcgb.p1))) + abs(@m.xdut.xcgb.xi2p.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.p2)) - (v(vddi) lt v(xdut.xcgb.p2))) + abs(@m.xdut.xcgb.xme1.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.cs)) - (v(vddi) lt v(xdut.xcgb.cs))) + abs(@m.xdut.xcgb.xmn1.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.t1)) - (v(vddi) lt v(xdut.xcgb.t1))) + abs(@m.xdut.xcgb.xmn2.msky130_fd_pr__nfet_01v8[id]) * ((v(vddi) gt v(xdut.xcgb.t2)) - (v(vddi) lt v(xdut.xcgb.t2))) - @c.xdut.xcgb.xcd1.c1[i] - @c.xdut.xcgb.xcd2.c1[i] - @c.xdut.xcgb.xcd3.c1[i] - @c.xdut.xcgb.xcd4.c1[i]
 let i_vdd_rest = @c.xdut.xdecap.xcm1.c1[i] + @c.xdut.xdecap.xcm2.c1[i] + @c.xdut.xdecap.xcm3.c1[i] + @c.xdut.xdecap.xcm4.c1[i] + @r.xdut.xbank.x31.x0.rhead[i] + @c.xdut.xbank.x31.x0.xc0.c0[i] + @r.xdut.xbank.x683.x0.rhead[i] + @c.xdut.xbank.x683.x0.xc0.c0[i] + abs(@m.xdut.xbank.xm4.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xbank.gbank)) - (v(vddi) lt v(xdut.xbank.gbank))) + abs(@m.xdut.xbank.xm6.msky130_fd_pr__pfet_01v8[id]) * ((v(vddi) gt v(xdut.xbank.gbank)) - (v(vddi) lt v(xdut.xbank.gbank))) + @c.xdut.xbank.cw23[i] - @c.xdut.xbank.cw4[i] - @c.xdut.xbank.cw9[i] - @c.xdut.xbank.cw12[i] - @c.xdut.xbank.cw15[i] - @c.xdut.xbank.cw21[i]
-wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.x) v(xdut.xsw.mid) v(xdut.gin) v(xdut.ga) i(l.xdut.xlfeed.lcoil) i(l.xdut.xls.lcoil) i(l.xdut.xlin.lcoil) i_csh i_vdd_ibuf i_vdd_pre i_vdd_bias i_vdd_rest
+wrdata pa.txt v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.vcg) v(xdut.d) v(xdut.x) v(xdut.xsw.mid) v(xdut.gin) v(xdut.ga) i(l.xdut.xlfeed.lcoil) i(l.xdut.xls.lcoil) i(l.xdut.xlin.lcoil) i_csh i_vdd_ibuf i_vdd_pre i_vdd_bias i_vdd_rest
 .endc
 .end
