@@ -5,6 +5,7 @@
 #   make extract   their extracted netlists, fingers as m copies, into build/merged/ (the PA benches')
 #   make crossings  (outside CI) the short benches at the crossings of the ranges, docs/crossings.md
 #   make pictures  the drawn cells' PNGs in docs/ (generated from build/layout by tools/layout_png.py)
+#   make curves  the datasheet's waveform PNGs in docs/ (pa and range_change at tt, tools/curves.py)
 # Tools the project needs on PATH: python3, ngspice, signoff; magic for the layouts ($PDK_ROOT set).
 
 PYTHON ?= python3
@@ -21,7 +22,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Corners, second pass).
 CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 39.3 --drive-low-mw 22.9 --pout-floor-dbm 20.2 --mim-spread 0.115
 
-.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures
+.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -75,6 +76,17 @@ build/merged/%.spice: build/layout/%.gds tools/merge_fingers.py
 PYTHON_EXE ?= python3
 pictures: layout
 	@for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds docs/layout_$$cell.png || exit 1; done
+
+# The datasheet's waveform curves, committed in docs/ with this rule: the pa and range_change benches
+# at tt, each in its own fresh run folder under build/curves, then tools/curves.py draws
+# docs/wave_tt.png and docs/range_change.png from their wrdata files (about 2 minutes). signoff sim
+# exits 1 when a row misses (the bench ran: its curve is drawn), 2 when the bench could not run.
+curves: setup layout extract
+	@for run in "pa pa" "range_change change"; do set -- $$run; rm -rf build/curves/$$2; status=0; \
+	  echo "signoff sim signoff/radlet.toml $$1 --corner tt --samples 0 --out build/curves/$$2"; \
+	  signoff sim signoff/radlet.toml $$1 --corner tt --samples 0 --out build/curves/$$2 || status=$$?; \
+	  if [ $$status -gt 1 ]; then echo "radlet: the $$1 bench could not run (status $$status)" >&2; exit $$status; fi; done
+	$(PYTHON) tools/curves.py --runs build/curves --out docs
 
 signoff: setup layout extract
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
