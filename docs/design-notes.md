@@ -568,3 +568,7 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     (6.608 V peak-to-peak over the four periods to 50 ns, 6.610 V to 80 ns). Also met on the way:
     `make extract` did not rebuild the merged netlists when only tools/merge_fingers.py changed
     (its rule named the GDS alone); the rule now names the merger too.
+79. **The datasheet's waveform curve found no vcg in pa.txt (`make curves`, 2026-12-23:
+    "pa.txt: missing column v(xdut.vcg)").** The pa deck saved vcg for its .meas lines but did not
+    write it with wrdata. Fix: the deck writes it too; the pa figures at tt are unchanged (20.282
+    dBm, 35.469%, 298.04 mW before and after).
