@@ -5,9 +5,12 @@
 #   make extract   their extracted netlists, fingers as m copies, into build/merged/ (the PA benches')
 #   make crossings  (outside CI) the short benches at the crossings of the ranges, docs/crossings.md
 #   make pictures  the drawn cells' PNGs in docs/ (generated from build/layout by tools/layout_png.py)
-# Tools the project needs on PATH: python3, ngspice, signoff; magic for the layouts ($PDK_ROOT set).
+#   make model  the behavioural model (model/radlet_pa.va) compiled by OpenVAF into build/model/
+# Tools the project needs on PATH: python3, ngspice, signoff, openvaf; magic for the layouts
+# ($PDK_ROOT set).
 
 PYTHON ?= python3
+OPENVAF ?= openvaf
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # The design script's inputs: on-duty (the drive's aim, 45%, and its present 53% at tt), the drawn
@@ -21,13 +24,13 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Corners, second pass).
 CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 39.3 --drive-low-mw 22.9 --pout-floor-dbm 20.2 --mim-spread 0.115
 
-.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures
+.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures model
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in $(PYTHON) ngspice signoff; do \
+	@for tool in $(PYTHON) ngspice signoff $(OPENVAF); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "radlet: $$tool is not on PATH; it is needed" >&2; exit 1; }; done
 
 design: setup
@@ -35,15 +38,28 @@ design: setup
 
 # signoff sim exits 0 when every row it judged is met, 1 when a row misses (the bench ran and printed
 # its figures: make run succeeds and says so), 2 when the bench could not run (make run fails).
-run: setup layout extract
+run: setup layout extract model
 	$(PYTHON) -m radlet.classe $(CLASSE_ARGS)
 	@status=0; signoff sim signoff/radlet.toml pa --corner tt --samples 0 || status=$$?; \
 	if [ $$status -eq 1 ]; then \
 	  echo "radlet: the pa bench ran; a row at tt is missed (the row lines above; signoff/pending)"; \
 	elif [ $$status -ne 0 ]; then echo "radlet: the pa bench could not run (status $$status)" >&2; exit $$status; fi
 
-unit: setup
+unit: setup model
 	$(PYTHON) -m pytest -q tests
+
+# The behavioural model: three Verilog-A devices (switch, driver chain, range bank) compiled into
+# one OSDI library, which the model PA deck (model/radlet_model.sp) loads into ngspice.
+MODEL_OSDI := build/model/radlet_pa.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/radlet_pa.va
+	@command -v $(OPENVAF) >/dev/null 2>&1 || { echo "radlet: $(OPENVAF) is not on PATH; it is needed to compile model/radlet_pa.va" >&2; exit 1; }
+	@mkdir -p build/model
+	rm -f $@
+	$(OPENVAF) model/radlet_pa.va -o $@
+	@test -s $@ || { echo "radlet: $(OPENVAF) wrote no $@" >&2; exit 1; }
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -76,7 +92,7 @@ PYTHON_EXE ?= python3
 pictures: layout
 	@for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds docs/layout_$$cell.png || exit 1; done
 
-signoff: setup layout extract
+signoff: setup layout extract model
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
 # Outside CI (several minutes): each block's short bench at the crossings of the specification's

@@ -1,0 +1,134 @@
+// Radlet behavioural model: the transistor-level blocks of the Class-E PA as three
+// continuous-time devices (OpenVAF, loaded into ngspice as OSDI).
+//
+//   radlet_sw_va    the cascode switch: two gate-controlled on-conductances (halves a and b, with
+//                   the common-gate device lumped in) and the nonlinear drain capacitance at d
+//   radlet_drv_va   the input buffer, driver chain and cascode-bias pump: a memoryless limiter
+//                   from the input sine to the switch gates, an input admittance, and a supply
+//                   current that carries the chain's C V^2 f0 power
+//   radlet_bank_va  the switched range bank at rfout: MIM in series with a switch (on-conductance
+//                   in the high range, off C always)
+//
+// Range pin: l = 0.5 (1 + tanh((V(lo) - V(vdd)/2) / 50 mV)), 0 in the high range (lo = 0),
+// 1 in the low range (lo = vdd).
+//
+// Only continuous-time operators are used (no event or delay operators): every device is a smooth
+// function of its node voltages and their time derivatives.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Width of the range pin's tanh, V: lo is static and rail to rail, so any width well under
+// vdd/2 serves; 50 mV keeps the blend smooth for the solver.
+`define LO_WIDTH 0.05
+
+// 20-80% of 0.5 (1 + tanh(u)) spans 2 atanh(0.6) = ln 4 = 1.3863 of u.
+`define TANH_2080 1.3863
+
+// ---------------------------------------------------------------------------------------------
+// Cascode switch: I(d) = V(d) (sa/ron_a + sb/ron_b) + dQ(V(d))/dt
+//   gate state  sa = 0.5 (1 + tanh((V(ga) - vth) / vgw)), sb alike from gb
+//   drain C     C(V) = cfix + cj0 / (1 + V/vj)^mj  for V >= 0;  C(V) = C(0) below 0
+//   charge      Q(V) = cfix V + cj0 vj ((1 + V/vj)^(1-mj) - 1) / (1 - mj)  for V >= 0
+//               Q(V) = (cfix + cj0) V                                     for V < 0
+// ---------------------------------------------------------------------------------------------
+module radlet_sw_va(d, ga, gb, vss);
+    inout d, ga, gb, vss;
+    electrical d, ga, gb, vss;
+
+    parameter real ron_a = 2.2 from (0:inf);     // ohm, on-resistance of the stack with half a on
+    parameter real ron_b = 2.2 from (0:inf);     // ohm, on-resistance of the stack with half b on
+    parameter real vth = 0.6;                    // V, gate voltage at half conduction
+    parameter real vgw = 0.1 from (0:inf);       // V, width of the gate's turn-on (tanh argument 1)
+    parameter real cfix = 2.1e-12 from [0:inf);  // F, bias-independent part of the drain C
+    parameter real cj0 = 2.5e-12 from [0:inf);   // F, junction part of the drain C at 0 V
+    parameter real vj = 0.8 from (0:inf);        // V, junction built-in potential
+    parameter real mj = 0.5 from [0:1);          // 1, junction grading coefficient
+
+    real vds, sa, sb, q;
+
+    analog begin
+        vds = V(d, vss);
+        sa = 0.5 * (1.0 + tanh((V(ga, vss) - vth) / vgw));
+        sb = 0.5 * (1.0 + tanh((V(gb, vss) - vth) / vgw));
+        if (vds >= 0.0)
+            q = cfix * vds + cj0 * vj * (pow(1.0 + vds / vj, 1.0 - mj) - 1.0) / (1.0 - mj);
+        else
+            q = (cfix + cj0) * vds;
+        I(d, vss) <+ vds * (sa / ron_a + sb / ron_b) + ddt(q);
+    end
+endmodule
+
+// ---------------------------------------------------------------------------------------------
+// Driver chain as a memoryless limiter.
+//   x     = V(gin) / vin_pk                     input, normalised to the expected sine's peak
+//   d     = (1 - l) duty_hi + l duty_lo         on-duty of the gates in the present range
+//   x_th  = cos(pi d)                           a unit sine is above x_th for the fraction d
+//   x_w   = 2 pi f0 edge sqrt(1 - x_th^2) / 1.3863   slope of the sine at x_th times the 20-80% edge
+//   V(ga) = kswing V(vdd) 0.5 (1 + tanh((x - x_th) / x_w))
+//   V(gb) = V(ga) (1 - l)                       half b held low in the low range
+//   I(gin) = V(gin)/rin + cin dV(gin)/dt        input admittance (buffer's self-bias R and C)
+//   I(vdd) = ((1 - l) cdrv_hi + l cdrv_lo) f0 V(vdd)    supply power C V^2 f0 of the chain
+// ---------------------------------------------------------------------------------------------
+module radlet_drv_va(gin, lo, vdd, ga, gb, vss);
+    inout gin, lo, vdd, ga, gb, vss;
+    electrical gin, lo, vdd, ga, gb, vss;
+
+    parameter real f0 = 2.4e9 from (0:inf);        // Hz, carrier
+    parameter real vin_pk = 0.7 from (0:inf);      // V, peak of the sine expected at gin
+    parameter real duty_hi = 0.53 from (0:1);      // 1, gates' on-duty in the high range
+    parameter real duty_lo = 0.53 from (0:1);      // 1, gates' on-duty in the low range
+    // `edge` is a Verilog-AMS keyword, so the parameter is an escaped identifier. OpenVAF names an
+    // escaped identifier by its text less the first and last character: `\edge\ ` is `edge` to
+    // ngspice (the standard spelling `\edge ` would come out as `edg`).
+    parameter real \edge\ = 45e-12 from (0:inf);     // s, gates' 20-80% edge
+    parameter real kswing = 1.0 from (0:inf);      // 1, gate swing as a share of vdd
+    parameter real rin = 1e3 from (0:inf);         // ohm, input resistance at gin
+    parameter real cin = 0.5e-12 from [0:inf);     // F, input capacitance at gin
+    parameter real cdrv_hi = 5.4e-12 from [0:inf); // F, switched C of the chain, high range
+    parameter real cdrv_lo = 3.3e-12 from [0:inf); // F, switched C of the chain, low range
+
+    real vsup, l, duty, x, x_th, x_w, vga;
+
+    analog begin
+        vsup = V(vdd, vss);
+        l = 0.5 * (1.0 + tanh((V(lo, vss) - vsup / 2.0) / `LO_WIDTH));
+        duty = (1.0 - l) * duty_hi + l * duty_lo;
+        x = V(gin, vss) / vin_pk;
+        x_th = cos(`M_PI * duty);
+        x_w = 2.0 * `M_PI * f0 * \edge\ * sqrt(1.0 - x_th * x_th) / `TANH_2080;
+        vga = kswing * vsup * 0.5 * (1.0 + tanh((x - x_th) / x_w));
+        V(ga, vss) <+ vga;
+        V(gb, vss) <+ vga * (1.0 - l);
+        I(gin, vss) <+ V(gin, vss) / rin + cin * ddt(V(gin, vss));
+        I(vdd, vss) <+ ((1.0 - l) * cdrv_hi + l * cdrv_lo) * f0 * vsup;
+    end
+endmodule
+
+// ---------------------------------------------------------------------------------------------
+// Range bank: cmim from out to the switch node x; from x to vss the switch, an on-conductance
+// (1 - l)/ron and its off C cswoff (always there).
+//   I(out, x) = cmim dV(out, x)/dt
+//   I(x, vss) = V(x) (1 - l)/ron + cswoff dV(x)/dt + G_HOLD V(x)
+// G_HOLD (1 nS) only gives x a DC solution while the switch is off (the drawn bank holds its
+// switch nodes at vdd through hold resistors); at 2.4 GHz it is 1e-7 of cswoff's admittance.
+// ---------------------------------------------------------------------------------------------
+`define G_HOLD 1e-9
+
+module radlet_bank_va(out, lo, vdd, vss);
+    inout out, lo, vdd, vss;
+    electrical out, lo, vdd, vss;
+    electrical x;
+
+    parameter real cmim = 2.1e-12 from [0:inf);    // F, bank MIM (all of it)
+    parameter real ron = 0.53 from (0:inf);        // ohm, bank switch on-resistance (high range)
+    parameter real cswoff = 3.0e-12 from [0:inf);  // F, bank switch off C at x
+
+    real l;
+
+    analog begin
+        l = 0.5 * (1.0 + tanh((V(lo, vss) - V(vdd, vss) / 2.0) / `LO_WIDTH));
+        I(out, x) <+ cmim * ddt(V(out, x));
+        I(x, vss) <+ V(x, vss) * ((1.0 - l) / ron + `G_HOLD) + cswoff * ddt(V(x, vss));
+    end
+endmodule

@@ -50,8 +50,9 @@ docs/layout_radlet_capbank.png.
 ## Use
 
 Two commands do all the set-up on a fresh machine (they install the Python packages of
-requirements.txt; ngspice, magic and signoff must be on PATH, $PDK_ROOT set; the drawn blocks are
-built from layout/*.tcl into build/ by `make layout` and `make extract`):
+requirements.txt; ngspice, magic, openvaf and signoff must be on PATH, $PDK_ROOT set; the drawn
+blocks are built from layout/*.tcl into build/ by `make layout` and `make extract`, the behavioural
+model from model/radlet_pa.va by `make model`):
 
     make run     # the design script's report, then the pa bench at the typical corner
     make test    # the unit tests, signoff run on each configuration in signoff/, the pending list
@@ -156,6 +157,7 @@ took 174 s (123 tests).
 `cells/` netlists (one block a file) · `layout/` Magic Tcl of the drawn blocks · `benches/` ngspice
 decks · `radlet/` Python: the design script (`classe.py`), the RF measurement (`measure.py`), the
 loop-gain bench (`loop.py`), the range-change measurement (`change.py`) ·
+`model/` the behavioural model (Verilog-A for OpenVAF), the model PA and its deck ·
 `signoff/` configuration, copies of the locked rows and corners, `pending` · `tests/` unit tests ·
 `tools/` the results-table generator, the crossings runner, the finger merger, the layout pictures (`make pictures`) · `docs/` design-review table and design notes ·
 `.ci/run` CI.

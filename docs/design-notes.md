@@ -568,3 +568,24 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     (6.608 V peak-to-peak over the four periods to 50 ns, 6.610 V to 80 ns). Also met on the way:
     `make extract` did not rebuild the merged netlists when only tools/merge_fingers.py changed
     (its rule named the GDS alone); the rule now names the merger too.
+
+## Behavioural model
+
+79. **OpenVAF refused the driver's parameter `edge` (model/radlet_pa.va), and its first fix came
+    out as `edg`.** `edge` is a Verilog-AMS keyword, so it must be an escaped identifier; OpenVAF
+    names an escaped identifier by its text less its first and last character, so the standard
+    `\edge ` reached ngspice as `edg`, and ngspice only warns of an unknown model parameter and
+    ignores it. Fix: the parameter is spelled `\edge\ ` (ngspice sees `edge`); the unit tests set
+    edge away from its default and measure it, and fail on ngspice's "unrecognized parameter".
+80. **The bank's switch node had no DC solution in the low range (model PA deck, tt, lo = vdd:
+    singular matrix at the node, gmin stepping failed).** With the switch off, the node between
+    the MIM and the switch sees capacitors only. Fix: 1 nS from that node to vss (the drawn bank
+    holds its switch nodes at vdd through hold resistors), 1e-7 of the off C's admittance at
+    2.4 GHz.
+81. **The model PA rests with its switch on (model PA deck, tt, hand parameters: 0.78 A from the
+    supply at the operating point, the drain at 9.49 V when the drive starts).** The limiter puts
+    the gates at about 60% of vdd with gin at 0 V (x = 0 is above the threshold cos(pi d) for an
+    on-duty d over 0.5), where the drawn drivers rest low (idle bench). The settled figures are
+    not touched (Pout moved 0.0000 dB over the settle rule's 30 ns), but the model's peak drain
+    voltage over a whole run is the start-up's, not the circuit's: read it over the settled
+    window (4.90 V). Open: the model does not stand in for the idle and start-up benches.
