@@ -39,7 +39,7 @@ every figure.
 | radlet_drv_pre | in lo outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into a and b; lo holds b low; ck taper for the pump | no |
 | radlet_drv_last | ina inb ga gb vdd vss | last inverter stage in two mirrored halves | layout/radlet_drv_last.tcl |
 | radlet_sw | d ga gb vcg vss | CS nfet_01v8 2 x 1000 um (L 0.15) interleaved under one CG nfet_g5v0d10v5 6000 um (L 0.5); 20 kohm bleeder at mid | layout/radlet_sw.tcl |
-| radlet_cgbias | vcg ck vdd vss | cross-coupled doubler clocked by ck, comparator-gated at ladder tap + V_GS of a CG replica, res_high_po floor, 144 pF stacked MIM decap | no |
+| radlet_cgbias | vcg ck vdd vss | cross-coupled doubler clocked by ck, comparator-gated at ladder tap + V_GS of a CG replica, res_high_po floor, 88 pF MIM decap to vdd | no |
 | radlet_series_cap | d x vss | C0 (20 pF) and the linear shunt MIM C_sh | no |
 | radlet_capbank | rfout lo vdd vss | bank MIMs through g5v0d10v5 switches in mirrored halves, hold resistors, gate inverter, lo pull-down | layout/radlet_capbank.tcl |
 | radlet_decap | vdd vss | 196 pF MOS and 13 pF MIM decoupling | no |
