@@ -47,8 +47,8 @@ TOP = "cells/radlet_pa.spice"
 OSDI = "build/model/radlet_pa.osdi"
 F0_HZ = 2.4e9
 
-# ngspice start-up lines of every run folder (as signoff's own start-up file has them)
-SPICEINIT = ("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+# ngspice's start-up file is signoff's (SPICE_USERINIT_DIR: the kit's compatibility mode and one
+# thread); no run folder holds a .spiceinit of its own, which would shadow it.
 
 
 class ModelError(Exception):
@@ -64,13 +64,13 @@ def set_param(text, name, value):
     return pattern.sub(f".param {name} = {value!r}", text)
 
 
-def run_ngspice(deck_text, folder, name, spiceinit=SPICEINIT):
+def run_ngspice(deck_text, folder, name):
     """Write deck_text as folder/NAME.sp, run ngspice -b on it there; return its output.
 
-    An error: a non-zero exit, or a line of its output that starts with 'error'."""
+    An error: a non-zero exit, a line of its output that starts with 'error', or ngspice's warning
+    of an unrecognized parameter (a model parameter that a device does not know is only warned
+    of, and ignored)."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
@@ -83,6 +83,8 @@ def run_ngspice(deck_text, folder, name, spiceinit=SPICEINIT):
         raise ModelError(f"{folder}: ngspice exited with {proc.returncode} (see {name}.log)")
     if re.search(r"^\s*error", output, flags=re.M | re.I):
         raise ModelError(f"{folder}: ngspice reported an error (see {name}.log)")
+    if re.search(r"unrecognized parameter", output, flags=re.I):
+        raise ModelError(f"{folder}: ngspice ignored an unrecognized parameter (see {name}.log)")
     return output
 
 
@@ -109,13 +111,20 @@ class Point:
 
 
 def point_figures(path, f0=F0_HZ):
-    """Pout, PAE, P_DC, the drain peak and S11 of one wrdata file (radlet/measure.py's definitions)."""
+    """Pout, PAE, P_DC, the drain peak and S11 of one wrdata file (radlet/measure.py's definitions).
+
+    The drain peak is the highest raw sample of v(xdut.d) over the settled window (the model's
+    start-up is not the circuit's: its limiter rests with the gates part on, so a whole-run peak
+    would be the model's start-up)."""
     run = measure.read_wrdata(path)
     run.require(measure.POWER_COLUMNS + ("v(xdut.d)",))
     drive = measure.find_drive(run, f0)
     last = measure.settle(run, drive, f0).last
+    t0 = drive.t_end - measure.WINDOW_PERIODS / f0
+    window = (run.time >= t0) & (run.time <= drive.t_end)
     return Point(pout_dbm=measure.dbm(last.pout_w), pae_pct=measure.pae_pct(last),
-                 pdc_mw=1e3 * last.pdc_w, vdrain_peak_v=float(max(run.col("v(xdut.d)"))),
+                 pdc_mw=1e3 * last.pdc_w,
+                 vdrain_peak_v=float(max(run.col("v(xdut.d)")[window])),
                  s11_db=measure.s11_db(run, drive.t_end, f0))
 
 
@@ -145,15 +154,17 @@ def model_point(header, netlist, root, folder, params, f0=F0_HZ, losel=0):
     if not os.path.isfile(osdi):
         raise ModelError(f"{OSDI} is missing (make model compiles it)")
     os.makedirs(folder, exist_ok=True)
+    params = dict(params, f0=f0)           # the driver's edge and power follow the carrier
     lines = model_fit.param_lines(params)
     with open(os.path.join(folder, "model_cells.spice"), "w") as handle:
-        handle.write(include_text("kit, cells, the model top level and its parameters",
+        handle.write(include_text("kit, cells, the compiled model, its parameters, the model top",
                                   header, netlist, root,
-                                  "\n".join(lines) + f"\n.include {root}/{MODEL_TOP}\n"))
+                                  f".control\npre_osdi {osdi}\n.endc\n" + "\n".join(lines)
+                                  + f"\n.include {root}/{MODEL_TOP}\n"))
     with open(os.path.join(root, MODEL_DECK)) as handle:
         text = handle.read()
     text = set_param(set_param(text, "f0", f0), "losel", losel)
-    run_ngspice(text, folder, "model", SPICEINIT + f"pre_osdi {osdi}\n")
+    run_ngspice(text, folder, "model")
     return point_figures(os.path.join(folder, "model.txt"), f0)
 
 
