@@ -10,12 +10,15 @@ Switch radlet_sw (fit_switch.sp):
                  through the origin and the curve at IPK), gates at vdd, vcg at its given value.
   vth, vgw       gate state s(Vg) = G(Vg) / G(vdd) = 0.5 (1 + tanh((Vg - vth) / vgw)), G the
                  conductance at V(d) = 50 mV with ga swept 0 to vdd and gb at 0; least squares.
-  cfix, cj0,     the off switch's small-signal drain C at 2.4 GHz at 13 DC points of d from 0 to
-  vj, mj         6 V, C(V) = cfix + cj0 / (1 + V/vj)^mj; least squares in relative error, with
-                 cfix and cj0 solved linearly (and not negative) for each vj, mj, vj within
-                 1e-3 to 1e3 V and mj within 0.01 to 5. (Below about vcg - 1 V the CG is on and d
-                 also sees mid and the CG's channel: C steps from about 3.4 pF to 14 pF, which
-                 this form cannot follow; the fit's largest error is in the by-products.)
+  cfix, cj0,     the off switch's small-signal drain C at 2.4 GHz at 33 DC points of d (0 to
+  vj, mj,        2.4 V every 0.1 V, 2.5 to 6 V every 0.5 V), C(V) = cfix + cj0/(1 + V/vj)^mj
+  cstep, vstep,  + cstep/2 (1 - tanh((V - vstep)/vsw)): below about vcg - V_GS the CG conducts
+  vsw            and d also sees mid and the CG's channel (at tt about 14 to 16 pF up to 1.2 V,
+                 3.4 pF at 1.8 V), a step that the tanh term carries. Least squares in
+                 relative error, cfix, cj0 and cstep solved linearly (not negative) for each vj,
+                 mj, vstep, vsw. The by-products give the fit's largest point error and its
+                 charge error from 0 to 2 V and 0 to 5 V (both C curves integrated by trapezoid
+                 on the table's points): the charge is what the Class-E waveform feels.
 Driver chain into the switch's gates (fit_drive.sp), over a window of whole carrier periods from
 T_SETTLE to the end of the run:
   duty_hi, duty_lo   fraction of time ga is above vdd/2 (high range, low range)
@@ -50,8 +53,10 @@ MIN_PERIODS = 8         # least whole carrier periods in the drive's window
 DECKS = ("fit_switch", "fit_drive", "fit_bank")
 CELLS = "fit_cells.spice"
 NGSPICE_TIMEOUT = 600   # [s] a deck that runs longer has stalled
+CV_NAMES = ("cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw")
+CHARGE_SPANS = ((0.0, 2.0), (0.0, 5.0))    # [V] the drain C's charge checks
 
-NAMES = ("ron_a", "ron_b", "vth", "vgw", "cfix", "cj0", "vj", "mj",
+NAMES = ("ron_a", "ron_b", "vth", "vgw", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
          "duty_hi", "duty_lo", "edge", "kswing", "vin_pk", "rin", "cin", "cdrv_hi", "cdrv_lo",
          "cmim", "ron", "cswoff", "f0")
 
@@ -157,52 +162,107 @@ def fit_gate_state(vg, s):
     return float(sol.x[0]), float(sol.x[1])
 
 
-def junction_c(v, cfix, cj0, vj, mj):
-    """The model's drain C: cfix + cj0 / (1 + V/vj)^mj."""
-    return cfix + cj0 / (1.0 + np.asarray(v, dtype=float) / vj) ** mj
+def drain_c(v, cfix, cj0, vj, mj, cstep, vstep, vsw):
+    """The model's drain C: cfix + cj0/(1 + V/vj)^mj + cstep/2 (1 - tanh((V - vstep)/vsw))."""
+    v = np.asarray(v, dtype=float)
+    return cfix + cj0 / (1.0 + v / vj) ** mj + cstep * 0.5 * (1.0 - np.tanh((v - vstep) / vsw))
 
 
-def _cv_linear(v, c, vj, mj):
-    """cfix, cj0 (not negative) for given vj, mj, least squares in relative error."""
-    b = (1.0 + v / vj) ** (-mj)
-    a = np.column_stack([np.ones_like(v), b]) / c[:, None]
+def _cv_basis(v, vj, mj, vstep, vsw):
+    """The three shapes that cfix, cj0, cstep multiply, shape (..., len(v), 3) for broadcast
+    arrays vj, mj, vstep, vsw."""
+    vj, mj, vstep, vsw = (np.asarray(x, dtype=float)[..., None] for x in (vj, mj, vstep, vsw))
+    junction = (1.0 + v / vj) ** (-mj)
+    step = 0.5 * (1.0 - np.tanh((v - vstep) / vsw))
+    return np.stack(np.broadcast_arrays(np.ones_like(junction), junction, step), axis=-1)
+
+
+def _cv_linear(v, c, vj, mj, vstep, vsw):
+    """cfix, cj0, cstep (not negative) for given vj, mj, vstep, vsw; least squares in relative
+    error."""
+    a = _cv_basis(v, vj, mj, vstep, vsw) / c[:, None]
     x, _ = optimize.nnls(a, np.ones_like(v))
     return x
 
 
-def fit_junction_c(v, c):
-    """cfix, cj0, vj, mj of C(V) = cfix + cj0/(1 + V/vj)^mj fitted to C at DC voltages v (>= 0),
-    least squares in relative error; cfix and cj0 solved linearly for each (vj, mj), which a grid
-    starts and least_squares refines."""
+def _cv_linear_batch(a):
+    """Least squares of a x = 1 with x >= 0 for a stack a of shape (G, n, 3): the best of the
+    seven supports' unconstrained solutions that are not negative (exact for three unknowns).
+    Returns the residual sums of squares, shape (G,)."""
+    m = np.einsum("gni,gnj->gij", a, a)
+    r = a.sum(axis=1)
+    ridge = 1e-12 * np.trace(m, axis1=1, axis2=2)[:, None, None]    # keeps a collinear pair
+                                                                    # solvable
+    best = np.full(a.shape[0], float(a.shape[1]))      # x = 0
+    for mask in range(1, 8):
+        s = [k for k in range(3) if mask >> k & 1]
+        xs = np.linalg.solve(m[:, s][:, :, s] + ridge * np.eye(len(s)), r[:, s][:, :, None])[..., 0]
+        x = np.zeros_like(r)
+        x[:, s] = xs
+        sse = a.shape[1] - 2 * np.einsum("gi,gi->g", x, r) + np.einsum("gi,gij,gj->g", x, m, x)
+        best = np.where(np.all(xs >= 0, axis=1), np.minimum(best, sse), best)
+    return best
+
+
+def charge(v, c, v0, v1):
+    """Trapezoid integral of the table c(v) from v0 to v1 (within the table; its points between
+    v0 and v1 and the ends linearly interpolated)."""
     v = np.asarray(v, dtype=float)
     c = np.asarray(c, dtype=float)
-    _finite("fit_junction_c", v, c)
-    if v.ndim != 1 or v.shape != c.shape or v.size < 5:
-        raise FitError("fit_junction_c: table too short or misshapen")
+    if v0 < v[0] - 1e-12 or v1 > v[-1] + 1e-12:
+        raise FitError(f"charge: {v0:.3g} to {v1:.3g} V is outside the table's "
+                       f"{v[0]:.3g} to {v[-1]:.3g} V")
+    inside = (v > v0) & (v < v1)
+    vv = np.concatenate([[v0], v[inside], [v1]])
+    cc = np.concatenate([[np.interp(v0, v, c)], c[inside], [np.interp(v1, v, c)]])
+    return float(np.sum(0.5 * (cc[1:] + cc[:-1]) * np.diff(vv)))
+
+
+def fit_drain_c(v, c):
+    """cfix, cj0, vj, mj, cstep, vstep, vsw of drain_c fitted to C at DC voltages v (>= 0), least
+    squares in relative error. cfix, cj0 and cstep are solved linearly (not negative) for each
+    (vj, mj, vstep, vsw); a grid over those four starts least_squares from its three best
+    points, and the best end wins. Bounds: vj 1e-3 to 1e3 V, mj 0.01 to 5, vstep within the
+    table, vsw 1e-4 to 1 times the table's span. Where cstep comes out 0, vstep and vsw are
+    whatever the start left them (they change nothing)."""
+    v = np.asarray(v, dtype=float)
+    c = np.asarray(c, dtype=float)
+    _finite("fit_drain_c", v, c)
+    if v.ndim != 1 or v.shape != c.shape or v.size < 8:
+        raise FitError("fit_drain_c: table too short or misshapen")
     if np.any(np.diff(v) <= 0) or v[0] < 0:
-        raise FitError("fit_junction_c: voltages do not increase from 0 or above")
+        raise FitError("fit_drain_c: voltages do not increase from 0 or above")
     if np.any(c <= 0):
-        raise FitError("fit_junction_c: a capacitance is not positive")
-    lvj_lo, lvj_hi = math.log(1e-3), math.log(1e3)
-    mj_lo, mj_hi = 0.01, 5.0
+        raise FitError("fit_drain_c: a capacitance is not positive")
+    scale = float(np.max(c))
+    cn = c / scale
+    span = float(v[-1] - v[0])
+    lo = [math.log(1e-3), 0.01, float(v[0]), math.log(1e-4 * span)]
+    hi = [math.log(1e3), 5.0, float(v[-1]), math.log(span)]
 
     def res(p):
-        vj, mj = math.exp(p[0]), p[1]
-        cfix, cj0 = _cv_linear(v, c, vj, mj)
-        return junction_c(v, cfix, cj0, vj, mj) / c - 1.0
+        vj, mj, vstep, vsw = math.exp(p[0]), p[1], p[2], math.exp(p[3])
+        x = _cv_linear(v, cn, vj, mj, vstep, vsw)
+        return _cv_basis(v, vj, mj, vstep, vsw) @ x / cn - 1.0
 
+    # grid: ln vj for vj 0.01 to 100 V, mj 0.05 to 3, vstep across the table, ln vsw for vsw
+    # span/300 to span/3
+    axes = (np.linspace(math.log(0.01), math.log(100.0), 13), np.linspace(0.05, 3.0, 12),
+            np.linspace(v[0], v[-1], 25), np.linspace(math.log(span / 300), math.log(span / 3), 6))
+    grid = [x.ravel() for x in np.meshgrid(*axes, indexing="ij")]
+    sse = _cv_linear_batch(_cv_basis(v, np.exp(grid[0]), grid[1], grid[2], np.exp(grid[3]))
+                           / cn[:, None])
     best = None
-    for lvj in np.linspace(math.log(0.01), math.log(100.0), 25):
-        for mj in np.linspace(0.05, 3.0, 30):
-            r = float(np.sum(res([lvj, mj]) ** 2))
-            if best is None or r < best[0]:
-                best = (r, lvj, mj)
-    sol = optimize.least_squares(res, [best[1], best[2]], bounds=([lvj_lo, mj_lo], [lvj_hi, mj_hi]),
-                                 x_scale=[1.0, 0.1], xtol=1e-15, ftol=1e-15, gtol=1e-15,
-                                 max_nfev=5000)
-    vj, mj = math.exp(sol.x[0]), float(sol.x[1])
-    cfix, cj0 = _cv_linear(v, c, vj, mj)
-    return float(cfix), float(cj0), float(vj), mj
+    for k in np.argsort(sse)[:3]:
+        sol = optimize.least_squares(res, [x[k] for x in grid], bounds=(lo, hi),
+                                     x_scale=[1.0, 0.1, 0.1, 1.0], xtol=1e-12, ftol=1e-12,
+                                     gtol=1e-12, max_nfev=5000)
+        if best is None or sol.cost < best.cost:
+            best = sol
+    vj, mj, vstep, vsw = (math.exp(best.x[0]), float(best.x[1]), float(best.x[2]),
+                          math.exp(best.x[3]))
+    cfix, cj0, cstep = _cv_linear(v, cn, vj, mj, vstep, vsw) * scale
+    return float(cfix), float(cj0), vj, mj, float(cstep), vstep, vsw
 
 
 def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
@@ -230,10 +290,16 @@ def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
     if abs(cd_table[0, 0] - f0) > 1e-6 * f0:
         raise FitError(f"fit_switch: the .ac ran at {cd_table[0, 0]:.4g} Hz, not at f0")
     c = -cur.imag / (2 * math.pi * f0)
-    out["cfix"], out["cj0"], out["vj"], out["mj"] = fit_junction_c(vdc, c)
-    fit = junction_c(vdc, out["cfix"], out["cj0"], out["vj"], out["mj"])
-    return out, {"ron_ab": chord_ron(i, ron_table[:, 3]), "cd_v": vdc, "cd_c": c,
-                 "cd_fit_err_max": float(np.max(np.abs(fit / c - 1)))}
+    cv = fit_drain_c(vdc, c)
+    for k, x in zip(CV_NAMES, cv):
+        out[k] = x
+    fit = drain_c(vdc, *cv)
+    more = {"ron_ab": chord_ron(i, ron_table[:, 3]), "cd_v": vdc, "cd_c": c,
+            "cd_fit_err_max": float(np.max(np.abs(fit / c - 1)))}
+    for v0, v1 in CHARGE_SPANS:
+        q = charge(vdc, c, v0, v1)
+        more[f"cd_charge_err_{v0:g}_{v1:g}"] = charge(vdc, fit, v0, v1) / q - 1
+    return out, more
 
 
 # ---------------------------------------------------------------------------------------------
@@ -524,9 +590,10 @@ def block_params(header, netlist, work, vdd, vcg, root, details=None):
     """Simulate the three fit decks on the corner's header and netlist in the folder work, one at
     a time, and return the model's parameters (OrderedDict, SI units, NAMES' order). root is the
     project's root (model/ and cells/). If details is a dict, the fits' by-products go into it
-    (ron_ab, the C table and the fit's largest relative error, the drive's power). Writes nothing
-    outside work. ngspice's start-up file is the caller's (signoff's, with the kit's compatibility
-    mode): a .spiceinit in work would shadow it, so the decks set num_threads=1 themselves."""
+    (ron_ab; the C table, the fit's largest relative error and its charge errors cd_charge_err_0_2
+    and cd_charge_err_0_5; the drive's power). Writes nothing outside work. ngspice's start-up
+    file is the caller's (signoff's, with the kit's compatibility mode): a .spiceinit in work
+    would shadow it, so the decks set num_threads=1 themselves."""
     for p in (header, netlist):
         if not os.path.isfile(p):
             raise FitError(f"missing file {p}")
@@ -542,7 +609,7 @@ def block_params(header, netlist, work, vdd, vcg, root, details=None):
         return read_table(os.path.join(work, name), ncols, rows)
 
     sw, sw_more = switch_params(tab("fit_sw_ron.txt", 6, 21), tab("fit_sw_gate.txt", 3, 21),
-                                tab("fit_sw_cdv.txt", 14, 1), tab("fit_sw_cd.txt", 27, 1), vdd, vcg)
+                                tab("fit_sw_cdv.txt", 34, 1), tab("fit_sw_cd.txt", 67, 1), vdd, vcg)
     drv, drv_more = drive_params(tab("fit_drv_hi.txt", 8, 1000), tab("fit_drv_lo.txt", 8, 1000), vdd)
     bank = bank_params(tab("fit_bank_hi.txt", 3, 1), tab("fit_bank_lo.txt", 3, 1))
     out = OrderedDict()

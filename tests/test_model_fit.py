@@ -18,32 +18,93 @@ VDD = 1.8
 
 # --- switch ------------------------------------------------------------------------------------
 
+# the DC points of d in model/fit_switch.sp
+VD_DECK = np.concatenate([np.arange(25) * 0.1, 2.5 + 0.5 * np.arange(8)])
+
+
+@pytest.mark.parametrize("cv", [
+    (2.0e-12, 3.0e-12, 0.2, 0.33, 11e-12, 1.3, 0.2),    # near the switch at tt
+    (1.2e-12, 2.0e-12, 0.8, 0.4, 8e-12, 1.6, 0.1),      # a sharp step
+    (0.8e-12, 3.0e-12, 0.6, 0.5, 5e-12, 1.0, 0.3),      # a soft step
+])
+def test_drain_c_recovered(cv):
+    c = mf.drain_c(VD_DECK, *cv)
+    got = mf.fit_drain_c(VD_DECK, c)
+    for g, want in zip(got, cv):
+        assert abs(g / want - 1) < 0.01
+    vv = np.linspace(0, 6, 601)
+    assert np.max(np.abs(mf.drain_c(vv, *got) / mf.drain_c(vv, *cv) - 1)) < 0.002
+
+
 @pytest.mark.parametrize("cfix,cj0,vj,mj", [
     (1.2e-12, 2.0e-12, 0.8, 0.3),     # mj near 0.3
     (0.8e-12, 3.0e-12, 0.6, 0.5),     # mj near 0.5
     (2.0e-12, 1.5e-12, 1.5, 0.4),
 ])
-def test_junction_c_recovered(cfix, cj0, vj, mj):
+def test_drain_c_without_step(cfix, cj0, vj, mj):
     v = np.linspace(0, 6, 13)
-    c = mf.junction_c(v, cfix, cj0, vj, mj)
-    got = mf.fit_junction_c(v, c)
-    for g, want in zip(got, (cfix, cj0, vj, mj)):
+    c = mf.drain_c(v, cfix, cj0, vj, mj, 0.0, 1.0, 0.1)
+    got = mf.fit_drain_c(v, c)
+    for g, want in zip(got[:4], (cfix, cj0, vj, mj)):
         assert abs(g / want - 1) < 0.01
+    assert got[4] < 1e-3 * (cfix + cj0)
     vv = np.linspace(0, 6, 601)
-    assert np.max(np.abs(mf.junction_c(vv, *got) / mf.junction_c(vv, cfix, cj0, vj, mj) - 1)) < 0.002
+    assert np.max(np.abs(mf.drain_c(vv, *got) / mf.drain_c(vv, cfix, cj0, vj, mj, 0, 1, 1) - 1)) \
+        < 0.002
 
 
-def test_junction_c_rejects_bad_input():
+def test_drain_c_rejects_bad_input():
     v = np.linspace(0, 6, 13)
-    c = mf.junction_c(v, 1e-12, 2e-12, 0.7, 0.4)
+    c = mf.drain_c(v, 1e-12, 2e-12, 0.7, 0.4, 5e-12, 1.3, 0.2)
     with pytest.raises(mf.FitError):
-        mf.fit_junction_c(v[::-1], c)
+        mf.fit_drain_c(v[::-1], c)
     c2 = c.copy()
     c2[3] = np.nan
     with pytest.raises(mf.FitError):
-        mf.fit_junction_c(v, c2)
+        mf.fit_drain_c(v, c2)
     with pytest.raises(mf.FitError):
-        mf.fit_junction_c(v[:3], c[:3])
+        mf.fit_drain_c(v[:3], c[:3])
+    c2 = c.copy()
+    c2[5] = 0.0
+    with pytest.raises(mf.FitError):
+        mf.fit_drain_c(v, c2)
+
+
+def test_charge():
+    v = np.array([0.0, 0.4, 1.0, 2.5, 6.0])
+    c = 1e-12 * (3 + 2 * v)                       # linear: the trapezoid is exact
+    assert mf.charge(v, c, 0, 2) == pytest.approx(1e-12 * (3 * 2 + 2 ** 2), rel=1e-12)
+    assert mf.charge(v, c, 0.5, 5) == pytest.approx(1e-12 * (3 * 4.5 + 25 - 0.25), rel=1e-12)
+    with pytest.raises(mf.FitError):              # beyond the table
+        mf.charge(v, c, 0, 6.5)
+
+
+def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
+    """fit_switch.sp's four tables for a switch of 1 ohm per half, s(Vg) with vth 0.9 V, vgw
+    0.25 V, drain C drain_c(v, *cv)."""
+    i = np.linspace(0, 0.4, 41)
+    ron = np.column_stack([i, i, i, 0.5 * i, np.full_like(i, vdd), np.full_like(i, vcg)])
+    gn = np.linspace(0, 1, 41)
+    g = mf.gate_state(gn * vdd, 0.9, 0.25)
+    gate = np.column_stack([gn, gn * vdd, -g * mf.VD_GATE])
+    cdv = np.concatenate([[0.0], v])[None, :]
+    y = 1j * 2 * math.pi * F0 * mf.drain_c(v, *cv)      # current into d at 1 V AC
+    cd = np.empty((1, 1 + 2 * v.size))
+    cd[0, 0], cd[0, 1::2], cd[0, 2::2] = F0, -y.real, -y.imag
+    return ron, gate, cdv, cd
+
+
+def test_switch_params_known():
+    cv = (2.0e-12, 3.0e-12, 0.2, 0.33, 11e-12, 1.3, 0.2)
+    p, more = mf.switch_params(*switch_tables(cv), VDD, 2.4)
+    assert list(p) == list(mf.NAMES[:11])
+    assert abs(p["ron_a"] - 1) < 1e-9 and abs(p["vth"] / 0.9 - 1) < 0.01
+    for k, want in zip(mf.CV_NAMES, cv):
+        assert abs(p[k] / want - 1) < 0.01
+    assert more["cd_fit_err_max"] < 1e-6
+    assert abs(more["cd_charge_err_0_2"]) < 1e-6 and abs(more["cd_charge_err_0_5"]) < 1e-6
+    with pytest.raises(mf.FitError):      # a C table that stops short of 5 V
+        mf.switch_params(*switch_tables(cv, v=VD_DECK[:27]), VDD, 2.4)
 
 
 def test_chord_ron():
@@ -269,11 +330,14 @@ def test_integration_block_params():
     if not (header and netlist):
         pytest.skip("RADLET_FIT_HEADER and RADLET_FIT_NETLIST not set (optional integration test)")
     import tempfile
+    more = {}
     with tempfile.TemporaryDirectory() as work:
-        p = mf.block_params(header, netlist, work, VDD, 2.4, ROOT)
+        p = mf.block_params(header, netlist, work, VDD, 2.4, ROOT, more)
     assert list(p) == list(mf.NAMES)
     assert 0.5 < p["ron_a"] < 5 and 0.5 < p["ron_b"] < 5
-    c18 = mf.junction_c(1.8, p["cfix"], p["cj0"], p["vj"], p["mj"])
+    c18 = mf.drain_c(1.8, *(p[k] for k in mf.CV_NAMES))
     assert 1e-12 < c18 < 10e-12
+    assert p["cstep"] > 2 * c18 and 0.5 < p["vstep"] < 2.4     # the CG's step below vcg
+    assert abs(more["cd_charge_err_0_2"]) < 0.02 and abs(more["cd_charge_err_0_5"]) < 0.02
     assert 0.4 < p["duty_hi"] < 0.6 and 10e-12 < p["edge"] < 100e-12
     assert 0.1e-12 < p["cmim"] < 10e-12

@@ -568,3 +568,13 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     (6.608 V peak-to-peak over the four periods to 50 ns, 6.610 V to 80 ns). Also met on the way:
     `make extract` did not rebuild the merged netlists when only tools/merge_fingers.py changed
     (its rule named the GDS alone); the rule now names the merger too.
+
+## Behavioural model
+
+79. **The model's drain C, cfix + cj0/(1 + V/vj)^mj, missed the cascode's step (fit at tt: worst
+    point 49% off, charge from 0 to 2 V 17.2 pC against 22.4 pC).** Cause: with the gates off and
+    d below about vcg - V_GS the CG conducts and d also sees mid and the CG's channel, so C falls
+    from 14 to 16 pF (0 to 1.2 V) to 3.4 pF by 1.8 V, and 13 points 0.5 V apart hardly resolved
+    it. Fix: a step term cstep/2 (1 - tanh((V - vstep)/vsw)) and 33 points (every 0.1 V to
+    2.4 V). At tt: cstep 11.19 pF, vstep 1.313 V, vsw 0.213 V; worst point 10.9% (at 1.5 V, a
+    shoulder of the real curve a tanh cannot follow), charge from 0 to 2 V -0.22%, 0 to 5 V -0.06%.
