@@ -593,3 +593,10 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     not touched (Pout moved 0.0000 dB over the settle rule's 30 ns), but the model's peak drain
     voltage over a whole run is the start-up's, not the circuit's: read it over the settled
     window (4.90 V). Open: the model does not stand in for the idle and start-up benches.
+83. **The model's drain C, cfix + cj0/(1 + V/vj)^mj, missed the cascode's step (fit at tt: worst
+    point 49% off, charge from 0 to 2 V 17.2 pC against 22.4 pC).** Cause: with the gates off and
+    d below about vcg - V_GS the CG conducts and d also sees mid and the CG's channel, so C falls
+    from 14 to 16 pF (0 to 1.2 V) to 3.4 pF by 1.8 V, and 13 points 0.5 V apart hardly resolved
+    it. Fix: a step term cstep/2 (1 - tanh((V - vstep)/vsw)) and 33 points (every 0.1 V to
+    2.4 V). At tt: cstep 11.19 pF, vstep 1.313 V, vsw 0.213 V; worst point 10.9% (at 1.5 V, a
+    shoulder of the real curve a tanh cannot follow), charge from 0 to 2 V -0.22%, 0 to 5 V -0.06%.
