@@ -28,9 +28,13 @@
 // ---------------------------------------------------------------------------------------------
 // Cascode switch: I(d) = V(d) (sa/ron_a + sb/ron_b) + dQ(V(d))/dt
 //   gate state  sa = 0.5 (1 + tanh((V(ga) - vth) / vgw)), sb alike from gb
-//   drain C     C(V) = cfix + cj0 / (1 + V/vj)^mj  for V >= 0;  C(V) = C(0) below 0
-//   charge      Q(V) = cfix V + cj0 vj ((1 + V/vj)^(1-mj) - 1) / (1 - mj)  for V >= 0
-//               Q(V) = (cfix + cj0) V                                     for V < 0
+//   drain C     C(V) = cfix + cj0 / (1 + V/vj)^mj + cstep/2 (1 - tanh((V - vstep)/vsw))
+//               for V >= 0;  C(V) = C(0) below 0. The step is mid's C seen through the
+//               common-gate device while it conducts (d below about vcg - V_GS).
+//   charge      Q(V) = cfix V + cj0 vj ((1 + V/vj)^(1-mj) - 1) / (1 - mj)
+//                      + cstep/2 (V - vsw (lncosh((V - vstep)/vsw) - lncosh(-vstep/vsw)))
+//               for V >= 0, with lncosh(u) = |u| + ln(1 + exp(-2|u|)) - ln 2 (no overflow);
+//               Q(V) = C(0) V for V < 0
 // ---------------------------------------------------------------------------------------------
 module radlet_sw_va(d, ga, gb, vss);
     inout d, ga, gb, vss;
@@ -44,17 +48,27 @@ module radlet_sw_va(d, ga, gb, vss);
     parameter real cj0 = 2.5e-12 from [0:inf);   // F, junction part of the drain C at 0 V
     parameter real vj = 0.8 from (0:inf);        // V, junction built-in potential
     parameter real mj = 0.5 from [0:1);          // 1, junction grading coefficient
+    parameter real cstep = 0.0 from [0:inf);     // F, mid's C seen at d while the CG conducts
+    parameter real vstep = 1.3;                  // V, drain voltage at the middle of that step
+    parameter real vsw = 0.2 from (0:inf);       // V, width of the step (tanh argument 1)
 
-    real vds, sa, sb, q;
+    real vds, sa, sb, q, u, u0, lc, lc0, c0;
 
     analog begin
         vds = V(d, vss);
         sa = 0.5 * (1.0 + tanh((V(ga, vss) - vth) / vgw));
         sb = 0.5 * (1.0 + tanh((V(gb, vss) - vth) / vgw));
-        if (vds >= 0.0)
-            q = cfix * vds + cj0 * vj * (pow(1.0 + vds / vj, 1.0 - mj) - 1.0) / (1.0 - mj);
-        else
-            q = (cfix + cj0) * vds;
+        u0 = -vstep / vsw;
+        lc0 = abs(u0) + ln(1.0 + exp(-2.0 * abs(u0))) - ln(2.0);
+        if (vds >= 0.0) begin
+            u = (vds - vstep) / vsw;
+            lc = abs(u) + ln(1.0 + exp(-2.0 * abs(u))) - ln(2.0);
+            q = cfix * vds + cj0 * vj * (pow(1.0 + vds / vj, 1.0 - mj) - 1.0) / (1.0 - mj)
+                + 0.5 * cstep * (vds - vsw * (lc - lc0));
+        end else begin
+            c0 = cfix + cj0 + 0.5 * cstep * (1.0 - tanh(u0));
+            q = c0 * vds;
+        end
         I(d, vss) <+ vds * (sa / ron_a + sb / ron_b) + ddt(q);
     end
 endmodule

@@ -53,6 +53,8 @@ MIN_PERIODS = 8         # least whole carrier periods in the drive's window
 DECKS = ("fit_switch", "fit_drive", "fit_bank")
 CELLS = "fit_cells.spice"
 NGSPICE_TIMEOUT = 600   # [s] a deck that runs longer has stalled
+# the model (model/radlet_pa.va) takes a grading coefficient below 1
+MJ_MAX = 0.95
 CV_NAMES = ("cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw")
 CHARGE_SPANS = ((0.0, 2.0), (0.0, 5.0))    # [V] the drain C's charge checks
 
@@ -222,7 +224,8 @@ def fit_drain_c(v, c):
     """cfix, cj0, vj, mj, cstep, vstep, vsw of drain_c fitted to C at DC voltages v (>= 0), least
     squares in relative error. cfix, cj0 and cstep are solved linearly (not negative) for each
     (vj, mj, vstep, vsw); a grid over those four starts least_squares from its three best
-    points, and the best end wins. Bounds: vj 1e-3 to 1e3 V, mj 0.01 to 5, vstep within the
+    points, and the best end wins. Bounds: vj 1e-3 to 1e3 V, mj 0.01 to 0.95 (a grading
+    coefficient under 1, where the model's charge has its closed form), vstep within the
     table, vsw 1e-4 to 1 times the table's span. Where cstep comes out 0, vstep and vsw are
     whatever the start left them (they change nothing)."""
     v = np.asarray(v, dtype=float)
@@ -238,16 +241,16 @@ def fit_drain_c(v, c):
     cn = c / scale
     span = float(v[-1] - v[0])
     lo = [math.log(1e-3), 0.01, float(v[0]), math.log(1e-4 * span)]
-    hi = [math.log(1e3), 5.0, float(v[-1]), math.log(span)]
+    hi = [math.log(1e3), MJ_MAX, float(v[-1]), math.log(span)]
 
     def res(p):
         vj, mj, vstep, vsw = math.exp(p[0]), p[1], p[2], math.exp(p[3])
         x = _cv_linear(v, cn, vj, mj, vstep, vsw)
         return _cv_basis(v, vj, mj, vstep, vsw) @ x / cn - 1.0
 
-    # grid: ln vj for vj 0.01 to 100 V, mj 0.05 to 3, vstep across the table, ln vsw for vsw
+    # grid: ln vj for vj 0.01 to 100 V, mj 0.05 to 0.95, vstep across the table, ln vsw for vsw
     # span/300 to span/3
-    axes = (np.linspace(math.log(0.01), math.log(100.0), 13), np.linspace(0.05, 3.0, 12),
+    axes = (np.linspace(math.log(0.01), math.log(100.0), 13), np.linspace(0.05, MJ_MAX, 12),
             np.linspace(v[0], v[-1], 25), np.linspace(math.log(span / 300), math.log(span / 3), 6))
     grid = [x.ravel() for x in np.meshgrid(*axes, indexing="ij")]
     sse = _cv_linear_batch(_cv_basis(v, np.exp(grid[0]), grid[1], grid[2], np.exp(grid[3]))

@@ -2,8 +2,9 @@
 then each device in a small ngspice deck with a known answer.
 
   radlet_sw_va    gates at 1.8 V and 1 A DC into d: V(d) = I ron_a ron_b / (ron_a + ron_b);
-                  gates at 0 V, C at d from a .ac at three biases (4 V, 1.8 V, and -0.5 V where
-                  C is held at C(0)) against cfix + cj0 / (1 + V/vj)^mj
+                  gates at 0 V, C at d from a .ac at five biases (4, 1.8, 1.3 and 1.1 V, and
+                  -0.5 V where C is held at C(0)) against cfix + cj0 / (1 + V/vj)^mj
+                  + cstep/2 (1 - tanh((V - vstep)/vsw))
   radlet_drv_va   a sine of amplitude vin_pk at gin: the gates' on-duty (time above V(vdd)/2)
                   in both ranges and their 20-80% rising edge in the high range; gb held low in the low range;
                   the supply current and the input admittance
@@ -13,6 +14,7 @@ The model PA (model/radlet_pa_model.spice) must set every device parameter, by n
 .param m_<name>. A missing compiler, a failed compile, an ngspice error, a parameter the device
 does not know, or a missing OSDI library fails.
 """
+import math
 import os
 import re
 import shutil
@@ -81,7 +83,8 @@ def run_deck(folder, osdi_path, body):
 
 # --- switch -----------------------------------------------------------------------------------
 
-SW = dict(ron_a=2.0, ron_b=3.0, vth=0.6, vgw=0.1, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45)
+SW = dict(ron_a=2.0, ron_b=3.0, vth=0.6, vgw=0.1, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45,
+          cstep=11e-12, vstep=1.3, vsw=0.2)
 
 
 def sw_model():
@@ -90,7 +93,8 @@ def sw_model():
 
 def c_formula(v):
     v = max(v, 0.0)
-    return SW["cfix"] + SW["cj0"] / (1 + v / SW["vj"]) ** SW["mj"]
+    return (SW["cfix"] + SW["cj0"] / (1 + v / SW["vj"]) ** SW["mj"]
+            + SW["cstep"] * 0.5 * (1 - math.tanh((v - SW["vstep"]) / SW["vsw"])))
 
 
 def test_switch_on_resistance(osdi, tmp_path):
@@ -123,7 +127,8 @@ echo "RESULT vd $&v(d)"
 
 
 def test_switch_drain_capacitance(osdi, tmp_path):
-    biases = (("c4v", 4.0), ("c1v8", 1.8), ("cneg", -0.5))
+    # 1.3 V is the middle of the step, 1.1 V on its slope, 4 V and 1.8 V past it, -0.5 V below 0
+    biases = (("c4v", 4.0), ("c1v8", 1.8), ("c1v3", 1.3), ("c1v1", 1.1), ("cneg", -0.5))
     lines = [sw_model(), "vg g 0 0"]
     for i, (_, v) in enumerate(biases):
         lines += [f"vd{i} d{i} 0 dc {v} ac 1", f"nsw{i} d{i} g g 0 sw"]

@@ -131,7 +131,8 @@ def run(cwd, config, bench, corner, at):
     if proc.returncode == 2 or not figures:
         # the first line that says why (signoff prints the cause before its closing line)
         lines = (proc.stdout + "\n" + proc.stderr).splitlines()
-        why = [l for l in lines if "error" in l or "exited" in l or "no file" in l]
+        why = [l for l in lines if "error" in l or "exited" in l or "no file" in l
+               or "not finished" in l]
         tail = why[:1] or [l for l in lines if l.strip()][-1:] or ["no output"]
         return "could not run", f"status {proc.returncode}: {tail[0][:200]}", rows
     return ("ran", figures, rows)
