@@ -26,7 +26,8 @@
 `define TANH_2080 1.3863
 
 // ---------------------------------------------------------------------------------------------
-// Cascode switch: I(d) = V(d) (sa/ron_a + sb/ron_b) + dQ(V(d))/dt
+// Cascode switch: I(d) = V(d) G / (1 + ron_cg G) + dQ(V(d))/dt,  G = sa/ron_a + sb/ron_b
+//   (the CS halves in parallel behind the common-gate device's ron_cg, which both share)
 //   gate state  sa = 0.5 (1 + tanh((V(ga) - vth) / vgw)), sb alike from gb
 //   drain C     C(V) = cfix + cj0 / (1 + V/vj)^mj + cstep/2 (1 - tanh((V - vstep)/vsw))
 //               for V >= 0;  C(V) = C(0) below 0. The step is mid's C seen through the
@@ -40,8 +41,9 @@ module radlet_sw_va(d, ga, gb, vss);
     inout d, ga, gb, vss;
     electrical d, ga, gb, vss;
 
-    parameter real ron_a = 2.2 from (0:inf);     // ohm, on-resistance of the stack with half a on
-    parameter real ron_b = 2.2 from (0:inf);     // ohm, on-resistance of the stack with half b on
+    parameter real ron_a = 1.6 from (0:inf);     // ohm, on-resistance of CS half a
+    parameter real ron_b = 1.6 from (0:inf);     // ohm, on-resistance of CS half b
+    parameter real ron_cg = 0.3 from [0:inf);    // ohm, on-resistance of the common-gate device
     parameter real vth = 0.6;                    // V, gate voltage at half conduction
     parameter real vgw = 0.1 from (0:inf);       // V, width of the gate's turn-on (tanh argument 1)
     parameter real cfix = 2.1e-12 from [0:inf);  // F, bias-independent part of the drain C
@@ -52,7 +54,7 @@ module radlet_sw_va(d, ga, gb, vss);
     parameter real vstep = 1.3;                  // V, drain voltage at the middle of that step
     parameter real vsw = 0.2 from (0:inf);       // V, width of the step (tanh argument 1)
 
-    real vds, sa, sb, q, u, u0, lc, lc0, c0;
+    real vds, sa, sb, g, q, u, u0, lc, lc0, c0;
 
     analog begin
         vds = V(d, vss);
@@ -69,7 +71,8 @@ module radlet_sw_va(d, ga, gb, vss);
             c0 = cfix + cj0 + 0.5 * cstep * (1.0 - tanh(u0));
             q = c0 * vds;
         end
-        I(d, vss) <+ vds * (sa / ron_a + sb / ron_b) + ddt(q);
+        g = sa / ron_a + sb / ron_b;
+        I(d, vss) <+ vds * g / (1.0 + ron_cg * g) + ddt(q);
     end
 endmodule
 

@@ -170,9 +170,11 @@ def model_point(header, netlist, root, folder, params, f0=F0_HZ, losel=0):
 
 # Fitted parameters as printed: (parameter, printed name, scale to the printed unit)
 DISPLAY = [
-    ("ron_a", "ron_a_ohm", 1.0), ("ron_b", "ron_b_ohm", 1.0), ("vth", "vth_v", 1.0),
+    ("ron_a", "ron_a_ohm", 1.0), ("ron_b", "ron_b_ohm", 1.0), ("ron_cg", "ron_cg_ohm", 1.0),
+    ("vth", "vth_v", 1.0),
     ("vgw", "vgw_v", 1.0), ("cfix", "cfix_pf", 1e12), ("cj0", "cj0_pf", 1e12),
-    ("vj", "vj_v", 1.0), ("mj", "mj", 1.0), ("vin_pk", "vin_pk_v", 1.0),
+    ("vj", "vj_v", 1.0), ("mj", "mj", 1.0), ("cstep", "cstep_pf", 1e12),
+    ("vstep", "vstep_v", 1.0), ("vsw", "vsw_v", 1.0), ("vin_pk", "vin_pk_v", 1.0),
     ("duty_hi", "duty_hi_pct", 100.0), ("duty_lo", "duty_lo_pct", 100.0),
     ("edge", "edge_ps", 1e12), ("kswing", "kswing", 1.0), ("rin", "rin_ohm", 1.0),
     ("cin", "cin_ff", 1e15), ("cdrv_hi", "cdrv_hi_pf", 1e12), ("cdrv_lo", "cdrv_lo_pf", 1e12),

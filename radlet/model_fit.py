@@ -5,9 +5,14 @@ the blocks on the corner's kit header and cells; this module fits the model's pa
 tables they write. All values in SI units.
 
 Switch radlet_sw (fit_switch.sp):
-  ron_a, ron_b   each half's stack (CS half plus the CG) on-resistance: the chord of V(d) against
-                 I from 0 to the Class-E peak current IPK = 0.4 A, ron = V(d)(IPK) / IPK (the line
-                 through the origin and the curve at IPK), gates at vdd, vcg at its given value.
+  ron_a, ron_b,  the CS halves' on-resistances and the common-gate device's, which both halves'
+  ron_cg         currents share: the model's on-conductance is G/(1 + ron_cg G) with
+                 G = sa/ron_a + sb/ron_b. From chords (V(d)(I)/I, the line through the origin and
+                 the curve at I) with the gates at vdd and vcg at its given value: R_a, R_b with
+                 one half on at IPK/2 (the current each half carries in the high range), R_ab
+                 with both on at the Class-E peak IPK = 0.4 A; solved so that ron_cg + ron_a = R_a,
+                 ron_cg + ron_b = R_b and ron_cg + ron_a ron_b/(ron_a + ron_b) = R_ab (a half
+                 alone at the full peak saturates: at ss_cold one half carries at most 0.36 A).
   vth, vgw       gate state s(Vg) = G(Vg) / G(vdd) = 0.5 (1 + tanh((Vg - vth) / vgw)), G the
                  conductance at V(d) = 50 mV with ga swept 0 to vdd and gb at 0; least squares.
   cfix, cj0,     the off switch's small-signal drain C at 2.4 GHz at 33 DC points of d (0 to
@@ -58,7 +63,7 @@ MJ_MAX = 0.95
 CV_NAMES = ("cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw")
 CHARGE_SPANS = ((0.0, 2.0), (0.0, 5.0))    # [V] the drain C's charge checks
 
-NAMES = ("ron_a", "ron_b", "vth", "vgw", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
+NAMES = ("ron_a", "ron_b", "ron_cg", "vth", "vgw", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
          "duty_hi", "duty_lo", "edge", "kswing", "vin_pk", "rin", "cin", "cdrv_hi", "cdrv_lo",
          "cmim", "ron", "cswoff", "f0")
 
@@ -108,6 +113,35 @@ def _finite(name, *arrays):
 
 # ---------------------------------------------------------------------------------------------
 # switch
+
+def split_ron(r_a, r_b, r_ab):
+    """ron_a, ron_b, ron_cg with ron_cg + ron_a = r_a, ron_cg + ron_b = r_b and
+    ron_cg + ron_a ron_b/(ron_a + ron_b) = r_ab: the halves in parallel behind a shared series
+    resistance. The left side rises with ron_cg, so bisection finds the one root; an error
+    when no root has ron_cg >= 0 and both halves positive."""
+    for name, r in (("r_a", r_a), ("r_b", r_b), ("r_ab", r_ab)):
+        if not (math.isfinite(r) and r > 0):
+            raise FitError(f"split_ron: {name} = {r} is not a positive resistance")
+
+    def excess(rcg):
+        ra, rb = r_a - rcg, r_b - rcg
+        return rcg + ra * rb / (ra + rb) - r_ab
+
+    hi = min(r_a, r_b)
+    if not (excess(0.0) <= 0 and excess(hi * (1 - 1e-12)) >= 0):
+        raise FitError(f"split_ron: no shared resistance fits R_a {r_a:.4g}, R_b {r_b:.4g}, "
+                       f"R_ab {r_ab:.4g} ohm (both halves together must lie between the halves' "
+                       "parallel value and the lower of the two)")
+    lo = 0.0
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if excess(mid) < 0:
+            lo = mid
+        else:
+            hi = mid
+    rcg = 0.5 * (lo + hi)
+    return r_a - rcg, r_b - rcg, rcg
+
 
 def chord_ron(i, v, ipk=IPK):
     """The chord resistance V(ipk)/ipk of an I-V curve that starts at or below I = 0 (line through
@@ -277,8 +311,10 @@ def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
         raise FitError(f"fit_switch: the deck's vcg is {ron_table[0, 5]:.4g} V, expected {vcg:.4g} V")
     i = ron_table[:, 0]
     out = OrderedDict()
-    out["ron_a"] = chord_ron(i, ron_table[:, 1])
-    out["ron_b"] = chord_ron(i, ron_table[:, 2])
+    r_a = chord_ron(i, ron_table[:, 1], IPK / 2)
+    r_b = chord_ron(i, ron_table[:, 2], IPK / 2)
+    r_ab = chord_ron(i, ron_table[:, 3])
+    out["ron_a"], out["ron_b"], out["ron_cg"] = split_ron(r_a, r_b, r_ab)
     vg = gate_table[:, 1]
     if abs(vg[-1] - vdd) > 1e-3:
         raise FitError(f"fit_switch: the gate sweep ends at {vg[-1]:.4g} V, not at vdd")

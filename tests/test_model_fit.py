@@ -80,10 +80,12 @@ def test_charge():
 
 
 def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
-    """fit_switch.sp's four tables for a switch of 1 ohm per half, s(Vg) with vth 0.9 V, vgw
-    0.25 V, drain C drain_c(v, *cv)."""
+    """fit_switch.sp's four tables for a switch of 0.8 ohm per CS half behind a shared 0.3 ohm CG
+    (1.1 ohm with one half on, 0.7 ohm with both), s(Vg) with vth 0.9 V, vgw 0.25 V, drain C
+    drain_c(v, *cv)."""
     i = np.linspace(0, 0.4, 41)
-    ron = np.column_stack([i, i, i, 0.5 * i, np.full_like(i, vdd), np.full_like(i, vcg)])
+    ron = np.column_stack([i, 1.1 * i, 1.1 * i, 0.7 * i, np.full_like(i, vdd),
+                           np.full_like(i, vcg)])
     gn = np.linspace(0, 1, 41)
     g = mf.gate_state(gn * vdd, 0.9, 0.25)
     gate = np.column_stack([gn, gn * vdd, -g * mf.VD_GATE])
@@ -97,14 +99,33 @@ def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
 def test_switch_params_known():
     cv = (2.0e-12, 3.0e-12, 0.2, 0.33, 11e-12, 1.3, 0.2)
     p, more = mf.switch_params(*switch_tables(cv), VDD, 2.4)
-    assert list(p) == list(mf.NAMES[:11])
-    assert abs(p["ron_a"] - 1) < 1e-9 and abs(p["vth"] / 0.9 - 1) < 0.01
+    assert list(p) == list(mf.NAMES[:12])
+    assert abs(p["ron_a"] - 0.8) < 1e-9 and abs(p["ron_b"] - 0.8) < 1e-9
+    assert abs(p["ron_cg"] - 0.3) < 1e-9 and abs(p["vth"] / 0.9 - 1) < 0.01
     for k, want in zip(mf.CV_NAMES, cv):
         assert abs(p[k] / want - 1) < 0.01
     assert more["cd_fit_err_max"] < 1e-6
     assert abs(more["cd_charge_err_0_2"]) < 1e-6 and abs(more["cd_charge_err_0_5"]) < 1e-6
     with pytest.raises(mf.FitError):      # a C table that stops short of 5 V
         mf.switch_params(*switch_tables(cv, v=VD_DECK[:27]), VDD, 2.4)
+
+
+def test_split_ron_known_answer_both_orders():
+    # CS halves 1.2 and 2.0 ohm behind a 0.4 ohm CG
+    r_a, r_b = 1.6, 2.4
+    r_ab = 0.4 + 1.2 * 2.0 / 3.2
+    for ra, rb, want in ((r_a, r_b, (1.2, 2.0)), (r_b, r_a, (2.0, 1.2))):
+        a, b, cg = mf.split_ron(ra, rb, r_ab)
+        assert abs(a - want[0]) < 1e-9 and abs(b - want[1]) < 1e-9 and abs(cg - 0.4) < 1e-9
+
+
+def test_split_ron_fails_without_a_shared_resistance():
+    with pytest.raises(mf.FitError):      # both on below the halves' parallel value
+        mf.split_ron(2.0, 2.0, 0.9)
+    with pytest.raises(mf.FitError):      # both on above one half alone
+        mf.split_ron(2.0, 2.0, 2.1)
+    with pytest.raises(mf.FitError):
+        mf.split_ron(2.0, float("nan"), 1.2)
 
 
 def test_chord_ron():

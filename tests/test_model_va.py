@@ -1,7 +1,8 @@
 """Tests of the behavioural model model/radlet_pa.va: compiled by OpenVAF into a temporary folder,
 then each device in a small ngspice deck with a known answer.
 
-  radlet_sw_va    gates at 1.8 V and 1 A DC into d: V(d) = I ron_a ron_b / (ron_a + ron_b);
+  radlet_sw_va    gates at 1.8 V and 1 A DC into d: V(d) = I (ron_cg + ron_a ron_b / (ron_a + ron_b)),
+                  and I (ron_cg + ron_a) with half a alone;
                   gates at 0 V, C at d from a .ac at five biases (4, 1.8, 1.3 and 1.1 V, and
                   -0.5 V where C is held at C(0)) against cfix + cj0 / (1 + V/vj)^mj
                   + cstep/2 (1 - tanh((V - vstep)/vsw))
@@ -83,7 +84,7 @@ def run_deck(folder, osdi_path, body):
 
 # --- switch -----------------------------------------------------------------------------------
 
-SW = dict(ron_a=2.0, ron_b=3.0, vth=0.6, vgw=0.1, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45,
+SW = dict(ron_a=2.0, ron_b=3.0, ron_cg=0.5, vth=0.6, vgw=0.1, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45,
           cstep=11e-12, vstep=1.3, vsw=0.2)
 
 
@@ -107,12 +108,12 @@ op
 echo "RESULT vd $&v(d)"
 .endc"""
     vd = run_deck(tmp_path, osdi, body)["vd"]
-    want = 1.0 * SW["ron_a"] * SW["ron_b"] / (SW["ron_a"] + SW["ron_b"])
+    want = 1.0 * (SW["ron_cg"] + SW["ron_a"] * SW["ron_b"] / (SW["ron_a"] + SW["ron_b"]))
     assert abs(vd / want - 1) < 0.01, (vd, want)
 
 
 def test_switch_half_a_alone(osdi, tmp_path):
-    # gb low: only half a conducts, so V = I ron_a (catches a swapped or shared gate)
+    # gb low: only half a conducts, so V = I (ron_cg + ron_a) (catches a swapped or shared gate)
     body = f"""{sw_model()}
 vga ga 0 {VDD}
 vgb gb 0 0
@@ -123,7 +124,7 @@ op
 echo "RESULT vd $&v(d)"
 .endc"""
     vd = run_deck(tmp_path, osdi, body)["vd"]
-    assert abs(vd / SW["ron_a"] - 1) < 0.01, vd
+    assert abs(vd / (SW["ron_cg"] + SW["ron_a"]) - 1) < 0.01, vd
 
 
 def test_switch_drain_capacitance(osdi, tmp_path):
