@@ -22,13 +22,18 @@
 // vdd/2 serves; 50 mV keeps the blend smooth for the solver.
 `define LO_WIDTH 0.05
 
+// ln(1 + exp(u)) without overflow
+`define SOFTPLUS(u) (max((u), 0.0) + ln(1.0 + exp(-abs(u))))
+
 // 20-80% of 0.5 (1 + tanh(u)) spans 2 atanh(0.6) = ln 4 = 1.3863 of u.
 `define TANH_2080 1.3863
 
 // ---------------------------------------------------------------------------------------------
 // Cascode switch: I(d) = V(d) G / (1 + ron_cg G) + dQ(V(d))/dt,  G = sa/ron_a + sb/ron_b
 //   (the CS halves in parallel behind the common-gate device's ron_cg, which both share)
-//   gate state  sa = 0.5 (1 + tanh((V(ga) - vth) / vgw)), sb alike from gb
+//   gate state  sa = sp((V(ga) - vth)/vgw) / sp((vgon - vth)/vgw), sb alike from gb, with
+//               sp(u) = ln(1 + exp(u)): the conductance rises linearly with the overdrive above
+//               vth and falls off exponentially below it; 1 at vgon, where ron_a, ron_b were taken
 //   drain C     C(V) = cfix + cj0 / (1 + V/vj)^mj + cstep/2 (1 - tanh((V - vstep)/vsw))
 //               for V >= 0;  C(V) = C(0) below 0. The step is mid's C seen through the
 //               common-gate device while it conducts (d below about vcg - V_GS).
@@ -44,8 +49,9 @@ module radlet_sw_va(d, ga, gb, vss);
     parameter real ron_a = 1.6 from (0:inf);     // ohm, on-resistance of CS half a
     parameter real ron_b = 1.6 from (0:inf);     // ohm, on-resistance of CS half b
     parameter real ron_cg = 0.3 from [0:inf);    // ohm, on-resistance of the common-gate device
-    parameter real vth = 0.6;                    // V, gate voltage at half conduction
-    parameter real vgw = 0.1 from (0:inf);       // V, width of the gate's turn-on (tanh argument 1)
+    parameter real vth = 0.6;                    // V, gate threshold of the state function
+    parameter real vgw = 0.05 from (0:inf);      // V, softness of the turn-on (sp argument 1)
+    parameter real vgon = 1.8;                   // V, gate level at which ron_a, ron_b hold
     parameter real cfix = 2.1e-12 from [0:inf);  // F, bias-independent part of the drain C
     parameter real cj0 = 2.5e-12 from [0:inf);   // F, junction part of the drain C at 0 V
     parameter real vj = 0.8 from (0:inf);        // V, junction built-in potential
@@ -58,8 +64,8 @@ module radlet_sw_va(d, ga, gb, vss);
 
     analog begin
         vds = V(d, vss);
-        sa = 0.5 * (1.0 + tanh((V(ga, vss) - vth) / vgw));
-        sb = 0.5 * (1.0 + tanh((V(gb, vss) - vth) / vgw));
+        sa = `SOFTPLUS((V(ga, vss) - vth) / vgw) / `SOFTPLUS((vgon - vth) / vgw);
+        sb = `SOFTPLUS((V(gb, vss) - vth) / vgw) / `SOFTPLUS((vgon - vth) / vgw);
         u0 = -vstep / vsw;
         lc0 = abs(u0) + ln(1.0 + exp(-2.0 * abs(u0))) - ln(2.0);
         if (vds >= 0.0) begin

@@ -13,8 +13,12 @@ Switch radlet_sw (fit_switch.sp):
                  with both on at the Class-E peak IPK = 0.4 A; solved so that ron_cg + ron_a = R_a,
                  ron_cg + ron_b = R_b and ron_cg + ron_a ron_b/(ron_a + ron_b) = R_ab (a half
                  alone at the full peak saturates: at ss_cold one half carries at most 0.36 A).
-  vth, vgw       gate state s(Vg) = G(Vg) / G(vdd) = 0.5 (1 + tanh((Vg - vth) / vgw)), G the
-                 conductance at V(d) = 50 mV with ga swept 0 to vdd and gb at 0; least squares.
+  vth, vgw,      gate state s(Vg) = G(Vg) / G(vgon) = sp((Vg - vth)/vgw) / sp((vgon - vth)/vgw),
+  vgon           sp(u) = ln(1 + exp(u)): linear in the overdrive above vth, exponential below;
+                 G the conductance at V(d) = 50 mV with ga swept 0 to vdd and gb at 0, vgon = vdd
+                 (the gate level of the on-resistances); least squares. A tanh state (its first
+                 form) put 3.5% of the full conductance at 0.5 V of gate and cost the model's
+                 PAE 11 points at tt (Radlet design notes, Behavioural model).
   cfix, cj0,     the off switch's small-signal drain C at 2.4 GHz at 33 DC points of d (0 to
   vj, mj,        2.4 V every 0.1 V, 2.5 to 6 V every 0.5 V), C(V) = cfix + cj0/(1 + V/vj)^mj
   cstep, vstep,  + cstep/2 (1 - tanh((V - vstep)/vsw)): below about vcg - V_GS the CG conducts
@@ -63,7 +67,7 @@ MJ_MAX = 0.95
 CV_NAMES = ("cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw")
 CHARGE_SPANS = ((0.0, 2.0), (0.0, 5.0))    # [V] the drain C's charge checks
 
-NAMES = ("ron_a", "ron_b", "ron_cg", "vth", "vgw", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
+NAMES = ("ron_a", "ron_b", "ron_cg", "vth", "vgw", "vgon", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
          "duty_hi", "duty_lo", "edge", "kswing", "vin_pk", "rin", "cin", "cdrv_hi", "cdrv_lo",
          "cmim", "ron", "cswoff", "f0")
 
@@ -162,14 +166,24 @@ def chord_ron(i, v, ipk=IPK):
     return ron
 
 
-def gate_state(vg, vth, vgw):
-    """The model's gate state s(Vg) = 0.5 (1 + tanh((Vg - vth)/vgw))."""
-    return 0.5 * (1.0 + np.tanh((np.asarray(vg, dtype=float) - vth) / vgw))
+def softplus(u):
+    """ln(1 + exp(u)), without overflow."""
+    u = np.asarray(u, dtype=float)
+    return np.maximum(u, 0.0) + np.log1p(np.exp(-np.abs(u)))
+
+
+def gate_state(vg, vth, vgw, vgon):
+    """The model's gate state s(Vg) = sp((Vg - vth)/vgw) / sp((vgon - vth)/vgw), sp(u) =
+    ln(1 + exp(u)): a conductance that rises linearly with the gate's overdrive above vth (the
+    triode region) and falls off exponentially below it, 1 at the gate level vgon where the
+    on-resistances were taken."""
+    vg = np.asarray(vg, dtype=float)
+    return softplus((vg - vth) / vgw) / softplus((vgon - vth) / vgw)
 
 
 def fit_gate_state(vg, s):
-    """vth, vgw of s(Vg) = 0.5 (1 + tanh((Vg - vth)/vgw)) fitted (least squares) to the gate state
-    s, the conductance over its value at the full gate drive."""
+    """vth, vgw of gate_state(Vg, vth, vgw, vgon = the sweep's last gate voltage) fitted (least
+    squares) to the gate state s, the conductance over its value at the full gate drive."""
     vg = np.asarray(vg, dtype=float)
     s = np.asarray(s, dtype=float)
     _finite("fit_gate_state", vg, s)
@@ -181,18 +195,24 @@ def fit_gate_state(vg, s):
         raise FitError(f"fit_gate_state: s = {s[-1]:.3g} at the full drive, not normalised")
     if s[0] > 0.1:
         raise FitError(f"fit_gate_state: the switch is not off at {vg[0]:.3g} V (s = {s[0]:.3g})")
-    # start: the 50% point and the 10-90% width (2 atanh(0.8) vgw)
-    k = int(np.argmax(s >= 0.5))
-    v50 = np.interp(0.5, [s[k - 1], s[k]], [vg[k - 1], vg[k]]) if k > 0 else vg[0]
-    k10, k90 = int(np.argmax(s >= 0.1)), int(np.argmax(s >= 0.9))
-    w0 = max((vg[k90] - vg[k10]) / (2 * math.atanh(0.8)), 1e-3)
+    vgon = float(vg[-1])
+    # start: the threshold where the line through the 50% and 90% points meets s = 0
+    k50, k90 = int(np.argmax(s >= 0.5)), int(np.argmax(s >= 0.9))
+    v50, v90 = float(vg[k50]), float(vg[k90])
+    v0 = v50 - 0.5 * (v90 - v50) / 0.4 if v90 > v50 else v50 - 0.1
     span = vg[-1] - vg[0]
 
     def res(p):
-        return gate_state(vg, p[0], p[1]) - s
+        return gate_state(vg, p[0], p[1], vgon) - s
 
-    sol = optimize.least_squares(res, [v50, w0], bounds=([vg[0] - span, 1e-4], [vg[-1] + span, 10 * span]),
-                                 xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+    best = None
+    for w0 in (0.02, 0.05, 0.1, 0.2):
+        sol = optimize.least_squares(res, [min(max(v0, vg[0]), vgon - 0.05), w0],
+                                     bounds=([vg[0] - span, 1e-3], [vgon, span]),
+                                     xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+        if best is None or sol.cost < best.cost:
+            best = sol
+    sol = best
     if not sol.success:
         raise FitError(f"fit_gate_state: {sol.message}")
     return float(sol.x[0]), float(sol.x[1])
@@ -322,6 +342,7 @@ def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
     if not g[-1] > 0:
         raise FitError("fit_switch: no conductance at the full gate drive")
     out["vth"], out["vgw"] = fit_gate_state(vg, g / g[-1])
+    out["vgon"] = float(vg[-1])
     vdc = cdv_table[0, 1:]
     cur = cd_table[0, 1::2] + 1j * cd_table[0, 2::2]
     if vdc.size != cur.size:

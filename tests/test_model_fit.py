@@ -81,13 +81,13 @@ def test_charge():
 
 def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
     """fit_switch.sp's four tables for a switch of 0.8 ohm per CS half behind a shared 0.3 ohm CG
-    (1.1 ohm with one half on, 0.7 ohm with both), s(Vg) with vth 0.9 V, vgw 0.25 V, drain C
+    (1.1 ohm with one half on, 0.7 ohm with both), s(Vg) with vth 0.6 V, vgw 0.05 V, drain C
     drain_c(v, *cv)."""
     i = np.linspace(0, 0.4, 41)
     ron = np.column_stack([i, 1.1 * i, 1.1 * i, 0.7 * i, np.full_like(i, vdd),
                            np.full_like(i, vcg)])
     gn = np.linspace(0, 1, 41)
-    g = mf.gate_state(gn * vdd, 0.9, 0.25)
+    g = mf.gate_state(gn * vdd, 0.6, 0.05, vdd)
     gate = np.column_stack([gn, gn * vdd, -g * mf.VD_GATE])
     cdv = np.concatenate([[0.0], v])[None, :]
     y = 1j * 2 * math.pi * F0 * mf.drain_c(v, *cv)      # current into d at 1 V AC
@@ -99,9 +99,10 @@ def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
 def test_switch_params_known():
     cv = (2.0e-12, 3.0e-12, 0.2, 0.33, 11e-12, 1.3, 0.2)
     p, more = mf.switch_params(*switch_tables(cv), VDD, 2.4)
-    assert list(p) == list(mf.NAMES[:12])
+    assert list(p) == list(mf.NAMES[:13])
     assert abs(p["ron_a"] - 0.8) < 1e-9 and abs(p["ron_b"] - 0.8) < 1e-9
-    assert abs(p["ron_cg"] - 0.3) < 1e-9 and abs(p["vth"] / 0.9 - 1) < 0.01
+    assert abs(p["ron_cg"] - 0.3) < 1e-9 and abs(p["vth"] / 0.6 - 1) < 0.01
+    assert abs(p["vgw"] / 0.05 - 1) < 0.01 and p["vgon"] == pytest.approx(VDD)
     for k, want in zip(mf.CV_NAMES, cv):
         assert abs(p[k] / want - 1) < 0.01
     assert more["cd_fit_err_max"] < 1e-6
@@ -140,18 +141,25 @@ def test_chord_ron():
         mf.chord_ron(np.linspace(0, 0.3, 31), np.linspace(0, 0.6, 31))
 
 
-@pytest.mark.parametrize("vth,vgw", [(1.0, 0.3), (0.8, 0.2)])
+@pytest.mark.parametrize("vth,vgw", [(0.6, 0.05), (0.45, 0.03), (0.8, 0.1)])
 def test_gate_state_recovered(vth, vgw):
     vg = np.linspace(0, VDD, 41)
-    got_vth, got_vgw = mf.fit_gate_state(vg, mf.gate_state(vg, vth, vgw))
+    got_vth, got_vgw = mf.fit_gate_state(vg, mf.gate_state(vg, vth, vgw, VDD))
     assert abs(got_vth / vth - 1) < 0.01
     assert abs(got_vgw / vgw - 1) < 0.01
+
+
+def test_gate_state_is_linear_in_overdrive_and_one_at_vgon():
+    # well above vth the state is (Vg - vth)/(vgon - vth): half the overdrive, half the conductance
+    assert mf.gate_state(1.8, 0.6, 0.02, 1.8) == pytest.approx(1.0)
+    assert mf.gate_state(1.2, 0.6, 0.02, 1.8) == pytest.approx(0.5, rel=1e-3)
+    assert mf.gate_state(0.3, 0.6, 0.02, 1.8) < 1e-6
 
 
 def test_gate_state_fails_when_not_off():
     vg = np.linspace(0, VDD, 41)
     with pytest.raises(mf.FitError):
-        mf.fit_gate_state(vg, mf.gate_state(vg, 0.1, 0.3))
+        mf.fit_gate_state(vg, mf.gate_state(vg, -0.3, 0.2, VDD))
 
 
 # --- drive -------------------------------------------------------------------------------------

@@ -84,7 +84,7 @@ def run_deck(folder, osdi_path, body):
 
 # --- switch -----------------------------------------------------------------------------------
 
-SW = dict(ron_a=2.0, ron_b=3.0, ron_cg=0.5, vth=0.6, vgw=0.1, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45,
+SW = dict(ron_a=2.0, ron_b=3.0, ron_cg=0.5, vth=0.6, vgw=0.05, vgon=1.8, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45,
           cstep=11e-12, vstep=1.3, vsw=0.2)
 
 
