@@ -5,8 +5,10 @@
 *     1 A/V by the swept source vi; gates at {vdd} from a source. Instance a: ga on, gb at 0;
 *     instance b: gb on, ga at 0; instance ab: both on (the high range's stack, for reference).
 *     Writes fit_sw_ron.txt: vi (the current in A), v(da), v(db), v(dab), v(gh) (= vdd), v(vcg).
-*  2. Gate state: d held at 50 mV, gb at 0, ga = {vdd} * v(gn) with gn swept 0 to 1.
-*     Writes fit_sw_gate.txt: gn, v(gsw), i(vdg) (the current into d is -i(vdg)).
+*  2. Gate state: d held at 50 mV, gb at 0, ga = {vdd} * v(gn) with gn swept 0 to 1; and the
+*     saturated current of the same half with d held at 2 V (above mid's ceiling, as while the
+*     drain rises at turn-off). Writes fit_sw_gate.txt: gn, v(gsw), i(vdg), i(vds) (the currents
+*     into d are -i(vdg), -i(vds)).
 *  3. Drain C with the gates at 0: 33 instances, d at 0 to 2.4 V every 0.1 V (where the CG turns
 *     off and C steps down) and 2.5 to 6 V every 0.5 V, each from its own source with a 1 V AC
 *     part; C = -Im(i)/(2 pi f) at 2.4 GHz. A one-point .dc writes the DC voltages
@@ -33,6 +35,9 @@ vgn gn 0 0
 egs gsw 0 gn 0 {vdd}
 vdg dg 0 0.05
 xswg dg gsw 0 vcg 0 radlet_sw
+* and saturated, d at 2 V
+vds dsat 0 2
+xsws dsat gsw 0 vcg 0 radlet_sw
 
 * 3. drain C, gates off: 0 to 2.4 V every 0.1 V (the cascode's step), 2.5 to 6 V every 0.5 V
 vc1 c1 0 dc 0 ac 1
@@ -109,7 +114,7 @@ set wr_vecnames
 dc vi 0 0.4 0.01
 wrdata fit_sw_ron.txt v(da) v(db) v(dab) v(gh) v(vcg)
 dc vgn 0 1 0.025
-wrdata fit_sw_gate.txt v(gsw) i(vdg)
+wrdata fit_sw_gate.txt v(gsw) i(vdg) i(vds)
 dc vi 0 0 1
 wrdata fit_sw_cdv.txt v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23) v(c24) v(c25) v(c26) v(c27) v(c28) v(c29) v(c30) v(c31) v(c32) v(c33)
 ac lin 1 2.4g 2.4g

@@ -29,8 +29,11 @@
 `define TANH_2080 1.3863
 
 // ---------------------------------------------------------------------------------------------
-// Cascode switch: I(d) = V(d) G / (1 + ron_cg G) + dQ(V(d))/dt,  G = sa/ron_a + sb/ron_b
-//   (the CS halves in parallel behind the common-gate device's ron_cg, which both share)
+// Cascode switch: I(d) = I_lin / sqrt(1 + (I_lin / I_sat)^2) + dQ(V(d))/dt
+//   I_lin = V(d) G / (1 + ron_cg G),  G = sa/ron_a + sb/ron_b  (the CS halves in parallel behind
+//           the common-gate device's ron_cg, which both share)
+//   I_sat = isat (sa^alpha + sb^alpha)  (each half's saturated current: the switch current is
+//           limited by it as the gate falls, so the drain rises before the gate is low)
 //   gate state  sa = sp((V(ga) - vth)/vgw) / sp((vgon - vth)/vgw), sb alike from gb, with
 //               sp(u) = ln(1 + exp(u)): the conductance rises linearly with the overdrive above
 //               vth and falls off exponentially below it; 1 at vgon, where ron_a, ron_b were taken
@@ -52,6 +55,8 @@ module radlet_sw_va(d, ga, gb, vss);
     parameter real vth = 0.6;                    // V, gate threshold of the state function
     parameter real vgw = 0.05 from (0:inf);      // V, softness of the turn-on (sp argument 1)
     parameter real vgon = 1.8;                   // V, gate level at which ron_a, ron_b hold
+    parameter real isat = 1.0 from (0:inf);      // A, one half's saturated current at vgon
+    parameter real alpha = 1.3 from (0:inf);     // 1, exponent of the saturated current in the state
     parameter real cfix = 2.1e-12 from [0:inf);  // F, bias-independent part of the drain C
     parameter real cj0 = 2.5e-12 from [0:inf);   // F, junction part of the drain C at 0 V
     parameter real vj = 0.8 from (0:inf);        // V, junction built-in potential
@@ -60,7 +65,7 @@ module radlet_sw_va(d, ga, gb, vss);
     parameter real vstep = 1.3;                  // V, drain voltage at the middle of that step
     parameter real vsw = 0.2 from (0:inf);       // V, width of the step (tanh argument 1)
 
-    real vds, sa, sb, g, q, u, u0, lc, lc0, c0;
+    real vds, sa, sb, g, ilin, isw, q, u, u0, lc, lc0, c0;
 
     analog begin
         vds = V(d, vss);
@@ -78,7 +83,11 @@ module radlet_sw_va(d, ga, gb, vss);
             q = c0 * vds;
         end
         g = sa / ron_a + sb / ron_b;
-        I(d, vss) <+ vds * g / (1.0 + ron_cg * g) + ddt(q);
+        ilin = vds * g / (1.0 + ron_cg * g);
+        isw = isat * (pow(sa, alpha) + pow(sb, alpha));
+        // ilin isw / sqrt(isw^2 + ilin^2): ilin while small against isw, isw beyond; the 1e-30 A^2
+        // keeps the ratio defined with both gates fully off
+        I(d, vss) <+ ilin * isw / sqrt(isw * isw + ilin * ilin + 1e-30) + ddt(q);
     end
 endmodule
 

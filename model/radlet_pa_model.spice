@@ -24,7 +24,7 @@ ndrv gin lo vdd ga gb vss radlet_drv_m
 + cdrv_hi={m_cdrv_hi} cdrv_lo={m_cdrv_lo}
 * Cascode switch: two gate-controlled on-conductances and the drain C at d
 nsw d ga gb vss radlet_sw_m
-.model radlet_sw_m radlet_sw_va ron_a={m_ron_a} ron_b={m_ron_b} ron_cg={m_ron_cg} vth={m_vth} vgw={m_vgw} vgon={m_vgon}
+.model radlet_sw_m radlet_sw_va ron_a={m_ron_a} ron_b={m_ron_b} ron_cg={m_ron_cg} vth={m_vth} vgw={m_vgw} vgon={m_vgon} isat={m_isat} alpha={m_alpha}
 + cfix={m_cfix} cj0={m_cj0} vj={m_vj} mj={m_mj} cstep={m_cstep} vstep={m_vstep} vsw={m_vsw}
 * Class-E load network: finite DC feed, shunt MIM and series C0, series coil, switched bank
 xlfeed vdd d radlet_coil l={lfeed}

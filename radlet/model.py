@@ -171,7 +171,8 @@ def model_point(header, netlist, root, folder, params, f0=F0_HZ, losel=0):
 # Fitted parameters as printed: (parameter, printed name, scale to the printed unit)
 DISPLAY = [
     ("ron_a", "ron_a_ohm", 1.0), ("ron_b", "ron_b_ohm", 1.0), ("ron_cg", "ron_cg_ohm", 1.0),
-    ("vth", "vth_v", 1.0), ("vgon", "vgon_v", 1.0),
+    ("vth", "vth_v", 1.0), ("vgon", "vgon_v", 1.0), ("isat", "isat_a", 1.0),
+    ("alpha", "alpha", 1.0),
     ("vgw", "vgw_v", 1.0), ("cfix", "cfix_pf", 1e12), ("cj0", "cj0_pf", 1e12),
     ("vj", "vj_v", 1.0), ("mj", "mj", 1.0), ("cstep", "cstep_pf", 1e12),
     ("vstep", "vstep_v", 1.0), ("vsw", "vsw_v", 1.0), ("vin_pk", "vin_pk_v", 1.0),

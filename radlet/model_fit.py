@@ -13,6 +13,10 @@ Switch radlet_sw (fit_switch.sp):
                  with both on at the Class-E peak IPK = 0.4 A; solved so that ron_cg + ron_a = R_a,
                  ron_cg + ron_b = R_b and ron_cg + ron_a ron_b/(ron_a + ron_b) = R_ab (a half
                  alone at the full peak saturates: at ss_cold one half carries at most 0.36 A).
+  isat, alpha    one half's saturated current with d at 2 V (above mid's ceiling) against its
+                 gate state: I_sat = isat s^alpha, isat at the full drive; the model limits the
+                 switch current to it (I = I_lin / sqrt(1 + (I_lin / I_sat)^2)), as the CS does
+                 when its gate falls while the drain current still flows.
   vth, vgw,      gate state s(Vg) = G(Vg) / G(vgon) = sp((Vg - vth)/vgw) / sp((vgon - vth)/vgw),
   vgon           sp(u) = ln(1 + exp(u)): linear in the overdrive above vth, exponential below;
                  G the conductance at V(d) = 50 mV with ga swept 0 to vdd and gb at 0, vgon = vdd
@@ -67,7 +71,7 @@ MJ_MAX = 0.95
 CV_NAMES = ("cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw")
 CHARGE_SPANS = ((0.0, 2.0), (0.0, 5.0))    # [V] the drain C's charge checks
 
-NAMES = ("ron_a", "ron_b", "ron_cg", "vth", "vgw", "vgon", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
+NAMES = ("ron_a", "ron_b", "ron_cg", "vth", "vgw", "vgon", "isat", "alpha", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
          "duty_hi", "duty_lo", "edge", "kswing", "vin_pk", "rin", "cin", "cdrv_hi", "cdrv_lo",
          "cmim", "ron", "cswoff", "f0")
 
@@ -164,6 +168,29 @@ def chord_ron(i, v, ipk=IPK):
     if not ron > 0:
         raise FitError(f"chord_ron: V(d) at {ipk} A is {vpk:.3g} V")
     return ron
+
+
+def fit_saturation(state, current):
+    """isat, alpha of I_sat = isat * state^alpha fitted to one half's saturated current against
+    its gate state (both arrays over the gate sweep): isat is the current at the full drive
+    (state 1), alpha the least-squares slope of ln I against ln state over the points that carry
+    at least 5% of isat (the exponential tail below threshold is left out)."""
+    state = np.asarray(state, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _finite("fit_saturation", state, current)
+    if state.ndim != 1 or state.shape != current.shape or state.size < 5:
+        raise FitError("fit_saturation: table too short or misshapen")
+    isat = float(current[-1])
+    if not isat > 0:
+        raise FitError(f"fit_saturation: no saturated current at the full drive ({isat:.3g} A)")
+    use = (current >= 0.05 * isat) & (state > 0)
+    if np.count_nonzero(use) < 3:
+        raise FitError("fit_saturation: fewer than three points above 5% of the full current")
+    x, y = np.log(state[use]), np.log(current[use] / isat)
+    alpha = float(np.sum(x * y) / np.sum(x * x))     # line through (0, 0): I = isat at state 1
+    if not 0.2 < alpha < 4:
+        raise FitError(f"fit_saturation: exponent {alpha:.3g} outside 0.2 to 4")
+    return isat, alpha
 
 
 def softplus(u):
@@ -343,6 +370,9 @@ def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
         raise FitError("fit_switch: no conductance at the full gate drive")
     out["vth"], out["vgw"] = fit_gate_state(vg, g / g[-1])
     out["vgon"] = float(vg[-1])
+    isat = -gate_table[:, 3]
+    out["isat"], out["alpha"] = fit_saturation(gate_state(vg, out["vth"], out["vgw"], out["vgon"]),
+                                               isat)
     vdc = cdv_table[0, 1:]
     cur = cd_table[0, 1::2] + 1j * cd_table[0, 2::2]
     if vdc.size != cur.size:
@@ -668,7 +698,7 @@ def block_params(header, netlist, work, vdd, vcg, root, details=None):
     def tab(name, ncols, rows):
         return read_table(os.path.join(work, name), ncols, rows)
 
-    sw, sw_more = switch_params(tab("fit_sw_ron.txt", 6, 21), tab("fit_sw_gate.txt", 3, 21),
+    sw, sw_more = switch_params(tab("fit_sw_ron.txt", 6, 21), tab("fit_sw_gate.txt", 4, 21),
                                 tab("fit_sw_cdv.txt", 34, 1), tab("fit_sw_cd.txt", 67, 1), vdd, vcg)
     drv, drv_more = drive_params(tab("fit_drv_hi.txt", 8, 1000), tab("fit_drv_lo.txt", 8, 1000), vdd)
     bank = bank_params(tab("fit_bank_hi.txt", 3, 1), tab("fit_bank_lo.txt", 3, 1))

@@ -88,7 +88,7 @@ def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
                            np.full_like(i, vcg)])
     gn = np.linspace(0, 1, 41)
     g = mf.gate_state(gn * vdd, 0.6, 0.05, vdd)
-    gate = np.column_stack([gn, gn * vdd, -g * mf.VD_GATE])
+    gate = np.column_stack([gn, gn * vdd, -g * mf.VD_GATE, -0.45 * g ** 1.3])
     cdv = np.concatenate([[0.0], v])[None, :]
     y = 1j * 2 * math.pi * F0 * mf.drain_c(v, *cv)      # current into d at 1 V AC
     cd = np.empty((1, 1 + 2 * v.size))
@@ -99,10 +99,11 @@ def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
 def test_switch_params_known():
     cv = (2.0e-12, 3.0e-12, 0.2, 0.33, 11e-12, 1.3, 0.2)
     p, more = mf.switch_params(*switch_tables(cv), VDD, 2.4)
-    assert list(p) == list(mf.NAMES[:13])
+    assert list(p) == list(mf.NAMES[:15])
     assert abs(p["ron_a"] - 0.8) < 1e-9 and abs(p["ron_b"] - 0.8) < 1e-9
     assert abs(p["ron_cg"] - 0.3) < 1e-9 and abs(p["vth"] / 0.6 - 1) < 0.01
     assert abs(p["vgw"] / 0.05 - 1) < 0.01 and p["vgon"] == pytest.approx(VDD)
+    assert abs(p["isat"] / 0.45 - 1) < 1e-9 and abs(p["alpha"] / 1.3 - 1) < 0.01
     for k, want in zip(mf.CV_NAMES, cv):
         assert abs(p[k] / want - 1) < 0.01
     assert more["cd_fit_err_max"] < 1e-6
@@ -154,6 +155,21 @@ def test_gate_state_is_linear_in_overdrive_and_one_at_vgon():
     assert mf.gate_state(1.8, 0.6, 0.02, 1.8) == pytest.approx(1.0)
     assert mf.gate_state(1.2, 0.6, 0.02, 1.8) == pytest.approx(0.5, rel=1e-3)
     assert mf.gate_state(0.3, 0.6, 0.02, 1.8) < 1e-6
+
+
+@pytest.mark.parametrize("isat,alpha", [(0.45, 1.3), (0.8, 1.0), (0.3, 2.0)])
+def test_saturation_recovered(isat, alpha):
+    state = mf.gate_state(np.linspace(0, VDD, 41), 0.55, 0.04, VDD)
+    got = mf.fit_saturation(state, isat * state ** alpha)
+    assert abs(got[0] / isat - 1) < 1e-9 and abs(got[1] / alpha - 1) < 0.01
+
+
+def test_saturation_fails_without_current():
+    state = np.linspace(0, 1, 21)
+    with pytest.raises(mf.FitError):
+        mf.fit_saturation(state, np.zeros_like(state))
+    with pytest.raises(mf.FitError):
+        mf.fit_saturation(state[:3], state[:3])
 
 
 def test_gate_state_fails_when_not_off():

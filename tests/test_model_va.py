@@ -84,7 +84,7 @@ def run_deck(folder, osdi_path, body):
 
 # --- switch -----------------------------------------------------------------------------------
 
-SW = dict(ron_a=2.0, ron_b=3.0, ron_cg=0.5, vth=0.6, vgw=0.05, vgon=1.8, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45,
+SW = dict(ron_a=2.0, ron_b=3.0, ron_cg=0.5, vth=0.6, vgw=0.05, vgon=1.8, isat=100.0, alpha=1.3, cfix=2.1e-12, cj0=2.5e-12, vj=0.8, mj=0.45,
           cstep=11e-12, vstep=1.3, vsw=0.2)
 
 
@@ -125,6 +125,23 @@ echo "RESULT vd $&v(d)"
 .endc"""
     vd = run_deck(tmp_path, osdi, body)["vd"]
     assert abs(vd / (SW["ron_cg"] + SW["ron_a"]) - 1) < 0.01, vd
+
+
+def test_switch_saturated_current(osdi, tmp_path):
+    # isat 0.4 A a half: with both gates at vgon and 6 V at d the current is near 2 isat
+    # (I_lin = 6 V / 1.7 ohm = 3.5 A, so I = 3.5 * 0.8 / sqrt(0.8^2 + 3.5^2) = 0.78 A)
+    body = f"""{sw_model().replace("isat=100.0", "isat=0.4")}
+vg g 0 {VDD}
+vd d 0 6
+nsw d g g 0 sw
+.control
+op
+echo "RESULT id $&i(vd)"
+.endc"""
+    ilin = 6.0 / (SW["ron_cg"] + SW["ron_a"] * SW["ron_b"] / (SW["ron_a"] + SW["ron_b"]))
+    want = ilin * 0.8 / math.sqrt(0.8 ** 2 + ilin ** 2)
+    got = -run_deck(tmp_path, osdi, body)["id"]
+    assert abs(got / want - 1) < 0.01, (got, want)
 
 
 def test_switch_drain_capacitance(osdi, tmp_path):
