@@ -9,10 +9,13 @@ Switch radlet_sw (fit_switch.sp):
   ron_cg         currents share: the model's on-conductance is G/(1 + ron_cg G) with
                  G = sa/ron_a + sb/ron_b. From chords (V(d)(I)/I, the line through the origin and
                  the curve at I) with the gates at vdd and vcg at its given value: R_a, R_b with
-                 one half on at IPK/2 (the current each half carries in the high range), R_ab
-                 with both on at the Class-E peak IPK = 0.4 A; solved so that ron_cg + ron_a = R_a,
-                 ron_cg + ron_b = R_b and ron_cg + ron_a ron_b/(ron_a + ron_b) = R_ab (a half
-                 alone at the full peak saturates: at ss_cold one half carries at most 0.36 A).
+                 one half on at IPK/4, R_ab with both on at IPK/2 (IPK = 0.4 A, the Class-E
+                 peak), below the knee, where the stack is a resistor: the model's current limit
+                 (isat, alpha below) carries the bend toward the peak. Solved so that ron_cg +
+                 ron_a = R_a, ron_cg + ron_b = R_b and ron_cg + ron_a ron_b/(ron_a + ron_b) = R_ab.
+                 (Chords at the peak itself counted the bend twice, and failed where the
+                 cascode's own limit is under the peak: a half alone carries at most 0.36 A at
+                 ss_cold.)
   isat, alpha    one half's saturated current with d at 2 V (above mid's ceiling) against its
                  gate state: I_sat = isat s^alpha, isat at the full drive; the model limits the
                  switch current to it (I = I_lin / sqrt(1 + (I_lin / I_sat)^2)), as the CS does
@@ -358,9 +361,9 @@ def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
         raise FitError(f"fit_switch: the deck's vcg is {ron_table[0, 5]:.4g} V, expected {vcg:.4g} V")
     i = ron_table[:, 0]
     out = OrderedDict()
-    r_a = chord_ron(i, ron_table[:, 1], IPK / 2)
-    r_b = chord_ron(i, ron_table[:, 2], IPK / 2)
-    r_ab = chord_ron(i, ron_table[:, 3])
+    r_a = chord_ron(i, ron_table[:, 1], IPK / 4)
+    r_b = chord_ron(i, ron_table[:, 2], IPK / 4)
+    r_ab = chord_ron(i, ron_table[:, 3], IPK / 2)
     out["ron_a"], out["ron_b"], out["ron_cg"] = split_ron(r_a, r_b, r_ab)
     vg = gate_table[:, 1]
     if abs(vg[-1] - vdd) > 1e-3:
