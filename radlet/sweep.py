@@ -31,7 +31,7 @@ from radlet.model import ModelError, model_point, transistor_point
 
 SWEEPS = {
     # name: (swept quantity, model points, transistor points)
-    "amam": ("vdd", [round(1.2 + 0.1 * k, 2) for k in range(9)], [1.4, 1.8, 2.0]),
+    "amam": ("vdd", [round(1.2 + 0.1 * k, 2) for k in range(9)], [1.4, 1.62, 1.8, 2.0]),
     "freq": ("f0", [round(2.3e9 + 25e6 * k) for k in range(9)], [2.3e9, 2.4e9, 2.5e9]),
 }
 RANGES = {"high": 0, "low": 1}

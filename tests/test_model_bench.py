@@ -106,7 +106,7 @@ def test_sweep_points_cover_both_ranges_and_three_transistor_points():
     model_pts = [p for p in pts if p[0] == "model"]
     trans = [p for p in pts if p[0] == "transistor"]
     assert {p[2] for p in model_pts} >= {1.2, 2.0} and len(model_pts) == 18
-    assert len(trans) == 6 and {p[1] for p in trans} == {"high", "low"}
+    assert len(trans) == 8 and {p[1] for p in trans} == {"high", "low"}
     freq = sweep.points("freq", 1.8)
     assert min(p[3] for p in freq) <= 2.3e9 and max(p[3] for p in freq) >= 2.5e9
     assert all(p[2] == 1.8 for p in freq)

@@ -600,3 +600,56 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     it. Fix: a step term cstep/2 (1 - tanh((V - vstep)/vsw)) and 33 points (every 0.1 V to
     2.4 V). At tt: cstep 11.19 pF, vstep 1.313 V, vsw 0.213 V; worst point 10.9% (at 1.5 V, a
     shoulder of the real curve a tanh cannot follow), charge from 0 to 2 V -0.22%, 0 to 5 V -0.06%.
+84. **model_agreement, five forms of the switch (model bench, `signoff sim signoff/radlet.toml
+    model` at each corner, 2026-12-23; |Pout_model - Pout_transistor| against 0.7 dB).**
+    (1) One chord a half to the 0.4 A peak, tanh gate state: 5.73 dB at ss_cold and 5.51 dB at
+    ss_hot (half a alone saturates at 0.36 A at ss_cold, so its chord read 15 ohm). (2) The CS
+    halves in parallel behind a shared common-gate resistance ron_cg (each half's chord at 0.2 A,
+    both at 0.4 A): tt 0.09, ss_cold 0.86, ss_hot 0.11, ff_hot 0.60 dB, but the model's PAE at tt
+    was 24.5% against 35.5%: the tanh state put 3.5% of the full conductance at 0.5 V of gate.
+    (3) A soft-plus gate state (linear in the overdrive above vth): PAE 30.7% at tt, but Pout
+    0.33 dB over at tt and 0.95 dB at ss_cold. Read over two settled periods, the model's drain
+    pulse was narrower and 0.5 to 0.7 V higher than the transistors' (4.13 against 3.62 V at
+    ss_cold): the real CS limits its current as its gate falls, so its drain rises before the gate
+    is low. (4) That limit added, each half's saturated current with d at 2 V, I_sat = isat
+    s^alpha (0.44 A, 1.74 at tt), I = I_lin / sqrt(1 + (I_lin/I_sat)^2): tt 0.05, ss_cold 0.27,
+    ss_hot 0.02, ff_hot 0.03 dB; PAE 35.7 against 35.5% at tt. (5) As (4) with the chords below
+    the knee (one half at 0.1 A, both at 0.2 A): with the chords at the peak the fit failed on a
+    switch whose cascode limits under 0.4 A (the planted bias fault below: "no shared resistance
+    fits R_a 2.107, R_b 2.107, R_ab 8.77 ohm"), and the limit already carries the bend toward
+    the peak. Kept: tt 0.171, ss_cold 0.411, ss_hot 0.352, ff_hot 0.087 dB; the model's PAE 36.2,
+    37.5, 34.0, 33.9% against the transistors' 35.5, 35.6, 31.3, 33.8%; its step 2.0, 2.2, 2.1,
+    1.8 dB against the range bench's 1.94, 2.08, 1.93, 1.77 dB.
+85. **The planted fault that moves the model (tests/faults/cgbias_ladder_digit.patch: the
+    ladder's lower resistor 3.2 um long for 32 um).** vcg regulates at 1.67 V at tt (pa bench;
+    vcg_range_lo 2.2 V catches it); the transistor PA gives 19.65 dBm against 20.28 dBm. In the
+    model bench at tt on the patched copy the fitted ron_cg rises from 0.49 to 1.08 ohm, isat falls
+    from 0.44 to 0.28 A, the drain C's step moves from 1.42 to 0.67 V, and the model's Pout falls
+    from 20.45 to 20.04 dBm (its agreement stays at 0.39 dB). Two slips tried before it: the input
+    match's MIM 26 um for 16 um moved vin_pk from 1.09 to 0.40 V and failed ibuf_swing (0.38 V),
+    but moved the model's Pout by only 0.01 dB (the limiter's threshold scales with vin_pk); the
+    ladder slip with the chords at the peak broke the fit instead of moving it (note 84).
+
+## Crossings, on the present circuit
+
+86. **Each block's short bench at the crossings, on the circuit of notes 64 to 78 (docs/crossings.md,
+    `python3 tools/crossings.py --jobs 3` of 2026-12-23 at 798db52; the drive bench at ss, -40 C,
+    1.98 V again by hand, `signoff sim signoff/radlet.toml drive --corner ss_cold --at vdd=1.98`).**
+    Met at every crossing: the buffer's start-up (11.4 to 28.5 ns, sf_cold) and loop (84.7 to
+    95.5 deg); idle (0.65 to 2.87 mA, vcg_start 1.545 V least); the stress rows (vdrain_peak
+    5.49 V, vgd_hv 3.42 V, vd_cs 1.996 V at ss, -40 C, 1.98 V: 4 mV under its 2.0 V row), and with
+    the feed coil's DC resistance at zero (vd_cs 1.972 V, vdrain_peak 6.12 V at ff_hot);
+    range_change 14.0 to 18.7 ns; pout_high 18.48 dBm least (ss_rc_low), pae_high 33.07% least
+    (ff, 85 C, 1.62 V), pae_low 32.2% least. Missed as at the locked corners: range_step (1.80 to
+    2.30 dB), sw_stack (0.32 to 0.62 V), drive_edge (56.8 and 57.8 ps at ss_rc_low and sf_cold),
+    drive_duty (50.2 to 54.0%). Missed only here: vcg_range_hi 2.836 V at ss, -40 C, 1.98 V and
+    vcg_range_lo 2.190 V with vcg_early 2.092 V at ff, 85 C, 1.62 V (note 76: out of this bias's
+    reach); the drive power rows, which the architecture budgets at tt alone, read 51.7 and 50.7
+    mW at the 1.98 V crossings. Could not run: the pa and range benches at fs, 85 C, 1.98 V (not
+    settled, P_DC -0.66% and -0.72% over 30 ns: the bias's overshoot, note 75); the range bench's
+    low range at ss_rc_low (P_DC -0.52%, limit 0.5%); the drive bench at ss, -40 C, 1.98 V, which
+    stalled until signoff's 20-minute limit (as in note 77, without the stronger pump). The
+    crossings runner took signoff's shortened figures line ("... and 2 more") for a run that
+    could not run, so the first pass recorded no drive figure at all; it now keeps the shown
+    figures and says how many more the run printed, and names a run that timed out as such.
+    These stand in signoff/pending (crossings).
