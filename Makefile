@@ -108,6 +108,18 @@ curves: setup layout extract
 signoff: setup layout extract model
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
+# Outside CI (about 10 minutes each): the model's supply (AM-AM) and frequency sweeps at tt in both
+# ranges, with three transistor points beside each (radlet/sweep.py through the sweeps'
+# configuration); the table and its plot go into docs/ (generated, committed with this rule),
+# failed points kept. signoff sim exits 2 when the sweep could not run.
+SWEEP_CONFIG := signoff/sweeps/radlet_sweeps.toml
+amam freq: setup layout extract model
+	rm -rf build/sweeps/$@
+	@status=0; signoff sim $(SWEEP_CONFIG) $@ --corner tt --samples 0 --out build/sweeps/$@ || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "radlet: the $@ sweep could not run (status $$status)" >&2; exit $$status; fi
+	$(PYTHON) tools/sweep_plot.py $@ build/sweeps/$@/spec/$@/tt/$@.csv docs/$@.csv docs/$@.png \
+	  "signoff sim $(SWEEP_CONFIG) $@ --corner tt, $$(date -u +%F), commit $$(git rev-parse --short HEAD)"
+
 # Outside CI (several minutes): each block's short bench at the crossings of the specification's
 # ranges; writes docs/crossings.md (generated), failures included.
 crossings: setup layout extract

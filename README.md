@@ -12,9 +12,11 @@ drawn in Magic Tcl (layout/) and simulated from their extracted netlists, the ot
 hand-written schematics. Output power and PAE are met at every corner (18.4 dBm and 31.3% at ss_hot
 to 20.9 dBm and 33.8% at ff_hot; 20.28 dBm and 35.5% at tt), with the stress rows; the low range's
 step (about 2 dB against 5 to 8 dB), the switch stack's drop, the cascode bias's ripple at ff_hot
-and the driver rows are not met, and the Verilog-A model, its sweeps and the datasheet are not
-built yet. `signoff/pending` lists each with its figure and reason, and the table below gives
-every figure.
+and the driver rows are not met. The behavioural model (model/radlet_pa.va, compiled by OpenVAF)
+takes its parameters from block benches at each corner and stands within 0.7 dB of the transistor
+PA's output power at every corner (the model bench); it carries the supply (AM-AM) and frequency
+sweeps (`make amam`, `make freq`). The datasheet is docs/datasheet.md. `signoff/pending` lists
+each miss with its figure and reason, and the table below gives every figure.
 
 ## Block diagram
 
@@ -56,6 +58,12 @@ model from model/radlet_pa.va by `make model`):
 
     make run     # the design script's report, then the pa bench at the typical corner
     make test    # the unit tests, signoff run on each configuration in signoff/, the pending list
+
+Outside CI: `make amam` and `make freq` (the model's supply and frequency sweeps at tt in both
+ranges with transistor points beside them; docs/amam.csv, .png and docs/freq.csv, .png),
+`make curves` (the datasheet's waveform curves), `make crossings` (each block's short bench at
+the crossings of the specification's ranges, docs/crossings.md), `make pictures` (the drawn
+cells' pictures).
 
 The project needs the command **signoff**, the sign-off tool that judges each bench against the
 specification's locked rows (`signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is
@@ -156,10 +164,12 @@ took 174 s (123 tests).
 
 `cells/` netlists (one block a file) · `layout/` Magic Tcl of the drawn blocks · `benches/` ngspice
 decks · `radlet/` Python: the design script (`classe.py`), the RF measurement (`measure.py`), the
-loop-gain bench (`loop.py`), the range-change measurement (`change.py`) ·
-`model/` the behavioural model (Verilog-A for OpenVAF), the model PA and its deck ·
+loop-gain bench (`loop.py`), the range-change measurement (`change.py`), the model bench
+(`model.py`), the model's parameter fit (`model_fit.py`), the sweeps (`sweep.py`) ·
+`model/` the behavioural model (Verilog-A for OpenVAF), the model PA and its deck, the fit's block
+decks, the transistor PA at one point ·
 `signoff/` configuration, copies of the locked rows and corners, `pending` · `tests/` unit tests ·
-`tools/` the results-table generator, the crossings runner, the finger merger, the layout pictures (`make pictures`) · `docs/` design-review table and design notes ·
+`tools/` the results-table generator, the crossings runner, the finger merger, the layout pictures (`make pictures`), the curves (`make curves`), the sweeps' plots · `docs/` datasheet, design-review table, design notes, crossings, sweeps, curves ·
 `.ci/run` CI.
 
 Documents: `docs/design-review.md` (each finding of the reviews of the plan, with the test that
