@@ -1,7 +1,6 @@
 """Tests of radlet.model_fit: each fit on synthetic data with known answers, the tables' failures,
-and the ngspice runner's. test_integration_block_params runs the three fit decks on a kit header
-and a cell netlist named by RADLET_FIT_HEADER and RADLET_FIT_NETLIST (about 30 s; deselect with
--k 'not integration')."""
+and the ngspice runner's. The three fit decks on the kit's netlists run in the model bench (signoff
+run signoff/radlet.toml, bench model, every corner), not here."""
 import math
 import os
 import stat
@@ -365,24 +364,3 @@ def test_block_params_missing_header(tmp_path):
     with pytest.raises(mf.FitError):
         mf.block_params(str(tmp_path / "none"), str(tmp_path / "none2"), str(tmp_path / "w"),
                         VDD, 2.4, ROOT)
-
-
-def test_integration_block_params():
-    """The three decks on a real header and netlist (all of radlet_ibuf, radlet_drv_pre,
-    radlet_drv_last, radlet_sw, radlet_cgbias, radlet_capbank, radlet_decap), at tt, 1.8 V."""
-    header = os.environ.get("RADLET_FIT_HEADER")
-    netlist = os.environ.get("RADLET_FIT_NETLIST")
-    if not (header and netlist):
-        pytest.skip("RADLET_FIT_HEADER and RADLET_FIT_NETLIST not set (optional integration test)")
-    import tempfile
-    more = {}
-    with tempfile.TemporaryDirectory() as work:
-        p = mf.block_params(header, netlist, work, VDD, 2.4, ROOT, more)
-    assert list(p) == list(mf.NAMES)
-    assert 0.5 < p["ron_a"] < 5 and 0.5 < p["ron_b"] < 5
-    c18 = mf.drain_c(1.8, *(p[k] for k in mf.CV_NAMES))
-    assert 1e-12 < c18 < 10e-12
-    assert p["cstep"] > 2 * c18 and 0.5 < p["vstep"] < 2.4     # the CG's step below vcg
-    assert abs(more["cd_charge_err_0_2"]) < 0.02 and abs(more["cd_charge_err_0_5"]) < 0.02
-    assert 0.4 < p["duty_hi"] < 0.6 and 10e-12 < p["edge"] < 100e-12
-    assert 0.1e-12 < p["cmim"] < 10e-12

@@ -6,7 +6,8 @@ A run that printed no figure (for example a run that did not settle) is shown wi
 of its error. The column "From" says which netlists the row's bench simulates: the drawn blocks
 (a [[cell]] with a layout in the configuration) as their extracted netlists, the others as their
 schematics, read from the cells that the bench's deck or command names (a deck that instantiates
-the top level uses every cell). Usage: python3 tools/results_table.py [build/signoff/radlet]
+the top level uses every cell); the model bench's rows compare the Verilog-A model, fitted at
+that corner, with the transistor PA on those netlists, and say so. Usage: python3 tools/results_table.py [build/signoff/radlet]
 """
 
 import json
@@ -68,6 +69,8 @@ def sources(config):
             out[bench["name"]] = "extracted"
         else:
             out[bench["name"]] = "extracted " + ", ".join(SHORT.get(c, c) for c in ext) + "; rest schematic"
+        if bench["name"] == "model":
+            out["model"] = "model (Verilog-A) against transistors: " + out["model"]
     return out
 
 

@@ -78,7 +78,8 @@ which netlists the row's bench simulates: the drawn switch, last stage and bank 
 extraction (capacitance only), with each group of identical parallel fingers written as one kit
 instance with m copies (tools/merge_fingers.py; the same figures as signoff's one-device-a-finger
 netlist, design notes 64), the rest as schematics with estimated wire loads. The verdict is
-signoff's. No figure here comes from a model.
+signoff's. The model_agreement row compares the behavioural model with the transistors; every
+other figure comes from transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict | From |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +95,7 @@ signoff's. No figure here comes from a model.
 | vd_cs | <= 2.0 V | 1.758 | 1.586 | 1.589 | 1.955 | pass | extracted drv_last, sw, capbank; rest schematic |
 | ibuf_stability | >= 45 deg | 88.91 | 85.38 | 85.74 | 94.51 | pass | extracted drv_last; rest schematic |
 | ibuf_startup | <= 100 ns | 14.37 | 29.46 | 19.27 | 11.36 | pass | extracted drv_last; rest schematic |
-| model_agreement | <= 0.7 dB | not run | not run | not run | not run | fail | not built |
+| model_agreement | <= 0.7 dB | 0.1711 | 0.4111 | 0.3518 | 0.08732 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
 | pae_high_stretch (stretch) | >= 40 % | 35.47 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
 | s11_stretch (stretch) | <= -10 dB | -3.333 | -3.669 | -3.664 | -2.83 | not judged | extracted drv_last, sw, capbank; rest schematic |
 | idle_current | <= 5 mA | 1.332 | 0.6175 | 0.8221 | 3.125 | pass | extracted drv_last, sw, capbank; rest schematic |
@@ -116,6 +117,26 @@ signoff's. No figure here comes from a model.
 | packet_end_gate | <= 0.1 V | 0.0007 | 0.000405 | 0.000396 | 0.001075 | pass | extracted drv_last, sw, capbank; rest schematic |
 | vcg_early | >= 2.2 V | 2.422 | 2.427 | 2.276 | 2.4 | pass | extracted drv_last, sw, capbank; rest schematic |
 | range_change | <= 100 ns | 14.48 | 16.23 | 15.4 | 14.02 | pass | extracted drv_last, sw, capbank; rest schematic |
+
+The model bench's own figures in the same run (`signoff run signoff/radlet.toml`, 2026-12-23,
+bench model, each corner's command.log): the Verilog-A model fitted at that corner against the
+transistor PA on the netlists above.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| model_agreement: abs(model - transistor Pout), dB | 0.1711 | 0.4111 | 0.3518 | 0.08732 |
+| model Pout, high range, dBm | 20.45 | 19.31 | 18.75 | 20.98 |
+| transistor Pout, high range, dBm | 20.28 | 18.9 | 18.4 | 20.9 |
+| model PAE, high range, % | 36.23 | 37.48 | 33.95 | 33.87 |
+| transistor PAE, high range, % | 35.47 | 35.61 | 31.32 | 33.83 |
+| model step (high - low), dB | 1.997 | 2.169 | 2.101 | 1.815 |
+| model Pout, low range, dBm | 18.46 | 17.14 | 16.65 | 19.17 |
+| model drain peak (settled window), V | 4.644 | 3.824 | 3.758 | 5.413 |
+| vcg of the transistor PA (held in the fit), V | 2.525 | 2.509 | 2.35 | 2.532 |
+| fitted ron_cg, ohm | 0.4896 | 0.4073 | 0.7273 | 0.5614 |
+| fitted isat (a half), A | 0.4415 | 0.3591 | 0.3038 | 0.4918 |
+| fitted on-duty, high range, % | 53.83 | 52.28 | 54.4 | 53.87 |
+| fitted gate edge, ps | 53.55 | 62.45 | 65.41 | 50.41 |
 
 The supply power, PAE and S11 figures are at 0 dBm available drive from 50 ohm. The stretch rows
 gate nothing. The drawn blocks' own configurations (signoff/radlet_sw.toml, radlet_drv_last.toml,

@@ -7,7 +7,8 @@ Results, gives them); the curves and the tt waveform, current and loss figures c
 bench runs of `make curves` of 2026-12-23 (`signoff sim signoff/radlet.toml pa --corner tt
 --samples 0` and `signoff sim signoff/radlet.toml range_change --corner tt --samples 0`), which
 printed the same tt figures as the signoff run (pa: 20.282 dBm, 35.469%, 298.04 mW; range_change:
-14.477 ns). No figure here comes from a model: the behavioural model is not built yet.
+14.477 ns). The figures of the two "Behavioural model" sections come from the model (their runs
+are named there); every other figure comes from transistors.
 
 ## Status: not signed off
 
@@ -94,12 +95,15 @@ The whole IP's area is not known yet: five cells and the wiring between the cell
 
 The locked corners (the specification's corners): tt (tt, 1.8 V, 27 C); ss_cold (ss, 1.62 V,
 -40 C, resistors and capacitors high); ss_hot (ss, 1.62 V, 85 C, high); ff_hot (ff, 1.98 V,
-85 C, low). The other combinations of process, supply and temperature (the crossings) have not
-been run on the present circuit (signoff/pending). A run on an earlier form of the circuit (Radlet
-design notes, Crossings, note 63) held output power, PAE and the stress rows at five of six
-crossings, found the PA unsettled at fs, 85 C, 1.98 V, vcg at 2.83 V at ss, -40 C, 1.98 V and
-2.19 V at ff, 85 C, 1.62 V (rows 2.2 to 2.6 V), and vd_cs at 2.022 V at ss, -40 C, 1.98 V (row
-2.0 V).
+85 C, low). The other combinations that the ranges allow (the crossings: ss at -40 C and 1.98 V,
+ff at 85 C and 1.62 V, the passives at the other extreme, sf and fs) were run on the present
+circuit, each block's short bench once (docs/crossings.md, `python3 tools/crossings.py` of
+2026-12-23; Radlet design notes, note 86): output power (18.48 dBm least), PAE (33.07% least),
+pae_low and the stress rows (vd_cs 1.996 V at ss, -40 C, 1.98 V against 2.0 V) hold where the
+benches ran; vcg leaves its 2.2 to 2.6 V window (2.836 V at ss, -40 C, 1.98 V; 2.190 V at ff,
+85 C, 1.62 V); the pa and range benches do not settle at fs, 85 C, 1.98 V, nor the low range at
+ss with the passives low; the drive bench stalls at ss, -40 C, 1.98 V. These stand in
+signoff/pending (crossings).
 
 ## Performance at the corners
 
@@ -126,7 +130,7 @@ specification sets at tt only.
 | vd_cs | range | <= 2.0 V | 1.758 | 1.586 | 1.589 | 1.955 | pass | extracted drv_last, sw, capbank; rest schematic |
 | ibuf_stability | ibuf_loop | >= 45 deg | 88.91 | 85.38 | 85.74 | 94.51 | pass | extracted drv_last; rest schematic |
 | ibuf_startup | ibuf_start | <= 100 ns | 14.37 | 29.46 | 19.27 | 11.36 | pass | extracted drv_last; rest schematic |
-| model_agreement | model (not built) | <= 0.7 dB | not run | not run | not run | not run | fail | not built |
+| model_agreement | model | <= 0.7 dB | 0.1711 | 0.4111 | 0.3518 | 0.08732 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
 | pae_high_stretch (stretch) | pa | >= 40 % | 35.47 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
 | s11_stretch (stretch) | pa | <= -10 dB | -3.333 | -3.669 | -3.664 | -2.83 | not judged | extracted drv_last, sw, capbank; rest schematic |
 | idle_current | idle | <= 5 mA | 1.332 | 0.6175 | 0.8221 | 3.125 | pass | extracted drv_last, sw, capbank; rest schematic |
@@ -239,9 +243,9 @@ The range bench, both ranges, each run from its start through the drive's stop a
 | margin (V) | | 0.242 | 0.414 | 0.411 | 0.045 |
 
 The CS drain's margin at ff_hot is 45 mV. The stress rows assume the coils of cells/coil.spice
-(Q = 10, the same series R at DC); a run with the feed coil's DC resistance at zero, on an earlier
-form of the circuit (Radlet design notes, Crossings, note 63), gave 5.87 V at d, 3.47 V and
-1.96 V at ff_hot. The packet_end_gate row (switch gates over the last 2 ns of each range run,
+(Q = 10, the same series R at DC); the range bench with the feed coil's DC resistance at zero
+(crossings run of 2026-12-23, docs/crossings.md) gave 6.12 V at d, 3.67 V and 1.97 V at ff_hot;
+at the crossing ss, -40 C, 1.98 V the CS drain reached 1.996 V (4 mV of margin). The packet_end_gate row (switch gates over the last 2 ns of each range run,
 10 ns after the drive stops) holds at every corner (0.0004 to 0.0011 V, row 0.1 V).
 
 ## What the integrator must supply
@@ -301,19 +305,80 @@ from the signoff run of 2026-12-23 and the drawn blocks' own configurations of t
 | radlet_sw: sw_stack | <= 0.3 V | 0.41 to 0.73 V | the drawn switch alone, as the schematic |
 | radlet_drv_last: drv_last_edge | <= 50 ps | 59.9 ps ss_cold, 56.7 ps ss_hot, 44.2 ps tt | the stage's sizes miss at ss on the schematic too |
 | radlet_capbank: bank_residual | <= 53 % | 56.6 to 60.7 % | the bank's MIMs drawn 11.5% under the trimmed C, so the off switches' C is a larger share |
-| model_agreement | <= 0.7 dB | not run | the behavioural model is not built |
 
 Stretch rows, which gate nothing: pae_high_stretch 35.47% at tt (stretch 40%); s11_stretch -3.333
 dB tt to -2.83 dB ff_hot (stretch -10 dB).
 
-Not built yet (signoff/pending): the behavioural (Verilog-A) model, its parameter fit and its
-bench; the supply (AM-AM) and frequency sweeps on the model; a planted circuit fault that moves a
-figure of the model; the crossings on the present circuit.
+At the crossings (signoff/pending, crossings): vcg outside 2.2 to 2.6 V at ss, -40 C, 1.98 V
+(2.836 V) and ff, 85 C, 1.62 V (2.190 V); the pa and range benches unsettled at fs, 85 C, 1.98 V
+and the low range at ss with the passives low; the drive bench stalled at ss, -40 C, 1.98 V.
 
 ## Behavioural model: agreement at each corner
 
-Not built yet; listed in signoff/pending (model, model_agreement).
+model/radlet_pa.va (compiled by OpenVAF; continuous-time only) holds three devices, which the model
+PA (model/radlet_pa_model.spice) wires with the same coils, C0, C_sh and decap cells as the circuit:
+
+- **the switch**: the CS halves' on-resistances ron_a, ron_b in parallel behind the common-gate
+  device's ron_cg, each half's gate state a soft-plus of its overdrive (linear above vth, 1 at the
+  gate level vgon of the on-resistances), each half's current limited to isat * state^alpha, and
+  the drain C, C(V) = cfix + cj0/(1 + V/vj)^mj + cstep/2 (1 - tanh((V - vstep)/vsw)) (the step is
+  mid's C, seen at d while the common-gate device conducts);
+- **the driver chain** as a memoryless limiter: the gates' on-duty in each range, their 20-80%
+  edge and swing from the input sine's phase; the input admittance rin, cin; the supply power as
+  cdrv V^2 f0 in each range (buffer, chain and the bias pump);
+- **the bank**: its MIM, the switch's on-resistance and off C, on in the high range.
+
+Its parameters are fitted at each corner from block benches on the same netlists (model/fit_*.sp,
+radlet/model_fit.py: the switch alone, the driver chain into the switch, the bank alone), with
+the cascode gate bias held at the transistor PA's own vcg. The model bench (`model`, run by signoff
+at every corner) then runs the transistor PA and the model PA and prints the difference in
+high-range output power (model_agreement, row 0.7 dB), with the model's own Pout, PAE and step.
+Figures of the signoff run of 2026-12-23 (`signoff run signoff/radlet.toml`, bench model at each
+corner):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| model_agreement: abs(model - transistor Pout), dB | 0.1711 | 0.4111 | 0.3518 | 0.08732 |
+| model Pout, high range, dBm | 20.45 | 19.31 | 18.75 | 20.98 |
+| transistor Pout, high range, dBm | 20.28 | 18.9 | 18.4 | 20.9 |
+| model PAE, high range, % | 36.23 | 37.48 | 33.95 | 33.87 |
+| transistor PAE, high range, % | 35.47 | 35.61 | 31.32 | 33.83 |
+| model step (high - low), dB | 1.997 | 2.169 | 2.101 | 1.815 |
+| model Pout, low range, dBm | 18.46 | 17.14 | 16.65 | 19.17 |
+| model drain peak (settled window), V | 4.644 | 3.824 | 3.758 | 5.413 |
+| vcg of the transistor PA (held in the fit), V | 2.525 | 2.509 | 2.35 | 2.532 |
+| fitted ron_cg, ohm | 0.4896 | 0.4073 | 0.7273 | 0.5614 |
+| fitted isat (a half), A | 0.4415 | 0.3591 | 0.3038 | 0.4918 |
+| fitted on-duty, high range, % | 53.83 | 52.28 | 54.4 | 53.87 |
+| fitted gate edge, ps | 53.55 | 62.45 | 65.41 | 50.41 |
+
+
+What the model does not stand in for: the idle and start-up benches (its limiter rests with the
+gates part on at no drive, so its drain peak is read over the settled window only), the cascode
+bias (vcg is not modelled; the fit holds it at the corner's value), the stress rows of the
+start of a packet, and any load but 50 ohm.
 
 ## Behavioural model: supply (AM-AM) and frequency sweeps, both ranges
 
-Not built yet; listed in signoff/pending (sweeps).
+`make amam` and `make freq` (outside CI) fit the model at tt and sweep it, with transistor points
+beside it: docs/amam.csv and docs/freq.csv hold every point, failed ones too, and name the run
+(`signoff sim signoff/sweeps/radlet_sweeps.toml amam|freq --corner tt`, 2026-12-23, commit
+0db3fb2).
+
+![Pout, PAE and drain peak against supply, both ranges](amam.png)
+
+Supply from 1.2 to 2.0 V at 2.4 GHz: the model gives 14.7 to 21.6 dBm in the high range (PAE
+23.4 to 37.8%) and 9.9 to 19.7 dBm in the low range (11.4 to 37.7%); the drain peaks at 5.33 V at
+2.0 V. Transistor points: 18.95, 20.28 and 21.45 dBm high and 16.99, 18.34 and 19.51 dBm low at
+1.62, 1.8 and 2.0 V; at 1.4 V the transistor PA did not settle within its 80 ns run (the cascode
+bias's pump is slow at that supply) in either range, so the model is shown against transistors
+only from 1.62 to 2.0 V. Largest model-minus-transistor difference where both settled: 0.20 dB.
+Below 1.62 V the supply is outside the specification's range and the model is not checked there.
+
+![Pout, PAE and S11 against carrier frequency, both ranges](freq.png)
+
+Carrier from 2.3 to 2.5 GHz at 1.8 V: the high range stays within 20.39 to 20.48 dBm on the model
+(transistors 20.20, 20.28, 20.33 dBm at 2.3, 2.4, 2.5 GHz), the low range within 18.42 to 18.46
+dBm (transistors 18.29, 18.34, 18.36 dBm); PAE falls with frequency (model 37.0 to 35.5% high,
+transistors 36.2 to 34.7%); S11 is -2.9 dB at 2.3 GHz to -3.7 dB at 2.5 GHz on both (the input is
+not matched). Largest model-minus-transistor difference in Pout: 0.19 dB.

@@ -21,11 +21,11 @@ the later circuit did not change them; their figures are the later run's.
 | R8 CI time had no per-run budget | one PA transient is 80 ns; bias nodes fast; the drawn blocks simulated with their identical fingers as m copies (make extract) | bench times and CI time in the README | A PA transient takes about 30 s at tt (about 130 s at ff_hot) with identical fingers as m copies, which gives the same figures as signoff's one-device-a-finger netlists (12 minutes a run, over the 5 CPU-minute budget; design notes 64). The whole sign-off of radlet.toml took about 7 minutes on 8 cores (signoff run) |
 | S1 The end of a packet can leave the switch on, then overvolt the drain; no bench ended the drive | the range bench stops the drive at 70 ns and records until 80 ns; the measurement refuses a run whose gates are not at rest over the last 2 ns; the first driver stage is AC-coupled onto a bias below its trip | row packet_end_gate (range bench, every corner), drive_stop_gate (drive bench) | Fixed. The case held: with a milder first-stage skew the range bench at tt found the gates on (1.6 V) 8 ns after the drive stopped, the whole PA oscillating through the supply. With the AC-coupled first stage: at most 1.2 mV at every corner (signoff run) |
 | S2 The gate-to-drain figure read zero on a diode-connected rectifier while its oxide was overstressed | the range bench writes both gate-to-drain and gate-to-source of every g5v0d10v5 device (CG, both bank switches, the pump's restore and rectifier); the bias no longer samples the drain | row vgd_hv (range bench) | Fixed: the new pump's g5v0d10v5 devices replace the old columns; the worst magnitude is 3.05 V at tt and 3.36 V at ff_hot (signoff run) |
-| F1 The bank alone cannot place the step | the plan's fix is a low-range on-duty of about 20%; the design script finds it (19.2% for 6.5 dB with half the CS and the bank's residual) and prints the low range's PAE at 1.62 V | range_step (range bench, every corner); design-script test of the low range's duty against a time integration (tests/test_classe.py) | Open. The script's duty is built and tested; the driver's short duty is not: a second bias tap, a switched low-pass and a delayed-edge pulse were tried (design notes); range_step 1.62 to 2.31 dB (signoff run). In signoff/pending |
+| F1 The bank alone cannot place the step | the plan's fix is a low-range on-duty of about 20%; the design script finds it (19.2% for 6.5 dB with half the CS and the bank's residual) and prints the low range's PAE at 1.62 V | range_step (range bench, every corner); design-script test of the low range's duty against a time integration (tests/test_classe.py) | Open. The script's duty is built and tested; the driver's short duty is not: a second bias tap, a switched low-pass and a delayed-edge pulse were tried (design notes); range_step 1.77 to 2.08 dB (signoff run of 2026-12-23; 1.80 to 2.30 dB at the crossings). In signoff/pending |
 | F2 The slow corners never settle | cross-coupled doubler clocked by ck from its own taper, thin-oxide input switches, wells of the output switches on the higher node, comparator-gated clock | every pa and range run settles at every corner; row vcg_early | Fixed at the locked corners: every pa, range and range_change run settles; vcg_early 2.28 V at ss_hot, 2.42 V tt (signoff run). At the crossing fs, 85 C, 1.98 V pa and range do not settle (design notes 75; pending crossings) |
 | F3 High-range PAE had 0.08 points of margin | loss figures by part (pa bench), C0 20 pF, R_high 15.7 ohm from the script's PAE trim, the network resized for the drawn switch's 3.3 pF | loss_*_mw and balance_pct (pa bench, every corner; measurement tests); pae_high at every corner | Met at every corner: PAE 35.47% tt, 35.61% ss_cold, 31.32% ss_hot, 33.83% ff_hot (was 28.08% at tt; signoff run), from the fingers' body resistors (design notes 64), the on-duty held near 52% (69) and the bank drawn for the MIM spread (71); no ZVS (46); the pa bench prints the buffer, drv_pre, drv_last, bias and the rest apart (73) |
 | F4 vd_cs is closest at ff_hot | vcg = tap + replica V_GS; 20 kohm bleeder from mid (radlet_sw); the buffer's gate pulled toward its quiet supply so that its output falls at a packet's end | vd_cs (range bench, every corner, the drive's stop included) | Met: 1.96 V at ff_hot, 1.76 V tt (signoff run); 45 mV of margin at ff_hot, over the 1.8 V budget |
 | F5 A lower cascode gate is a current limit | vcg is the same in both ranges | range_step at every corner | Taken: vcg is range-independent; the range bench at six crossings (design notes 63, the earlier drive and bank) gave 1.68 to 2.49 dB |
-| F6 A range change must settle | vcg range-independent; bank nodes 5 kohm holds | row range_change (range_change bench: a high-range packet, lo rises, a low-range packet) | Met: 12.5 to 16.2 ns against 100 ns (signoff run) |
+| F6 A range change must settle | vcg range-independent; bank nodes 5 kohm holds | row range_change (range_change bench: a high-range packet, lo rises, a low-range packet) | Met: 14.0 to 16.2 ns against 100 ns (signoff run of 2026-12-23; 14.0 to 18.7 ns at the crossings) |
 | F7 Low-range PAE at ss_hot | half b's last stage idle in the low range; the script prints the low range's PAE with the drivers' low-range power | pae_low at every corner | Met: 31.12% at ss_hot, 34.60% tt (signoff run), with the low range at today's 2 dB step, not at the 6.5 dB one |
 | F8 Stray files and a deck inside Python | os_q.sp, os_v.sp and q30/ removed; the loop bench's deck is benches/ibuf_loop.sp, which radlet/loop.py copies beside the broken buffer | the tree; tests/test_loop.py (the deck is a plain file) | Fixed |
