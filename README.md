@@ -174,12 +174,15 @@ low range: bank off (2.80 pF of off switch C in series with the MIM: 59% residua
 
 ## Bench and CI times
 
-The whole `signoff run signoff/radlet.toml` (every bench at every corner, 20 mismatch runs, the
-circuit fault) took about 7 minutes of wall time on the 8-core development machine (2026-12-23); a pa
-run at tt takes about 30 s (about 130 s at ff_hot), the range bench about a minute a corner. Each drawn block's own
-configuration takes under a minute. `.ci/run` on a clean clone beside ../shared with an empty HOME
-(2026-12-23): exit 0, every configuration SIGNOFF OPEN, `make test` 408 s, of which the unit tests
-took 174 s (123 tests).
+The whole `signoff run signoff/radlet.toml` (every bench at every corner, the model bench at
+every corner, 20 mismatch runs, two circuit faults) took about 5 minutes of wall time on the
+8-core development machine (2026-12-23; spec 164 s and faults 42 s in the CI run below); a pa run
+at tt takes about 30 s (about 130 s at ff_hot), the range bench about a minute a corner, the model
+bench 1.5 to 3 minutes a corner (the transistor PA, three block decks and two model runs of about
+2 s). Each drawn block's own configuration takes under a minute. `make amam` and `make freq` take
+about 4 minutes each. `.ci/run` on a clean clone beside ../shared with an empty HOME (2026-12-23,
+at 34467e2): exit 0, every configuration SIGNOFF OPEN, `make test` 537 s, of which the unit tests
+took 247 s (195 tests).
 
 ## Layout of the repository
 

@@ -18,7 +18,7 @@ the later circuit did not change them; their figures are the later run's.
 | R5 The drain-peak budget sat below the ideal peak; the coil's DC drop hides stress | the script solves at 45% on-duty and prints the ideal peak (3.31 VDD at k = 0.75) | rows vdrain_peak, vgd_hv, vd_cs (range bench, every corner, turn-on and drive stop included) | Met at every corner: vdrain_peak 3.71 to 5.66 V, vgd_hv 2.79 to 3.39 V, vd_cs 1.59 to 1.96 V (signoff run). With the feed coil's DC resistance at zero (range bench at the locked corners, the earlier circuit of design notes 63): drain peak 5.87 V at ff_hot, vgd_hv 3.47 V, vd_cs 1.96 V, met |
 | R6 The finite feed puts 2.4 GHz current into vdd, hidden by an ideal supply | radlet_decap (196 pF MOS plus 13 pF MIM) at the top of Lfeed; every bench feeds vdd through 1 nH and 0.1 ohm | row vdd_ripple (pa bench) | Met at every corner: 9.4 to 28.3 mV (signoff run) |
 | R7 The settle check could not see slow drifts | radlet/measure.py compares the last 8-period window with one 30 ns earlier, in Pout and P_DC, for each range's own run | `tests/test_measure.py` (a sine settling with a 50 ns time constant fails) | Done; every pa, range and range_change run now passes it |
-| R8 CI time had no per-run budget | one PA transient is 80 ns; bias nodes fast; the drawn blocks simulated with their identical fingers as m copies (make extract) | bench times and CI time in the README | A PA transient takes about 30 s at tt (about 130 s at ff_hot) with identical fingers as m copies, which gives the same figures as signoff's one-device-a-finger netlists (12 minutes a run, over the 5 CPU-minute budget; design notes 64). The whole sign-off of radlet.toml took about 7 minutes on 8 cores (signoff run) |
+| R8 CI time had no per-run budget | one PA transient is 80 ns; bias nodes fast; the drawn blocks simulated with their identical fingers as m copies (make extract) | bench times and CI time in the README | A PA transient takes about 30 s at tt (about 130 s at ff_hot) with identical fingers as m copies, which gives the same figures as signoff's one-device-a-finger netlists (12 minutes a run, over the 5 CPU-minute budget; design notes 64). The whole sign-off of radlet.toml, with the model bench at every corner (1.5 to 3 minutes each), took about 5 minutes on 8 cores; `.ci/run` on a clean clone 537 s for `make test` (2026-12-23) |
 | S1 The end of a packet can leave the switch on, then overvolt the drain; no bench ended the drive | the range bench stops the drive at 70 ns and records until 80 ns; the measurement refuses a run whose gates are not at rest over the last 2 ns; the first driver stage is AC-coupled onto a bias below its trip | row packet_end_gate (range bench, every corner), drive_stop_gate (drive bench) | Fixed. The case held: with a milder first-stage skew the range bench at tt found the gates on (1.6 V) 8 ns after the drive stopped, the whole PA oscillating through the supply. With the AC-coupled first stage: at most 1.2 mV at every corner (signoff run) |
 | S2 The gate-to-drain figure read zero on a diode-connected rectifier while its oxide was overstressed | the range bench writes both gate-to-drain and gate-to-source of every g5v0d10v5 device (CG, both bank switches, the pump's restore and rectifier); the bias no longer samples the drain | row vgd_hv (range bench) | Fixed: the new pump's g5v0d10v5 devices replace the old columns; the worst magnitude is 3.05 V at tt and 3.36 V at ff_hot (signoff run) |
 | F1 The bank alone cannot place the step | the plan's fix is a low-range on-duty of about 20%; the design script finds it (19.2% for 6.5 dB with half the CS and the bank's residual) and prints the low range's PAE at 1.62 V | range_step (range bench, every corner); design-script test of the low range's duty against a time integration (tests/test_classe.py) | Open. The script's duty is built and tested; the driver's short duty is not: a second bias tap, a switched low-pass and a delayed-edge pulse were tried (design notes); range_step 1.77 to 2.08 dB (signoff run of 2026-12-23; 1.80 to 2.30 dB at the crossings). In signoff/pending |
