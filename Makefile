@@ -108,9 +108,9 @@ curves: setup layout extract
 signoff: setup layout extract model
 	@status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
-# Outside CI (about 10 minutes each): the model's supply (AM-AM) and frequency sweeps at tt in both
-# ranges, with three transistor points beside each (radlet/sweep.py through the sweeps'
-# configuration); the table and its plot go into docs/ (generated, committed with this rule),
+# Outside CI (about 4 minutes each on 8 cores): the model's supply (AM-AM) and frequency sweeps at
+# tt in both ranges, with at least three transistor points beside each (radlet/sweep.py through the
+# sweeps' configuration); the table and its plot go into docs/ (generated, committed with this rule),
 # failed points kept. signoff sim exits 2 when the sweep could not run.
 SWEEP_CONFIG := signoff/sweeps/radlet_sweeps.toml
 amam freq: setup layout extract model

@@ -213,7 +213,9 @@ def figures_of(params, transistor, vcg, high, low):
     return out
 
 
-def run(env):
+def signoff_env(env):
+    """(header, netlist, work, vdd) of a command bench's environment, as signoff sets it;
+    ModelError when one is missing or vdd is not a number."""
     header, netlist, work = (env.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                                   "SIGNOFF_DIR"))
     if not (header and netlist and work):
@@ -222,9 +224,21 @@ def run(env):
         vdd = float(env.get("SIGNOFF_VDD", ""))
     except ValueError:
         raise ModelError("SIGNOFF_VDD is not a number") from None
-    root = os.path.abspath(os.getcwd())
+    return header, netlist, work, vdd
+
+
+def fit_at_corner(header, netlist, root, work, vdd):
+    """The transistor PA in the high range at the corner (work/transistor), then the block
+    benches and the fit with vcg held at that PA's own (work/fit): (Point, vcg, params)."""
     transistor, vcg = transistor_point(header, netlist, root, os.path.join(work, "transistor"))
     params = model_fit.block_params(header, netlist, os.path.join(work, "fit"), vdd, vcg, root)
+    return transistor, vcg, params
+
+
+def run(env):
+    header, netlist, work, vdd = signoff_env(env)
+    root = os.path.abspath(os.getcwd())
+    transistor, vcg, params = fit_at_corner(header, netlist, root, work, vdd)
     high = model_point(header, netlist, root, os.path.join(work, "model_hi"), params, losel=0)
     low = model_point(header, netlist, root, os.path.join(work, "model_lo"), params, losel=1)
     return figures_of(params, transistor, vcg, high, low)

@@ -27,7 +27,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from radlet import measure
 from radlet import model_fit
-from radlet.model import ModelError, model_point, transistor_point
+from radlet.model import (F0_HZ, ModelError, fit_at_corner, model_point, signoff_env,
+                          transistor_point)
 
 SWEEPS = {
     # name: (swept quantity, model points, transistor points)
@@ -62,21 +63,25 @@ def points(name, vdd0):
     return out
 
 
-def run_point(point, header_text, netlist, root, work, params):
-    """One point's CSV row; a failure becomes its status."""
+def run_point(point, header_text, netlist, root, work, params, known=None):
+    """One point's CSV row; a failure becomes its status. A point in known (a Point by its
+    (kind, range, vdd, f0)) was run already and is not run again."""
     kind, rng, vdd, f0 = point
     tag = f"{kind}_{rng}_{vdd:.2f}V_{f0 / 1e6:.0f}MHz"
     folder = os.path.join(work, tag)
     row = {"kind": kind, "range": rng, "vdd_v": f"{vdd:.3f}", "f_ghz": f"{f0 / 1e9:.4f}"}
     try:
-        os.makedirs(folder, exist_ok=True)
-        header = os.path.join(folder, "header.spice")
-        with open(header, "w") as handle:
-            handle.write(header_at(header_text, vdd))
-        if kind == "model":
-            fig = model_point(header, netlist, root, folder, params, f0, RANGES[rng])
+        if known and point in known:
+            fig = known[point]
         else:
-            fig, _ = transistor_point(header, netlist, root, folder, f0, RANGES[rng])
+            os.makedirs(folder, exist_ok=True)
+            header = os.path.join(folder, "header.spice")
+            with open(header, "w") as handle:
+                handle.write(header_at(header_text, vdd))
+            if kind == "model":
+                fig = model_point(header, netlist, root, folder, params, f0, RANGES[rng])
+            else:
+                fig, _ = transistor_point(header, netlist, root, folder, f0, RANGES[rng])
         row.update({"pout_dbm": f"{fig.pout_dbm:.3f}", "pae_pct": f"{fig.pae_pct:.2f}",
                     "vdrain_peak_v": f"{fig.vdrain_peak_v:.3f}", "s11_db": f"{fig.s11_db:.2f}",
                     "status": "ok"})
@@ -97,24 +102,18 @@ def worst_error(rows):
 
 
 def run(name, env):
-    header, netlist, work = (env.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                                  "SIGNOFF_DIR"))
-    if not (header and netlist and work):
-        raise ModelError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    try:
-        vdd0 = float(env.get("SIGNOFF_VDD", ""))
-    except ValueError:
-        raise ModelError("SIGNOFF_VDD is not a number") from None
+    header, netlist, work, vdd0 = signoff_env(env)
     root = os.path.abspath(os.getcwd())
     with open(header) as handle:
         header_text = handle.read()
-    # the fit at the corner's own supply, with vcg from the transistor PA there
-    _, vcg = transistor_point(header, netlist, root, os.path.join(work, "fit_transistor"))
-    params = model_fit.block_params(header, netlist, os.path.join(work, "fit"), vdd0, vcg, root)
+    # the fit at the corner's own supply, with vcg from the transistor PA there; that PA's run is
+    # also the sweep's transistor point at the corner's supply and 2.4 GHz in the high range
+    transistor, _, params = fit_at_corner(header, netlist, root, work, vdd0)
+    known = {("transistor", "high", vdd0, F0_HZ): transistor}
     todo = points(name, vdd0)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rows = list(pool.map(lambda p: run_point(p, header_text, netlist, root, work, params),
-                             todo))
+        rows = list(pool.map(lambda p: run_point(p, header_text, netlist, root, work, params,
+                                                 known), todo))
     with open(os.path.join(work, f"{name}.csv"), "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()

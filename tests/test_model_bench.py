@@ -121,3 +121,28 @@ def test_worst_error_over_matching_points_only():
     ]
     assert sweep.worst_error(rows) == pytest.approx(0.4)
     assert math.isnan(sweep.worst_error(rows[2:]))
+
+
+def test_signoff_env_reads_and_fails():
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "w", "SIGNOFF_VDD": "1.62"}
+    assert model.signoff_env(env) == ("h", "n", "w", 1.62)
+    with pytest.raises(model.ModelError):
+        model.signoff_env(dict(env, SIGNOFF_VDD="x"))
+    with pytest.raises(model.ModelError):
+        model.signoff_env({k: v for k, v in env.items() if k != "SIGNOFF_NETLIST"})
+
+
+def test_run_point_reuses_a_known_point_without_a_run(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("a known point was run again")
+    monkeypatch.setattr(sweep, "transistor_point", no_run)
+    known = {("transistor", "high", 1.8, 2.4e9): model.Point(20.28, 35.47, 298.0, 4.43, -3.33)}
+    row = sweep.run_point(("transistor", "high", 1.8, 2.4e9), "", "n", "r", str(tmp_path), {},
+                          known)
+    assert row["status"] == "ok" and row["pout_dbm"] == "20.280" and row["s11_db"] == "-3.33"
+    # a point not known is run (here: the stand-in, whose failure becomes the row's status)
+    monkeypatch.setattr(sweep, "transistor_point",
+                        lambda *a, **k: (_ for _ in ()).throw(model.ModelError("ran")))
+    row = sweep.run_point(("transistor", "low", 1.8, 2.4e9), ".param vdd=1.8\n", "n", "r",
+                          str(tmp_path), {}, known)
+    assert row["status"] == "ran"
