@@ -1,10 +1,12 @@
 * drive: input L-section, radlet_ibuf, radlet_drv_pre and radlet_drv_last into the switch's gates.
 * Fixture: 0 dBm available at 2.4 GHz from a 50 ohm source (open-circuit amplitude 0.6325 V),
 * amplitude ramped over 2 ns, held, then stopped at t = 25 ns (a zero crossing, 0.1 ns ramp down);
-* lo through 1 kohm; vdd from {vdd} through a 1 nH, 0.1 ohm lead. Each gate (ga, gb) is loaded by
-* a kit nfet_01v8 of the switch's half size (W = 1000, L = 0.15, nf = 100), drain held at {vdd} by
-* its own source so its current stays out of the driver's supply figure, and by the top level's
-* 30 fF estimated wire load. Run 1: lo = 0 (high range); run 2: lo = 1 (low range).
+* lo through 1 kohm; vdd from {vdd} through a 1 nH, 0.1 ohm lead. The gates (gs, ga, gb) are
+* loaded by the switch itself, radlet_sw (in the project's configuration its extracted netlist, so
+* that the gates carry the drawn switch's wiring), its drain held at {vdd} by its own source so that
+* its current stays out of the driver's supply figure, its cascode gate on the bias cell's vcg; and
+* by the top level's estimated wire loads. Run 1: lo = 0 (high range); run 2: lo = 1 (low range).
+* Edges are judged at all three gates: edge_ps is the worst 20-80% edge of gs, ga and gb.
 * The top level, for the input coil (radlet_coil, lin); its radlet_pa is not instantiated
 .include ../cells/radlet_pa.spice
 .param losel=0
@@ -30,26 +32,26 @@ xpre bo lo pa pb ck vdd 0 radlet_drv_pre
 * counts the input buffer and the driver chain (ck's own inverter included) and pump_mw the pump
 xcgb vcg ck vddb 0 radlet_cgbias
 vsupb vddb 0 {vdd}
-xlast pa pb ga gb vdd 0 radlet_drv_last
-* Switch gate loads: one half each, drain at {vdd} from its own source
+xlast pa pa pb gs ga gb vdd 0 radlet_drv_last
+* The switch as the gates' load, drain at {vdd} from its own source
 vdsw dsw 0 {vdd}
-xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-xswb dsw gb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-* estimated wire load
-cw_ga ga 0 30f
-* estimated wire load
+xsw dsw gs ga gb vcg 0 radlet_sw
+* estimated wire loads (as the top level's)
+cw_gs gs 0 18f
+cw_ga ga 0 12f
 cw_gb gb 0 30f
 
 .options method=gear
 .control
-save v(ga) v(gb) v(vsrc) v(xibuf.g) i(vsup) i(vsupb)
+save v(gs) v(ga) v(gb) v(vsrc) v(xibuf.g) i(vsup) i(vsupb)
 tran 1p 55n 0 1p
 let vd = v(vsrc)[0]
 let v20 = 0.2*vd
 let v50 = 0.5*vd
 let v80 = 0.8*vd
 * Settled window: 15 ns to 20 ns, twelve carrier periods
-* Each 20-80% edge measured on one edge: the later crossing is searched from the earlier one
+* Each 20-80% edge measured on one edge: the later crossing is searched from the earlier one;
+* two rising and two falling edges at each gate
 meas tran r20a when v(ga)=$&v20 rise=1 td=15n
 meas tran r80a when v(ga)=$&v80 rise=1 td=$&r20a
 meas tran r20b when v(ga)=$&v20 rise=1 td=$&r80a
@@ -58,11 +60,29 @@ meas tran f80a when v(ga)=$&v80 fall=1 td=15n
 meas tran f20a when v(ga)=$&v20 fall=1 td=$&f80a
 meas tran f80b when v(ga)=$&v80 fall=1 td=$&f20a
 meas tran f20b when v(ga)=$&v20 fall=1 td=$&f80b
-let tr1 = r80a - r20a
-let tr2 = r80b - r20b
-let tf1 = f20a - f80a
-let tf2 = f20b - f80b
-let edge_ps = 1e12*max(max(tr1,tr2),max(tf1,tf2))
+meas tran sr20a when v(gs)=$&v20 rise=1 td=15n
+meas tran sr80a when v(gs)=$&v80 rise=1 td=$&sr20a
+meas tran sr20b when v(gs)=$&v20 rise=1 td=$&sr80a
+meas tran sr80b when v(gs)=$&v80 rise=1 td=$&sr20b
+meas tran sf80a when v(gs)=$&v80 fall=1 td=15n
+meas tran sf20a when v(gs)=$&v20 fall=1 td=$&sf80a
+meas tran sf80b when v(gs)=$&v80 fall=1 td=$&sf20a
+meas tran sf20b when v(gs)=$&v20 fall=1 td=$&sf80b
+meas tran br20a when v(gb)=$&v20 rise=1 td=15n
+meas tran br80a when v(gb)=$&v80 rise=1 td=$&br20a
+meas tran br20b when v(gb)=$&v20 rise=1 td=$&br80a
+meas tran br80b when v(gb)=$&v80 rise=1 td=$&br20b
+meas tran bf80a when v(gb)=$&v80 fall=1 td=15n
+meas tran bf20a when v(gb)=$&v20 fall=1 td=$&bf80a
+meas tran bf80b when v(gb)=$&v80 fall=1 td=$&bf20a
+meas tran bf20b when v(gb)=$&v20 fall=1 td=$&bf80b
+let edge_ga = max(max(r80a - r20a, r80b - r20b), max(f20a - f80a, f20b - f80b))
+let edge_gs = max(max(sr80a - sr20a, sr80b - sr20b), max(sf20a - sf80a, sf20b - sf80b))
+let edge_gb = max(max(br80a - br20a, br80b - br20b), max(bf20a - bf80a, bf20b - bf80b))
+let edge_ps = 1e12*max(edge_gs, max(edge_ga, edge_gb))
+let edge_gs_ps = 1e12*edge_gs
+let edge_ga_ps = 1e12*edge_ga
+let edge_gb_ps = 1e12*edge_gb
 let hi = v(ga) gt v50
 meas tran hiavg avg hi from=15n to=20n
 let duty_pct = 100*hiavg
@@ -74,12 +94,13 @@ meas tran gmax max v(xibuf.g) from=15n to=20n
 meas tran gmin min v(xibuf.g) from=15n to=20n
 let gswing_v = (gmax-gmin)/2
 meas tran gbmax_hi max v(gb) from=15n to=20n
+meas tran gsa max v(gs) from=30n to=55n
 meas tran gaa max v(ga) from=30n to=55n
 meas tran gba max v(gb) from=30n to=55n
-let gate_after_v = max(gaa,gba)
+let gate_after_v = max(gsa,max(gaa,gba))
 meas tran idle_hi avg i(vsup) from=50n to=55n
 let idle_ma = -1000*idle_hi
-print edge_ps duty_pct drive_mw pump_mw gswing_v gate_after_v idle_ma
+print edge_ps edge_gs_ps edge_ga_ps edge_gb_ps duty_pct drive_mw pump_mw gswing_v gate_after_v idle_ma
 alterparam losel=1
 reset
 tran 1p 55n 0 1p
@@ -91,9 +112,10 @@ let vd50 = 0.5*v(vsrc)[0]
 let hilo = v(ga) gt vd50
 meas tran hiavg_lo avg hilo from=15n to=20n
 let duty_lo_pct = 100*hiavg_lo
+meas tran gslo max v(gs) from=30n to=55n
 meas tran galo max v(ga) from=30n to=55n
 meas tran gblo max v(gb) from=30n to=55n
-let gate_after_lo_v = max(galo,gblo)
+let gate_after_lo_v = max(gslo,max(galo,gblo))
 print drive_lo_mw gb_lo_v gate_after_lo_v duty_lo_pct
 .endc
 .end

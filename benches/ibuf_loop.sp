@@ -30,12 +30,15 @@ iinj 0 g dc 0 ac {ia}
 xpre bo lo pa pb ck vdd 0 radlet_drv_pre
 * ck loaded by the vcg pump (radlet_cgbias)
 xcgb vcg ck vdd 0 radlet_cgbias
-xlast pa pb ga gb vdd 0 radlet_drv_last
+xlast pa pa pb gs ga gb vdd 0 radlet_drv_last
 vdsw dsw 0 {vdd}
-xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xsws dsw gs 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
+xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 xswb dsw gb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
 * estimated wire load
-cw_ga ga 0 30f
+cw_gs gs 0 18f
+* estimated wire load
+cw_ga ga 0 12f
 * estimated wire load
 cw_gb gb 0 30f
 .control

@@ -26,17 +26,20 @@ xibuf gin bo vdd 0 radlet_ibuf
 xpre bo lo pa pb ck vdd 0 radlet_drv_pre
 * ck loaded by the vcg pump (radlet_cgbias)
 xcgb vcg ck vdd 0 radlet_cgbias
-xlast pa pb ga gb vdd 0 radlet_drv_last
+xlast pa pa pb gs ga gb vdd 0 radlet_drv_last
 vdsw dsw 0 {vdd}
-xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xsws dsw gs 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
+xswa dsw ga 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 xswb dsw gb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1000 nf=100 ad=145 as=147.9 pd=1029 ps=1050
 * estimated wire load
-cw_ga ga 0 30f
+cw_gs gs 0 18f
+* estimated wire load
+cw_ga ga 0 12f
 * estimated wire load
 cw_gb gb 0 30f
 
 .control
-save v(vdd) v(vsrc) v(xibuf.g) v(bo) v(ga) v(gb) i(vsup)
+save v(vdd) v(vsrc) v(xibuf.g) v(bo) v(gs) v(ga) v(gb) i(vsup)
 tran 10p 120n 0 20p uic
 let vd = vecmax(v(vsrc))
 let v90 = 0.9*vd
@@ -51,9 +54,10 @@ let tlast = vecmax(time * outany)
 let settle_ns = 1e9*max(tlast - t90, 0)
 meas tran gate_v max v(ga) from=110n to=120n
 meas tran gbmax max v(gb) from=110n to=120n
+meas tran gsmax max v(gs) from=110n to=120n
 meas tran iend avg i(vsup) from=110n to=120n
 let idle_ma = -1000*iend
-let gate_v = max(gate_v, gbmax)
+let gate_v = max(gate_v, max(gbmax, gsmax))
 let bias_v = gfin
 print settle_ns gate_v idle_ma bias_v
 .endc

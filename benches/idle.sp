@@ -16,12 +16,13 @@ rlead vs vl 0.1
 llead vl vddi 1n
 rload rfout 0 50
 
-.save v(xdut.ga) v(xdut.gb) i(vsup) v(xdut.vcg)
+.save v(xdut.gs) v(xdut.ga) v(xdut.gb) i(vsup) v(xdut.vcg)
 .tran 20p 300n
 .meas tran idle_a avg i(vsup) from = 250n to = 300n
 .meas tran idle_ma param = '-idle_a * 1000'
 .meas tran ga_max max v(xdut.ga) from = 150n to = 300n
 .meas tran gb_max max v(xdut.gb) from = 150n to = 300n
-.meas tran gate_v param = 'max(ga_max, gb_max)'
+.meas tran gs_max max v(xdut.gs) from = 150n to = 300n
+.meas tran gate_v param = 'max(gs_max, max(ga_max, gb_max))'
 .meas tran vcg_start_v find v(xdut.vcg) at = 150n
 .end

@@ -26,7 +26,7 @@ rload rfo 0 50
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
-save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.rt) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.dn)
+save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.rt) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.dn)
 * One pass for each range, each from its own start: losel = 0 writes range_hi.txt, 1 range_lo.txt
 foreach sel 0 1
   alterparam losel = $sel
@@ -60,7 +60,7 @@ foreach sel 0 1
   let hv_replica_gs = v(xdut.vcg) - v(xdut.xcgb.rt)
   let hv_tap_diode_gs = v(xdut.xcgb.dn)
   set file = range_{$range}.txt
-  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_p1_gd hv_pump_p1_gs hv_pump_p2_gd hv_pump_p2_gs hv_pump_w1_gd hv_pump_w1_gs hv_pump_w1b_gd hv_pump_w2_gd hv_pump_w2_gs hv_pump_w2b_gd hv_replica_gs hv_tap_diode_gs
+  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_p1_gd hv_pump_p1_gs hv_pump_p2_gd hv_pump_p2_gs hv_pump_w1_gd hv_pump_w1_gs hv_pump_w1b_gd hv_pump_w2_gd hv_pump_w2_gs hv_pump_w2b_gd hv_replica_gs hv_tap_diode_gs
 end
 .endc
 .end

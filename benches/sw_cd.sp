@@ -5,8 +5,8 @@
 vd1 d1 0 dc 1.8 ac 1
 vd2 d2 0 dc 4 ac 1
 vcg vcg 0 2.4
-xsw1 d1 0 0 vcg 0 radlet_sw
-xsw2 d2 0 0 vcg 0 radlet_sw
+xsw1 d1 0 0 0 vcg 0 radlet_sw
+xsw2 d2 0 0 0 vcg 0 radlet_sw
 .control
 ac lin 1 2.4g 2.4g
 let cd_1v8_pf = -imag(i(vd1))/(2*pi*2.4e9)*1e12

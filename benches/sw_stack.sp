@@ -1,5 +1,5 @@
 * sw_stack: radlet_sw alone at the Class-E peak current (design review R1)
-* Gates ga, gb driven to vdd through 15 ohm (last-stage output resistance) with 35 ps edges;
+* Gates gs, ga, gb driven to vdd through the last stage's output resistance with 35 ps edges;
 * vcg held at 2.2 V (low end of its operating range) through 20 ohm onto 50 pF, the size of
 * the decap in radlet_cgbias: the CG's gate-channel charge (about 10 pC at turn-on) is drawn
 * from it, and 20 ohm * 50 pF = 1 ns returns vcg to 2.2 V well before the current step;
@@ -9,18 +9,21 @@ vsup vsup 0 {vdd}
 * supply lead of the bench fixture: 1 nH, 0.1 ohm
 rlead vsup vl 0.1
 llead vl vdd_s 1n
-vgs gs 0 pulse(0 {vdd} 0.2n 44p 44p 20n 40n)
-rga gs ga 15
-rgb gs gb 15
+vgsrc gsrc 0 pulse(0 {vdd} 0.2n 44p 44p 20n 40n)
+* each gate through the output resistance of its last-stage inverter (15 ohm for a 1000 um half)
+rgs gsrc gs 25
+rga gsrc ga 37.5
+rgb gsrc gb 15
 vcgs vcgs 0 2.2
 rcg vcgs vcg 20
 ccg vcg 0 50p
 * d fed from vdd through the bench's lead while the gates are low, then the peak current
 rld vdd_s d 1k
 ipk 0 d pwl(0 0 5n 0 5.5n 0.4 8n 0.4)
-xsw d ga gb vcg 0 radlet_sw
+xsw d gs ga gb vcg 0 radlet_sw
 * gates each loaded by their wire estimate as in the top level
-cwga ga 0 30f
+cwgs gs 0 18f
+cwga ga 0 12f
 cwgb gb 0 30f
 .meas tran stack_vds_v avg v(d) from=7.5n to=8n
 .meas tran vmid_v avg v(xsw.mid) from=7.5n to=8n

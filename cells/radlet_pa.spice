@@ -11,22 +11,35 @@
 .subckt radlet_pa rfin rfout lo vdd vss
 * Input L-section: series coil, shunt C is the buffer's input (and its Cm)
 xlin rfin gin radlet_coil l={lin}
-xibuf gin bo vdd vss radlet_ibuf
+xibuf gin bo vdd_ibuf vss radlet_ibuf
 * Driver chain: skewed first stage, taper, split into halves a and b; lo holds b low; ck, the
 * vcg pump's clock, from the chain's own inverter taper
-xpre bo lo pa pb ck vdd vss radlet_drv_pre
-xlast pa pb ga gb vdd vss radlet_drv_last
+xpre bo lo pa pb ck vdd_pre vss radlet_drv_pre
+* Last stage: the segment's inverter (ins) and the rest of half a (ina) both take pa, so the
+* switch's segment and the rest of half a switch together in both ranges
+xlast pa pa pb gs ga gb vdd_last vss radlet_drv_last
 * Cascode switch and its gate bias (vcg pumped by a doubler clocked by ck)
-xsw d ga gb vcg vss radlet_sw
-xcgb vcg ck vdd vss radlet_cgbias
+xsw d gs ga gb vcg vss radlet_sw
+xcgb vcg ck vdd_bias vss radlet_cgbias
 * Class-E load network: finite DC feed, shunt MIM and series C0, series coil, switched bank
 xlfeed vdd d radlet_coil l={lfeed}
 xsc d x vss radlet_series_cap
 xls x rfout radlet_coil l={ls}
-xbank rfout lo vdd vss radlet_capbank
+xbank rfout lo vdd_bank vss radlet_capbank
 xdecap vdd vss radlet_decap
-* Estimated wire loads between blocks (the wiring between cells is not drawn)
-cw_ga ga vss 30f
+* Estimated wire resistance of the vdd feed from the pin (where the decap and the feed coil land)
+* to each other block: the kit's metal 5 resistor, 20 um wide and 14 um long (0.7 square, about
+* 20 mohm at 28.5 mohm/sq typical). The pa bench reads each block's supply current as the current
+* of its feed, that is at the block's vdd port, whatever the block's inside.
+rv_ibuf vdd vdd_ibuf sky130_fd_pr__res_generic_m5 w=20 l=14
+rv_pre vdd vdd_pre sky130_fd_pr__res_generic_m5 w=20 l=14
+rv_last vdd vdd_last sky130_fd_pr__res_generic_m5 w=20 l=14
+rv_bias vdd vdd_bias sky130_fd_pr__res_generic_m5 w=20 l=14
+rv_bank vdd vdd_bank sky130_fd_pr__res_generic_m5 w=20 l=14
+* Estimated wire loads between blocks (the wiring between cells is not drawn); the gates' 30 fF
+* of half a shared by the segment (18 fF) and the rest (12 fF) in proportion to their widths
+cw_gs gs vss 18f
+cw_ga ga vss 12f
 cw_gb gb vss 30f
 cw_d d vss 40f
 cw_x x vss 20f

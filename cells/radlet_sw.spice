@@ -1,14 +1,23 @@
 * radlet_sw: cascode switch of the Radlet Class-E stage.
 * Two equal common-source nfet_01v8 halves (a, b) share the inner node mid; one common-gate
-* nfet_g5v0d10v5 stands over them, gate vcg, drain d. Bulks at vss.
-* Ports: d (drain, to the load network), ga gb (half gates, rail to rail from the last driver
-* stage), vcg (cascode gate bias from radlet_cgbias), vss.
+* nfet_g5v0d10v5 stands over them, gate vcg, drain d. Bulks at vss. Half a is split into a
+* segment (gate gs, 600 um) and the rest (gate ga, 400 um), so that a range can drive the segment
+* alone (Radlet architecture, the radlet_sw row); in both ranges today gs and ga follow the same
+* input of the last stage.
+* Ports: d (drain, to the load network), gs ga gb (gates of the segment, the rest of half a and
+* half b, rail to rail from the last driver stage), vcg (cascode gate bias from radlet_cgbias),
+* vss.
 * Finger rule: 10 um fingers; ad/as/pd/ps from W total, nf fingers, 0.29 um contacted diffusion.
-.subckt radlet_sw d ga gb vcg vss
+.subckt radlet_sw d gs ga gb vcg vss
 * CS halves: W = 1000 um each (nf 100 x 10 um), L 0.15. About 0.43 ohm for both at 1.8 V gate
 * (tt); each half is about 1.45 pF of gate C, the load the last driver stage is sized for.
-xcsa mid ga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100
-+ ad=145 as=147.9 pd=1029 ps=1049.58
+* Half a: the segment, 600 um (nf 60), whose knee must stay above the cascode's limit current in
+* a current-limited range (a 400 um segment saturated near 0.13 A at ss_hot: low-range study),
+* and the rest, 400 um (nf 40).
+xcss mid gs vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=60
++ ad=87 as=89.9 pd=617.4 ps=637.98
+xcsa mid ga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40
++ ad=58 as=60.9 pd=411.6 ps=432.18
 xcsb mid gb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100
 + ad=145 as=147.9 pd=1029 ps=1049.58
 * CG: W = 6000 um (nf 600 x 10 um), L 0.5 (the kit's least for g5v0d10v5). Chosen where the

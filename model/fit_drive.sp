@@ -43,13 +43,15 @@ xpre bo lo pa pb ck vdb 0 radlet_drv_pre
 * the vcg pump on ck, on its own supply source (its power is part of the drive's figure)
 xcgb vcgp ck vddb 0 radlet_cgbias
 vsupb vddb 0 {vdd}
-xlast pa pb ga gb vdb 0 radlet_drv_last
+xlast pa pa pb gs ga gb vdb 0 radlet_drv_last
 * the switch as the gates' load: d at {vdd}, vcg at {vcg}, each from its own source
 vdsw dsw 0 {vdd}
 vcgs vcg 0 {vcg}
-xsw dsw ga gb vcg 0 radlet_sw
+xsw dsw gs ga gb vcg 0 radlet_sw
 * estimated wire load
-cw_ga ga 0 30f
+cw_gs gs 0 18f
+* estimated wire load
+cw_ga ga 0 12f
 * estimated wire load
 cw_gb gb 0 30f
 

@@ -2,7 +2,7 @@
 * Includes fit_cells.spice (the kit header with the corner's vdd, the cells, the top level).
 * Three analyses, each on its own instances (one circuit; the instances share only vcg's source):
 *  1. On-resistance: 0 to 0.4 A (the Class-E peak) pushed into d by a current source held at
-*     1 A/V by the swept source vi; gates at {vdd} from a source. Instance a: ga on, gb at 0;
+*     1 A/V by the swept source vi; gates at {vdd} from a source. Instance a: half a (gs and ga) on, gb at 0;
 *     instance b: gb on, ga at 0; instance ab: both on (the high range's stack, for reference).
 *     Writes fit_sw_ron.txt: vi (the current in A), v(da), v(db), v(dab), v(gh) (= vdd), v(vcg).
 *  2. Gate state: d held at 50 mV, gb at 0, ga = {vdd} * v(gn) with gn swept 0 to 1; and the
@@ -26,18 +26,18 @@ vi si 0 0
 gia 0 da si 0 1
 gib 0 db si 0 1
 giab 0 dab si 0 1
-xswa da gh 0 vcg 0 radlet_sw
-xswb db 0 gh vcg 0 radlet_sw
-xswab dab gh gh vcg 0 radlet_sw
+xswa da gh gh 0 vcg 0 radlet_sw
+xswb db 0 0 gh vcg 0 radlet_sw
+xswab dab gh gh gh vcg 0 radlet_sw
 
 * 2. gate state at V(d) = 50 mV
 vgn gn 0 0
 egs gsw 0 gn 0 {vdd}
 vdg dg 0 0.05
-xswg dg gsw 0 vcg 0 radlet_sw
+xswg dg gsw gsw 0 vcg 0 radlet_sw
 * and saturated, d at 2 V
 vds dsat 0 2
-xsws dsat gsw 0 vcg 0 radlet_sw
+xsws dsat gsw gsw 0 vcg 0 radlet_sw
 
 * 3. drain C, gates off: 0 to 2.4 V every 0.1 V (the cascode's step), 2.5 to 6 V every 0.5 V
 vc1 c1 0 dc 0 ac 1
@@ -73,39 +73,39 @@ vc30 c30 0 dc 4.5 ac 1
 vc31 c31 0 dc 5 ac 1
 vc32 c32 0 dc 5.5 ac 1
 vc33 c33 0 dc 6 ac 1
-xc1 c1 0 0 vcg 0 radlet_sw
-xc2 c2 0 0 vcg 0 radlet_sw
-xc3 c3 0 0 vcg 0 radlet_sw
-xc4 c4 0 0 vcg 0 radlet_sw
-xc5 c5 0 0 vcg 0 radlet_sw
-xc6 c6 0 0 vcg 0 radlet_sw
-xc7 c7 0 0 vcg 0 radlet_sw
-xc8 c8 0 0 vcg 0 radlet_sw
-xc9 c9 0 0 vcg 0 radlet_sw
-xc10 c10 0 0 vcg 0 radlet_sw
-xc11 c11 0 0 vcg 0 radlet_sw
-xc12 c12 0 0 vcg 0 radlet_sw
-xc13 c13 0 0 vcg 0 radlet_sw
-xc14 c14 0 0 vcg 0 radlet_sw
-xc15 c15 0 0 vcg 0 radlet_sw
-xc16 c16 0 0 vcg 0 radlet_sw
-xc17 c17 0 0 vcg 0 radlet_sw
-xc18 c18 0 0 vcg 0 radlet_sw
-xc19 c19 0 0 vcg 0 radlet_sw
-xc20 c20 0 0 vcg 0 radlet_sw
-xc21 c21 0 0 vcg 0 radlet_sw
-xc22 c22 0 0 vcg 0 radlet_sw
-xc23 c23 0 0 vcg 0 radlet_sw
-xc24 c24 0 0 vcg 0 radlet_sw
-xc25 c25 0 0 vcg 0 radlet_sw
-xc26 c26 0 0 vcg 0 radlet_sw
-xc27 c27 0 0 vcg 0 radlet_sw
-xc28 c28 0 0 vcg 0 radlet_sw
-xc29 c29 0 0 vcg 0 radlet_sw
-xc30 c30 0 0 vcg 0 radlet_sw
-xc31 c31 0 0 vcg 0 radlet_sw
-xc32 c32 0 0 vcg 0 radlet_sw
-xc33 c33 0 0 vcg 0 radlet_sw
+xc1 c1 0 0 0 vcg 0 radlet_sw
+xc2 c2 0 0 0 vcg 0 radlet_sw
+xc3 c3 0 0 0 vcg 0 radlet_sw
+xc4 c4 0 0 0 vcg 0 radlet_sw
+xc5 c5 0 0 0 vcg 0 radlet_sw
+xc6 c6 0 0 0 vcg 0 radlet_sw
+xc7 c7 0 0 0 vcg 0 radlet_sw
+xc8 c8 0 0 0 vcg 0 radlet_sw
+xc9 c9 0 0 0 vcg 0 radlet_sw
+xc10 c10 0 0 0 vcg 0 radlet_sw
+xc11 c11 0 0 0 vcg 0 radlet_sw
+xc12 c12 0 0 0 vcg 0 radlet_sw
+xc13 c13 0 0 0 vcg 0 radlet_sw
+xc14 c14 0 0 0 vcg 0 radlet_sw
+xc15 c15 0 0 0 vcg 0 radlet_sw
+xc16 c16 0 0 0 vcg 0 radlet_sw
+xc17 c17 0 0 0 vcg 0 radlet_sw
+xc18 c18 0 0 0 vcg 0 radlet_sw
+xc19 c19 0 0 0 vcg 0 radlet_sw
+xc20 c20 0 0 0 vcg 0 radlet_sw
+xc21 c21 0 0 0 vcg 0 radlet_sw
+xc22 c22 0 0 0 vcg 0 radlet_sw
+xc23 c23 0 0 0 vcg 0 radlet_sw
+xc24 c24 0 0 0 vcg 0 radlet_sw
+xc25 c25 0 0 0 vcg 0 radlet_sw
+xc26 c26 0 0 0 vcg 0 radlet_sw
+xc27 c27 0 0 0 vcg 0 radlet_sw
+xc28 c28 0 0 0 vcg 0 radlet_sw
+xc29 c29 0 0 0 vcg 0 radlet_sw
+xc30 c30 0 0 0 vcg 0 radlet_sw
+xc31 c31 0 0 0 vcg 0 radlet_sw
+xc32 c32 0 0 0 vcg 0 radlet_sw
+xc33 c33 0 0 0 vcg 0 radlet_sw
 
 .control
 set num_threads=1

@@ -56,22 +56,22 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
                     balance_pct     100 (Pout + sum of the losses - P_DC - P_in) / (P_DC + P_in),
                                     P_in = < v(rfin) i_in > the drive power taken from rfin
                                     (the split of loss_vdd_cells_mw below is not added again)
-                  Split of loss_vdd_cells_mw, from the current each part takes from vdd, summed by
-                  the deck over the part's elements on vdd (i_vdd_ibuf, i_vdd_pre, i_vdd_bias,
-                  i_vdd_rest; A, into the part):
+                  Split of loss_vdd_cells_mw, from the current each part takes from vdd at its
+                  vdd port (the deck reads the top level's feed resistor of each: i_vdd_ibuf,
+                  i_vdd_pre, i_vdd_bias, i_vdd_rest; A, into the part):
                     loss_ibuf_mw    < v(vddi) i_vdd_ibuf > + < v(xdut.gin) i_lin >   input buffer
                     loss_drv_pre_mw < v(vddi) i_vdd_pre >                            radlet_drv_pre
                     loss_bias_mw    < v(vddi) i_vdd_bias >                           radlet_cgbias
-                    loss_vdd_rest_mw < v(vddi) i_vdd_rest >      decap and the bank's hold resistors
+                    loss_vdd_rest_mw < v(vddi) i_vdd_rest >      the bank's hold resistors and
+                                    gate inverter (radlet_capbank)
                     loss_drivers_mw loss_vdd_cells_mw - loss_bias_mw - loss_vdd_rest_mw: the
                                     buffer and the whole driver chain, with the switch's gate
                                     ports that they drive
-                    loss_drv_last_mw  loss_drivers_mw - loss_ibuf_mw - loss_drv_pre_mw
-                  The three figures drivers, bias and rest add up to loss_vdd_cells_mw exactly;
-                  drv_last and the drivers, as remainders, also hold what the deck's sums leave
-                  out: the MOS devices' charge currents on vdd (ngspice gives a BSIM4 device's
-                  conduction current [id] only), whose mean power is their product with vdd's
-                  ripple alone.
+                    loss_drv_last_mw  loss_drivers_mw - loss_ibuf_mw - loss_drv_pre_mw: the last
+                                    stage, and the decap's leakage (the decap sits on the pin's
+                                    node with the feed coil; a capacitor takes no mean power over
+                                    whole periods of a settled run)
+                  The three figures drivers, bias and rest add up to loss_vdd_cells_mw exactly.
                   A linear capacitor takes no mean power over whole periods of a settled run, so
                   the wire C at d, x and rfout needs no current column. The CS/CG split counts
                   the CG's own capacitive current from d (junction, gate overlap), the bias
@@ -93,7 +93,7 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
                   worst of both ranges: vdrain_peak_v = max v(xdut.d); vd_cs_max_v =
                   max v(xdut.xsw.mid); vgd_hv_max_v = max over every hv_* column of max |value|
                   (a run without an hv_* column is an error).
-    Gates at rest gate_end_v = max of v(xdut.ga), v(xdut.gb) over the last 2 ns of a range run,
+    Gates at rest gate_end_v = max of v(xdut.gs), v(xdut.ga), v(xdut.gb) over the last 2 ns of a range run,
                   worst of both; 0.1 V or more is the error 'gates still on after drive stop'.
                   The last 2 ns must lie after t_off.
 
@@ -133,7 +133,8 @@ PA_COLUMNS = POWER_COLUMNS + ("v(rfin)",)
 LOSS_COLUMNS = ("v(xdut.d)", "v(xdut.x)", "v(xdut.xsw.mid)", "v(xdut.gin)", "v(xdut.ga)",
                 "i(l.xdut.xlfeed.lcoil)", "i(l.xdut.xls.lcoil)", "i(l.xdut.xlin.lcoil)", "i_csh",
                 "i_vdd_ibuf", "i_vdd_pre", "i_vdd_bias", "i_vdd_rest")
-STRESS_COLUMNS = ("v(xdut.d)", "v(xdut.xsw.mid)", "v(xdut.ga)", "v(xdut.gb)")
+GATE_COLUMNS = ("v(xdut.gs)", "v(xdut.ga)", "v(xdut.gb)")   # the switch's three gate ports
+STRESS_COLUMNS = ("v(xdut.d)", "v(xdut.xsw.mid)") + GATE_COLUMNS
 
 
 class MeasureError(Exception):
@@ -558,7 +559,7 @@ def stress(run, drive):
         raise MeasureError(f"{run.label}: the run ends {(run.time[-1] - drive.t_off) * 1e9:.3f} ns "
                            "after the drive stops; the gate check needs its last 2 ns after it")
     tail = run.time >= t_rest
-    gate = float(max(np.max(run.col("v(xdut.ga)")[tail]), np.max(run.col("v(xdut.gb)")[tail])))
+    gate = float(max(np.max(run.col(name)[tail]) for name in GATE_COLUMNS))
     return Stress(vdrain_peak_v=float(np.max(run.col("v(xdut.d)"))),
                   vd_cs_max_v=float(np.max(run.col("v(xdut.xsw.mid)"))),
                   vgd_hv_max_v=float(max(np.max(np.abs(run.columns[name])) for name in hv)),

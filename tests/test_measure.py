@@ -102,6 +102,7 @@ def make_run(pout_w=0.1, idc_a=0.2, t_stop=80e-9, drive_stop=None, tau=None, rfi
         gate = VDD * (np.sin(w * t) > 0) * (env > 0.05 if not gates_on else 1.0)
         cols["v(xdut.d)"] = 3.5 * VDD * env * np.clip(np.sin(w * t + 1.0), 0, None)
         cols["v(xdut.xsw.mid)"] = 1.2 * env * np.clip(np.sin(w * t + 1.0), 0, None)
+        cols["v(xdut.gs)"] = gate
         cols["v(xdut.ga)"] = gate
         cols["v(xdut.gb)"] = gate
         cols["hv_cg_gd"] = cols["v(xdut.d)"] - 2.4
@@ -486,6 +487,27 @@ def test_gates_still_on_after_drive_stop(tmp_path):
     with pytest.raises(measure.MeasureError, match="gates still on after drive stop"):
         measure.measure_range(str(tmp_path))
     assert_failed(*run_cli(tmp_path, "range"), "gates still on after drive stop")
+
+
+@pytest.mark.parametrize("column", ["v(xdut.gs)", "v(xdut.ga)", "v(xdut.gb)"])
+def test_one_gate_port_still_on_fails(tmp_path, column):
+    # each of the switch's three gate ports alone, held at 1 V through the run's last 4 ns
+    make_range(tmp_path)
+    cols = make_run(t_stop=95e-9, drive_stop=78e-9, stress=True, pout_w=0.025, idc_a=0.09, seed=2)
+    cols[column] = np.where(cols["time"] > 91e-9, 1.0, cols[column])
+    write_run(tmp_path, "range_lo.txt", cols)
+    with pytest.raises(measure.MeasureError, match="gates still on after drive stop: 1 V"):
+        measure.measure_range(str(tmp_path))
+
+
+@pytest.mark.parametrize("column", ["v(xdut.gs)", "v(xdut.gb)"])
+def test_missing_gate_column_fails(tmp_path, column):
+    make_range(tmp_path)
+    cols = make_run(t_stop=95e-9, drive_stop=78e-9, stress=True)
+    del cols[column]
+    write_run(tmp_path, "range_hi.txt", cols)
+    with pytest.raises(measure.MeasureError, match="missing column"):
+        measure.measure_range(str(tmp_path))
 
 
 def test_range_drive_that_never_stops_fails(tmp_path):
