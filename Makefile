@@ -8,10 +8,18 @@
 #   make curves  the datasheet's waveform PNGs in docs/ (pa and range_change at tt, tools/curves.py)
 #   make model  the behavioural model (model/radlet_pa.va) compiled by OpenVAF into build/model/
 #   make amam, make freq  (outside CI) the model's supply and frequency sweeps, CSV and PNG in docs/
-# Tools the project needs on PATH: python3, ngspice, signoff, openvaf; magic for the layouts
-# ($PDK_ROOT set).
+# Tools the project needs on PATH: python3 (with its venv module), ngspice, signoff, openvaf; magic
+# for the layouts ($PDK_ROOT set).
 
-PYTHON ?= python3
+# Python: a virtual environment under build/venv, made by `python3 -m venv` from the python3 on PATH,
+# with requirements.txt installed into it, so that set-up works where that python3 is externally
+# managed (PEP 668: its pip refuses to install). The environment's bin/ is put first on PATH for
+# every recipe, so that the benches' post scripts, which signoff starts as `python3 -m radlet...`,
+# run in it too.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 OPENVAF ?= openvaf
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
@@ -28,11 +36,19 @@ CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.3e-12 --cwire 0.25e-12 --ron 1
 
 .PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq
 
-setup: tools
+setup: tools $(VENV)/installed
+
+# The environment, remade whenever requirements.txt changes; `installed` is written last, so that an
+# interrupted install is redone.
+$(VENV)/installed: requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "radlet: python3 is not on PATH; it is needed" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 tools:
-	@for tool in $(PYTHON) ngspice signoff $(OPENVAF); do \
+	@for tool in ngspice signoff $(OPENVAF); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "radlet: $$tool is not on PATH; it is needed" >&2; exit 1; }; done
 
 design: setup
@@ -87,7 +103,7 @@ extract: $(MERGED)
 build/merged/%.spice: build/layout/%.gds tools/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	@mkdir -p build/merged
-	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+	$(SYSTEM_PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Pictures of the drawn cells (KLayout, the kit's layer colours), committed in docs/ with this rule.
 PYTHON_EXE ?= python3

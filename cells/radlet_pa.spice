@@ -28,14 +28,16 @@ xls x rfout radlet_coil l={ls}
 xbank rfout lo vdd_bank vss radlet_capbank
 xdecap vdd vss radlet_decap
 * Estimated wire resistance of the vdd feed from the pin (where the decap and the feed coil land)
-* to each other block: the kit's metal 5 resistor, 20 um wide and 14 um long (0.7 square, about
-* 20 mohm at 28.5 mohm/sq typical). The pa bench reads each block's supply current as the current
-* of its feed, that is at the block's vdd port, whatever the block's inside.
-rv_ibuf vdd vdd_ibuf sky130_fd_pr__res_generic_m5 w=20 l=14
-rv_pre vdd vdd_pre sky130_fd_pr__res_generic_m5 w=20 l=14
-rv_last vdd vdd_last sky130_fd_pr__res_generic_m5 w=20 l=14
-rv_bias vdd vdd_bias sky130_fd_pr__res_generic_m5 w=20 l=14
-rv_bank vdd vdd_bank sky130_fd_pr__res_generic_m5 w=20 l=14
+* to each other block, marked as an estimate like the wire loads below: 20 mohm, under a square of
+* the top metals (metal 5, 28.5 mohm/sq typical). The kit's metal resistor model
+* (res_generic_m5) is not used: ngspice ignores its tnom with an 'unrecognized parameter' warning,
+* which the project's ngspice runner counts as a failure. The pa bench reads each block's supply
+* current as the current of its feed, that is at the block's vdd port, whatever the block's inside.
+rv_ibuf vdd vdd_ibuf 0.02
+rv_pre vdd vdd_pre 0.02
+rv_last vdd vdd_last 0.02
+rv_bias vdd vdd_bias 0.02
+rv_bank vdd vdd_bank 0.02
 * Estimated wire loads between blocks (the wiring between cells is not drawn); the gates' 30 fF
 * of half a shared by the segment (18 fF) and the rest (12 fF) in proportion to their widths
 cw_gs gs vss 18f

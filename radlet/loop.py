@@ -24,10 +24,11 @@ frequency, or no unity-gain crossing.
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from radlet import spice
 
 
 class LoopError(Exception):
@@ -164,13 +165,10 @@ def run(env):
         p = os.path.join(work, name)
         if os.path.exists(p):
             os.remove(p)
-    proc = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
-    with open(os.path.join(work, "ibuf_loop.log"), "w") as f:
-        f.write(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise LoopError(f"ngspice exited with {proc.returncode}")
-    if re.search(r"^\s*error", proc.stdout + proc.stderr, flags=re.M | re.I):
-        raise LoopError("ngspice reported an error (see ibuf_loop.log)")
+    try:
+        spice.run("ibuf_loop.sp", work)
+    except spice.SpiceError as exc:
+        raise LoopError(str(exc)) from None
     tvt = read_table(os.path.join(work, "loop_v.txt"), 5)
     tit = read_table(os.path.join(work, "loop_i.txt"), 3)
     if tvt.shape[0] != tit.shape[0] or not np.allclose(tvt[:, 0], tit[:, 0]):

@@ -33,12 +33,12 @@ and exit status 2.
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
 from radlet import measure
 from radlet import model_fit
+from radlet import spice
 
 POINT_DECK = "model/pa_point.sp"          # transistor PA at one point
 MODEL_DECK = "model/radlet_model.sp"      # model PA
@@ -65,27 +65,15 @@ def set_param(text, name, value):
 
 
 def run_ngspice(deck_text, folder, name):
-    """Write deck_text as folder/NAME.sp, run ngspice -b on it there; return its output.
-
-    An error: a non-zero exit, a line of its output that starts with 'error', or ngspice's warning
-    of an unrecognized parameter (a model parameter that a device does not know is only warned
-    of, and ignored)."""
+    """Write deck_text as folder/NAME.sp and run it (radlet.spice: its rule of what fails);
+    return ngspice's output. ModelError on a failure."""
     os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck_text)
-    proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True,
-                          text=True)
-    output = proc.stdout + proc.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(output)
-    if proc.returncode != 0:
-        raise ModelError(f"{folder}: ngspice exited with {proc.returncode} (see {name}.log)")
-    if re.search(r"^\s*error", output, flags=re.M | re.I):
-        raise ModelError(f"{folder}: ngspice reported an error (see {name}.log)")
-    if re.search(r"unrecognized parameter", output, flags=re.I):
-        raise ModelError(f"{folder}: ngspice ignored an unrecognized parameter (see {name}.log)")
-    return output
+    try:
+        return spice.run(name + ".sp", folder)
+    except spice.SpiceError as exc:
+        raise ModelError(f"{folder}: {exc}") from None
 
 
 def meas_value(output, name):

@@ -55,11 +55,12 @@ range's Z and Im of the low range's Y at f0 exactly.
 import math
 import os
 import re
-import subprocess
 from collections import OrderedDict
 
 import numpy as np
 from scipy import optimize
+
+from radlet import spice
 
 F0 = 2.4e9              # carrier [Hz]
 IPK = 0.4               # Class-E peak switch current [A], the chord's end
@@ -654,7 +655,8 @@ TABLES = {
 
 
 def run_deck(name, work, root, vcg):
-    """Copy model/NAME.sp into work with vcg set, run `ngspice -b` there. FitError on a failure."""
+    """Copy model/NAME.sp into work with vcg set, run it there (radlet.spice: its rule of what
+    fails). FitError on a failure."""
     with open(os.path.join(root, "model", name + ".sp")) as f:
         text = deck_text(f.read(), vcg)
     with open(os.path.join(work, name + ".sp"), "w") as f:
@@ -664,19 +666,9 @@ def run_deck(name, work, root, vcg):
         if os.path.exists(p):
             os.remove(p)
     try:
-        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, capture_output=True,
-                              text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
-    except OSError as e:
-        raise FitError(f"{name}: ngspice could not start: {e}") from None
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(work, name + ".log"), "w") as f:
-        f.write(log)
-    if proc.returncode != 0:
-        raise FitError(f"{name}: ngspice exited with {proc.returncode} (see {name}.log)")
-    if re.search(r"error", log, flags=re.I):
-        raise FitError(f"{name}: ngspice reported an error (see {name}.log)")
+        spice.run(name + ".sp", work, timeout=NGSPICE_TIMEOUT)
+    except spice.SpiceError as exc:
+        raise FitError(f"{name}: {exc}") from None
 
 
 def block_params(header, netlist, work, vdd, vcg, root, details=None):

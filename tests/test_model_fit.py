@@ -342,7 +342,7 @@ def cells_files(tmp_path):
 def test_block_params_fails_on_ngspice_error(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt'; exit 0")
     h, n = cells_files(tmp_path)
-    with pytest.raises(mf.FitError, match="error"):
+    with pytest.raises(mf.FitError, match="reported: Error: unknown subckt"):
         mf.block_params(h, n, str(tmp_path / "work"), VDD, 2.4, ROOT)
 
 

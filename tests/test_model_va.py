@@ -25,6 +25,7 @@ import numpy as np
 import pytest
 
 from radlet import measure
+from radlet import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VA = os.path.join(ROOT, "model", "radlet_pa.va")
@@ -62,18 +63,10 @@ def run_deck(folder, osdi_path, body):
     with open(deck, "w") as f:
         f.write(f"* radlet_pa.va test deck\n.control\npre_osdi {osdi_path}\n.endc\n{body}\n.end\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                          env=env, timeout=300)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(folder, "deck.log"), "w") as f:
-        f.write(log)
-    if proc.returncode != 0:
-        raise DeckError(f"ngspice exited with {proc.returncode}: {log[-600:]}")
-    bad = [ln for ln in log.splitlines()
-           if re.search(r"^\s*error|interrupted due to error|unknown model type|"
-                        r"unable to find definition|unrecognized parameter", ln, flags=re.I)]
-    if bad:
-        raise DeckError("ngspice reported: " + "; ".join(bad[:3]))
+    try:
+        log = spice.run("deck.sp", folder, timeout=300, env=env)
+    except spice.SpiceError as exc:
+        raise DeckError(str(exc)) from None
     results = {}
     for ln in log.splitlines():
         fields = ln.split()
