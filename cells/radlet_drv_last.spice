@@ -9,6 +9,8 @@
 * rising and falling 20-80% edges into 1.48 pF are nearly equal (about 42 and 43 ps at tt); the
 * size is the compromise between edge time and the supply power of buffer and drivers (35 mW in
 * high range at tt): 35 ps edges would need about 1.4 times these widths and about 40 mW.
+* Fingers of 10 um as drawn (layout/radlet_drv_last.tcl), every gate finger contacted at both
+* ends: gate R 10.7 ohm (s), 15.8 ohm (a), 6.4 ohm (b); ad/as/pd/ps by the kit's finger rule.
 * Segment (600 um of switch): nfet 60 um, pfet 190 um (19 fingers; 0.6 x 320 = 192 um).
 xsn gs ins vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xsp gs ins vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=190 nf=19 ad=29 as=29 pd=205.8 ps=205.8
@@ -16,5 +18,5 @@ xsp gs ins vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=190 nf=19 ad=29 as=29 pd=205
 xan ga ina vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xap ga ina vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=130 nf=13 ad=20.3 as=20.3 pd=144.06 ps=144.06
 xbn gb inb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-xbp gb inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=320.0 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+xbp gb inb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 .ends radlet_drv_last
