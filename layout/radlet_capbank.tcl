@@ -5,6 +5,17 @@
 # plates on the rfout strap (metal 4) across the top; the hold resistor from the vdd line to the
 # MIMs' bottom plate. Centre column: the lo pull-down (four res_high_po segments in series), the
 # gbank inverter, and the gbank line out to each half's gate strap.
+# Where each net is fed:
+#   rfout  the strap across the top (metal 4, 6 um; label at its centre, x = 0)
+#   vss    the strap across the bottom (metal 3 + metal 4, 6 um; label at its centre)
+#   vdd    the line between the hold resistors' top terminals (metal 2, 2 um; label at x = 0)
+#   lo     the metal 1 strap left of the centre column (label there), to the inverter's gates
+#          and the pull-down
+# Switch (Radlet design notes, Layout): every contact column has metal 1 over its whole height
+# (viasrc/viadrn 100), so that the channel current runs in metal, not in 10 um of local
+# interconnect (12.8 ohm/sq); each column reaches its row's metal 2 strap through the outer
+# 1 um of its half, so that a strap lies over few of the other net's columns (every femtofarad
+# from n1 to vss or gbank is off-state residual C).
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/radlet_capbank.tcl      (from the project's root; writes build/layout/)
 
@@ -28,18 +39,32 @@ set P_SW     0.79   ;# contacted finger pitch of nfet_g5v0d10v5 at L 0.5
 set P_LV     0.48   ;# the same for the thin-oxide devices at L 0.15
 set ROW_DY   11.93  ;# switch rows: neighbouring tap rings drawn on one another
 set XH       40.0   ;# centre of each half
-set BAR_IN   0.5    ;# source and drain metal 2 straps: 0.5 to 4.4 um off the row's centre
-set BAR_OUT  4.4
-# Currents: rfout swings about 3.2 V peak on 2.5 pF at 2.4 GHz, about 0.12 A peak, 85 mA rms,
-# half of it in each half. n1 (n2) and vss run on 3 stripes of 2 um a half (6 um of metal 3,
-# and of metal 4: 89 mA rms at the kit's 14.9 mA/um, Tj 90 C; no more, since every stripe of n1
-# adds to the off-state residual C); the vss strap is 6 um of metal 3 and
-# metal 4 (0.18 A rms). The MIMs' top plates join on 4 um of metal 4 (60 mA rms).
-set ST_W     2.0
-set ST_P     18.4   ;# pitch of n stripes (a vss stripe halfway between)
-set N_ST     3      ;# stripes of each net a half
+set BAR_IN   3.55   ;# source and drain metal 2 straps: 3.55 to 4.55 um off the row's centre,
+set BAR_OUT  4.55   ;# over the outer part of each half (2 via1 cuts a contact column)
+# Currents, high range (the bank's AC current; its DC is the hold resistors' 0.36 mA each and
+# the inverter's leakage): rfout at 3.27 V peak (pa bench at tt, 20.28 dBm into 50 ohm, README)
+# on the on bank's 2.10 pF (bank_rc, tt) is 103 mA peak, 73 mA rms; the straps are sized for
+# 81 mA rms (3.1 V peak on 2.46 pF, signoff/radlet_capbank.toml), 41 mA rms a half. Kit limits
+# (sky130_fd_sc_hd tech LEF, Tj 90 C): metal 1 and 2 2.8 mA/um mean, 6.1 mA/um rms; metal 3 and
+# 4 6.8 and 14.9 mA/um; via1 0.29 mA, via2 and via3 0.48 mA a cut (mean).
+#   rfout strap, metal 4, 6 um: 89 mA rms, the whole 81 mA even if fed from one end
+#   MIM top-plate tabs, metal 4, 14.4 um: 215 mA rms (20 mA each)
+#   n1 (n2) stripes, metal 3, 4 x 4 um a half: 238 mA rms (41 mA); vss stripes, metal 4, the same
+#   row straps, metal 2, 1 um: 6.1 mA rms; a segment between two stripes carries 1 mA
+#   (a row's 8 mA to four stripes of each net, from both sides)
+#   stripe to strap crossings: 20 a net a half, 2 mA rms each on about 9 via2 (and via3) cuts
+#   contact columns: 0.23 mA rms each (41 mA over 175 columns of a net) on 2 via1 cuts
+#   vss strap, metal 3 + metal 4, 6 um: 179 mA rms (81 mA)
+#   vdd line, metal 2, 2 um: 5.6 mA mean (0.72 mA); gbank line, metal 2, 1 um: only the gates'
+#   charge when lo changes (lo is static)
+# Stripes: wider ones lower the bank's series R (0.047 ohm/sq) and add n1-to-vss C where they
+# cross the other net's straps and columns: 4 x 4 um of each net a half against 3 x 2 um
+# (design notes, Layout).
+set ST_W     4.0
+set ST_P     13.8   ;# pitch of n stripes (a vss stripe halfway between)
+set N_ST     4      ;# stripes of each net a half
 set VSS_H    6.0
-set RF_H     4.0
+set RF_H     6.0
 
 set out build/layout
 file mkdir $out
@@ -88,7 +113,7 @@ proc columns {xc nf pitch parity y1 y2} {
 # Switch row: even columns (outer, the generator's drains) to vss in the lower half, odd columns
 # to n1 in the upper half; each column's metal 1 only over its own half (less n1-to-vss C).
 device radlet_capbank_sw nfet_g5v0d10v5 [list w $FW l $L_SW nf $NF_ROW guard 1 \
-    viagt 100 viagb 100 viagl 0 viagr 0 viadrn +45 viasrc -45]
+    viagt 100 viagb 100 viagl 0 viagr 0 viadrn 100 viasrc 100]
 device radlet_capbank_mim cap_mim_m3_1 [list w $MIM_W l $MIM_L bconnect 0]
 device radlet_capbank_rh res_high_po_0p35 [list w 0.35 l $RH_L]
 device radlet_capbank_rpd res_high_po_0p35 [list w 0.35 l $RPD_SEG]
