@@ -174,11 +174,14 @@ foreach {half s nnode} {1 -1 n1 2 1 n2} {
             via v2 [expr {$xv-$h+0.15}] [expr {$y-$BAR_OUT+0.15}] [expr {$xv+$h-0.15}] [expr {$y-$BAR_IN-0.15}]
             via v3 [expr {$xv-$h+0.15}] [expr {$y-$BAR_OUT+0.15}] [expr {$xv+$h-0.15}] [expr {$y-$BAR_IN-0.15}]
         }
+        # each tap ring line (metal 1) up to the vss stripe: via1, via2 and via3, each as tall
+        # as one cut needs (Magic writes no cut into a smaller area, and says nothing: via3's
+        # 0.2 um cut with 0.06 um around is 0.32 um)
         for {set i 0} {$i <= $N_ROW} {incr i} {
             set yl [expr {$y0 - 5.965 + $i*$ROW_DY}]
             via v1 [expr {$xv-0.8}] [expr {$yl-0.13}] [expr {$xv+0.8}] [expr {$yl+0.13}]
             via v2 [expr {$xv-0.8}] [expr {$yl-0.14}] [expr {$xv+0.8}] [expr {$yl+0.14}]
-            via v3 [expr {$xv-0.8}] [expr {$yl-0.14}] [expr {$xv+0.8}] [expr {$yl+0.14}]
+            via v3 [expr {$xv-0.8}] [expr {$yl-0.16}] [expr {$xv+0.8}] [expr {$yl+0.16}]
         }
     }
     # MIMs: two side by side on one bottom plate (metal 3), the node n1 (n2)
