@@ -8,6 +8,7 @@
 #   make curves  the datasheet's waveform PNGs in docs/ (pa and range_change at tt, tools/curves.py)
 #   make model  the behavioural model (model/radlet_pa.va) compiled by OpenVAF into build/model/
 #   make amam, make freq  (outside CI) the model's supply and frequency sweeps, CSV and PNG in docs/
+#   make rx     (outside CI) one finger group of each drawn device type with wire resistance
 # Tools the project needs on PATH: python3, ngspice, signoff, openvaf; magic for the layouts
 # ($PDK_ROOT set).
 
@@ -26,7 +27,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Corners, second pass).
 CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 39.3 --drive-low-mw 22.9 --pout-floor-dbm 20.2 --mim-spread 0.115
 
-.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq
+.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq rx
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -88,6 +89,18 @@ build/merged/%.spice: build/layout/%.gds tools/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	@mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+
+# Outside CI (about 2 minutes): one finger group of each device type the drawn blocks use (the last
+# stage's nfet and pfet of half b, one bank switch row with its stripes), cut out of the drawn GDS
+# by layout/radlet_rx.tcl and extracted by Magic with capacitance only and with wire resistance
+# (extresist) into build/rx/; tools/rx_table.py simulates them at tt against the kit model and a
+# finger sliced into kit-model pieces with its contact columns' ladders, and prints the table.
+rx: layout
+	rm -rf build/rx
+	@mkdir -p build/rx
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/radlet_rx.tcl > build/rx/magic.log 2>&1 < /dev/null
+	@test -s build/rx/rx_hv_r.spice || { echo "radlet: layout/radlet_rx.tcl wrote no build/rx/rx_hv_r.spice (see build/rx/magic.log)" >&2; exit 1; }
+	$(PYTHON) tools/rx_table.py build/rx
 
 # Pictures of the drawn cells (KLayout, the kit's layer colours), committed in docs/ with this rule.
 PYTHON_EXE ?= python3

@@ -284,4 +284,8 @@ via v2 [expr {$xvl-0.4}] [expr {$yt0+0.3}] [expr {$xvl+0.4}] [expr {$yt0+1.1}]
 
 select top cell
 gds write $out/radlet_capbank.gds
+# where the switch rows stand, for the resistance extraction's cut-out (layout/radlet_rx.tcl)
+set fh [open $out/radlet_capbank.places w]
+puts $fh [dict create xh $XH y0 $y0 row_dy $ROW_DY xrow $xrow]
+close $fh
 quit -noprompt

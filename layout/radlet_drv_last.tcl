@@ -143,6 +143,7 @@ set ybot [expr {$yvss - $RAIL_H}]
 set ytop [expr {$yvdd + $RAIL_H}]
 set ym [expr {($yn + $RN_Y + $yp - $RP_Y - $NW_E)/2.0}]   ;# between the nfet ring and the n-well
 
+set PLACES [dict create yn $yn yp $yp ym $ym yvss $yvss yvdd $yvdd]
 set xleft 0.0
 set x 0.5           ;# left edge of the next inverter's slot (the input's metal 4 is 2 um wide)
 foreach {nm in outp nfn nfp} $INVS {
@@ -154,6 +155,7 @@ foreach {nm in outp nfn nfp} $INVS {
     set x  [expr {$xc + $hw + $SLOT_GAP}]
     place radlet_drv_last_n$nm $xc $yn
     place radlet_drv_last_p$nm $xc $yp
+    dict set PLACES $nm [dict create xs $xs xc $xc rn $rn rp $rp]
     set nx [expr {$nfn*$PITCH/2.0 + 0.2}]       ;# half width of the nfet's straps
     set px [expr {$nfp*$PITCH/2.0 + 0.2}]
     # nfet: sources (even columns) on the lower strap, drains (odd) on the upper strap, each
@@ -216,4 +218,6 @@ foreach {y0 y1 net} [list $ybot $yvss vss $yvdd $ytop vdd] {
 
 select top cell
 gds write $out/radlet_drv_last.gds
+# where the devices stand, for the resistance extraction's cut-outs (layout/radlet_rx.tcl)
+set fh [open $out/radlet_drv_last.places w]; puts $fh $PLACES; close $fh
 quit -noprompt
