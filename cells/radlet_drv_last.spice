@@ -10,7 +10,8 @@
 * size is the compromise between edge time and the supply power of buffer and drivers (35 mW in
 * high range at tt): 35 ps edges would need about 1.4 times these widths and about 40 mW.
 * Fingers of 10 um as drawn (layout/radlet_drv_last.tcl), every gate finger contacted at both
-* ends: gate R 10.7 ohm (s), 15.8 ohm (a), 6.4 ohm (b); ad/as/pd/ps by the kit's finger rule.
+* ends: gate R (poly and its contacts) 13.9 ohm (s), 20.5 ohm (a), 8.3 ohm (b), about 4.8 ps on
+* each input's switching C (drv_last_cur bench, tt); ad/as/pd/ps by the kit's finger rule.
 * Segment (600 um of switch): nfet 60 um, pfet 190 um (19 fingers; 0.6 x 320 = 192 um).
 xsn gs ins vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xsp gs ins vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=190 nf=19 ad=29 as=29 pd=205.8 ps=205.8
