@@ -40,7 +40,7 @@ set P_LV     0.48   ;# the same for the thin-oxide devices at L 0.15
 set ROW_DY   11.93  ;# switch rows: neighbouring tap rings drawn on one another
 set XH       40.0   ;# centre of each half
 set BAR_IN   3.55   ;# source and drain metal 2 straps: 3.55 to 4.55 um off the row's centre,
-set BAR_OUT  4.55   ;# over the outer part of each half (2 via1 cuts a contact column)
+set BAR_OUT  4.55   ;# over the outer part of each half (3 via1 cuts a contact column)
 # Currents, high range (the bank's AC current; its DC is the hold resistors' 0.36 mA each and
 # the inverter's leakage): rfout at 3.27 V peak (pa bench at tt, 20.28 dBm into 50 ohm, README)
 # on the on bank's 2.10 pF (bank_rc, tt) is 103 mA peak, 73 mA rms; the straps are sized for
@@ -52,8 +52,9 @@ set BAR_OUT  4.55   ;# over the outer part of each half (2 via1 cuts a contact c
 #   n1 (n2) stripes, metal 3, 4 x 4 um a half: 238 mA rms (41 mA); vss stripes, metal 4, the same
 #   row straps, metal 2, 1 um: 6.1 mA rms; a segment between two stripes carries 1 mA
 #   (a row's 8 mA to four stripes of each net, from both sides)
-#   stripe to strap crossings: 20 a net a half, 2 mA rms each on about 9 via2 (and via3) cuts
-#   contact columns: 0.23 mA rms each (41 mA over 175 columns of a net) on 2 via1 cuts
+#   stripe to strap crossings: 20 a net a half, 2 mA rms each on 18 via2 cuts (and 9 via3 on
+#   the vss stripes)
+#   contact columns: 0.23 mA rms each (41 mA over 175 columns of a net) on 3 via1 cuts
 #   vss strap, metal 3 + metal 4, 6 um: 179 mA rms (81 mA)
 #   vdd line, metal 2, 2 um: 5.6 mA mean (0.72 mA); gbank line, metal 2, 1 um: only the gates'
 #   charge when lo changes (lo is static)
