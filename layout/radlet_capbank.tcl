@@ -2,12 +2,15 @@
 # Two halves mirrored about x = 0: half 1 (left, node n1) and half 2 (right, node n2). Each half:
 # the g5v0d10v5 switch in rows over the vss strap, stripes over the rows (n1 on metal 3, up to
 # the MIMs' bottom plate; vss on metal 4, down to the vss strap), two MIMs above, their top
-# plates on the rfout strap (metal 4) across the top; the hold resistor from the vdd line to the
-# MIMs' bottom plate. Centre column: the lo pull-down (four res_high_po segments in series), the
+# plates on the rfout strap (metal 4 + metal 5) across the top; the hold resistor from the vdd
+# line to the MIMs' bottom plate. Centre column: the lo pull-down (four res_high_po segments in series), the
 # gbank inverter, and the gbank line out to each half's gate strap.
 # Where each net is fed:
-#   rfout  the strap across the top (metal 4, 6 um; label at its centre, x = 0)
-#   vss    the strap across the bottom (metal 3 + metal 4, 6 um; label at its centre)
+#   rfout  the strap across the top (metal 4 + metal 5, 8 um; label on metal 5 at x = 0). Fed
+#          at its centre, each half's current runs about 40 um of it: 0.089 ohm a half, 0.044
+#          ohm for both (0.0177 ohm/sq); fed along its length, next to nothing
+#   vss    the strap across the bottom (metal 3 + metal 4 + metal 5, 6 um; label on metal 5 at
+#          x = 0): about 0.03 ohm for both halves fed at its centre
 #   vdd    the line between the hold resistors' top terminals (metal 2, 2 um; label at x = 0)
 #   lo     the metal 1 strap left of the centre column (label there), to the inverter's gates
 #          and the pull-down
@@ -46,8 +49,9 @@ set BAR_OUT  4.55   ;# over the outer part of each half (3 via1 cuts a contact c
 # on the on bank's 2.10 pF (bank_rc, tt) is 103 mA peak, 73 mA rms; the straps are sized for
 # 81 mA rms (3.1 V peak on 2.46 pF, signoff/radlet_capbank.toml), 41 mA rms a half. Kit limits
 # (sky130_fd_sc_hd tech LEF, Tj 90 C): metal 1 and 2 2.8 mA/um mean, 6.1 mA/um rms; metal 3 and
-# 4 6.8 and 14.9 mA/um; via1 0.29 mA, via2 and via3 0.48 mA a cut (mean).
-#   rfout strap, metal 4, 6 um: 89 mA rms, the whole 81 mA even if fed from one end
+# 4 6.8 and 14.9 mA/um; metal 5 10.17 and 22.34 mA/um; via1 0.29 mA, via2 and via3 0.48 mA,
+# via4 2.49 mA a cut (mean).
+#   rfout strap, metal 4 + metal 5, 8 um: 298 mA rms
 #   MIM top-plate tabs, metal 4, 14.4 um: 215 mA rms (20 mA each)
 #   n1 (n2) stripes, metal 3, 4 x 4 um a half: 238 mA rms (41 mA); vss stripes, metal 4, the same
 #   row straps, metal 2, 1 um: 6.1 mA rms; a segment between two stripes carries 1 mA
@@ -55,17 +59,18 @@ set BAR_OUT  4.55   ;# over the outer part of each half (3 via1 cuts a contact c
 #   stripe to strap crossings: 20 a net a half, 2 mA rms each on 18 via2 cuts (and 9 via3 on
 #   the vss stripes)
 #   contact columns: 0.23 mA rms each (41 mA over 175 columns of a net) on 3 via1 cuts
-#   vss strap, metal 3 + metal 4, 6 um: 179 mA rms (81 mA)
+#   vss strap, metal 3 + metal 4 + metal 5, 6 um: 313 mA rms (81 mA)
 #   vdd line, metal 2, 2 um: 5.6 mA mean (0.72 mA); gbank line, metal 2, 1 um: only the gates'
 #   charge when lo changes (lo is static)
 # Stripes: wider ones lower the bank's series R (0.047 ohm/sq) and add n1-to-vss C where they
-# cross the other net's straps and columns: 4 x 4 um of each net a half against 3 x 2 um
-# (design notes, Layout).
+# cross the other net's straps and columns: 4 x 4 um of each net a half, about 0.063 ohm for n1
+# and vss together (both halves, the rows' currents taken off along the stripes), against
+# 0.17 ohm for the 3 x 2 um before (design notes, Layout).
 set ST_W     4.0
 set ST_P     13.8   ;# pitch of n stripes (a vss stripe halfway between)
 set N_ST     4      ;# stripes of each net a half
 set VSS_H    6.0
-set RF_H     6.0
+set RF_H     8.0
 
 set out build/layout
 file mkdir $out
@@ -78,10 +83,10 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 proc via {kind x1 y1 x2 y2} {
-    set lo [dict get {v1 m1 v2 m2 v3 m3} $kind]
-    set hi [dict get {v1 m2 v2 m3 v3 m4} $kind]
-    set cut [dict get {v1 via1 v2 via2 v3 via3} $kind]
-    set g [dict get {v1 0.06 v2 0.07 v3 0.07} $kind]
+    set lo [dict get {v1 m1 v2 m2 v3 m3 v4 m4} $kind]
+    set hi [dict get {v1 m2 v2 m3 v3 m4 v4 m5} $kind]
+    set cut [dict get {v1 via1 v2 via2 v3 via3 v4 via4} $kind]
+    set g [dict get {v1 0.06 v2 0.07 v3 0.07 v4 0.31} $kind]
     set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
     set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
     r $lo [expr {$xa-$g}] [expr {$ya-$g}] [expr {$xb+$g}] [expr {$yb+$g}]
@@ -209,13 +214,17 @@ foreach {half s nnode} {1 -1 n1 2 1 n2} {
     via v2 [expr {$s*($XH-2*$xmim+0.1)}] [expr {$yr-$rt-2.1}] [expr {$s*($XH-2*$xmim+0.7)}] [expr {$yr-$rt-1.1}]
     r m2 [expr {$xr-0.4}] [expr {$yr+$rt+0.3}] [expr {$xr+0.4}] [expr {$ytop+0.0}]
 }
-# rfout strap (metal 4) across both halves
+# rfout strap (metal 4 + metal 5, via4 along it) across both halves
 r m4 -$xedge $yrf_b $xedge $yrf_t
-lab rfout m4 0 [expr {($yrf_b+$yrf_t)/2.0}]
-# vss strap (metal 3 + metal 4), across the block
+r m5 -$xedge $yrf_b $xedge $yrf_t
+via v4 [expr {-$xedge+0.5}] [expr {$yrf_b+0.5}] [expr {$xedge-0.5}] [expr {$yrf_t-0.5}]
+lab rfout m5 0 [expr {($yrf_b+$yrf_t)/2.0}]
+# vss strap (metal 3 + metal 4 + metal 5), across the block
 r m3 -$xedge $yvss_b $xedge $yvss_t
 via v3 [expr {-$xedge+0.3}] [expr {$yvss_b+0.3}] [expr {$xedge-0.3}] [expr {$yvss_t-0.3}]
-lab vss m4 0 [expr {($yvss_b+$yvss_t)/2.0}]
+r m5 -$xedge $yvss_b $xedge $yvss_t
+via v4 [expr {-$xedge+0.5}] [expr {$yvss_b+0.5}] [expr {$xedge-0.5}] [expr {$yvss_t-0.5}]
+lab vss m5 0 [expr {($yvss_b+$yvss_t)/2.0}]
 
 # ---- centre column ----
 # vdd line (metal 2) between the hold resistors' top terminals, over the inverter's pfet
