@@ -30,9 +30,9 @@ set INVS {
 # ---- layout choices ----
 set PITCH    0.48   ;# contacted finger pitch of the kit's generator at L 0.15
 set GAP_PN   1.5    ;# nfet tap ring to the pfet's n-well (n-well to p+ tap and n+ diffusion)
-# Source and drain metal 2 straps, each over the outer part of its half: nfets 3 um (8 via1
-# cuts a column, 2.3 mA: b's five drain columns carry its 8.6 mA mean through 40 cuts), pfets
-# 2 um (5 cuts a column, 1.45 mA; b: 16 drain and 17 source columns)
+# Source and drain metal 2 straps, each over the outer part of its half: nfets 3 um (9 via1
+# cuts a column as drawn, 2.6 mA: b's five drain columns carry its 8.6 mA mean through 45
+# cuts), pfets 2 um (6 cuts a column, 1.7 mA; b's 16 drain columns, 96 cuts)
 set STRAP_N  3.0
 set STRAP_P  2.0
 # Gate R of an inverter with N fingers fed at both ends: (poly 48.2 ohm/sq x 10 / 0.15 / 12 =
