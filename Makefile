@@ -35,7 +35,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Corners, second pass).
 CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 39.3 --drive-low-mw 22.9 --pout-floor-dbm 20.2 --mim-spread 0.115
 
-.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq rx rx
+.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq rx
 
 setup: tools $(VENV)/installed
 
