@@ -14,12 +14,12 @@
 * Half a: the segment, 600 um (nf 60), whose knee must stay above the cascode's limit current in
 * a current-limited range (a 400 um segment saturated near 0.13 A at ss_hot: low-range study),
 * and the rest, 400 um (nf 40).
-xcss mid gs vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=60
-+ ad=87 as=89.9 pd=617.4 ps=637.98
-xcsa mid ga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40
-+ ad=58 as=60.9 pd=411.6 ps=432.18
-xcsb mid gb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100
-+ ad=145 as=147.9 pd=1029 ps=1049.58
+xcss mid gs vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150
++ ad=87 as=88.16 pd=643.5 ps=652.08
+xcsa mid ga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
++ ad=58 as=59.16 pd=429 ps=437.58
+xcsb mid gb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=250
++ ad=145 as=146.16 pd=1072.5 ps=1081.08
 * CG: W = 6000 um (nf 600 x 10 um), L 0.5 (the kit's least for g5v0d10v5). Chosen where the
 * switch's off-state drain C at d = 4 V stays about 2.2 pF (inside the 2.5 pF share of the
 * Class-E shunt C); a wider CG lowers the stack drop at the peak current but adds about

@@ -1,22 +1,43 @@
 # radlet_sw: the cascode switch of the Radlet Class-E stage, drawn from the kit's device generators.
-# From the bottom up: the vss strap; the gate buses ga and gb; one row of common-source groups
-# (nfet_01v8, halves a and b interleaved group by group, ABAB...); four rows of the common-gate
-# nfet_g5v0d10v5 over them; the d strap on top, where the feed coil and C0 land. Stripes run up
+# From the bottom up: the vss strap; common-source row 1; the three gate buses (gb, gs, ga);
+# common-source row 2; three rows of the common-gate nfet_g5v0d10v5; the d strap on top, where
+# the feed coil and C0 land. Each CS row holds 25 groups of 10 fingers; the groups of the segment
+# (gs), the rest of half a (ga) and half b (gb) are interleaved along both rows. Stripes run up
 # over the rows, alternating: mid (metal 3, CS drains to CG sources) with d (metal 4, CG drains to
-# the d strap) over the CG rows, and with vss (metal 3) over the CS row. vcg straps on both sides,
-# vss side straps outside them tie the tap rings. The bleeder (res_high_po) stands at the left,
-# from mid down to vss.
+# the d strap) over the CG rows, and with vss (metal 3) over the CS rows and the buses. vcg straps
+# on both sides of the CG rows, vss side straps outside them tie the tap rings. The bleeder
+# (res_high_po) stands at the left, from row 2's mid strap down to the vss strap.
+#
+# Where each port is fed:
+#   d    the d strap along the top edge (metal 3 + metal 4, label at its centre): the feed coil
+#        and C0 land on it from above, near x = 0.
+#   vss  the vss strap along the bottom edge (metal 2 + metal 3 over the whole width, metal 4
+#        outside the gate window |x| < 11 um); label on metal 3 at x = 30 um.
+#   vcg  the metal 2 + metal 3 straps on both sides of the CG rows (label on the right one).
+#   gs, ga, gb  metal 4 tabs 6 um wide that rise from the bottom edge, over the vss strap and CS
+#        row 1, to their buses: gs at x = -7.5 um, ga at x = 0, gb at x = +7.5 um (the last stage's
+#        metal-4 outputs, which leave its top edge, continue straight into them).
+#
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/radlet_sw.tcl      (from the project's root; writes build/layout/)
+# With RADLET_SW_PART=rext in the environment it draws instead the two small cells of the
+# resistance study (one CS group, one CG group of 10 fingers, each with the switch's straps and a
+# stretch of its stripes) into build/rext/ (layout/radlet_sw_rext.tcl, `make rext`).
 
 # ---- sizes (cells/radlet_sw.spice; the circuit's sizes, not the layout's) ----
-set FW       10.0   ;# finger width of every device (the schematic's ad/as/pd/ps assume 10 um)
-set L_CS     0.15   ;# common-source halves, thin oxide
+set FW_CS    4.0    ;# CS finger width: the gate contacted at one end (the generator alternates ends at
+                    ;# L 0.15), 4 um keeps each gate's poly near 1.7 ohm for a 1000 um half
+set FW_CG    10.0   ;# CG finger width (its gate is contacted at both ends)
+set L_CS     0.15   ;# common-source groups, thin oxide
 set L_CG     0.5    ;# common gate, the kit's least length for g5v0d10v5
-set NF_GRP   10     ;# CS fingers a group: 100 um
-set N_GRP    20     ;# CS groups: 10 of half a, 10 of half b (1000 um each), alternating
-set NF_ROW   150    ;# CG fingers a row: 1500 um
-set N_ROW    4      ;# CG rows: 6000 um
+set NF_GRP   10     ;# CS fingers a group: 40 um
+set N_GRP    25     ;# CS groups a row, two rows: 15 of gs (600 um), 10 of ga (400 um), 25 of gb
+# Group order along each row (s: gs, a: ga, b: gb): five repeats of "bsbabsbabs" over the two
+# rows, so row 1 holds 13 b, 7 s, 5 a and row 2 12 b, 8 s, 5 a, each spread along the row.
+set ROW1     "bsbabsbabsbsbabsbabsbsbab"
+set ROW2     "sbabsbsbabsbabsbsbabsbabs"
+set NF_ROW   200    ;# CG fingers a row: 2000 um
+set N_ROW    3      ;# CG rows: 6000 um
 set R_W      0.35   ;# bleeder res_high_po width
 set R_L      19.5   ;# bleeder length (about 20 kohm)
 # ---- layout choices ----
@@ -25,34 +46,50 @@ set P_CG     0.79   ;# the same for nfet_g5v0d10v5 at L 0.5
 set GRP_DX   5.94   ;# CS group pitch: neighbouring tap rings drawn on one another
 set ROW_DY   11.93  ;# CG row pitch: neighbouring tap rings drawn on one another
 set CS_CG    1.5    ;# CS tap ring to the CG's thick-oxide marker
-set BAR_IN   0.5    ;# source and drain metal 2 straps: from 0.5 to 4.4 um off the row's centre
-set BAR_OUT  4.4
-# Current straps. The Class-E peak is 0.4 A, about 0.2 A rms, and the supply's mean current
-# through d is about 0.15 A. The kit's limits (Tj 90 C): m1 and m2 2.8 mA/um mean, 6.1 mA/um rms;
-# m3 and m4 6.8 mA/um mean, 14.9 mA/um rms; via1 0.29 mA, via2 and via3 0.48 mA a cut.
-# mid runs on 21 metal 3 stripes of 1.2 um (25 um: 0.17 A mean, 0.38 A rms), vss on 21 of 2 um
-# (42 um) under the CS row, d on 21 metal 4 stripes of 2 um (42 um: 0.29 A mean, 0.63 A rms);
-# the d and vss straps are 12 um of metal 3 and metal 4 in parallel (0.16 A mean, 0.36 A rms
-# across their width, more where the current spreads along them). Each CG row reaches its
-# stripes through 75 drain columns of about 12 via1 cuts and about 30 via2 and via3 cuts a
-# stripe crossing. d takes metal 4 because its stripes cross the rows' mid straps (metal 2):
-# metal 4 over metal 2 has about a quarter of metal 3's capacitance a square um, and every
-# femtofarad at d is part of the Class-E shunt C.
-set ST_W     2.0    ;# d (metal 4) and vss (metal 3) stripe width
-set ST_WM    1.2    ;# mid stripe width (metal 3)
-set ST_P     5.6    ;# pitch of a mid stripe and its neighbour (d over the CG rows, vss over the CS)
+# Source and drain metal: the generator's metal 1 covers every contact column over its whole
+# height (viasrc/viadrn 100), so no current runs along the columns in li1 (12.8 ohm/sq). The metal
+# 2 straps sit over the fingers, one net's on each side of the row's centre line, and take via1
+# from their own columns only. In the CG rows each strap is 2 um tall and 3 um clear of the
+# other, to keep the d columns' crossing of the mid strap (and mid's of the d strap) small.
+set CS_IN    0.2    ;# CS straps: from 0.2 to 1.9 um off the row's centre (fingers +-2.0 um)
+set CS_OUT   1.9
+set CG_IN    1.5    ;# CG straps: from 1.5 to 3.5 um off the row's centre (fingers +-5.0 um)
+set CG_OUT   3.5
+# Current (the Class-E peak 0.4 A, about 0.2 A rms; the supply's mean current through d, mid and
+# vss about 0.17 A at 85 C). The kit's limits (its tech LEF, Tj 90 C): m1 and m2 2.8 mA/um mean,
+# 6.1 mA/um rms; m3 and m4 6.8 mA/um mean, 14.9 mA/um rms; via1 0.29 mA, via2 and via3 0.48 mA
+# a cut (mean).
+#   Stripes: 21 pairs at 7.5 um. Over the CG rows mid is 1.2 um of metal 3 (it crosses the d
+#   straps; at most 3/4 of the current above the lowest CG row: 5.1 mA/um mean) and d is 2 um
+#   of metal 4. Below the lowest CG row, where no d stripe runs, mid and vss are 2.9 um wide:
+#   21 x 2.9 um carry the whole 0.17 A at 2.8 mA/um mean and the 0.2 A rms at 3.3 mA/um. Over
+#   the gate buses each carries one CS row's half (85 mA): 1.8 um, 2.2 mA/um, narrower there so
+#   that mid's crossings of the gate buses stay small (Miller C on the gates).
+#   Straps: d (top) 10 um of metal 3 + metal 4, vss (bottom) 12 um of metal 2 + metal 3; each
+#   takes at most half the current on either side of its feed (85 mA mean, 0.1 A rms).
+set ST_P     7.5    ;# pitch of a mid stripe and its neighbour (d over the CG rows, vss over the CS)
 set N_ST     21
-set STRAP_H  12.0   ;# d and vss straps, metal 3 + metal 4
-# Gate buses: each CS half's gate takes about 28 mA rms (1.45 pF charged in about 40 ps, twice a
-# period): 5 um of metal 2 (30 mA rms). A group's gate strap is 0.5 um of metal 1 (3 mA rms).
-set BUS_H    5.0
+set ST_WM    1.2    ;# mid over the CG rows (metal 3)
+set ST_WD    2.0    ;# d (metal 4)
+set ST_WCS   2.9    ;# mid and vss over the CS rows (metal 3; under 3 um, whose spacing is 0.3 um)
+set ST_WB    1.8    ;# mid and vss over the gate buses
+set D_H      10.0   ;# d strap, metal 3 + metal 4
+set VSS_H    12.0   ;# vss strap, metal 2 + metal 3
+# Gate buses: metal 2, 4 um tall, 150 um long (0.125 ohm/sq: about 0.4 ohm from a tab at the
+# middle to the groups spread along it). Each CS group's two gate bars (metal 1 over the
+# generator's contacts at both ends) join a metal 1 strap over the ring's side that runs on to
+# its bus (0.6 um in the row, 1 um beyond).
+set BUS_H    4.0
+set BUS_GAP  0.6
+set BUSES    {b s a}      ;# from CS row 1 upward: gb, gs, ga
+set TAB_W    6.0
+set TAB_X    {s -7.5 a 0.0 b 7.5}
 # vcg: the CG's gate-channel charge (about 9 pC each turn-on) flows in and out each period, about
-# 60 mA rms in all: 5 um of metal 2 and metal 3 on each side (about 100 mA rms for both sides);
-# each row's gate contact rows carry metal 1 and metal 2 (0.9 um, about 5 mA rms from each end).
+# 60 mA rms in all: 5 um of metal 2 and metal 3 on each side; each row's gate contact rows carry
+# metal 1 and metal 2 (0.9 um, about 5 mA rms from each end).
 set VCG_W    5.0
 
-set out build/layout
-file mkdir $out
+if {[info exists ::env(RADLET_SW_PART)]} { set part $::env(RADLET_SW_PART) } else { set part full }
 
 # ---- helpers: paint in um; vias with their metals grown around ----
 proc f {v} { return [format %.3f $v] }
@@ -97,77 +134,145 @@ proc columns {xc nf pitch parity y1 y2} {
 }
 
 # ---- devices ----
-# CS group: its tap ring has metal 1 on the top side only; the group's gate strap crosses the
-# right side, and the bottom contacts' strap drops through the bottom side to the gate buses.
-device radlet_sw_cs nfet_01v8 [list w $FW l $L_CS nf $NF_GRP guard 1 viagt 100 viagb 0 viagl 0 viagr 0 \
-    viadrn +45 viasrc -45]
-# CG row: metal 1 on the ring's top and bottom (shared with the next row), tied to the side straps.
-device radlet_sw_cg nfet_g5v0d10v5 [list w $FW l $L_CG nf $NF_ROW guard 1 viagt 100 viagb 100 viagl 0 viagr 0 \
-    viadrn +45 viasrc -45]
+# CS group (40 um): metal 1 over every contact column's whole height. Its tap ring has metal 1
+# on one side only, the side away from its gate bus (cs_up: bottom, for row 1, whose gates go
+# up; cs_dn: top, for row 2); the group's gate strap crosses the other side.
+foreach {cell gt gb} {radlet_sw_cs_up 0 100 radlet_sw_cs_dn 100 0} {
+    device $cell nfet_01v8 [list w $FW_CS l $L_CS nf $NF_GRP guard 1 viagt $gt viagb $gb \
+        viagl 0 viagr 0 viadrn 100 viasrc 100]
+}
+# CG row: metal 1 over every contact column's whole height; metal 1 on the ring's top and
+# bottom (shared with the next row), tied to the side straps.
+device radlet_sw_cg nfet_g5v0d10v5 [list w $FW_CG l $L_CG nf $NF_ROW guard 1 viagt 100 viagb 100 \
+    viagl 0 viagr 0 viadrn 100 viasrc 100]
 device radlet_sw_rbl res_high_po_0p35 [list w $R_W l $R_L]
 
+# generator extents about each device's centre (um): CS group tap ring +-3.055 x +-2.87 (ring
+# centre line 2.97 x 2.785, its metal 1 side at 2.67..2.90), fingers +-2.0, gate contacts' metal
+# 1 at +-(2.16..2.39), alternate fingers at each end; CG tap ring +-(NF_ROW*0.395 + 0.815) x
+# +-6.11 (metal 1 at 5.85..6.08), thick-oxide marker +-6.295 in y, gate contacts at
+# +-(5.16..5.39), fingers +-5.0; bleeder +-0.95 x +-12.605, its terminals' metal 1 at
+# +-(9.695..11.8).
+
+# One CS group at (xg, y): via1 from its columns to the two straps, its gate bars joined by the
+# strap over the ring's right side, which runs on (dir +1 up, -1 down) to y_to.
+proc cs_group {cell xg y dir y_to} {
+    global NF_GRP P_CS CS_IN CS_OUT
+    place $cell $xg $y
+    # even (outer) columns: sources to vss (lower strap); odd: drains to mid (upper strap)
+    columns $xg $NF_GRP $P_CS 0 [expr {$y-$CS_OUT+0.12}] [expr {$y-$CS_IN-0.12}]
+    columns $xg $NF_GRP $P_CS 1 [expr {$y+$CS_IN+0.12}] [expr {$y+$CS_OUT-0.12}]
+    set xst [expr {$xg + 2.97}]
+    r m1 [expr {$xg-1.825}] [expr {$y+2.16}] [expr {$xst+0.3}] [expr {$y+2.45}]
+    r m1 [expr {$xg-2.305}] [expr {$y-2.45}] [expr {$xst+0.3}] [expr {$y-2.16}]
+    r m1 [expr {$xst-0.3}] [expr {$y-2.45}] [expr {$xst+0.3}] [expr {$y+2.45}]
+    # beyond the group's bars: 1 um wide out to the bus
+    r m1 [expr {$xst-0.5}] [expr {$y+$dir*2.4}] [expr {$xst+0.5}] $y_to
+    return $xst
+}
+
+# The CS straps of a row at y, from x1 to x2
+proc cs_straps {y x1 x2} {
+    global CS_IN CS_OUT
+    r m2 $x1 [expr {$y-$CS_OUT}] $x2 [expr {$y-$CS_IN}]
+    r m2 $x1 [expr {$y+$CS_IN}] $x2 [expr {$y+$CS_OUT}]
+}
+
+# One CG row at (0, y) with nf fingers: via1 to its straps, the straps, its gate contact rows
+# out to +-xg_out (metal 1 + metal 2)
+proc cg_row {y nf xg_out} {
+    global P_CG CG_IN CG_OUT
+    # even (outer) columns: sources to mid (lower strap); odd: drains to d (upper strap)
+    columns 0 $nf $P_CG 0 [expr {$y-$CG_OUT+0.12}] [expr {$y-$CG_IN-0.12}]
+    columns 0 $nf $P_CG 1 [expr {$y+$CG_IN+0.12}] [expr {$y+$CG_OUT-0.12}]
+    set xs [expr {$nf*$P_CG/2.0 + 0.25}]
+    r m2 -$xs [expr {$y-$CG_OUT}] $xs [expr {$y-$CG_IN}]
+    r m2 -$xs [expr {$y+$CG_IN}] $xs [expr {$y+$CG_OUT}]
+    foreach sy {1 -1} {
+        set ya [expr {$y + $sy*5.16}]; set yb [expr {$y + $sy*5.55}]
+        r m1 -$xg_out $ya $xg_out $yb
+        via v1 [expr {-$xg_out+0.1}] [expr {min($ya,$yb)+0.06}] [expr {$xg_out-0.1}] [expr {max($ya,$yb)-0.06}]
+    }
+}
+
+# Stripe vias: mid (metal 3) on a mid strap; d (metal 4) on a d strap through a metal 3 pad;
+# vss (metal 3) on a vss strap. (x: stripe centre, w: stripe width, y1..y2: the strap)
+proc via_m3 {x w y1 y2} {
+    via v2 [expr {$x-$w/2.0+0.12}] [expr {$y1+0.15}] [expr {$x+$w/2.0-0.12}] [expr {$y2-0.15}]
+}
+proc via_m4 {x w y1 y2} {
+    via v2 [expr {$x-$w/2.0+0.15}] [expr {$y1+0.15}] [expr {$x+$w/2.0-0.15}] [expr {$y2-0.15}]
+    via v3 [expr {$x-$w/2.0+0.15}] [expr {$y1+0.15}] [expr {$x+$w/2.0-0.15}] [expr {$y2-0.15}]
+}
+
+if {$part eq "rext"} {
+    source [file join [file dirname [info script]] radlet_sw_rext.tcl]
+    quit -noprompt
+}
+
+set out build/layout
+file mkdir $out
 load radlet_sw -force
-# generator extents about each device's centre (um): CS tap ring +-3.055 x +-5.87 (ring centre
-# line 2.97, top metal 1 at 5.67..5.90); CG tap ring +-60.065 x +-6.11 (centre line 5.965, metal 1
-# at 5.85..6.08), thick-oxide marker +-6.295 in y; gate contacts at +-(5.16..5.39); bleeder
-# +-0.95 x +-12.605, its terminals' metal 1 at +-(9.695..11.8).
-set ycs 0.0
-set ycg0 [expr {$ycs + 5.87 + $CS_CG + 6.295}]
+
+# ---- vertical plan (um; CS row 1's centre at y = 0) ----
+set yc1 0.0
+set ybus0 [expr {$yc1 + 3.5}]
+set nbus [llength $BUSES]
+set ybusN [expr {$ybus0 + $nbus*$BUS_H + ($nbus-1)*$BUS_GAP}]
+set yc2 [expr {$ybusN + 3.5}]
+set ycg0 [expr {$yc2 + 2.87 + $CS_CG + 6.295}]
 set ycgN [expr {$ycg0 + ($N_ROW-1)*$ROW_DY}]
-set xgrp0 [expr {-($N_GRP-1)/2.0*$GRP_DX}]
-set xcg [expr {$NF_ROW*$P_CG/2.0 + 0.25}]    ;# half width of the CG's metal 2 straps
-set xcs [expr {-$xgrp0 + $NF_GRP*$P_CS/2.0 + 0.25}]
-set yga_t [expr {$ycs - 6.5}];  set yga_b [expr {$yga_t - $BUS_H}]
-set ygb_t [expr {$yga_b - 0.5}]; set ygb_b [expr {$ygb_t - $BUS_H}]
-set yvss_t [expr {$ygb_b - 1.0}]; set yvss_b [expr {$yvss_t - $STRAP_H}]
-set yd_b [expr {$ycgN + 6.295 + 1.0}]; set yd_t [expr {$yd_b + $STRAP_H}]
-set xvcg_i 60.6; set xvcg_o [expr {$xvcg_i + $VCG_W}]
+set yd_b [expr {$ycgN + 6.295 + 1.0}]; set yd_t [expr {$yd_b + $D_H}]
+set yvss_t [expr {$yc1 - 2.995 - 1.0}]; set yvss_b [expr {$yvss_t - $VSS_H}]
+foreach g $BUSES {
+    set k [lsearch $BUSES $g]
+    set bus_b($g) [expr {$ybus0 + $k*($BUS_H+$BUS_GAP)}]
+    set bus_t($g) [expr {$bus_b($g) + $BUS_H}]
+}
+# ---- horizontal plan ----
+set xs0 [expr {-($N_ST-1)/2.0*$ST_P - $ST_P/4.0}]   ;# first mid stripe's centre
+set xst_out [expr {-$xs0 + $ST_WCS/2.0}]            ;# outer edge of the outermost stripes
+set xcgr [expr {$NF_ROW*$P_CG/2.0 + 0.815}]         ;# CG tap ring's outer edge
+set xvcg_i [expr {$xcgr + 0.535}]; set xvcg_o [expr {$xvcg_i + $VCG_W}]
 set xss_i [expr {$xvcg_o + 0.8}]; set xss_o [expr {$xss_i + 2.0}]
 set xres [expr {-$xss_o - 2.0}]            ;# bleeder centre, left of the vss side strap
-set yres [expr {$ycs + 2.75 - 10.75}]       ;# its top terminal on the CS row's mid strap
 
-# ---- CS row ----
-for {set g 0} {$g < $N_GRP} {incr g} {
-    set xg [expr {$xgrp0 + $g*$GRP_DX}]
-    place radlet_sw_cs $xg $ycs
-    # even (outer) columns: sources to vss; odd: drains to mid
-    columns $xg $NF_GRP $P_CS 0 [expr {$ycs-$BAR_OUT}] [expr {$ycs-$BAR_IN}]
-    columns $xg $NF_GRP $P_CS 1 [expr {$ycs+$BAR_IN}] [expr {$ycs+$BAR_OUT}]
-    # gate: bars over both rows of gate contacts, joined by a strap over the ring's right side
-    set xst [expr {$xg + 2.97}]
-    r m1 [expr {$xg-1.9}] [expr {$ycs+5.16}] [expr {$xst+0.25}] [expr {$ycs+5.45}]
-    r m1 [expr {$xg-2.38}] [expr {$ycs-5.45}] [expr {$xst+0.25}] [expr {$ycs-5.16}]
-    if {$g % 2 == 0} { set yb $yga_b; set yt $yga_t } else { set yb $ygb_b; set yt $ygb_t }
-    r m1 [expr {$xst-0.25}] $yb [expr {$xst+0.25}] [expr {$ycs+5.45}]
-    via v1 [expr {$xst-0.13}] [expr {$yb+0.1}] [expr {$xst+0.13}] [expr {$yt-0.1}]
+# ---- CS rows ----
+# Row 1 sits 1.485 um left of centre, row 2 1.485 um right: row 2's gate straps then fall
+# half a group between row 1's, so that the two rows' straps never meet in the bus band.
+foreach {row yr cell dir seq dx} [list 1 $yc1 radlet_sw_cs_up 1 $ROW1 -1.485 \
+                                       2 $yc2 radlet_sw_cs_dn -1 $ROW2 1.485] {
+    for {set g 0} {$g < $N_GRP} {incr g} {
+        set xg [expr {($g - ($N_GRP-1)/2.0)*$GRP_DX + $dx}]
+        set net [string index $seq $g]
+        if {$dir > 0} { set yto [expr {$bus_t($net) - 0.05}] } else { set yto [expr {$bus_b($net) + 0.05}] }
+        set xst [cs_group $cell $xg $yr $dir $yto]
+        via v1 [expr {$xst-0.37}] [expr {$bus_b($net)+0.15}] [expr {$xst+0.37}] [expr {$bus_t($net)-0.15}]
+    }
+    cs_straps $yr -$xst_out $xst_out
 }
-r m2 -$xcs [expr {$ycs-$BAR_OUT}] $xcs [expr {$ycs-$BAR_IN}]
-r m2 [expr {$xres-0.4}] [expr {$ycs+$BAR_IN}] $xcs [expr {$ycs+$BAR_OUT}]
-lab mid m2 0 [expr {$ycs+2.5}] 0
-# the rings' top metal 1, one line across the row, out to the vss side straps
-r m1 -$xss_o [expr {$ycs+5.67}] $xss_o [expr {$ycs+5.90}]
-# gate buses (metal 2), one for each half
-set xbus [expr {-$xgrp0 + 2.97 + 0.6}]     ;# past the last group's gate strap
-r m2 -$xbus $yga_b $xbus $yga_t
-r m2 -$xbus $ygb_b $xbus $ygb_t
-lab ga m2 0 [expr {($yga_b+$yga_t)/2.0}]
-lab gb m2 0 [expr {($ygb_b+$ygb_t)/2.0}]
+# the rings' metal 1 side, one line across each row, out to the vss side straps
+r m1 -$xss_o [expr {$yc1-2.90}] $xss_o [expr {$yc1-2.67}]
+r m1 -$xss_o [expr {$yc2+2.67}] $xss_o [expr {$yc2+2.90}]
+lab mid m2 0 [expr {$yc1+($CS_IN+$CS_OUT)/2.0}] 0
+
+# ---- gate buses (metal 2) and their tabs (metal 4, from the bottom edge) ----
+set xbus [expr {$xst_out}]
+foreach g $BUSES {
+    r m2 -$xbus $bus_b($g) $xbus $bus_t($g)
+    set xt [dict get $TAB_X $g]
+    r m4 [expr {$xt-$TAB_W/2.0}] $yvss_b [expr {$xt+$TAB_W/2.0}] $bus_t($g)
+    # via2 and via3 stacked on a metal 3 pad between two stripes
+    via v2 [expr {$xt-0.5}] [expr {$bus_b($g)+0.2}] [expr {$xt+0.5}] [expr {$bus_t($g)-0.2}]
+    via v3 [expr {$xt-0.5}] [expr {$bus_b($g)+0.2}] [expr {$xt+0.5}] [expr {$bus_t($g)-0.2}]
+    lab g$g m4 $xt [expr {$yvss_b+1.0}]
+}
 
 # ---- CG rows ----
 for {set i 0} {$i < $N_ROW} {incr i} {
     set y [expr {$ycg0 + $i*$ROW_DY}]
     place radlet_sw_cg 0 $y
-    # even (outer) columns: sources to mid; odd: drains to d
-    columns 0 $NF_ROW $P_CG 0 [expr {$y-$BAR_OUT}] [expr {$y-$BAR_IN}]
-    columns 0 $NF_ROW $P_CG 1 [expr {$y+$BAR_IN}] [expr {$y+$BAR_OUT}]
-    r m2 -$xcg [expr {$y-$BAR_OUT}] $xcg [expr {$y-$BAR_IN}]
-    r m2 -$xcg [expr {$y+$BAR_IN}] $xcg [expr {$y+$BAR_OUT}]
-    # gate contact rows: metal 1 with metal 2 over it, out to the vcg straps on both sides
-    foreach sy {1 -1} {
-        set ya [expr {$y + $sy*5.16}]; set yb [expr {$y + $sy*5.55}]
-        r m1 -$xvcg_o $ya $xvcg_o $yb
-        via v1 [expr {-$xvcg_o+0.1}] [expr {min($ya,$yb)+0.06}] [expr {$xvcg_o-0.1}] [expr {max($ya,$yb)-0.06}]
-    }
+    cg_row $y $NF_ROW $xvcg_o
     # ring metal 1 lines (top and bottom) out to the vss side straps
     foreach sy {1 -1} {
         r m1 -$xss_o [expr {$y + $sy*5.85}] $xss_o [expr {$y + $sy*6.08}]
@@ -181,60 +286,62 @@ foreach sx {1 -1} {
 }
 lab vcg m3 [expr {($xvcg_i+$xvcg_o)/2.0}] [expr {($yv_b+$yv_t)/2.0}]
 
-# ---- metal 3 stripes ----
-set xs0 [expr {-($N_ST*$ST_P)/2.0 + $ST_W/2.0}]
+# ---- stripes ----
+set yA [expr {$yc1 + 3.0}]            ;# CS row 1 | gate buses
+set yB [expr {$yc2 - 3.0}]            ;# gate buses | CS row 2
+set yC [expr {$ycg0 - 6.295}]         ;# CS row 2 | lowest CG row (its thick-oxide marker)
 for {set j 0} {$j < $N_ST} {incr j} {
     set xm [expr {$xs0 + $j*$ST_P}]               ;# mid stripe centre
-    set xo [expr {$xm + $ST_P/2.0}]                ;# d (CG) or vss (CS) stripe centre
-    set h [expr {$ST_W/2.0}]
-    set hm [expr {$ST_WM/2.0}]
-    # mid (metal 3): from the CS row's drain strap up to the top CG row's source strap; 21 of
-    # 1.2 um in parallel carry 0.38 A rms and 0.17 A mean at 14.9 and 6.8 mA/um (Tj 90 C)
-    r m3 [expr {$xm-$hm}] [expr {$ycs+$BAR_IN}] [expr {$xm+$hm}] [expr {$ycgN-$BAR_IN}]
-    via v2 [expr {$xm-$hm+0.12}] [expr {$ycs+$BAR_IN+0.15}] [expr {$xm+$hm-0.12}] [expr {$ycs+$BAR_OUT-0.15}]
-    # d (metal 4): from the lowest CG row's drain strap up into the d strap; 21 of 2 um in
-    # parallel carry 0.63 A rms and 0.29 A mean (the supply's 0.15 A mean flows in at d)
-    r m4 [expr {$xo-$h}] [expr {$ycg0+$BAR_IN}] [expr {$xo+$h}] $yd_t
-    # vss (metal 3): from the vss strap up to the CS row's source strap; 21 of 2 um as for d
-    r m3 [expr {$xo-$h}] $yvss_t [expr {$xo+$h}] [expr {$ycs-$BAR_IN}]
-    via v2 [expr {$xo-$h+0.15}] [expr {$ycs-$BAR_OUT+0.15}] [expr {$xo+$h-0.15}] [expr {$ycs-$BAR_IN-0.15}]
+    set xo [expr {$xm + $ST_P/2.0}]                ;# d (CG rows) or vss (CS rows) stripe centre
+    # mid (metal 3): wide over the CS rows, narrow over the buses and the CG rows
+    r m3 [expr {$xm-$ST_WCS/2.0}] [expr {$yc1+$CS_IN}] [expr {$xm+$ST_WCS/2.0}] $yA
+    r m3 [expr {$xm-$ST_WB/2.0}] $yA [expr {$xm+$ST_WB/2.0}] $yB
+    r m3 [expr {$xm-$ST_WCS/2.0}] $yB [expr {$xm+$ST_WCS/2.0}] $yC
+    r m3 [expr {$xm-$ST_WM/2.0}] $yC [expr {$xm+$ST_WM/2.0}] [expr {$ycgN-$CG_IN}]
+    # vss (metal 3): from the vss strap up to CS row 2's vss strap
+    r m3 [expr {$xo-$ST_WCS/2.0}] [expr {$yvss_t-0.5}] [expr {$xo+$ST_WCS/2.0}] $yA
+    r m3 [expr {$xo-$ST_WB/2.0}] $yA [expr {$xo+$ST_WB/2.0}] $yB
+    r m3 [expr {$xo-$ST_WCS/2.0}] $yB [expr {$xo+$ST_WCS/2.0}] [expr {$yc2-$CS_IN}]
+    foreach yr [list $yc1 $yc2] {
+        via_m3 $xm $ST_WCS [expr {$yr+$CS_IN}] [expr {$yr+$CS_OUT}]
+        via_m3 $xo $ST_WCS [expr {$yr-$CS_OUT}] [expr {$yr-$CS_IN}]
+    }
+    # d (metal 4): from the lowest CG row's d strap up into the d strap
+    r m4 [expr {$xo-$ST_WD/2.0}] [expr {$ycg0+$CG_IN}] [expr {$xo+$ST_WD/2.0}] $yd_t
     for {set i 0} {$i < $N_ROW} {incr i} {
         set y [expr {$ycg0 + $i*$ROW_DY}]
-        via v2 [expr {$xm-$hm+0.12}] [expr {$y-$BAR_OUT+0.15}] [expr {$xm+$hm-0.12}] [expr {$y-$BAR_IN-0.15}]
-        # d: via2 and via3 stacked on a metal 3 pad of the crossing
-        via v2 [expr {$xo-$h+0.15}] [expr {$y+$BAR_IN+0.15}] [expr {$xo+$h-0.15}] [expr {$y+$BAR_OUT-0.15}]
-        via v3 [expr {$xo-$h+0.15}] [expr {$y+$BAR_IN+0.15}] [expr {$xo+$h-0.15}] [expr {$y+$BAR_OUT-0.15}]
+        via_m3 $xm $ST_WM [expr {$y-$CG_OUT}] [expr {$y-$CG_IN}]
+        via_m4 $xo $ST_WD [expr {$y+$CG_IN}] [expr {$y+$CG_OUT}]
     }
 }
 
-# ---- d and vss straps (metal 3 + metal 4, via3 along them) ----
-# Each 12 um tall across the block: 12 um of metal 3 and metal 4 in parallel carry 0.36 A rms
-# and 0.16 A mean across any section (14.9 and 6.8 mA/um each, Tj 90 C), against 0.2 A rms and
-# 0.15 A mean. The d strap is where the feed coil and C0 land (label d, metal 4).
-set xw [expr {$xss_o}]
-r m3 -$xw $yd_b $xw $yd_t
-via v3 [expr {-$xw+0.3}] [expr {$yd_b+0.3}] [expr {$xw-0.3}] [expr {$yd_t-0.3}]
+# ---- d and vss straps ----
+r m3 -$xss_o $yd_b $xss_o $yd_t
+via v3 [expr {-$xss_o+0.3}] [expr {$yd_b+0.3}] [expr {$xss_o-0.3}] [expr {$yd_t-0.3}]
 lab d m4 0 [expr {($yd_b+$yd_t)/2.0}]
 set xwl [expr {$xres - 1.5}]
-r m3 $xwl $yvss_b $xw $yvss_t
-via v3 [expr {$xwl+0.3}] [expr {$yvss_b+0.3}] [expr {$xw-0.3}] [expr {$yvss_t-0.3}]
-lab vss m4 0 [expr {($yvss_b+$yvss_t)/2.0}]
+r m2 $xwl $yvss_b $xss_o $yvss_t
+via v2 [expr {$xwl+0.3}] [expr {$yvss_b+0.3}] [expr {$xss_o-0.3}] [expr {$yvss_t-0.3}]
+foreach {xa xb} [list $xwl -11.0 11.0 $xss_o] {
+    via v3 [expr {$xa+0.3}] [expr {$yvss_b+0.3}] [expr {$xb-0.3}] [expr {$yvss_t-0.3}]
+}
+lab vss m3 30.0 [expr {($yvss_b+$yvss_t)/2.0}]
 
 # ---- vss side straps (metal 1), down to the vss strap ----
 set ytop [expr {$ycgN + 6.08}]
 foreach sx {1 -1} {
     r m1 [expr {$sx*$xss_i}] [expr {$yvss_t-2.0}] [expr {$sx*$xss_o}] $ytop
     via v1 [expr {$sx*($xss_i+0.2)}] [expr {$yvss_t-1.9}] [expr {$sx*($xss_o-0.2)}] [expr {$yvss_t-0.3}]
-    via v2 [expr {$sx*($xss_i+0.2)}] [expr {$yvss_t-1.9}] [expr {$sx*($xss_o-0.2)}] [expr {$yvss_t-0.3}]
 }
 
-# ---- bleeder: mid (top terminal, on the CS drain strap) to vss (bottom terminal) ----
+# ---- bleeder: mid (top terminal, on row 2's mid strap) to vss (bottom terminal) ----
+set yres [expr {$yc2 + ($CS_IN+$CS_OUT)/2.0 - 10.75}]
 place radlet_sw_rbl $xres $yres
 set ytt [expr {$yres + 9.75}]; set ytb [expr {$yres - 9.75}]
 via v1 [expr {$xres-0.13}] [expr {$ytt+0.2}] [expr {$xres+0.13}] [expr {$ytt+1.9}]
 via v1 [expr {$xres-0.13}] [expr {$ytb-1.9}] [expr {$xres+0.13}] [expr {$ytb-0.2}]
-r m2 [expr {$xres-0.4}] [expr {$ytb-2.0}] [expr {$xres+0.4}] [expr {$yvss_t-0.1}]
-via v2 [expr {$xres-0.3}] [expr {$ytb-1.8}] [expr {$xres+0.3}] [expr {$ytb-0.5}]
+r m2 [expr {$xres-0.4}] [expr {$yc2+$CS_IN}] -$xst_out [expr {$yc2+$CS_OUT}]
+r m2 [expr {$xres-0.4}] [expr {$yvss_t-0.1}] [expr {$xres+0.4}] [expr {$ytb-0.2}]
 
 select top cell
 gds write $out/radlet_sw.gds
