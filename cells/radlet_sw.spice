@@ -7,25 +7,28 @@
 * Ports: d (drain, to the load network), gs ga gb (gates of the segment, the rest of half a and
 * half b, rail to rail from the last driver stage), vcg (cascode gate bias from radlet_cgbias),
 * vss.
-* Finger rule: 10 um fingers; ad/as/pd/ps from W total, nf fingers, 0.29 um contacted diffusion.
+* Finger rule (the kit's, for W total in nf fingers of W/nf, 0.29 um contacted diffusion):
+* ad = int((nf+1)/2)*W/nf*0.29, as = int((nf+2)/2)*W/nf*0.29, pd = 2*int((nf+1)/2)*(W/nf+0.29),
+* ps = 2*int((nf+2)/2)*(W/nf+0.29). CS fingers 4 um, CG fingers 25 um (layout/radlet_sw.tcl).
 .subckt radlet_sw d gs ga gb vcg vss
-* CS halves: W = 1000 um each (nf 100 x 10 um), L 0.15. About 0.43 ohm for both at 1.8 V gate
+* CS halves: W = 1000 um each (nf 250 x 4 um), L 0.15. About 0.43 ohm for both at 1.8 V gate
 * (tt); each half is about 1.45 pF of gate C, the load the last driver stage is sized for.
-* Half a: the segment, 600 um (nf 60), whose knee must stay above the cascode's limit current in
+* Half a: the segment, 600 um (nf 150), whose knee must stay above the cascode's limit current in
 * a current-limited range (a 400 um segment saturated near 0.13 A at ss_hot: low-range study),
-* and the rest, 400 um (nf 40).
+* and the rest, 400 um (nf 100).
 xcss mid gs vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=150
 + ad=87 as=88.16 pd=643.5 ps=652.08
 xcsa mid ga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
 xcsb mid gb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=250
 + ad=145 as=146.16 pd=1072.5 ps=1081.08
-* CG: W = 6000 um (nf 600 x 10 um), L 0.5 (the kit's least for g5v0d10v5). Chosen where the
+* CG: W = 6000 um (nf 240 x 25 um), L 0.5 (the kit's least for g5v0d10v5). Chosen where the
 * switch's off-state drain C at d = 4 V stays about 2.2 pF (inside the 2.5 pF share of the
 * Class-E shunt C); a wider CG lowers the stack drop at the peak current but adds about
 * 0.37 fF/um at d (4 V) and about 1.15 fF/um of gate-channel C while d is below ~1.7 V.
-xcg d vcg mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6000 nf=600
-+ ad=870 as=872.9 pd=6174 ps=6194.58
+* 25 um fingers: the drawn switch's C at d is lowest with few, long fingers (layout/radlet_sw.tcl).
+xcg d vcg mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6000 nf=240
++ ad=870 as=877.25 pd=6069.6 ps=6120.18
 * Bleeder from mid to vss: res_high_po, w 0.35, l 19.5 um, about 20 kohm (85 uA at 1.7 V, under
 * 0.2 mW). After the drive stops, the CG's subthreshold current would otherwise lift mid toward
 * vcg minus a threshold, over the CS's 2.0 V limit at ff_hot.

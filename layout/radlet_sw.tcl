@@ -12,10 +12,10 @@
 #   d    the d strap along the top edge (metal 3 + metal 4, label at its centre): the feed coil
 #        and C0 land on it from above, near x = 0.
 #   vss  the vss strap along the bottom edge (metal 2 + metal 3 over the whole width, metal 4
-#        outside the gate window |x| < 11 um); label on metal 3 at x = 30 um.
+#        outside the gate window |x| < 12.5 um); label on metal 3 at x = 30 um.
 #   vcg  the metal 2 + metal 3 straps on both sides of the CG rows (label on the right one).
 #   gs, ga, gb  metal 4 tabs 6 um wide that rise from the bottom edge, over the vss strap and CS
-#        row 1, to their buses: gs at x = -7.5 um, ga at x = 0, gb at x = +7.5 um (the last stage's
+#        row 1, to their buses: gs at x = -9 um, ga at x = 0, gb at x = +9 um (the last stage's
 #        metal-4 outputs, which leave its top edge, continue straight into them).
 #
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
@@ -27,7 +27,10 @@
 # ---- sizes (cells/radlet_sw.spice; the circuit's sizes, not the layout's) ----
 set FW_CS    4.0    ;# CS finger width: the gate contacted at one end (the generator alternates ends at
                     ;# L 0.15), 4 um keeps each gate's poly near 1.7 ohm for a 1000 um half
-set FW_CG    10.0   ;# CG finger width (its gate is contacted at both ends)
+set FW_CG    25.0   ;# CG finger width: fewer, longer fingers hold less C at d (fewer finger ends
+                    ;# beside the gate contacts; see NF_ROW); 25 um keeps every point of the
+                    ;# diffusion within 15 um of the ring's tap (latch-up rule LU.2); the gate
+                    ;# is contacted at both ends
 set L_CS     0.15   ;# common-source groups, thin oxide
 set L_CG     0.5    ;# common gate, the kit's least length for g5v0d10v5
 set NF_GRP   10     ;# CS fingers a group: 40 um
@@ -36,38 +39,40 @@ set N_GRP    25     ;# CS groups a row, two rows: 15 of gs (600 um), 10 of ga (4
 # rows, so row 1 holds 13 b, 7 s, 5 a and row 2 12 b, 8 s, 5 a, each spread along the row.
 set ROW1     "bsbabsbabsbsbabsbabsbsbab"
 set ROW2     "sbabsbsbabsbabsbsbabsbabs"
-set NF_ROW   200    ;# CG fingers a row: 2000 um
-set N_ROW    3      ;# CG rows: 6000 um
+set NF_ROW   240    ;# CG fingers in its one row: 6000 um
+set N_ROW    1      ;# CG rows
 set R_W      0.35   ;# bleeder res_high_po width
 set R_L      19.5   ;# bleeder length (about 20 kohm)
 # ---- layout choices ----
 set P_CS     0.48   ;# contacted finger pitch of the kit's generator, nfet_01v8 at L 0.15
 set P_CG     0.79   ;# the same for nfet_g5v0d10v5 at L 0.5
-set GRP_DX   5.94   ;# CS group pitch: neighbouring tap rings drawn on one another
-set ROW_DY   11.93  ;# CG row pitch: neighbouring tap rings drawn on one another
+set GRP_DX   7.6    ;# CS group pitch: 25 groups span the CG row's width (rings 1.49 um apart)
+set CG_E [expr {$FW_CG/2.0}] ;# CG finger's half width: the generator's rows scale from it
+set ROW_DY [expr {$FW_CG + 1.93}] ;# CG row pitch: neighbouring tap rings drawn on one another
 set CS_CG    1.5    ;# CS tap ring to the CG's thick-oxide marker
 # Source and drain metal: the generator's metal 1 covers every contact column over its whole
 # height (viasrc/viadrn 100), so no current runs along the columns in li1 (12.8 ohm/sq). The metal
 # 2 straps sit over the fingers, one net's on each side of the row's centre line, and take via1
-# from their own columns only. In the CG rows each strap is 2 um tall and 3 um clear of the
-# other, to keep the d columns' crossing of the mid strap (and mid's of the d strap) small.
+# from their own columns only. In the CG row each strap is 3 um tall (eight via1 cuts a column:
+# 2.3 mA mean against 1.4 mA, the row's 0.17 A over its 120 d columns) and 3 um clear of the
+# other, to keep the d columns' crossing of the mid strap (and mid's of the d strap) small; a
+# column's current runs at most 14 um along its metal 1 (0.54 ohm/um) to its strap.
 set CS_IN    0.2    ;# CS straps: from 0.2 to 1.9 um off the row's centre (fingers +-2.0 um)
 set CS_OUT   1.9
-set CG_IN    1.5    ;# CG straps: from 1.5 to 3.5 um off the row's centre (fingers +-5.0 um)
-set CG_OUT   3.5
+set CG_IN    1.5    ;# CG straps: from 1.5 to 4.5 um off the row's centre (fingers +-12.5 um)
+set CG_OUT   4.5
 # Current (the Class-E peak 0.4 A, about 0.2 A rms; the supply's mean current through d, mid and
 # vss about 0.17 A at 85 C). The kit's limits (its tech LEF, Tj 90 C): m1 and m2 2.8 mA/um mean,
 # 6.1 mA/um rms; m3 and m4 6.8 mA/um mean, 14.9 mA/um rms; via1 0.29 mA, via2 and via3 0.48 mA
 # a cut (mean).
-#   Stripes: 21 pairs at 7.5 um. Over the CG rows mid is 1.2 um of metal 3 (it crosses the d
-#   straps; at most 3/4 of the current above the lowest CG row: 5.1 mA/um mean) and d is 2 um
-#   of metal 4. Below the lowest CG row, where no d stripe runs, mid and vss are 2.9 um wide:
+#   Stripes: 21 pairs at 9 um. d is 2 um of metal 4 from the CG row's d strap up (42 um:
+#   4.0 mA/um mean). Below the CG row's d strap, where no d stripe runs, mid and vss are 2.9 um wide:
 #   21 x 2.9 um carry the whole 0.17 A at 2.8 mA/um mean and the 0.2 A rms at 3.3 mA/um. Over
 #   the gate buses each carries one CS row's half (85 mA): 1.8 um, 2.2 mA/um, narrower there so
 #   that mid's crossings of the gate buses stay small (Miller C on the gates).
 #   Straps: d (top) 10 um of metal 3 + metal 4, vss (bottom) 12 um of metal 2 + metal 3; each
 #   takes at most half the current on either side of its feed (85 mA mean, 0.1 A rms).
-set ST_P     7.5    ;# pitch of a mid stripe and its neighbour (d over the CG rows, vss over the CS)
+set ST_P     9.0    ;# pitch of a mid stripe and its neighbour (d over the CG rows, vss over the CS)
 set N_ST     21
 set ST_WM    1.2    ;# mid over the CG rows (metal 3)
 set ST_WD    2.0    ;# d (metal 4)
@@ -75,7 +80,7 @@ set ST_WCS   2.9    ;# mid and vss over the CS rows (metal 3; under 3 um, whose 
 set ST_WB    1.8    ;# mid and vss over the gate buses
 set D_H      10.0   ;# d strap, metal 3 + metal 4
 set VSS_H    12.0   ;# vss strap, metal 2 + metal 3
-# Gate buses: metal 2, 4 um tall, 150 um long (0.125 ohm/sq: about 0.4 ohm from a tab at the
+# Gate buses: metal 2, 4 um tall, 187 um long (0.125 ohm/sq: about 0.5 ohm from a tab at the
 # middle to the groups spread along it). Each CS group's two gate bars (metal 1 over the
 # generator's contacts at both ends) join a metal 1 strap over the ring's side that runs on to
 # its bus (0.6 um in the row, 1 um beyond).
@@ -83,7 +88,7 @@ set BUS_H    4.0
 set BUS_GAP  0.6
 set BUSES    {b s a}      ;# from CS row 1 upward: gb, gs, ga
 set TAB_W    6.0
-set TAB_X    {s -7.5 a 0.0 b 7.5}
+set TAB_X    {s -9.0 a 0.0 b 9.0}
 # vcg: the CG's gate-channel charge (about 9 pC each turn-on) flows in and out each period, about
 # 60 mA rms in all: 5 um of metal 2 and metal 3 on each side; each row's gate contact rows carry
 # metal 1 and metal 2 (0.9 um, about 5 mA rms from each end).
@@ -150,8 +155,8 @@ device radlet_sw_rbl res_high_po_0p35 [list w $R_W l $R_L]
 # generator extents about each device's centre (um): CS group tap ring +-3.055 x +-2.87 (ring
 # centre line 2.97 x 2.785, its metal 1 side at 2.67..2.90), fingers +-2.0, gate contacts' metal
 # 1 at +-(2.16..2.39), alternate fingers at each end; CG tap ring +-(NF_ROW*0.395 + 0.815) x
-# +-6.11 (metal 1 at 5.85..6.08), thick-oxide marker +-6.295 in y, gate contacts at
-# +-(5.16..5.39), fingers +-5.0; bleeder +-0.95 x +-12.605, its terminals' metal 1 at
+# +-(CG_E+1.11) (metal 1 at CG_E + 0.85..1.08), thick-oxide marker +-(CG_E+1.295) in y, gate
+# contacts at +-(CG_E + 0.16..0.39), fingers +-CG_E; bleeder +-0.95 x +-12.605, its terminals' metal 1 at
 # +-(9.695..11.8).
 
 # One CS group at (xg, y): via1 from its columns to the two straps, its gate bars joined by the
@@ -181,7 +186,7 @@ proc cs_straps {y x1 x2} {
 # One CG row at (0, y) with nf fingers: via1 to its straps, the straps, its gate contact rows
 # out to +-xg_out (metal 1 + metal 2)
 proc cg_row {y nf xg_out} {
-    global P_CG CG_IN CG_OUT
+    global P_CG CG_IN CG_OUT CG_E
     # even (outer) columns: sources to mid (lower strap); odd: drains to d (upper strap)
     columns 0 $nf $P_CG 0 [expr {$y-$CG_OUT+0.12}] [expr {$y-$CG_IN-0.12}]
     columns 0 $nf $P_CG 1 [expr {$y+$CG_IN+0.12}] [expr {$y+$CG_OUT-0.12}]
@@ -189,7 +194,7 @@ proc cg_row {y nf xg_out} {
     r m2 -$xs [expr {$y-$CG_OUT}] $xs [expr {$y-$CG_IN}]
     r m2 -$xs [expr {$y+$CG_IN}] $xs [expr {$y+$CG_OUT}]
     foreach sy {1 -1} {
-        set ya [expr {$y + $sy*5.16}]; set yb [expr {$y + $sy*5.55}]
+        set ya [expr {$y + $sy*($CG_E+0.16)}]; set yb [expr {$y + $sy*($CG_E+0.55)}]
         r m1 -$xg_out $ya $xg_out $yb
         via v1 [expr {-$xg_out+0.1}] [expr {min($ya,$yb)+0.06}] [expr {$xg_out-0.1}] [expr {max($ya,$yb)-0.06}]
     }
@@ -220,9 +225,9 @@ set ybus0 [expr {$yc1 + 3.5}]
 set nbus [llength $BUSES]
 set ybusN [expr {$ybus0 + $nbus*$BUS_H + ($nbus-1)*$BUS_GAP}]
 set yc2 [expr {$ybusN + 3.5}]
-set ycg0 [expr {$yc2 + 2.87 + $CS_CG + 6.295}]
+set ycg0 [expr {$yc2 + 2.87 + $CS_CG + $CG_E + 1.295}]
 set ycgN [expr {$ycg0 + ($N_ROW-1)*$ROW_DY}]
-set yd_b [expr {$ycgN + 6.295 + 1.0}]; set yd_t [expr {$yd_b + $D_H}]
+set yd_b [expr {$ycgN + $CG_E + 1.295 + 1.0}]; set yd_t [expr {$yd_b + $D_H}]
 set yvss_t [expr {$yc1 - 2.995 - 1.0}]; set yvss_b [expr {$yvss_t - $VSS_H}]
 foreach g $BUSES {
     set k [lsearch $BUSES $g]
@@ -232,16 +237,19 @@ foreach g $BUSES {
 # ---- horizontal plan ----
 set xs0 [expr {-($N_ST-1)/2.0*$ST_P - $ST_P/4.0}]   ;# first mid stripe's centre
 set xst_out [expr {-$xs0 + $ST_WCS/2.0}]            ;# outer edge of the outermost stripes
+# CS straps and gate buses: past the outermost group's gate strap on either row
+set xcs_out [expr {($N_GRP-1)/2.0*$GRP_DX + $GRP_DX/4.0 + 3.6}]
 set xcgr [expr {$NF_ROW*$P_CG/2.0 + 0.815}]         ;# CG tap ring's outer edge
 set xvcg_i [expr {$xcgr + 0.535}]; set xvcg_o [expr {$xvcg_i + $VCG_W}]
 set xss_i [expr {$xvcg_o + 0.8}]; set xss_o [expr {$xss_i + 2.0}]
 set xres [expr {-$xss_o - 2.0}]            ;# bleeder centre, left of the vss side strap
 
 # ---- CS rows ----
-# Row 1 sits 1.485 um left of centre, row 2 1.485 um right: row 2's gate straps then fall
-# half a group between row 1's, so that the two rows' straps never meet in the bus band.
-foreach {row yr cell dir seq dx} [list 1 $yc1 radlet_sw_cs_up 1 $ROW1 -1.485 \
-                                       2 $yc2 radlet_sw_cs_dn -1 $ROW2 1.485] {
+# Row 1 sits a quarter pitch left of centre, row 2 a quarter pitch right: row 2's gate straps
+# then fall half a group between row 1's, so that the two rows' straps never meet in the bus band.
+set dq [expr {$GRP_DX/4.0}]
+foreach {row yr cell dir seq dx} [list 1 $yc1 radlet_sw_cs_up 1 $ROW1 -$dq \
+                                       2 $yc2 radlet_sw_cs_dn -1 $ROW2 $dq] {
     for {set g 0} {$g < $N_GRP} {incr g} {
         set xg [expr {($g - ($N_GRP-1)/2.0)*$GRP_DX + $dx}]
         set net [string index $seq $g]
@@ -249,7 +257,7 @@ foreach {row yr cell dir seq dx} [list 1 $yc1 radlet_sw_cs_up 1 $ROW1 -1.485 \
         set xst [cs_group $cell $xg $yr $dir $yto]
         via v1 [expr {$xst-0.37}] [expr {$bus_b($net)+0.15}] [expr {$xst+0.37}] [expr {$bus_t($net)-0.15}]
     }
-    cs_straps $yr -$xst_out $xst_out
+    cs_straps $yr -$xcs_out $xcs_out
 }
 # the rings' metal 1 side, one line across each row, out to the vss side straps
 r m1 -$xss_o [expr {$yc1-2.90}] $xss_o [expr {$yc1-2.67}]
@@ -257,7 +265,7 @@ r m1 -$xss_o [expr {$yc2+2.67}] $xss_o [expr {$yc2+2.90}]
 lab mid m2 0 [expr {$yc1+($CS_IN+$CS_OUT)/2.0}] 0
 
 # ---- gate buses (metal 2) and their tabs (metal 4, from the bottom edge) ----
-set xbus [expr {$xst_out}]
+set xbus $xcs_out
 foreach g $BUSES {
     r m2 -$xbus $bus_b($g) $xbus $bus_t($g)
     set xt [dict get $TAB_X $g]
@@ -275,11 +283,11 @@ for {set i 0} {$i < $N_ROW} {incr i} {
     cg_row $y $NF_ROW $xvcg_o
     # ring metal 1 lines (top and bottom) out to the vss side straps
     foreach sy {1 -1} {
-        r m1 -$xss_o [expr {$y + $sy*5.85}] $xss_o [expr {$y + $sy*6.08}]
+        r m1 -$xss_o [expr {$y + $sy*($CG_E+0.85)}] $xss_o [expr {$y + $sy*($CG_E+1.08)}]
     }
 }
 # vcg straps: metal 2 and metal 3 on both sides
-set yv_b [expr {$ycg0 - 5.55}]; set yv_t [expr {$ycgN + 5.55}]
+set yv_b [expr {$ycg0 - $CG_E - 0.55}]; set yv_t [expr {$ycgN + $CG_E + 0.55}]
 foreach sx {1 -1} {
     r m2 [expr {$sx*$xvcg_i}] $yv_b [expr {$sx*$xvcg_o}] $yv_t
     via v2 [expr {$sx*($xvcg_i+0.2)}] [expr {$yv_b+0.2}] [expr {$sx*($xvcg_o-0.2)}] [expr {$yv_t-0.2}]
@@ -289,15 +297,17 @@ lab vcg m3 [expr {($xvcg_i+$xvcg_o)/2.0}] [expr {($yv_b+$yv_t)/2.0}]
 # ---- stripes ----
 set yA [expr {$yc1 + 3.0}]            ;# CS row 1 | gate buses
 set yB [expr {$yc2 - 3.0}]            ;# gate buses | CS row 2
-set yC [expr {$ycg0 - 6.295}]         ;# CS row 2 | lowest CG row (its thick-oxide marker)
+set yC [expr {$ycg0 - $CG_E - 1.295}]         ;# CS row 2 | lowest CG row (its thick-oxide marker)
 for {set j 0} {$j < $N_ST} {incr j} {
     set xm [expr {$xs0 + $j*$ST_P}]               ;# mid stripe centre
     set xo [expr {$xm + $ST_P/2.0}]                ;# d (CG rows) or vss (CS rows) stripe centre
     # mid (metal 3): wide over the CS rows, narrow over the buses and the CG rows
     r m3 [expr {$xm-$ST_WCS/2.0}] [expr {$yc1+$CS_IN}] [expr {$xm+$ST_WCS/2.0}] $yA
     r m3 [expr {$xm-$ST_WB/2.0}] $yA [expr {$xm+$ST_WB/2.0}] $yB
-    r m3 [expr {$xm-$ST_WCS/2.0}] $yB [expr {$xm+$ST_WCS/2.0}] $yC
-    r m3 [expr {$xm-$ST_WM/2.0}] $yC [expr {$xm+$ST_WM/2.0}] [expr {$ycgN-$CG_IN}]
+    r m3 [expr {$xm-$ST_WCS/2.0}] $yB [expr {$xm+$ST_WCS/2.0}] [expr {$ycg0-$CG_IN}]
+    if {$N_ROW > 1} {
+        r m3 [expr {$xm-$ST_WM/2.0}] $yC [expr {$xm+$ST_WM/2.0}] [expr {$ycgN-$CG_IN}]
+    }
     # vss (metal 3): from the vss strap up to CS row 2's vss strap
     r m3 [expr {$xo-$ST_WCS/2.0}] [expr {$yvss_t-0.5}] [expr {$xo+$ST_WCS/2.0}] $yA
     r m3 [expr {$xo-$ST_WB/2.0}] $yA [expr {$xo+$ST_WB/2.0}] $yB
@@ -310,7 +320,8 @@ for {set j 0} {$j < $N_ST} {incr j} {
     r m4 [expr {$xo-$ST_WD/2.0}] [expr {$ycg0+$CG_IN}] [expr {$xo+$ST_WD/2.0}] $yd_t
     for {set i 0} {$i < $N_ROW} {incr i} {
         set y [expr {$ycg0 + $i*$ROW_DY}]
-        via_m3 $xm $ST_WM [expr {$y-$CG_OUT}] [expr {$y-$CG_IN}]
+        if {$i == 0} { set w $ST_WCS } else { set w $ST_WM }
+        via_m3 $xm $w [expr {$y-$CG_OUT}] [expr {$y-$CG_IN}]
         via_m4 $xo $ST_WD [expr {$y+$CG_IN}] [expr {$y+$CG_OUT}]
     }
 }
@@ -322,13 +333,13 @@ lab d m4 0 [expr {($yd_b+$yd_t)/2.0}]
 set xwl [expr {$xres - 1.5}]
 r m2 $xwl $yvss_b $xss_o $yvss_t
 via v2 [expr {$xwl+0.3}] [expr {$yvss_b+0.3}] [expr {$xss_o-0.3}] [expr {$yvss_t-0.3}]
-foreach {xa xb} [list $xwl -11.0 11.0 $xss_o] {
+foreach {xa xb} [list $xwl -12.5 12.5 $xss_o] {
     via v3 [expr {$xa+0.3}] [expr {$yvss_b+0.3}] [expr {$xb-0.3}] [expr {$yvss_t-0.3}]
 }
 lab vss m3 30.0 [expr {($yvss_b+$yvss_t)/2.0}]
 
 # ---- vss side straps (metal 1), down to the vss strap ----
-set ytop [expr {$ycgN + 6.08}]
+set ytop [expr {$ycgN + $CG_E + 1.08}]
 foreach sx {1 -1} {
     r m1 [expr {$sx*$xss_i}] [expr {$yvss_t-2.0}] [expr {$sx*$xss_o}] $ytop
     via v1 [expr {$sx*($xss_i+0.2)}] [expr {$yvss_t-1.9}] [expr {$sx*($xss_o-0.2)}] [expr {$yvss_t-0.3}]
@@ -340,7 +351,7 @@ place radlet_sw_rbl $xres $yres
 set ytt [expr {$yres + 9.75}]; set ytb [expr {$yres - 9.75}]
 via v1 [expr {$xres-0.13}] [expr {$ytt+0.2}] [expr {$xres+0.13}] [expr {$ytt+1.9}]
 via v1 [expr {$xres-0.13}] [expr {$ytb-1.9}] [expr {$xres+0.13}] [expr {$ytb-0.2}]
-r m2 [expr {$xres-0.4}] [expr {$yc2+$CS_IN}] -$xst_out [expr {$yc2+$CS_OUT}]
+r m2 [expr {$xres-0.4}] [expr {$yc2+$CS_IN}] -$xcs_out [expr {$yc2+$CS_OUT}]
 r m2 [expr {$xres-0.4}] [expr {$yvss_t-0.1}] [expr {$xres+0.4}] [expr {$ytb-0.2}]
 
 select top cell
