@@ -8,6 +8,7 @@
 #   make curves  the datasheet's waveform PNGs in docs/ (pa and range_change at tt, tools/curves.py)
 #   make model  the behavioural model (model/radlet_pa.va) compiled by OpenVAF into build/model/
 #   make amam, make freq  (outside CI) the model's supply and frequency sweeps, CSV and PNG in docs/
+#   make rext   (outside CI) the drawn switch's resistance study: small cells with Magic's extresist
 # Tools the project needs on PATH: python3, ngspice, signoff, openvaf; magic for the layouts
 # ($PDK_ROOT set).
 
@@ -26,7 +27,7 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Corners, second pass).
 CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 39.3 --drive-low-mw 22.9 --pout-floor-dbm 20.2 --mim-spread 0.115
 
-.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq
+.PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq rext
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -119,6 +120,21 @@ amam freq: setup layout extract model
 	if [ $$status -gt 1 ]; then echo "radlet: the $@ sweep could not run (status $$status)" >&2; exit $$status; fi
 	$(PYTHON) tools/sweep_plot.py $@ build/sweeps/$@/spec/$@/tt/$@.csv docs/$@.csv docs/$@.png \
 	  "signoff sim $(SWEEP_CONFIG) $@ --corner tt, $$(date -u +%F), commit $$(git rev-parse --short HEAD)"
+
+# Outside CI (about a minute): the drawn switch's resistance study. layout/radlet_sw.tcl with
+# RADLET_SW_PART=rext draws one CS group and one CG group with the switch's generator parameters and
+# straps (layout/radlet_sw_rext.tcl) and extracts each with capacitance only and with Magic's
+# extresist into build/rext/; tools/rext_slices.py writes one finger of each in kit-model pieces
+# with its contact columns' ladders; the sw_rext bench (signoff/rext/radlet_sw_rext.toml) prints
+# their on-resistances at tt against the kit model's. Its figures are recorded in the design notes.
+rext: layout/radlet_sw.tcl layout/radlet_sw_rext.tcl tools/rext_slices.py benches/sw_rext.sp
+	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "radlet: $(MAGIC) is not on PATH; it is needed" >&2; exit 1; }
+	rm -rf build/rext && mkdir -p build/rext
+	RADLET_SW_PART=rext $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/radlet_sw.tcl > build/rext/magic.log 2>&1 < /dev/null
+	@for f in rcs_c rcs_r rcg_c rcg_r; do test -s build/rext/radlet_sw_$$f.spice || \
+	  { echo "radlet: no build/rext/radlet_sw_$$f.spice (see build/rext/magic.log)" >&2; exit 1; }; done
+	$(PYTHON) tools/rext_slices.py build/rext/slices.spice
+	signoff sim signoff/rext/radlet_sw_rext.toml sw_rext --corner tt --schematic --out build/rext/sim
 
 # Outside CI (several minutes): each block's short bench at the crossings of the specification's
 # ranges; writes docs/crossings.md (generated), failures included.

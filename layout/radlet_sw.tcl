@@ -1,11 +1,11 @@
 # radlet_sw: the cascode switch of the Radlet Class-E stage, drawn from the kit's device generators.
 # From the bottom up: the vss strap; common-source row 1; the three gate buses (gb, gs, ga);
-# common-source row 2; three rows of the common-gate nfet_g5v0d10v5; the d strap on top, where
+# common-source row 2; the common-gate nfet_g5v0d10v5 in one row; the d strap on top, where
 # the feed coil and C0 land. Each CS row holds 25 groups of 10 fingers; the groups of the segment
 # (gs), the rest of half a (ga) and half b (gb) are interleaved along both rows. Stripes run up
 # over the rows, alternating: mid (metal 3, CS drains to CG sources) with d (metal 4, CG drains to
-# the d strap) over the CG rows, and with vss (metal 3) over the CS rows and the buses. vcg straps
-# on both sides of the CG rows, vss side straps outside them tie the tap rings. The bleeder
+# the d strap) over the CG row, and with vss (metal 3) over the CS rows and the buses. vcg straps
+# on both sides of the CG row, vss side straps outside them tie the tap rings. The bleeder
 # (res_high_po) stands at the left, from row 2's mid strap down to the vss strap.
 #
 # Where each port is fed:
@@ -13,7 +13,7 @@
 #        and C0 land on it from above, near x = 0.
 #   vss  the vss strap along the bottom edge (metal 2 + metal 3 over the whole width, metal 4
 #        outside the gate window |x| < 12.5 um); label on metal 3 at x = 30 um.
-#   vcg  the metal 2 + metal 3 straps on both sides of the CG rows (label on the right one).
+#   vcg  the metal 2 + metal 3 straps on both sides of the CG row (label on the right one).
 #   gs, ga, gb  metal 4 tabs 6 um wide that rise from the bottom edge, over the vss strap and CS
 #        row 1, to their buses: gs at x = -9 um, ga at x = 0, gb at x = +9 um (the last stage's
 #        metal-4 outputs, which leave its top edge, continue straight into them).
@@ -39,43 +39,45 @@ set N_GRP    25     ;# CS groups a row, two rows: 15 of gs (600 um), 10 of ga (4
 # rows, so row 1 holds 13 b, 7 s, 5 a and row 2 12 b, 8 s, 5 a, each spread along the row.
 set ROW1     "bsbabsbabsbsbabsbabsbsbab"
 set ROW2     "sbabsbsbabsbabsbsbabsbabs"
-set NF_ROW   240    ;# CG fingers in its one row: 6000 um
-set N_ROW    1      ;# CG rows
+set NF_ROW   240    ;# CG fingers, all in one row: 6000 um
 set R_W      0.35   ;# bleeder res_high_po width
 set R_L      19.5   ;# bleeder length (about 20 kohm)
 # ---- layout choices ----
 set P_CS     0.48   ;# contacted finger pitch of the kit's generator, nfet_01v8 at L 0.15
 set P_CG     0.79   ;# the same for nfet_g5v0d10v5 at L 0.5
 set GRP_DX   7.6    ;# CS group pitch: 25 groups span the CG row's width (rings 1.49 um apart)
-set CG_E [expr {$FW_CG/2.0}] ;# CG finger's half width: the generator's rows scale from it
-set ROW_DY [expr {$FW_CG + 1.93}] ;# CG row pitch: neighbouring tap rings drawn on one another
+set CG_E [expr {$FW_CG/2.0}] ;# CG finger's half width: the generator's row scales from it
 set CS_CG    1.5    ;# CS tap ring to the CG's thick-oxide marker
 # Source and drain metal: the generator's metal 1 covers every contact column over its whole
 # height (viasrc/viadrn 100), so no current runs along the columns in li1 (12.8 ohm/sq). The metal
-# 2 straps sit over the fingers, one net's on each side of the row's centre line, and take via1
-# from their own columns only. In the CG row each strap is 3 um tall (eight via1 cuts a column:
-# 2.3 mA mean against 1.4 mA, the row's 0.17 A over its 120 d columns) and 3 um clear of the
-# other, to keep the d columns' crossing of the mid strap (and mid's of the d strap) small; a
-# column's current runs at most 14 um along its metal 1 (0.54 ohm/um) to its strap.
+# 2 straps sit over the fingers and take via1 from their own columns only. CS: vss below the
+# row's centre line, mid above. CG: two straps a net, mid, d, mid, d up the 25 um fingers, so
+# that no more than 35% of a column's current runs along its metal 1 (0.23 um) to a strap:
+# 0.49 mA of a d column's 1.42 mA mean (the row's 0.17 A over its 120 d columns), 2.2 mA/um
+# against metal 1's 2.8 mA/um; with one strap a net 60% ran past the strap's edge (3.7 mA/um).
+# Each strap is 1.6 um tall (four via1 cuts a column, eight for its two straps: 0.18 mA a cut
+# against 0.29 mA), which keeps each column's crossings of the other net's straps small: C at d
+# 3.30 pF at 4 V against 3.43 pF with 2 to 2.5 um straps mid, d, mid, d, mid (sw_cd, tt).
 set CS_IN    0.2    ;# CS straps: from 0.2 to 1.9 um off the row's centre (fingers +-2.0 um)
 set CS_OUT   1.9
-set CG_IN    1.5    ;# CG straps: from 1.5 to 4.5 um off the row's centre (fingers +-12.5 um)
-set CG_OUT   4.5
+set CG_M     {-10.05 -8.45 2.2 3.8}   ;# CG mid straps (y ranges off the row's centre, um; the
+set CG_D     {-3.8 -2.2 8.45 10.05}   ;# d straps; the fingers span +-12.5 um)
 # Current (the Class-E peak 0.4 A, about 0.2 A rms; the supply's mean current through d, mid and
 # vss about 0.17 A at 85 C). The kit's limits (its tech LEF, Tj 90 C): m1 and m2 2.8 mA/um mean,
 # 6.1 mA/um rms; m3 and m4 6.8 mA/um mean, 14.9 mA/um rms; via1 0.29 mA, via2 and via3 0.48 mA
 # a cut (mean).
-#   Stripes: 21 pairs at 9 um. d is 2 um of metal 4 from the CG row's d strap up (42 um:
-#   4.0 mA/um mean). Below the CG row's d strap, where no d stripe runs, mid and vss are 2.9 um wide:
+#   Stripes: 21 pairs at 9 um. d is 2 um of metal 4 from the CG row's lowest d strap up (42 um:
+#   4.0 mA/um mean). mid and vss, which carry the whole current below the CG row, are 2.9 um wide:
 #   21 x 2.9 um carry the whole 0.17 A at 2.8 mA/um mean and the 0.2 A rms at 3.3 mA/um. Over
 #   the gate buses each carries one CS row's half (85 mA): 1.8 um, 2.2 mA/um, narrower there so
 #   that mid's crossings of the gate buses stay small (Miller C on the gates).
 #   Straps: d (top) 10 um of metal 3 + metal 4, vss (bottom) 12 um of metal 2 + metal 3; each
 #   takes at most half the current on either side of its feed (85 mA mean, 0.1 A rms).
-set ST_P     9.0    ;# pitch of a mid stripe and its neighbour (d over the CG rows, vss over the CS)
+set ST_P     9.0    ;# pitch of a mid stripe and its neighbour (d over the CG row, vss over the CS)
 set N_ST     21
-set ST_WM    1.2    ;# mid over the CG rows (metal 3)
-set ST_WD    2.0    ;# d (metal 4)
+set ST_WD    2.0    ;# d (metal 4) from the upper d strap up
+set ST_WDN   1.4    ;# d between its two straps (half the current: 2.9 mA/um mean)
+set ST_WMN   1.2    ;# mid between its two straps over the CG row (half the current: 3.4 mA/um)
 set ST_WCS   2.9    ;# mid and vss over the CS rows (metal 3; under 3 um, whose spacing is 0.3 um)
 set ST_WB    1.8    ;# mid and vss over the gate buses
 set D_H      10.0   ;# d strap, metal 3 + metal 4
@@ -90,8 +92,8 @@ set BUSES    {b s a}      ;# from CS row 1 upward: gb, gs, ga
 set TAB_W    6.0
 set TAB_X    {s -9.0 a 0.0 b 9.0}
 # vcg: the CG's gate-channel charge (about 9 pC each turn-on) flows in and out each period, about
-# 60 mA rms in all: 5 um of metal 2 and metal 3 on each side; each row's gate contact rows carry
-# metal 1 and metal 2 (0.9 um, about 5 mA rms from each end).
+# 60 mA rms in all: 5 um of metal 2 and metal 3 on each side; the row's gate contact rows carry
+# metal 1 and metal 2 (0.9 um, about 15 mA rms from each end).
 set VCG_W    5.0
 
 if {[info exists ::env(RADLET_SW_PART)]} { set part $::env(RADLET_SW_PART) } else { set part full }
@@ -167,8 +169,24 @@ proc cs_group {cell xg y dir y_to} {
     # even (outer) columns: sources to vss (lower strap); odd: drains to mid (upper strap)
     columns $xg $NF_GRP $P_CS 0 [expr {$y-$CS_OUT+0.12}] [expr {$y-$CS_IN-0.12}]
     columns $xg $NF_GRP $P_CS 1 [expr {$y+$CS_IN+0.12}] [expr {$y+$CS_OUT-0.12}]
+    # gate contacted at both ends: at each end a poly bar joins the fingers' ends (the generator
+    # contacts alternate fingers at alternate ends), with a contact on every finger under a li1
+    # bar and mcon into the metal 1 gate bar
+    set x0 [expr {$xg - ($NF_GRP-1)/2.0*$P_CS}]
+    foreach sy {1 -1} {
+        set ya [expr {$y + $sy*2.13}]; set yb [expr {$y + $sy*2.44}]
+        r poly [expr {$x0-0.165}] $ya [expr {$x0+($NF_GRP-1)*$P_CS+0.165}] $yb
+        set ya [expr {$y + $sy*2.19}]; set yb [expr {$y + $sy*2.36}]
+        r li [expr {$x0-0.165}] $ya [expr {$x0+($NF_GRP-1)*$P_CS+0.165}] $yb
+        # the generator's own contacts: odd fingers at the top, even ones at the bottom
+        for {set k [expr {$sy > 0 ? 0 : 1}]} {$k < $NF_GRP} {incr k 2} {
+            set x [expr {$x0 + $k*$P_CS}]
+            r pc [expr {$x-0.085}] $ya [expr {$x+0.085}] $yb
+            r mcon [expr {$x-0.085}] $ya [expr {$x+0.085}] $yb
+        }
+    }
     set xst [expr {$xg + 2.97}]
-    r m1 [expr {$xg-1.825}] [expr {$y+2.16}] [expr {$xst+0.3}] [expr {$y+2.45}]
+    r m1 [expr {$xg-2.305}] [expr {$y+2.16}] [expr {$xst+0.3}] [expr {$y+2.45}]
     r m1 [expr {$xg-2.305}] [expr {$y-2.45}] [expr {$xst+0.3}] [expr {$y-2.16}]
     r m1 [expr {$xst-0.3}] [expr {$y-2.45}] [expr {$xst+0.3}] [expr {$y+2.45}]
     # beyond the group's bars: 1 um wide out to the bus
@@ -183,16 +201,18 @@ proc cs_straps {y x1 x2} {
     r m2 $x1 [expr {$y+$CS_IN}] $x2 [expr {$y+$CS_OUT}]
 }
 
-# One CG row at (0, y) with nf fingers: via1 to its straps, the straps, its gate contact rows
+# The CG row at (0, y) with nf fingers: via1 to its straps, the straps, its gate contact rows
 # out to +-xg_out (metal 1 + metal 2)
 proc cg_row {y nf xg_out} {
-    global P_CG CG_IN CG_OUT CG_E
-    # even (outer) columns: sources to mid (lower strap); odd: drains to d (upper strap)
-    columns 0 $nf $P_CG 0 [expr {$y-$CG_OUT+0.12}] [expr {$y-$CG_IN-0.12}]
-    columns 0 $nf $P_CG 1 [expr {$y+$CG_IN+0.12}] [expr {$y+$CG_OUT-0.12}]
+    global P_CG CG_D CG_M CG_E
+    # even (outer) columns: sources to the mid straps; odd: drains to the d straps
     set xs [expr {$nf*$P_CG/2.0 + 0.25}]
-    r m2 -$xs [expr {$y-$CG_OUT}] $xs [expr {$y-$CG_IN}]
-    r m2 -$xs [expr {$y+$CG_IN}] $xs [expr {$y+$CG_OUT}]
+    foreach {parity straps} [list 0 $CG_M 1 $CG_D] {
+        foreach {a b} $straps {
+            columns 0 $nf $P_CG $parity [expr {$y+$a+0.12}] [expr {$y+$b-0.12}]
+            r m2 -$xs [expr {$y+$a}] $xs [expr {$y+$b}]
+        }
+    }
     foreach sy {1 -1} {
         set ya [expr {$y + $sy*($CG_E+0.16)}]; set yb [expr {$y + $sy*($CG_E+0.55)}]
         r m1 -$xg_out $ya $xg_out $yb
@@ -225,9 +245,8 @@ set ybus0 [expr {$yc1 + 3.5}]
 set nbus [llength $BUSES]
 set ybusN [expr {$ybus0 + $nbus*$BUS_H + ($nbus-1)*$BUS_GAP}]
 set yc2 [expr {$ybusN + 3.5}]
-set ycg0 [expr {$yc2 + 2.87 + $CS_CG + $CG_E + 1.295}]
-set ycgN [expr {$ycg0 + ($N_ROW-1)*$ROW_DY}]
-set yd_b [expr {$ycgN + $CG_E + 1.295 + 1.0}]; set yd_t [expr {$yd_b + $D_H}]
+set ycg [expr {$yc2 + 2.87 + $CS_CG + $CG_E + 1.295}]
+set yd_b [expr {$ycg + $CG_E + 1.295 + 1.0}]; set yd_t [expr {$yd_b + $D_H}]
 set yvss_t [expr {$yc1 - 2.995 - 1.0}]; set yvss_b [expr {$yvss_t - $VSS_H}]
 foreach g $BUSES {
     set k [lsearch $BUSES $g]
@@ -276,18 +295,15 @@ foreach g $BUSES {
     lab g$g m4 $xt [expr {$yvss_b+1.0}]
 }
 
-# ---- CG rows ----
-for {set i 0} {$i < $N_ROW} {incr i} {
-    set y [expr {$ycg0 + $i*$ROW_DY}]
-    place radlet_sw_cg 0 $y
-    cg_row $y $NF_ROW $xvcg_o
-    # ring metal 1 lines (top and bottom) out to the vss side straps
-    foreach sy {1 -1} {
-        r m1 -$xss_o [expr {$y + $sy*($CG_E+0.85)}] $xss_o [expr {$y + $sy*($CG_E+1.08)}]
-    }
+# ---- CG row ----
+place radlet_sw_cg 0 $ycg
+cg_row $ycg $NF_ROW $xvcg_o
+# ring metal 1 lines (top and bottom) out to the vss side straps
+foreach sy {1 -1} {
+    r m1 -$xss_o [expr {$ycg + $sy*($CG_E+0.85)}] $xss_o [expr {$ycg + $sy*($CG_E+1.08)}]
 }
 # vcg straps: metal 2 and metal 3 on both sides
-set yv_b [expr {$ycg0 - $CG_E - 0.55}]; set yv_t [expr {$ycgN + $CG_E + 0.55}]
+set yv_b [expr {$ycg - $CG_E - 0.55}]; set yv_t [expr {$ycg + $CG_E + 0.55}]
 foreach sx {1 -1} {
     r m2 [expr {$sx*$xvcg_i}] $yv_b [expr {$sx*$xvcg_o}] $yv_t
     via v2 [expr {$sx*($xvcg_i+0.2)}] [expr {$yv_b+0.2}] [expr {$sx*($xvcg_o-0.2)}] [expr {$yv_t-0.2}]
@@ -297,17 +313,15 @@ lab vcg m3 [expr {($xvcg_i+$xvcg_o)/2.0}] [expr {($yv_b+$yv_t)/2.0}]
 # ---- stripes ----
 set yA [expr {$yc1 + 3.0}]            ;# CS row 1 | gate buses
 set yB [expr {$yc2 - 3.0}]            ;# gate buses | CS row 2
-set yC [expr {$ycg0 - $CG_E - 1.295}]         ;# CS row 2 | lowest CG row (its thick-oxide marker)
 for {set j 0} {$j < $N_ST} {incr j} {
     set xm [expr {$xs0 + $j*$ST_P}]               ;# mid stripe centre
-    set xo [expr {$xm + $ST_P/2.0}]                ;# d (CG rows) or vss (CS rows) stripe centre
-    # mid (metal 3): wide over the CS rows, narrow over the buses and the CG rows
+    set xo [expr {$xm + $ST_P/2.0}]                ;# d (CG row) or vss (CS rows) stripe centre
+    # mid (metal 3): wide over the CS rows and up to the CG row's lower mid strap, narrow over
+    # the buses and between the two mid straps, where it runs beside d (d to mid C)
     r m3 [expr {$xm-$ST_WCS/2.0}] [expr {$yc1+$CS_IN}] [expr {$xm+$ST_WCS/2.0}] $yA
     r m3 [expr {$xm-$ST_WB/2.0}] $yA [expr {$xm+$ST_WB/2.0}] $yB
-    r m3 [expr {$xm-$ST_WCS/2.0}] $yB [expr {$xm+$ST_WCS/2.0}] [expr {$ycg0-$CG_IN}]
-    if {$N_ROW > 1} {
-        r m3 [expr {$xm-$ST_WM/2.0}] $yC [expr {$xm+$ST_WM/2.0}] [expr {$ycgN-$CG_IN}]
-    }
+    r m3 [expr {$xm-$ST_WCS/2.0}] $yB [expr {$xm+$ST_WCS/2.0}] [expr {$ycg+[lindex $CG_M 1]}]
+    r m3 [expr {$xm-$ST_WMN/2.0}] $yB [expr {$xm+$ST_WMN/2.0}] [expr {$ycg+[lindex $CG_M 3]}]
     # vss (metal 3): from the vss strap up to CS row 2's vss strap
     r m3 [expr {$xo-$ST_WCS/2.0}] [expr {$yvss_t-0.5}] [expr {$xo+$ST_WCS/2.0}] $yA
     r m3 [expr {$xo-$ST_WB/2.0}] $yA [expr {$xo+$ST_WB/2.0}] $yB
@@ -317,13 +331,14 @@ for {set j 0} {$j < $N_ST} {incr j} {
         via_m3 $xo $ST_WCS [expr {$yr-$CS_OUT}] [expr {$yr-$CS_IN}]
     }
     # d (metal 4): from the lowest CG row's d strap up into the d strap
-    r m4 [expr {$xo-$ST_WD/2.0}] [expr {$ycg0+$CG_IN}] [expr {$xo+$ST_WD/2.0}] $yd_t
-    for {set i 0} {$i < $N_ROW} {incr i} {
-        set y [expr {$ycg0 + $i*$ROW_DY}]
-        if {$i == 0} { set w $ST_WCS } else { set w $ST_WM }
-        via_m3 $xm $w [expr {$y-$CG_OUT}] [expr {$y-$CG_IN}]
-        via_m4 $xo $ST_WD [expr {$y+$CG_IN}] [expr {$y+$CG_OUT}]
-    }
+    # d (metal 4): narrow between its two straps, 2 um from the upper one up into the d strap
+    r m4 [expr {$xo-$ST_WDN/2.0}] [expr {$ycg+[lindex $CG_D 0]}] [expr {$xo+$ST_WDN/2.0}] $yd_t
+    r m4 [expr {$xo-$ST_WD/2.0}] [expr {$ycg+[lindex $CG_D 2]}] [expr {$xo+$ST_WD/2.0}] $yd_t
+    # via2 (and via3 for d) on each strap, on pads wide enough for 12 to 18 cuts (4 mA each)
+    via_m3 $xm $ST_WCS [expr {$ycg+[lindex $CG_M 0]}] [expr {$ycg+[lindex $CG_M 1]}]
+    via_m3 $xm 2.2 [expr {$ycg+[lindex $CG_M 2]}] [expr {$ycg+[lindex $CG_M 3]}]
+    via_m4 $xo 2.6 [expr {$ycg+[lindex $CG_D 0]}] [expr {$ycg+[lindex $CG_D 1]}]
+    via_m4 $xo $ST_WD [expr {$ycg+[lindex $CG_D 2]}] [expr {$ycg+[lindex $CG_D 3]}]
 }
 
 # ---- d and vss straps ----
@@ -339,7 +354,7 @@ foreach {xa xb} [list $xwl -12.5 12.5 $xss_o] {
 lab vss m3 30.0 [expr {($yvss_b+$yvss_t)/2.0}]
 
 # ---- vss side straps (metal 1), down to the vss strap ----
-set ytop [expr {$ycgN + $CG_E + 1.08}]
+set ytop [expr {$ycg + $CG_E + 1.08}]
 foreach sx {1 -1} {
     r m1 [expr {$sx*$xss_i}] [expr {$yvss_t-2.0}] [expr {$sx*$xss_o}] $ytop
     via v1 [expr {$sx*($xss_i+0.2)}] [expr {$yvss_t-1.9}] [expr {$sx*($xss_o-0.2)}] [expr {$yvss_t-0.3}]
