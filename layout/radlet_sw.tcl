@@ -25,8 +25,9 @@
 # stretch of its stripes) into build/rext/ (layout/radlet_sw_rext.tcl, `make rext`).
 
 # ---- sizes (cells/radlet_sw.spice; the circuit's sizes, not the layout's) ----
-set FW_CS    4.0    ;# CS finger width: the gate contacted at one end (the generator alternates ends at
-                    ;# L 0.15), 4 um keeps each gate's poly near 1.7 ohm for a 1000 um half
+set FW_CS    4.0    ;# CS finger width: each gate is contacted at both ends (see cs_group), about
+                    ;# 1.1 ohm of poly and contacts for a 1000 um half; 4 um lies inside one of
+                    ;# the kit model's width bins (3 to 5 um), where 5 um would sit on an edge
 set FW_CG    25.0   ;# CG finger width: fewer, longer fingers hold less C at d (fewer finger ends
                     ;# beside the gate contacts; see NF_ROW); 25 um keeps every point of the
                     ;# diffusion within 15 um of the ring's tap (latch-up rule LU.2); the gate
@@ -46,6 +47,7 @@ set R_L      19.5   ;# bleeder length (about 20 kohm)
 set P_CS     0.48   ;# contacted finger pitch of the kit's generator, nfet_01v8 at L 0.15
 set P_CG     0.79   ;# the same for nfet_g5v0d10v5 at L 0.5
 set GRP_DX   7.6    ;# CS group pitch: 25 groups span the CG row's width (rings 1.49 um apart)
+set CS_E [expr {$FW_CS/2.0}] ;# CS finger's half width: the generator's group scales from it
 set CG_E [expr {$FW_CG/2.0}] ;# CG finger's half width: the generator's row scales from it
 set CS_CG    1.5    ;# CS tap ring to the CG's thick-oxide marker
 # Source and drain metal: the generator's metal 1 covers every contact column over its whole
@@ -154,9 +156,9 @@ device radlet_sw_cg nfet_g5v0d10v5 [list w $FW_CG l $L_CG nf $NF_ROW guard 1 via
     viagl 0 viagr 0 viadrn 100 viasrc 100]
 device radlet_sw_rbl res_high_po_0p35 [list w $R_W l $R_L]
 
-# generator extents about each device's centre (um): CS group tap ring +-3.055 x +-2.87 (ring
-# centre line 2.97 x 2.785, its metal 1 side at 2.67..2.90), fingers +-2.0, gate contacts' metal
-# 1 at +-(2.16..2.39), alternate fingers at each end; CG tap ring +-(NF_ROW*0.395 + 0.815) x
+# generator extents about each device's centre (um): CS group tap ring +-3.055 x +-(CS_E+0.87)
+# (ring centre line 2.97 x CS_E+0.785, its metal 1 side at CS_E + 0.67..0.90), fingers +-CS_E,
+# gate contacts' metal 1 at +-(CS_E + 0.16..0.39), alternate fingers at each end; CG tap ring +-(NF_ROW*0.395 + 0.815) x
 # +-(CG_E+1.11) (metal 1 at CG_E + 0.85..1.08), thick-oxide marker +-(CG_E+1.295) in y, gate
 # contacts at +-(CG_E + 0.16..0.39), fingers +-CG_E; bleeder +-0.95 x +-12.605, its terminals' metal 1 at
 # +-(9.695..11.8).
@@ -164,7 +166,7 @@ device radlet_sw_rbl res_high_po_0p35 [list w $R_W l $R_L]
 # One CS group at (xg, y): via1 from its columns to the two straps, its gate bars joined by the
 # strap over the ring's right side, which runs on (dir +1 up, -1 down) to y_to.
 proc cs_group {cell xg y dir y_to} {
-    global NF_GRP P_CS CS_IN CS_OUT
+    global NF_GRP P_CS CS_IN CS_OUT CS_E
     place $cell $xg $y
     # even (outer) columns: sources to vss (lower strap); odd: drains to mid (upper strap)
     columns $xg $NF_GRP $P_CS 0 [expr {$y-$CS_OUT+0.12}] [expr {$y-$CS_IN-0.12}]
@@ -174,9 +176,9 @@ proc cs_group {cell xg y dir y_to} {
     # bar and mcon into the metal 1 gate bar
     set x0 [expr {$xg - ($NF_GRP-1)/2.0*$P_CS}]
     foreach sy {1 -1} {
-        set ya [expr {$y + $sy*2.13}]; set yb [expr {$y + $sy*2.44}]
+        set ya [expr {$y + $sy*($CS_E+0.13)}]; set yb [expr {$y + $sy*($CS_E+0.44)}]
         r poly [expr {$x0-0.165}] $ya [expr {$x0+($NF_GRP-1)*$P_CS+0.165}] $yb
-        set ya [expr {$y + $sy*2.19}]; set yb [expr {$y + $sy*2.36}]
+        set ya [expr {$y + $sy*($CS_E+0.19)}]; set yb [expr {$y + $sy*($CS_E+0.36)}]
         r li [expr {$x0-0.165}] $ya [expr {$x0+($NF_GRP-1)*$P_CS+0.165}] $yb
         # the generator's own contacts: odd fingers at the top, even ones at the bottom
         for {set k [expr {$sy > 0 ? 0 : 1}]} {$k < $NF_GRP} {incr k 2} {
@@ -186,11 +188,12 @@ proc cs_group {cell xg y dir y_to} {
         }
     }
     set xst [expr {$xg + 2.97}]
-    r m1 [expr {$xg-2.305}] [expr {$y+2.16}] [expr {$xst+0.3}] [expr {$y+2.45}]
-    r m1 [expr {$xg-2.305}] [expr {$y-2.45}] [expr {$xst+0.3}] [expr {$y-2.16}]
-    r m1 [expr {$xst-0.3}] [expr {$y-2.45}] [expr {$xst+0.3}] [expr {$y+2.45}]
+    set yg1 [expr {$CS_E+0.16}]; set yg2 [expr {$CS_E+0.45}]
+    r m1 [expr {$xg-2.305}] [expr {$y+$yg1}] [expr {$xst+0.3}] [expr {$y+$yg2}]
+    r m1 [expr {$xg-2.305}] [expr {$y-$yg2}] [expr {$xst+0.3}] [expr {$y-$yg1}]
+    r m1 [expr {$xst-0.3}] [expr {$y-$yg2}] [expr {$xst+0.3}] [expr {$y+$yg2}]
     # beyond the group's bars: 1 um wide out to the bus
-    r m1 [expr {$xst-0.5}] [expr {$y+$dir*2.4}] [expr {$xst+0.5}] $y_to
+    r m1 [expr {$xst-0.5}] [expr {$y+$dir*($CS_E+0.4)}] [expr {$xst+0.5}] $y_to
     return $xst
 }
 
@@ -241,13 +244,13 @@ load radlet_sw -force
 
 # ---- vertical plan (um; CS row 1's centre at y = 0) ----
 set yc1 0.0
-set ybus0 [expr {$yc1 + 3.5}]
+set ybus0 [expr {$yc1 + $CS_E + 1.5}]
 set nbus [llength $BUSES]
 set ybusN [expr {$ybus0 + $nbus*$BUS_H + ($nbus-1)*$BUS_GAP}]
-set yc2 [expr {$ybusN + 3.5}]
-set ycg [expr {$yc2 + 2.87 + $CS_CG + $CG_E + 1.295}]
+set yc2 [expr {$ybusN + $CS_E + 1.5}]
+set ycg [expr {$yc2 + $CS_E + 0.87 + $CS_CG + $CG_E + 1.295}]
 set yd_b [expr {$ycg + $CG_E + 1.295 + 1.0}]; set yd_t [expr {$yd_b + $D_H}]
-set yvss_t [expr {$yc1 - 2.995 - 1.0}]; set yvss_b [expr {$yvss_t - $VSS_H}]
+set yvss_t [expr {$yc1 - $CS_E - 0.995 - 1.0}]; set yvss_b [expr {$yvss_t - $VSS_H}]
 foreach g $BUSES {
     set k [lsearch $BUSES $g]
     set bus_b($g) [expr {$ybus0 + $k*($BUS_H+$BUS_GAP)}]
@@ -279,8 +282,8 @@ foreach {row yr cell dir seq dx} [list 1 $yc1 radlet_sw_cs_up 1 $ROW1 -$dq \
     cs_straps $yr -$xcs_out $xcs_out
 }
 # the rings' metal 1 side, one line across each row, out to the vss side straps
-r m1 -$xss_o [expr {$yc1-2.90}] $xss_o [expr {$yc1-2.67}]
-r m1 -$xss_o [expr {$yc2+2.67}] $xss_o [expr {$yc2+2.90}]
+r m1 -$xss_o [expr {$yc1-$CS_E-0.90}] $xss_o [expr {$yc1-$CS_E-0.67}]
+r m1 -$xss_o [expr {$yc2+$CS_E+0.67}] $xss_o [expr {$yc2+$CS_E+0.90}]
 lab mid m2 0 [expr {$yc1+($CS_IN+$CS_OUT)/2.0}] 0
 
 # ---- gate buses (metal 2) and their tabs (metal 4, from the bottom edge) ----
@@ -311,8 +314,8 @@ foreach sx {1 -1} {
 lab vcg m3 [expr {($xvcg_i+$xvcg_o)/2.0}] [expr {($yv_b+$yv_t)/2.0}]
 
 # ---- stripes ----
-set yA [expr {$yc1 + 3.0}]            ;# CS row 1 | gate buses
-set yB [expr {$yc2 - 3.0}]            ;# gate buses | CS row 2
+set yA [expr {$yc1 + $CS_E + 1.0}]            ;# CS row 1 | gate buses
+set yB [expr {$yc2 - $CS_E - 1.0}]            ;# gate buses | CS row 2
 for {set j 0} {$j < $N_ST} {incr j} {
     set xm [expr {$xs0 + $j*$ST_P}]               ;# mid stripe centre
     set xo [expr {$xm + $ST_P/2.0}]                ;# d (CG row) or vss (CS rows) stripe centre

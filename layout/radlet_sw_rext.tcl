@@ -28,11 +28,11 @@ r m3 [expr {$xm-$hw}] [expr {$CS_IN}] [expr {$xm+$hw}] 6.0
 via_m3 $xm $ST_WCS $CS_IN $CS_OUT
 r m3 [expr {$xv-$hw}] -6.0 [expr {$xv+$hw}] [expr {-$CS_IN}]
 via_m3 $xv $ST_WCS [expr {-$CS_OUT}] [expr {-$CS_IN}]
-r m1 [expr {-$GRP_DX/2.0}] -2.90 [expr {$GRP_DX/2.0}] -2.67
+r m1 [expr {-$GRP_DX/2.0}] [expr {-$CS_E-0.90}] [expr {$GRP_DX/2.0}] [expr {-$CS_E-0.67}]
 lab d m3 $xm 5.8
 lab g m1 $xst 5.8
 lab s m3 $xv -5.8
-lab b m1 0.0 -2.785
+lab b m1 0.0 [expr {-$CS_E-0.785}]
 
 # ---- CG group ----
 device radlet_sw_cg10 nfet_g5v0d10v5 [list w $FW_CG l $L_CG nf 10 guard 1 viagt 100 viagb 100 \
