@@ -88,6 +88,15 @@ set VSS_H    12.0   ;# vss strap, metal 2 + metal 3
 # middle to the groups spread along it). Each CS group's two gate bars (metal 1 over the
 # generator's contacts at both ends) join a metal 1 strap over the ring's side that runs on to
 # its bus (0.6 um in the row, 1 um beyond).
+# Each tab's current (about 28 mA rms for half b) splits both ways along its bus: 3.5 mA/um rms
+# against metal 2's 6.1 mA/um. Gate resistance (the kit's typical values: poly 48.2 ohm/sq, licon
+# on poly 152 ohm, mcon 9.3 ohm): a 4 um finger contacted at both ends has 1285/12 = 107 ohm of
+# distributed poly, 21 ohm of poly at its ends and 81 ohm of contacts, 209 ohm; a group 20.9 ohm,
+# about 23 ohm with its bars and strap. With about 0.5 ohm of bus and 0.6 ohm of tab and via
+# stack: gb 2.0 ohm, gs 2.6 ohm, ga 3.4 ohm; on 1.45 + 0.35 pF, 0.87 + 0.26 and 0.58 + 0.22 pF
+# (the kit model's gate and the extracted wiring, signoff extract), 3.6, 2.9 and 2.7 ps. Magic's
+# extresist, which lumps each finger's poly at its middle, gives 33 ohm a group (sw_rext bench,
+# make rext, tt).
 set BUS_H    4.0
 set BUS_GAP  0.6
 set BUSES    {b s a}      ;# from CS row 1 upward: gb, gs, ga
