@@ -12,7 +12,8 @@
 #   d    the d strap along the top edge (metal 3 + metal 4, label at its centre): the feed coil
 #        and C0 land on it from above, near x = 0.
 #   vss  the vss strap along the bottom edge (metal 2 + metal 3 over the whole width, metal 4
-#        outside the gate window |x| < 12.5 um); label on metal 3 at x = 30 um.
+#        outside the gate window |x| < 12.5 um; label on metal 3 at x = 30 um): ground lands on
+#        its metal 4 on both sides of the window, each side taking about half the current.
 #   vcg  the metal 2 + metal 3 straps on both sides of the CG row (label on the right one).
 #   gs, ga, gb  metal 4 tabs 6 um wide that rise from the bottom edge, over the vss strap and CS
 #        row 1, to their buses: gs at x = -9 um, ga at x = 0, gb at x = +9 um (the last stage's
@@ -73,8 +74,9 @@ set CG_D     {-3.8 -2.2 8.45 10.05}   ;# d straps; the fingers span +-12.5 um)
 #   21 x 2.9 um carry the whole 0.17 A at 2.8 mA/um mean and the 0.2 A rms at 3.3 mA/um. Over
 #   the gate buses each carries one CS row's half (85 mA): 1.8 um, 2.2 mA/um, narrower there so
 #   that mid's crossings of the gate buses stay small (Miller C on the gates).
-#   Straps: d (top) 10 um of metal 3 + metal 4, vss (bottom) 12 um of metal 2 + metal 3; each
-#   takes at most half the current on either side of its feed (85 mA mean, 0.1 A rms).
+#   Straps: d (top) 10 um of metal 3 + metal 4 (4.3 mA/um mean on either side of its feed),
+#   vss (bottom) 12 um of metal 2 + metal 3 + metal 4 (metal 3 and 4 3.0 mA/um, metal 2 1.1);
+#   each takes at most half the current on either side of its feed (85 mA mean, 0.1 A rms).
 set ST_P     9.0    ;# pitch of a mid stripe and its neighbour (d over the CG row, vss over the CS)
 set N_ST     21
 set ST_WD    2.0    ;# d (metal 4) from the upper d strap up
