@@ -27,12 +27,14 @@
 
 # ---- sizes (cells/radlet_sw.spice; the circuit's sizes, not the layout's) ----
 set FW_CS    4.0    ;# CS finger width: each gate is contacted at both ends (see cs_group), about
-                    ;# 1.1 ohm of poly and contacts for a 1000 um half; 4 um lies inside one of
-                    ;# the kit model's width bins (3 to 5 um), where 5 um would sit on an edge
+                    ;# 0.84 ohm of poly and contacts for a 1000 um half (see the gate buses);
+                    ;# 4 um lies inside one of the kit model's width bins (3 to 5 um), where
+                    ;# 5 um would sit on a bin's edge
 set FW_CG    25.0   ;# CG finger width: fewer, longer fingers hold less C at d (fewer finger ends
-                    ;# beside the gate contacts; see NF_ROW); 25 um keeps every point of the
-                    ;# diffusion within 15 um of the ring's tap (latch-up rule LU.2); the gate
-                    ;# is contacted at both ends
+                    ;# beside the gate contacts): with one strap a net, 3.26 pF at 4 V against
+                    ;# 3.42 pF with 10 um and 3.71 pF with 5 um fingers (sw_cd, tt, each drawn
+                    ;# in full); 25 um keeps every point of the diffusion within 15 um of the
+                    ;# ring's tap (latch-up rule LU.2); the gate is contacted at both ends
 set L_CS     0.15   ;# common-source groups, thin oxide
 set L_CG     0.5    ;# common gate, the kit's least length for g5v0d10v5
 set NF_GRP   10     ;# CS fingers a group: 40 um
@@ -85,8 +87,8 @@ set ST_WMN   1.2    ;# mid between its two straps over the CG row (half the curr
 set ST_WCS   2.9    ;# mid and vss over the CS rows (metal 3; under 3 um, whose spacing is 0.3 um)
 set ST_WB    1.8    ;# mid and vss over the gate buses
 set D_H      10.0   ;# d strap, metal 3 + metal 4
-set VSS_H    12.0   ;# vss strap, metal 2 + metal 3
-# Gate buses: metal 2, 4 um tall, 187 um long (0.125 ohm/sq: about 0.5 ohm from a tab at the
+set VSS_H    12.0   ;# vss strap, metal 2 + metal 3 (+ metal 4 outside the gate window)
+# Gate buses: metal 2, 4 um tall, 193 um long (0.125 ohm/sq: about 0.5 ohm from a tab at the
 # middle to the groups spread along it). Each CS group's two gate bars (metal 1 over the
 # generator's contacts at both ends) join a metal 1 strap over the ring's side that runs on to
 # its bus (0.6 um in the row, 1 um beyond).
