@@ -60,8 +60,8 @@ set CS_CG    1.5    ;# CS tap ring to the CG's thick-oxide marker
 # that no more than 35% of a column's current runs along its metal 1 (0.23 um) to a strap:
 # 0.49 mA of a d column's 1.42 mA mean (the row's 0.17 A over its 120 d columns), 2.2 mA/um
 # against metal 1's 2.8 mA/um; with one strap a net 60% ran past the strap's edge (3.7 mA/um).
-# Each strap is 1.6 um tall (four via1 cuts a column, eight for its two straps: 0.18 mA a cut
-# against 0.29 mA), which keeps each column's crossings of the other net's straps small: C at d
+# Each strap is 1.6 um tall (four via1 cuts a column; 0.22 mA a cut at the strap that takes
+# 62% of it, against 0.29 mA), which keeps each column's crossings of the other net's straps small: C at d
 # 3.30 pF at 4 V against 3.43 pF with 2 to 2.5 um straps mid, d, mid, d, mid (sw_cd, tt).
 set CS_IN    0.2    ;# CS straps: from 0.2 to 1.9 um off the row's centre (fingers +-2.0 um)
 set CS_OUT   1.9
@@ -82,8 +82,8 @@ set CG_D     {-3.8 -2.2 8.45 10.05}   ;# d straps; the fingers span +-12.5 um)
 set ST_P     9.0    ;# pitch of a mid stripe and its neighbour (d over the CG row, vss over the CS)
 set N_ST     21
 set ST_WD    2.0    ;# d (metal 4) from the upper d strap up
-set ST_WDN   1.4    ;# d between its two straps (half the current: 2.9 mA/um mean)
-set ST_WMN   1.2    ;# mid between its two straps over the CG row (half the current: 3.4 mA/um)
+set ST_WDN   1.4    ;# d between its two straps (the lower strap's 62%: 3.6 mA/um mean)
+set ST_WMN   1.2    ;# mid between its two straps (the upper strap's 62%: 4.2 mA/um mean)
 set ST_WCS   2.9    ;# mid and vss over the CS rows (metal 3; under 3 um, whose spacing is 0.3 um)
 set ST_WB    1.8    ;# mid and vss over the gate buses
 set D_H      10.0   ;# d strap, metal 3 + metal 4
