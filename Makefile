@@ -26,15 +26,16 @@ OPENVAF ?= openvaf
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # The design script's inputs: on-duty (the drive's aim, 45%, and its present 53% at tt), the drawn
-# switch's drain C from the sw_cd bench on its extracted netlist (3.47 pF at 1.8 V and 3.11 pF at
-# 4 V at tt, taken as 3.3 pF), the wiring at d (the cascode bias no longer samples d), the switch
-# stack's on-resistance in each range, the bank switches' off C (0.4 fF/um, 2 x 3500 um), C0, the
-# drivers' power from the drive bench at tt (high range 39.3 mW, low range 22.9 mW), and the least
+# switch's drain C from the sw_cd bench on its extracted netlist (3.67 pF at 1.8 V and 3.30 pF at
+# 4 V at tt with full-height source and drain metal, taken as 3.5 pF), the wiring at d (the cascode
+# bias no longer samples d), the switch stack's on-resistance in each range, the bank switches' off
+# C (0.4 fF/um, 2 x 3500 um), C0, the drivers' power from the drive bench at tt with the drawn
+# switch's gates as the load (high range 48.3 mW, low range 27.7 mW), and the least
 # Pout of the network trimmed for PAE; the MIM spread of the corners (the kit's cap high and low,
 # +-11.5% in C per area): the bank is drawn 11.5% under its trimmed C, so that the slow corners,
 # which have the MIMs high, sit at the trim (pa bench, ss_hot: 28.13% with the bank at the trim,
 # 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Corners, second pass).
-CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.3e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 39.3 --drive-low-mw 22.9 --pout-floor-dbm 20.2 --mim-spread 0.115
+CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.5e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 1.55 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 48.3 --drive-low-mw 27.7 --pout-floor-dbm 20.2 --mim-spread 0.115
 
 .PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq rx rext
 

@@ -6,14 +6,14 @@
 * range (about 1.6 V peak) keeps every drain junction reverse-biased.
 * A weak res_high_po pull-down on lo makes an open pin the high range.
 .subckt radlet_capbank rfout lo vdd vss
-* Bank MIMs: 4 x 15.6 x 15.6 um, 4 x 0.496 pF = 1.98 pF at typical: the design script's bank as
-* drawn, its trimmed 2.21 pF (R_high = 15.7 ohm) / 1.115 for the MIMs' corner spread, so that the
-* slow corners, whose MIMs are 11.5% high, see the trim (at 16.6 um: ss_hot 28.13%, tt 35.37%;
-* at 15.6 um about 29.6% and 35.4%, pa bench).
-xcb1 rfout n1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcb2 rfout n1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcb3 rfout n2 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcb4 rfout n2 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* Bank MIMs: 4 x 15.7 x 15.7 um, 4 x 0.505 pF = 2.02 pF at typical: the design script's bank as
+* drawn, its trimmed 2.25 pF (R_high = 15.4 ohm) / 1.115 for the MIMs' corner spread, so that the
+* slow corners, whose MIMs are 11.5% high, see the trim (an earlier network at 16.6 um: ss_hot
+* 28.13%, tt 35.37%; at 15.6 um about 29.6% and 35.4%, pa bench).
+xcb1 rfout n1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcb2 rfout n1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcb3 rfout n2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcb4 rfout n2 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * Bank switches: g5v0d10v5 (rfout swings about 3.2 V peak in the high range, and the off drain
 * sits at vdd plus the coupled swing). 2 x 3500 um, L 0.5: 4 kohm*um at Vgs 1.8 V gives about
 * 0.57 ohm in all at tt. With 2 x 1500 um (1.3 ohm) the bank cost about 1 point of PAE at tt and

@@ -12,7 +12,7 @@ xc01 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc02 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc03 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc04 d x sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-* C_sh: 16.2 x 16.2 um, 0.533 pF (the design script's C_sh: 4.08 pF needed at d, less the drawn
-* switch's 3.3 pF from its extracted sw_cd bench and 0.25 pF of wiring).
-xcs1 d vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+* C_sh: 16.6 x 16.6 um, 0.563 pF (the design script's C_sh: 4.31 pF needed at d, less the drawn
+* switch's 3.5 pF from its extracted sw_cd bench and 0.25 pF of wiring).
+xcs1 d vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 .ends radlet_series_cap

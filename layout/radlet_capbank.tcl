@@ -25,8 +25,8 @@
 # ---- sizes (cells/radlet_capbank.spice; the circuit's sizes, not the layout's) ----
 # The MIMs are the network's (they may be resized with the design script): every position
 # below follows MIM_W and MIM_L.
-set MIM_W    15.6   ;# bank MIM, 4 x 15.6 x 15.6 um (about 0.50 pF each; the network's C_bank as drawn)
-set MIM_L    15.6
+set MIM_W    15.7   ;# bank MIM, 4 x 15.7 x 15.7 um (about 0.505 pF each; the network's C_bank as drawn)
+set MIM_L    15.7
 set FW       10.0   ;# switch finger width (the schematic's ad/as/pd/ps assume 10 um)
 set L_SW     0.5
 set NF_ROW   70     ;# switch fingers a row
