@@ -5,8 +5,10 @@
 * vdd (1.62 to 1.98 V), vss.
 .include coil.spice
 .include classe_values.spice
-* Input coil of the L-section (radlet_ibuf holds its shunt C): 6 nH, tuned with Cm near 2.4 GHz
-.param lin=6n
+* Input coil of the L-section (radlet_ibuf holds its shunt arm, Cm and Rsh): 11 nH, Q 10 (16.6 ohm),
+* matches rfin to 50 ohm with that arm (pa bench: S11 -23.9 dB tt, -14.1 dB at worst, ss_hot); a
+* larger coil needs a higher-Q, corner-sensitive arm, a smaller one leaves less swing at the gate
+.param lin=11n
 
 .subckt radlet_pa rfin rfout lo vdd vss
 * Input L-section: series coil, shunt C is the buffer's input (and its Cm)
