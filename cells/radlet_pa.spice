@@ -11,7 +11,7 @@
 .param lin=11n
 
 .subckt radlet_pa rfin rfout lo vdd vss
-* Input L-section: series coil, shunt C is the buffer's input (and its Cm)
+* Input L-section: series coil; the shunt arm (Cm, Rsh and the buffer's input) is in radlet_ibuf
 xlin rfin gin radlet_coil l={lin}
 xibuf gin bo vdd_ibuf vss radlet_ibuf
 * Driver chain: skewed first stage, taper, split into halves a and b; lo holds b low; ck, the
