@@ -25,9 +25,11 @@ netlist is missing or a simulation gives no figure.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from radlet import spice  # noqa: E402  (the project's one ngspice runner)
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK}/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -147,9 +149,11 @@ def run(deck, probe, scale, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck + f"\n.temp 27\n.control\nop\nlet r_ohm = 0.1/abs({probe})/{scale}\n"
                     "print r_ohm\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"r_ohm\s*=\s*([-+0-9.eE]+)", done.stdout)
+    try:
+        output = spice.run(path.name, str(folder))
+    except spice.SpiceError as why:
+        raise RuntimeError(str(why)) from None
+    found = re.search(r"r_ohm\s*=\s*([-+0-9.eE]+)", output)
     if not found:
         raise RuntimeError(f"{path}: no r_ohm (see {folder / (name + '.log')})")
     return float(found.group(1))

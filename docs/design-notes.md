@@ -653,3 +653,121 @@ bench at one corner, or an ngspice run of a block outside the project (named as 
     could not run, so the first pass recorded no drive figure at all; it now keeps the shown
     figures and says how many more the run printed, and names a run that timed out as such.
     These stand in signoff/pending (crossings).
+
+## The drawn core made real: source, drain and gate resistance, straps, the input match
+
+Figures here are block runs (`signoff sim ... --corner C`) or the drawn blocks' own configurations
+(`signoff run signoff/radlet_sw.toml`, `radlet_drv_last.toml`, `radlet_capbank.toml`) of
+2026-12-24, unless a note names another run.
+
+87. **The pa bench read the bank's supply current by Magic's instance names (design review D8: the
+    bench stopped with --schematic).** Fix: the top level feeds each block's vdd through its own
+    estimated wire resistance (rv_ibuf, rv_pre, rv_last, rv_bias, rv_bank, 20 mohm), and the bench
+    reads each block's current there, at its port: the pa bench runs on the schematics (tt: 20.04
+    dBm, 32.98%) and on the extraction alike, and the long per-device sums of note 73 are gone.
+    The kit's metal-5 resistor model was tried for these first: ngspice ignores its tnom with an
+    'unrecognized parameter (tref)' warning, which the project's ngspice runner counts as a
+    failure (model bench, tt), so they are plain resistors marked as estimates, like the wire
+    loads. The bias cell's port power now holds what its decap to vdd passes between vcg and vdd,
+    and can read slightly negative (-0.03 mW at tt, pa bench), where the old sum left the decap out.
+88. **Full-height metal cost 0.41 pF at the switch's drain (sw_cd, tt, three rows of 10 um CG
+    fingers: 3.42 pF at 4 V against 2.98 pF with half-height metal).** Cause: the sidewall C between
+    the full-length metal-1 columns of d and mid (d to mid 362 to 772 fF), which scales with the
+    total width, not with the finger. 5 um CG fingers made it worse (3.71 pF: twice the finger ends,
+    the same sidewall); 30 um fingers failed DRC LU.2 (diffusion more than 15 um from a tap). Fix:
+    one CG row of 240 fingers of 25 um: 3.67 pF at 1.8 V and 3.30 pF at 4 V (d to mid 694 fF,
+    d to vcg 276 fF), taken as 3.5 pF by the design script (note 99).
+89. **25 um CG columns with one strap a net broke metal 1's mean current limit (3.7 against
+    2.8 mA/um).** Five straps (mid, d, mid, d, mid) cost 0.13 pF at d. Fix: four 1.6 um straps
+    (mid, d, mid, d) with narrower stripes between them: 2.15 mA/um, 3.30 pF at 4 V.
+90. **DRC and LVS on the way (radlet_sw configuration).** met3.3d: metal-3 stripes of 3.4 um are
+    over 3 um wide and need 0.4 um spacing; fix: 2.9 um. The outer CS groups' columns floated
+    once the groups were spread over the CG row's width, since the straps were sized from the
+    stripes; fix: straps sized from the groups. m1.5 and met1.4 after the both-end gate contacts:
+    finger 0's new contact fell outside the top gate bar; fix: the bar reaches the first finger.
+91. **5 um CS fingers sit on a kit-model bin edge (sw_stack ss_hot 0.747 V, ff_hot 0.544 V).**
+    Fix: 4 um fingers, inside the 3 to 5 um bin; each gate contacted at both ends by a poly bar with
+    a contact on every finger (the kit's generator alternates one-end contacts at L under 0.26 um
+    whatever its options say, so the bars are drawn by the script). Gate resistance (sheet values,
+    distributed): gb 2.0 ohm, gs 2.6 ohm, ga 3.4 ohm; RC on the gate and its wiring 3.6, 2.9 and
+    2.7 ps. The switch's gate wiring, now extracted as the drive's load, is 349, 263 and 222 fF
+    on gb, gs and ga.
+92. **The switch's resistance study (make rext, tt, Vg 1.8 V, Vd 0.1 V; the CG also at 2.2 V).** A
+    CS group of 10 x 4 um: kit model 20.53 ohm, capacitance-only extraction 20.53 ohm, Magic's
+    extresist 29.23 ohm (x1.42). A CG group of 10 x 25 um: 16.73, 16.73 and 19.46 ohm (x1.16) at
+    1.8 V; 12.85, 12.85 and 15.59 ohm (x1.21) at 2.2 V. One finger sliced into kit-model pieces
+    with its contact columns' ladders: CS 260.4 ohm ideal, 328.4 ohm full-height (x1.26), 403.5 ohm
+    half-height (x1.55); CG at 2.2 V 133.5, 146.6 (x1.10) and 495.3 ohm (x3.71). Most of what
+    remains is the diffusion contacts (185 ohm a cut in the kit's extraction rules), which the
+    kit's transistor model may partly hold already. Open: the capacitance-only extraction reads the
+    stack's drop low; with these ratios it is near 0.6 V at tt against the 0.46 V that sw_stack
+    prints. Magic 8.3's extresist stopped ("Cannot open file ...ext") until ext2sim ran first;
+    flattening kept the labels' creation order as port order, so the labels are made in d, g, s,
+    b order.
+93. **sw_stack after the redraw (radlet_sw configuration): 0.459 V tt, 0.423 V ss_cold, 0.760 V
+    ss_hot, 0.493 V ff_hot, against 0.452, 0.413, 0.730 and 0.508 V.** The capacitance-only
+    extraction adds no resistance, so the change is the kit model's width bins: on the schematic
+    at ss_hot, 4 um CS fingers cost 16.6 mV and 25 um CG fingers 12.1 mV; at ff_hot the 4 um CS
+    saves 24 mV. Open (the row was missed before: pending).
+94. **The straps' current density (radlet_sw, 0.17 A mean and 0.2 A rms through d, the kit's limits
+    at Tj 90 C from its technology LEF).** d strap (metal 3 + 4) 4.25 mA/um mean (63% of the
+    limit), 5.0 mA/um rms (34%); d stripes 4.05 (60%); mid and vss stripes below the CG row 2.79
+    (41%; was 6.75 mA/um, at the limit: design review D5), over the gate buses 2.25 (33%); vss
+    strap metal 2 1.12 (40%), metal 3 + 4 2.98 (44%); CS straps 1.19 (43%); CG straps 1.57 (56%);
+    CG column metal 1 2.15 (77%); CS column metal 1 1.63 (58%). Vias, mean a cut: via1 0.17 mA on
+    the CS columns (59%), 0.22 mA on the CG columns (77%); via2 and via3 at the crossings up to
+    0.34 mA (70%). d is fed at the d strap (top edge), vss at the vss strap's metal 4 outside the
+    gate tabs, gs, ga and gb at metal-4 tabs at x = -9, 0 and +9 um on the bottom edge.
+95. **The full-height last stage missed its edge at tt (drv_last_edge with the schematic switch as
+    the load: first cut with 5 um fingers 51.6 ps at tt, 70.3 ps at ss_hot, no figure at
+    ss_cold).** Cause: wiring C, not the stage: with its wiring C removed the stage gives the
+    schematic's 47.6 ps. At ss_hot, output to supply cost 4.1 ps, input to supply 3.8 ps and
+    Miller 3.6 ps; full-height metal puts drain and source columns side by side along each finger
+    (gb to vdd 72 fF), and 5 um fingers doubled the gate bars' and column ends' C. Fix: 10 um
+    fingers contacted at both ends (gate R 13.9, 20.5 and 8.3 ohm for s, a and b; RC on their
+    inputs about 4.8 ps; 29 ohm and 17 ps for b at one end), straps at the outer ends of each
+    half, metal 3 alone over the inner gate bars: 50.0 ps tt, 68.5 ps ss_cold, 65.3 ps ss_hot,
+    48.8 ps ff_hot on the schematic switch. Open: see note 100 for the drawn switch as the load.
+96. **DRC via.5a and via.4a at 720 places in the last stage.** The column vias were drawn 0.26 um
+    wide without their metals grown; Magic places via1 cuts on its own grid, so some cuts lost
+    their metal-1 enclosure. Fix: metals grown 0.06 um around each via. (The switch's 0.26 um
+    column vias carry the same trap and pass only because of where their columns fall.)
+97. **Full-height metal raised the bank's off-state residual (bank_rc, tt: 58.7 to 63.1%; n1 to vss
+    256 to 546 fF).** Each strap lay over the other net's columns, and every drain column runs
+    beside its sources along the whole finger: one switch row extracted alone gives drain to
+    source 42 fF half-height, 103 fF full-height with centre straps, 81 fF with outer straps. Fix:
+    straps over the outer 1 um of each half. A 2 kohm gate resistor did not move the residual
+    (61.70 against 61.75%, scratch netlist). Open: the switch's devices alone give about 51.7% at
+    tt, and the contacts beside the poly (n1 to gbank 173 fF) and the columns' sidewall add to it:
+    59.5 to 63.8% over the corners with the network of note 99 (radlet_capbank configuration),
+    against 56.6 to 60.7% before and the row's 53%.
+98. **The bank's switch rows had no metal tie to vss.** The tap ring's via3 areas were 0.28 um tall,
+    under via3's 0.32 um; Magic wrote no cut and said nothing, as in note 51. LVS had passed
+    because extraction joins the substrate through the gate inverter's tied ring; a row cut out
+    alone (make rx) extracted its body as a net of its own. Fix: 0.32 um.
+99. **The network resized for the redrawn switch.** The design script rerun with the drawn switch's
+    3.5 pF (sw_cd) and the drivers' 48.3 and 27.7 mW (drive bench at tt on the drawn switch):
+    R_high 15.4 ohm, Lfeed 0.765 nH, Ls 1.640 nH, C_sh 16.6 um, bank 4 x 15.7 um. pa bench: tt
+    20.22 dBm and 34.75% (20.17 dBm and 34.36% on the redrawn core with the earlier network), ss_hot
+    18.10 dBm and 30.04% (30.10%), ff_hot 20.94 dBm and 33.17%.
+100. **The drawn switch as the drive's load slowed every edge (design review D3).** drv_last_edge
+    with the switch's extraction as its load: 61.4 ps tt, 60.5 ps ff_hot, and at ss_cold and
+    ss_hot no figure: the outputs do not fall back below 20% of vdd within the period (radlet_drv_last
+    configuration). The whole chain (drive bench): 63.5 ps tt, 79.0 ps ss_cold, 82.1 ps ss_hot,
+    against 45.0, 56.6 and 57.9 ps on the schematic halves; the drivers take 48.3 mW at tt (39.3 mW
+    before). Cause: the switch's gate wiring (note 91) and the full-height last stage (note 95);
+    the stage's sizes were the compromise for the schematic load. Open: a last stage about 1.3
+    times larger for the real load, or less gate-bus C, against drive power that already misses its
+    row.
+101. **The last stage's and the bank's resistance study (make rx, tt, DC, gate fully on, |Vds|
+    0.1 V; kit model, capacitance-only extraction, extresist, a finger sliced into kit-model
+    pieces with full-height, half-height and no contact ladders).** Last stage b nfet 10 x 10 um:
+    8.154, 8.154, 11.66, 11.23, 29.25 and 8.762 ohm; b pfet 32 x 10 um: 10.73, 10.74, 13.89, 13.49,
+    19.41 and 11.00 ohm; a bank row of 70 x 10 um at L 0.5: 5.896, 5.896, 6.911, 6.417, 9.068 and
+    6.065 ohm. With full-height metal most of what remains is the diffusion contacts (185 ohm an
+    n-diffusion cut and 585 ohm a p-diffusion cut in the extraction rules). The bank's series R
+    with it and the stripes: about 0.520 x 1.088 + 0.063 = 0.63 ohm at tt (bank_ron reads 0.520
+    ohm on the capacitance-only netlist), against about 1.0 ohm with the earlier drawing. The
+    straps: the last stage's rails (metal 2 + 3, 4 um) carry 17.3 mA mean of 38 mA and 37 mA rms
+    of 84 mA at ff_hot (drv_last_cur bench); its tightest are the gate bars, 3.0 mA rms of 3.2 mA;
+    the bank's rfout strap (metal 4 + 5, 8 um) takes 298 mA rms against about 81 mA.

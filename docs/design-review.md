@@ -1,13 +1,16 @@
 # Radlet design review table
 
 The findings of the design review of the plan (R1 to R8, by reading; described in the Radlet design
-review of the plan), of the second review of the plan (S1, S2) and of the review of the first
-circuit (F1 to F8), each with the test or run of this project that shows it and where it stands.
-Figures name the run that made them: "signoff run" is `signoff run signoff/radlet.toml` of
-2026-12-23 with the switch, last stage and bank drawn and extracted (identical fingers as m copies) and the rest
-schematic, whose figures stand in the README's table; "block run" is a single `signoff sim` or a
-scratch ngspice run named in the design notes. Rows R1 to S2 kept their first-circuit text where
-the later circuit did not change them; their figures are the later run's.
+review of the plan), of the second review of the plan (S1, S2), of the review of the first
+circuit (F1 to F8) and of the review of the drawn core and the low range (D1 to D10, E1 to E4),
+each with the test or run of this project that shows it and where it stands. Figures name the run
+that made them. In rows R1 to F8 "signoff run" is `signoff run signoff/radlet.toml` of 2026-12-23,
+with the switch, last stage and bank drawn (half-height source and drain metal) and extracted
+(identical fingers as m copies) and the rest schematic. In rows D1 to E4 it is the run of
+2026-12-24 on the redrawn core (full-height metal, the network resized), whose figures stand in
+the README's table. "Block run" is a single `signoff sim` or a scratch ngspice run named in the
+design notes. Rows R1 to S2 kept their first-circuit text where the later circuit did not change
+them.
 
 | Finding | What the project does | Test or run that shows it | Where it stands |
 |---|---|---|---|
@@ -29,3 +32,17 @@ the later circuit did not change them; their figures are the later run's.
 | F6 A range change must settle | vcg range-independent; bank nodes 5 kohm holds | row range_change (range_change bench: a high-range packet, lo rises, a low-range packet) | Met: 14.0 to 16.2 ns against 100 ns (signoff run of 2026-12-23; 14.0 to 18.7 ns at the crossings) |
 | F7 Low-range PAE at ss_hot | half b's last stage idle in the low range; the script prints the low range's PAE with the drivers' low-range power | pae_low at every corner | Met: 31.12% at ss_hot, 34.60% tt (signoff run), with the low range at today's 2 dB step, not at the 6.5 dB one |
 | F8 Stray files and a deck inside Python | os_q.sp, os_v.sp and q30/ removed; the loop bench's deck is benches/ibuf_loop.sp, which radlet/loop.py copies beside the broken buffer | the tree; tests/test_loop.py (the deck is a plain file) | Fixed |
+| D1 The drawn devices left their source and drain current in li1 | full-height source and drain metal (viasrc/viadrn 100) on every device of the switch, the last stage and the bank; the switch's CG as one row of 25 um fingers, so that the metal's sidewall C at d costs least; the network resized for the drawn switch's 3.5 pF (design script --cd) | `make rext` (switch) and `make rx` (last stage, bank): one finger group of each device type extracted with Magic's extresist and one finger sliced into kit-model pieces, against the kit model; sw_cd; the pa and range rows | Done. No drawn device has half-height metal (layout scripts). A CS group reads x1.42 of the kit model with extresist, a CG group x1.21, the last stage x1.43 (nfet) and x1.29 (pfet), a bank row x1.17; a sliced CS finger x1.26 full-height against x1.55 half-height (design notes 92, 101); what remains is mostly the diffusion contacts. The drain C rose to 3.67 / 3.30 pF at 1.8 / 4 V (note 88); pae_high 34.73% tt, 30.08% ss_hot (signoff run; 35.47 and 31.32% on the half-height core) |
+| D2 Each CS and driver gate finger was fed from one end | CS gates contacted at both ends by poly bars with a contact on every finger, 4 um fingers; the last stage's gates contacted at both ends | gate R and RC in design notes 91 and 95; drive_edge and drv_last_edge | Done: switch gates 2.0 (gb), 2.6 (gs), 3.4 ohm (ga), RC 2.7 to 3.6 ps; last stage 8.3 to 20.5 ohm, RC about 4.8 ps on its inputs (29 ohm and 17 ps for b at one end) |
+| D3 The edge benches loaded the gates with the schematic switch | the drive bench's gates load the switch itself (its extraction in the project's configuration), drv_last_edge the drawn switch's extraction (build/merged/radlet_sw.spice); both judge gs, ga and gb | drive_edge (drive bench), drv_last_edge (radlet_drv_last configuration) | Confirmed, open: drive_edge 63.5 ps tt, 78.8 ss_cold, 82.0 ss_hot, 62.3 ff_hot (signoff run; 45.0 to 57.9 ps on the schematic halves); drv_last_edge 61.4 ps tt, 60.5 ff_hot, no figure at ss (design note 100). In signoff/pending |
+| D4 The bank's on-resistance passed only because no resistance was extracted | full-height metal on the bank switches, 4 x 4 um stripes of each net a half, the rfout strap on metal 4 + 5 (8 um) | bank_ron (radlet_capbank configuration); `make rx` for the bank row's contacts | bank_ron 0.520 ohm at tt on the capacitance-only netlist (row 0.57); with the row's extracted contacts and the stripes about 0.63 ohm, against about 1.0 ohm for the earlier drawing (design note 101). The off-state residual rose to 59.5 to 63.8% (note 97, pending) |
+| D5 The switch's mid and vss straps sat at metal's DC current-density limit | mid and vss stripes below the CG row widened to 2.9 um (21 of them); every strap's density against the kit's limit at 85 C in the scripts' comments | the table of design note 94 (switch) and note 101 (last stage, bank) | Done: 2.79 mA/um mean against 6.8 (41%, was 6.75 mA/um); the highest share is the CG columns' metal 1 at 77% and their via1 at 77% |
+| D6 Past the bank's 2 dB every low-range mechanism dissipates | the low range as a replica-referenced CG current limit with its overhead cut (Radlet architecture, Range switching) | range_step and pae_low on the drawn blocks; range_change | Not built yet: range_step 1.67 to 2.11 dB (signoff run). In signoff/pending (range_step, low_range_limit) |
+| D7 The input L-section resonated the buffer instead of matching it | an 11 nH input coil (Q 10), Cm 12.7 um MIM, a 1.35 kohm res_high_po across gin (radlet_ibuf) | s11_stretch (pa bench, every corner); ibuf_stability, ibuf_startup, ibuf_swing | Met: S11 -23.9 dB tt, -14.8 ss_cold, -14.1 ss_hot, -14.3 ff_hot (signoff run; -2.8 to -3.7 dB before); ibuf_swing 1.05 to 1.09 V, ibuf_stability 85.4 to 94.7 deg, ibuf_startup 11.4 to 29.5 ns |
+| D8 The pa bench ran only on the extracted bank | each block's vdd fed through its own estimated wire resistance in the top level; the pa bench reads each block's supply current there, at its port | `signoff sim signoff/radlet.toml pa --corner tt --schematic` | Fixed: the pa bench runs on the schematics and on the extraction (design note 87) |
+| D9 Set-up needed a Python that lets pip install | the Makefile makes a virtual environment under build/venv (python3 -m venv) and installs requirements.txt there; its bin/ is first on PATH for every recipe and the benches' post scripts | `make setup` and `.ci/run` with the distribution's externally managed python3 first on PATH | Fixed: `PATH=/usr/bin:$PATH make setup` made the environment from the distribution's Python 3.13 (EXTERNALLY-MANAGED) in 20 s; the final CI run was made the same way (README) |
+| D10 The cascode bias leaves its band at the sf and fs corners | the crossings rerun on the new bias, sf and fs included | docs/crossings.md | Not run on the redrawn core: the crossings of docs/crossings.md are the earlier circuit's. In signoff/pending (crossings) |
+| E1 The replica's reference has no headroom at 1.62 V | an amplifier drives vcg so that a replica, its drain near 1 V, carries I_ref from a branch with >= 0.6 V of headroom | I_ref and vcg in the low range at ss_cold and ss_hot | Not built yet (signoff/pending, low_range_limit) |
+| E2 A parked pump leaks into vcg at ff_hot | the pump parked by lo (both output switches off, or a lo-driven isolating switch) | vcg at ff_hot against its value with the pump removed | Not built yet (signoff/pending, low_range_limit) |
+| E3 In the low range vcg follows the supply ripple | vcg stiff to vss within +-15 mV during conduction | the low range's vcg ripple to vss | Not built yet (signoff/pending, low_range_limit) |
+| E4 The low range's overhead budget was not reachable with half a | only a 600 um segment (gs) driven in the low range; the segment is drawn in the switch and the last stage (gs) and both are driven together in both ranges until the low range uses it | drive_power_low and pae_low at ss_hot on the drawn bank | The segment is drawn (radlet_sw, radlet_drv_last); its use in the low range is not built yet: drive_power_low 27.6 mW at tt (signoff run). In signoff/pending |
