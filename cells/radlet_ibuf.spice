@@ -44,12 +44,13 @@ xcq vss vq vss vss sky130_fd_pr__nfet_01v8 L=1 W=12000 nf=1200 ad=1740 as=1742.9
 * the source's 50 ohm down to the coil's loss. Matched on the buffer alone (3.9 to 5.0 kohm, which
 * moves 25% with the corner and with its own swing) the same equations ask for a 19 to 21 nH coil,
 * a Q of 14 to 16 and 1.8 to 2.0 V at the gate; Rsh sets most of the real part instead, and the
-* swing stays near the 1.04 V the chain was tuned with (drive bench, tt, 6 nH coil). Sizes from a sweep of the L-section's equations over the four corners'
-* buffer input, the kit's MIM (2.0 fF/um2 + 0.19 fF/um typical, 2.231 + 0.35 cap high, 1.778 +
-* 0.03 cap low) and Rsh's value at each corner: 12.7 um and 1.35 kohm gave a worst S11 of -14.2 dB
-* and 1.11 to 1.14 V at `in`; 1.0 kohm -15.1 dB with 1.02 V; 1.5 kohm -13.7 dB. S11, pa bench:
-* -23.9 dB tt, -14.8 dB ss_cold, -14.1 dB ss_hot, -14.3 dB ff_hot (-3.3, -3.7, -3.7, -2.8 dB with the
-* 6 nH coil, 16 um Cm and no Rsh); the gate's swing 1.05 to 1.09 V (drive bench, all four corners).
+* swing stays near the 1.04 V the chain was tuned with (drive bench, tt, 6 nH coil). Sizes from a
+* sweep of the L-section's equations over the four corners' buffer input, the kit's MIM (2.0
+* fF/um2 + 0.19 fF/um typical, 2.231 + 0.35 cap high, 1.778 + 0.03 cap low) and Rsh's value at
+* each corner: 12.7 um and 1.35 kohm gave a worst S11 of -14.2 dB and 1.11 to 1.14 V at `in`;
+* 1.0 kohm -15.1 dB with 1.02 V; 1.5 kohm -13.7 dB. S11, pa bench: -23.9 dB tt, -14.8 dB
+* ss_cold, -14.1 dB ss_hot, -14.3 dB ff_hot (-3.3, -3.7, -3.7, -2.8 dB with the 6 nH coil, 16 um
+* Cm and no Rsh); the gate's swing 1.05 to 1.09 V (drive bench, all four corners).
 * Cm: 12.7 x 12.7 um MIM, 332 fF typical (378 fF cap high at ss, 288 fF cap low at ff_hot), with the
 * buffer's 40 to 54 fF and Rsh's 2 fF (the kit's poly-to-substrate C at its `in` end) near the
 * 384 fF above.
