@@ -7,43 +7,51 @@ with no trim and no logic. The technique is a Class-E load network with a finite
 solved numerically by the design script `radlet/classe.py`, whose shunt capacitance absorbs the
 switch's own drain capacitance.
 
-This is the second whole circuit: the cascode switch, the last driver stage and the range bank are
-drawn in Magic Tcl (layout/) and simulated from their extracted netlists, the other blocks from
-hand-written schematics. Output power and PAE are met at every corner (18.4 dBm and 31.3% at ss_hot
-to 20.9 dBm and 33.8% at ff_hot; 20.28 dBm and 35.5% at tt), with the stress rows; the low range's
-step (about 2 dB against 5 to 8 dB), the switch stack's drop, the cascode bias's ripple at ff_hot
-and the driver rows are not met. The behavioural model (model/radlet_pa.va, compiled by OpenVAF)
-takes its parameters from block benches at each corner and stands within 0.7 dB of the transistor
-PA's output power at every corner (the model bench); it carries the supply (AM-AM) and frequency
-sweeps (`make amam`, `make freq`). The datasheet is docs/datasheet.md. `signoff/pending` lists
-each miss with its figure and reason, and the table below gives every figure.
+This is the second whole circuit, with its core drawn as it will stand: the cascode switch, the
+last driver stage and the range bank are drawn in Magic Tcl (layout/) with source and drain metal
+over every contact column and every switch and driver gate contacted at both ends, and simulated
+from their extracted netlists (capacitance only; the resistance that the drawing adds is measured
+apart, `make rext` and `make rx`); the other blocks are hand-written schematics. Output power and
+PAE are met at every corner, with the stress rows and the input match (S11 under -14 dB at every
+corner); the low range's step (about 2 dB against 5 to 8 dB), the switch stack's drop, the cascode
+bias's ripple at ff_hot, the bank's off-state residual and the driver rows are not met. The figures
+are in the table below (Results), each with its run. The behavioural model (model/radlet_pa.va,
+compiled by OpenVAF) takes its parameters from block benches at each corner and stands within
+0.7 dB of the transistor PA's output power at every corner (the model bench); it carries the
+supply (AM-AM) and frequency sweeps (`make amam`, `make freq`). The datasheet is
+docs/datasheet.md. `signoff/pending` lists each miss with its figure and reason.
 
 ## Block diagram
 
 ```
-           coil lin 6 nH    radlet_ibuf           radlet_drv_pre             radlet_drv_last      radlet_sw
- rfin ─────[L, Q=10]──┬─ Cc ─►[inv on RC-filtered ──Cc2─►[s1 on a 0.40 vdd ─┬─►[half a]── ga ─►│ CS a ┐
- 0 dBm, 50 ohm        │         supply, Rf]              bias, taper, split] └─►[half b]── gb ─►│ CS b ┴ mid ─ CG ─┐ d
-                     Cm                                   lo holds b low;                   vcg ▲  (20 k bleeder) │
-                                                          ck from its own taper ──► radlet_cgbias:                │
+          coil lin 11 nH    radlet_ibuf           radlet_drv_pre           radlet_drv_last        radlet_sw
+ rfin ─────[L, Q=10]──┬─ Cc ─►[inv on RC-filtered ──Cc2─►[s1 on a 0.40 vdd ─┬─►[seg s]── gs ─►│ CS s ┐
+ 0 dBm, 50 ohm        │         supply, Rf]              bias, taper, split] ├─►[rest a]─ ga ─►│ CS a ┤
+                   Cm, Rsh                                                   └─►[half b]─ gb ─►│ CS b ┴ mid ─ CG ─┐ d
+                                                          lo holds b low;                  vcg ▲  (20 k bleeder) │
+                                                          ck from its own taper ──► radlet_cgbias:               │
                                             doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica)│
- vdd pin ─┬─ radlet_decap ──────────────────────────────[Lfeed 0.78 nH, Q=10] (finite DC feed) ─────────────────┤ d
-          │                                                       radlet_series_cap: C_sh 0.53 pF (MIM) ───────┤
-          │                                   rfout ◄──[Ls 1.60 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
-                                                └─ radlet_capbank: 1.98 pF of MIM through g5v0d10v5 switches,
-                                                   on in the high range; lo pull-down               50 ohm load
+ vdd pin ─┬─ radlet_decap ─────────────────────────────[Lfeed 0.765 nH, Q=10] (finite DC feed) ────────────────┤ d
+          │  (each other block fed through its own 20 mohm)         radlet_series_cap: C_sh 0.56 pF (MIM) ─────┤
+          │                                  rfout ◄──[Ls 1.64 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
+                                               └─ radlet_capbank: 2.02 pF of MIM through g5v0d10v5 switches,
+                                                  on in the high range; lo pull-down                50 ohm load
 ```
+
+The segment s (600 um of the switch's half a, gate gs) and the rest of half a (ga) are driven
+together in both ranges: the segment is drawn for the low range's current limit, which is not
+built yet (signoff/pending).
 
 | Cell (cells/) | Ports | Contents | Drawn |
 |---|---|---|---|
-| radlet_pa (top level, not a listed cell) | rfin rfout lo vdd vss | wires the leaf cells, holds the three coils (cells/coil.spice, Q = 10, same R at DC) and the estimated wire loads between cells | no |
-| radlet_ibuf | in out vdd vss | Cc, inverter on an RC-filtered supply, res_high_po Rf, Cm of the input L-section | no |
+| radlet_pa (top level, not a listed cell) | rfin rfout lo vdd vss | wires the leaf cells, holds the three coils (cells/coil.spice, Q = 10, same R at DC), each block's 20 mohm vdd feed and the estimated wire loads between cells | no |
+| radlet_ibuf | in out vdd vss | Cc, inverter on an RC-filtered supply, res_high_po Rf, the input L-section's shunt arm: Cm (12.7 um MIM) and Rsh (1.35 kohm res_high_po) | no |
 | radlet_drv_pre | in lo outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into a and b; lo holds b low; ck taper for the pump | no |
-| radlet_drv_last | ina inb ga gb vdd vss | last inverter stage in two mirrored halves | layout/radlet_drv_last.tcl |
-| radlet_sw | d ga gb vcg vss | CS nfet_01v8 2 x 1000 um (L 0.15) interleaved under one CG nfet_g5v0d10v5 6000 um (L 0.5); 20 kohm bleeder at mid | layout/radlet_sw.tcl |
+| radlet_drv_last | ins ina inb gs ga gb vdd vss | last stage: three inverters side by side, the segment's (ins to gs), the rest of half a's (ina to ga) and half b's (inb to gb) | layout/radlet_drv_last.tcl |
+| radlet_sw | d gs ga gb vcg vss | CS nfet_01v8 (L 0.15) of 600 um (gs), 400 um (ga) and 1000 um (gb) in 4 um fingers, interleaved in two rows, under one CG nfet_g5v0d10v5 row of 240 fingers of 25 um (6000 um, L 0.5); 20 kohm bleeder at mid | layout/radlet_sw.tcl |
 | radlet_cgbias | vcg ck vdd vss | cross-coupled doubler clocked by ck, comparator-gated at ladder tap + V_GS of a CG replica, res_high_po floor, 88 pF MIM decap to vdd | no |
 | radlet_series_cap | d x vss | C0 (20 pF) and the linear shunt MIM C_sh | no |
-| radlet_capbank | rfout lo vdd vss | bank MIMs through g5v0d10v5 switches in mirrored halves, hold resistors, gate inverter, lo pull-down | layout/radlet_capbank.tcl |
+| radlet_capbank | rfout lo vdd vss | bank MIMs (4 x 15.7 um) through g5v0d10v5 switches in mirrored halves, hold resistors, gate inverter, lo pull-down | layout/radlet_capbank.tcl |
 | radlet_decap | vdd vss | 196 pF MOS and 13 pF MIM decoupling | no |
 
 Layout pictures: docs/layout_radlet_sw.png, docs/layout_radlet_drv_last.png,
@@ -51,10 +59,12 @@ docs/layout_radlet_capbank.png.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (they install the Python packages of
-requirements.txt; ngspice, magic, openvaf and signoff must be on PATH, $PDK_ROOT set; the drawn
-blocks are built from layout/*.tcl into build/ by `make layout` and `make extract`, the behavioural
-model from model/radlet_pa.va by `make model`):
+Two commands do all the set-up on a fresh machine. They make a Python virtual environment under
+build/venv (`python3 -m venv`, so that a distribution's externally managed python3 serves too) and
+install requirements.txt into it; its bin/ comes first on PATH for every recipe and for the
+benches' post scripts. ngspice, magic, openvaf and signoff must be on PATH and $PDK_ROOT set; the
+drawn blocks are built from layout/*.tcl into build/ by `make layout` and `make extract`, the
+behavioural model from model/radlet_pa.va by `make model`:
 
     make run     # the design script's report, then the pa bench at the typical corner
     make test    # the unit tests, signoff run on each configuration in signoff/, the pending list
@@ -63,7 +73,9 @@ Outside CI: `make amam` and `make freq` (the model's supply and frequency sweeps
 ranges with transistor points beside them; docs/amam.csv, .png and docs/freq.csv, .png),
 `make curves` (the datasheet's waveform curves), `make crossings` (each block's short bench at
 the crossings of the specification's ranges, docs/crossings.md), `make pictures` (the drawn
-cells' pictures).
+cells' pictures), `make rext` and `make rx` (the resistance that the drawing adds: one finger
+group of each drawn device type extracted with Magic's extresist, and one finger sliced into
+kit-model pieces, against the kit model; design notes 92 and 101).
 
 The project needs the command **signoff**, the sign-off tool that judges each bench against the
 specification's locked rows (`signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is
@@ -186,14 +198,16 @@ took 247 s (195 tests).
 
 ## Layout of the repository
 
-`cells/` netlists (one block a file) · `layout/` Magic Tcl of the drawn blocks · `benches/` ngspice
-decks · `radlet/` Python: the design script (`classe.py`), the RF measurement (`measure.py`), the
-loop-gain bench (`loop.py`), the range-change measurement (`change.py`), the model bench
-(`model.py`), the model's parameter fit (`model_fit.py`), the sweeps (`sweep.py`) ·
+`cells/` netlists (one block a file) · `layout/` Magic Tcl of the drawn blocks and of the
+resistance studies' cut-outs · `benches/` ngspice decks · `radlet/` Python: the design script
+(`classe.py`), the RF measurement (`measure.py`), the loop-gain bench (`loop.py`), the
+range-change measurement (`change.py`), the model bench (`model.py`), the model's parameter fit
+(`model_fit.py`), the sweeps (`sweep.py`), the one ngspice runner of the project's own decks
+(`spice.py`) ·
 `model/` the behavioural model (Verilog-A for OpenVAF), the model PA and its deck, the fit's block
 decks, the transistor PA at one point ·
 `signoff/` configuration, copies of the locked rows and corners, `pending` · `tests/` unit tests ·
-`tools/` the results-table generator, the crossings runner, the finger merger, the layout pictures (`make pictures`), the curves (`make curves`), the sweeps' plots · `docs/` datasheet, design-review table, design notes, crossings, sweeps, curves ·
+`tools/` the results-table generator, the crossings runner, the finger merger, the layout pictures (`make pictures`), the curves (`make curves`), the sweeps' plots, the resistance studies (`rx_table.py`, `rext_slices.py`) · `docs/` datasheet, design-review table, design notes, crossings, sweeps, curves ·
 `.ci/run` CI.
 
 Documents: `docs/design-review.md` (each finding of the reviews of the plan, with the test that
