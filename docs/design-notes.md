@@ -771,3 +771,47 @@ Figures here are block runs (`signoff sim ... --corner C`) or the drawn blocks' 
     straps: the last stage's rails (metal 2 + 3, 4 um) carry 17.3 mA mean of 38 mA and 37 mA rms
     of 84 mA at ff_hot (drv_last_cur bench); its tightest are the gate bars, 3.0 mA rms of 3.2 mA;
     the bank's rfout strap (metal 4 + 5, 8 um) takes 298 mA rms against about 81 mA.
+102. **The input L-section only resonated the buffer (design review D7; pa bench: S11 -3.33 dB tt,
+    -3.67 ss_cold, -3.66 ss_hot, -2.83 ff_hot).** The buffer's input under drive is 39 to 53 fF
+    with 3.9 to 5.0 kohm (pa bench, fundamental of v(gin) / i(lin) with Cm taken off); the 6 nH
+    coil and the 0.52 pF Cm turned that real part into about 3 ohm at rfin beside the coil's own
+    9 ohm: rfin read 12.1 - j25.8 ohm at tt. With an 11 nH coil (16.6 ohm in series at Q 10) rfin
+    reads 50 ohm when the shunt arm is 858 ohm in parallel with 384 fF; matching the buffer alone
+    would need a 19 to 21 nH coil of Q 14 to 16 and about 1.9 V at the gate. Fix: an 11 nH input
+    coil, Cm a 12.7 um MIM (332 fF typical, 378 fF cap high, 288 fF cap low) and Rsh, a res_high_po
+    w 2 l 7 um from gin to vss (1337 ohm tt, 1474 ss_cold, 1556 ss_hot, 1183 ff_hot), sized from
+    the L-section's equations swept over the corners' buffer input and the MIM's and resistor's
+    corners (predicted worst -14.2 dB). pa bench on the circuit before the core's redraw: S11
+    -23.9 dB tt, -14.8 ss_cold, -14.1 ss_hot, -14.25 ff_hot; Pout and PAE moved by at most 0.1
+    point; gate swing 1.05 to 1.09 V (drive bench; 1.04 V before); the power taken from rfin rose
+    from 0.54 to 1.0 mW at tt (0.36 mW in the coil, 0.63 mW into gin). At the crossing ss, -40 C,
+    1.98 V vd_cs read 1.998 V (range bench; 1.996 V before): the bias's margin there (note 76).
+103. **The stretch PAE, attempt 1: the load network's coils (pa bench at tt on the circuit before
+    the core's redraw, with the input match; not adopted).** Lfeed / Ls in nH against PAE:
+    0.782 / 1.602 (then present) 35.45%; 1.0 / 1.602 31.12%; 0.9 / 1.602 33.11%; 0.7 / 1.602
+    36.76%; 0.6 / 1.602 37.32%; 0.6 / 1.45 37.40%; 0.5 / 1.602 36.40%; 0.4 / 1.8 31.05%;
+    0.782 / 1.8 35.69%. A lower Lfeed brings the drain down before turn-on (d at turn-on 2.85 V
+    to 1.4 to 1.9 V) until the CG's loss takes over. The design script with --pout-floor-dbm 21.0
+    (Lfeed 0.640, Ls 1.508 nH): 37.28% tt (+1.83), 35.66% ss_cold, 31.52% ss_hot, 35.90% ff_hot,
+    with vdrain_peak 6.21 V at ff_hot (5.66 V), model_agreement 0.690 dB at ss_cold, and vd_cs
+    2.010 V against the 2.0 V row at the crossing ss, -40 C, 1.98 V (range bench: the peak comes
+    at the packet's end, 1.82 V in steady state); floor 20.8 dBm (0.692 / 1.570 nH) 2.007 V there;
+    floor 21.2 dBm (0.598 / 1.524 nH) 37.41% at tt but 31.07% at ss_hot. Not adopted: the stress
+    row at that crossing, whose margin is the bias's (note 76).
+104. **The stretch PAE, attempt 2: a narrower on-duty (same circuit; not adopted).** drv_pre's s2
+    pfet 32 um for 40 um: duty 48.5% at tt, edge 45.0 ps, 38.76 mW (drive bench; 24 um gives
+    40.4%); pa bench 35.92% at tt (+0.47) but 17.06 dBm and 28.49% at ss_hot, 16.05 dBm and 26.80%
+    at ss_cold: pout_high and pae_high missed at ss_cold, since the duty shrinks most at ss (note
+    69). With attempt 1's network: 36.97% at tt.
+105. **The stretch PAE, attempt 3: smaller s3 halves (same circuit; not adopted).** s3a 48/28 um
+    and s3b 48/34 um (pfet/nfet): the drivers 0.93 mW less at tt, but the duty widened to 55.0%
+    and the edge to 49.2 ps (drive bench), and pa gave 34.95% at tt (-0.50). On the redrawn core
+    pae_high_stretch reads 34.73% at tt (signoff run of 2026-12-24); the row gates nothing.
+106. **The whole PA at tt on the redrawn core (signoff run of 2026-12-24, the pa bench's pa.txt and
+    the range bench's range_lo.txt, last period).** High range: the drain peaks at 4.34 V and falls
+    to 0.12 V; ga swings -0.03 to 1.81 V with a 53.4% on-duty above vdd/2; the CS turns on with d
+    at 2.74 V and mid at 1.52 V, so there is still no zero-voltage turn-on (note 46); vcg 2.42 to
+    2.65 V; rfout 6.538 V peak-to-peak over the four periods to 50 ns and 6.540 V to 80 ns: the
+    envelope is settled. Low range (lo = 1): gb held at -0.05 to 0.03 V, gs and ga rail to rail
+    (-0.03 to 1.80 V), the drain at 0.15 to 4.34 V, mid at most 1.64 V; half a alone at vcg's full
+    value limits nothing, so the step is the bank's 1.89 dB.
