@@ -813,5 +813,6 @@ Figures here are block runs (`signoff sim ... --corner C`) or the drawn blocks' 
     at 2.74 V and mid at 1.52 V, so there is still no zero-voltage turn-on (note 46); vcg 2.42 to
     2.65 V; rfout 6.538 V peak-to-peak over the four periods to 50 ns and 6.540 V to 80 ns: the
     envelope is settled. Low range (lo = 1): gb held at -0.05 to 0.03 V, gs and ga rail to rail
-    (-0.03 to 1.80 V), the drain at 0.15 to 4.34 V, mid at most 1.64 V; half a alone at vcg's full
-    value limits nothing, so the step is the bank's 1.89 dB.
+    (-0.03 to 1.80 V), the drain at 0.15 to 4.34 V, mid at most 1.64 V: with half a driven and vcg
+    at its high-range value nothing limits the switch's current, and the step is what the bank's off
+    state gives, 1.89 dB.
