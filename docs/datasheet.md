@@ -2,22 +2,21 @@
 
 Radlet: a 2.4 GHz Class-E power amplifier hard IP on SKY130 (sky130A). This sheet is for the SoC
 integrator. Every figure names the run that made it. The figures of the corner table come from the
-signoff run of 2026-12-23 (`signoff run signoff/radlet.toml`, as the Radlet README, section
-Results, gives them); the curves and the tt waveform, current and loss figures come from the two
-bench runs of `make curves` of 2026-12-23 (`signoff sim signoff/radlet.toml pa --corner tt
---samples 0` and `signoff sim signoff/radlet.toml range_change --corner tt --samples 0`), which
-printed the same tt figures as the signoff run (pa: 20.282 dBm, 35.469%, 298.04 mW; range_change:
-14.477 ns). The figures of the two "Behavioural model" sections come from the model (their runs
-are named there); every other figure comes from transistors.
+signoff run of 2026-12-24 (`signoff run signoff/radlet.toml` through `make signoff`, as the
+Radlet README, section Results, gives them); the curves and the tt waveform, current and loss
+figures come from the two bench runs of `make curves` of 2026-12-24 (`signoff sim
+signoff/radlet.toml pa --corner tt --samples 0` and `signoff sim signoff/radlet.toml range_change
+--corner tt --samples 0`), which printed the same tt figures as the signoff run (pa: 20.227 dBm,
+34.729%, 300.49 mW; range_change: 14.493 ns). The figures of the two "Behavioural model" sections
+come from the model (their runs are named there); every other figure comes from transistors.
 
 ## Status: not signed off
 
 The project's sign-off is the command `signoff`, which judges each bench against the
 specification's locked rows. Only its verdict **SIGNOFF PASS** is a sign-off. Today every
-configuration ends **SIGNOFF OPEN** (the run of 2026-12-23, Radlet README, Bench and CI times):
-everything that fails is on the pending list (signoff/pending), which is not a sign-off. The rows
-that are not met are listed below under "What is not met", each with its figure.
-
+configuration ends **SIGNOFF OPEN** (the run of 2026-12-24): everything that fails is on the
+pending list (signoff/pending), which is not a sign-off. The rows that are not met are listed
+below under "What is not met", each with its figure.
 ## What the IP is
 
 - A 2.4 GHz Class-E power amplifier for constant-envelope packets (no amplitude modulation), from
@@ -28,8 +27,11 @@ that are not met are listed below under "What is not met", each with its figure.
 - No trim and no logic: no enable pin, no register, no calibration. Between packets (no drive at
   rfin) the switch rests off and the IP draws its idle current.
 - Hard IP on SKY130: the cascode switch (radlet_sw), the last driver stage (radlet_drv_last) and
-  the range bank (radlet_capbank) are drawn in Magic and simulated from their extracted netlists
-  (capacitance only). The input buffer, the driver chain ahead of the last stage, the cascode
+  the range bank (radlet_capbank) are drawn in Magic, with source and drain metal over every
+  contact column and the switch's and drivers' gates contacted at both ends, and simulated from
+  their extracted netlists (capacitance only; the resistance that the drawing adds, mostly the
+  diffusion contacts, reads 1.16 to 1.43 times the kit model's channel resistance on one finger
+  group of each device type with Magic's extresist: Radlet design notes 92 and 101). The input buffer, the driver chain ahead of the last stage, the cascode
   bias, the network's capacitors and the decap are hand-written schematics with estimated wire
   loads; they and the wiring between the cells (cells/radlet_pa.spice, a netlist) are not drawn
   yet. The three coils are off the core: the integrator supplies them.
@@ -37,51 +39,54 @@ that are not met are listed below under "What is not met", each with its figure.
 ## Pins
 
 Ports of the top level cells/radlet_pa.spice, levels from its cells. "tt run" is the pa bench run
-of `make curves` (2026-12-23), the last 8 carrier periods of pa.txt.
+of `make curves` (2026-12-24), the last 8 carrier periods of pa.txt.
 
 | Pin | Direction | Level and load |
 |---|---|---|
-| rfin | RF input | 0 dBm available at 2.4 GHz from a 50 ohm source. AC-coupled: the off-core 6 nH series coil runs from rfin to the core's node gin, where a 0.52 pF MIM (Cm) to vss and a 1 pF MIM (Cc) into the self-biased inverter buffer make the shunt arm of an L-section; no DC path to vss inside. Not matched to 50 ohm: S11 -3.33 dB tt, -3.67 ss_cold, -3.66 ss_hot, -2.83 ff_hot (the stretch row's -10 dB is not met; signoff run of 2026-12-23). tt run: rfin 0.27 V peak, gin 1.09 V peak. |
-| rfout | RF output | into a 50 ohm load to vss. No DC path inside (C0 and the bank's MIMs block it); the load sets its DC level. High range at tt: 20.28 dBm; tt run: -3.12 to +3.49 V (harmonics included). Low range at tt: 18.36 dBm (range_change run of `make curves`, its final level). |
-| lo | static digital input | CMOS 0 or vdd, static (changed between packets only: the range_change bench). Loads: the gates of two inverters (nfet/pfet W: radlet_drv_pre 0.42/0.84 um, radlet_capbank 8/24 um) and a res_high_po pull-down of about 180 kohm to vss (about 10 uA from a pin at vdd): an open pin is the high range. The benches drive it through 1 kohm; in the range_change run (tt) it sat at 1.791 V mean and carried 1.750 to 1.823 V of the carrier in the low range. |
-| vdd | supply | 1.62 to 1.98 V. tt run: 165.6 mA mean from a 1.8 V source (298.04 mW), through the benches' 1 nH, 0.1 ohm lead. |
+| rfin | RF input | 0 dBm available at 2.4 GHz from a 50 ohm source. AC-coupled: the off-core 11 nH series coil runs from rfin to the core's node gin, where a 0.33 pF MIM (Cm) and a 1.35 kohm res_high_po (Rsh) to vss and a 1 pF MIM (Cc) into the self-biased inverter buffer make the shunt arm of an L-section match; no DC path to vss through the buffer (Cc), Rsh carries no DC current. S11 -23.9 dB tt, -14.8 ss_cold, -14.1 ss_hot, -14.3 ff_hot (the stretch row's -10 dB is met; signoff run of 2026-12-24). tt run: rfin 0.30 V peak, gin -1.15 to +1.14 V; the drive power taken from rfin is about 1.0 mW at tt (0.36 mW in the input coil). |
+| rfout | RF output | into a 50 ohm load to vss. No DC path inside (C0 and the bank's MIMs block it); the load sets its DC level. High range at tt: 20.23 dBm; tt run: -3.09 to +3.45 V (harmonics included). Low range at tt: 18.35 dBm (range_change run of `make curves`, its final level). |
+| lo | static digital input | CMOS 0 or vdd, static (changed between packets only: the range_change bench). Loads: the gates of two inverters (nfet/pfet W: radlet_drv_pre 0.42/0.84 um, radlet_capbank 8/24 um) and a res_high_po pull-down of about 180 kohm to vss (about 10 uA from a pin at vdd): an open pin is the high range. The benches drive it through 1 kohm. |
+| vdd | supply | 1.62 to 1.98 V. tt run: 166.9 mA mean from a 1.8 V source (300.49 mW), through the benches' 1 nH, 0.1 ohm lead. Inside, the decap and the feed coil sit on the pin's node and every other block is fed through its own 20 mohm (an estimate of its wiring, cells/radlet_pa.spice). |
 | vss | ground | the switch's source, the decap, the 50 ohm load's return. |
 
 The core's coil nodes (where the off-core coils connect, as cells/radlet_pa.spice wires them):
 gin (input coil, from rfin), d (feed coil, from vdd; the switch drain), x (series coil, to rfout).
-
 ## Block diagram
 
 ```
-          *coil lin 6 nH    radlet_ibuf           radlet_drv_pre             radlet_drv_last      radlet_sw
- rfin ────*[L, Q=10]──┬─ Cc ─►[inv on RC-filtered ──Cc2─►[s1 on a 0.40 vdd ─┬─►[half a]── ga ─►│ CS a ┐
- 0 dBm, 50 ohm        │         supply, Rf]              bias, taper, split] └─►[half b]── gb ─►│ CS b ┴ mid ─ CG ─┐ d
-                     Cm                                   lo holds b low;                   vcg ▲  (20 k bleeder) │
-                                                          ck from its own taper ──► radlet_cgbias:                │
+         *coil lin 11 nH    radlet_ibuf           radlet_drv_pre           radlet_drv_last        radlet_sw
+ rfin ────*[L, Q=10]──┬─ Cc ─►[inv on RC-filtered ──Cc2─►[s1 on a 0.40 vdd ─┬─►[seg s]── gs ─►│ CS s ┐
+ 0 dBm, 50 ohm        │         supply, Rf]              bias, taper, split] ├─►[rest a]─ ga ─►│ CS a ┤
+                   Cm, Rsh                                                   └─►[half b]─ gb ─►│ CS b ┴ mid ─ CG ─┐ d
+                                                          lo holds b low;                  vcg ▲  (20 k bleeder) │
+                                                          ck from its own taper ──► radlet_cgbias:               │
                                             doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica)│
- vdd pin ─┬─ radlet_decap ─────────────────────────────*[Lfeed 0.78 nH, Q=10] (finite DC feed) ─────────────────┤ d
-          │                                                       radlet_series_cap: C_sh 0.53 pF (MIM) ───────┤
-          │                                   rfout ◄─*[Ls 1.60 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
-                                                └─ radlet_capbank: 1.98 pF of MIM through g5v0d10v5 switches,
-                                                   on in the high range; lo pull-down               50 ohm load
+ vdd pin ─┬─ radlet_decap ────────────────────────────*[Lfeed 0.765 nH, Q=10] (finite DC feed) ────────────────┤ d
+          │                                                        radlet_series_cap: C_sh 0.56 pF (MIM) ─────┤
+          │                                 rfout ◄─*[Ls 1.64 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
+                                              └─ radlet_capbank: 2.02 pF of MIM through g5v0d10v5 switches,
+                                                 on in the high range; lo pull-down                 50 ohm load
  lo pin ──► radlet_drv_pre (lo = 1 holds half b low) and radlet_capbank (lo = 1: bank off); 180 kohm pull-down to vss
  * off the core: the integrator supplies the three coils (Q >= 10 at 2.4 GHz)
 ```
 
+The switch's half a is drawn as a 600 um segment (gate gs) and a 400 um rest (ga), with their own
+inverters in the last stage; both are driven together in both ranges today (the low range's
+current limit, which is to drive the segment alone, is not built yet).
+
 | Cell (cells/) | Ports | Contents | Drawn |
 |---|---|---|---|
-| radlet_ibuf | in out vdd vss | Cc 1 pF, inverter on an RC-filtered supply (30 ohm, about 100 pF), feedback res_high_po Rf, Cm 0.52 pF of the input L-section | no |
+| radlet_ibuf | in out vdd vss | Cc 1 pF, inverter on an RC-filtered supply (30 ohm, about 100 pF), feedback res_high_po Rf, the L-section's shunt arm: Cm 0.33 pF and Rsh 1.35 kohm | no |
 | radlet_drv_pre | in lo outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into halves a and b; lo = 1 holds b low; ck for the bias's pump | no |
-| radlet_drv_last | ina inb ga gb vdd vss | last inverter stage in two halves, rail to rail onto the switch gates | yes (41.1 x 37.5 um) |
-| radlet_sw | d ga gb vcg vss | CS nfet_01v8 2 x 1000 um (L 0.15) under one CG nfet_g5v0d10v5 6000 um (L 0.5); 20 kohm bleeder at mid | yes (140.3 x 98.8 um) |
+| radlet_drv_last | ins ina inb gs ga gb vdd vss | three inverters, the segment's, the rest of half a's and half b's, rail to rail onto the switch gates | yes (42.7 x 35.4 um) |
+| radlet_sw | d gs ga gb vcg vss | CS nfet_01v8 (L 0.15) of 600 um (gs), 400 um (ga) and 1000 um (gb) under one CG nfet_g5v0d10v5 of 6000 um (L 0.5); 20 kohm bleeder at mid | yes (211.4 x 79.2 um) |
 | radlet_cgbias | vcg ck vdd vss | doubler clocked by ck, gated by a comparator at a ladder tap plus the V_GS of a CG replica; about 88 pF of MIM from vcg to vdd | no |
-| radlet_series_cap | d x vss | C0 20 pF and C_sh 0.53 pF (MIM) | no |
-| radlet_capbank | rfout lo vdd vss | 1.98 pF of MIM through g5v0d10v5 switches, hold resistors to vdd, gate inverter, lo pull-down | yes (139.3 x 96.9 um) |
+| radlet_series_cap | d x vss | C0 20 pF and C_sh 0.56 pF (MIM) | no |
+| radlet_capbank | rfout lo vdd vss | 2.02 pF of MIM through g5v0d10v5 switches, hold resistors to vdd, gate inverter, lo pull-down | yes (139.3 x 101.0 um) |
 | radlet_decap | vdd vss | 196 pF thin-oxide MOS and 13 pF MIM | no |
 
-The drawn blocks' sizes are the bounding boxes of the GDS that `make layout` wrote on 2026-12-23.
+The drawn blocks' sizes are the bounding boxes of the GDS that `make layout` wrote on 2026-12-24.
 The whole IP's area is not known yet: five cells and the wiring between the cells are not drawn.
-
 ## Operating conditions
 
 | Condition | Range | Where it was simulated |
@@ -96,9 +101,10 @@ The whole IP's area is not known yet: five cells and the wiring between the cell
 The locked corners (the specification's corners): tt (tt, 1.8 V, 27 C); ss_cold (ss, 1.62 V,
 -40 C, resistors and capacitors high); ss_hot (ss, 1.62 V, 85 C, high); ff_hot (ff, 1.98 V,
 85 C, low). The other combinations that the ranges allow (the crossings: ss at -40 C and 1.98 V,
-ff at 85 C and 1.62 V, the passives at the other extreme, sf and fs) were run on the present
-circuit, each block's short bench once (docs/crossings.md, `python3 tools/crossings.py` of
-2026-12-23; Radlet design notes, note 86): output power (18.48 dBm least), PAE (33.07% least),
+ff at 85 C and 1.62 V, the passives at the other extreme, sf and fs) were run on the circuit
+before the core's redraw, each block's short bench once (docs/crossings.md, `python3
+tools/crossings.py` of 2026-12-23; Radlet design notes, note 86), and have not been rerun on the
+redrawn core: output power (18.48 dBm least), PAE (33.07% least),
 pae_low and the stress rows (vd_cs 1.996 V at ss, -40 C, 1.98 V against 2.0 V) hold where the
 benches ran; vcg leaves its 2.2 to 2.6 V window (2.836 V at ss, -40 C, 1.98 V; 2.190 V at ff,
 85 C, 1.62 V); the pa and range benches do not settle at fs, 85 C, 1.98 V, nor the low range at
@@ -107,7 +113,7 @@ signoff/pending (crossings).
 
 ## Performance at the corners
 
-The signoff run of 2026-12-23 (`signoff run signoff/radlet.toml`; fixed-seed mismatch only in the
+The signoff run of 2026-12-24 (`signoff run signoff/radlet.toml`; fixed-seed mismatch only in the
 rows with samples), as the Radlet README (Results) gives it. "Bench" is the bench whose run made
 the figure (benches/BENCH.sp at each corner). "Netlists (from)" says which netlists the bench
 simulates: "extracted" is Magic's extraction of the drawn block (capacitance only), with each
@@ -118,46 +124,47 @@ specification sets at tt only.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict | Netlists (from) |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | pa | >= 17 dBm | 20.28 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| pout_high | pa | >= 17 dBm | 20.28 | 18.9 | 18.4 | 20.9 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high | pa | >= 28 % | 35.47 | 35.61 | 31.32 | 33.83 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high_mismatch | pa | >= 28 % | 35.37445 % (at least 28) at tt sample 5 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| psupply_high | pa | <= 400 mW | 298 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_step | range | >= 5 <= 8 dB | 1.939 | 2.083 | 1.927 | 1.768 | fail | extracted drv_last, sw, capbank; rest schematic |
-| pae_low | range | >= 18 % | 34.6 | 34.24 | 31.12 | 33.52 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vdrain_peak | range | <= 7.3 V | 4.876 | 3.921 | 3.706 | 5.663 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vgd_hv | range | <= 5.5 V | 3.069 | 2.837 | 2.79 | 3.393 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vd_cs | range | <= 2.0 V | 1.758 | 1.586 | 1.589 | 1.955 | pass | extracted drv_last, sw, capbank; rest schematic |
-| ibuf_stability | ibuf_loop | >= 45 deg | 88.91 | 85.38 | 85.74 | 94.51 | pass | extracted drv_last; rest schematic |
-| ibuf_startup | ibuf_start | <= 100 ns | 14.37 | 29.46 | 19.27 | 11.36 | pass | extracted drv_last; rest schematic |
-| model_agreement | model | <= 0.7 dB | 0.1711 | 0.4111 | 0.3518 | 0.08732 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
-| pae_high_stretch (stretch) | pa | >= 40 % | 35.47 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
-| s11_stretch (stretch) | pa | <= -10 dB | -3.333 | -3.669 | -3.664 | -2.83 | not judged | extracted drv_last, sw, capbank; rest schematic |
-| idle_current | idle | <= 5 mA | 1.332 | 0.6175 | 0.8221 | 3.125 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate | idle | <= 0.1 V | 3.057e-07 | 6.697e-08 | 5.076e-07 | 0.0001179 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_current_mismatch | idle | <= 5 mA | 1.34709 mA (at most 5) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate_mismatch | idle | <= 0.1 V | 3.1551e-07 V (at most 0.1) at tt sample 8 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| sw_stack | sw_stack | <= 0.3 V | 0.4521 | 0.4131 | 0.7302 | 0.5082 | fail | extracted |
-| vdd_ripple | pa | <= 50 mV | 19.87 | 11.94 | 9.432 | 28.28 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_lo | pa | >= 2.2 V | 2.525 | 2.509 | 2.35 | 2.532 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_hi | pa | <= 2.6 V | 2.525 | 2.509 | 2.35 | 2.532 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_ripple | pa | <= 0.3 V | 0.233 | 0.1665 | 0.1568 | 0.303 | fail | extracted drv_last, sw, capbank; rest schematic |
-| vcg_start | idle | >= 1.46 V | 1.731 | 1.559 | 1.666 | 1.901 | pass | extracted drv_last, sw, capbank; rest schematic |
-| drive_edge | drive | <= 50 ps | 44.95 | 56.57 | 57.88 | 44.07 | fail | extracted drv_last; rest schematic |
-| drive_duty | drive | >= 43 <= 47 % | 52.71 | 51.71 | 53.19 | 52.83 | fail | extracted drv_last; rest schematic |
-| drive_power_high | drive | <= 35 mW | 39.31 |  |  |  | fail | extracted drv_last; rest schematic |
-| drive_power_low | drive | <= 20 mW | 22.9 |  |  |  | fail | extracted drv_last; rest schematic |
-| drive_stop_gate | drive | <= 0.1 V | 9.914e-05 | 7.549e-05 | 0.0001213 | 0.0002368 | pass | extracted drv_last; rest schematic |
-| ibuf_swing | drive | >= 0.6 V | 1.041 | 1.008 | 1.006 | 1.04 | pass | extracted drv_last; rest schematic |
-| packet_end_gate | range | <= 0.1 V | 0.0007 | 0.000405 | 0.000396 | 0.001075 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_early | pa | >= 2.2 V | 2.422 | 2.427 | 2.276 | 2.4 | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_change | range_change | <= 100 ns | 14.48 | 16.23 | 15.4 | 14.02 | pass | extracted drv_last, sw, capbank; rest schematic |
+| function_tt | pa | >= 17 dBm | 20.23 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| pout_high | pa | >= 17 dBm | 20.23 | 18.45 | 18.13 | 20.94 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high | pa | >= 28 % | 34.73 | 33.73 | 30.08 | 33.16 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high_mismatch | pa | >= 28 % | 34.62373 % (at least 28) at tt sample 6 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| psupply_high | pa | <= 400 mW | 300.5 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step | range | >= 5 <= 8 dB | 1.888 | 2.114 | 1.93 | 1.668 | fail | extracted drv_last, sw, capbank; rest schematic |
+| pae_low | range | >= 18 % | 34.2 | 32.29 | 29.89 | 33.5 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vdrain_peak | range | <= 7.3 V | 4.746 | 3.725 | 3.562 | 5.589 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vgd_hv | range | <= 5.5 V | 3.066 | 2.833 | 2.792 | 3.386 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vd_cs | range | <= 2.0 V | 1.765 | 1.591 | 1.57 | 1.959 | pass | extracted drv_last, sw, capbank; rest schematic |
+| ibuf_stability | ibuf_loop | >= 45 deg | 89.09 | 85.44 | 85.91 | 94.66 | pass | extracted drv_last; rest schematic |
+| ibuf_startup | ibuf_start | <= 100 ns | 14.37 | 29.47 | 19.28 | 11.35 | pass | extracted drv_last; rest schematic |
+| model_agreement | model | <= 0.7 dB | 0.1636 | 0.3952 | 0.3364 | 0.07786 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
+| pae_high_stretch (stretch) | pa | >= 40 % | 34.73 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
+| s11_stretch (stretch) | pa | <= -10 dB | -23.9 | -14.84 | -14.11 | -14.25 | not judged | extracted drv_last, sw, capbank; rest schematic |
+| idle_current | idle | <= 5 mA | 1.332 | 0.6174 | 0.8221 | 3.125 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate | idle | <= 0.1 V | 3.185e-07 | 8.602e-08 | 5.012e-07 | 0.0001198 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_current_mismatch | idle | <= 5 mA | 1.38401 mA (at most 5) at tt sample 6 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate_mismatch | idle | <= 0.1 V | 3.28332e-07 V (at most 0.1) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| sw_stack | sw_stack | <= 0.3 V | 0.4593 | 0.4233 | 0.76 | 0.4932 | fail | extracted |
+| vdd_ripple | pa | <= 50 mV | 17.67 | 12.23 | 9.407 | 27.72 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_lo | pa | >= 2.2 V | 2.526 | 2.526 | 2.353 | 2.53 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_hi | pa | <= 2.6 V | 2.526 | 2.526 | 2.353 | 2.53 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_ripple | pa | <= 0.3 V | 0.2286 | 0.1611 | 0.1511 | 0.302 | fail | extracted drv_last, sw, capbank; rest schematic |
+| vcg_start | idle | >= 1.46 V | 1.734 | 1.561 | 1.668 | 1.904 | pass | extracted drv_last, sw, capbank; rest schematic |
+| drive_edge | drive | <= 50 ps | 63.48 | 78.83 | 82.03 | 62.28 | fail | extracted drv_last, sw; rest schematic |
+| drive_duty | drive | >= 43 <= 47 % | 54.67 | 52.19 | 55.21 | 54.77 | fail | extracted drv_last, sw; rest schematic |
+| drive_power_high | drive | <= 35 mW | 48.24 |  |  |  | fail | extracted drv_last, sw; rest schematic |
+| drive_power_low | drive | <= 20 mW | 27.59 |  |  |  | fail | extracted drv_last, sw; rest schematic |
+| drive_stop_gate | drive | <= 0.1 V | 0.0001559 | 0.0001151 | 0.0001932 | 0.0003099 | pass | extracted drv_last, sw; rest schematic |
+| ibuf_swing | drive | >= 0.6 V | 1.086 | 1.067 | 1.075 | 1.05 | pass | extracted drv_last, sw; rest schematic |
+| packet_end_gate | range | <= 0.1 V | 0.000927 | 0.000459 | 0.000636 | 0.001368 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early | pa | >= 2.2 V | 2.423 | 2.445 | 2.28 | 2.399 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change | range_change | <= 100 ns | 14.49 | 16.42 | 15.42 | 14.04 | pass | extracted drv_last, sw, capbank; rest schematic |
 
 The drawn blocks' own configurations (signoff/radlet_sw.toml, radlet_drv_last.toml,
-radlet_capbank.toml, signoff's own extraction, the run of 2026-12-23): DRC, LVS and extraction
-pass; sw_stack 0.41 to 0.73 V (row 0.3 V, missed), drv_last_edge 43.2 to 59.9 ps (row 50 ps,
-missed at ss), bank_residual 56.6 to 60.7% (row 53%, missed), bank_ron 0.53 ohm at tt (row
-0.57 ohm, met).
+radlet_capbank.toml, signoff's own extraction, the run of 2026-12-24): DRC, LVS and extraction
+pass; sw_stack 0.42 to 0.76 V (row 0.3 V, missed; the capacitance-only extraction reads it low);
+drv_last_edge on the drawn switch's gates 61.4 ps tt and 60.5 ps ff_hot, no figure at ss_cold and
+ss_hot (row 50 ps, missed); bank_residual 59.5 to 63.8% (row 53%, missed); bank_ron 0.520 ohm at
+tt (row 0.57 ohm, met; about 0.63 ohm with the contacts that `make rx` extracts).
 
 ## Main curves
 
@@ -165,11 +172,11 @@ missed at ss), bank_residual 56.6 to 60.7% (row 53%, missed), bank_ron 0.53 ohm 
 
 docs/wave_tt.png: the drain d, the CS drain mid, the CS gate ga and the cascode gate bias vcg
 over the last two carrier periods of the pa bench at tt (high range, the run settled: Pout moved
-0.003 dB and P_DC -0.22% over 30 ns). Made from pa.txt of the `make curves` run of 2026-12-23
+0.003 dB and P_DC -0.22% over 30 ns). Made from pa.txt of the `make curves` run of 2026-12-24
 (`signoff sim signoff/radlet.toml pa --corner tt --samples 0`). In that run's last 8 periods d
-peaks at 4.42 V and falls to 0.11 V; vcg stays within 2.42 to 2.65 V. The CS turns on with d at
-2.84 V and mid at 1.55 V (vd_turnon_v, vmid_turnon_v of the pa bench): the switch does not turn
-on at zero voltage, and that charge is lost each period (Radlet design notes 46 and 78).
+peaks at 4.34 V and falls to 0.12 V; vcg stays within 2.42 to 2.65 V. The CS turns on with d at
+2.73 V and mid at 1.52 V (vd_turnon_v, vmid_turnon_v of the pa bench): the switch does not turn
+on at zero voltage, and that charge is lost each period (Radlet design notes 46 and 106).
 
 ![Range change at tt](range_change.png)
 
@@ -178,9 +185,9 @@ over 2 ns from 0 ns and off over 2 ns at 40 ns), lo rising to vdd over 1 ns at 4
 1 kohm, a low-range packet from 50 ns to 200 ns. Upper panel: rfout's one-period envelope as a
 peak voltage, and the pin lo. Lower panel: the same envelope in dBm around the low range's final
 level, with the 0.1 dB band and the settle time of the range_change row (the definition of
-radlet/change.py). Made from change.txt of the `make curves` run of 2026-12-23
+radlet/change.py). Made from change.txt of the `make curves` run of 2026-12-24
 (`signoff sim signoff/radlet.toml range_change --corner tt --samples 0`): lo crosses half its
-final value at 45.56 ns, the output stays within 0.1 dB of 18.36 dBm from 14.48 ns later.
+final value at 45.56 ns, the output stays within 0.1 dB of 18.35 dBm from 14.49 ns later.
 
 Both PNGs are generated by tools/curves.py (`make curves`) and committed; each carries its run in
 its caption.
@@ -195,58 +202,62 @@ The drawn blocks (pictures made by `make pictures` from the GDS of `make layout`
 
 ## Supply: power, idle current and where the power goes
 
-High-range supply power: 298 mW at tt (psupply_high, row 400 mW at tt; signoff run of
-2026-12-23), 165.6 mA mean at 1.8 V (pa run of `make curves`, 2026-12-23). The other corners' supply
-power is not a row and is not given here.
+High-range supply power: 300.5 mW at tt (psupply_high, row 400 mW at tt; signoff run of
+2026-12-24), 166.9 mA mean at 1.8 V (pa run of `make curves`, 2026-12-24). The other corners'
+supply power is not a row and is not given here.
 
-Idle current (no drive at rfin, supply up; idle bench, signoff run of 2026-12-23), row 5 mA:
+Idle current (no drive at rfin, supply up; idle bench, signoff run of 2026-12-24), row 5 mA:
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| idle_current (mA) | 1.332 | 0.6175 | 0.8221 | 3.125 |
+| idle_current (mA) | 1.332 | 0.6174 | 0.8221 | 3.125 |
 | margin to 5 mA (mA) | 3.668 | 4.383 | 4.178 | 1.875 |
-| idle_gate, highest switch gate (V; row 0.1 V) | 3.057e-07 | 6.697e-08 | 5.076e-07 | 0.0001179 |
+| idle_gate, highest switch gate (V; row 0.1 V) | 3.185e-07 | 8.602e-08 | 5.012e-07 | 0.0001198 |
 
-Over 10 fixed-seed mismatch samples at tt the signoff run reports 1.34709 mA (sample 10) and
-3.1551e-07 V (sample 8). The idle bench ramps the supply from 0 to vdd in 100 ns and reads the
+Over 10 fixed-seed mismatch samples at tt the signoff run reports 1.38401 mA (sample 6) and
+3.28332e-07 V (sample 10). The idle bench ramps the supply from 0 to vdd in 100 ns and reads the
 current over 250 to 300 ns.
 
-Where the power goes in the high range at tt (the pa run of `make curves`, 2026-12-23; the loss
-figures of radlet/measure.py over the last 8 periods; P_DC 298.04 mW, balance -0.39%):
+Where the power goes in the high range at tt (the pa run of `make curves`, 2026-12-24; the loss
+figures of radlet/measure.py over the last 8 periods; P_DC 300.49 mW, balance -0.30%). Each
+block's supply power is read at its vdd port (the top level's feed resistor of each); the last
+stage's is the remainder of the drivers' after the buffer's and drv_pre's:
 
 | Part | mW |
 |---|---|
-| output at the fundamental (20.28 dBm) | 106.7 |
-| CS devices (nfet_01v8) | 50.2 |
-| CG device (g5v0d10v5) | 26.6 |
-| feed coil (Q = 10, same R at DC) | 41.5 |
-| series coil (Q = 10) | 19.3 |
+| output at the fundamental (20.23 dBm) | 105.4 |
+| CS devices (nfet_01v8) | 50.5 |
+| CG device (g5v0d10v5) | 26.4 |
+| feed coil (Q = 10, same R at DC) | 40.5 |
+| series coil (Q = 10) | 20.0 |
 | input coil | 0.4 |
 | range bank (on) | 3.0 |
-| input buffer, driver chain ahead of the last stage, last stage | 1.1, 14.5, 30.2 (45.9 in all) |
-| cascode bias | 0.04 |
-| decap and the bank's hold resistors | 1.0 |
-| the benches' supply lead (outside the IP) | 2.7 |
+| input buffer (with the 0.63 mW that it takes from rfin), driver chain ahead of the last stage, last stage | 1.6, 14.6, 34.5 (50.7 in all) |
+| cascode bias | 0.05 |
+| the bank's hold resistors and gate inverter | 1.0 |
+| the benches' supply lead (outside the IP) | 2.8 |
 
 ## Stress and margins
 
 The range bench, both ranges, each run from its start through the drive's stop and 10 ns beyond
-(turn-on and the packet's end included), worst of both ranges; signoff run of 2026-12-23.
+(turn-on and the packet's end included), worst of both ranges; signoff run of 2026-12-24.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| vdrain_peak: switch drain d peak (V) | 7.3 | 4.876 | 3.921 | 3.706 | 5.663 |
-| margin (V) | | 2.424 | 3.379 | 3.594 | 1.637 |
-| vgd_hv: largest gate-to-drain magnitude of any g5v0d10v5 device, the CG among them (V) | 5.5 | 3.069 | 2.837 | 2.79 | 3.393 |
-| margin (V) | | 2.431 | 2.663 | 2.71 | 2.107 |
-| vd_cs: CS drain (mid) peak, the nfet_01v8's drain (V) | 2.0 | 1.758 | 1.586 | 1.589 | 1.955 |
-| margin (V) | | 0.242 | 0.414 | 0.411 | 0.045 |
+| vdrain_peak: switch drain d peak (V) | 7.3 | 4.746 | 3.725 | 3.562 | 5.589 |
+| margin (V) | | 2.554 | 3.575 | 3.738 | 1.711 |
+| vgd_hv: largest gate-to-drain magnitude of any g5v0d10v5 device, the CG among them (V) | 5.5 | 3.066 | 2.833 | 2.792 | 3.386 |
+| margin (V) | | 2.434 | 2.667 | 2.708 | 2.114 |
+| vd_cs: CS drain (mid) peak, the nfet_01v8's drain (V) | 2.0 | 1.765 | 1.591 | 1.57 | 1.959 |
+| margin (V) | | 0.235 | 0.409 | 0.43 | 0.041 |
 
-The CS drain's margin at ff_hot is 45 mV. The stress rows assume the coils of cells/coil.spice
-(Q = 10, the same series R at DC); the range bench with the feed coil's DC resistance at zero
-(crossings run of 2026-12-23, docs/crossings.md) gave 6.12 V at d, 3.67 V and 1.97 V at ff_hot;
-at the crossing ss, -40 C, 1.98 V the CS drain reached 1.996 V (4 mV of margin). The packet_end_gate row (switch gates over the last 2 ns of each range run,
-10 ns after the drive stops) holds at every corner (0.0004 to 0.0011 V, row 0.1 V).
+The CS drain's margin at ff_hot is 41 mV. The stress rows assume the coils of cells/coil.spice
+(Q = 10, the same series R at DC); on the circuit before the core's redraw the range bench with
+the feed coil's DC resistance at zero (crossings run of 2026-12-23, docs/crossings.md) gave 6.12 V
+at d, 3.67 V and 1.97 V at ff_hot, and at the crossing ss, -40 C, 1.98 V the CS drain reached
+1.996 V (4 mV of margin); these have not been rerun on the redrawn core. The packet_end_gate row
+(switch gates gs, ga and gb over the last 2 ns of each range run, 10 ns after the drive stops)
+holds at every corner (0.0005 to 0.0014 V, row 0.1 V).
 
 ## What the integrator must supply
 
@@ -257,26 +268,26 @@ lower Q loses more than the tables show; no other Q has been simulated.
 
 | Coil | From - to | L | R of the model (2.4 GHz and DC) | tt run of `make curves`: current; voltage at the core's node |
 |---|---|---|---|---|
-| input coil (lin) | rfin - gin | 6 nH (cells/radlet_pa.spice) | 9.05 ohm | 6.6 mA rms; gin within -1.10 to +1.09 V |
-| feed coil (lfeed) | vdd - d | 0.7823 nH (cells/classe_values.spice) | 1.18 ohm | 139 mA mean, 188 mA rms, -58 to 313 mA; d up to 4.876 V tt and 5.663 V ff_hot (vdrain_peak) |
-| series coil (ls) | x - rfout | 1.6021 nH (cells/classe_values.spice) | 2.42 ohm | 89 mA rms, -133 to 130 mA; x within -1.90 to +2.83 V |
+| input coil (lin) | rfin - gin | 11 nH (cells/radlet_pa.spice) | 16.59 ohm | 4.7 mA rms; gin within -1.15 to +1.14 V |
+| feed coil (lfeed) | vdd - d | 0.7646 nH (cells/classe_values.spice) | 1.15 ohm | 138 mA mean, 187 mA rms, -59 to 313 mA; d up to 4.746 V tt and 5.589 V ff_hot (vdrain_peak) |
+| series coil (ls) | x - rfout | 1.6400 nH (cells/classe_values.spice) | 2.47 ohm | 90 mA rms, -131 to 131 mA; x within -1.89 to +2.76 V |
 
 The feed and series coils are values of the Class-E load network solved by the design script
-(radlet/classe.py; its run of 2026-12-23 in the Radlet README, The design script's report); the
+(radlet/classe.py; its run of 2026-12-24 in the Radlet README, The design script's report); the
 network's capacitors (C0, C_sh, the bank) on the core were sized for these coils, so other values
-move the network.
+move the network. The input coil and the core's Cm and Rsh make the input's L-section match.
 
 **Supply and decoupling.** Every whole-PA bench feeds vdd from an ideal source through 1 nH and
 0.1 ohm. On the core: radlet_decap (196 pF of thin-oxide MOS capacitor and 13 pF of MIM, vdd to
 vss), the input buffer's own RC filter (about 30 ohm into about 100 pF) and the cascode bias's
-88 pF of MIM from vcg to vdd. With that lead the ripple at the core's vdd is 19.87 mV tt, 11.94
-ss_cold, 9.432 ss_hot and 28.28 ff_hot (vdd_ripple, row 50 mV; signoff run of 2026-12-23). A
+88 pF of MIM from vcg to vdd. With that lead the ripple at the core's vdd is 17.67 mV tt, 12.23
+ss_cold, 9.407 ss_hot and 27.72 ff_hot (vdd_ripple, row 50 mV; signoff run of 2026-12-24). A
 longer or more resistive supply connection has not been simulated.
 
 **The load:** 50 ohm at rfout, to vss. No other load impedance has been simulated.
 
 **The drive:** 0 dBm available at 2.4 GHz from 50 ohm at rfin, constant envelope; the input is
-not matched (S11 about -3 dB, Pins).
+matched by the L-section (S11 -14.1 dB or better at the four corners, Pins).
 
 **The range pin:** a static CMOS level, 0 or vdd, changed between packets.
 
@@ -284,34 +295,36 @@ not matched (S11 about -3 dB, Pins).
 
 The range_change row: the time from lo rising (between a high-range and a low-range packet) until
 the low range's output stays within 0.1 dB of its final level; row 100 ns. Signoff run of
-2026-12-23: 14.48 ns tt, 16.23 ns ss_cold, 15.4 ns ss_hot, 14.02 ns ff_hot (met). The bench
+2026-12-24: 14.49 ns tt, 16.42 ns ss_cold, 15.42 ns ss_hot, 14.04 ns ff_hot (met). The bench
 changes lo between packets, with no drive; a change of lo during a packet has not been simulated.
 Curve: docs/range_change.png above.
 
 ## What is not met
 
 Each row below is still run and printed by `signoff run`, and stands in signoff/pending. Figures
-from the signoff run of 2026-12-23 and the drawn blocks' own configurations of the same day.
+from the signoff run of 2026-12-24 and the drawn blocks' own configurations of the same day.
 
 | Row | Limit | Figure | Why (signoff/pending) |
 |---|---|---|---|
-| range_step | 5 to 8 dB | 1.939 dB tt, 2.083 ss_cold, 1.927 ss_hot, 1.768 ff_hot | the low range's short on-duty is not built; six attempts in the design notes |
-| sw_stack | <= 0.3 V | 0.4521 V tt, 0.4131 ss_cold, 0.7302 ss_hot, 0.5082 ff_hot | a CG wide enough (about 11000 um) would add about 2 pF at the drain, over the shunt C the network can take |
-| vcg_ripple | <= 0.3 V | 0.303 V ff_hot (0.233 tt, 0.1665 ss_cold, 0.1568 ss_hot) | the CG's gate charge each period against the 88 pF decap |
-| drive_edge | <= 50 ps | 56.57 ps ss_cold, 57.88 ss_hot (44.95 tt, 44.07 ff_hot) | the last stage's sizes |
-| drive_duty | 43 to 47 % | 52.71 tt, 51.71 ss_cold, 53.19 ss_hot, 52.83 ff_hot | the on-duty is held near 52% for PAE at ss |
-| drive_power_high | <= 35 mW at tt | 39.31 mW | the last stage's 30 mW |
-| drive_power_low | <= 20 mW at tt | 22.9 mW | the last stage's half and the pump clock's taper |
-| radlet_sw: sw_stack | <= 0.3 V | 0.41 to 0.73 V | the drawn switch alone, as the schematic |
-| radlet_drv_last: drv_last_edge | <= 50 ps | 59.9 ps ss_cold, 56.7 ps ss_hot, 44.2 ps tt | the stage's sizes miss at ss on the schematic too |
-| radlet_capbank: bank_residual | <= 53 % | 56.6 to 60.7 % | the bank's MIMs drawn 11.5% under the trimmed C, so the off switches' C is a larger share |
+| range_step | 5 to 8 dB | 1.888 dB tt, 2.114 ss_cold, 1.93 ss_hot, 1.668 ff_hot | the bank alone gives about 2 dB; the low range's current limit is not built yet |
+| sw_stack | <= 0.3 V | 0.4593 V tt, 0.4233 ss_cold, 0.76 ss_hot, 0.4932 ff_hot | a CG wide enough (about 11000 um) would add about 2 pF at the drain, over the shunt C the network can take; the capacitance-only extraction reads it low |
+| vcg_ripple | <= 0.3 V | 0.302 V ff_hot (0.2286 tt, 0.1611 ss_cold, 0.1511 ss_hot) | the CG's gate charge each period against the 88 pF decap |
+| drive_edge | <= 50 ps | 63.48 ps tt, 78.83 ss_cold, 82.03 ss_hot, 62.28 ff_hot | the last stage is sized for the schematic switch; the drawn switch's gate wiring is its load now |
+| drive_duty | 43 to 47 % | 54.67 tt, 52.19 ss_cold, 55.21 ss_hot, 54.77 ff_hot | the on-duty is held above 50% for PAE at ss |
+| drive_power_high | <= 35 mW at tt | 48.24 mW | the last stage on the drawn switch's gates |
+| drive_power_low | <= 20 mW at tt | 27.59 mW | the last stage's half a and the pump clock's taper; the low range's overhead cut is not built yet |
+| radlet_sw: sw_stack | <= 0.3 V | 0.42 to 0.76 V | the drawn switch alone, as the schematic |
+| radlet_drv_last: drv_last_edge | <= 50 ps | 61.4 ps tt, 60.5 ps ff_hot; no figure at ss_cold and ss_hot | the stage is sized for the schematic load |
+| radlet_capbank: bank_residual | <= 53 % | 59.5 to 63.8 % | the full-height metal's drain-to-source C and the contacts beside the poly on top of the switches' own 51.7% |
 
-Stretch rows, which gate nothing: pae_high_stretch 35.47% at tt (stretch 40%); s11_stretch -3.333
-dB tt to -2.83 dB ff_hot (stretch -10 dB).
+Stretch rows, which gate nothing: pae_high_stretch 34.73% at tt (stretch 40%; three attempts in
+Radlet design notes 103 to 105); s11_stretch -23.9 dB tt to -14.11 dB ss_hot (stretch -10 dB,
+met).
 
-At the crossings (signoff/pending, crossings): vcg outside 2.2 to 2.6 V at ss, -40 C, 1.98 V
-(2.836 V) and ff, 85 C, 1.62 V (2.190 V); the pa and range benches unsettled at fs, 85 C, 1.98 V
-and the low range at ss with the passives low; the drive bench stalled at ss, -40 C, 1.98 V.
+At the crossings (signoff/pending, crossings; the circuit before the core's redraw): vcg outside
+2.2 to 2.6 V at ss, -40 C, 1.98 V (2.836 V) and ff, 85 C, 1.62 V (2.190 V); the pa and range
+benches unsettled at fs, 85 C, 1.98 V and the low range at ss with the passives low; the drive
+bench stalled at ss, -40 C, 1.98 V. The crossings have not been rerun on the redrawn core.
 
 ## Behavioural model: agreement at each corner
 
@@ -333,24 +346,24 @@ radlet/model_fit.py: the switch alone, the driver chain into the switch, the ban
 the cascode gate bias held at the transistor PA's own vcg. The model bench (`model`, run by signoff
 at every corner) then runs the transistor PA and the model PA and prints the difference in
 high-range output power (model_agreement, row 0.7 dB), with the model's own Pout, PAE and step.
-Figures of the signoff run of 2026-12-23 (`signoff run signoff/radlet.toml`, bench model at each
+Figures of the signoff run of 2026-12-24 (`signoff run signoff/radlet.toml`, bench model at each
 corner):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model_agreement: abs(model - transistor Pout), dB | 0.1711 | 0.4111 | 0.3518 | 0.08732 |
-| model Pout, high range, dBm | 20.45 | 19.31 | 18.75 | 20.98 |
-| transistor Pout, high range, dBm | 20.28 | 18.9 | 18.4 | 20.9 |
-| model PAE, high range, % | 36.23 | 37.48 | 33.95 | 33.87 |
-| transistor PAE, high range, % | 35.47 | 35.61 | 31.32 | 33.83 |
-| model step (high - low), dB | 1.997 | 2.169 | 2.101 | 1.815 |
-| model Pout, low range, dBm | 18.46 | 17.14 | 16.65 | 19.17 |
-| model drain peak (settled window), V | 4.644 | 3.824 | 3.758 | 5.413 |
-| vcg of the transistor PA (held in the fit), V | 2.525 | 2.509 | 2.35 | 2.532 |
-| fitted ron_cg, ohm | 0.4896 | 0.4073 | 0.7273 | 0.5614 |
-| fitted isat (a half), A | 0.4415 | 0.3591 | 0.3038 | 0.4918 |
-| fitted on-duty, high range, % | 53.83 | 52.28 | 54.4 | 53.87 |
-| fitted gate edge, ps | 53.55 | 62.45 | 65.41 | 50.41 |
+| model_agreement: abs(model - transistor Pout), dB | 0.1636 | 0.3952 | 0.3364 | 0.07786 |
+| model Pout, high range, dBm | 20.39 | 18.85 | 18.47 | 21.02 |
+| transistor Pout, high range, dBm | 20.23 | 18.45 | 18.13 | 20.94 |
+| model PAE, high range, % | 35.16 | 35.56 | 32.56 | 32.58 |
+| transistor PAE, high range, % | 34.73 | 33.73 | 30.08 | 33.16 |
+| model step (high - low), dB | 1.959 | 2.318 | 2.208 | 1.734 |
+| model Pout, low range, dBm | 18.43 | 16.53 | 16.26 | 19.29 |
+| model drain peak (settled window), V | 4.552 | 3.673 | 3.661 | 5.363 |
+| vcg of the transistor PA (held in the fit), V | 2.526 | 2.526 | 2.353 | 2.53 |
+| fitted ron_cg, ohm | 0.4978 | 0.4078 | 0.7386 | 0.5731 |
+| fitted isat (a half), A | 0.4389 | 0.3562 | 0.295 | 0.507 |
+| fitted on-duty, high range, % | 54.59 | 52.1 | 55.17 | 54.72 |
+| fitted gate edge, ps | 62.39 | 68.4 | 73.7 | 58.79 |
 
 
 What the model does not stand in for: the idle and start-up benches (its limiter rests with the
@@ -362,23 +375,24 @@ start of a packet, and any load but 50 ohm.
 
 `make amam` and `make freq` (outside CI) fit the model at tt and sweep it, with transistor points
 beside it: docs/amam.csv and docs/freq.csv hold every point, failed ones too, and name the run
-(`signoff sim signoff/sweeps/radlet_sweeps.toml amam|freq --corner tt`, 2026-12-23, commit
-0db3fb2).
+(`signoff sim signoff/sweeps/radlet_sweeps.toml amam|freq --corner tt`, 2026-12-24, commit
+83369d9, the circuit of the corner table above).
 
 ![Pout, PAE and drain peak against supply, both ranges](amam.png)
 
-Supply from 1.2 to 2.0 V at 2.4 GHz: the model gives 14.7 to 21.6 dBm in the high range (PAE
-23.4 to 37.8%) and 9.9 to 19.7 dBm in the low range (11.4 to 37.7%); the drain peaks at 5.33 V at
-2.0 V. Transistor points: 18.95, 20.28 and 21.45 dBm high and 16.99, 18.34 and 19.51 dBm low at
+Supply from 1.2 to 2.0 V at 2.4 GHz: the model gives 14.4 to 21.6 dBm in the high range (PAE
+22.1 to 36.6%) and 8.6 to 19.7 dBm in the low range (8.8 to 36.8%); the drain peaks at 5.24 V at
+2.0 V. Transistor points: 18.81, 20.23 and 21.44 dBm high and 16.84, 18.34 and 19.57 dBm low at
 1.62, 1.8 and 2.0 V; at 1.4 V the transistor PA did not settle within its 80 ns run (the cascode
 bias's pump is slow at that supply) in either range, so the model is shown against transistors
-only from 1.62 to 2.0 V. Largest model-minus-transistor difference where both settled: 0.20 dB.
+only from 1.62 to 2.0 V. Largest model-minus-transistor difference where both settled: 0.16 dB.
 Below 1.62 V the supply is outside the specification's range and the model is not checked there.
 
 ![Pout, PAE and S11 against carrier frequency, both ranges](freq.png)
 
-Carrier from 2.3 to 2.5 GHz at 1.8 V: the high range stays within 20.39 to 20.48 dBm on the model
-(transistors 20.20, 20.28, 20.33 dBm at 2.3, 2.4, 2.5 GHz), the low range within 18.42 to 18.46
-dBm (transistors 18.29, 18.34, 18.36 dBm); PAE falls with frequency (model 37.0 to 35.5% high,
-transistors 36.2 to 34.7%); S11 is -2.9 dB at 2.3 GHz to -3.7 dB at 2.5 GHz on both (the input is
-not matched). Largest model-minus-transistor difference in Pout: 0.19 dB.
+Carrier from 2.3 to 2.5 GHz at 1.8 V: the high range stays within 20.35 to 20.39 dBm on the model
+(transistors 20.17, 20.23, 20.24 dBm at 2.3, 2.4, 2.5 GHz), the low range within 18.36 to 18.45
+dBm (transistors 18.31, 18.34, 18.34 dBm); PAE falls with frequency (model 35.9 to 34.4% high,
+transistors 35.4 to 34.0%); S11 is -14.9 dB at 2.3 GHz, -24.0 dB at 2.4 GHz and -18.2 dB at
+2.5 GHz on the model (transistors -14.8, -23.9, -18.3 dB): the input's match holds over the band.
+Largest model-minus-transistor difference in Pout: 0.19 dB.
