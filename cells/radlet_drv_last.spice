@@ -6,9 +6,11 @@
 * Ports: ins, ina, inb (from radlet_drv_pre), gs, ga, gb (switch gates), vdd, vss.
 .subckt radlet_drv_last ins ina inb gs ga gb vdd vss
 * Each half: pfet 320 um, nfet 100 um (fingers of 10 um). The pfet is 3.2 times the nfet so the
-* rising and falling 20-80% edges into 1.48 pF are nearly equal (about 42 and 43 ps at tt); the
-* size is the compromise between edge time and the supply power of buffer and drivers (35 mW in
-* high range at tt): 35 ps edges would need about 1.4 times these widths and about 40 mW.
+* rising and falling 20-80% edges into 1.48 pF are nearly equal (about 42 and 43 ps at tt on the
+* schematic switch); the size is the compromise between edge time and the supply power of buffer
+* and drivers (35 mW in high range at tt) that was made for the schematic switch's gates: on the
+* drawn switch's gates, with their wiring, the edges are about 61 ps at tt (drv_last_edge) and
+* the drivers take 48 mW (drive bench), and a stage about 1.3 times larger would be the trade.
 * Fingers of 10 um as drawn (layout/radlet_drv_last.tcl), every gate finger contacted at both
 * ends: gate R (poly and its contacts) 13.9 ohm (s), 20.5 ohm (a), 8.3 ohm (b), about 4.8 ps on
 * each input's switching C (drv_last_cur bench, tt); ad/as/pd/ps by the kit's finger rule.

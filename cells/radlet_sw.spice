@@ -11,8 +11,10 @@
 * ad = int((nf+1)/2)*W/nf*0.29, as = int((nf+2)/2)*W/nf*0.29, pd = 2*int((nf+1)/2)*(W/nf+0.29),
 * ps = 2*int((nf+2)/2)*(W/nf+0.29). CS fingers 4 um, CG fingers 25 um (layout/radlet_sw.tcl).
 .subckt radlet_sw d gs ga gb vcg vss
-* CS halves: W = 1000 um each (nf 250 x 4 um), L 0.15. About 0.43 ohm for both at 1.8 V gate
-* (tt); each half is about 1.45 pF of gate C, the load the last driver stage is sized for.
+* CS halves: W = 1000 um each (nf 250 x 4 um), L 0.15. About 0.41 ohm for both at 1.8 V gate
+* (tt, kit model at Vd 0.1 V); each half is about 1.45 pF of gate C, the load the last driver
+* stage is sized for, and the drawn gate buses and bars add 349 fF on gb, 263 fF on gs and 222 fF
+* on ga (extraction).
 * Half a: the segment, 600 um (nf 150), whose knee must stay above the cascode's limit current in
 * a current-limited range (a 400 um segment saturated near 0.13 A at ss_hot: low-range study),
 * and the rest, 400 um (nf 100).
@@ -23,10 +25,11 @@ xcsa mid ga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 xcsb mid gb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=250
 + ad=145 as=146.16 pd=1072.5 ps=1081.08
 * CG: W = 6000 um (nf 240 x 25 um), L 0.5 (the kit's least for g5v0d10v5). Chosen where the
-* switch's off-state drain C at d = 4 V stays about 2.2 pF (inside the 2.5 pF share of the
-* Class-E shunt C); a wider CG lowers the stack drop at the peak current but adds about
-* 0.37 fF/um at d (4 V) and about 1.15 fF/um of gate-channel C while d is below ~1.7 V.
-* 25 um fingers: the drawn switch's C at d is lowest with few, long fingers (layout/radlet_sw.tcl).
+* switch's off-state drain C at d = 4 V stayed about 2.2 pF on the schematic (the drawn switch,
+* with full-height source and drain metal: 3.67 pF at 1.8 V and 3.30 pF at 4 V, sw_cd bench, tt);
+* a wider CG lowers the stack drop at the peak current but adds about 0.37 fF/um at d (4 V) and
+* about 1.15 fF/um of gate-channel C while d is below ~1.7 V. 25 um fingers: the drawn switch's
+* C at d is lowest with few, long fingers (layout/radlet_sw.tcl).
 xcg d vcg mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6000 nf=240
 + ad=870 as=877.25 pd=6069.6 ps=6120.18
 * Bleeder from mid to vss: res_high_po, w 0.35, l 19.5 um, about 20 kohm (85 uA at 1.7 V, under
