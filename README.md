@@ -205,14 +205,18 @@ low range: bank off (2.80 pF of off switch C in series with the MIM: 58% residua
 ## Bench and CI times
 
 The whole `signoff run signoff/radlet.toml` (every bench at every corner, the model bench at
-every corner, 20 mismatch runs, two circuit faults) took about 5 minutes of wall time on the
-8-core development machine (2026-12-23; spec 164 s and faults 42 s in the CI run below); a pa run
-at tt takes about 30 s (about 130 s at ff_hot), the range bench about a minute a corner, the model
-bench 1.5 to 3 minutes a corner (the transistor PA, three block decks and two model runs of about
-2 s). Each drawn block's own configuration takes under a minute. `make amam` and `make freq` take
-about 4 minutes each. `.ci/run` on a clean clone beside ../shared with an empty HOME (2026-12-23,
-at 34467e2): exit 0, every configuration SIGNOFF OPEN, `make test` 537 s, of which the unit tests
-took 247 s (195 tests).
+every corner, 20 mismatch runs, two circuit faults) took 171 s for its rows and 57 s for its
+faults in the CI run below (8 cores); `make signoff` on all four configurations took 5 minutes of
+wall time on the development machine (2026-12-24). A pa run at tt takes about 30 s (about 130 s
+at ff_hot), the range bench about a minute a corner, the model bench 1.5 to 3 minutes a corner
+(the transistor PA, three block decks and two model runs of about 2 s). Each drawn block's own
+configuration takes under a minute. `make amam` and `make freq` take about 4 minutes each, `make
+rx` about 2 minutes. `.ci/run` on a clean clone beside ../shared with an empty HOME and the
+distribution's externally managed python3 first on PATH (`PATH=/usr/bin:$PATH`, design review
+D9; 2026-12-24, at 4b43dca): exit 0, every configuration SIGNOFF OPEN, faults 2 of 2 and 1 of 1
+caught, `make test` 502 s, of which the set-up of the virtual environment and the unit tests
+(219) took about 3.5 minutes; 8 min 23 s in all. `make run` in that clone, the same way: exit 0
+in 76 s.
 
 ## Layout of the repository
 
