@@ -17,8 +17,12 @@
 # with requirements.txt installed into it, so that set-up works where that python3 is externally
 # managed (PEP 668: its pip refuses to install). The environment's bin/ is put first on PATH for
 # every recipe, so that the benches' post scripts, which signoff starts as `python3 -m radlet...`,
-# run in it too.
+# run in it too. SYSTEM_PYTHON, the python3 found before that, is handed to sub-makes (make test
+# runs one), whose PATH already starts with the environment.
+ifndef SYSTEM_PYTHON
 SYSTEM_PYTHON := $(shell command -v python3)
+endif
+export SYSTEM_PYTHON
 VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
