@@ -213,3 +213,33 @@ def test_committed_bank_is_the_trimmed_bank_over_the_spread():
     assert drawn == pytest.approx(trimmed / (1 + spread), rel=1e-3)
     param = [l for l in text.split("\n") if l.startswith(".param cbank_design")][0]
     assert float(param.split("=")[1]) * 1e12 == pytest.approx(drawn, rel=1e-3)
+
+
+def _mims(cell, names):
+    """(w, l) of the named cap_mim_m3_1 instances of cells/CELL.spice."""
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    sizes = []
+    for name in names:
+        line = [l for l in text.split("\n") if l.split()[:1] == [name]][0]
+        assert "sky130_fd_pr__cap_mim_m3_1" in line
+        w = float(line.split("w=")[1].split()[0])
+        l = float(line.split("l=")[1].split()[0])
+        sizes.append((w, l))
+    return sizes
+
+
+@pytest.mark.parametrize("param, cell, names", [
+    ("csh_design", "radlet_series_cap", ["xcs1"]),
+    ("c0_design", "radlet_series_cap", ["xc01", "xc02", "xc03", "xc04"]),
+    ("cbank_design", "radlet_capbank", ["xcb1", "xcb2", "xcb3", "xcb4"]),
+])
+def test_cells_hold_the_scripts_capacitors(param, cell, names):
+    # The network's MIMs are sized by hand from the script's report: each cell must hold the
+    # committed value within 1% (typical corner, C = 2 fF/um2 x (w + 0.15)(l + 0.15)), so that a
+    # rerun of the script that moves C_sh, C0 or the bank cannot leave the cells behind.
+    text = (ROOT / "cells" / "classe_values.spice").read_text()
+    line = [l for l in text.split("\n") if l.startswith(f".param {param}")][0]
+    wanted = float(line.split("=")[1])
+    held = sum(classe.MIM_F_PER_UM2 * (w + classe.MIM_DW_UM) * (l + classe.MIM_DW_UM)
+               for w, l in _mims(cell, names))
+    assert held == pytest.approx(wanted, rel=0.01)
