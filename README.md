@@ -205,7 +205,7 @@ low range: bank off (2.80 pF of off switch C in series with the MIM: 58% residua
 ## Bench and CI times
 
 The whole `signoff run signoff/radlet.toml` (every bench at every corner, the model bench at
-every corner, 20 mismatch runs, two circuit faults) took 171 s for its rows and 57 s for its
+every corner, 20 mismatch runs, two circuit faults) took 190 s for its rows and 54 s for its
 faults in the CI run below (8 cores); `make signoff` on all four configurations took 5 minutes of
 wall time on the development machine (2026-12-24). A pa run at tt takes about 30 s (about 130 s
 at ff_hot), the range bench about a minute a corner, the model bench 1.5 to 3 minutes a corner
@@ -213,10 +213,10 @@ at ff_hot), the range bench about a minute a corner, the model bench 1.5 to 3 mi
 configuration takes under a minute. `make amam` and `make freq` take about 4 minutes each, `make
 rx` about 2 minutes. `.ci/run` on a clean clone beside ../shared with an empty HOME and the
 distribution's externally managed python3 first on PATH (`PATH=/usr/bin:$PATH`, design review
-D9; 2026-12-24, at 4b43dca): exit 0, every configuration SIGNOFF OPEN, faults 2 of 2 and 1 of 1
-caught, `make test` 502 s, of which the set-up of the virtual environment and the unit tests
-(219) took about 3.5 minutes; 8 min 23 s in all. `make run` in that clone, the same way: exit 0
-in 76 s.
+D9; 2026-12-24, at d241284): exit 0, every configuration SIGNOFF OPEN, faults 2 of 2 and 1 of 1
+caught, `make test` 567 s, of which the set-up of the virtual environment and the unit tests
+(222, 217 s) took about 4 minutes; 9 min 27 s in all. `make run` in a clone at 4b43dca, the same
+way: exit 0 in 76 s.
 
 ## Layout of the repository
 
