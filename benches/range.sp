@@ -3,7 +3,12 @@
 * 70 ns (ramped down over 2 ns) and the run goes on to 80 ns, so that the stress after the
 * packet's end is recorded until the switch gates rest low.
 * Figures (printed by the post script radlet/measure.py from range_hi.txt and range_lo.txt):
-* step_db, pae_low_pct, vdrain_peak_v, vgd_hv_max_v, vd_cs_max_v, both powers.
+* step_db, pae_low_pct, vdrain_peak_v, vgd_hv_max_v, vd_cs_max_v, both powers. The nodes after
+* the gates are those of every g5v0d10v5 device's gate, drain and source (vcg, the bank's gate and
+* switch nodes, the vcg pump's phases, flying nodes and wells, the replica's source, the ladder's
+* diode): radlet/measure.py's HV_PAIRS forms each device's gate-to-drain and gate-to-source.
+* Also each block's supply current at its vdd port, for overhead_low_mw (input buffer, driver chain,
+* last stage and cascode bias in the low range), and vcg, for the low range's vcg figures.
 .include ../cells/radlet_pa.spice
 
 .param f0 = 2.4e9
@@ -26,41 +31,28 @@ rload rfo 0 50
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
-save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.rt) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.dn)
 * One pass for each range, each from its own start: losel = 0 writes range_hi.txt, 1 range_lo.txt
 foreach sel 0 1
   alterparam losel = $sel
   reset
+  * each block's supply current at its vdd port (the top level's feed resistors): the input
+  * buffer, the driver chain, the last stage and the cascode bias, for the low range's overhead;
+  * saved after each reset, which drops a device's saved currents (and a save after it replaces
+  * the list, so the whole list is given here)
+  save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.rt) v(xdut.xcgb.dn)
+  save @r.xdut.rv_ibuf[i] @r.xdut.rv_pre[i] @r.xdut.rv_last[i] @r.xdut.rv_bias[i]
   tran 1p 80n 0 2p
   if $sel = 0
     set range = hi
   else
     set range = lo
   end
-  * Every g5v0d10v5 device: gate-to-drain and gate-to-source (the larger of the two is judged)
-  let hv_cg_gd = v(xdut.vcg) - v(xdut.d)
-  let hv_cg_gs = v(xdut.vcg) - v(xdut.xsw.mid)
-  let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
-  let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
-  let hv_bank_gs = v(xdut.xbank.gbank)
-  * vcg pump (radlet_cgbias): output switches mp1, mp2 (gates on the clock phases p2, p1, drains
-  * on the flying nodes t1, t2, sources on vcg), the cross-gated well switches of each (gates on
-  * vcg and on the flying node), the CG replica, the ladder's diode. The input switches are
-  * thin-oxide nfet_01v8 and are not g5v0d10v5 devices.
-  let hv_pump_p1_gd = v(xdut.xcgb.p2) - v(xdut.xcgb.t1)
-  let hv_pump_p1_gs = v(xdut.xcgb.p2) - v(xdut.vcg)
-  let hv_pump_p2_gd = v(xdut.xcgb.p1) - v(xdut.xcgb.t2)
-  let hv_pump_p2_gs = v(xdut.xcgb.p1) - v(xdut.vcg)
-  let hv_pump_w1_gd = v(xdut.vcg) - v(xdut.xcgb.w1)
-  let hv_pump_w1_gs = v(xdut.vcg) - v(xdut.xcgb.t1)
-  let hv_pump_w1b_gd = v(xdut.xcgb.t1) - v(xdut.xcgb.w1)
-  let hv_pump_w2_gd = v(xdut.vcg) - v(xdut.xcgb.w2)
-  let hv_pump_w2_gs = v(xdut.vcg) - v(xdut.xcgb.t2)
-  let hv_pump_w2b_gd = v(xdut.xcgb.t2) - v(xdut.xcgb.w2)
-  let hv_replica_gs = v(xdut.vcg) - v(xdut.xcgb.rt)
-  let hv_tap_diode_gs = v(xdut.xcgb.dn)
+  let i_vdd_ibuf = @r.xdut.rv_ibuf[i]
+  let i_vdd_pre = @r.xdut.rv_pre[i]
+  let i_vdd_last = @r.xdut.rv_last[i]
+  let i_vdd_bias = @r.xdut.rv_bias[i]
   set file = range_{$range}.txt
-  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_p1_gd hv_pump_p1_gs hv_pump_p2_gd hv_pump_p2_gs hv_pump_w1_gd hv_pump_w1_gs hv_pump_w1b_gd hv_pump_w2_gd hv_pump_w2_gs hv_pump_w2b_gd hv_replica_gs hv_tap_diode_gs
+  wrdata $file i_vdd_ibuf i_vdd_pre i_vdd_last i_vdd_bias v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.rt) v(xdut.xcgb.dn)
 end
 .endc
 .end

@@ -1,18 +1,20 @@
-"""Settle time of Radlet's low range after a range change (bench range_change).
+"""Range changes of Radlet, both ways (bench range_change).
 
 Run after the deck benches/range_change.sp, from the project's root, with SIGNOFF_DIR naming the
 run folder:
 
-    python3 -m radlet.change [--f0 HZ]      reads $SIGNOFF_DIR/change.txt
+    python3 -m radlet.change [--f0 HZ]      reads $SIGNOFF_DIR/change.txt and change_down.txt
 
-The deck runs the whole PA through a high-range packet, a change of the pin lo from 0 to vdd
-(through its 1 kohm) between packets, and a low-range packet to the end of the run. The file holds
-time, v(rfout) and v(lo) (the pin, behind its 1 kohm), written with `set wr_singlescale` and
-`set wr_vecnames`.
+The deck runs the whole PA twice. Pass up (change.txt): a high-range packet, the pin lo from 0 to
+vdd (through its 1 kohm) between packets, and a low-range packet to the end of the run. Pass down
+(change_down.txt): a low-range packet, lo from vdd to 0, a high-range packet. Each file holds time,
+v(rfout), v(lo) (the pin, behind its 1 kohm), v(src), v(xdut.d), v(xdut.xsw.mid) and the nodes of
+radlet.measure.HV_PAIRS, written with `set wr_singlescale` and `set wr_vecnames`.
 
 Definitions, with T = 1/f0:
 
-    Change       t_change = the first time v(lo) rises through half its final value.
+    Change       t_change = the first time v(lo) crosses half-way between its first and last
+                 values (rising in pass up, falling in pass down).
     Envelope     P(t) = |X1|^2 / (2 * 50 ohm), X1 the fundamental of v(rfout) over the one period
                  ending at t (uniform samples, 64 a period, linear interpolation), in dBm with a
                  floor of 1e-12 W (the gap between packets has no output).
@@ -23,12 +25,20 @@ Definitions, with T = 1/f0:
                  benches call a run settled, so that a settled run's own drift does not end the
                  count early, and 2.3% in power, small against the range step's 5 to 8 dB window.
     settle_ns    (the last time after t_change at which P lies outside the band) - t_change, in ns;
-                 0 when P never leaves the band after the change.
+                 0 when P never leaves the band after the change. settle_down_ns: the same in
+                 pass down.
+    vcg_early_down_v  pass down: the lowest v(xdut.vcg) from 20 ns after the second packet's
+                 start (the first time after t_change that |v(src)| exceeds 1% of its peak) to
+                 the end of the run: the high-range packet's pump starts from the low range's vcg.
+    Stress       maxima over both whole runs: vdrain_peak_v = max v(xdut.d), vd_cs_max_v =
+                 max v(xdut.xsw.mid), vgd_hv_max_v = max |difference| over HV_PAIRS (every
+                 g5v0d10v5 device's gate-to-drain and gate-to-source).
 
-Prints `settle_ns`, `pout_final_dbm` and `change_ns` (t_change), one `name = number` line each, on
-stdout. On a missing or garbled file or column, a pin that never rises, a run too short for its
-final windows or one that has not settled at its end, it prints one line on stderr, no figure, and
-exits with status 2.
+Prints settle_ns, pout_final_dbm, change_ns (pass up), settle_down_ns, pout_final_down_dbm,
+change_down_ns, vcg_early_down_v, vdrain_peak_v, vd_cs_max_v and vgd_hv_max_v, one
+`name = number` line each, on stdout. On a missing or garbled file or column, a pin that never
+changes, a run too short for its final windows or one that has not settled at its end, it prints
+one line on stderr, no figure, and exits with status 2.
 """
 
 import math
@@ -38,14 +48,17 @@ import sys
 import numpy as np
 
 from radlet.measure import (F0_HZ, POINTS_PER_PERIOD, Z0_OHM, FigureParser, MeasureError,
-                            read_wrdata, run_post)
+                            hv_waveforms, read_wrdata, run_post)
 
 FINAL_S = 10e-9             # final level: mean over the run's last 10 ns
 FINAL_AGREE_DB = 0.05       # ... which must agree with the 10 ns before (settled run)
 BAND_DB = 0.1               # settle band around the final level
 POWER_FLOOR_W = 1e-12       # no output: -90 dBm
 
-CHANGE_FILE = "change.txt"
+CHANGE_FILE = "change.txt"              # pass up: high range, lo to 1, low range
+CHANGE_DOWN_FILE = "change_down.txt"    # pass down: low range, lo to 0, high range
+EARLY_S = 20e-9             # vcg_early_down_v: from 20 ns after the second packet's start
+DRIVE_START = 0.01          # ... which starts where |v(src)| first exceeds 1% of its peak
 
 
 def envelope_dbm(time, v, f0):
@@ -69,16 +82,17 @@ def envelope_dbm(time, v, f0):
 
 
 def change_time(time, lo):
-    """First time the pin rises through half its final value; an error if it never rises."""
-    final = float(lo[-1])
-    if not final > 0.5:
-        raise MeasureError(f"v(lo) ends at {final:.4g} V: the pin never changes to the low range")
-    above = np.nonzero(lo >= 0.5 * final)[0]
-    k = int(above[0])
-    if k == 0:
-        raise MeasureError("v(lo) is already high at the start: no range change in the run")
+    """First time the pin crosses half-way between its first and last values; an error if it
+    never changes (less than 0.5 V between them)."""
+    first, final = float(lo[0]), float(lo[-1])
+    if abs(final - first) < 0.5:
+        raise MeasureError(f"v(lo) goes from {first:.4g} V to {final:.4g} V: the pin never "
+                           "changes range")
+    half = 0.5 * (first + final)
+    crossed = (lo >= half) if final > first else (lo <= half)
+    k = int(np.nonzero(crossed)[0][0])
     t0, t1, v0, v1 = time[k - 1], time[k], lo[k - 1], lo[k]
-    return float(t0 + (0.5 * final - v0) * (t1 - t0) / (v1 - v0))
+    return float(t0 + (half - v0) * (t1 - t0) / (v1 - v0))
 
 
 def settle(time, vout, lo, f0=F0_HZ):
@@ -103,10 +117,42 @@ def settle(time, vout, lo, f0=F0_HZ):
             "change_ns": 1e9 * t_change}
 
 
+def vcg_early(time, vcg, src, t_change):
+    """Lowest vcg from EARLY_S after the first drive after t_change to the end of the run."""
+    peak = float(np.max(np.abs(src)))
+    driven = np.nonzero((time > t_change) & (np.abs(src) > DRIVE_START * peak))[0]
+    if peak <= 0 or len(driven) == 0:
+        raise MeasureError("no drive after the change of lo")
+    t_from = float(time[driven[0]]) + EARLY_S
+    if t_from >= time[-1]:
+        raise MeasureError("run too short: vcg_early_down_v needs 20 ns after the packet's start")
+    return float(np.min(vcg[time >= t_from]))
+
+
+def stress(run):
+    """Drain, CS drain and g5v0d10v5 maxima over one whole run."""
+    return {"vdrain_peak_v": float(np.max(run.col("v(xdut.d)"))),
+            "vd_cs_max_v": float(np.max(run.col("v(xdut.xsw.mid)"))),
+            "vgd_hv_max_v": float(max(np.max(np.abs(w)) for w in hv_waveforms(run).values()))}
+
+
 def measure_change(folder, f0=F0_HZ):
-    """Figures from folder/change.txt."""
-    run = read_wrdata(os.path.join(folder, CHANGE_FILE))
-    figures = settle(run.time, run.col("v(rfout)"), run.col("v(lo)"), f0)
+    """Figures from folder/change.txt (pass up) and folder/change_down.txt (pass down)."""
+    up = read_wrdata(os.path.join(folder, CHANGE_FILE))
+    down = read_wrdata(os.path.join(folder, CHANGE_DOWN_FILE))
+    figures = settle(up.time, up.col("v(rfout)"), up.col("v(lo)"), f0)
+    if not up.col("v(lo)")[-1] > up.col("v(lo)")[0]:
+        raise MeasureError(f"{up.label}: the pin must rise to the low range in pass up")
+    if not down.col("v(lo)")[-1] < down.col("v(lo)")[0]:
+        raise MeasureError(f"{down.label}: the pin must fall to the high range in pass down")
+    back = settle(down.time, down.col("v(rfout)"), down.col("v(lo)"), f0)
+    figures.update({"settle_down_ns": back["settle_ns"],
+                    "pout_final_down_dbm": back["pout_final_dbm"],
+                    "change_down_ns": back["change_ns"],
+                    "vcg_early_down_v": vcg_early(down.time, down.col("v(xdut.vcg)"),
+                                                  down.col("v(src)"), back["change_ns"] * 1e-9)})
+    peaks = [stress(up), stress(down)]
+    figures.update({name: max(p[name] for p in peaks) for name in peaks[0]})
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a finite number")
@@ -116,7 +162,7 @@ def measure_change(folder, f0=F0_HZ):
 def main(argv=None):
     """Command-line entry: 0 with the figures on stdout, 2 with one line on stderr."""
     parser = FigureParser(prog="python3 -m radlet.change",
-                          description="Settle time of the low range after a range change.",
+                          description="Range changes both ways: settle times, vcg and stress.",
                           usage_hint="python3 -m radlet.change [--f0 HZ]")
     return run_post("radlet.change", parser, argv,
                     lambda args, folder: measure_change(folder, args.f0))

@@ -91,8 +91,17 @@ Definitions (the architecture's 'Benches' section and design review R6, R7), wit
                   |P_DC_last / P_DC_early - 1| <= 0.5%. A run too short to hold both is an error.
     Stress        Maxima over each whole run (turn-on and the tail after the drive stop included),
                   worst of both ranges: vdrain_peak_v = max v(xdut.d); vd_cs_max_v =
-                  max v(xdut.xsw.mid); vgd_hv_max_v = max over every hv_* column of max |value|
-                  (a run without an hv_* column is an error).
+                  max v(xdut.xsw.mid); vgd_hv_max_v = max over every pair of HV_PAIRS (each
+                  g5v0d10v5 device's gate-to-drain and gate-to-source) of max |difference| (a
+                  run without one of their node columns is an error).
+    Low range's   from range_lo.txt, over the span from the earlier window's start to the last
+    overhead and  window's end (t_e - 30 ns - 8 T to t_e: the conduction that the settle rule
+    vcg           judges): overhead_low_mw = < v(vddi) (i_vdd_ibuf + i_vdd_pre + i_vdd_last +
+                  i_vdd_bias) > over the last window (input buffer, driver chain, last stage and
+                  cascode bias, each read at its vdd port); vcg_low_v = the mean of v(xdut.vcg);
+                  vcg_low_dev_mv = the largest excursion of vcg's one-period mean from that mean
+                  (what moves the CG's current limit from period to period); vcg_low_pp_mv = its
+                  raw peak-to-peak (the CG's own gate charge within each period included).
     Gates at rest gate_end_v = max of v(xdut.gs), v(xdut.ga), v(xdut.gb) over the last 2 ns of a range run,
                   worst of both; 0.1 V or more is the error 'gates still on after drive stop'.
                   The last 2 ns must lie after t_off.
@@ -136,6 +145,56 @@ LOSS_COLUMNS = ("v(xdut.d)", "v(xdut.x)", "v(xdut.xsw.mid)", "v(xdut.gin)", "v(x
 GATE_COLUMNS = ("v(xdut.gs)", "v(xdut.ga)", "v(xdut.gb)")   # the switch's three gate ports
 STRESS_COLUMNS = ("v(xdut.d)", "v(xdut.xsw.mid)") + GATE_COLUMNS
 
+# Every g5v0d10v5 device's gate-to-drain and gate-to-source voltage, as (name, gate node, other
+# node); None is vss. The range and range_change decks write these nodes; hv_nodes() lists them and
+# hv_waveforms() forms the differences, so that the list of devices lives here once.
+HV_PAIRS = (
+    # the CG of radlet_sw: gate vcg, drain d, source mid
+    ("cg_gd", "xdut.vcg", "xdut.d"),
+    ("cg_gs", "xdut.vcg", "xdut.xsw.mid"),
+    # radlet_capbank's switches: gate gbank, drains n1 and n2, sources at vss
+    ("bank1_gd", "xdut.xbank.gbank", "xdut.xbank.n1"),
+    ("bank2_gd", "xdut.xbank.gbank", "xdut.xbank.n2"),
+    ("bank_gs", "xdut.xbank.gbank", None),
+    # the vcg pump's output switches (gates on the phases p2, p1, drains on the flying nodes t1,
+    # t2, sources on vcg) and their cross-gated well switches; the input switches are nfet_01v8
+    ("pump_p1_gd", "xdut.xcgb.p2", "xdut.xcgb.t1"),
+    ("pump_p1_gs", "xdut.xcgb.p2", "xdut.vcg"),
+    ("pump_p2_gd", "xdut.xcgb.p1", "xdut.xcgb.t2"),
+    ("pump_p2_gs", "xdut.xcgb.p1", "xdut.vcg"),
+    ("pump_w1_gd", "xdut.vcg", "xdut.xcgb.w1"),
+    ("pump_w1_gs", "xdut.vcg", "xdut.xcgb.t1"),
+    ("pump_w1b_gd", "xdut.xcgb.t1", "xdut.xcgb.w1"),
+    ("pump_w2_gd", "xdut.vcg", "xdut.xcgb.w2"),
+    ("pump_w2_gs", "xdut.vcg", "xdut.xcgb.t2"),
+    ("pump_w2b_gd", "xdut.xcgb.t2", "xdut.xcgb.w2"),
+    # the high range's CG replica (gate vcg, source rt) and the ladder's diode (gate dn)
+    ("replica_gs", "xdut.vcg", "xdut.xcgb.rt"),
+    ("tap_diode_gs", "xdut.xcgb.dn", None),
+)
+
+
+def hv_nodes():
+    """The node voltages, as wrdata column names, that the HV_PAIRS need."""
+    nodes = []
+    for _, gate, other in HV_PAIRS:
+        for node in (gate, other):
+            if node is not None and f"v({node})" not in nodes:
+                nodes.append(f"v({node})")
+    return nodes
+
+
+def hv_waveforms(run):
+    """Name to waveform of each g5v0d10v5 terminal difference in HV_PAIRS; an error on a missing
+    node column."""
+    waves = {}
+    for name, gate, other in HV_PAIRS:
+        wave = run.col(f"v({gate})")
+        if other is not None:
+            wave = wave - run.col(f"v({other})")
+        waves[name] = wave
+    return waves
+
 
 class MeasureError(Exception):
     """A measurement that cannot give a figure; its text is the one-line message."""
@@ -164,10 +223,6 @@ class Run:
         """Fail with the first of `names` that the file lacks."""
         for name in names:
             self.col(name)
-
-    def hv_columns(self):
-        """Names of the columns that start with hv_ (device terminal-voltage waveforms)."""
-        return [name for name in self.columns if name.startswith("hv_")]
 
 
 def read_wrdata(path):
@@ -548,9 +603,7 @@ class Stress:
 
 def stress(run, drive):
     """Stress maxima over the whole run and the gates' highest level over its last 2 ns."""
-    hv = run.hv_columns()
-    if not hv:
-        raise MeasureError(f"{run.label}: no hv_ column (g5v0d10v5 terminal voltages)")
+    hv = hv_waveforms(run)
     if not drive.stopped:
         raise MeasureError(f"{run.label}: the drive never stops, so the tail after the packet "
                            "is not recorded")
@@ -562,7 +615,7 @@ def stress(run, drive):
     gate = float(max(np.max(run.col(name)[tail]) for name in GATE_COLUMNS))
     return Stress(vdrain_peak_v=float(np.max(run.col("v(xdut.d)"))),
                   vd_cs_max_v=float(np.max(run.col("v(xdut.xsw.mid)"))),
-                  vgd_hv_max_v=float(max(np.max(np.abs(run.columns[name])) for name in hv)),
+                  vgd_hv_max_v=float(max(np.max(np.abs(wave)) for wave in hv.values())),
                   gate_end_v=gate)
 
 
@@ -584,6 +637,8 @@ def measure_range(folder, f0=F0_HZ):
                                f"{peaks[key].gate_end_v:.4g} V over the last 2 ns "
                                f"(limit {GATE_REST_V} V)")
     pout_high, pout_low = dbm(power["high"].pout_w), dbm(power["low"].pout_w)
+    low, low_end = runs["low"], find_drive(runs["low"], f0).t_end
+    vcg = low_vcg(low, low_end, f0)
 
     def worst(attr):
         return max(getattr(p, attr) for p in peaks.values())
@@ -599,7 +654,41 @@ def measure_range(folder, f0=F0_HZ):
         "vd_cs_max_v": worst("vd_cs_max_v"),
         "gate_end_v": worst("gate_end_v"),
         "vdd_ripple_mv": max(ripple.values()),
+        "overhead_low_mw": 1e3 * overhead_w(low, low_end, f0),
+        "vcg_low_v": vcg["mean"],
+        "vcg_low_dev_mv": 1e3 * vcg["dev"],
+        "vcg_low_pp_mv": 1e3 * vcg["pp"],
     })
+
+
+OVERHEAD_COLUMNS = ("i_vdd_ibuf", "i_vdd_pre", "i_vdd_last", "i_vdd_bias")
+
+
+def overhead_w(run, t_end, f0):
+    """Power that the input buffer, the driver chain, the last stage and the cascode bias take
+    from vdd over the window ending at t_end: < v(vddi) (sum of their vdd port currents) >."""
+    current = sum(run.col(name) for name in OVERHEAD_COLUMNS)
+    return window_mean(run, run.col("v(vddi)") * current, t_end, f0)
+
+
+def low_vcg(run, t_end, f0):
+    """vcg over the conduction span of the settle rule (from the earlier window's start to the
+    last window's end, t_end - 30 ns - 8 periods to t_end), on the uniform grid: its mean, the
+    largest excursion of its one-period mean from that mean (dev), and its peak-to-peak (pp)."""
+    period = 1.0 / f0
+    t0 = t_end - SETTLE_GAP_S - WINDOW_PERIODS * period
+    if t0 < run.time[0]:
+        raise MeasureError(f"{run.label}: run too short for the vcg span")
+    step = period / POINTS_PER_PERIOD
+    grid = t0 + np.arange(int(round((t_end - t0) / step)) + 1) * step
+    v = np.interp(grid, run.time, run.col("v(xdut.vcg)"))
+    sums = np.cumsum(np.concatenate(([0.0], v)))
+    averaged = (sums[POINTS_PER_PERIOD:] - sums[:-POINTS_PER_PERIOD]) / POINTS_PER_PERIOD
+    raw = run.col("v(xdut.vcg)")[(run.time >= t0) & (run.time <= t_end)]
+    mean = float(np.mean(v))
+    return {"mean": mean, "dev": float(np.max(np.abs(averaged - mean))),
+            "pp": float(max(np.max(v), np.max(raw, initial=-np.inf))
+                        - min(np.min(v), np.min(raw, initial=np.inf)))}
 
 
 def _finite(label, figures):

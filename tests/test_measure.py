@@ -105,8 +105,16 @@ def make_run(pout_w=0.1, idc_a=0.2, t_stop=80e-9, drive_stop=None, tau=None, rfi
         cols["v(xdut.gs)"] = gate
         cols["v(xdut.ga)"] = gate
         cols["v(xdut.gb)"] = gate
-        cols["hv_cg_gd"] = cols["v(xdut.d)"] - 2.4
-        cols["HV_bank1_gd"] = -0.5 * cols["v(xdut.d)"]
+        # every node that measure.HV_PAIRS reads: vcg at 2.4 V, the bank's n1 at half of d, the
+        # rest at 0 V, so that the CG's gate-to-drain |2.4 - d| is the largest difference
+        for node in measure.hv_nodes():
+            cols.setdefault(node, np.zeros_like(t))
+        # vcg with a 40 mV peak-to-peak ripple at the carrier, at zero where d peaks; each
+        # block's supply current 1 mA (overhead_low_mw: vdd times 4 mA)
+        cols["v(xdut.vcg)"] = 2.4 + 0.02 * np.sin(w * t + 1.0 - math.pi / 2)
+        for name in measure.OVERHEAD_COLUMNS:
+            cols[name] = np.full_like(t, 1e-3)
+        cols["v(xdut.xbank.n1)"] = 0.5 * cols["v(xdut.d)"]
         for column, (when, value) in (spikes or {}).items():
             cols[column] = cols[column].copy()
             cols[column][np.argmin(np.abs(t - when))] = value
@@ -436,7 +444,8 @@ def test_range_figures(tmp_path):
     fig = measure.measure_range(str(tmp_path))
     assert list(fig) == ["step_db", "pae_low_pct", "pae_high_pct", "pout_high_dbm",
                          "pout_low_dbm", "vdrain_peak_v", "vgd_hv_max_v", "vd_cs_max_v",
-                         "gate_end_v", "vdd_ripple_mv"]
+                         "gate_end_v", "vdd_ripple_mv", "overhead_low_mw", "vcg_low_v",
+                         "vcg_low_dev_mv", "vcg_low_pp_mv"]
     assert fig["pout_high_dbm"] == pytest.approx(20.0, abs=0.01)
     assert fig["pout_low_dbm"] == pytest.approx(13.9794, abs=0.01)
     assert fig["step_db"] == pytest.approx(6.0206, abs=0.01)
@@ -448,12 +457,16 @@ def test_range_figures(tmp_path):
     assert fig["gate_end_v"] == 0.0
     code, out, err = run_cli(tmp_path, "range")
     assert code == 0, err
-    assert len(out.strip().splitlines()) == 10
+    assert fig["overhead_low_mw"] == pytest.approx(1e3 * VDD * 4 * 1e-3, rel=0.02)
+    assert fig["vcg_low_v"] == pytest.approx(2.4, abs=1e-3)
+    assert fig["vcg_low_dev_mv"] == pytest.approx(0.0, abs=0.01)
+    assert fig["vcg_low_pp_mv"] == pytest.approx(40.0, rel=1e-2)
+    assert len(out.strip().splitlines()) == 14
 
 
 STRESS = [("v(xdut.d)", "vdrain_peak_v", 7.1, 6.4),
           ("v(xdut.xsw.mid)", "vd_cs_max_v", 1.9, 1.5),
-          ("HV_bank1_gd", "vgd_hv_max_v", -5.3, -4.6)]     # hv_: the magnitude counts
+          ("v(xdut.xbank.n1)", "vgd_hv_max_v", 5.3, 4.6)]   # the bank's gate at 0 V: |0 - n1|
 
 
 @pytest.mark.parametrize("column, figure, big, small", STRESS)
@@ -473,12 +486,12 @@ def test_stress_at_turn_on_or_in_tail(tmp_path, column, figure, big, small, when
     assert measure.measure_range(str(tmp_path))[figure] == pytest.approx(abs(big))
 
 
-def test_no_hv_column_fails(tmp_path):
+def test_missing_hv_node_fails(tmp_path):
     make_range(tmp_path)
     cols = make_run(t_stop=95e-9, drive_stop=78e-9, stress=True)
-    del cols["hv_cg_gd"], cols["HV_bank1_gd"]
+    del cols["v(xdut.xbank.n1)"]
     write_run(tmp_path, "range_lo.txt", cols)
-    with pytest.raises(measure.MeasureError, match="no hv_ column"):
+    with pytest.raises(measure.MeasureError, match=r"missing column v\(xdut.xbank.n1\)"):
         measure.measure_range(str(tmp_path))
 
 

@@ -40,6 +40,8 @@ CROSSINGS = [
     ("ff_rc_high", EXTRA, "ff_rc_high", None, "ff, 85 C, 1.98 V, res and cap high"),
     ("sf_cold", EXTRA, "sf_cold", None, "sf, -40 C, 1.62 V, res and cap high"),
     ("fs_hot", EXTRA, "fs_hot", None, "fs, 85 C, 1.98 V, res and cap low"),
+    ("sf_hot", EXTRA, "sf_hot", None, "sf, 85 C, 1.62 V, res and cap high"),
+    ("fs_cold", EXTRA, "fs_cold", None, "fs, -40 C, 1.98 V, res and cap low"),
 ]
 # The stress rows with the feed coil's DC resistance at zero, at every locked corner
 RDC0_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
