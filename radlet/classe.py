@@ -30,9 +30,12 @@ builds the L-match, series coil (C0 at least 20 pF) and bank; the R_high with th
 the real network's periodic steady state (ideal switch of the given on-resistance, Q = 10 coils,
 the drivers' power added) is the Class-E start point. That start point is then trimmed (Lfeed, Ls,
 C at d, bank) for the highest PAE of the same steady state with a floor on output power. The low
-range (bank off, leaving its MIM in series with the off switches' C; half the CS off) gets the
-on-duty that puts it 6.5 dB below the high range, and its drain efficiency and PAE (drivers at
-1.62 V) are printed. It writes cells/classe_values.spice.
+range as built (bank off, leaving its MIM in series with the off switches' C; the CS segment alone
+under the cascode held at a current limit, --ilim-low) is solved as a switch that sinks at most
+that current, and its power, step and PAE are printed; without --ilim-low the script says that it
+does not model it. As the network's reference it also prints the on-duty that would put the low
+range 6.5 dB down with a plain switch (a mechanism the design does not use). It writes
+cells/classe_values.spice.
 """
 
 import argparse
@@ -226,6 +229,77 @@ def periodic_steady_state(net, duty, vdd, points=2048, full=False):
                 v_turn_on=float(states[0, 1]), peak=float(states[:, 1].max()))
 
 
+def limited_steady_state(net, duty, vdd, ilim, points=512, periods_max=800, tol=1e-7):
+    """Periodic steady state of the network with a current-limited switch (the low range).
+
+    During the first share `duty` of each period the switch takes min(v_d / ron, ilim) from d: it
+    is the on-resistance ron below the knee v_d = ron * ilim and a constant sink of ilim above it
+    (the cascode held at its current limit); it is open for the rest of the period. Each step of
+    T / points is solved exactly (matrix exponential) in the mode that v_d at its start selects,
+    and whole periods are repeated from the resistive steady state until the state at the start
+    of a period moves by less than tol (relative). Returns the dict of periodic_steady_state(...,
+    full=True) with the switch's loss, the share of the on-time spent at the limit (`at_limit`)
+    and the periods it took; DesignError if it does not settle within periods_max."""
+    if ilim <= 0:
+        raise DesignError(f"current limit {ilim} A is not positive")
+    g_on, g_off = 1.0 / net["ron"], 1e-9
+
+    def matrices(g, sink):
+        a = np.zeros((5, 5))
+        b = np.zeros(5)
+        a[0, 0], a[0, 1], b[0] = -net["rfeed"] / net["lfeed"], -1 / net["lfeed"], vdd / net["lfeed"]
+        a[1, 0], a[1, 1], a[1, 2], b[1] = 1 / net["cd"], -g / net["cd"], -1 / net["cd"], -sink / net["cd"]
+        a[2, 1], a[2, 2], a[2, 3], a[2, 4] = 1 / net["ls"], -net["rls"] / net["ls"], -1 / net["ls"], -1 / net["ls"]
+        a[3, 2] = 1 / net["c0"]
+        a[4, 2], a[4, 4] = 1 / net["cout"], -1 / (net["cout"] * net["rload"])
+        return a, b
+
+    period = 1 / F0
+    steps_on = max(int(round(points * duty)), 1)
+    steps_off = points - steps_on
+    dt_on, dt_off = duty * period / steps_on, (1 - duty) * period / steps_off
+
+    def stepper(a, b, dt):
+        big = np.zeros((6, 6))
+        big[:5, :5], big[:5, 5] = a * dt, b * dt
+        e = linalg.expm(big)
+        return e[:5, :5], e[:5, 5]
+
+    res, lim, off = (stepper(*matrices(g_on, 0.0), dt_on), stepper(*matrices(g_off, ilim), dt_on),
+                     stepper(*matrices(g_off, 0.0), dt_off))
+    knee = ilim * net["ron"]
+    start = periodic_steady_state(net, duty, vdd, full=True)["states"][0]
+    x = start
+    for count in range(1, periods_max + 1):
+        states, modes = [], []
+        for k in range(points):
+            states.append(x)
+            if k < steps_on:
+                mode = lim if x[1] > knee else res
+                modes.append(mode is lim)
+            else:
+                mode = off
+            x = mode[0] @ x + mode[1]
+        moved = np.max(np.abs(x - states[0]) / (np.abs(states[0]) + 1e-3))
+        if moved < tol:
+            break
+    else:
+        raise DesignError(f"the current-limited low range did not settle in {periods_max} periods")
+    states = np.array(states)
+    vout = states[:, 4]
+    fund = 2 * np.fft.rfft(vout)[1] / len(vout)
+    weights = np.array([dt_on] * steps_on + [dt_off] * steps_off) / period
+    vd_on = states[:steps_on, 1]
+    i_sw = np.minimum(vd_on * g_on, ilim)
+    return dict(pout=abs(fund) ** 2 / (2 * net["rload"]),
+                pdc=vdd * float(np.sum(weights * states[:, 0])),
+                v_d=states[:, 1], states=states,
+                feed=net["rfeed"] * float(np.sum(weights * states[:, 0] ** 2)),
+                series=net["rls"] * float(np.sum(weights * states[:, 2] ** 2)),
+                switch=float(np.sum(weights[:steps_on] * vd_on * i_sw)),
+                peak=float(states[:, 1].max()), at_limit=float(np.mean(modes)), periods=count)
+
+
 def network(s, r_high, k, c_req, c0, ron):
     """The L-match, coils and bank at R_high for the ideal solution s (at feed ratio k).
 
@@ -306,7 +380,7 @@ def trim(net, duty, vdd, drive_w, pout_floor_w, k_range, r_range, c_fixed):
 
 def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_range=(0.75, 1.2),
            ron_low=None, drive_mw=35.0, drive_low_mw=15.0, vdd_low=1.62, r_range=(12.0, 20.0),
-           duty_now=None, pout_floor_dbm=20.2, mim_spread=0.0):
+           duty_now=None, pout_floor_dbm=20.2, mim_spread=0.0, ilim_low=None):
     """The whole design at the typical corner; returns a dict of values for report().
 
     R_high is chosen over r_range (0.5 ohm steps) for the highest PAE of the network with the
@@ -322,7 +396,12 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_
     the values written are the trimmed network's, but for the bank: its MIMs are drawn at the
     trimmed C_bank / (1 + mim_spread), so that the corners with high MIM C (the kit's cap 'high',
     where the slow switch sits) see the trimmed C_bank and the typical corner sees less; the low
-    range is placed with the bank as drawn."""
+    range is placed with the bank as drawn.
+
+    With ilim_low (A), the low range as built is also solved: bank off, the switch of ron_low
+    limited to ilim_low (the cascode as a current limit, limited_steady_state) at the drive's
+    on-duty (duty_now, else duty), against the high range with the drawn bank at the same on-duty;
+    its PAE takes the low range's overhead drive_low_mw."""
     if not 0 <= mim_spread < 0.5:
         raise DesignError(f"MIM spread {mim_spread} outside 0 to 0.5")
     if not 0 < duty_now < 1 if duty_now is not None else False:
@@ -391,6 +470,13 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_
              ls=net["ls"], lfeed=net["lfeed"])
     if duty_now is not None:
         d["now"] = (duty_now, periodic_steady_state(net, duty_now, vdd, full=True))
+    if ilim_low is not None:
+        on = duty_now if duty_now is not None else duty
+        lim = limited_steady_state(net_lo, on, vdd, ilim_low)
+        ref = periodic_steady_state(dict(net, cout=cbank), on, vdd)
+        d["limit"] = dict(ilim=ilim_low, duty=on, lo=lim, pout_hi=ref[0],
+                          step=10 * math.log10(ref[0] / lim["pout"]),
+                          pae=(lim["pout"] - 1e-3) / (lim["pdc"] + drive_low_mw * 1e-3))
     return d
 
 
@@ -447,8 +533,26 @@ def report(d):
                      f"{_dbm(now['pout']):.2f} dBm from {now['pdc']*1e3:.0f} mW, drain efficiency "
                      f"{100*now['pout']/now['pdc']:.1f}%, d at turn-on {now['v_turn_on']:.2f} V, "
                      f"switch loss {now['switch']*1e3:.1f} mW (with the turn-on charge), drain peak {now['peak']:.2f} V")
+    if "limit" in d:
+        m = d["limit"]
+        lines += [
+            f"low range as built: bank off ({100*d['residual']:.0f}% residual), the CS segment's "
+            f"{d['ron_low']:.2f} ohm under the cascode as a current limit of {m['ilim']*1e3:.0f} mA "
+            f"(a constant sink above its knee) over the on-duty {m['duty']:.3f}:",
+            f"  {_dbm(m['lo']['pout']):.2f} dBm from {m['lo']['pdc']*1e3:.0f} mW, "
+            f"{m['step']:.2f} dB below the high range at the same on-duty "
+            f"({_dbm(m['pout_hi']):.2f} dBm), drain efficiency "
+            f"{100*m['lo']['pout']/m['lo']['pdc']:.1f}%, at the limit over "
+            f"{100*m['lo']['at_limit']:.0f}% of the on-time, drain peak {m['lo']['peak']:.2f} V",
+            f"  PAE {100*m['pae']:.1f}% at {d['vdd']:.2f} V with the low range's overhead "
+            f"{d['drive_low_mw']:.1f} mW",
+        ]
+    else:
+        lines.append("low range as built (the cascode as a current limit): not modelled, no "
+                     "--ilim-low given")
     lines += [
-        f"low range: bank off ({d['bank_coff']*1e12:.2f} pF of off switch C in series with the MIM: "
+        f"low range by a short on-duty (a mechanism the design does not use, kept as the network's "
+        f"reference): bank off ({d['bank_coff']*1e12:.2f} pF of off switch C in series with the MIM: "
         f"{100*d['residual']:.0f}% residual), switch {d['ron_low']:.2f} ohm (half the CS), "
         f"on-duty {d['duty_lo']:.3f} for {d['step']:.2f} dB down (target {d['step_target']:.1f} dB)",
         f"  {_dbm(lo['pout']):.2f} dBm from {lo['pdc']*1e3:.0f} mW, drain efficiency "
@@ -488,7 +592,7 @@ def main(argv=None):
         description="Finite-feed Class-E design of the Radlet load network.",
         usage="python3 -m radlet.classe [--k K] [--duty D] [--duty-now D] [--cd F] [--cwire F] "
               "[--ron OHM] [--ron-low OHM] [--bank-coff F] [--c0 F] [--drive-mw MW] "
-              "[--drive-low-mw MW] [--pout-floor-dbm DBM] [--mim-spread S] [--vdd V] [--vdd-low V] [--write FILE]")
+              "[--drive-low-mw MW] [--ilim-low A] [--pout-floor-dbm DBM] [--mim-spread S] [--vdd V] [--vdd-low V] [--write FILE]")
     parser.add_argument("--k", help="solve at this feed ratio only and print B R, X / R, Po R / VDD^2, peak")
     parser.add_argument("--duty", type=float, default=0.45, help="on-duty of the switch (0.45)")
     parser.add_argument("--duty-now", type=float, default=None,
@@ -503,6 +607,9 @@ def main(argv=None):
     parser.add_argument("--drive-mw", type=float, default=35.0, help="drivers' power, high range (mW)")
     parser.add_argument("--drive-low-mw", type=float, default=15.0,
                         help="drivers' power, low range, at --vdd-low (mW)")
+    parser.add_argument("--ilim-low", type=float, default=None,
+                        help="the cascode's current limit in the low range (A); without it the "
+                             "low range as built is not modelled")
     parser.add_argument("--pout-floor-dbm", type=float, default=20.2,
                         help="least output power of the trimmed network with the ideal switch (dBm)")
     parser.add_argument("--vdd", type=float, default=1.8)
@@ -525,7 +632,7 @@ def main(argv=None):
             raise DesignError(f"C0 of {args.c0 * 1e12:.2f} pF is under the 20 pF budget")
         d = design(args.cd, args.cwire, args.ron, args.duty, args.vdd, args.bank_coff, args.c0,
                    ron_low=args.ron_low, drive_mw=args.drive_mw, drive_low_mw=args.drive_low_mw,
-                   vdd_low=args.vdd_low, duty_now=args.duty_now,
+                   vdd_low=args.vdd_low, duty_now=args.duty_now, ilim_low=args.ilim_low,
                    pout_floor_dbm=args.pout_floor_dbm, mim_spread=args.mim_spread)
     except DesignError as error:
         print(f"classe: {error}", file=sys.stderr)
