@@ -6,7 +6,10 @@
 * that the gates carry the drawn switch's wiring), its drain held at {vdd} by its own source so that
 * its current stays out of the driver's supply figure, its cascode gate on the bias cell's vcg; and
 * by the top level's estimated wire loads. Run 1: lo = 0 (high range); run 2: lo = 1 (low range).
-* Edges are judged at all three gates: edge_ps is the worst 20-80% edge of gs, ga and gb.
+* Edges are judged at all three gates: edge_ps is the worst 20-80% edge of gs, ga and gb; skew_gs_ps
+* is the largest offset of gs's edges from ga's at vdd/2 (high range). Low range: only gs switches;
+* ga_lo_v and gb_lo_v are the highest ga and gb under drive, duty_lo_pct, gs_lo_max, gs_lo_min and
+* edge_gs_lo_ps are gs's on-duty, levels and worst 20-80% edge.
 * The top level, for the input coil (radlet_coil, lin); its radlet_pa is not instantiated
 .include ../cells/radlet_pa.spice
 .param losel=0
@@ -27,12 +30,12 @@ rlo lop lo 1k
 
 xlin rfin gin radlet_coil l={lin}
 xibuf gin bo vdd 0 radlet_ibuf
-xpre bo lo pa pb ck vdd 0 radlet_drv_pre
+xpre bo lo ps pa pb ck vdd 0 radlet_drv_pre
 * ck loaded by the vcg pump itself (radlet_cgbias), on its own supply source so that drive_mw
 * counts the input buffer and the driver chain (ck's own inverter included) and pump_mw the pump
 xcgb vcg ck vddb 0 radlet_cgbias
 vsupb vddb 0 {vdd}
-xlast pa pa pb gs ga gb vdd 0 radlet_drv_last
+xlast ps pa pb gs ga gb vdd 0 radlet_drv_last
 * The switch as the gates' load, drain at {vdd} from its own source
 vdsw dsw 0 {vdd}
 xsw dsw gs ga gb vcg 0 radlet_sw
@@ -100,7 +103,18 @@ meas tran gba max v(gb) from=30n to=55n
 let gate_after_v = max(gsa,max(gaa,gba))
 meas tran idle_hi avg i(vsup) from=50n to=55n
 let idle_ma = -1000*idle_hi
-print edge_ps edge_gs_ps edge_ga_ps edge_gb_ps duty_pct drive_mw pump_mw gswing_v gate_after_v idle_ma
+* gs's edges against ga's at vdd/2 (the segment's path against the rest of half a): worst of two
+* rising and two falling edges
+meas tran sk_ra when v(ga)=$&v50 rise=1 td=15n
+meas tran sk_rs when v(gs)=$&v50 rise=1 td=15n
+meas tran sk_fa when v(ga)=$&v50 fall=1 td=15n
+meas tran sk_fs when v(gs)=$&v50 fall=1 td=15n
+meas tran sk_ra2 when v(ga)=$&v50 rise=2 td=15n
+meas tran sk_rs2 when v(gs)=$&v50 rise=2 td=15n
+meas tran sk_fa2 when v(ga)=$&v50 fall=2 td=15n
+meas tran sk_fs2 when v(gs)=$&v50 fall=2 td=15n
+let skew_gs_ps = 1e12*max(max(abs(sk_rs-sk_ra),abs(sk_fs-sk_fa)),max(abs(sk_rs2-sk_ra2),abs(sk_fs2-sk_fa2)))
+print edge_ps edge_gs_ps edge_ga_ps edge_gb_ps skew_gs_ps duty_pct drive_mw pump_mw gswing_v gate_after_v idle_ma
 alterparam losel=1
 reset
 tran 1p 55n 0 1p
@@ -108,14 +122,30 @@ let vd = v(vsrc)[0]
 meas tran iavg_lo avg i(vsup) from=15n to=20n
 let drive_lo_mw = -1000*vd*iavg_lo
 meas tran gb_lo_v max v(gb) from=2n to=25n
+meas tran ga_lo_v max v(ga) from=2n to=25n
+* The segment's gate, the one gate that switches in the low range: its on-duty, its swing (it must
+* still reach both rails) and its worst 20-80% edge over two rising and two falling edges
 let vd50 = 0.5*v(vsrc)[0]
-let hilo = v(ga) gt vd50
+let vd20 = 0.2*v(vsrc)[0]
+let vd80 = 0.8*v(vsrc)[0]
+let hilo = v(gs) gt vd50
 meas tran hiavg_lo avg hilo from=15n to=20n
 let duty_lo_pct = 100*hiavg_lo
+meas tran gs_lo_max max v(gs) from=15n to=20n
+meas tran gs_lo_min min v(gs) from=15n to=20n
+meas tran lr20a when v(gs)=$&vd20 rise=1 td=15n
+meas tran lr80a when v(gs)=$&vd80 rise=1 td=$&lr20a
+meas tran lr20b when v(gs)=$&vd20 rise=1 td=$&lr80a
+meas tran lr80b when v(gs)=$&vd80 rise=1 td=$&lr20b
+meas tran lf80a when v(gs)=$&vd80 fall=1 td=15n
+meas tran lf20a when v(gs)=$&vd20 fall=1 td=$&lf80a
+meas tran lf80b when v(gs)=$&vd80 fall=1 td=$&lf20a
+meas tran lf20b when v(gs)=$&vd20 fall=1 td=$&lf80b
+let edge_gs_lo_ps = 1e12*max(max(lr80a - lr20a, lr80b - lr20b), max(lf20a - lf80a, lf20b - lf80b))
 meas tran gslo max v(gs) from=30n to=55n
 meas tran galo max v(ga) from=30n to=55n
 meas tran gblo max v(gb) from=30n to=55n
 let gate_after_lo_v = max(gslo,max(galo,gblo))
-print drive_lo_mw gb_lo_v gate_after_lo_v duty_lo_pct
+print drive_lo_mw gb_lo_v ga_lo_v gs_lo_max gs_lo_min edge_gs_lo_ps gate_after_lo_v duty_lo_pct
 .endc
 .end

@@ -1,8 +1,8 @@
 * drv_last_edge: radlet_drv_last alone, driven through a real driver edge, into the drawn switch's gates.
-* The inputs are driven as in the top level: ins and ina together by a kit inverter of the size of
-* radlet_drv_pre's s3a (pfet 64 um, nfet 36 um), inb by one of s3b's size (pfet 64 um, a 44 um nfet
-* over a 96 um footer at vdd), each fed by a 40 ps edge at 2.4 GHz with 45% on-duty at the gate
-* (55% at the s3 input). The outputs (gs, ga, gb) are loaded by the drawn switch, radlet_sw as
+* The inputs are driven as in the top level, each by a kit inverter of the size of the
+* radlet_drv_pre stage that drives it: ins by s3s's (pfet 38.4 um, nfet 24 um), ina by s3a's (pfet
+* 28 um, nfet 16.5 um), inb by s3b's (pfet 63 um, nfet 36 um), each fed by a 40 ps edge at 2.4 GHz
+* with 45% on-duty at the gate (55% at the s3 input). The outputs (gs, ga, gb) are loaded by the drawn switch, radlet_sw as
 * extracted from its layout (build/merged/radlet_sw.spice, made by `make extract`), so that the
 * gates carry the switch's gate wiring as drawn; its drain is held at {vdd} and its cascode gate at
 * 2.4 V, each by its own source, so that their currents stay out of the stage; and by the top
@@ -12,14 +12,16 @@
 .include ../build/merged/radlet_sw.spice
 vsup vdd 0 {vdd}
 vin src 0 pulse(0 {vdd} 0 40p 40p 189p 416.67p)
-* s3a-sized driver of ins and ina
-xpn ia src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xpp ia src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* s3s-sized driver of ins
+xsn is src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xsp is src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=38.4 nf=4 ad=5.568 as=8.352 pd=39.56 ps=59.34
+* s3a-sized driver of ina
+xpn ia src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=16.5 nf=2 ad=2.3925 as=4.785 pd=17.08 ps=34.16
+xpp ia src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28 nf=3 ad=5.41333 as=5.41333 pd=38.4933 ps=38.4933
 * s3b-sized driver of inb
-xqn ib src nb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=44 nf=5 ad=7.656 as=7.656 pd=54.54 ps=54.54
-xqm nb vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=10 ad=13.92 as=16.704 pd=98.9 ps=118.68
-xqp ib src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xdut ia ia ib gs ga gb vdd 0 radlet_drv_last
+xqn ib src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xqp ib src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=63 nf=8 ad=9.135 as=11.4187 pd=65.32 ps=81.65
+xdut is ia ib gs ga gb vdd 0 radlet_drv_last
 * the drawn switch as the load, drain and cascode gate each from its own source
 vdsw dsw 0 {vdd}
 vcgs vcg 0 2.4

@@ -14,12 +14,13 @@
 * Input L-section: series coil; the shunt arm (Cm, Rsh and the buffer's input) is in radlet_ibuf
 xlin rfin gin radlet_coil l={lin}
 xibuf gin bo vdd_ibuf vss radlet_ibuf
-* Driver chain: skewed first stage, taper, split into halves a and b; lo holds b low; ck, the
-* vcg pump's clock, from the chain's own inverter taper
-xpre bo lo pa pb ck vdd_pre vss radlet_drv_pre
-* Last stage: the segment's inverter (ins) and the rest of half a (ina) both take pa, so the
-* switch's segment and the rest of half a switch together in both ranges
-xlast pa pa pb gs ga gb vdd_last vss radlet_drv_last
+* Driver chain: skewed first stage, taper, split into the segment's path (ps) and the rest of half
+* a (pa) and half b (pb); lo holds pa and pb high (ga and gb low) and stops ck, the vcg pump's
+* clock, which comes from the chain's own inverter taper
+xpre bo lo ps pa pb ck vdd_pre vss radlet_drv_pre
+* Last stage: the segment's inverter (ins) on ps switches in both ranges; the rest of half a (ina)
+* and half b (inb) in the high range only
+xlast ps pa pb gs ga gb vdd_last vss radlet_drv_last
 * Cascode switch and its gate bias (vcg pumped by a doubler clocked by ck)
 xsw d gs ga gb vcg vss radlet_sw
 xcgb vcg ck vdd_bias vss radlet_cgbias

@@ -11,7 +11,8 @@
 * The buffer and the driver chain take their supply vdb from vdd through the 0 V source vmeas, so
 * that their power, v(vdd) i(vmeas), leaves out the decap's and the lead's stored energy, which
 * rings at about 350 MHz with a 20 ns decay (2L/R) after the drive starts.
-* Each table from 14.9 ns on: v(ga), v(gin), i(vii) (the input coil's current into gin),
+* Each table from 14.9 ns on: v(gs) (the segment's gate, the one gate that switches in both
+* ranges; in the high range its edges coincide with ga's and gb's), v(gin), i(vii) (the input coil's current into gin),
 * i(vmeas) (into the buffer and the driver chain), v(vdd), i(vsupb) (the pump; negative when the
 * source delivers), v(vsrc) (the supply's value, vdd).
 .include fit_cells.spice
@@ -39,11 +40,11 @@ vii gic gin 0
 * the buffer's and the driver chain's supply, through vmeas
 vmeas vdd vdb 0
 xibuf gin bo vdb 0 radlet_ibuf
-xpre bo lo pa pb ck vdb 0 radlet_drv_pre
+xpre bo lo ps pa pb ck vdb 0 radlet_drv_pre
 * the vcg pump on ck, on its own supply source (its power is part of the drive's figure)
 xcgb vcgp ck vddb 0 radlet_cgbias
 vsupb vddb 0 {vdd}
-xlast pa pa pb gs ga gb vdb 0 radlet_drv_last
+xlast ps pa pb gs ga gb vdb 0 radlet_drv_last
 * the switch as the gates' load: d at {vdd}, vcg at {vcg}, each from its own source
 vdsw dsw 0 {vdd}
 vcgs vcg 0 {vcg}
@@ -60,12 +61,12 @@ cw_gb gb 0 30f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ga) v(gin) i(vii) i(vmeas) v(vdd) i(vsupb) v(vsrc)
+save v(gs) v(gin) i(vii) i(vmeas) v(vdd) i(vsupb) v(vsrc)
 tran 1p 25n 14.9n 1p
-wrdata fit_drv_hi.txt v(ga) v(gin) i(vii) i(vmeas) v(vdd) i(vsupb) v(vsrc)
+wrdata fit_drv_hi.txt v(gs) v(gin) i(vii) i(vmeas) v(vdd) i(vsupb) v(vsrc)
 alterparam losel=1
 reset
 tran 1p 25n 14.9n 1p
-wrdata fit_drv_lo.txt v(ga) v(gin) i(vii) i(vmeas) v(vdd) i(vsupb) v(vsrc)
+wrdata fit_drv_lo.txt v(gs) v(gin) i(vii) i(vmeas) v(vdd) i(vsupb) v(vsrc)
 .endc
 .end

@@ -37,11 +37,12 @@ Switch radlet_sw (fit_switch.sp):
                  on the table's points): the charge is what the Class-E waveform feels.
 Driver chain into the switch's gates (fit_drive.sp), over a window of whole carrier periods from
 T_SETTLE to the end of the run:
-  duty_hi, duty_lo   fraction of time ga is above vdd/2 (high range, low range)
-  edge           mean 20-80% rise and fall time of ga (high range), 20 and 80% of the way from
-                 ga's low level to its high level (the means of each period's least and greatest
-                 value: ga has no flat top, it rises toward vdd until it falls)
-  kswing         ga's high level over vdd (high range)
+  duty_hi, duty_lo   fraction of time gs is above vdd/2 (high range, low range); gs, the
+                 segment's gate, switches in both ranges, and in the high range with ga and gb
+  edge           mean 20-80% rise and fall time of gs (high range), 20 and 80% of the way from
+                 gs's low level to its high level (the means of each period's least and greatest
+                 value: gs has no flat top, it rises toward vdd until it falls)
+  kswing         gs's high level over vdd (high range)
   vin_pk         peak of the fundamental of v(gin) (high range)
   rin, cin       gin's admittance at f0, Y = I1/V1 (I1 the input coil's current into gin):
                  rin = 1/Re(Y), cin = Im(Y)/(2 pi f0) (high range)
@@ -533,7 +534,7 @@ def gate_waveform(t, ga, vdd, f0=F0, t_settle=T_SETTLE):
 
 
 def drive_params(hi_table, lo_table, vdd, f0=F0, t_settle=T_SETTLE):
-    """The drive's parameters from fit_drive.sp's two tables (time, v(ga), v(gin), i(vii),
+    """The drive's parameters from fit_drive.sp's two tables (time, v(gs), v(gin), i(vii),
     i(vmeas), v(vdd), i(vsupb), v(vsrc)): the supply power is v(vdd) i(vmeas) (buffer and driver
     chain) plus the pump's, vdd (-i(vsupb))."""
     out = OrderedDict()
