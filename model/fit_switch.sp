@@ -1,14 +1,24 @@
 * fit_switch: radlet_sw alone, for the switch parameters of the Radlet behavioural model.
 * Includes fit_cells.spice (the kit header with the corner's vdd, the cells, the top level).
-* Three analyses, each on its own instances (one circuit; the instances share only vcg's source):
-*  1. On-resistance: 0 to 0.4 A (the Class-E peak) pushed into d by a current source held at
-*     1 A/V by the swept source vi; gates at {vdd} from a source. Instance a: half a (gs and ga) on, gb at 0;
-*     instance b: gb on, ga at 0; instance ab: both on (the high range's stack, for reference).
-*     Writes fit_sw_ron.txt: vi (the current in A), v(da), v(db), v(dab), v(gh) (= vdd), v(vcg).
-*  2. Gate state: d held at 50 mV, gb at 0, ga = {vdd} * v(gn) with gn swept 0 to 1; and the
-*     saturated current of the same half with d held at 2 V (above mid's ceiling, as while the
-*     drain rises at turn-off). Writes fit_sw_gate.txt: gn, v(gsw), i(vdg), i(vds) (the currents
-*     into d are -i(vdg), -i(vds)).
+* Two modes, by losel (the caller rewrites its line): losel = 0 for the high range's set, where
+* half a is the segment and the rest driven together (gs and ga) and half b is gb; losel = 1 for
+* the low range's, where only the segment (gs) is driven and ga and gb rest at 0, at the low
+* range's vcg. Three analyses, each on its own instances (one circuit; the instances share only
+* vcg's source):
+*  1. On-resistance: a current pushed into d by a source of {iscale} A/V held by the swept source
+*     vi (0 to 1 V): 0 to 0.4 A (the Class-E peak) in the high range's mode, 0 to 0.1 A in the low
+*     range's, where the cascode's own limit at a low vcg is 0.15 to 0.21 A (tt, vcg 1.45 to
+*     1.69 V) and the chords are taken at a quarter of the high range's currents. Gates at {vdd} from a source.
+*     losel = 0: instance a: half a (gs and ga) on, gb at 0; instance b: gb on, gs and ga at 0;
+*     instance ab: all three on (the high range's stack). losel = 1: instance a: gs alone; b: ga
+*     alone (the rest of half a); ab: gs and ga (so that the common-gate device's share can be
+*     split off as in the high range). Writes fit_sw_ron.txt: vi, v(da), v(db), v(dab), v(gh)
+*     (= vdd), v(vcg), v(im) (the current into each d, A).
+*  2. Gate state: d held at 50 mV, ga = {vdd} * v(gn) with gn swept 0 to 1 on the driven gates
+*     (gs and ga at losel = 0, gs alone at losel = 1), the others at 0; and the saturated current
+*     of the same instance with d held at 2 V (above mid's ceiling, as while the drain rises at
+*     turn-off, and in the low range's saturated common-gate device). Writes fit_sw_gate.txt: gn,
+*     v(gsw), i(vdg), i(vds) (the currents into d are -i(vdg), -i(vds)).
 *  3. Drain C with the gates at 0: 33 instances, d at 0 to 2.4 V every 0.1 V (where the CG turns
 *     off and C steps down) and 2.5 to 6 V every 0.5 V, each from its own source with a 1 V AC
 *     part; C = -Im(i)/(2 pi f) at 2.4 GHz. A one-point .dc writes the DC voltages
@@ -17,27 +27,39 @@
 .include fit_cells.spice
 * cascode gate bias, middle of its 2.2 to 2.6 V operating range (the caller rewrites this line)
 .param vcg=2.4
+* range of the parameter set: 0 high range, 1 low range (the caller rewrites this line)
+.param losel=0
+* current into d per volt of vi: 0.4 A at the end of the sweep in the high range, 0.1 A in the low
+.param iscale={0.4 - 0.3*losel}
 
 vcgs vcg 0 {vcg}
 vgh gh 0 {vdd}
+* the gates that a mode drives: gha (ga of instance a, ab) in the high range only; ghb (gb of
+* instance b, ab) in the high range only; ghr (ga of instance b) in the low range only
+vgha gha 0 {vdd*(1-losel)}
+vghb ghb 0 {vdd*(1-losel)}
+vghr ghr 0 {vdd*losel}
 
-* 1. on-resistance: current 1 A/V * v(si) into each d
+* 1. on-resistance: current {iscale} A/V * v(si) into each d
 vi si 0 0
-gia 0 da si 0 1
-gib 0 db si 0 1
-giab 0 dab si 0 1
-xswa da gh gh 0 vcg 0 radlet_sw
-xswb db 0 0 gh vcg 0 radlet_sw
-xswab dab gh gh gh vcg 0 radlet_sw
+gia 0 da si 0 {iscale}
+gib 0 db si 0 {iscale}
+giab 0 dab si 0 {iscale}
+* the current itself, as a column of the table
+bim im 0 v = {iscale}*v(si)
+xswa da gh gha 0 vcg 0 radlet_sw
+xswb db 0 ghr ghb vcg 0 radlet_sw
+xswab dab gh gh ghb vcg 0 radlet_sw
 
-* 2. gate state at V(d) = 50 mV
+* 2. gate state at V(d) = 50 mV: gs swept, ga with it in the high range only
 vgn gn 0 0
 egs gsw 0 gn 0 {vdd}
+ega gswa 0 gn 0 {vdd*(1-losel)}
 vdg dg 0 0.05
-xswg dg gsw gsw 0 vcg 0 radlet_sw
+xswg dg gsw gswa 0 vcg 0 radlet_sw
 * and saturated, d at 2 V
 vds dsat 0 2
-xsws dsat gsw gsw 0 vcg 0 radlet_sw
+xsws dsat gsw gswa 0 vcg 0 radlet_sw
 
 * 3. drain C, gates off: 0 to 2.4 V every 0.1 V (the cascode's step), 2.5 to 6 V every 0.5 V
 vc1 c1 0 dc 0 ac 1
@@ -111,8 +133,8 @@ xc33 c33 0 0 0 vcg 0 radlet_sw
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vi 0 0.4 0.01
-wrdata fit_sw_ron.txt v(da) v(db) v(dab) v(gh) v(vcg)
+dc vi 0 1 0.025
+wrdata fit_sw_ron.txt v(da) v(db) v(dab) v(gh) v(vcg) v(im)
 dc vgn 0 1 0.025
 wrdata fit_sw_gate.txt v(gsw) i(vdg) i(vds)
 dc vi 0 0 1

@@ -9,7 +9,8 @@
 *   - the kit header at the corner (it defines vdd and the temperature),
 *   - the cell netlist (radlet_series_cap, radlet_decap),
 *   - .include of model/radlet_pa_model.spice (by its absolute path),
-*   - the model parameters, .param m_ron_a = ... up to m_cswoff,
+*   - the model parameters, .param m_ron_a = ... up to m_cswoff, the set of the range that
+*     losel selects (the switch's parameters fitted at that range's own vcg),
 *   - the compiled model, loaded before the netlist is parsed:
 *       .control
 *       pre_osdi /absolute/path/to/radlet_pa.osdi

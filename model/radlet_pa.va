@@ -2,7 +2,10 @@
 // continuous-time devices (OpenVAF, loaded into ngspice as OSDI).
 //
 //   radlet_sw_va    the cascode switch: two gate-controlled on-conductances (halves a and b, with
-//                   the common-gate device lumped in) and the nonlinear drain capacitance at d
+//                   the common-gate device lumped in) and the nonlinear drain capacitance at d;
+//                   each range takes its own parameters, fitted at its own cascode gate bias (in
+//                   the low range, half a is the segment alone and isat the common-gate device's
+//                   limit at the low range's vcg)
 //   radlet_drv_va   the input buffer, driver chain and cascode-bias pump: a memoryless limiter
 //                   from the input sine to the switch gates, an input admittance, and a supply
 //                   current that carries the chain's C V^2 f0 power

@@ -6,7 +6,12 @@
 *   radlet_sw (no vcg, so no radlet_cgbias and no ck)                              nsw
 *   radlet_capbank                                                                 nbank
 * Every model parameter is the .param of the same name with the prefix m_ (m_ron_a, ..., m_cswoff),
-* which the bench defines. The compiled model (radlet_pa.osdi) must be loaded before the netlist
+* which the bench defines, each range with its own set: the switch's parameters (m_ron_a to m_vsw)
+* are fitted at the cascode gate bias of the range the deck runs in, and in the low range (losel 1)
+* they are the low range's fit (radlet/model_fit.py, range_params), where only the segment gs
+* switches: half a's conductance, on-resistance and current limit are then the segment's behind
+* the common-gate device at the low range's vcg (its limit when vcg is pulled down), ga stands for
+* gs (the driver's low-range duty is gs's), and gb rests low. The compiled model (radlet_pa.osdi) must be loaded before the netlist
 * is parsed (pre_osdi), and the cells radlet_series_cap and radlet_decap must be defined.
 * Ports: rfin rfout lo vdd vss, as radlet_pa.
 *
@@ -22,7 +27,8 @@ ndrv gin lo vdd ga gb vss radlet_drv_m
 .model radlet_drv_m radlet_drv_va f0={m_f0} vin_pk={m_vin_pk} duty_hi={m_duty_hi}
 + duty_lo={m_duty_lo} edge={m_edge} kswing={m_kswing} rin={m_rin} cin={m_cin}
 + cdrv_hi={m_cdrv_hi} cdrv_lo={m_cdrv_lo}
-* Cascode switch: two gate-controlled on-conductances and the drain C at d
+* Cascode switch: two gate-controlled on-conductances and the drain C at d (half a: the segment
+* and the rest of half a in the high range, the segment alone in the low range's set)
 nsw d ga gb vss radlet_sw_m
 .model radlet_sw_m radlet_sw_va ron_a={m_ron_a} ron_b={m_ron_b} ron_cg={m_ron_cg} vth={m_vth} vgw={m_vgw} vgon={m_vgon} isat={m_isat} alpha={m_alpha}
 + cfix={m_cfix} cj0={m_cj0} vj={m_vj} mj={m_mj} cstep={m_cstep} vstep={m_vstep} vsw={m_vsw}

@@ -10,11 +10,17 @@ Steps, each in its own folder under $SIGNOFF_DIR:
 
   transistor/   the whole PA on transistors in the high range (model/pa_point.sp, the pa bench's
                 fixture): Pout_t, and vcg, the cascode gate bias that the block benches hold;
-  fit/          the block benches and the parameter fit (radlet/model_fit.py): the switch's
-                on-resistance, gate state and C(V); the driver chain's swing, on-duty, edge,
-                input admittance and supply power in each range; the bank's R and C;
+  transistor_lo/  the same in the low range (lo = 1): Pout_t_low, the transistors' step, and
+                vcg_low, the cascode gate bias that the low range sets (mean over the last 4 ns);
+  fit/          the block benches and the parameter fit (radlet/model_fit.py) at vcg: the
+                switch's on-resistance, gate state and C(V); the driver chain's swing, on-duty,
+                edge, input admittance and supply power in each range; the bank's R and C;
+  fit_lo/       the switch's block bench again at vcg_low with the segment (gs) alone driven, as
+                in the low range: the low range's switch set (on-resistance, current limit, C(V));
   model_hi/     the model PA (model/radlet_model.sp: model/radlet_pa.va's devices with the
-  model_lo/     passives of cells/) with those parameters, lo = 0 and lo = 1.
+  model_lo/     passives of cells/), lo = 0 with the high range's set, lo = 1 with the switch's
+                low-range set (radlet/model_fit.py, range_params): each range fitted at its own
+                vcg, so that a current limit set by the low range's vcg reaches the model.
 
 Figures (`name = number`, signoff prefixes them with `model.`):
 
@@ -23,7 +29,11 @@ Figures (`name = number`, signoff prefixes them with `model.`):
     pout_low_dbm, pae_low_pct, step_db   the model's low range, and Pout_high - Pout_low
     vdrain_peak_v       the model's drain peak over its high-range run
     pout_t_dbm, pae_t_pct, vcg_v         the transistor PA's, at the same corner
-    and the fitted parameters in engineering units (ron_a_ohm, cj0_pf, edge_ps, ...).
+    pout_low_t_dbm, pae_low_t_pct, vcg_low_v   the transistor PA's low range
+    step_t_db           the transistors' step, Pout_t - Pout_t_low
+    step_err_db         |step_db - step_t_db| (the row model_step_agreement)
+    and the fitted parameters in engineering units (ron_a_ohm, cj0_pf, edge_ps, ...; the low
+    range's switch set as ron_a_lo_ohm, isat_lo_a, ...).
 
 Pout, PAE and settling are radlet/measure.py's (8-period window, 30 ns settle rule). Nothing is
 written outside $SIGNOFF_DIR, and no other bench reads what this one writes. Any failed
@@ -137,10 +147,15 @@ def transistor_point(header, netlist, root, folder, f0=F0_HZ, losel=0):
 
 
 def model_point(header, netlist, root, folder, params, f0=F0_HZ, losel=0):
-    """The model PA at one point with the fitted params; returns its Point."""
+    """The model PA at one point with the fitted params, the range's own set (the switch's low-
+    range set when losel = 1: radlet/model_fit.py, range_params); returns its Point."""
     osdi = os.path.join(root, OSDI)
     if not os.path.isfile(osdi):
         raise ModelError(f"{OSDI} is missing (make model compiles it)")
+    try:
+        params = model_fit.range_params(params, losel)
+    except model_fit.FitError as exc:
+        raise ModelError(str(exc)) from None
     os.makedirs(folder, exist_ok=True)
     params = dict(params, f0=f0)           # the driver's edge and power follow the carrier
     lines = model_fit.param_lines(params)
@@ -172,29 +187,56 @@ DISPLAY = [
 ]
 
 
+# The low range's switch set as printed (the segment's on-resistance, the common-gate device's at
+# the low range's vcg, the current limit and the drain C's step there)
+DISPLAY_LO = [
+    ("ron_a_lo", "ron_a_lo_ohm", 1.0), ("ron_cg_lo", "ron_cg_lo_ohm", 1.0),
+    ("isat_lo", "isat_lo_a", 1.0), ("alpha_lo", "alpha_lo", 1.0),
+    ("cstep_lo", "cstep_lo_pf", 1e12), ("vstep_lo", "vstep_lo_v", 1.0),
+]
+
+
 def display(params):
     """The fitted parameters under their printed names; an error when one is missing."""
-    missing = [name for name, _, _ in DISPLAY if name not in params]
+    missing = [name for name, _, _ in DISPLAY + DISPLAY_LO if name not in params]
     if missing:
         raise ModelError(f"the fit gave no {', '.join(missing)}")
-    return {printed: scale * float(params[name]) for name, printed, scale in DISPLAY}
+    return {printed: scale * float(params[name]) for name, printed, scale in DISPLAY + DISPLAY_LO}
 
 
-def figures_of(params, transistor, vcg, high, low):
-    """The bench's figures in print order."""
+@dataclass
+class CornerFit:
+    """The transistor PA in both ranges at one corner and the model's parameters fitted there."""
+
+    high: Point           # the transistor PA, high range
+    vcg: float            # its cascode gate bias [V]
+    low: Point            # the transistor PA, low range
+    vcg_low: float        # its cascode gate bias in the low range [V]
+    params: dict          # the high range's set and the switch's low-range set (suffix _lo)
+
+
+def figures_of(fit, high, low):
+    """The bench's figures in print order, from the corner's fit and the model's two runs."""
+    step = high.pout_dbm - low.pout_dbm
+    step_t = fit.high.pout_dbm - fit.low.pout_dbm
     out = {
-        "pout_err_db": abs(high.pout_dbm - transistor.pout_dbm),
+        "pout_err_db": abs(high.pout_dbm - fit.high.pout_dbm),
         "pout_dbm": high.pout_dbm,
         "pae_pct": high.pae_pct,
         "pout_low_dbm": low.pout_dbm,
         "pae_low_pct": low.pae_pct,
-        "step_db": high.pout_dbm - low.pout_dbm,
+        "step_db": step,
         "vdrain_peak_v": high.vdrain_peak_v,
-        "pout_t_dbm": transistor.pout_dbm,
-        "pae_t_pct": transistor.pae_pct,
-        "vcg_v": vcg,
+        "pout_t_dbm": fit.high.pout_dbm,
+        "pae_t_pct": fit.high.pae_pct,
+        "vcg_v": fit.vcg,
+        "pout_low_t_dbm": fit.low.pout_dbm,
+        "pae_low_t_pct": fit.low.pae_pct,
+        "vcg_low_v": fit.vcg_low,
+        "step_t_db": step_t,
+        "step_err_db": abs(step - step_t),
     }
-    out.update(display(params))
+    out.update(display(fit.params))
     for name, value in out.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not a finite number")
@@ -216,20 +258,26 @@ def signoff_env(env):
 
 
 def fit_at_corner(header, netlist, root, work, vdd):
-    """The transistor PA in the high range at the corner (work/transistor), then the block
-    benches and the fit with vcg held at that PA's own (work/fit): (Point, vcg, params)."""
-    transistor, vcg = transistor_point(header, netlist, root, os.path.join(work, "transistor"))
+    """The transistor PA in the high range at the corner (work/transistor) and in the low range
+    (work/transistor_lo), then the block benches and the fit with vcg held at the high range's
+    own (work/fit) and the switch's bench again at the low range's vcg with the segment alone
+    driven (work/fit_lo): a CornerFit."""
+    high, vcg = transistor_point(header, netlist, root, os.path.join(work, "transistor"))
+    low, vcg_low = transistor_point(header, netlist, root, os.path.join(work, "transistor_lo"),
+                                    losel=1)
     params = model_fit.block_params(header, netlist, os.path.join(work, "fit"), vdd, vcg, root)
-    return transistor, vcg, params
+    params.update(model_fit.low_switch_params(header, netlist, os.path.join(work, "fit_lo"), vdd,
+                                              vcg_low, root))
+    return CornerFit(high, vcg, low, vcg_low, params)
 
 
 def run(env):
     header, netlist, work, vdd = signoff_env(env)
     root = os.path.abspath(os.getcwd())
-    transistor, vcg, params = fit_at_corner(header, netlist, root, work, vdd)
-    high = model_point(header, netlist, root, os.path.join(work, "model_hi"), params, losel=0)
-    low = model_point(header, netlist, root, os.path.join(work, "model_lo"), params, losel=1)
-    return figures_of(params, transistor, vcg, high, low)
+    fit = fit_at_corner(header, netlist, root, work, vdd)
+    high = model_point(header, netlist, root, os.path.join(work, "model_hi"), fit.params, losel=0)
+    low = model_point(header, netlist, root, os.path.join(work, "model_lo"), fit.params, losel=1)
+    return figures_of(fit, high, low)
 
 
 def main():

@@ -35,6 +35,16 @@ Switch radlet_sw (fit_switch.sp):
                  mj, vstep, vsw. The by-products give the fit's largest point error and its
                  charge error from 0 to 2 V and 0 to 5 V (both C curves integrated by trapezoid
                  on the table's points): the charge is what the Class-E waveform feels.
+Low range's switch (fit_switch.sp at losel = 1, at the low range's own vcg): in the low range only
+  the segment (gs, 600 um) switches, under a cascode gate that the low range sets apart (a current
+  limit once the cascode is biased as one). The same fits give the model's low-range set, each name
+  with the suffix _lo: ron_a_lo the segment's on-resistance and ron_b_lo the rest of half a's
+  (ga alone; the model's low range holds that gate low), ron_cg_lo the common-gate device's at that
+  vcg, with the chords at a quarter of the high range's currents (IPK_LO: 25 mA alone, 50 mA
+  with both, under the cascode's limit: 0.15 A at vcg 1.45 V, 0.21 A at 1.69 V, tt); vth_lo,
+  vgw_lo, vgon_lo, isat_lo, alpha_lo from the segment's gate alone (isat_lo its saturated
+  current with d at 2 V: the common-gate device's limit where vcg is low); the drain C at that
+  vcg (cfix_lo ... vsw_lo).
 Driver chain into the switch's gates (fit_drive.sp), over a window of whole carrier periods from
 T_SETTLE to the end of the run:
   duty_hi, duty_lo   fraction of time gs is above vdd/2 (high range, low range); gs, the
@@ -65,6 +75,7 @@ from radlet import spice
 
 F0 = 2.4e9              # carrier [Hz]
 IPK = 0.4               # Class-E peak switch current [A], the chord's end
+IPK_LO = 0.1            # the low range's fit sweeps to a quarter of it [A] (fit_switch.sp, losel 1)
 VD_GATE = 0.05          # V(d) of the gate-state sweep [V]
 T_SETTLE = 15e-9        # start of the drive's settled window [s]
 MIN_PERIODS = 8         # least whole carrier periods in the drive's window
@@ -79,6 +90,11 @@ CHARGE_SPANS = ((0.0, 2.0), (0.0, 5.0))    # [V] the drain C's charge checks
 NAMES = ("ron_a", "ron_b", "ron_cg", "vth", "vgw", "vgon", "isat", "alpha", "cfix", "cj0", "vj", "mj", "cstep", "vstep", "vsw",
          "duty_hi", "duty_lo", "edge", "kswing", "vin_pk", "rin", "cin", "cdrv_hi", "cdrv_lo",
          "cmim", "ron", "cswoff", "f0")
+
+
+# the switch's parameters, which the low range's fit gives again at its own vcg (suffix _lo)
+SWITCH_NAMES = NAMES[:15]
+LO_SUFFIX = "_lo"
 
 
 class FitError(Exception):
@@ -354,18 +370,25 @@ def fit_drain_c(v, c):
     return float(cfix), float(cj0), vj, mj, float(cstep), vstep, vsw
 
 
-def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
-    """The switch's parameters from fit_switch.sp's four tables (arrays as read_table gives)."""
+def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0, ipk=IPK):
+    """The switch's parameters from fit_switch.sp's four tables (arrays as read_table gives). ipk
+    is where the current sweep ends (IPK in the high range's mode, IPK_LO in the low range's): the
+    chords are taken at ipk/4 with one part on and at ipk/2 with both."""
+    if ron_table.shape[1] != 7:
+        raise FitError(f"fit_switch: the on-resistance table has {ron_table.shape[1]} columns, "
+                       "expected 7")
     vgh = ron_table[:, 4]
     if np.max(np.abs(vgh - vdd)) > 1e-3:
         raise FitError(f"fit_switch: the deck's vdd is {vgh[0]:.4g} V, expected {vdd:.4g} V")
     if np.max(np.abs(ron_table[:, 5] - vcg)) > 1e-3:
         raise FitError(f"fit_switch: the deck's vcg is {ron_table[0, 5]:.4g} V, expected {vcg:.4g} V")
-    i = ron_table[:, 0]
+    i = ron_table[:, 6]
+    if abs(i[-1] - ipk) > 1e-6 * ipk:
+        raise FitError(f"fit_switch: the current sweep ends at {i[-1]:.4g} A, expected {ipk:.4g} A")
     out = OrderedDict()
-    r_a = chord_ron(i, ron_table[:, 1], IPK / 4)
-    r_b = chord_ron(i, ron_table[:, 2], IPK / 4)
-    r_ab = chord_ron(i, ron_table[:, 3], IPK / 2)
+    r_a = chord_ron(i, ron_table[:, 1], ipk / 4)
+    r_b = chord_ron(i, ron_table[:, 2], ipk / 4)
+    r_ab = chord_ron(i, ron_table[:, 3], ipk / 2)
     out["ron_a"], out["ron_b"], out["ron_cg"] = split_ron(r_a, r_b, r_ab)
     vg = gate_table[:, 1]
     if abs(vg[-1] - vdd) > 1e-3:
@@ -389,7 +412,7 @@ def switch_params(ron_table, gate_table, cdv_table, cd_table, vdd, vcg, f0=F0):
     for k, x in zip(CV_NAMES, cv):
         out[k] = x
     fit = drain_c(vdc, *cv)
-    more = {"ron_ab": chord_ron(i, ron_table[:, 3]), "cd_v": vdc, "cd_c": c,
+    more = {"ron_ab": chord_ron(i, ron_table[:, 3], ipk), "cd_v": vdc, "cd_c": c,
             "cd_fit_err_max": float(np.max(np.abs(fit / c - 1)))}
     for v0, v1 in CHARGE_SPANS:
         q = charge(vdc, c, v0, v1)
@@ -640,12 +663,17 @@ def cells_text(header, netlist, root):
             f".include {header}\n.include {netlist}\n.include {root}/cells/radlet_pa.spice\n")
 
 
-def deck_text(text, vcg):
-    """The deck with its `.param vcg=...` line set to vcg."""
-    pat = re.compile(r"^\.param\s+vcg\s*=\s*\S+\s*$", re.M | re.I)
-    if len(pat.findall(text)) != 1:
-        raise FitError("a fit deck must hold exactly one `.param vcg=...` line")
-    return pat.sub(f".param vcg={vcg:.6g}", text)
+def deck_text(text, vcg, losel=None):
+    """The deck with its `.param vcg=...` line set to vcg and, unless losel is None, its
+    `.param losel=...` line set to losel."""
+    for name, value in (("vcg", f"{vcg:.6g}"), ("losel", None if losel is None else f"{losel:d}")):
+        if value is None:
+            continue
+        pat = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.M | re.I)
+        if len(pat.findall(text)) != 1:
+            raise FitError(f"a fit deck must hold exactly one `.param {name}=...` line")
+        text = pat.sub(f".param {name}={value}", text)
+    return text
 
 
 TABLES = {
@@ -655,11 +683,11 @@ TABLES = {
 }
 
 
-def run_deck(name, work, root, vcg):
-    """Copy model/NAME.sp into work with vcg set, run it there (radlet.spice: its rule of what
-    fails). FitError on a failure."""
+def run_deck(name, work, root, vcg, losel=None):
+    """Copy model/NAME.sp into work with vcg (and losel, unless None) set, run it there
+    (radlet.spice: its rule of what fails). FitError on a failure."""
     with open(os.path.join(root, "model", name + ".sp")) as f:
-        text = deck_text(f.read(), vcg)
+        text = deck_text(f.read(), vcg, losel)
     with open(os.path.join(work, name + ".sp"), "w") as f:
         f.write(text)
     for table in TABLES[name]:
@@ -680,21 +708,14 @@ def block_params(header, netlist, work, vdd, vcg, root, details=None):
     and cd_charge_err_0_5; the drive's power). Writes nothing outside work. ngspice's start-up
     file is the caller's (signoff's, with the kit's compatibility mode): a .spiceinit in work
     would shadow it, so the decks set num_threads=1 themselves."""
-    for p in (header, netlist):
-        if not os.path.isfile(p):
-            raise FitError(f"missing file {p}")
-    root = os.path.abspath(root)
-    work = os.path.abspath(work)
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, CELLS), "w") as f:
-        f.write(cells_text(os.path.abspath(header), os.path.abspath(netlist), root))
+    root, work = _prepare(header, netlist, work, root)
     for name in DECKS:
         run_deck(name, work, root, vcg)
 
     def tab(name, ncols, rows):
         return read_table(os.path.join(work, name), ncols, rows)
 
-    sw, sw_more = switch_params(tab("fit_sw_ron.txt", 6, 21), tab("fit_sw_gate.txt", 4, 21),
+    sw, sw_more = switch_params(tab("fit_sw_ron.txt", 7, 21), tab("fit_sw_gate.txt", 4, 21),
                                 tab("fit_sw_cdv.txt", 34, 1), tab("fit_sw_cd.txt", 67, 1), vdd, vcg)
     drv, drv_more = drive_params(tab("fit_drv_hi.txt", 8, 1000), tab("fit_drv_lo.txt", 8, 1000), vdd)
     bank = bank_params(tab("fit_bank_hi.txt", 3, 1), tab("fit_bank_lo.txt", 3, 1))
@@ -711,6 +732,61 @@ def block_params(header, netlist, work, vdd, vcg, root, details=None):
     if details is not None:
         details.update(sw_more)
         details.update(drv_more)
+    return out
+
+
+def _prepare(header, netlist, work, root):
+    """Absolute root and work, work made, and its fit_cells.spice written; FitError on a missing
+    header or netlist."""
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise FitError(f"missing file {p}")
+    root = os.path.abspath(root)
+    work = os.path.abspath(work)
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, CELLS), "w") as f:
+        f.write(cells_text(os.path.abspath(header), os.path.abspath(netlist), root))
+    return root, work
+
+
+def low_switch_params(header, netlist, work, vdd, vcg_lo, root, details=None):
+    """The switch's low-range set: model/fit_switch.sp at losel = 1 (the segment alone driven,
+    ga and gb at 0) with vcg at vcg_lo, the low range's own, in the folder work. Returns the
+    switch's parameters (SWITCH_NAMES' order) each under its name with the suffix _lo; the fit's
+    by-products go into details (a dict) as in block_params, with the same suffix."""
+    root, work = _prepare(header, netlist, work, root)
+    run_deck("fit_switch", work, root, vcg_lo, losel=1)
+
+    def tab(name, ncols, rows):
+        return read_table(os.path.join(work, name), ncols, rows)
+
+    sw, more = switch_params(tab("fit_sw_ron.txt", 7, 21), tab("fit_sw_gate.txt", 4, 21),
+                             tab("fit_sw_cdv.txt", 34, 1), tab("fit_sw_cd.txt", 67, 1), vdd,
+                             vcg_lo, ipk=IPK_LO)
+    if list(sw) != list(SWITCH_NAMES):
+        raise FitError(f"parameter order {list(sw)}")
+    out = OrderedDict((k + LO_SUFFIX, v) for k, v in sw.items())
+    for k, v in out.items():
+        if not math.isfinite(v):
+            raise FitError(f"{k} is not finite")
+    if details is not None:
+        details.update((k + LO_SUFFIX, v) for k, v in more.items())
+    return out
+
+
+def range_params(params, losel):
+    """The model's parameters for a run in one range: the high range's set (NAMES) for losel = 0;
+    for losel = 1 the same with the switch's parameters taken from their _lo entries (the low
+    range's fit). FitError when a name is missing."""
+    missing = [k for k in NAMES if k not in params]
+    if losel:
+        missing += [k + LO_SUFFIX for k in SWITCH_NAMES if k + LO_SUFFIX not in params]
+    if missing:
+        raise FitError(f"no model parameter {', '.join(missing)}")
+    out = OrderedDict((k, params[k]) for k in NAMES)
+    if losel:
+        for k in SWITCH_NAMES:
+            out[k] = params[k + LO_SUFFIX]
     return out
 
 

@@ -8,7 +8,8 @@ set as for the model bench:
     python3 -m radlet.sweep freq     carrier 2.3 to 2.5 GHz in 25 MHz steps at the corner's supply
 
 The model's parameters come from the block benches at the corner's supply (radlet/model_fit.py,
-vcg from the transistor PA's high-range run there, as in the model bench); the model PA
+each range's switch set at the vcg of the transistor PA's run in that range there, as in the
+model bench); the model PA
 (model/radlet_model.sp) then runs at every point in both ranges, and the transistor PA
 (model/pa_point.sp) at three points in both ranges, to show where the model holds. Every point
 is one row of $SIGNOFF_DIR/NAME.csv (kind, range, vdd_v, f_ghz, pout_dbm, pae_pct,
@@ -106,10 +107,12 @@ def run(name, env):
     root = os.path.abspath(os.getcwd())
     with open(header) as handle:
         header_text = handle.read()
-    # the fit at the corner's own supply, with vcg from the transistor PA there; that PA's run is
-    # also the sweep's transistor point at the corner's supply and 2.4 GHz in the high range
-    transistor, _, params = fit_at_corner(header, netlist, root, work, vdd0)
-    known = {("transistor", "high", vdd0, F0_HZ): transistor}
+    # the fit at the corner's own supply, with each range's vcg from the transistor PA there;
+    # those PA runs are also the sweep's transistor points at the corner's supply and 2.4 GHz
+    fit = fit_at_corner(header, netlist, root, work, vdd0)
+    params = fit.params
+    known = {("transistor", "high", vdd0, F0_HZ): fit.high,
+             ("transistor", "low", vdd0, F0_HZ): fit.low}
     todo = points(name, vdd0)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         rows = list(pool.map(lambda p: run_point(p, header_text, netlist, root, work, params,

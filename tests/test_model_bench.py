@@ -36,15 +36,17 @@ def test_meas_value_reads_the_last_and_fails_when_missing():
 
 
 def test_display_scales_and_fails_on_a_missing_parameter():
-    params = {name: 1.0 for name, _, _ in model.DISPLAY}
+    params = {name: 1.0 for name, _, _ in model.DISPLAY + model.DISPLAY_LO}
     params.update({"cj0": 2.5e-12, "edge": 45e-12, "duty_hi": 0.53})
     shown = model.display(params)
     assert shown["cj0_pf"] == pytest.approx(2.5)
     assert shown["edge_ps"] == pytest.approx(45.0)
     assert shown["duty_hi_pct"] == pytest.approx(53.0)
-    del params["cswoff"]
-    with pytest.raises(model.ModelError):
-        model.display(params)
+    params["cstep_lo"] = 6e-12
+    assert model.display(params)["cstep_lo_pf"] == pytest.approx(6.0)
+    for name in ("cswoff", "isat_lo"):
+        with pytest.raises(model.ModelError, match=name):
+            model.display({k: v for k, v in params.items() if k != name})
 
 
 def write_run(path, vout_pk, isup, vdd=1.8, drift=0.0):
@@ -84,14 +86,45 @@ def test_point_figures_fails_when_not_settled_or_a_column_is_missing(tmp_path):
         model.point_figures(str(path))
 
 
+def corner_fit(pout_t, pout_low_t):
+    params = {name: 1.0 for name, _, _ in model.DISPLAY + model.DISPLAY_LO}
+    return model.CornerFit(model.Point(pout_t, 35.0, 300.0, 5.0, -3.0), 2.4,
+                           model.Point(pout_low_t, 22.0, 120.0, 3.5, -3.0), 1.45, params)
+
+
 def test_figures_of_error_is_the_magnitude_in_both_orders():
-    params = {name: 1.0 for name, _, _ in model.DISPLAY}
     low = model.Point(14.0, 30.0, 100.0, 4.0, -3.0)
     for m, t in ((20.0, 20.5), (20.5, 20.0)):
-        out = model.figures_of(params, model.Point(t, 35.0, 300.0, 5.0, -3.0), 2.4,
-                               model.Point(m, 36.0, 300.0, 5.5, -3.0), low)
+        out = model.figures_of(corner_fit(t, 15.0), model.Point(m, 36.0, 300.0, 5.5, -3.0), low)
         assert out["pout_err_db"] == pytest.approx(0.5)
         assert out["step_db"] == pytest.approx(m - 14.0)
+
+
+def test_figures_of_step_against_the_transistors():
+    # transistors 20.2 and 14.9 dBm (step 5.3 dB), the model 20.4 and 15.4 (5.0 dB): 0.3 dB apart,
+    # whichever side the model's step lies on
+    for low_m, want in ((15.4, 0.3), (14.8, 0.3)):
+        out = model.figures_of(corner_fit(20.2, 14.9), model.Point(20.4, 36.0, 300.0, 5.5, -3.0),
+                               model.Point(low_m, 20.0, 100.0, 4.0, -3.0))
+        assert out["step_t_db"] == pytest.approx(5.3)
+        assert out["step_err_db"] == pytest.approx(want)
+        assert out["pout_low_t_dbm"] == pytest.approx(14.9)
+        assert out["vcg_low_v"] == pytest.approx(1.45) and out["vcg_v"] == pytest.approx(2.4)
+    # every figure that the bench adds is printed
+    for name in ("step_t_db", "step_err_db", "pout_low_t_dbm", "vcg_low_v", "isat_lo_a"):
+        assert name in out
+
+
+def test_model_point_refuses_a_low_range_without_its_set(tmp_path, monkeypatch):
+    # the low range's run needs the switch's low-range set: without it, no run and an error
+    monkeypatch.setattr(model, "run_ngspice", lambda *a, **k: (_ for _ in ()).throw(
+        AssertionError("ran without the low range's set")))
+    root = tmp_path / "root"
+    (root / "build" / "model").mkdir(parents=True)
+    (root / model.OSDI).write_text("")
+    params = {name: 1.0 for name in model.model_fit.NAMES}
+    with pytest.raises(model.ModelError, match="_lo"):
+        model.model_point("h", "n", str(root), str(tmp_path / "m"), params, losel=1)
 
 
 def test_header_at_sets_the_supply_and_fails_without_it():

@@ -78,16 +78,17 @@ def test_charge():
         mf.charge(v, c, 0, 6.5)
 
 
-def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK):
+def switch_tables(cv, vdd=VDD, vcg=2.4, v=VD_DECK, ipk=mf.IPK, isat=0.45):
     """fit_switch.sp's four tables for a switch of 0.8 ohm per CS half behind a shared 0.3 ohm CG
-    (1.1 ohm with one half on, 0.7 ohm with both), s(Vg) with vth 0.6 V, vgw 0.05 V, drain C
-    drain_c(v, *cv)."""
-    i = np.linspace(0, 0.4, 41)
-    ron = np.column_stack([i, 1.1 * i, 1.1 * i, 0.7 * i, np.full_like(i, vdd),
-                           np.full_like(i, vcg)])
+    (1.1 ohm with one half on, 0.7 ohm with both), s(Vg) with vth 0.6 V, vgw 0.05 V, saturated
+    current isat s^1.3, drain C drain_c(v, *cv); the current sweep 0 to ipk (vi 0 to 1 V)."""
+    vi = np.linspace(0, 1, 41)
+    i = ipk * vi
+    ron = np.column_stack([vi, 1.1 * i, 1.1 * i, 0.7 * i, np.full_like(i, vdd),
+                           np.full_like(i, vcg), i])
     gn = np.linspace(0, 1, 41)
     g = mf.gate_state(gn * vdd, 0.6, 0.05, vdd)
-    gate = np.column_stack([gn, gn * vdd, -g * mf.VD_GATE, -0.45 * g ** 1.3])
+    gate = np.column_stack([gn, gn * vdd, -g * mf.VD_GATE, -isat * g ** 1.3])
     cdv = np.concatenate([[0.0], v])[None, :]
     y = 1j * 2 * math.pi * F0 * mf.drain_c(v, *cv)      # current into d at 1 V AC
     cd = np.empty((1, 1 + 2 * v.size))
@@ -109,6 +110,46 @@ def test_switch_params_known():
     assert abs(more["cd_charge_err_0_2"]) < 1e-6 and abs(more["cd_charge_err_0_5"]) < 1e-6
     with pytest.raises(mf.FitError):      # a C table that stops short of 5 V
         mf.switch_params(*switch_tables(cv, v=VD_DECK[:27]), VDD, 2.4)
+
+
+def test_switch_params_low_range_mode():
+    # the low range's mode: the sweep ends at IPK_LO and the chords sit at a quarter of the high
+    # range's currents; a stack resistive up to there gives the same split, and the current limit
+    # of the cascode at a low vcg comes through as isat
+    cv = (2.0e-12, 3.0e-12, 0.2, 0.33, 6e-12, 0.6, 0.15)
+    p, _ = mf.switch_params(*switch_tables(cv, vcg=1.45, ipk=mf.IPK_LO, isat=0.21), VDD, 1.45,
+                            ipk=mf.IPK_LO)
+    assert abs(p["ron_a"] - 0.8) < 1e-9 and abs(p["ron_cg"] - 0.3) < 1e-9
+    assert abs(p["isat"] / 0.21 - 1) < 1e-9
+    assert abs(p["vstep"] / 0.6 - 1) < 0.01
+    # a table from the other mode (its sweep ends at 0.4 A) is refused, not read at the wrong place
+    with pytest.raises(mf.FitError, match="ends at"):
+        mf.switch_params(*switch_tables(cv, vcg=1.45), VDD, 1.45, ipk=mf.IPK_LO)
+
+
+def test_switch_params_refuses_the_old_table_width():
+    cv = (2.0e-12, 3.0e-12, 0.2, 0.33, 11e-12, 1.3, 0.2)
+    ron, gate, cdv, cd = switch_tables(cv)
+    with pytest.raises(mf.FitError, match="columns"):
+        mf.switch_params(ron[:, :6], gate, cdv, cd, VDD, 2.4)
+
+
+def test_range_params_takes_the_switch_from_the_low_set():
+    high = {k: float(n) for n, k in enumerate(mf.NAMES)}
+    low = {k + mf.LO_SUFFIX: 100.0 + n for n, k in enumerate(mf.SWITCH_NAMES)}
+    both = dict(high, **low)
+    assert list(mf.range_params(both, 0).items()) == list(high.items())
+    got = mf.range_params(both, 1)
+    assert list(got) == list(mf.NAMES)
+    for n, k in enumerate(mf.SWITCH_NAMES):
+        assert got[k] == 100.0 + n
+    for k in mf.NAMES[len(mf.SWITCH_NAMES):]:       # the drive and the bank keep their own
+        assert got[k] == high[k]
+    assert mf.range_params(high, 0) == mf.range_params(both, 0)
+    with pytest.raises(mf.FitError, match="isat_lo"):
+        mf.range_params({k: v for k, v in both.items() if k != "isat_lo"}, 1)
+    with pytest.raises(mf.FitError, match="cswoff"):
+        mf.range_params({k: v for k, v in both.items() if k != "cswoff"}, 0)
 
 
 def test_split_ron_known_answer_both_orders():
@@ -319,6 +360,18 @@ def test_deck_text_sets_vcg():
             mf.deck_text(f.read(), 2.4)
 
 
+def test_deck_text_sets_losel_only_when_asked():
+    text = "* t\n.param vcg=2.4\n.param losel=0\n.param iscale={0.4 - 0.3*losel}\n"
+    out = mf.deck_text(text, 1.45, losel=1)
+    assert ".param vcg=1.45\n" in out and ".param losel=1\n" in out
+    assert ".param iscale={0.4 - 0.3*losel}" in out
+    assert ".param losel=0\n" in mf.deck_text(text, 1.45)
+    with pytest.raises(mf.FitError, match="losel"):
+        mf.deck_text("* t\n.param vcg=2.4\n", 1.45, losel=1)
+    with open(os.path.join(ROOT, "model", "fit_switch.sp")) as f:
+        mf.deck_text(f.read(), 1.45, losel=1)   # the switch's deck has its one line
+
+
 def test_param_lines():
     lines = mf.param_lines({"ron_a": 2.08, "cj0": 1.6e-11})
     assert lines == [".param m_ron_a = 2.08", ".param m_cj0 = 1.6e-11"]
@@ -358,6 +411,16 @@ def test_block_params_fails_on_missing_tables(tmp_path, monkeypatch):
     h, n = cells_files(tmp_path)
     with pytest.raises(mf.FitError, match="missing table"):
         mf.block_params(h, n, str(tmp_path / "work"), VDD, 2.4, ROOT)
+
+
+def test_low_switch_params_fails_on_missing_tables(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exit 0")     # runs, writes nothing
+    h, n = cells_files(tmp_path)
+    with pytest.raises(mf.FitError, match="missing table"):
+        mf.low_switch_params(h, n, str(tmp_path / "work"), VDD, 1.45, ROOT)
+    # the deck it ran is the switch's, in the low range's mode at the low range's vcg
+    text = (tmp_path / "work" / "fit_switch.sp").read_text()
+    assert ".param losel=1\n" in text and ".param vcg=1.45\n" in text
 
 
 def test_block_params_missing_header(tmp_path):
