@@ -40,14 +40,19 @@ xs1p n1 in1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41
 * the nfet its fall by about 10 ps); at 3.6/11.35 um gs's edges sit within 3 ps of ga's at tt.
 xs2sn n2s n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xs2sp n2s n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.35 nf=2 ad=1.64575 as=3.2915 pd=11.93 ps=23.86
-* s2ab: NOR(n1, lo) into s3a and s3b (143.5 um of gate). Its pull-up is the signal pfet (30 um)
-* under a 200 um header on lo: the header's gate is static, so its width costs no drive power, and
-* the pair pulls up as a single 26 um pfet would. lo = 1 turns the header off and the 1 um nfet
+* s2ab: NOR(n1, lo) into s3a and s3b (143.5 um of gate). Its pull-up is the signal pfet (33 um)
+* under a 200 um header on lo: the header's gate is static, so its width costs no drive power.
+* The stacked pull-up sets ga's and gb's rise and is slowest at ss_cold: at 30 um the on-duty was
+* 49.1% at ss_cold against 53.8% at tt, and the high range fell to 18.08 dBm / 32.70% there (pa
+* bench, ss_cold; 18.45 dBm / 33.73% before the split); 38 um gave 57.4 / 57.0 / 60.3% (tt,
+* ss_cold, ss_hot); 33 um gives 55.4 / 52.7 / 56.3 / 55.4% over the four corners with gs within
+* 3 ps of ga, and the pa bench 20.27 dBm / 34.61% tt, 18.54 / 33.96% ss_cold, 18.31 / 30.28%
+* ss_hot (drive and pa benches). lo = 1 turns the header off and the 1 um nfet
 * holds n2ab at vss (static, so the small device is enough). The 8.4 um nfet sets ga's and gb's
 * fall, so the on-duty: 1 um more moved it by about 2 points (53.1% at 9 um, 55.5% at 8 um,
 * drive bench, tt, the other sizes as first cut).
 xs2hp nh lo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-xs2ap n2ab n1 nh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xs2ap n2ab n1 nh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=33 nf=4 ad=4.785 as=7.1775 pd=34.16 ps=51.24
 xs2an n2ab n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8.4 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xs2ln n2ab lo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * s3: each an inverter scaled from the old s3a (pfet 64 um, nfet 36 um into 420 um of gate, a
