@@ -30,7 +30,7 @@ xibuf gin bo vdd 0 radlet_ibuf
 xpre bo lo pa pb ck vdd 0 radlet_drv_pre
 * ck loaded by the vcg pump itself (radlet_cgbias), on its own supply source so that drive_mw
 * counts the input buffer and the driver chain (ck's own inverter included) and pump_mw the pump
-xcgb vcg ck vddb 0 radlet_cgbias
+xcgb vcg ck lo vddb 0 radlet_cgbias
 vsupb vddb 0 {vdd}
 xlast pa pa pb gs ga gb vdd 0 radlet_drv_last
 * The switch as the gates' load, drain at {vdd} from its own source

@@ -29,7 +29,7 @@ vinj g r dc 0 ac {va}
 iinj 0 g dc 0 ac {ia}
 xpre bo lo pa pb ck vdd 0 radlet_drv_pre
 * ck loaded by the vcg pump (radlet_cgbias)
-xcgb vcg ck vdd 0 radlet_cgbias
+xcgb vcg ck lo vdd 0 radlet_cgbias
 xlast pa pa pb gs ga gb vdd 0 radlet_drv_last
 vdsw dsw 0 {vdd}
 xsws dsw gs 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98

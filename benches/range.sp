@@ -26,7 +26,7 @@ rload rfo 0 50
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
-save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.rt) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.dn)
+save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob)
 * One pass for each range, each from its own start: losel = 0 writes range_hi.txt, 1 range_lo.txt
 foreach sel 0 1
   alterparam losel = $sel
@@ -43,24 +43,32 @@ foreach sel 0 1
   let hv_bank1_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n1)
   let hv_bank2_gd = v(xdut.xbank.gbank) - v(xdut.xbank.n2)
   let hv_bank_gs = v(xdut.xbank.gbank)
-  * vcg pump (radlet_cgbias): output switches mp1, mp2 (gates on the clock phases p2, p1, drains
+  * vcg pump (radlet_cgpump): output switches mp1, mp2 (gates on the clock phases p2, p1, drains
   * on the flying nodes t1, t2, sources on vcg), the cross-gated well switches of each (gates on
   * vcg and on the flying node), the CG replica, the ladder's diode. The input switches are
   * thin-oxide nfet_01v8 and are not g5v0d10v5 devices.
-  let hv_pump_p1_gd = v(xdut.xcgb.p2) - v(xdut.xcgb.t1)
-  let hv_pump_p1_gs = v(xdut.xcgb.p2) - v(xdut.vcg)
-  let hv_pump_p2_gd = v(xdut.xcgb.p1) - v(xdut.xcgb.t2)
-  let hv_pump_p2_gs = v(xdut.xcgb.p1) - v(xdut.vcg)
-  let hv_pump_w1_gd = v(xdut.vcg) - v(xdut.xcgb.w1)
-  let hv_pump_w1_gs = v(xdut.vcg) - v(xdut.xcgb.t1)
-  let hv_pump_w1b_gd = v(xdut.xcgb.t1) - v(xdut.xcgb.w1)
-  let hv_pump_w2_gd = v(xdut.vcg) - v(xdut.xcgb.w2)
-  let hv_pump_w2_gs = v(xdut.vcg) - v(xdut.xcgb.t2)
-  let hv_pump_w2b_gd = v(xdut.xcgb.t2) - v(xdut.xcgb.w2)
-  let hv_replica_gs = v(xdut.vcg) - v(xdut.xcgb.rt)
-  let hv_tap_diode_gs = v(xdut.xcgb.dn)
+  let hv_pump_p1_gd = v(xdut.xcgb.xpump.p2) - v(xdut.xcgb.xpump.t1)
+  let hv_pump_p1_gs = v(xdut.xcgb.xpump.p2) - v(xdut.vcg)
+  let hv_pump_p2_gd = v(xdut.xcgb.xpump.p1) - v(xdut.xcgb.xpump.t2)
+  let hv_pump_p2_gs = v(xdut.xcgb.xpump.p1) - v(xdut.vcg)
+  let hv_pump_w1_gd = v(xdut.vcg) - v(xdut.xcgb.xpump.w1)
+  let hv_pump_w1_gs = v(xdut.vcg) - v(xdut.xcgb.xpump.t1)
+  let hv_pump_w1b_gd = v(xdut.xcgb.xpump.t1) - v(xdut.xcgb.xpump.w1)
+  let hv_pump_w2_gd = v(xdut.vcg) - v(xdut.xcgb.xpump.w2)
+  let hv_pump_w2_gs = v(xdut.vcg) - v(xdut.xcgb.xpump.t2)
+  let hv_pump_w2b_gd = v(xdut.xcgb.xpump.t2) - v(xdut.xcgb.xpump.w2)
+  let hv_replica_gs = v(xdut.vcg) - v(xdut.xcgb.xref.rt)
+  let hv_tap_diode_gs = v(xdut.xcgb.xref.dn)
+  * The low range's reference (radlet_cgref): its replica (gate vcg, drain rd, source vss), the
+  * pull-down (gate g, drain vcg, source vss), the pull-up (gate lob, drain vcg, source vdd)
+  let hv_lref_rep_gd = v(xdut.vcg) - v(xdut.xcgb.xref.rd)
+  let hv_lref_rep_gs = v(xdut.vcg)
+  let hv_lref_pd_gd = v(xdut.xcgb.xref.g) - v(xdut.vcg)
+  let hv_lref_pd_gs = v(xdut.xcgb.xref.g)
+  let hv_lref_pu_gd = v(xdut.xcgb.xref.lob) - v(xdut.vcg)
+  let hv_lref_pu_gs = v(xdut.xcgb.xref.lob) - v(vddi)
   set file = range_{$range}.txt
-  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_p1_gd hv_pump_p1_gs hv_pump_p2_gd hv_pump_p2_gs hv_pump_w1_gd hv_pump_w1_gs hv_pump_w1b_gd hv_pump_w2_gd hv_pump_w2_gs hv_pump_w2b_gd hv_replica_gs hv_tap_diode_gs
+  wrdata $file v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) hv_cg_gd hv_cg_gs hv_bank1_gd hv_bank2_gd hv_bank_gs hv_pump_p1_gd hv_pump_p1_gs hv_pump_p2_gd hv_pump_p2_gs hv_pump_w1_gd hv_pump_w1_gs hv_pump_w1b_gd hv_pump_w2_gd hv_pump_w2_gs hv_pump_w2b_gd hv_replica_gs hv_tap_diode_gs hv_lref_rep_gd hv_lref_rep_gs hv_lref_pd_gd hv_lref_pd_gs hv_lref_pu_gd hv_lref_pu_gs
 end
 .endc
 .end

@@ -20,9 +20,10 @@ xpre bo lo pa pb ck vdd_pre vss radlet_drv_pre
 * Last stage: the segment's inverter (ins) and the rest of half a (ina) both take pa, so the
 * switch's segment and the rest of half a switch together in both ranges
 xlast pa pa pb gs ga gb vdd_last vss radlet_drv_last
-* Cascode switch and its gate bias (vcg pumped by a doubler clocked by ck)
+* Cascode switch and its gate bias (high range: vcg pumped by a doubler clocked by ck; low range,
+* lo = 1: vcg set by an amplifier so that a CG replica carries I_ref, the pump parked)
 xsw d gs ga gb vcg vss radlet_sw
-xcgb vcg ck vdd_bias vss radlet_cgbias
+xcgb vcg ck lo vdd_bias vss radlet_cgbias
 * Class-E load network: finite DC feed, shunt MIM and series C0, series coil, switched bank
 xlfeed vdd d radlet_coil l={lfeed}
 xsc d x vss radlet_series_cap

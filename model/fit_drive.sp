@@ -41,7 +41,7 @@ vmeas vdd vdb 0
 xibuf gin bo vdb 0 radlet_ibuf
 xpre bo lo pa pb ck vdb 0 radlet_drv_pre
 * the vcg pump on ck, on its own supply source (its power is part of the drive's figure)
-xcgb vcgp ck vddb 0 radlet_cgbias
+xcgb vcgp ck lo vddb 0 radlet_cgbias
 vsupb vddb 0 {vdd}
 xlast pa pa pb gs ga gb vdb 0 radlet_drv_last
 * the switch as the gates' load: d at {vdd}, vcg at {vcg}, each from its own source
