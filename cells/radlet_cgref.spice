@@ -98,6 +98,14 @@ xgz g lob vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.5
 * 1.32 V, under its 1.8 V source, since vdd and vcg never differ by a threshold.
 xmpd vcg g vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmpu vcg lob vdd vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Transient pull-up: pfets 40/0.5 um in series from vdd, gates lob and g (wells on vcg): off at
+* balance (g about 0.86 V at tt, V_SG under a threshold); when vcg falls below its value g drops
+* toward the amplifier's tail and they lift vcg. At the start of a low-range packet mid falls
+* from its rest (0.85 V at tt) and the CG's gate-to-source C pulls vcg down about 75 mV; the
+* static pull-up alone took it back at 0.5 mV/ns and the range bench's low range at ss_cold did
+* not settle (P_DC +0.51% over 30 ns).
+xmps us lob vdd vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmpg vcg g us vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * --- Floor from vdd with no drive: res_high_po w 0.35, l 20 um (about 20 kohm).
 xrf vdd vcg vss sky130_fd_pr__res_high_po w=0.35 l=20
 * --- Decap on vcg, all MIM to vdd (2 x 87 x 87 um, 2 x 120 x 120 um, about 88 pF), against the
@@ -117,4 +125,5 @@ xcd2 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 * estimated wire loads
 cw_rd rd vss 5f
 cw_g g vss 5f
+cw_us us vss 2f
 .ends radlet_cgref
