@@ -5,8 +5,10 @@
 * Figures (printed by the post script radlet/measure.py from range_hi.txt and range_lo.txt):
 * step_db, pae_low_pct, vdrain_peak_v, vgd_hv_max_v, vd_cs_max_v, both powers. The nodes after
 * the gates are those of every g5v0d10v5 device's gate, drain and source (vcg, the bank's gate and
-* switch nodes, the vcg pump's phases, flying nodes and wells, the replica's source, the ladder's
-* diode): radlet/measure.py's HV_PAIRS forms each device's gate-to-drain and gate-to-source.
+* switch nodes, the vcg pump's phases, flying nodes and wells, the high range's replica's source,
+* the ladder's diode, the low range's replica's drain, its amplifier's output g, lob, the bias's
+* vdd and the transient pull-up's mid node): radlet/measure.py's HV_PAIRS forms each device's
+* gate-to-drain and gate-to-source.
 * Also each block's supply current at its vdd port, for overhead_low_mw (input buffer, driver chain,
 * last stage and cascode bias in the low range), and vcg, for the low range's vcg figures.
 .include ../cells/radlet_pa.spice
@@ -39,7 +41,7 @@ foreach sel 0 1
   * buffer, the driver chain, the last stage and the cascode bias, for the low range's overhead;
   * saved after each reset, which drops a device's saved currents (and a save after it replaces
   * the list, so the whole list is given here)
-  save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.rt) v(xdut.xcgb.dn)
+  save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us)
   save @r.xdut.rv_ibuf[i] @r.xdut.rv_pre[i] @r.xdut.rv_last[i] @r.xdut.rv_bias[i]
   tran 1p 80n 0 2p
   if $sel = 0
@@ -52,7 +54,7 @@ foreach sel 0 1
   let i_vdd_last = @r.xdut.rv_last[i]
   let i_vdd_bias = @r.xdut.rv_bias[i]
   set file = range_{$range}.txt
-  wrdata $file i_vdd_ibuf i_vdd_pre i_vdd_last i_vdd_bias v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.p1) v(xdut.xcgb.p2) v(xdut.xcgb.t1) v(xdut.xcgb.t2) v(xdut.xcgb.w1) v(xdut.xcgb.w2) v(xdut.xcgb.rt) v(xdut.xcgb.dn)
+  wrdata $file i_vdd_ibuf i_vdd_pre i_vdd_last i_vdd_bias v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us)
 end
 .endc
 .end

@@ -156,21 +156,35 @@ HV_PAIRS = (
     ("bank1_gd", "xdut.xbank.gbank", "xdut.xbank.n1"),
     ("bank2_gd", "xdut.xbank.gbank", "xdut.xbank.n2"),
     ("bank_gs", "xdut.xbank.gbank", None),
-    # the vcg pump's output switches (gates on the phases p2, p1, drains on the flying nodes t1,
-    # t2, sources on vcg) and their cross-gated well switches; the input switches are nfet_01v8
-    ("pump_p1_gd", "xdut.xcgb.p2", "xdut.xcgb.t1"),
-    ("pump_p1_gs", "xdut.xcgb.p2", "xdut.vcg"),
-    ("pump_p2_gd", "xdut.xcgb.p1", "xdut.xcgb.t2"),
-    ("pump_p2_gs", "xdut.xcgb.p1", "xdut.vcg"),
-    ("pump_w1_gd", "xdut.vcg", "xdut.xcgb.w1"),
-    ("pump_w1_gs", "xdut.vcg", "xdut.xcgb.t1"),
-    ("pump_w1b_gd", "xdut.xcgb.t1", "xdut.xcgb.w1"),
-    ("pump_w2_gd", "xdut.vcg", "xdut.xcgb.w2"),
-    ("pump_w2_gs", "xdut.vcg", "xdut.xcgb.t2"),
-    ("pump_w2b_gd", "xdut.xcgb.t2", "xdut.xcgb.w2"),
-    # the high range's CG replica (gate vcg, source rt) and the ladder's diode (gate dn)
-    ("replica_gs", "xdut.vcg", "xdut.xcgb.rt"),
-    ("tap_diode_gs", "xdut.xcgb.dn", None),
+    # the vcg pump (radlet_cgpump): its output switches (gates on the phases p2, p1, drains on the
+    # flying nodes t1, t2, sources on vcg) and their cross-gated well switches; the input switches
+    # are nfet_01v8
+    ("pump_p1_gd", "xdut.xcgb.xpump.p2", "xdut.xcgb.xpump.t1"),
+    ("pump_p1_gs", "xdut.xcgb.xpump.p2", "xdut.vcg"),
+    ("pump_p2_gd", "xdut.xcgb.xpump.p1", "xdut.xcgb.xpump.t2"),
+    ("pump_p2_gs", "xdut.xcgb.xpump.p1", "xdut.vcg"),
+    ("pump_w1_gd", "xdut.vcg", "xdut.xcgb.xpump.w1"),
+    ("pump_w1_gs", "xdut.vcg", "xdut.xcgb.xpump.t1"),
+    ("pump_w1b_gd", "xdut.xcgb.xpump.t1", "xdut.xcgb.xpump.w1"),
+    ("pump_w2_gd", "xdut.vcg", "xdut.xcgb.xpump.w2"),
+    ("pump_w2_gs", "xdut.vcg", "xdut.xcgb.xpump.t2"),
+    ("pump_w2b_gd", "xdut.xcgb.xpump.t2", "xdut.xcgb.xpump.w2"),
+    # radlet_cgref: the high range's replica (gate vcg, source rt), the ladder's diode (gate dn),
+    # the low range's replica (gate vcg, drain rd, source vss), its pull-down on vcg (gate g),
+    # its static pull-up (gate lob, source at the bias's vdd, drain vcg) and the transient pull-up
+    # pair (gate lob from vdd to us, gate g from us to vcg)
+    ("replica_gs", "xdut.vcg", "xdut.xcgb.xref.rt"),
+    ("tap_diode_gs", "xdut.xcgb.xref.dn", None),
+    ("lref_rep_gd", "xdut.vcg", "xdut.xcgb.xref.rd"),
+    ("lref_rep_gs", "xdut.vcg", None),
+    ("lref_pd_gd", "xdut.xcgb.xref.g", "xdut.vcg"),
+    ("lref_pd_gs", "xdut.xcgb.xref.g", None),
+    ("lref_pu_gd", "xdut.xcgb.xref.lob", "xdut.vcg"),
+    ("lref_pu_gs", "xdut.xcgb.xref.lob", "xdut.vdd_bias"),
+    ("lref_ps_gd", "xdut.xcgb.xref.lob", "xdut.xcgb.xref.us"),
+    ("lref_ps_gs", "xdut.xcgb.xref.lob", "xdut.vdd_bias"),
+    ("lref_pg_gd", "xdut.xcgb.xref.g", "xdut.vcg"),
+    ("lref_pg_gs", "xdut.xcgb.xref.g", "xdut.xcgb.xref.us"),
 )
 
 
