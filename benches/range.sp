@@ -41,7 +41,7 @@ foreach sel 0 1
   * buffer, the driver chain, the last stage and the cascode bias, for the low range's overhead;
   * saved after each reset, which drops a device's saved currents (and a save after it replaces
   * the list, so the whole list is given here)
-  save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us)
+  save v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us) v(xdut.xcgb.xref.wu) v(lo)
   save @r.xdut.rv_ibuf[i] @r.xdut.rv_pre[i] @r.xdut.rv_last[i] @r.xdut.rv_bias[i]
   tran 1p 80n 0 2p
   if $sel = 0
@@ -54,7 +54,7 @@ foreach sel 0 1
   let i_vdd_last = @r.xdut.rv_last[i]
   let i_vdd_bias = @r.xdut.rv_bias[i]
   set file = range_{$range}.txt
-  wrdata $file i_vdd_ibuf i_vdd_pre i_vdd_last i_vdd_bias v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us)
+  wrdata $file i_vdd_ibuf i_vdd_pre i_vdd_last i_vdd_bias v(rfout) i(vload) v(vs) i(vsup) v(src) v(rfin) v(vddi) v(xdut.d) v(xdut.xsw.mid) v(xdut.gs) v(xdut.ga) v(xdut.gb) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us) v(xdut.xcgb.xref.wu) v(lo)
 end
 .endc
 .end

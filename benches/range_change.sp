@@ -37,7 +37,7 @@ rload rfo 0 50
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
-save v(rfout) v(lo) v(src) v(xdut.d) v(xdut.xsw.mid) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us)
+save v(rfout) v(lo) v(src) v(xdut.d) v(xdut.xsw.mid) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us) v(xdut.xcgb.xref.wu)
 foreach sel 0 1
   alterparam down = $sel
   reset
@@ -47,7 +47,7 @@ foreach sel 0 1
   else
     set file = change_down.txt
   end
-  wrdata $file v(rfout) v(lo) v(src) v(xdut.d) v(xdut.xsw.mid) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us)
+  wrdata $file v(rfout) v(lo) v(src) v(xdut.d) v(xdut.xsw.mid) v(xdut.vcg) v(xdut.xbank.gbank) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xcgb.xpump.p2) v(xdut.xcgb.xpump.t1) v(xdut.xcgb.xpump.p1) v(xdut.xcgb.xpump.t2) v(xdut.xcgb.xpump.w1) v(xdut.xcgb.xpump.w2) v(xdut.xcgb.xref.rt) v(xdut.xcgb.xref.dn) v(xdut.xcgb.xref.rd) v(xdut.xcgb.xref.g) v(xdut.xcgb.xref.lob) v(xdut.vdd_bias) v(xdut.xcgb.xref.us) v(xdut.xcgb.xref.wu)
 end
 .endc
 .end

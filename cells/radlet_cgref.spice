@@ -8,15 +8,14 @@
 * the res_high_po floor holds vcg near vdd, and the decap, all on vdd in the high range, makes vcg
 * follow the supply ramp (vcg_start, idle bench).
 * Low range (lo = 1): the CG is a current limit. An amplifier drives vcg so that a second replica of
-* the CG (10/0.5 um), its drain rd held at 0.6 of the switched supply vr (not diode-connected),
-* carries I_ref = 0.4 vr / Rref from one res_high_po, close to vdd-proportional, with at least
-* 0.6 V across the branch at 1.62 V: 736 uA at tt, 586 uA ss_cold, 543 uA ss_hot, 922 uA ff_hot
-* (cgbias_lo probe deck); vcg 1.612, 1.534, 1.563 and 1.731 V. The CG then limits the switch current to about (W_CG / W_replica) I_ref.
-* At 750 uA and 1 V of drain the replica needs V_GS 1.66 V at tt, 1.68 V ss_cold, 1.77 V ss_hot,
-* 1.70 V ff_hot (kit model, DC probe): at 1.62 V there is little room, and at ss_hot vcg rests at
-* 1.563 V, where the pull-up runs out of headroom and I_ref falls about 7% short of 0.4 vr / Rref. The reference, its tap and
-* the amplifier hang from vr, a pfet switch off in the high range. en is held low, so the pump
-* rests parked.
+* the CG (10/0.5 um), its drain rd held at a set point ta (not diode-connected), carries
+* I_ref = (vr - ta) / Rref from one res_high_po, with 0.7 to 1.0 V across the branch (at least
+* 0.6 V at 1.62 V). ta = 0.8 (vr - V_x), V_x the V_SG of a diode-connected low-threshold pfet,
+* so that Rref sees 0.2 vr + 0.8 V_x: the pfet's threshold puts more current at ss_cold and less
+* at ff_hot than a vdd-proportional reference, which the step needs (see the reference below).
+* The CG then limits the switch current to about (W_CG / W_replica) I_ref, less the CS
+* segment's drop. The reference, its set point and the amplifier hang from vr, a pfet switch off
+* in the high range. en is held low, so the pump rests parked.
 * Ports: vcg (out), en (pump enable, to radlet_cgpump), lo (0 = high range, 1 = low range,
 * static), vdd, vss.
 .subckt radlet_cgref vcg en lo vdd vss
@@ -61,51 +60,61 @@ xl1p lob lo vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=1
 xsr vr lob vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * --- Reference: Rref (res_high_po w 2.85 um) from vr to rd, the one resistor that sets I_ref;
 * the replica (nfet_g5v0d10v5 10/0.5 um as the CG, body at vss) from rd to vss, gate on vcg.
-* Rref l 6 um gave 860 uA at tt; 7 um, 736 uA (the merge sets it).
-xrref vr rd vss sky130_fd_pr__res_high_po w=2.85 l=7
+* l 12.3 um: about 500 uA at tt. The range bench's step moves about 0.5 dB for 10% of I_ref.
+xrref vr rd vss sky130_fd_pr__res_high_po w=2.85 l=12.3
 xmq rd vcg vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* --- rd's set point: ta = 0.6 vr, res_high_po 80 and 120 um (about 9 uA)
-xrs1 vr ta vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrs2 ta vss vss sky130_fd_pr__res_high_po w=0.35 l=120
-* --- Amplifier: nfet_01v8 pair 4/0.5 um (ta against rd), res_high_po tail (10 um, about 30 uA)
-* and loads (60 um) on vr, output g on rd's side: g rises as rd falls below ta (the replica carries
-* too much), which pulls vcg down. A resistor load keeps g's node fast (gain about 15) against
-* vcg's decap, the loop's dominant pole, and puts g's balance near the 0.86 V that the pull-down
-* needs at tt (rd 19 mV above ta there, I_ref 3% under 0.4 vr / Rref; cgbias_lo probe deck). With
-* 30 um loads g fell only to 0.8 V, where the pull-down still sank 107 uA against the pull-up and
-* rd sat 90 mV above ta; 120 um loads on a 20 um tail held rd on ta at tt, but with a 40/0.5 um
-* pull-down vcg undershot about 70 mV after lo rose and the pull-up took it back slowly (range_change
-* probe deck, tt: settled in 99 ns); 120 um loads on a 10 um tail left g's balance at the tail and rd well below ta
-* (vcg 1.72 V at tt). With lo = 0, g is held at vss by a 1 um nfet.
-xo1 oa ta ot vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xo2 g rd ot vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- rd's set point ta = 0.8 (vr - V_x): a low-threshold pfet_01v8 diode 10/0.5 um from vr to nx
+* (V_x 0.49 V tt, 0.68 ss_cold, 0.47 ss_hot, 0.33 ff_hot at about 6 uA, DC probe), and a
+* res_high_po divider 40 + 160 um from nx to vss. ta sits at 0.74 to 1.3 V over the corners.
+* Three set points were run on the range bench (low range):
+* - ta = 0.6 vr (I_ref ~ 0.4 vr / Rref, close to vdd-proportional): with Rref for about 370 uA at
+*   tt the step was 6.67 dB tt, 8.59 ss_cold, 5.39 ff_hot: Rref's corner (+10% ss_cold, +17%
+*   ss_hot, -12% ff_hot) and the supply both take current from the slow corners;
+* - ta = 0.7 (vr - V_x): 5.54 dB tt, 6.68 ss_cold, 6.75 ss_hot (18.2% PAE_low), 5.28 ff_hot;
+* - ta = 0.8 (vr - V_x), Rref 12 um: 5.12, 6.10, 6.41 (19.2%) and 5.14 dB: the spread 1.29 dB.
+* ss_hot keeps the largest step: at 85 C the pfet's threshold falls while Rref rises.
+xdx nx nx vr vr sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrs1 nx ta vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrs2 ta vss vss sky130_fd_pr__res_high_po w=0.35 l=160
+* --- Amplifier: low-threshold nfet_01v8 pair 20/0.5 um (ta against rd; ta reaches down to 0.74 V
+* at ss_cold, where a 4/0.5 um nfet_01v8 pair starved its res_high_po tail), tail res_high_po
+* 10 um, one load (60 um) on g, the other drain on vr: g falls as rd rises above ta (the replica
+* carries too little), which eases the pull-down and lets vcg rise. With loads on both sides the
+* ta side's 120 um load took its device into triode (oa 10 mV above the tail) and the pair stopped
+* steering: rd sat 150 mV below ta at tt and 400 mV at ff_hot (cgbias_lo bench). The 60 um load
+* puts g's balance near the 0.85 to 0.97 V the pull-down needs; with 120 um g's node (about
+* 170 fF) was slow enough that the loop rang at tt (vcg 1.40 to 1.45 V over 40 ns) and crept at
+* ss_cold (range bench, low range not settled). With lo = 0, g is held at vss by a 1 um nfet.
+xo1 vr ta ot vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xo2 g rd ot vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrot ot vss vss sky130_fd_pr__res_high_po w=0.35 l=10
-xroa vr oa vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrog vr g vss sky130_fd_pr__res_high_po w=0.35 l=60
 xgz g lob vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- Output stage on vcg, both g5v0d10v5 (vcg reaches 2.6 V in the high range): a pull-down nfet
+* --- Output stage on vcg, all g5v0d10v5 (vcg reaches 2.6 V in the high range): a pull-down nfet
 * 30/0.5 um from vcg to vss on g (lo rising, it takes vcg from the high range's 2.4 to 2.6 V down to
-* the low range's in about 50 ns: range_change 37.8 ns at tt, 72.6 ns at ss_hot, probe deck; with
-* 20/0.5 um 51.6 and 85.6 ns), against a pull-up pfet 5/0.5 um from vdd whose gate is lob: on
-* in the low range (V_SG = vdd), off in the high range, where vcg sits above vdd and its V_SG is
-* vcg - vdd, 0.3 to 0.7 V. The amplifier's output g sets how much of the pull-up the pull-down
-* takes (about 60 uA at tt). The pull-up's well is on vcg: in the high range the higher node; in
-* the low range vdd - vcg is 0.2 V or less (vcg 1.61 V at tt, 1.73 V at ff_hot), so its source
-* junction stays off. The floor alone (20 kohm) could not lift vcg near vdd at the slow corners,
-* and a pull-up gated by g as well (a push-pull stage) was too weak: g falls only to about the
-* amplifier's tail, and vcg reached 1.53 V at tt against vdd 1.8 V (cgbias_lo probe deck).
-* Cross-gated pfets switching its well to the higher of vdd and vcg left the well floating at
-* 1.32 V, under its 1.8 V source, since vdd and vcg never differ by a threshold.
+* the low range's; with 20/0.5 um the change took longer), against a pull-up pfet 20/0.5 um from
+* vdd whose gate is lob: on in the low range, off in the high range, where vcg sits above vdd and
+* its V_SG is vcg - vdd, 0.3 to 0.7 V. The amplifier's output g sets how much of the pull-up the
+* pull-down takes. With a 5/0.5 um pull-up vcg rose only about 0.4 mV/ns after a low-range
+* packet's start moved it (the CG's gate charge), and the range bench's low range did not settle
+* at ss_cold and ss_hot (P_DC +0.55 to +0.74% over 30 ns); at 20/0.5 um it settles at every
+* corner. The floor alone (20 kohm) could not lift vcg near vdd at the slow corners.
 xmpd vcg g vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xmpu vcg lob vdd vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Transient pull-up: pfets 40/0.5 um in series from vdd, gates lob and g (wells on vcg): off at
-* balance (g about 0.86 V at tt, V_SG under a threshold); when vcg falls below its value g drops
-* toward the amplifier's tail and they lift vcg. At the start of a low-range packet mid falls
-* from its rest (0.85 V at tt) and the CG's gate-to-source C pulls vcg down about 75 mV; the
-* static pull-up alone took it back at 0.5 mV/ns and the range bench's low range at ss_cold did
-* not settle (P_DC +0.51% over 30 ns).
-xmps us lob vdd vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmpg vcg g us vcg sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmpu vcg lob vdd wu sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Transient pull-up: pfets 40/0.5 um in series from vdd, gates lob and g (wells on wu): about off
+* at balance (g 0.85 to 0.97 V, V_SG under a threshold); when vcg falls below its value g drops
+* and they lift vcg. At the start of a low-range packet mid falls from its rest and the CG's
+* gate-to-source C pulls vcg down. At 10/0.5 um the low range did not settle at ss_hot (range
+* bench, P_DC +0.74% over 30 ns, with the 5/0.5 um static pull-up).
+xmps us lob vdd wu sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmpg vcg g us wu sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Well wu of the three pull-up pfets, switched by lo to the higher of vdd and vcg: in the low range
+* (lob = 0) a pfet 5/0.5 um from vdd, V_SG = vdd; in the high range (lo = 0) a pfet 5/0.5 um from vcg,
+* V_SG = vcg, while the first sees V_SG = vcg - vdd (0.3 to 0.7 V, off). With the wells on vcg the
+* sources' junctions were forward by vdd - vcg in the low range (0.4 to 0.6 V once vcg sits near
+* 1.4 V); with cross-gated pfets the well floated, since vdd and vcg never differ by a threshold.
+xwua wu lob vdd wu sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwub wu lo vcg wu sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * --- Floor from vdd with no drive: res_high_po w 0.35, l 20 um (about 20 kohm).
 xrf vdd vcg vss sky130_fd_pr__res_high_po w=0.35 l=20
 * --- Decap on vcg, all MIM to vdd (2 x 87 x 87 um, 2 x 120 x 120 um, about 88 pF), against the

@@ -185,6 +185,11 @@ HV_PAIRS = (
     ("lref_ps_gs", "xdut.xcgb.xref.lob", "xdut.vdd_bias"),
     ("lref_pg_gd", "xdut.xcgb.xref.g", "xdut.vcg"),
     ("lref_pg_gs", "xdut.xcgb.xref.g", "xdut.xcgb.xref.us"),
+    # the pull-ups' well switches: gate lob from vdd to wu, gate lo from vcg to wu
+    ("lref_wa_gd", "xdut.xcgb.xref.lob", "xdut.xcgb.xref.wu"),
+    ("lref_wa_gs", "xdut.xcgb.xref.lob", "xdut.vdd_bias"),
+    ("lref_wb_gd", "lo", "xdut.xcgb.xref.wu"),
+    ("lref_wb_gs", "lo", "xdut.vcg"),
 )
 
 
