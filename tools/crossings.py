@@ -49,7 +49,7 @@ RDC0_BENCHES = ["range"]
 
 # Each block's shortest bench (the buffer, the drivers, the bias, the switch, the bank, the whole PA)
 BENCHES = ["ibuf_start", "ibuf_loop", "drive", "idle", "sw_stack", "drv_last_edge", "bank_rc",
-           "pa", "range", "range_change"]
+           "pa", "range", "range_change", "cgbias_lo"]
 
 # The feed coil with no DC resistance: its series R sits in parallel with a coil of ten times its
 # reactance at 2.4 GHz, which shorts it at DC and leaves 0.99 R and 1.01 L at 2.4 GHz.

@@ -816,3 +816,86 @@ Figures here are block runs (`signoff sim ... --corner C`) or the drawn blocks' 
     (-0.03 to 1.80 V), the drain at 0.15 to 4.34 V, mid at most 1.64 V: with half a driven and vcg
     at its high-range value nothing limits the switch's current, and the step is what the bank's off
     state gives, 1.89 dB.
+
+## The low range as a current limit
+
+Block runs below are `signoff sim signoff/radlet.toml BENCH --corner C --samples 0` on the
+project's configuration (the switch, last stage and bank extracted, the rest schematic); "probe
+deck" is a copy of a bench with more nodes saved or an ideal element, outside the project.
+
+107. **The low range's drive power (design review E4; drive bench).** drv_pre drove the segment's
+    inverter and the rest of half a from one s3a, s3b's input toggled in both ranges and ck's taper
+    ran: drive_lo_mw 27.6 mW at tt. Fix: the segment's own path (s2s 3.6/11.35 um, s3s 24/38.4 um
+    into `outs`), s2ab a NOR with lo (ga and gb's path rests with lo = 1, so s3a, s3b and the last
+    stage's a and b inverters do not toggle), ck's first stage a NOR with lo. drive_lo_mw 15.15 mW
+    at tt and 10.94 mW at ss_hot. At tt in the low range: buffer 0.93, drv_pre 4.21 (s1 0.74, s2s
+    0.66, s3s 2.82), last stage 9.77 mW; the a/b branch and ck under 1 uW. What is left is the
+    segment's gate: about 0.87 pF of gate, the drawn gs bus's 263 fF and 18 fF of wire, about
+    9 mW at tt for the segment's inverter alone; the study's 13.2 mW had no gs bus.
+108. **The split moved the on-duty (drive bench).** n1's load went from 52 to 58 um and its rising
+    edge came later: 55.5% at tt. s2's widths were trimmed back to 53 um on n1 and s2ab's nfet to
+    8.4 um (8 um gave 55.5%, 9 um 53.1%). With s2ab's stacked pull-up at 30 um the duty then fell
+    to 49.1% at ss_cold (53.8% tt), and the high range at ss_cold with it: 18.08 dBm / 32.70% (pa
+    bench) against 18.45 dBm / 33.73% before. 38 um gave 57.4 / 57.0 / 60.3% (tt / ss_cold /
+    ss_hot). Fix: 33 um, 55.4 / 52.7 / 56.3 / 55.4% over the four corners, gs within 3 ps of ga;
+    pa bench 20.27 dBm / 34.61% tt, 18.54 / 33.96% ss_cold, 18.31 / 30.28% ss_hot.
+109. **The segment's knee at ss_hot (probe deck of the range bench, low range, vcg from an ideal
+    source, ck at rest).** tt: vcg 1.45 V 4.73 dB, 1.55 V 3.82 dB (0.9 dB a 0.1 V); ss_hot: 1.53 V
+    5.26 dB, 1.63 V 4.59 dB, 1.73 V 4.20 dB, 2.00 V 3.88 dB. At ss_hot the output follows vcg at
+    about half the rate of tt: the 600 um segment alone caps the low range there 1.4 dB above the
+    operating point, and gs reaches 1.589 of 1.62 V. The cascode still sets the current (the
+    output moves with vcg), but the knee shares it at ss_hot. Not changed: a wider segment costs
+    drive power against a budget that is already missed (note 107).
+110. **A parked pump leaked into vcg (design review E2).** With ck stopped one phase driver rests
+    low and its output switch ties a flying node to vcg. Fix (radlet_cgpump): the two phase
+    drivers' pull-downs share one 3000 um footer on lob, and a 4 um pfet on each phase holds p1
+    and p2 at vdd with lo = 1, so both output switches are off; the comparator's enable is
+    NOR(e, lo). vcg_park (cgbias_lo bench: the bias against its reference side alone, each loading
+    a switch) is under 0.001 mV at every corner. pa at tt with and without the footer: 20.227 dBm,
+    34.73%, vcg_early 2.423 V.
+111. **The first reference was vdd-proportional and 750 uA (cgbias_lo bench and probe deck).** A
+    10/0.5 um replica at 750 uA with 1 V of drain needs V_GS 1.66 V tt, 1.68 ss_cold, 1.77 ss_hot,
+    1.70 ff_hot (the plan's 1.4 V is the diode-connected replica at 500 uA). With I_ref =
+    0.4 vr / Rref (rd held at 0.6 vr): 737, 586, 545 and 939 uA; vcg 1.613, 1.534, 1.566 (the
+    pull-up out of headroom) and 1.747 V; range bench (with the driver cut merged): 3.60 dB tt,
+    5.20 dB ss_hot, 2.82 dB ff_hot, ss_cold not settled. With Rref doubled (about 370 uA at tt):
+    6.67 dB tt, 8.59 ss_cold, 5.39 ff_hot: Rref's corner (+10% ss_cold, +17% ss_hot, -12% ff_hot,
+    res_high_po w 2.85 um, DC probe) and the supply both take current from the slow corners,
+    while the step needs about constant current (the kit replica's current at the vcg each corner
+    needed: 496 uA tt, 519 ss_cold, 439 ss_hot, 555 ff_hot, DC probe).
+112. **The reference's set point against a threshold (range bench, low range).** Fix: rd held at
+    ta = alpha (vr - V_x), V_x the V_SG of a low-threshold pfet diode 10/0.5 um (0.49 V tt, 0.68
+    ss_cold, 0.47 ss_hot, 0.33 ff_hot), so that Rref sees (1 - alpha) vr + alpha V_x. alpha 0.7:
+    5.54 dB tt, 6.68 ss_cold, 6.75 ss_hot (18.2% PAE_low), 5.28 ff_hot. alpha 0.8, Rref 12 um:
+    5.12, 6.10, 6.41 (19.2%), 5.14 dB. alpha 0.8, Rref 12.3 um (adopted): 5.24, 6.20, 6.52
+    (18.87%), 5.27 dB, spread 1.28 dB (range bench, folders r8_*). ss_hot keeps the largest step:
+    at 85 C the pfet's threshold falls while Rref rises. No simple voltage found here rises at
+    ss_hot by the 40% that would centre it (a strongly inverted diode and the normal pfet were
+    run on a DC probe: flat or falling).
+113. **The amplifier stopped steering (cgbias_lo bench, probe deck).** With ta at 0.39 to 0.74 V
+    at ss_cold a 4/0.5 um nfet_01v8 pair starved its resistor tail and g stayed near 0.97 V, rd
+    0.14 V above ta. A low-threshold pair with 120 um loads on both sides: the ta side's device
+    went into triode (oa 10 mV above the tail) and rd sat 77 mV (tt) to 400 mV (ff_hot) below ta.
+    Fix: the ta side's drain on vr, one 60 um load on g; with 120 um there the g node (about
+    170 fF) was slow enough that vcg rang at tt (1.40 to 1.45 V over 40 ns) and crept at ss_cold.
+114. **The low range did not settle at ss (range bench: P_DC +0.55 to +0.74% over 30 ns).** A
+    low-range packet's start moves vcg (the CG's gate charge) and the 5/0.5 um static pull-up
+    brought it back at about 0.4 mV/ns; with the transient pull-up shrunk to 10/0.5 um it was
+    slower still. Fix: the static pull-up 20/0.5 um, the transient pair 40/0.5 um: every corner
+    settles. Its well: on vcg, the pull-ups' sources were forward by vdd - vcg (0.4 to 0.6 V once
+    vcg sits near 1.4 V); cross-gated well switches floated (vdd and vcg never differ by a
+    threshold). Fix: the well wu switched by lo (a pfet from vdd on lob, one from vcg on lo).
+115. **A decap plate on vss in the low range did not steady vcg (design review E3; range bench,
+    tt, low range; not adopted).** With the two 120 um plates moved to vss by a static driver on
+    lo, vcg during the segment's on-time sat 39.1 mV below its mean against 35.3 mV with all
+    plates on vdd, and its spread over the periods was 6.3 against 7.5 mV: what moves vcg is the
+    CG's own gate charge, the same each period, not vdd. The driver cost 0.13 points of PAE at tt
+    and 0.23 at ss_hot; its 24000 um pfet leaked 1 mA at ff_hot. The row vcg_low_ripple judges
+    the excursion of vcg's one-period mean: 0.5 to 1.6 mV (range bench, r8_*); its raw
+    peak-to-peak within a period, the CG's gate charge, is 40 to 90 mV.
+116. **The model's low range (model bench).** The model fitted the switch at the high range's vcg
+    only and drove half a in the low range. Fix: the transistor PA also runs in the low range, the
+    switch deck again at the low range's vcg with only gs driven (current sweep to 0.1 A: the
+    limit is 0.12 to 0.26 A), and the model's low range takes that set. In development the current
+    sweep's scale (1 A/V on a 0 to 1 V sweep) ended at 1 A; the table's current column and a check
+    on where the sweep ends now catch it.
