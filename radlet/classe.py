@@ -387,7 +387,7 @@ def design(cd_switch, c_wire, ron, duty, vdd, bank_coff, c0, step_target=6.5, k_
     switch of ron and the drivers' power drive_mw: (Pout - 1 mW) / (P_DC + drive). At each R the
     feed ratio k in k_range gives the least coil and switch loss such that the required shunt C
     holds the switch's drain C and wiring plus 15%. The low range (bank off, leaving the MIM in
-    series with the bank switches' off C bank_coff; switch of ron_low with half the CS off) gets
+    series with the bank switches' off C bank_coff; the switch of ron_low, the low range's stack) gets
     the on-duty that puts it step_target dB down; its PAE is printed with the drivers' low-range
     power drive_low_mw at vdd_low, where the ideal network's powers scale with vdd^2.
 
@@ -553,7 +553,7 @@ def report(d):
     lines += [
         f"low range by a short on-duty (a mechanism the design does not use, kept as the network's "
         f"reference): bank off ({d['bank_coff']*1e12:.2f} pF of off switch C in series with the MIM: "
-        f"{100*d['residual']:.0f}% residual), switch {d['ron_low']:.2f} ohm (half the CS), "
+        f"{100*d['residual']:.0f}% residual), switch {d['ron_low']:.2f} ohm (the low range's stack), "
         f"on-duty {d['duty_lo']:.3f} for {d['step']:.2f} dB down (target {d['step_target']:.1f} dB)",
         f"  {_dbm(lo['pout']):.2f} dBm from {lo['pdc']*1e3:.0f} mW, drain efficiency "
         f"{100*lo['pout']/lo['pdc']:.1f}%, drain peak {lo['peak']:.2f} V, d at turn-on {lo['v_turn_on']:.2f} V",
@@ -600,7 +600,7 @@ def main(argv=None):
     parser.add_argument("--cd", type=float, default=2.2e-12, help="switch drain C from its block simulation (F)")
     parser.add_argument("--cwire", type=float, default=0.1e-12, help="wiring C at d (F)")
     parser.add_argument("--ron", type=float, default=0.8, help="switch stack on-resistance (ohm)")
-    parser.add_argument("--ron-low", type=float, default=None, help="switch stack on-resistance with half the CS off (ohm)")
+    parser.add_argument("--ron-low", type=float, default=None, help="switch stack on-resistance in the low range (ohm)")
     parser.add_argument("--bank-coff", type=float, default=2.8e-12,
                         help="off-state C of the bank's switches, in series with its MIM in the low range (F)")
     parser.add_argument("--c0", type=float, default=20e-12, help="series C0 (F), at least 20 pF")

@@ -7,18 +7,22 @@ with no trim and no logic. The technique is a Class-E load network with a finite
 solved numerically by the design script `radlet/classe.py`, whose shunt capacitance absorbs the
 switch's own drain capacitance.
 
-This is the second whole circuit, with its core drawn as it will stand: the cascode switch, the
+This is the third whole circuit, with its core drawn as it will stand: the cascode switch, the
 last driver stage and the range bank are drawn in Magic Tcl (layout/) with source and drain metal
 over every contact column and every switch and driver gate contacted at both ends, and simulated
 from their extracted netlists (capacitance only; the resistance that the drawing adds is measured
-apart, `make rext` and `make rx`); the other blocks are hand-written schematics. Output power and
-PAE are met at every corner, with the stress rows and the input match (S11 under -14 dB at every
-corner); the low range's step (about 2 dB against 5 to 8 dB), the switch stack's drop, the cascode
-bias's ripple at ff_hot, the bank's off-state residual and the driver rows are not met. The figures
-are in the table below (Results), each with its run. The behavioural model (model/radlet_pa.va,
-compiled by OpenVAF) takes its parameters from block benches at each corner and stands within
-0.7 dB of the transistor PA's output power at every corner (the model bench); it carries the
-supply (AM-AM) and frequency sweeps (`make amam`, `make freq`). The datasheet is
+apart, `make rext` and `make rx`); the other blocks are hand-written schematics. Every row of the
+specification is met at every locked corner: output power and PAE in both ranges, the low range's
+step (5.24 to 6.52 dB against 5 to 8 dB), the stress rows and the input match (S11 under -14 dB).
+The low range is a current limit: with `lo` high an amplifier pulls the cascode's gate down to
+where a replica of the cascode carries a reference current, and only a 600 um segment of the
+switch is driven (Low range, below). The switch stack's drop, the cascode bias's ripple at ff_hot
+in the high range, the bank's off-state residual, the driver rows and the low range's overhead
+budget are not met. The figures are in the table below (Results), each with its run. The
+behavioural model (model/radlet_pa.va, compiled by OpenVAF) takes its parameters from block
+benches at each corner, each range's switch at that range's own cascode bias, and stands within
+0.7 dB of the transistor PA's output power and of its step at every corner (the model bench); it
+carries the supply (AM-AM) and frequency sweeps (`make amam`, `make freq`). The datasheet is
 docs/datasheet.md. `signoff/pending` lists each miss with its figure and reason.
 
 ## Block diagram
@@ -28,9 +32,10 @@ docs/datasheet.md. `signoff/pending` lists each miss with its figure and reason.
  rfin ─────[L, Q=10]──┬─ Cc ─►[inv on RC-filtered ──Cc2─►[s1 on a 0.40 vdd ─┬─►[seg s]── gs ─►│ CS s ┐
  0 dBm, 50 ohm        │         supply, Rf]              bias, taper, split] ├─►[rest a]─ ga ─►│ CS a ┤
                    Cm, Rsh                                                   └─►[half b]─ gb ─►│ CS b ┴ mid ─ CG ─┐ d
-                                                          lo holds b low;                  vcg ▲  (20 k bleeder) │
-                                                          ck from its own taper ──► radlet_cgbias:               │
-                                            doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica)│
+                                                  lo rests a and b, stops ck;              vcg ▲  (20 k bleeder) │
+                                                          ck from its own taper ──► radlet_cgbias (lo):          │
+                          high range: doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica);   │
+                          low range: pump parked, amplifier sets vcg so that a CG replica carries I_ref         │
  vdd pin ─┬─ radlet_decap ─────────────────────────────[Lfeed 0.765 nH, Q=10] (finite DC feed) ────────────────┤ d
           │  (each other block fed through its own 20 mohm)         radlet_series_cap: C_sh 0.56 pF (MIM) ─────┤
           │                                  rfout ◄──[Ls 1.64 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
@@ -38,18 +43,19 @@ docs/datasheet.md. `signoff/pending` lists each miss with its figure and reason.
                                                   on in the high range; lo pull-down                50 ohm load
 ```
 
-The segment s (600 um of the switch's half a, gate gs) and the rest of half a (ga) are driven
-together in both ranges: the segment is drawn for the low range's current limit, which is not
-built yet (signoff/pending).
+The segment s (600 um of the switch's half a, gate gs) is driven in both ranges; the rest of half
+a (ga) and half b (gb) in the high range only.
 
 | Cell (cells/) | Ports | Contents | Drawn |
 |---|---|---|---|
 | radlet_pa (top level, not a listed cell) | rfin rfout lo vdd vss | wires the leaf cells, holds the three coils (cells/coil.spice, Q = 10, same R at DC), each block's 20 mohm vdd feed and the estimated wire loads between cells | no |
 | radlet_ibuf | in out vdd vss | Cc, inverter on an RC-filtered supply, res_high_po Rf, the input L-section's shunt arm: Cm (12.7 um MIM) and Rsh (1.35 kohm res_high_po) | no |
-| radlet_drv_pre | in lo outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into a and b; lo holds b low; ck taper for the pump | no |
+| radlet_drv_pre | in lo outs outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into the segment's path (outs) and the a/b path (a NOR with lo); ck taper for the pump, its first stage a NOR with lo: with lo = 1 only outs switches | no |
 | radlet_drv_last | ins ina inb gs ga gb vdd vss | last stage: three inverters side by side, the segment's (ins to gs), the rest of half a's (ina to ga) and half b's (inb to gb) | layout/radlet_drv_last.tcl |
 | radlet_sw | d gs ga gb vcg vss | CS nfet_01v8 (L 0.15) of 600 um (gs), 400 um (ga) and 1000 um (gb) in 4 um fingers, interleaved in two rows, under one CG nfet_g5v0d10v5 row of 240 fingers of 25 um (6000 um, L 0.5); 20 kohm bleeder at mid | layout/radlet_sw.tcl |
-| radlet_cgbias | vcg ck vdd vss | cross-coupled doubler clocked by ck, comparator-gated at ladder tap + V_GS of a CG replica, res_high_po floor, 88 pF MIM decap to vdd | no |
+| radlet_cgbias | vcg ck lo vdd vss | wires radlet_cgpump and radlet_cgref | no |
+| radlet_cgpump | vcg ck en lo vdd vss | cross-coupled doubler clocked by ck and gated by en; parked by lo (both output switches off) | no |
+| radlet_cgref | vcg en lo vdd vss | high range: ladder tap + V_GS of a CG replica, comparator (en); low range: a second CG replica at I_ref = (vr - ta) / Rref, ta = 0.8 (vr - V_x), an amplifier driving a pull-down against lo-switched pull-ups; res_high_po floor, 88 pF MIM decap to vdd | no |
 | radlet_series_cap | d x vss | C0 (20 pF) and the linear shunt MIM C_sh | no |
 | radlet_capbank | rfout lo vdd vss | bank MIMs (4 x 15.7 um) through g5v0d10v5 switches in mirrored halves, hold resistors, gate inverter, lo pull-down | layout/radlet_capbank.tcl |
 | radlet_decap | vdd vss | 196 pF MOS and 13 pF MIM decoupling | no |
@@ -96,84 +102,130 @@ other figure comes from transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict | From |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= 17 dBm | 20.23 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| pout_high | >= 17 dBm | 20.23 | 18.45 | 18.13 | 20.94 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high | >= 28 % | 34.73 | 33.73 | 30.08 | 33.16 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high_mismatch | >= 28 % | 34.62373 % (at least 28) at tt sample 6 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| psupply_high | <= 400 mW | 300.5 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_step | >= 5 <= 8 dB | 1.888 | 2.114 | 1.93 | 1.668 | fail | extracted drv_last, sw, capbank; rest schematic |
-| pae_low | >= 18 % | 34.2 | 32.29 | 29.89 | 33.5 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vdrain_peak | <= 7.3 V | 4.746 | 3.725 | 3.562 | 5.589 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vgd_hv | <= 5.5 V | 3.066 | 2.833 | 2.792 | 3.386 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vd_cs | <= 2.0 V | 1.765 | 1.591 | 1.57 | 1.959 | pass | extracted drv_last, sw, capbank; rest schematic |
-| ibuf_stability | >= 45 deg | 89.09 | 85.44 | 85.91 | 94.66 | pass | extracted drv_last; rest schematic |
-| ibuf_startup | <= 100 ns | 14.37 | 29.47 | 19.28 | 11.35 | pass | extracted drv_last; rest schematic |
-| model_agreement | <= 0.7 dB | 0.1636 | 0.3952 | 0.3364 | 0.07786 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
-| pae_high_stretch (stretch) | >= 40 % | 34.73 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
-| s11_stretch (stretch) | <= -10 dB | -23.9 | -14.84 | -14.11 | -14.25 | not judged | extracted drv_last, sw, capbank; rest schematic |
-| idle_current | <= 5 mA | 1.332 | 0.6174 | 0.8221 | 3.125 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate | <= 0.1 V | 3.185e-07 | 8.602e-08 | 5.012e-07 | 0.0001198 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_current_mismatch | <= 5 mA | 1.38401 mA (at most 5) at tt sample 6 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate_mismatch | <= 0.1 V | 3.28332e-07 V (at most 0.1) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| function_tt | >= 17 dBm | 20.27 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| pout_high | >= 17 dBm | 20.27 | 18.53 | 18.3 | 20.96 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high | >= 28 % | 34.64 | 33.91 | 30.24 | 32.98 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high_mismatch | >= 28 % | 34.47422 % (at least 28) at tt sample 7 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| psupply_high | <= 400 mW | 304.4 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step | >= 5 <= 8 dB | 5.242 | 6.197 | 6.524 | 5.265 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_low | >= 18 % | 25.9 | 23.56 | 18.87 | 23.44 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vdrain_peak | <= 7.3 V | 4.741 | 3.703 | 3.581 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vgd_hv | <= 5.5 V | 3.04 | 2.827 | 2.776 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vd_cs | <= 2.0 V | 1.761 | 1.594 | 1.577 | 1.958 | pass | extracted drv_last, sw, capbank; rest schematic |
+| ibuf_stability | >= 45 deg | 88.98 | 85.39 | 85.8 | 94.54 | pass | extracted drv_last; rest schematic |
+| ibuf_startup | <= 100 ns | 14.45 | 31.01 | 19.14 | 11.3 | pass | extracted drv_last; rest schematic |
+| model_agreement | <= 0.7 dB | 0.1513 | 0.4115 | 0.311 | 0.06179 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
+| pae_high_stretch (stretch) | >= 40 % | 34.64 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
+| s11_stretch (stretch) | <= -10 dB | -23.88 | -14.83 | -14.11 | -14.24 | not judged | extracted drv_last, sw, capbank; rest schematic |
+| idle_current | <= 5 mA | 1.332 | 0.6174 | 0.8221 | 3.131 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate | <= 0.1 V | 2.913e-07 | 5.57e-08 | 5.553e-07 | 0.0001198 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_current_mismatch | <= 5 mA | 1.36165 mA (at most 5) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate_mismatch | <= 0.1 V | 3.05841e-07 V (at most 0.1) at tt sample 1 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
 | sw_stack | <= 0.3 V | 0.4593 | 0.4233 | 0.76 | 0.4932 | fail | extracted |
-| vdd_ripple | <= 50 mV | 17.67 | 12.23 | 9.407 | 27.72 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_lo | >= 2.2 V | 2.526 | 2.526 | 2.353 | 2.53 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_hi | <= 2.6 V | 2.526 | 2.526 | 2.353 | 2.53 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_ripple | <= 0.3 V | 0.2286 | 0.1611 | 0.1511 | 0.302 | fail | extracted drv_last, sw, capbank; rest schematic |
-| vcg_start | >= 1.46 V | 1.734 | 1.561 | 1.668 | 1.904 | pass | extracted drv_last, sw, capbank; rest schematic |
-| drive_edge | <= 50 ps | 63.48 | 78.83 | 82.03 | 62.28 | fail | extracted drv_last, sw; rest schematic |
-| drive_duty | >= 43 <= 47 % | 54.67 | 52.19 | 55.21 | 54.77 | fail | extracted drv_last, sw; rest schematic |
-| drive_power_high | <= 35 mW | 48.24 |  |  |  | fail | extracted drv_last, sw; rest schematic |
-| drive_power_low | <= 20 mW | 27.59 |  |  |  | fail | extracted drv_last, sw; rest schematic |
-| drive_stop_gate | <= 0.1 V | 0.0001559 | 0.0001151 | 0.0001932 | 0.0003099 | pass | extracted drv_last, sw; rest schematic |
+| vdd_ripple | <= 50 mV | 18.48 | 11.84 | 8.124 | 28.62 | pass | extracted drv_last, sw, capbank; rest schematic |
+| model_step_agreement | <= 0.7 dB | 0.3899 | 0.5192 | 0.1419 | 0.5988 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_lo | >= 2.2 V | 2.52 | 2.528 | 2.36 | 2.528 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_hi | <= 2.6 V | 2.52 | 2.528 | 2.36 | 2.528 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_ripple | <= 0.3 V | 0.2299 | 0.162 | 0.1545 | 0.3037 | fail | extracted drv_last, sw, capbank; rest schematic |
+| vcg_start | >= 1.46 V | 1.732 | 1.56 | 1.665 | 1.902 | pass | extracted drv_last, sw, capbank; rest schematic |
+| drive_edge | <= 50 ps | 62.7 | 77 | 80.46 | 61.48 | fail | extracted drv_last, sw; rest schematic |
+| drive_duty | >= 43 <= 47 % | 55.37 | 52.67 | 56.31 | 55.43 | fail | extracted drv_last, sw; rest schematic |
+| drive_power_high | <= 35 mW | 48.32 |  |  |  | fail | extracted drv_last, sw; rest schematic |
+| drive_power_low | <= 20 mW | 15.21 |  |  |  | pass | extracted drv_last, sw; rest schematic |
+| drive_stop_gate | <= 0.1 V | 0.0001559 | 0.0001149 | 0.0001935 | 0.0003098 | pass | extracted drv_last, sw; rest schematic |
 | ibuf_swing | >= 0.6 V | 1.086 | 1.067 | 1.075 | 1.05 | pass | extracted drv_last, sw; rest schematic |
-| packet_end_gate | <= 0.1 V | 0.000927 | 0.000459 | 0.000636 | 0.001368 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_early | >= 2.2 V | 2.423 | 2.445 | 2.28 | 2.399 | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_change | <= 100 ns | 14.49 | 16.42 | 15.42 | 14.04 | pass | extracted drv_last, sw, capbank; rest schematic |
+| packet_end_gate | <= 0.1 V | 0.000877 | 0.000404 | 0.000682 | 0.0013 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early | >= 2.2 V | 2.418 | 2.444 | 2.287 | 2.396 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change | <= 100 ns | 67.37 | 75.33 | 77.2 | 56.64 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change_down | <= 100 ns | 17.61 | 29.45 | 24.76 | 15.41 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early_after_low | >= 2.2 V | 2.409 | 2.395 | 2.261 | 2.37 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vdrain_peak | <= 7.3 V | 4.741 | 3.705 | 3.584 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vd_cs | <= 2.0 V | 1.771 | 1.606 | 1.588 | 1.969 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vgd_hv | <= 5.5 V | 3.06 | 2.827 | 2.776 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step_window | >= 5.2 <= 7.5 dB | 5.242 | 6.197 | 6.524 | 5.265 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_low_aim | >= 18.5 % | 25.9 | 23.56 | 18.87 | 23.44 | pass | extracted drv_last, sw, capbank; rest schematic |
+| overhead_low_tt | <= 15 mW | 17.14 |  |  |  | fail | extracted drv_last, sw, capbank; rest schematic |
+| overhead_low_ss_hot | <= 11.5 mW |  |  | 12.36 |  | fail | extracted drv_last, sw, capbank; rest schematic |
+| vcg_low_ripple | <= 15 mV | 1.416 | 0.5096 | 1.574 | 0.9776 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_park | <= 10 mV | 5.903e-07 | 1.735e-07 | 2.189e-06 | 8.15e-06 | pass | extracted sw; rest schematic |
 
 The model bench's own figures in the same run (`signoff run signoff/radlet.toml`, 2026-12-24,
 bench model, each corner's command.log): the Verilog-A model fitted at that corner against the
-transistor PA on the netlists above.
+transistor PA on the netlists above, its switch fitted once at the high range's vcg and once at
+the low range's (the segment alone driven). The model's low range lies 0.1 to 0.7 dB from the
+transistors' (its current limit is softer), and its PAE_low 0.3 to 4.3 points above them.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model_agreement: abs(model - transistor Pout), dB | 0.1636 | 0.3952 | 0.3364 | 0.07786 |
-| model Pout, high range, dBm | 20.39 | 18.85 | 18.47 | 21.02 |
-| transistor Pout, high range, dBm | 20.23 | 18.45 | 18.13 | 20.94 |
-| model PAE, high range, % | 35.16 | 35.56 | 32.56 | 32.58 |
-| transistor PAE, high range, % | 34.73 | 33.73 | 30.08 | 33.16 |
-| model step (high - low), dB | 1.959 | 2.318 | 2.208 | 1.734 |
-| model Pout, low range, dBm | 18.43 | 16.53 | 16.26 | 19.29 |
-| model drain peak (settled window), V | 4.552 | 3.673 | 3.661 | 5.363 |
-| vcg of the transistor PA (held in the fit), V | 2.526 | 2.526 | 2.353 | 2.53 |
-| fitted ron_cg, ohm | 0.4978 | 0.4078 | 0.7386 | 0.5731 |
-| fitted isat (a half), A | 0.4389 | 0.3562 | 0.295 | 0.507 |
-| fitted on-duty, high range, % | 54.59 | 52.1 | 55.17 | 54.72 |
-| fitted gate edge, ps | 62.39 | 68.4 | 73.7 | 58.79 |
+| model_agreement: abs(model - transistor Pout), high range, dB | 0.1513 | 0.4115 | 0.311 | 0.06179 |
+| model_step_agreement: abs(model - transistor step), dB | 0.3899 | 0.5192 | 0.1419 | 0.5988 |
+| model Pout, high range, dBm | 20.42 | 18.94 | 18.62 | 21.03 |
+| transistor Pout, high range, dBm | 20.27 | 18.53 | 18.3 | 20.96 |
+| model PAE, high range, % | 35.19 | 34.54 | 32.64 | 32.96 |
+| transistor PAE, high range, % | 34.64 | 33.91 | 30.24 | 32.98 |
+| model step (high - low), dB | 4.854 | 6.72 | 6.666 | 4.666 |
+| transistor step, dB | 5.244 | 6.201 | 6.524 | 5.265 |
+| model Pout, low range, dBm | 15.57 | 12.22 | 11.95 | 16.36 |
+| transistor Pout, low range, dBm | 15.03 | 12.33 | 11.78 | 15.7 |
+| model PAE, low range, % | 30.19 | 23.88 | 20.9 | 28.56 |
+| transistor PAE, low range, % | 25.9 | 23.55 | 18.87 | 23.45 |
+| vcg of the transistor PA, high range (held in the fit), V | 2.52 | 2.528 | 2.36 | 2.528 |
+| vcg of the transistor PA, low range (held in the low range's fit), V | 1.432 | 1.48 | 1.428 | 1.389 |
+| fitted isat (a half), high range, A | 0.4385 | 0.3562 | 0.2954 | 0.5068 |
+| fitted isat, low range (the segment under the low range's vcg), A | 0.1466 | 0.1335 | 0.1067 | 0.1578 |
+| fitted ron_cg, high / low range, ohm | 0.4992 / 1.134 | 0.4075 / 0.9665 | 0.735 / 1.608 | 0.5737 / 1.249 |
+| fitted on-duty, high / low range, % | 54.73 / 53.69 | 52.03 / 49.84 | 56.03 / 54.78 | 54.26 / 53.73 |
+| fitted gate edge, ps | 59.92 | 66.75 | 71.79 | 56.26 |
 
 The supply power, PAE and S11 figures are at 0 dBm available drive from 50 ohm. The stretch rows
 gate nothing. The drawn blocks' own configurations (signoff/radlet_sw.toml, radlet_drv_last.toml,
-radlet_capbank.toml, signoff's own extraction, the same run): DRC, LVS and extraction pass;
-sw_stack 0.459 V tt, 0.423 ss_cold, 0.760 ss_hot, 0.493 ff_hot (missed, pending; the
-capacitance-only extraction reads it low, design note 92); drv_last_edge on the drawn switch's
-gates 61.4 ps tt and 60.5 ps ff_hot, no figure at ss_cold and ss_hot (the outputs do not fall back
-below 20% of vdd within the period; missed, pending, design note 100); bank_residual 61.7% tt,
-59.5 ss_cold, 59.5 ss_hot, 63.8 ff_hot (missed, pending, design note 97); bank_ron 0.520 ohm at
-tt (met; about 0.63 ohm with the contacts that `make rx` extracts). The planted layout fault
-(tests/faults/sw_gate_via_on_ga.patch) is caught by LVS, the planted circuit faults
+radlet_capbank.toml, signoff's own extraction, run of 2026-12-24 on this circuit): DRC, LVS and
+extraction pass; sw_stack 0.459 V tt, 0.423 ss_cold, 0.760 ss_hot, 0.493 ff_hot (missed, pending;
+the capacitance-only extraction reads it low, design note 92); drv_last_edge on the drawn switch's
+gates 60.7 ps tt, 84.0 ps ss_hot and 59.8 ps ff_hot, no figure at ss_cold (the outputs do not
+fall back below 20% of vdd within the period; missed, pending, design note 100); bank_residual
+61.7% tt, 59.5 ss_cold, 59.5 ss_hot, 63.8 ff_hot (missed, pending, design note 97); bank_ron
+0.520 ohm at tt (met; about 0.63 ohm with the contacts that `make rx` extracts). The planted
+layout fault (tests/faults/sw_gate_via_on_ga.patch) is caught by LVS, the planted circuit faults
 (tests/faults/drv_bias_divider_swapped.patch, cgbias_ladder_digit.patch) by drive_stop_gate and
 vcg_range_lo.
 
-What moved with the redrawn core (the signoff run of 2026-12-23 on the half-height core against
-this one): full-height source and drain metal and both-end gate contacts add capacitance that the
-extraction sees, while the resistance that they remove was never seen by any row. The switch's
-drain C rose from 3.47 / 3.11 to 3.67 / 3.30 pF at 1.8 / 4 V, and the network was resized for it
-(design note 99). The switch's gate wiring (349, 263 and 222 fF on gb, gs and ga), now the drive's
-load in the drive bench (design review D3), slowed the gate edges to 62 to 82 ps and raised the
-drivers' power from 39.3 to 48.2 mW at tt. pae_high fell 0.7 points at tt (35.47 to 34.73%),
-1.9 at ss_cold, 1.2 at ss_hot and 0.7 at ff_hot, pout_high by 0.05 to 0.45 dB (ff_hot
-+0.04 dB). The bank's residual rose by about 3 points, and the step moved by -0.10 to +0.03 dB. The input match
-took S11 from -2.8 to -3.7 dB to -14.1 to -23.9 dB.
+## Low range
+
+With `lo` high (design review D6, E1 to E4; Radlet architecture, Range switching):
+- the bank is off (its off switches keep about 60% of its C, about 2 dB of step);
+- drv_pre drives only the segment's path: ga and gb rest low with their stages' inputs quiet, and
+  ck's taper stops;
+- the vcg pump is parked (both output switches off), and an amplifier in radlet_cgref pulls vcg
+  down to where a 10/0.5 um g5v0d10v5 replica of the cascode, its drain held at ta, carries
+  I_ref = (vr - ta) / Rref (vr: vdd through a switch on in the low range only; ta = 0.8 (vr - V_x),
+  V_x the V_SG of a low-threshold pfet diode). The 6000 um cascode then limits the switch's
+  current during the on-time, and the step is the ratio of the high range's Class-E power to the
+  current-limited low range's.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| step, dB (row 5 to 8; aim 5.2 to 7.5) | 5.24 | 6.20 | 6.52 | 5.27 | signoff run, range bench |
+| PAE_low, % (row 18; aim 18.5) | 25.9 | 23.6 | 18.9 | 23.4 | signoff run, range bench |
+| Pout low, dBm | 15.03 | 12.33 | 11.78 | 15.70 | signoff run, range bench |
+| vcg in the low range, V (mean over the settled packet) | 1.433 | 1.481 | 1.428 | 1.389 | signoff run, range bench |
+| vcg's one-period mean, largest excursion, mV (row 15) | 1.4 | 0.5 | 1.6 | 1.0 | signoff run, range bench |
+| I_ref, uA | 508 | 493 | 399 | 531 | cgbias_lo bench, probe copy (design note 117) |
+| reference branch's headroom vr - rd, V (aim >= 0.6 at 1.62 V) | 0.78 | 0.84 | 0.72 | 0.73 | the same probe |
+| switch current with the segment on, d at 1.5 V, mA | 142 | 130 | 103 | 152 | signoff run, cgbias_lo bench |
+| vcg with the pump against without it, mV (row 10) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | signoff run, cgbias_lo bench |
+| overhead: buffer + drivers + bias, mW (budget 15 tt, 11.5 ss_hot) | 17.1 | 11.5 | 12.4 | 22.8 | signoff run, range bench |
+| range change, high to low / low to high, ns (row 100) | 67 / 18 | 75 / 29 | 77 / 25 | 57 / 15 | signoff run, range_change bench |
+| vcg_early after a low-range packet, V (row 2.2) | 2.41 | 2.40 | 2.26 | 2.37 | signoff run, range_change bench |
+
+The step's spread over the corners is 1.28 dB (aim 1.5). ss_hot keeps the largest step, and its
+PAE_low is 0.37 points over the 18.5% aim; tt and ff_hot sit 0.04 and 0.07 dB over the 5.2 dB aim
+(0.24 and 0.27 dB over the row). The reference's set point was chosen over three runs (design notes
+111 and 112): a vdd-proportional I_ref spread the step 3.2 dB, since Rref's corner and the supply
+both take current from the slow corners. The overhead misses its budget at tt and ss_hot (pending):
+the segment's gate with the drawn gs bus takes more than the budget assumed (design note 107).
+Through both range changes the drain peaks at 5.60 V, mid at 1.97 V and the g5v0d10v5 devices'
+gate-to-drain at 3.36 V (range_change bench, ff_hot).
 
 ## The design script's report
 
@@ -197,10 +249,21 @@ square cap_mim_m3_1 sides (typical): C_sh 16.6 um, C0 99.8 um (or 4 x 49.8 um), 
 high range, VDD = 1.80 V (switch 1.10 ohm, coils Q = 10, same R at DC): 20.40 dBm from 203 mW, drain efficiency 54.1%, PAE 43.3% with the drivers, drain peak 4.30 V
   losses: feed coil 32.4 mW, series coil 21.4 mW, switch 39.2 mW, drivers 48.3 mW; d at turn-on 1.47 V
   the same network at the drive's present on-duty 0.530: 20.92 dBm from 241 mW, drain efficiency 51.3%, d at turn-on 1.77 V, switch loss 51.4 mW (with the turn-on charge), drain peak 4.53 V
-low range: bank off (2.80 pF of off switch C in series with the MIM: 58% residual), switch 1.55 ohm (half the CS), on-duty 0.174 for 6.50 dB down (target 6.5 dB)
-  13.61 dBm from 53 mW, drain efficiency 43.1%, drain peak 3.48 V, d at turn-on 1.58 V
-  PAE 28.4% at 1.80 V with half the drivers' high-range power; 24.8% at 1.62 V with the drivers' low-range 27.7 mW
+low range as built: bank off (58% residual), the CS segment's 2.00 ohm under the cascode as a current limit of 142 mA (a constant sink above its knee) over the on-duty 0.530:
+  16.66 dBm from 118 mW, 3.98 dB below the high range at the same on-duty (20.63 dBm), drain efficiency 39.1%, at the limit over 68% of the on-time, drain peak 3.79 V
+  PAE 33.5% at 1.80 V with the low range's overhead 17.1 mW
+low range by a short on-duty (a mechanism the design does not use, kept as the network's reference): bank off (2.80 pF of off switch C in series with the MIM: 58% residual), switch 2.00 ohm (the low range's stack), on-duty 0.185 for 6.50 dB down (target 6.5 dB)
+  13.61 dBm from 54 mW, drain efficiency 42.8%, drain peak 3.46 V, d at turn-on 1.57 V
+  PAE 28.2% at 1.80 V with half the drivers' high-range power; 29.0% at 1.62 V with the drivers' low-range 17.1 mW
 ```
+
+The low range as built is modelled as the network with a switch that sinks at most the cascode's
+limit current (142 mA at tt, from the cgbias_lo bench) over the on-time: 16.66 dBm, 3.98 dB below
+the high range. The transistors give 15.03 dBm and 5.24 dB at tt (range bench, signoff run): the
+script's estimate lies 1.6 dB high: in the transistors the drain falls to 0.46 V in the middle of
+the on-time with mid at 0.16 V (range bench, tt, design note 118), so the cascode leaves saturation
+there and carries less than the flat limit that the script assumes, which was itself taken with d
+held at 1.5 V. It serves as a first estimate; the reference is set on the range bench.
 
 ## Bench and CI times
 

@@ -3,11 +3,11 @@
 Radlet: a 2.4 GHz Class-E power amplifier hard IP on SKY130 (sky130A). This sheet is for the SoC
 integrator. Every figure names the run that made it. The figures of the corner table come from the
 signoff run of 2026-12-24 (`signoff run signoff/radlet.toml` through `make signoff`, as the
-Radlet README, section Results, gives them); the curves and the tt waveform, current and loss
+Radlet README, sections Results and Low range, give them); the curves and the tt waveform, current and loss
 figures come from the two bench runs of `make curves` of 2026-12-24 (`signoff sim
 signoff/radlet.toml pa --corner tt --samples 0` and `signoff sim signoff/radlet.toml range_change
 --corner tt --samples 0`), which printed the same tt figures as the signoff run (pa: 20.227 dBm,
-34.729%, 300.49 mW; range_change: 14.493 ns). The figures of the two "Behavioural model" sections
+34.638%, 304.38 mW; range_change: 67.37 ns and 17.61 ns). The figures of the two "Behavioural model" sections
 come from the model (their runs are named there); every other figure comes from transistors.
 
 ## Status: not signed off
@@ -21,9 +21,10 @@ below under "What is not met", each with its figure.
 
 - A 2.4 GHz Class-E power amplifier for constant-envelope packets (no amplitude modulation), from
   one 1.8 V rail, into a 50 ohm load, at least 17 dBm in the high range (the specification's row).
-- Two output ranges on a static pin `lo`: lo = 0 the high range, lo = 1 the low range, which the
-  specification places 5 to 8 dB lower. Today the low range is only about 2 dB lower (range_step,
-  not met, below).
+- Two output ranges on a static pin `lo`: lo = 0 the high range, lo = 1 the low range, 5.24 to
+  6.52 dB lower over the four corners (the specification's 5 to 8 dB, met; Low range, below). In the
+  low range the cascode is a current limit set by a replica's reference current, and only a
+  600 um segment of the switch is driven.
 - No trim and no logic: no enable pin, no register, no calibration. Between packets (no drive at
   rfin) the switch rests off and the IP draws its idle current.
 - Hard IP on SKY130: the cascode switch (radlet_sw), the last driver stage (radlet_drv_last) and
@@ -44,9 +45,9 @@ of `make curves` (2026-12-24), the last 8 carrier periods of pa.txt.
 | Pin | Direction | Level and load |
 |---|---|---|
 | rfin | RF input | 0 dBm available at 2.4 GHz from a 50 ohm source. AC-coupled: the off-core 11 nH series coil runs from rfin to the core's node gin, where a 0.33 pF MIM (Cm) and a 1.35 kohm res_high_po (Rsh) to vss and a 1 pF MIM (Cc) into the self-biased inverter buffer make the shunt arm of an L-section match; no DC path to vss through the buffer (Cc), Rsh carries no DC current. S11 -23.9 dB tt, -14.8 ss_cold, -14.1 ss_hot, -14.3 ff_hot (the stretch row's -10 dB is met; signoff run of 2026-12-24). tt run: rfin 0.30 V peak, gin -1.15 to +1.14 V; the drive power taken from rfin is about 1.0 mW at tt (0.36 mW in the input coil). |
-| rfout | RF output | into a 50 ohm load to vss. No DC path inside (C0 and the bank's MIMs block it); the load sets its DC level. High range at tt: 20.23 dBm; tt run: -3.09 to +3.45 V (harmonics included). Low range at tt: 18.35 dBm (range_change run of `make curves`, its final level). |
-| lo | static digital input | CMOS 0 or vdd, static (changed between packets only: the range_change bench). Loads: the gates of two inverters (nfet/pfet W: radlet_drv_pre 0.42/0.84 um, radlet_capbank 8/24 um) and a res_high_po pull-down of about 180 kohm to vss (about 10 uA from a pin at vdd): an open pin is the high range. The benches drive it through 1 kohm. |
-| vdd | supply | 1.62 to 1.98 V. tt run: 166.9 mA mean from a 1.8 V source (300.49 mW), through the benches' 1 nH, 0.1 ohm lead. Inside, the decap and the feed coil sit on the pin's node and every other block is fed through its own 20 mohm (an estimate of its wiring, cells/radlet_pa.spice). |
+| rfout | RF output | into a 50 ohm load to vss. No DC path inside (C0 and the bank's MIMs block it); the load sets its DC level. High range at tt: 20.27 dBm; tt run: -3.10 to +3.48 V (harmonics included). Low range at tt: 15.03 dBm (range_change run of `make curves`, its final level). |
+| lo | static digital input | CMOS 0 or vdd, static (changed between packets only: the range_change bench, both ways). Loads: static gates in radlet_drv_pre (a 200 um pfet header, 1 um pull-downs, a 24 um header), radlet_cgbias (two lob inverters, nfet/pfet 2/5 and 10/25 um, a 1 um nfet, a 4 um pfet and a 5 um g5v0d10v5 well switch) and radlet_capbank (8/24 um inverter), and a res_high_po pull-down of about 180 kohm to vss (about 10 uA from a pin at vdd): an open pin is the high range. The benches drive it through 1 kohm. |
+| vdd | supply | 1.62 to 1.98 V. tt run: 169.1 mA mean from a 1.8 V source (304.38 mW), through the benches' 1 nH, 0.1 ohm lead. Inside, the decap and the feed coil sit on the pin's node and every other block is fed through its own 20 mohm (an estimate of its wiring, cells/radlet_pa.spice). |
 | vss | ground | the switch's source, the decap, the 50 ohm load's return. |
 
 The core's coil nodes (where the off-core coils connect, as cells/radlet_pa.spice wires them):
@@ -58,29 +59,30 @@ gin (input coil, from rfin), d (feed coil, from vdd; the switch drain), x (serie
  rfin ────*[L, Q=10]──┬─ Cc ─►[inv on RC-filtered ──Cc2─►[s1 on a 0.40 vdd ─┬─►[seg s]── gs ─►│ CS s ┐
  0 dBm, 50 ohm        │         supply, Rf]              bias, taper, split] ├─►[rest a]─ ga ─►│ CS a ┤
                    Cm, Rsh                                                   └─►[half b]─ gb ─►│ CS b ┴ mid ─ CG ─┐ d
-                                                          lo holds b low;                  vcg ▲  (20 k bleeder) │
-                                                          ck from its own taper ──► radlet_cgbias:               │
-                                            doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica)│
+                                                  lo rests a and b, stops ck;              vcg ▲  (20 k bleeder) │
+                                                          ck from its own taper ──► radlet_cgbias (lo):          │
+                          high range: doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica);   │
+                          low range: pump parked, amplifier sets vcg so that a CG replica carries I_ref         │
  vdd pin ─┬─ radlet_decap ────────────────────────────*[Lfeed 0.765 nH, Q=10] (finite DC feed) ────────────────┤ d
           │                                                        radlet_series_cap: C_sh 0.56 pF (MIM) ─────┤
           │                                 rfout ◄─*[Ls 1.64 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
                                               └─ radlet_capbank: 2.02 pF of MIM through g5v0d10v5 switches,
                                                  on in the high range; lo pull-down                 50 ohm load
- lo pin ──► radlet_drv_pre (lo = 1 holds half b low) and radlet_capbank (lo = 1: bank off); 180 kohm pull-down to vss
+ lo pin ──► radlet_drv_pre, radlet_cgbias and radlet_capbank (lo = 1: segment only, bias as a current limit, bank off); 180 kohm pull-down
  * off the core: the integrator supplies the three coils (Q >= 10 at 2.4 GHz)
 ```
 
 The switch's half a is drawn as a 600 um segment (gate gs) and a 400 um rest (ga), with their own
-inverters in the last stage; both are driven together in both ranges today (the low range's
-current limit, which is to drive the segment alone, is not built yet).
+inverters in the last stage. The segment is driven in both ranges; the rest of half a and half b
+in the high range only.
 
 | Cell (cells/) | Ports | Contents | Drawn |
 |---|---|---|---|
 | radlet_ibuf | in out vdd vss | Cc 1 pF, inverter on an RC-filtered supply (30 ohm, about 100 pF), feedback res_high_po Rf, the L-section's shunt arm: Cm 0.33 pF and Rsh 1.35 kohm | no |
-| radlet_drv_pre | in lo outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into halves a and b; lo = 1 holds b low; ck for the bias's pump | no |
+| radlet_drv_pre | in lo outs outa outb ck vdd vss | AC-coupled first stage on a 0.40 vdd bias, taper, split into the segment's path (outs) and a NOR with lo for a and b; ck for the bias's pump, its first stage a NOR with lo: lo = 1 drives outs alone | no |
 | radlet_drv_last | ins ina inb gs ga gb vdd vss | three inverters, the segment's, the rest of half a's and half b's, rail to rail onto the switch gates | yes (42.7 x 35.4 um) |
 | radlet_sw | d gs ga gb vcg vss | CS nfet_01v8 (L 0.15) of 600 um (gs), 400 um (ga) and 1000 um (gb) under one CG nfet_g5v0d10v5 of 6000 um (L 0.5); 20 kohm bleeder at mid | yes (211.4 x 79.2 um) |
-| radlet_cgbias | vcg ck vdd vss | doubler clocked by ck, gated by a comparator at a ladder tap plus the V_GS of a CG replica; about 88 pF of MIM from vcg to vdd | no |
+| radlet_cgbias | vcg ck lo vdd vss | radlet_cgpump (doubler clocked by ck, gated by the comparator, parked by lo) and radlet_cgref (high range: comparator at a ladder tap plus the V_GS of a CG replica; low range: an amplifier that holds a second CG replica at I_ref; about 88 pF of MIM from vcg to vdd) | no |
 | radlet_series_cap | d x vss | C0 20 pF and C_sh 0.56 pF (MIM) | no |
 | radlet_capbank | rfout lo vdd vss | 2.02 pF of MIM through g5v0d10v5 switches, hold resistors to vdd, gate inverter, lo pull-down | yes (139.3 x 101.0 um) |
 | radlet_decap | vdd vss | 196 pF thin-oxide MOS and 13 pF MIM | no |
@@ -124,40 +126,52 @@ specification sets at tt only.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict | Netlists (from) |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | pa | >= 17 dBm | 20.23 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| pout_high | pa | >= 17 dBm | 20.23 | 18.45 | 18.13 | 20.94 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high | pa | >= 28 % | 34.73 | 33.73 | 30.08 | 33.16 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high_mismatch | pa | >= 28 % | 34.62373 % (at least 28) at tt sample 6 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| psupply_high | pa | <= 400 mW | 300.5 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_step | range | >= 5 <= 8 dB | 1.888 | 2.114 | 1.93 | 1.668 | fail | extracted drv_last, sw, capbank; rest schematic |
-| pae_low | range | >= 18 % | 34.2 | 32.29 | 29.89 | 33.5 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vdrain_peak | range | <= 7.3 V | 4.746 | 3.725 | 3.562 | 5.589 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vgd_hv | range | <= 5.5 V | 3.066 | 2.833 | 2.792 | 3.386 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vd_cs | range | <= 2.0 V | 1.765 | 1.591 | 1.57 | 1.959 | pass | extracted drv_last, sw, capbank; rest schematic |
-| ibuf_stability | ibuf_loop | >= 45 deg | 89.09 | 85.44 | 85.91 | 94.66 | pass | extracted drv_last; rest schematic |
-| ibuf_startup | ibuf_start | <= 100 ns | 14.37 | 29.47 | 19.28 | 11.35 | pass | extracted drv_last; rest schematic |
-| model_agreement | model | <= 0.7 dB | 0.1636 | 0.3952 | 0.3364 | 0.07786 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
-| pae_high_stretch (stretch) | pa | >= 40 % | 34.73 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
-| s11_stretch (stretch) | pa | <= -10 dB | -23.9 | -14.84 | -14.11 | -14.25 | not judged | extracted drv_last, sw, capbank; rest schematic |
-| idle_current | idle | <= 5 mA | 1.332 | 0.6174 | 0.8221 | 3.125 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate | idle | <= 0.1 V | 3.185e-07 | 8.602e-08 | 5.012e-07 | 0.0001198 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_current_mismatch | idle | <= 5 mA | 1.38401 mA (at most 5) at tt sample 6 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate_mismatch | idle | <= 0.1 V | 3.28332e-07 V (at most 0.1) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| function_tt | pa | >= 17 dBm | 20.27 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| pout_high | pa | >= 17 dBm | 20.27 | 18.53 | 18.3 | 20.96 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high | pa | >= 28 % | 34.64 | 33.91 | 30.24 | 32.98 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high_mismatch | pa | >= 28 % | 34.47422 % (at least 28) at tt sample 7 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| psupply_high | pa | <= 400 mW | 304.4 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step | range | >= 5 <= 8 dB | 5.242 | 6.197 | 6.524 | 5.265 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_low | range | >= 18 % | 25.9 | 23.56 | 18.87 | 23.44 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vdrain_peak | range | <= 7.3 V | 4.741 | 3.703 | 3.581 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vgd_hv | range | <= 5.5 V | 3.04 | 2.827 | 2.776 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vd_cs | range | <= 2.0 V | 1.761 | 1.594 | 1.577 | 1.958 | pass | extracted drv_last, sw, capbank; rest schematic |
+| ibuf_stability | ibuf_loop | >= 45 deg | 88.98 | 85.39 | 85.8 | 94.54 | pass | extracted drv_last; rest schematic |
+| ibuf_startup | ibuf_start | <= 100 ns | 14.45 | 31.01 | 19.14 | 11.3 | pass | extracted drv_last; rest schematic |
+| model_agreement | model | <= 0.7 dB | 0.1513 | 0.4115 | 0.311 | 0.06179 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
+| pae_high_stretch (stretch) | pa | >= 40 % | 34.64 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
+| s11_stretch (stretch) | pa | <= -10 dB | -23.88 | -14.83 | -14.11 | -14.24 | not judged | extracted drv_last, sw, capbank; rest schematic |
+| idle_current | idle | <= 5 mA | 1.332 | 0.6174 | 0.8221 | 3.131 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate | idle | <= 0.1 V | 2.913e-07 | 5.57e-08 | 5.553e-07 | 0.0001198 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_current_mismatch | idle | <= 5 mA | 1.36165 mA (at most 5) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate_mismatch | idle | <= 0.1 V | 3.05841e-07 V (at most 0.1) at tt sample 1 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
 | sw_stack | sw_stack | <= 0.3 V | 0.4593 | 0.4233 | 0.76 | 0.4932 | fail | extracted |
-| vdd_ripple | pa | <= 50 mV | 17.67 | 12.23 | 9.407 | 27.72 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_lo | pa | >= 2.2 V | 2.526 | 2.526 | 2.353 | 2.53 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_hi | pa | <= 2.6 V | 2.526 | 2.526 | 2.353 | 2.53 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_ripple | pa | <= 0.3 V | 0.2286 | 0.1611 | 0.1511 | 0.302 | fail | extracted drv_last, sw, capbank; rest schematic |
-| vcg_start | idle | >= 1.46 V | 1.734 | 1.561 | 1.668 | 1.904 | pass | extracted drv_last, sw, capbank; rest schematic |
-| drive_edge | drive | <= 50 ps | 63.48 | 78.83 | 82.03 | 62.28 | fail | extracted drv_last, sw; rest schematic |
-| drive_duty | drive | >= 43 <= 47 % | 54.67 | 52.19 | 55.21 | 54.77 | fail | extracted drv_last, sw; rest schematic |
-| drive_power_high | drive | <= 35 mW | 48.24 |  |  |  | fail | extracted drv_last, sw; rest schematic |
-| drive_power_low | drive | <= 20 mW | 27.59 |  |  |  | fail | extracted drv_last, sw; rest schematic |
-| drive_stop_gate | drive | <= 0.1 V | 0.0001559 | 0.0001151 | 0.0001932 | 0.0003099 | pass | extracted drv_last, sw; rest schematic |
+| vdd_ripple | pa | <= 50 mV | 18.48 | 11.84 | 8.124 | 28.62 | pass | extracted drv_last, sw, capbank; rest schematic |
+| model_step_agreement | model | <= 0.7 dB | 0.3899 | 0.5192 | 0.1419 | 0.5988 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_lo | pa | >= 2.2 V | 2.52 | 2.528 | 2.36 | 2.528 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_hi | pa | <= 2.6 V | 2.52 | 2.528 | 2.36 | 2.528 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_ripple | pa | <= 0.3 V | 0.2299 | 0.162 | 0.1545 | 0.3037 | fail | extracted drv_last, sw, capbank; rest schematic |
+| vcg_start | idle | >= 1.46 V | 1.732 | 1.56 | 1.665 | 1.902 | pass | extracted drv_last, sw, capbank; rest schematic |
+| drive_edge | drive | <= 50 ps | 62.7 | 77 | 80.46 | 61.48 | fail | extracted drv_last, sw; rest schematic |
+| drive_duty | drive | >= 43 <= 47 % | 55.37 | 52.67 | 56.31 | 55.43 | fail | extracted drv_last, sw; rest schematic |
+| drive_power_high | drive | <= 35 mW | 48.32 |  |  |  | fail | extracted drv_last, sw; rest schematic |
+| drive_power_low | drive | <= 20 mW | 15.21 |  |  |  | pass | extracted drv_last, sw; rest schematic |
+| drive_stop_gate | drive | <= 0.1 V | 0.0001559 | 0.0001149 | 0.0001935 | 0.0003098 | pass | extracted drv_last, sw; rest schematic |
 | ibuf_swing | drive | >= 0.6 V | 1.086 | 1.067 | 1.075 | 1.05 | pass | extracted drv_last, sw; rest schematic |
-| packet_end_gate | range | <= 0.1 V | 0.000927 | 0.000459 | 0.000636 | 0.001368 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_early | pa | >= 2.2 V | 2.423 | 2.445 | 2.28 | 2.399 | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_change | range_change | <= 100 ns | 14.49 | 16.42 | 15.42 | 14.04 | pass | extracted drv_last, sw, capbank; rest schematic |
+| packet_end_gate | range | <= 0.1 V | 0.000877 | 0.000404 | 0.000682 | 0.0013 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early | pa | >= 2.2 V | 2.418 | 2.444 | 2.287 | 2.396 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change | range_change | <= 100 ns | 67.37 | 75.33 | 77.2 | 56.64 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change_down | range_change | <= 100 ns | 17.61 | 29.45 | 24.76 | 15.41 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early_after_low | range_change | >= 2.2 V | 2.409 | 2.395 | 2.261 | 2.37 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vdrain_peak | range_change | <= 7.3 V | 4.741 | 3.705 | 3.584 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vd_cs | range_change | <= 2.0 V | 1.771 | 1.606 | 1.588 | 1.969 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vgd_hv | range_change | <= 5.5 V | 3.06 | 2.827 | 2.776 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step_window | range | >= 5.2 <= 7.5 dB | 5.242 | 6.197 | 6.524 | 5.265 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_low_aim | range | >= 18.5 % | 25.9 | 23.56 | 18.87 | 23.44 | pass | extracted drv_last, sw, capbank; rest schematic |
+| overhead_low_tt | range | <= 15 mW | 17.14 |  |  |  | fail | extracted drv_last, sw, capbank; rest schematic |
+| overhead_low_ss_hot | range | <= 11.5 mW |  |  | 12.36 |  | fail | extracted drv_last, sw, capbank; rest schematic |
+| vcg_low_ripple | range | <= 15 mV | 1.416 | 0.5096 | 1.574 | 0.9776 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_park | cgbias_lo | <= 10 mV | 5.903e-07 | 1.735e-07 | 2.189e-06 | 8.15e-06 | pass | extracted sw; rest schematic |
 
 The drawn blocks' own configurations (signoff/radlet_sw.toml, radlet_drv_last.toml,
 radlet_capbank.toml, signoff's own extraction, the run of 2026-12-24): DRC, LVS and extraction
@@ -174,20 +188,24 @@ docs/wave_tt.png: the drain d, the CS drain mid, the CS gate ga and the cascode 
 over the last two carrier periods of the pa bench at tt (high range, the run settled: Pout moved
 0.003 dB and P_DC -0.22% over 30 ns). Made from pa.txt of the `make curves` run of 2026-12-24
 (`signoff sim signoff/radlet.toml pa --corner tt --samples 0`). In that run's last 8 periods d
-peaks at 4.34 V and falls to 0.12 V; vcg stays within 2.42 to 2.65 V. The CS turns on with d at
-2.73 V and mid at 1.52 V (vd_turnon_v, vmid_turnon_v of the pa bench): the switch does not turn
+peaks at 4.38 V and falls to 0.11 V; vcg stays within 2.42 to 2.65 V. The CS turns on with d at
+2.90 V and mid at 1.56 V (vd_turnon_v, vmid_turnon_v of the pa bench): the switch does not turn
 on at zero voltage, and that charge is lost each period (Radlet design notes 46 and 106).
 
 ![Range change at tt](range_change.png)
 
 docs/range_change.png: the range_change bench at tt: a high-range packet (lo = 0, drive ramped on
 over 2 ns from 0 ns and off over 2 ns at 40 ns), lo rising to vdd over 1 ns at 45 ns through
-1 kohm, a low-range packet from 50 ns to 200 ns. Upper panel: rfout's one-period envelope as a
-peak voltage, and the pin lo. Lower panel: the same envelope in dBm around the low range's final
-level, with the 0.1 dB band and the settle time of the range_change row (the definition of
-radlet/change.py). Made from change.txt of the `make curves` run of 2026-12-24
-(`signoff sim signoff/radlet.toml range_change --corner tt --samples 0`): lo crosses half its
-final value at 45.56 ns, the output stays within 0.1 dB of 18.35 dBm from 14.49 ns later.
+1 kohm, a low-range packet from 50 ns to 200 ns (the bench's first pass). Upper panel: rfout's
+one-period envelope as a peak voltage, and the pin lo. Lower panel: the same envelope in dBm
+around the low range's final level, with the 0.1 dB band and the settle time of the range_change
+row (the definition of radlet/change.py). Made from change.txt of the `make curves` run of
+2026-12-24 (`signoff sim signoff/radlet.toml range_change --corner tt --samples 0`): lo crosses
+half its final value at 45.83 ns, the output stays within 0.1 dB of 15.03 dBm from 67.37 ns
+later. The low-range packet starts about 2.8 dB above its final level while vcg is still coming
+down from the high range's value (pulled by the low range's amplifier against the 88 pF decap),
+dips 0.6 dB under it near 92 ns and settles. The second pass (low range, lo falling, high range)
+is not drawn: 17.61 ns at tt.
 
 Both PNGs are generated by tools/curves.py (`make curves`) and committed; each carries its run in
 its caption.
@@ -202,40 +220,41 @@ The drawn blocks (pictures made by `make pictures` from the GDS of `make layout`
 
 ## Supply: power, idle current and where the power goes
 
-High-range supply power: 300.5 mW at tt (psupply_high, row 400 mW at tt; signoff run of
-2026-12-24), 166.9 mA mean at 1.8 V (pa run of `make curves`, 2026-12-24). The other corners'
-supply power is not a row and is not given here.
+High-range supply power: 304.4 mW at tt (psupply_high, row 400 mW at tt; signoff run of
+2026-12-24), 169.1 mA mean at 1.8 V (pa run of `make curves`, 2026-12-24). The other corners'
+supply power is not a row and is not given here. In the low range the input buffer, the drivers
+and the bias take 17.1 mW at tt (Low range, above).
 
 Idle current (no drive at rfin, supply up; idle bench, signoff run of 2026-12-24), row 5 mA:
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| idle_current (mA) | 1.332 | 0.6174 | 0.8221 | 3.125 |
-| margin to 5 mA (mA) | 3.668 | 4.383 | 4.178 | 1.875 |
-| idle_gate, highest switch gate (V; row 0.1 V) | 3.185e-07 | 8.602e-08 | 5.012e-07 | 0.0001198 |
+| idle_current (mA) | 1.332 | 0.6174 | 0.8221 | 3.131 |
+| margin to 5 mA (mA) | 3.668 | 4.383 | 4.178 | 1.869 |
+| idle_gate, highest switch gate (V; row 0.1 V) | 2.913e-07 | 5.57e-08 | 5.553e-07 | 0.0001198 |
 
-Over 10 fixed-seed mismatch samples at tt the signoff run reports 1.38401 mA (sample 6) and
-3.28332e-07 V (sample 10). The idle bench ramps the supply from 0 to vdd in 100 ns and reads the
-current over 250 to 300 ns.
+Over 10 fixed-seed mismatch samples at tt the signoff run reports 1.36165 mA (sample 10) and
+3.05841e-07 V (sample 1). The idle bench ramps the supply from 0 to vdd in 100 ns and reads the
+current over 250 to 300 ns; lo is low there (the high range's idle).
 
 Where the power goes in the high range at tt (the pa run of `make curves`, 2026-12-24; the loss
-figures of radlet/measure.py over the last 8 periods; P_DC 300.49 mW, balance -0.30%). Each
+figures of radlet/measure.py over the last 8 periods; P_DC 304.38 mW, balance -0.32%). Each
 block's supply power is read at its vdd port (the top level's feed resistor of each); the last
 stage's is the remainder of the drivers' after the buffer's and drv_pre's:
 
 | Part | mW |
 |---|---|
-| output at the fundamental (20.23 dBm) | 105.4 |
-| CS devices (nfet_01v8) | 50.5 |
-| CG device (g5v0d10v5) | 26.4 |
-| feed coil (Q = 10, same R at DC) | 40.5 |
-| series coil (Q = 10) | 20.0 |
+| output at the fundamental (20.27 dBm) | 106.4 |
+| CS devices (nfet_01v8) | 51.1 |
+| CG device (g5v0d10v5) | 27.1 |
+| feed coil (Q = 10, same R at DC) | 41.4 |
+| series coil (Q = 10) | 20.2 |
 | input coil | 0.4 |
-| range bank (on) | 3.0 |
-| input buffer (with the 0.63 mW that it takes from rfin), driver chain ahead of the last stage, last stage | 1.6, 14.6, 34.5 (50.7 in all) |
-| cascode bias | 0.05 |
+| range bank (on) | 3.1 |
+| input buffer (with the power that it takes from rfin), driver chain ahead of the last stage, last stage | 1.6, 14.7, 34.6 (50.9 in all) |
+| cascode bias | 0.01 |
 | the bank's hold resistors and gate inverter | 1.0 |
-| the benches' supply lead (outside the IP) | 2.8 |
+| the benches' supply lead (outside the IP) | 2.9 |
 
 ## Stress and margins
 
@@ -244,20 +263,25 @@ The range bench, both ranges, each run from its start through the drive's stop a
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| vdrain_peak: switch drain d peak (V) | 7.3 | 4.746 | 3.725 | 3.562 | 5.589 |
-| margin (V) | | 2.554 | 3.575 | 3.738 | 1.711 |
-| vgd_hv: largest gate-to-drain magnitude of any g5v0d10v5 device, the CG among them (V) | 5.5 | 3.066 | 2.833 | 2.792 | 3.386 |
-| margin (V) | | 2.434 | 2.667 | 2.708 | 2.114 |
-| vd_cs: CS drain (mid) peak, the nfet_01v8's drain (V) | 2.0 | 1.765 | 1.591 | 1.57 | 1.959 |
-| margin (V) | | 0.235 | 0.409 | 0.43 | 0.041 |
+| vdrain_peak: switch drain d peak (V) | 7.3 | 4.741 | 3.703 | 3.581 | 5.602 |
+| margin (V) | | 2.559 | 3.597 | 3.719 | 1.698 |
+| vgd_hv: largest gate-to-drain or gate-to-source magnitude of any g5v0d10v5 device, the CG, the bank's switches, the pump's switches and the low range's replica, pull-down and pull-ups among them (V) | 5.5 | 3.04 | 2.827 | 2.776 | 3.363 |
+| margin (V) | | 2.46 | 2.673 | 2.724 | 2.137 |
+| vd_cs: CS drain (mid) peak, the nfet_01v8's drain (V) | 2.0 | 1.761 | 1.594 | 1.577 | 1.958 |
+| margin (V) | | 0.239 | 0.406 | 0.423 | 0.042 |
 
-The CS drain's margin at ff_hot is 41 mV. The stress rows assume the coils of cells/coil.spice
+Through both range changes (range_change bench, both passes, whole runs; signoff run of
+2026-12-24): the drain peaks at 4.741 / 3.705 / 3.584 / 5.602 V, mid at 1.771 / 1.606 / 1.588 /
+1.969 V, and the g5v0d10v5 devices at 3.06 / 2.827 / 2.776 / 3.363 V (change_vdrain_peak,
+change_vd_cs, change_vgd_hv, met).
+
+The CS drain's margin at ff_hot is 42 mV. The stress rows assume the coils of cells/coil.spice
 (Q = 10, the same series R at DC); on the circuit before the core's redraw the range bench with
 the feed coil's DC resistance at zero (crossings run of 2026-12-23, docs/crossings.md) gave 6.12 V
 at d, 3.67 V and 1.97 V at ff_hot, and at the crossing ss, -40 C, 1.98 V the CS drain reached
 1.996 V (4 mV of margin); these have not been rerun on the redrawn core. The packet_end_gate row
 (switch gates gs, ga and gb over the last 2 ns of each range run, 10 ns after the drive stops)
-holds at every corner (0.0005 to 0.0014 V, row 0.1 V).
+holds at every corner (0.0004 to 0.0013 V, row 0.1 V).
 
 ## What the integrator must supply
 
@@ -269,8 +293,8 @@ lower Q loses more than the tables show; no other Q has been simulated.
 | Coil | From - to | L | R of the model (2.4 GHz and DC) | tt run of `make curves`: current; voltage at the core's node |
 |---|---|---|---|---|
 | input coil (lin) | rfin - gin | 11 nH (cells/radlet_pa.spice) | 16.59 ohm | 4.7 mA rms; gin within -1.15 to +1.14 V |
-| feed coil (lfeed) | vdd - d | 0.7646 nH (cells/classe_values.spice) | 1.15 ohm | 138 mA mean, 187 mA rms, -59 to 313 mA; d up to 4.746 V tt and 5.589 V ff_hot (vdrain_peak) |
-| series coil (ls) | x - rfout | 1.6400 nH (cells/classe_values.spice) | 2.47 ohm | 90 mA rms, -131 to 131 mA; x within -1.89 to +2.76 V |
+| feed coil (lfeed) | vdd - d | 0.7646 nH (cells/classe_values.spice) | 1.15 ohm | 140 mA mean, 189 mA rms, -59 to 316 mA; d up to 4.741 V tt and 5.602 V ff_hot (vdrain_peak) |
+| series coil (ls) | x - rfout | 1.6400 nH (cells/classe_values.spice) | 2.47 ohm | 90 mA rms, -132 to 132 mA; x within -1.90 to +2.80 V |
 
 The feed and series coils are values of the Class-E load network solved by the design script
 (radlet/classe.py; its run of 2026-12-24 in the Radlet README, The design script's report); the
@@ -280,8 +304,9 @@ move the network. The input coil and the core's Cm and Rsh make the input's L-se
 **Supply and decoupling.** Every whole-PA bench feeds vdd from an ideal source through 1 nH and
 0.1 ohm. On the core: radlet_decap (196 pF of thin-oxide MOS capacitor and 13 pF of MIM, vdd to
 vss), the input buffer's own RC filter (about 30 ohm into about 100 pF) and the cascode bias's
-88 pF of MIM from vcg to vdd. With that lead the ripple at the core's vdd is 17.67 mV tt, 12.23
-ss_cold, 9.407 ss_hot and 27.72 ff_hot (vdd_ripple, row 50 mV; signoff run of 2026-12-24). A
+88 pF of MIM from vcg to vdd. With that lead the ripple at the core's vdd is 18.48 mV tt, 11.84
+ss_cold, 8.124 ss_hot and 28.62 ff_hot in the high range (vdd_ripple, row 50 mV; signoff run of
+2026-12-24); the range bench of the same run gives 18.55 mV at tt over both ranges. A
 longer or more resistive supply connection has not been simulated.
 
 **The load:** 50 ohm at rfout, to vss. No other load impedance has been simulated.
@@ -289,15 +314,49 @@ longer or more resistive supply connection has not been simulated.
 **The drive:** 0 dBm available at 2.4 GHz from 50 ohm at rfin, constant envelope; the input is
 matched by the L-section (S11 -14.1 dB or better at the four corners, Pins).
 
-**The range pin:** a static CMOS level, 0 or vdd, changed between packets.
+**The range pin:** a static CMOS level, 0 or vdd, changed between packets, at least about 80 ns
+before the low range's packet is to be at its level (Range change).
+
+## Low range
+
+With lo = 1 the bank is off, drv_pre drives only the 600 um segment's path (ga and gb rest low,
+ck stops), the vcg pump is parked, and an amplifier pulls the cascode's gate vcg down to where a
+10/0.5 um g5v0d10v5 replica of the cascode, its drain held at a set point ta, carries
+I_ref = (vr - ta) / Rref (ta = 0.8 (vr - V_x), V_x the V_SG of a low-threshold pfet diode; vr is
+vdd through a switch on in the low range only). The 6000 um cascode then limits the switch's
+current during the on-time.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| step, dB (row 5 to 8) | 5.24 | 6.20 | 6.52 | 5.27 | signoff run of 2026-12-24, range bench |
+| Pout low, dBm | 15.03 | 12.33 | 11.78 | 15.70 | the same |
+| PAE_low, % (row 18) | 25.9 | 23.6 | 18.9 | 23.4 | the same |
+| vcg, V (mean over the settled packet) | 1.433 | 1.481 | 1.428 | 1.389 | the same |
+| vcg's one-period mean, largest excursion over the packet, mV (project row 15) | 1.4 | 0.5 | 1.6 | 1.0 | the same |
+| I_ref, uA | 508 | 493 | 399 | 531 | cgbias_lo bench and its probe copy (Radlet design note 117) |
+| reference branch's headroom vr - rd, V | 0.78 | 0.84 | 0.72 | 0.73 | the same |
+| switch current, segment on, d held at 1.5 V, mA | 142 | 130 | 103 | 152 | signoff run, cgbias_lo bench |
+| vcg with the parked pump against without it, mV (project row 10) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | signoff run, cgbias_lo bench |
+| buffer + drivers + bias, mW (project budget 15 at tt, 11.5 at ss_hot) | 17.1 | 11.5 | 12.4 | 22.8 | signoff run, range bench |
+
+The step's spread over the four corners is 1.28 dB; ss_hot has the largest step and the least
+PAE_low (0.87 points over the 18% row), tt and ff_hot the smallest step (0.24 and 0.27 dB over the
+5 dB row). vcg's raw peak-to-peak within a period, the cascode's own gate charge, is 40 to 90 mV
+(not judged). Mismatch has not been run in the low range.
 
 ## Range change
 
-The range_change row: the time from lo rising (between a high-range and a low-range packet) until
-the low range's output stays within 0.1 dB of its final level; row 100 ns. Signoff run of
-2026-12-24: 14.49 ns tt, 16.42 ns ss_cold, 15.42 ns ss_hot, 14.04 ns ff_hot (met). The bench
-changes lo between packets, with no drive; a change of lo during a packet has not been simulated.
-Curve: docs/range_change.png above.
+Both ways, between packets with no drive (range_change bench; signoff run of 2026-12-24):
+
+| Figure (row) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| lo rising: until the low range's output stays within 0.1 dB of its final level, ns (range_change, 100) | 67.37 | 75.33 | 77.2 | 56.64 |
+| lo falling: until the high range's output stays within 0.1 dB, ns (range_change_down, 100) | 17.61 | 29.45 | 24.76 | 15.41 |
+| lowest vcg from 20 ns after the start of a high-range packet that follows a low-range one, V (vcg_early_after_low, 2.2) | 2.409 | 2.395 | 2.261 | 2.37 |
+
+Going to the low range, vcg comes down from about 2.5 V to 1.4 V, pulled by the low range's
+amplifier; going back, the next packet's pump starts from the low range's vcg. A change of lo
+during a packet has not been simulated. Curve: docs/range_change.png above.
 
 ## What is not met
 
@@ -306,19 +365,19 @@ from the signoff run of 2026-12-24 and the drawn blocks' own configurations of t
 
 | Row | Limit | Figure | Why (signoff/pending) |
 |---|---|---|---|
-| range_step | 5 to 8 dB | 1.888 dB tt, 2.114 ss_cold, 1.93 ss_hot, 1.668 ff_hot | the bank alone gives about 2 dB; the low range's current limit is not built yet |
 | sw_stack | <= 0.3 V | 0.4593 V tt, 0.4233 ss_cold, 0.76 ss_hot, 0.4932 ff_hot | a CG wide enough (about 11000 um) would add about 2 pF at the drain, over the shunt C the network can take; the capacitance-only extraction reads it low |
-| vcg_ripple | <= 0.3 V | 0.302 V ff_hot (0.2286 tt, 0.1611 ss_cold, 0.1511 ss_hot) | the CG's gate charge each period against the 88 pF decap |
-| drive_edge | <= 50 ps | 63.48 ps tt, 78.83 ss_cold, 82.03 ss_hot, 62.28 ff_hot | the last stage is sized for the schematic switch; the drawn switch's gate wiring is its load now |
-| drive_duty | 43 to 47 % | 54.67 tt, 52.19 ss_cold, 55.21 ss_hot, 54.77 ff_hot | the on-duty is held above 50% for PAE at ss |
-| drive_power_high | <= 35 mW at tt | 48.24 mW | the last stage on the drawn switch's gates |
-| drive_power_low | <= 20 mW at tt | 27.59 mW | the last stage's half a and the pump clock's taper; the low range's overhead cut is not built yet |
+| vcg_ripple | <= 0.3 V | 0.3037 V ff_hot (0.2299 tt, 0.162 ss_cold, 0.1545 ss_hot), high range | the CG's gate charge each period against the 88 pF decap |
+| drive_edge | <= 50 ps | 62.7 ps tt, 77.0 ss_cold, 80.46 ss_hot, 61.48 ff_hot | the last stage is sized for the schematic switch; the drawn switch's gate wiring is its load now |
+| drive_duty | 43 to 47 % | 55.37 tt, 52.67 ss_cold, 56.31 ss_hot, 55.43 ff_hot | the on-duty is held above 50% for PAE at ss |
+| drive_power_high | <= 35 mW at tt | 48.32 mW | the last stage on the drawn switch's gates |
+| overhead_low_tt (project budget) | <= 15 mW at tt | 17.14 mW | the segment's gate with its drawn bus (about 1.15 pF) takes about 9 mW at tt |
+| overhead_low_ss_hot (project budget) | <= 11.5 mW at ss_hot | 12.36 mW | as at tt |
 | radlet_sw: sw_stack | <= 0.3 V | 0.42 to 0.76 V | the drawn switch alone, as the schematic |
-| radlet_drv_last: drv_last_edge | <= 50 ps | 61.4 ps tt, 60.5 ps ff_hot; no figure at ss_cold and ss_hot | the stage is sized for the schematic load |
+| radlet_drv_last: drv_last_edge | <= 50 ps | 60.7 ps tt, 84.0 ss_hot, 59.8 ff_hot; no figure at ss_cold | the stage is sized for the schematic load |
 | radlet_capbank: bank_residual | <= 53 % | 59.5 to 63.8 % | the full-height metal's drain-to-source C and the contacts beside the poly on top of the switches' own 51.7% |
 
-Stretch rows, which gate nothing: pae_high_stretch 34.73% at tt (stretch 40%; three attempts in
-Radlet design notes 103 to 105); s11_stretch -23.9 dB tt to -14.11 dB ss_hot (stretch -10 dB,
+Stretch rows, which gate nothing: pae_high_stretch 34.64% at tt (stretch 40%; three attempts in
+Radlet design notes 103 to 105); s11_stretch -23.88 dB tt to -14.11 dB ss_hot (stretch -10 dB,
 met).
 
 At the crossings (signoff/pending, crossings; the circuit before the core's redraw): vcg outside
@@ -343,28 +402,40 @@ PA (model/radlet_pa_model.spice) wires with the same coils, C0, C_sh and decap c
 
 Its parameters are fitted at each corner from block benches on the same netlists (model/fit_*.sp,
 radlet/model_fit.py: the switch alone, the driver chain into the switch, the bank alone), with
-the cascode gate bias held at the transistor PA's own vcg. The model bench (`model`, run by signoff
-at every corner) then runs the transistor PA and the model PA and prints the difference in
-high-range output power (model_agreement, row 0.7 dB), with the model's own Pout, PAE and step.
+the cascode gate bias held at the transistor PA's own vcg in each range: the switch is fitted
+twice, at the high range's vcg with all three CS parts driven and at the low range's vcg with the
+segment alone, and the model PA takes each range's set. The model bench (`model`, run by signoff
+at every corner) then runs the transistor PA and the model PA in both ranges and prints the
+difference in high-range output power (model_agreement, row 0.7 dB) and in the step
+(model_step_agreement, project row 0.7 dB), with the model's own Pout, PAE and step.
 Figures of the signoff run of 2026-12-24 (`signoff run signoff/radlet.toml`, bench model at each
 corner):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model_agreement: abs(model - transistor Pout), dB | 0.1636 | 0.3952 | 0.3364 | 0.07786 |
-| model Pout, high range, dBm | 20.39 | 18.85 | 18.47 | 21.02 |
-| transistor Pout, high range, dBm | 20.23 | 18.45 | 18.13 | 20.94 |
-| model PAE, high range, % | 35.16 | 35.56 | 32.56 | 32.58 |
-| transistor PAE, high range, % | 34.73 | 33.73 | 30.08 | 33.16 |
-| model step (high - low), dB | 1.959 | 2.318 | 2.208 | 1.734 |
-| model Pout, low range, dBm | 18.43 | 16.53 | 16.26 | 19.29 |
-| model drain peak (settled window), V | 4.552 | 3.673 | 3.661 | 5.363 |
-| vcg of the transistor PA (held in the fit), V | 2.526 | 2.526 | 2.353 | 2.53 |
-| fitted ron_cg, ohm | 0.4978 | 0.4078 | 0.7386 | 0.5731 |
-| fitted isat (a half), A | 0.4389 | 0.3562 | 0.295 | 0.507 |
-| fitted on-duty, high range, % | 54.59 | 52.1 | 55.17 | 54.72 |
-| fitted gate edge, ps | 62.39 | 68.4 | 73.7 | 58.79 |
+| model_agreement: abs(model - transistor Pout), high range, dB | 0.1513 | 0.4115 | 0.311 | 0.06179 |
+| model_step_agreement: abs(model - transistor step), dB | 0.3899 | 0.5192 | 0.1419 | 0.5988 |
+| model Pout, high range, dBm | 20.42 | 18.94 | 18.62 | 21.03 |
+| transistor Pout, high range, dBm | 20.27 | 18.53 | 18.3 | 20.96 |
+| model PAE, high range, % | 35.19 | 34.54 | 32.64 | 32.96 |
+| transistor PAE, high range, % | 34.64 | 33.91 | 30.24 | 32.98 |
+| model step (high - low), dB | 4.854 | 6.72 | 6.666 | 4.666 |
+| transistor step, dB | 5.244 | 6.201 | 6.524 | 5.265 |
+| model Pout, low range, dBm | 15.57 | 12.22 | 11.95 | 16.36 |
+| transistor Pout, low range, dBm | 15.03 | 12.33 | 11.78 | 15.7 |
+| model PAE, low range, % | 30.19 | 23.88 | 20.9 | 28.56 |
+| transistor PAE, low range, % | 25.9 | 23.55 | 18.87 | 23.45 |
+| vcg of the transistor PA, high range (held in the fit), V | 2.52 | 2.528 | 2.36 | 2.528 |
+| vcg of the transistor PA, low range (held in the low range's fit), V | 1.432 | 1.48 | 1.428 | 1.389 |
+| fitted isat (a half), high range, A | 0.4385 | 0.3562 | 0.2954 | 0.5068 |
+| fitted isat, low range (the segment under the low range's vcg), A | 0.1466 | 0.1335 | 0.1067 | 0.1578 |
+| fitted ron_cg, high / low range, ohm | 0.4992 / 1.134 | 0.4075 / 0.9665 | 0.735 / 1.608 | 0.5737 / 1.249 |
+| fitted on-duty, high / low range, % | 54.73 / 53.69 | 52.03 / 49.84 | 56.03 / 54.78 | 54.26 / 53.73 |
+| fitted gate edge, ps | 59.92 | 66.75 | 71.79 | 56.26 |
 
+The model's step stands within 0.7 dB of the transistors' at every corner (model_step_agreement),
+its low range 0.1 to 0.7 dB from theirs (its current limit is softer), and its PAE_low 0.3 to 4.3
+points above theirs: read the model's low-range PAE as optimistic.
 
 What the model does not stand in for: the idle and start-up benches (its limiter rests with the
 gates part on at no drive, so its drain peak is read over the settled window only), the cascode
@@ -376,23 +447,27 @@ start of a packet, and any load but 50 ohm.
 `make amam` and `make freq` (outside CI) fit the model at tt and sweep it, with transistor points
 beside it: docs/amam.csv and docs/freq.csv hold every point, failed ones too, and name the run
 (`signoff sim signoff/sweeps/radlet_sweeps.toml amam|freq --corner tt`, 2026-12-24, commit
-83369d9, the circuit of the corner table above).
+a68e1ff, the circuit of the corner table above). The model keeps the tt fit of each range over
+the sweep, while the transistors' low-range vcg follows its reference at each supply.
 
 ![Pout, PAE and drain peak against supply, both ranges](amam.png)
 
-Supply from 1.2 to 2.0 V at 2.4 GHz: the model gives 14.4 to 21.6 dBm in the high range (PAE
-22.1 to 36.6%) and 8.6 to 19.7 dBm in the low range (8.8 to 36.8%); the drain peaks at 5.24 V at
-2.0 V. Transistor points: 18.81, 20.23 and 21.44 dBm high and 16.84, 18.34 and 19.57 dBm low at
-1.62, 1.8 and 2.0 V; at 1.4 V the transistor PA did not settle within its 80 ns run (the cascode
-bias's pump is slow at that supply) in either range, so the model is shown against transistors
-only from 1.62 to 2.0 V. Largest model-minus-transistor difference where both settled: 0.16 dB.
-Below 1.62 V the supply is outside the specification's range and the model is not checked there.
+Supply from 1.2 to 2.0 V at 2.4 GHz: the model gives 14.5 to 21.6 dBm in the high range (PAE
+22.5 to 36.6%) and 8.4 to 17.0 dBm in the low range (17.2 to 32.2%); the drain peaks at 5.26 V at
+2.0 V. Transistor points: 18.89, 20.27 and 21.46 dBm high and 13.50, 15.03 and 16.11 dBm low at
+1.62, 1.8 and 2.0 V. At 1.4 V the transistor PA's high range did not settle within its 80 ns run
+(the cascode bias's pump is slow at that supply), and its low range gave 4.58 dBm at 6.6% PAE:
+there the low range's reference has no headroom; 1.4 V is outside the specification's range and
+the model is not checked below 1.62 V. From 1.62 to 2.0 V the model stands 0.14 to 0.27 dB over
+the transistors in the high range and 0.43 to 0.94 dB over them in the low range (the largest at
+2.0 V), the model's points interpolated to the transistors' supplies.
 
 ![Pout, PAE and S11 against carrier frequency, both ranges](freq.png)
 
-Carrier from 2.3 to 2.5 GHz at 1.8 V: the high range stays within 20.35 to 20.39 dBm on the model
-(transistors 20.17, 20.23, 20.24 dBm at 2.3, 2.4, 2.5 GHz), the low range within 18.36 to 18.45
-dBm (transistors 18.31, 18.34, 18.34 dBm); PAE falls with frequency (model 35.9 to 34.4% high,
-transistors 35.4 to 34.0%); S11 is -14.9 dB at 2.3 GHz, -24.0 dB at 2.4 GHz and -18.2 dB at
-2.5 GHz on the model (transistors -14.8, -23.9, -18.3 dB): the input's match holds over the band.
-Largest model-minus-transistor difference in Pout: 0.19 dB.
+Carrier from 2.3 to 2.5 GHz at 1.8 V: the high range stays within 20.38 to 20.43 dBm on the model
+(transistors 20.21, 20.27, 20.29 dBm at 2.3, 2.4, 2.5 GHz), the low range within 15.26 to 15.69
+dBm (transistors 14.66, 15.03, 15.25 dBm); the high range's PAE falls with frequency (model 35.96
+to 34.40%, transistors 35.39 to 33.90%), the low range's rises (model 27.7 to 31.5%, transistors
+23.4 to 27.6%); S11 is -14.9 dB at 2.3 GHz, -24.0 dB at 2.4 GHz and -18.2 dB at 2.5 GHz on the
+model (transistors -14.8 to -14.9, -23.9 to -24.0, -18.2 to -18.3 dB): the input's match holds
+over the band. Largest model-minus-transistor difference in Pout: 0.60 dB (low range, 2.3 GHz).

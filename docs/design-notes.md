@@ -899,3 +899,22 @@ deck" is a copy of a bench with more nodes saved or an ideal element, outside th
     limit is 0.12 to 0.26 A), and the model's low range takes that set. In development the current
     sweep's scale (1 A/V on a 0 to 1 V sweep) ended at 1 A; the table's current column and a check
     on where the sweep ends now catch it.
+117. **I_ref and vcg in the low range at each corner (cgbias_lo bench, folders clf_*, and its probe
+    copy with a 0 V source in series with Rref).** I_ref 508 uA tt, 493 ss_cold, 399 ss_hot,
+    531 ff_hot; vcg 1.433, 1.481, 1.429, 1.389 V (the range bench's low range reads 1.433, 1.481,
+    1.428, 1.389 V); the reference branch's headroom vr - rd 0.784, 0.839, 0.720, 0.725 V (at least
+    0.6 V at 1.62 V: design review E1); rd 0.998, 0.760, 0.882, 1.238 V against ta 1.028, 0.737,
+    0.909, 1.296 V; the switch's current with gs on and d held at 1.5 V, 142, 130, 103, 152 mA;
+    the bias's supply current 0.98, 0.67, 0.62, 1.37 mA.
+118. **The whole PA at tt with the low range as a current limit (signoff run of 2026-12-24, the
+    range bench's range_hi.txt and range_lo.txt, the period from 65 ns).** High range: gs, ga and
+    gb swing -0.03 to 1.82 V together; the drain 0.11 to 4.38 V; the CS turns on with d at 2.87 V
+    and mid at 1.54 V (no zero-voltage turn-on, note 46); vcg 2.42 to 2.65 V. Low range: ga and gb
+    rest within 10 mV of vss, gs swings -0.04 to 1.84 V; the drain falls from 3.40 V to 0.46 V in
+    the middle of the on-time and climbs again to 1.17 V before gs falls (the cascode at its
+    limit); mid 0.16 to 0.59 V; the CS turns on with d at 1.54 V and mid at 0.51 V; vcg 1.406 to
+    1.467 V within the period, lowest while the switch conducts (its one-period mean moves 1.4 mV
+    over the settled packet). Near the drain's minimum the cascode's drain-to-source is about
+    0.3 V, out of saturation: the current there is under the flat limit that the design script's
+    current-limited model assumes, one reason why that model puts the low range 1.6 dB above the
+    transistors (README, design script's report).
