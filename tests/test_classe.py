@@ -131,34 +131,41 @@ def test_mim_side_of_a_known_capacitor():
     assert classe.mim_side_um(2 * 2.003445e-12) > 31.5 * 1.4
 
 
-def _integrated_pout(net, duty, vdd, periods=150, average=20):
+def _integrated_pout(net, duty, vdd, periods=150, average=20, ilim=None):
     """Output power of the switched network found independently of the script's solver: the same
     circuit equations integrated in time (scipy's Radau) from rest, interval by interval, over
     `periods` carrier periods, with the fundamental taken at 256 uniform points a period over the
-    last `average` of them."""
+    last `average` of them. The switch takes v_d / ron during the on-duty, or min(v_d / ron, ilim)
+    with a current limit ilim (then with steps of at most T/64, for the limit's corner)."""
     from scipy import integrate
     import numpy as np
     w = classe.OMEGA
     T = 1 / classe.F0
 
-    def rhs(g):
+    def rhs(on):
         def f(t, y):
             i_f, v_d, i_s, v_c0, v_o = y
+            if not on:
+                i_sw = 1e-9 * v_d
+            elif ilim is None:
+                i_sw = v_d / net["ron"]
+            else:
+                i_sw = min(v_d / net["ron"], ilim)
             return [(vdd - net["rfeed"] * i_f - v_d) / net["lfeed"],
-                    (i_f - g * v_d - i_s) / net["cd"],
+                    (i_f - i_sw - i_s) / net["cd"],
                     (v_d - v_c0 - net["rls"] * i_s - v_o) / net["ls"],
                     i_s / net["c0"],
                     (i_s - v_o / net["rload"]) / net["cout"]]
         return f
 
-    on, off = rhs(1 / net["ron"]), rhs(1e-9)
+    steps = {} if ilim is None else {"max_step": T / 64}
     y = np.zeros(5)
     times, vout = [], []
     for n in range(periods):
         grid = n * T + np.arange(256) * T / 256
-        for f, t0, t1 in ((on, n * T, (n + duty) * T), (off, (n + duty) * T, (n + 1) * T)):
-            sol = integrate.solve_ivp(f, (t0, t1), y, method="Radau", rtol=1e-8, atol=1e-11,
-                                      dense_output=True)
+        for on, t0, t1 in ((True, n * T, (n + duty) * T), (False, (n + duty) * T, (n + 1) * T)):
+            sol = integrate.solve_ivp(rhs(on), (t0, t1), y, method="Radau", rtol=1e-8,
+                                      atol=1e-11, dense_output=True, **steps)
             y = sol.y[:, -1]
             if n >= periods - average:
                 tt = grid[(grid >= t0) & (grid < t1)]
@@ -245,41 +252,6 @@ def test_cells_hold_the_scripts_capacitors(param, cell, names):
     assert held == pytest.approx(wanted, rel=0.01)
 
 
-def _integrated_limited_pout(net, duty, vdd, ilim, periods=120, average=10):
-    """Pout of the network with a switch that takes min(v_d / ron, ilim) during the on-duty,
-    integrated in time from rest (scipy's Radau)."""
-    import numpy as np
-    from scipy import integrate
-    T = 1 / classe.F0
-
-    def rhs(on):
-        def f(t, y):
-            i_f, v_d, i_s, v_c0, v_o = y
-            i_sw = min(v_d / net["ron"], ilim) if on else 1e-9 * v_d
-            return [(vdd - net["rfeed"] * i_f - v_d) / net["lfeed"],
-                    (i_f - i_sw - i_s) / net["cd"],
-                    (v_d - v_c0 - net["rls"] * i_s - v_o) / net["ls"],
-                    i_s / net["c0"],
-                    (i_s - v_o / net["rload"]) / net["cout"]]
-        return f
-
-    y = np.zeros(5)
-    times, vout = [], []
-    for n in range(periods):
-        grid = n * T + np.arange(256) * T / 256
-        for on, t0, t1 in ((True, n * T, (n + duty) * T), (False, (n + duty) * T, (n + 1) * T)):
-            sol = integrate.solve_ivp(rhs(on), (t0, t1), y, method="Radau", rtol=1e-8,
-                                      atol=1e-11, dense_output=True, max_step=T / 64)
-            y = sol.y[:, -1]
-            if n >= periods - average:
-                tt = grid[(grid >= t0) & (grid < t1)]
-                times.append(tt)
-                vout.append(sol.sol(tt)[4])
-    t, v = np.concatenate(times), np.concatenate(vout)
-    phasor = 2 * np.mean(v * np.exp(-1j * classe.OMEGA * t))
-    return abs(phasor) ** 2 / (2 * net["rload"])
-
-
 def test_current_limited_low_range_against_time_integration():
     # The low range as built: the switch limited to 0.15 A. The script's stepped steady state and
     # a time integration of the same circuit agree within 0.1 dB; the limit holds the output well
@@ -290,7 +262,7 @@ def test_current_limited_low_range_against_time_integration():
                rls=w * 1.64e-9 / 10, cout=0.6 * 2.0e-12, rload=50.0, ron=3.0)
     lim = classe.limited_steady_state(net, 0.53, 1.8, 0.15)
     free = classe.periodic_steady_state(net, 0.53, 1.8)[0]
-    integrated = _integrated_limited_pout(net, 0.53, 1.8, 0.15)
+    integrated = _integrated_pout(net, 0.53, 1.8, periods=120, average=10, ilim=0.15)
     assert 10 * math.log10(lim["pout"] / integrated) == pytest.approx(0.0, abs=0.1)
     assert 10 * math.log10(free / lim["pout"]) > 1.0
     assert 0 < lim["at_limit"] <= 1
