@@ -103,15 +103,16 @@ The whole IP's area is not known yet: five cells and the wiring between the cell
 The locked corners (the specification's corners): tt (tt, 1.8 V, 27 C); ss_cold (ss, 1.62 V,
 -40 C, resistors and capacitors high); ss_hot (ss, 1.62 V, 85 C, high); ff_hot (ff, 1.98 V,
 85 C, low). The other combinations that the ranges allow (the crossings: ss at -40 C and 1.98 V,
-ff at 85 C and 1.62 V, the passives at the other extreme, sf and fs) were run on the circuit
-before the core's redraw, each block's short bench once (docs/crossings.md, `python3
-tools/crossings.py` of 2026-12-23; Radlet design notes, note 86), and have not been rerun on the
-redrawn core: output power (18.48 dBm least), PAE (33.07% least),
-pae_low and the stress rows (vd_cs 1.996 V at ss, -40 C, 1.98 V against 2.0 V) hold where the
-benches ran; vcg leaves its 2.2 to 2.6 V window (2.836 V at ss, -40 C, 1.98 V; 2.190 V at ff,
-85 C, 1.62 V); the pa and range benches do not settle at fs, 85 C, 1.98 V, nor the low range at
-ss with the passives low; the drive bench stalls at ss, -40 C, 1.98 V. These stand in
-signoff/pending (crossings).
+ff at 85 C and 1.62 V, the passives at the other extreme, sf at -40 C and at 85 C with 1.62 V, fs
+at 85 C and at -40 C with 1.98 V, and the feed coil's DC resistance at zero) were run on this
+circuit, each block's short bench once (docs/crossings.md, `python3 tools/crossings.py` of
+2026-12-24; Radlet design notes, note 119). Output power (18.19 dBm least) and PAE (32.10% least)
+hold where the pa bench settled; the low range's step lies within 5.20 to 6.20 dB but for
+4.92 dB at ss, -40 C, 1.62 V with the passives low, PAE_low at least 21.0%; the CS drain reaches
+2.006 to 2.034 V at three crossings with 1.98 V (row 2.0 V); the high range's vcg leaves its 2.2
+to 2.6 V window (2.863 V at ss, -40 C, 1.98 V; 2.128 V at sf, 85 C, 1.62 V) and vcg_early falls
+to 2.06 V at sf, 85 C, 1.62 V; the pa and range benches do not settle at fs (P_DC drifts 0.65 to
+0.91% over 30 ns). These stand in signoff/pending (crossings).
 
 ## Performance at the corners
 
@@ -276,10 +277,11 @@ Through both range changes (range_change bench, both passes, whole runs; signoff
 change_vd_cs, change_vgd_hv, met).
 
 The CS drain's margin at ff_hot is 42 mV. The stress rows assume the coils of cells/coil.spice
-(Q = 10, the same series R at DC); on the circuit before the core's redraw the range bench with
-the feed coil's DC resistance at zero (crossings run of 2026-12-23, docs/crossings.md) gave 6.12 V
-at d, 3.67 V and 1.97 V at ff_hot, and at the crossing ss, -40 C, 1.98 V the CS drain reached
-1.996 V (4 mV of margin); these have not been rerun on the redrawn core. The packet_end_gate row
+(Q = 10, the same series R at DC); with the feed coil's DC resistance at zero the range bench
+gives 6.05 V at d and 1.98 V at mid at ff_hot (crossings run of 2026-12-24, docs/crossings.md),
+and at the crossing ss, -40 C, 1.98 V the CS drain reaches 2.023 V, over the 2.0 V row (range
+bench; 2.034 V through a range change): the high range's vcg is 2.863 V there (Operating
+conditions). The packet_end_gate row
 (switch gates gs, ga and gb over the last 2 ns of each range run, 10 ns after the drive stops)
 holds at every corner (0.0004 to 0.0013 V, row 0.1 V).
 
@@ -380,10 +382,11 @@ Stretch rows, which gate nothing: pae_high_stretch 34.64% at tt (stretch 40%; th
 Radlet design notes 103 to 105); s11_stretch -23.88 dB tt to -14.11 dB ss_hot (stretch -10 dB,
 met).
 
-At the crossings (signoff/pending, crossings; the circuit before the core's redraw): vcg outside
-2.2 to 2.6 V at ss, -40 C, 1.98 V (2.836 V) and ff, 85 C, 1.62 V (2.190 V); the pa and range
-benches unsettled at fs, 85 C, 1.98 V and the low range at ss with the passives low; the drive
-bench stalled at ss, -40 C, 1.98 V. The crossings have not been rerun on the redrawn core.
+At the crossings (signoff/pending, crossings; make crossings of 2026-12-24 on this circuit):
+range_step 4.92 dB at ss, -40 C, 1.62 V with the passives low; vd_cs 2.006 to 2.034 V at three
+crossings with 1.98 V; the high range's vcg outside 2.2 to 2.6 V at ss, -40 C, 1.98 V (2.863 V)
+and sf, 85 C, 1.62 V (2.128 V), vcg_early 2.06 V there; the pa and range benches unsettled at fs
+(1.98 V, both temperatures) and the low range at ff, 85 C, 1.98 V with the passives high.
 
 ## Behavioural model: agreement at each corner
 

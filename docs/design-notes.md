@@ -918,3 +918,20 @@ deck" is a copy of a bench with more nodes saved or an ideal element, outside th
     0.3 V, out of saturation: the current there is under the flat limit that the design script's
     current-limited model assumes, one reason why that model puts the low range 1.6 dB above the
     transistors (README, design script's report).
+119. **The crossings on this circuit (`make crossings`, docs/crossings.md of 2026-12-24: 92 runs,
+    6 that printed no figure).** The step: 5.24 dB at ss, -40 C, 1.98 V; 5.20 dB at ff, 85 C,
+    1.62 V; 4.92 dB at ss, -40 C, 1.62 V with res and cap low (under the 5 dB row: Rref low puts
+    I_ref up); 5.66 dB sf_cold; 6.20 dB sf_hot (PAE_low 21.0%); with the feed coil's DC resistance
+    at zero 5.91 tt, 6.70 ss_cold, 7.09 ss_hot (19.4%), 5.93 ff_hot, the drain there at 6.05 V.
+    The CS drain reaches 2.023 V (range) and 2.034 V (range_change) at ss, -40 C, 1.98 V (1.998 V
+    on the earlier circuit), 2.006 V at ff, 85 C, 1.98 V with res and cap high and 2.009 V at fs,
+    -40 C, 1.98 V: the high range's vcg is 2.863 V at ss, -40 C, 1.98 V, and mid follows it.
+    The high range's vcg is 2.128 V at sf, 85 C, 1.62 V, and vcg_early 2.11 V at ff, 85 C, 1.62 V
+    and 2.06 V at sf_hot (2.09 and 2.04 V after a low-range packet): the bias still leaves its
+    2.2 to 2.6 V band at the supply and process crossings (design review D10). The pa and range
+    benches do not settle at fs (85 C and -40 C, 1.98 V; P_DC 0.65 to 0.91% over 30 ns, as on the
+    earlier circuit at fs_hot), nor the low range at ff, 85 C, 1.98 V with res and cap high.
+    Range changes settle in 52 to 85 ns up and 16 to 26 ns down at every crossing. The low
+    range's vcg spans 1.26 V (sf_hot) to 1.61 V (fs_cold) (cgbias_lo). All in signoff/pending
+    (crossings). (Rows limited to one corner, such as overhead_low_tt, are judged at every
+    crossing by the crossing runs; their misses there are not misses of their rows.)

@@ -42,7 +42,7 @@ them.
 | D7 The input L-section resonated the buffer instead of matching it | an 11 nH input coil (Q 10), Cm 12.7 um MIM, a 1.35 kohm res_high_po across gin (radlet_ibuf) | s11_stretch (pa bench, every corner); ibuf_stability, ibuf_startup, ibuf_swing | Met: S11 -23.9 dB tt, -14.8 ss_cold, -14.1 ss_hot, -14.3 ff_hot (signoff run; -2.8 to -3.7 dB before); ibuf_swing 1.05 to 1.09 V, ibuf_stability 85.4 to 94.7 deg, ibuf_startup 11.4 to 29.5 ns |
 | D8 The pa bench ran only on the extracted bank | each block's vdd fed through its own estimated wire resistance in the top level; the pa bench reads each block's supply current there, at its port | `signoff sim signoff/radlet.toml pa --corner tt --schematic` | Fixed: the pa bench runs on the schematics and on the extraction (design note 87) |
 | D9 Set-up needed a Python that lets pip install | the Makefile makes a virtual environment under build/venv (python3 -m venv) and installs requirements.txt there; its bin/ is first on PATH for every recipe and the benches' post scripts | `make setup` and `.ci/run` with the distribution's externally managed python3 first on PATH | Fixed: `PATH=/usr/bin:$PATH make setup` made the environment from the distribution's Python 3.13 (EXTERNALLY-MANAGED) in 20 s; the final CI run was made the same way (README) |
-| D10 The cascode bias leaves its band at the sf and fs corners | the crossings rerun on the new bias, sf and fs included | docs/crossings.md | Not run on the redrawn core: the crossings of docs/crossings.md are the earlier circuit's. In signoff/pending (crossings) |
+| D10 The cascode bias leaves its band at the sf and fs corners | the crossings rerun on the new bias, sf (85 C, 1.62 V) and fs (-40 C, 1.98 V) included, both ranges (tools/crossings.py) | docs/crossings.md | Run (make crossings of 2026-12-24, design note 119), not met: the high range's vcg 2.128 V at sf, 85 C, 1.62 V and 2.863 V at ss, -40 C, 1.98 V; vcg_early 2.06 V at sf_hot; the pa and range benches unsettled at fs (85 C and -40 C, 1.98 V); vd_cs 2.006 to 2.034 V at three high-supply crossings; range_step 4.92 dB at ss, -40 C, 1.62 V with the passives low. In signoff/pending (crossings) |
 | E1 The replica's reference has no headroom at 1.62 V | an amplifier drives vcg so that a 10/0.5 um replica, its drain held at ta = 0.8 (vr - V_x) (0.76 to 1.24 V), carries I_ref = (vr - ta) / Rref; the branch keeps 0.72 to 0.84 V; I_ref exists with no drive | cgbias_lo bench (vcg_lo_v, ilim_ma) and its probe copy; range bench's vcg_low_v | I_ref 508 / 493 / 399 / 531 uA, vcg 1.433 / 1.481 / 1.428 / 1.389 V, headroom 0.78 / 0.84 / 0.72 / 0.73 V (cgbias_lo bench and probe, design note 117) |
 | E2 A parked pump leaks into vcg at ff_hot | the pump parked by lo: a footer on lob under both phase drivers' pull-downs and lob pfets holding both phases high, so both output switches are off; the comparator's enable NOR(e, lo) (radlet_cgpump, radlet_cgref) | row vcg_park (cgbias_lo bench: the bias against its reference side alone, every corner) | Met: under 0.001 mV at every corner (signoff run; design note 110) |
 | E3 In the low range vcg follows the supply ripple | the amplifier holds vcg against the replica; a decap plate moved to vss in the low range was run and not adopted, since what moves vcg is the CG's own gate charge (design note 115) | row vcg_low_ripple (range bench: the largest excursion of vcg's one-period mean over the settled low-range packet, to vss, every corner) | Met: 1.4 / 0.5 / 1.6 / 1.0 mV against 15 mV (signoff run). vcg's raw peak-to-peak within a period is 40 to 90 mV, the CG's gate charge each period (not judged) |
