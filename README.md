@@ -218,7 +218,8 @@ With `lo` high (design review D6, E1 to E4; Radlet architecture, Range switching
 | range change, high to low / low to high, ns (row 100) | 67 / 18 | 75 / 29 | 77 / 25 | 57 / 15 | signoff run, range_change bench |
 | vcg_early after a low-range packet, V (row 2.2) | 2.41 | 2.40 | 2.26 | 2.37 | signoff run, range_change bench |
 
-The step's spread over the corners is 1.28 dB (aim 1.5). ss_hot keeps the largest step, and its
+The step's spread over the corners is 1.28 dB (aim 1.5); over 8 fixed-seed mismatch samples the
+step spans 5.19 to 5.34 dB at tt and 6.46 to 6.60 dB at ss_hot (range bench, design note 120). ss_hot keeps the largest step, and its
 PAE_low is 0.37 points over the 18.5% aim; tt and ff_hot sit 0.04 and 0.07 dB over the 5.2 dB aim
 (0.24 and 0.27 dB over the row). The reference's set point was chosen over three runs (design notes
 111 and 112): a vdd-proportional I_ref spread the step 3.2 dB, since Rref's corner and the supply
@@ -268,18 +269,19 @@ held at 1.5 V. It serves as a first estimate; the reference is set on the range 
 ## Bench and CI times
 
 The whole `signoff run signoff/radlet.toml` (every bench at every corner, the model bench at
-every corner, 20 mismatch runs, two circuit faults) took 190 s for its rows and 54 s for its
-faults in the CI run below (8 cores); `make signoff` on all four configurations took 5 minutes of
-wall time on the development machine (2026-12-24). A pa run at tt takes about 30 s (about 130 s
-at ff_hot), the range bench about a minute a corner, the model bench 1.5 to 3 minutes a corner
-(the transistor PA, three block decks and two model runs of about 2 s). Each drawn block's own
-configuration takes under a minute. `make amam` and `make freq` take about 4 minutes each, `make
-rx` about 2 minutes. `.ci/run` on a clean clone beside ../shared with an empty HOME and the
-distribution's externally managed python3 first on PATH (`PATH=/usr/bin:$PATH`, design review
-D9; 2026-12-24, at d241284): exit 0, every configuration SIGNOFF OPEN, faults 2 of 2 and 1 of 1
-caught, `make test` 567 s, of which the set-up of the virtual environment and the unit tests
-(222, 217 s) took about 4 minutes; 9 min 27 s in all. `make run` in a clone at 4b43dca, the same
-way: exit 0 in 76 s.
+every corner in both ranges, 20 mismatch runs, two circuit faults) took 387 s for its rows and
+93 s for its faults in the CI run below (8 cores); on the development machine it took 7 min 55 s
+of wall time (2026-12-24). A pa run at tt takes about 30 s (about 130 s at ff_hot), the range
+bench about 1.5 minutes a corner, the range_change bench (two passes of 200 ns) about 2 to 4
+minutes a corner, the model bench about 2 minutes a corner (the transistor PA in both ranges, the
+block decks, the switch deck again at the low range's vcg, and two model runs of about 2 s). Each
+drawn block's own configuration takes under a minute. `make amam` and `make freq` take about 4
+minutes each, `make rx` about 2 minutes, `make crossings` about 33 minutes with 8 workers.
+`.ci/run` on a clean clone beside ../shared with an empty HOME and the distribution's externally
+managed python3 first on PATH (`PATH=/usr/bin:$PATH`, design review D9; 2026-12-24, at d1f90c5):
+exit 0, every configuration SIGNOFF OPEN, faults 2 of 2 and 1 of 1 caught, `make test` 879 s, of
+which the set-up of the virtual environment and the unit tests (234, 294 s) took about 6 minutes;
+14 min 39 s in all.
 
 ## Layout of the repository
 

@@ -344,7 +344,9 @@ current during the on-time.
 The step's spread over the four corners is 1.28 dB; ss_hot has the largest step and the least
 PAE_low (0.87 points over the 18% row), tt and ff_hot the smallest step (0.24 and 0.27 dB over the
 5 dB row). vcg's raw peak-to-peak within a period, the cascode's own gate charge, is 40 to 90 mV
-(not judged). Mismatch has not been run in the low range.
+(not judged). Over 8 fixed-seed mismatch samples (range bench, block runs of 2026-12-24, Radlet
+design note 120) the step spans 5.19 to 5.34 dB at tt and 6.46 to 6.60 dB at ss_hot, PAE_low
+18.51 to 19.06% at ss_hot; no row judges the low range over mismatch.
 
 ## Range change
 

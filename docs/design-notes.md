@@ -935,3 +935,8 @@ deck" is a copy of a bench with more nodes saved or an ideal element, outside th
     range's vcg spans 1.26 V (sf_hot) to 1.61 V (fs_cold) (cgbias_lo). All in signoff/pending
     (crossings). (Rows limited to one corner, such as overhead_low_tt, are judged at every
     crossing by the crossing runs; their misses there are not misses of their rows.)
+120. **The low range over mismatch (range bench, 8 fixed-seed mismatch samples each, block runs
+    rmm_tt and rmm_ss_hot; not a row).** tt: step 5.19 to 5.34 dB (sigma 0.05 dB), PAE_low 25.4
+    to 26.2%, vcg 1.425 to 1.438 V: one sample falls 0.01 dB under the 5.2 dB aim, none under the
+    5 dB row. ss_hot: step 6.46 to 6.60 dB (sigma 0.05 dB), PAE_low 18.51 to 19.06%: every sample
+    holds the 18.5% aim. The reference's mismatch moves the step about as much as 10 mV of vcg.
