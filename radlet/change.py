@@ -48,7 +48,7 @@ import sys
 import numpy as np
 
 from radlet.measure import (F0_HZ, POINTS_PER_PERIOD, Z0_OHM, FigureParser, MeasureError,
-                            hv_waveforms, read_wrdata, run_post)
+                            read_wrdata, run_peaks, run_post)
 
 FINAL_S = 10e-9             # final level: mean over the run's last 10 ns
 FINAL_AGREE_DB = 0.05       # ... which must agree with the 10 ns before (settled run)
@@ -129,13 +129,6 @@ def vcg_early(time, vcg, src, t_change):
     return float(np.min(vcg[time >= t_from]))
 
 
-def stress(run):
-    """Drain, CS drain and g5v0d10v5 maxima over one whole run."""
-    return {"vdrain_peak_v": float(np.max(run.col("v(xdut.d)"))),
-            "vd_cs_max_v": float(np.max(run.col("v(xdut.xsw.mid)"))),
-            "vgd_hv_max_v": float(max(np.max(np.abs(w)) for w in hv_waveforms(run).values()))}
-
-
 def measure_change(folder, f0=F0_HZ):
     """Figures from folder/change.txt (pass up) and folder/change_down.txt (pass down)."""
     up = read_wrdata(os.path.join(folder, CHANGE_FILE))
@@ -151,7 +144,7 @@ def measure_change(folder, f0=F0_HZ):
                     "change_down_ns": back["change_ns"],
                     "vcg_early_down_v": vcg_early(down.time, down.col("v(xdut.vcg)"),
                                                   down.col("v(src)"), back["change_ns"] * 1e-9)})
-    peaks = [stress(up), stress(down)]
+    peaks = [run_peaks(up), run_peaks(down)]
     figures.update({name: max(p[name] for p in peaks) for name in peaks[0]})
     for name, value in figures.items():
         if not math.isfinite(value):

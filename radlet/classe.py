@@ -162,6 +162,33 @@ def mim_side_um(c):
     return math.sqrt(c / MIM_F_PER_UM2) - MIM_DW_UM
 
 
+def _state_matrices(net, vdd, g, sink=0.0):
+    """State equations x' = a x + b of the network with the switch as a conductance g from d to
+    vss in parallel with a constant sink of `sink` A. States: feed current, v(d), series-branch
+    current, v(C0), v(rfout)."""
+    a = np.zeros((5, 5))
+    b = np.zeros(5)
+    # feed coil: lfeed di/dt = vdd - rfeed i - v_d
+    a[0, 0], a[0, 1], b[0] = -net["rfeed"] / net["lfeed"], -1 / net["lfeed"], 1 / net["lfeed"] * vdd
+    # d: cd dv/dt = i_feed - g v_d - sink - i_s
+    a[1, 0], a[1, 1], a[1, 2], b[1] = 1 / net["cd"], -g / net["cd"], -1 / net["cd"], -sink / net["cd"]
+    # series branch: ls di_s/dt = v_d - v_c0 - rls i_s - v_out
+    a[2, 1], a[2, 2], a[2, 3], a[2, 4] = 1 / net["ls"], -net["rls"] / net["ls"], -1 / net["ls"], -1 / net["ls"]
+    # C0: c0 dv/dt = i_s
+    a[3, 2] = 1 / net["c0"]
+    # rfout: cout dv/dt = i_s - v_out / rload
+    a[4, 2], a[4, 4] = 1 / net["cout"], -1 / (net["cout"] * net["rload"])
+    return a, b
+
+
+def _stepper(a, b, dt):
+    """The exact step over dt of x' = a x + b (b constant): x(t + dt) = phi x(t) + gamma."""
+    big = np.zeros((6, 6))
+    big[:5, :5], big[:5, 5] = a * dt, b * dt
+    e = linalg.expm(big)
+    return e[:5, :5], e[:5, 5]
+
+
 def periodic_steady_state(net, duty, vdd, points=2048, full=False):
     """Periodic steady state of the real network with a switch of on-resistance ron.
 
@@ -172,21 +199,6 @@ def periodic_steady_state(net, duty, vdd, points=2048, full=False):
     (feed coil, series coil, switch) in W."""
     g_on, g_off = 1.0 / net["ron"], 1e-9
 
-    def matrices(g):
-        a = np.zeros((5, 5))
-        b = np.zeros(5)
-        # feed coil: lfeed di/dt = vdd - rfeed i - v_d
-        a[0, 0], a[0, 1], b[0] = -net["rfeed"] / net["lfeed"], -1 / net["lfeed"], 1 / net["lfeed"]
-        # d: cd dv/dt = i_feed - g v_d - i_s
-        a[1, 0], a[1, 1], a[1, 2] = 1 / net["cd"], -g / net["cd"], -1 / net["cd"]
-        # series branch: ls di_s/dt = v_d - v_c0 - rls i_s - v_out
-        a[2, 1], a[2, 2], a[2, 3], a[2, 4] = 1 / net["ls"], -net["rls"] / net["ls"], -1 / net["ls"], -1 / net["ls"]
-        # C0: c0 dv/dt = i_s
-        a[3, 2] = 1 / net["c0"]
-        # rfout: cout dv/dt = i_s - v_out / rload
-        a[4, 2], a[4, 4] = 1 / net["cout"], -1 / (net["cout"] * net["rload"])
-        return a, b * vdd
-
     if not 0 < duty < 1:
         raise DesignError(f"on-duty {duty} outside 0 to 1")
     period = 1 / F0
@@ -194,15 +206,8 @@ def periodic_steady_state(net, duty, vdd, points=2048, full=False):
     steps_on = max(int(round(points * duty)), 1)
     steps_off = points - steps_on
     dt_on, dt_off = t_on / steps_on, (period - t_on) / steps_off
-
-    def stepper(a, b, dt):
-        big = np.zeros((6, 6))
-        big[:5, :5], big[:5, 5] = a * dt, b * dt
-        e = linalg.expm(big)
-        return e[:5, :5], e[:5, 5]
-
-    phi_on, gam_on = stepper(*matrices(g_on), dt_on)
-    phi_off, gam_off = stepper(*matrices(g_off), dt_off)
+    phi_on, gam_on = _stepper(*_state_matrices(net, vdd, g_on), dt_on)
+    phi_off, gam_off = _stepper(*_state_matrices(net, vdd, g_off), dt_off)
     seq = [(phi_on, gam_on)] * steps_on + [(phi_off, gam_off)] * steps_off
     m, g = np.eye(5), np.zeros(5)
     for p, q in seq:
@@ -243,30 +248,13 @@ def limited_steady_state(net, duty, vdd, ilim, points=512, periods_max=800, tol=
     if ilim <= 0:
         raise DesignError(f"current limit {ilim} A is not positive")
     g_on, g_off = 1.0 / net["ron"], 1e-9
-
-    def matrices(g, sink):
-        a = np.zeros((5, 5))
-        b = np.zeros(5)
-        a[0, 0], a[0, 1], b[0] = -net["rfeed"] / net["lfeed"], -1 / net["lfeed"], vdd / net["lfeed"]
-        a[1, 0], a[1, 1], a[1, 2], b[1] = 1 / net["cd"], -g / net["cd"], -1 / net["cd"], -sink / net["cd"]
-        a[2, 1], a[2, 2], a[2, 3], a[2, 4] = 1 / net["ls"], -net["rls"] / net["ls"], -1 / net["ls"], -1 / net["ls"]
-        a[3, 2] = 1 / net["c0"]
-        a[4, 2], a[4, 4] = 1 / net["cout"], -1 / (net["cout"] * net["rload"])
-        return a, b
-
     period = 1 / F0
     steps_on = max(int(round(points * duty)), 1)
     steps_off = points - steps_on
     dt_on, dt_off = duty * period / steps_on, (1 - duty) * period / steps_off
-
-    def stepper(a, b, dt):
-        big = np.zeros((6, 6))
-        big[:5, :5], big[:5, 5] = a * dt, b * dt
-        e = linalg.expm(big)
-        return e[:5, :5], e[:5, 5]
-
-    res, lim, off = (stepper(*matrices(g_on, 0.0), dt_on), stepper(*matrices(g_off, ilim), dt_on),
-                     stepper(*matrices(g_off, 0.0), dt_off))
+    res = _stepper(*_state_matrices(net, vdd, g_on), dt_on)
+    lim = _stepper(*_state_matrices(net, vdd, g_off, sink=ilim), dt_on)
+    off = _stepper(*_state_matrices(net, vdd, g_off), dt_off)
     knee = ilim * net["ron"]
     start = periodic_steady_state(net, duty, vdd, full=True)["states"][0]
     x = start

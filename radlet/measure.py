@@ -620,9 +620,17 @@ class Stress:
     gate_end_v: float
 
 
+def run_peaks(run):
+    """Whole-run maxima of one run: the drain (vdrain_peak_v), the CS drain mid (vd_cs_max_v) and
+    the largest gate-to-drain or gate-to-source magnitude of HV_PAIRS (vgd_hv_max_v)."""
+    return {"vdrain_peak_v": float(np.max(run.col("v(xdut.d)"))),
+            "vd_cs_max_v": float(np.max(run.col("v(xdut.xsw.mid)"))),
+            "vgd_hv_max_v": float(max(np.max(np.abs(w)) for w in hv_waveforms(run).values()))}
+
+
 def stress(run, drive):
     """Stress maxima over the whole run and the gates' highest level over its last 2 ns."""
-    hv = hv_waveforms(run)
+    peaks = run_peaks(run)
     if not drive.stopped:
         raise MeasureError(f"{run.label}: the drive never stops, so the tail after the packet "
                            "is not recorded")
@@ -632,10 +640,7 @@ def stress(run, drive):
                            "after the drive stops; the gate check needs its last 2 ns after it")
     tail = run.time >= t_rest
     gate = float(max(np.max(run.col(name)[tail]) for name in GATE_COLUMNS))
-    return Stress(vdrain_peak_v=float(np.max(run.col("v(xdut.d)"))),
-                  vd_cs_max_v=float(np.max(run.col("v(xdut.xsw.mid)"))),
-                  vgd_hv_max_v=float(max(np.max(np.abs(wave)) for wave in hv.values())),
-                  gate_end_v=gate)
+    return Stress(gate_end_v=gate, **peaks)
 
 
 def measure_range(folder, f0=F0_HZ):
@@ -644,9 +649,9 @@ def measure_range(folder, f0=F0_HZ):
     for key, name in RANGE_FILES:
         runs[key] = read_wrdata(os.path.join(folder, name))
         runs[key].require(POWER_COLUMNS + STRESS_COLUMNS)
-    power, peaks, ripple = {}, {}, {}
+    drives, power, peaks, ripple = {}, {}, {}, {}
     for key, run in runs.items():
-        drive = find_drive(run, f0)
+        drive = drives[key] = find_drive(run, f0)
         power[key] = settle(run, drive, f0).last
         ripple[key] = vdd_ripple_mv(run, drive.t_end, f0)
         peaks[key] = stress(run, drive)
@@ -656,7 +661,7 @@ def measure_range(folder, f0=F0_HZ):
                                f"{peaks[key].gate_end_v:.4g} V over the last 2 ns "
                                f"(limit {GATE_REST_V} V)")
     pout_high, pout_low = dbm(power["high"].pout_w), dbm(power["low"].pout_w)
-    low, low_end = runs["low"], find_drive(runs["low"], f0).t_end
+    low, low_end = runs["low"], drives["low"].t_end
     vcg = low_vcg(low, low_end, f0)
 
     def worst(attr):
