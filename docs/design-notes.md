@@ -917,7 +917,9 @@ deck" is a copy of a bench with more nodes saved or an ideal element, outside th
     over the settled packet). Near the drain's minimum the cascode's drain-to-source is about
     0.3 V, out of saturation: the current there is under the flat limit that the design script's
     current-limited model assumes, one reason why that model puts the low range 1.6 dB above the
-    transistors (README, design script's report).
+    transistors (README, design script's report). gs is above vdd/2 for 53.5% of the period in the
+    high range and 53.1% in the low; rfout's peak-to-peak over 40 to 44 ns against 64 to 68 ns:
+    6.579 against 6.580 V (high), 3.642 against 3.635 V (low): both envelopes are settled.
 119. **The crossings on this circuit (`make crossings`, docs/crossings.md of 2026-12-24: 92 runs,
     6 that printed no figure).** The step: 5.24 dB at ss, -40 C, 1.98 V; 5.20 dB at ff, 85 C,
     1.62 V; 4.92 dB at ss, -40 C, 1.62 V with res and cap low (under the 5 dB row: Rref low puts
