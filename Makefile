@@ -34,15 +34,15 @@ CHECKED := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 # 4 V at tt with full-height source and drain metal, taken as 3.5 pF), the wiring at d (the cascode
 # bias no longer samples d), the switch stack's on-resistance in each range, the bank switches' off
 # C (0.4 fF/um, 2 x 3500 um), C0, the drivers' power from the drive bench at tt with the drawn
-# switch's gates as the load (high range 48.3 mW), the low range's overhead (17.1 mW at tt, range
+# switch's gates as the load (high range 48.3 mW), the low range's overhead (16.7 mW at tt, range
 # bench) and its current limit (the switch's current with the segment on under the low range's vcg,
-# 142 mA at tt, cgbias_lo bench) on the segment's stack (2.0 ohm: the model fit's segment and CG at
+# 126 mA at tt, cgbias_lo bench) on the segment's stack (2.0 ohm: the model fit's segment and CG at
 # the low range's vcg, tt), and the least
 # Pout of the network trimmed for PAE; the MIM spread of the corners (the kit's cap high and low,
 # +-11.5% in C per area): the bank is drawn 11.5% under its trimmed C, so that the slow corners,
 # which have the MIMs high, sit at the trim (pa bench, ss_hot: 28.13% with the bank at the trim,
 # 29.63% with it 11.5% smaller; tt 35.37 and 35.41%: Radlet design notes, Corners, second pass).
-CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.5e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 2.0 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 48.3 --drive-low-mw 17.1 --ilim-low 0.142 --pout-floor-dbm 20.2 --mim-spread 0.115
+CLASSE_ARGS := --duty 0.45 --duty-now 0.53 --cd 3.5e-12 --cwire 0.25e-12 --ron 1.1 --ron-low 2.0 --bank-coff 2.8e-12 --c0 20e-12 --drive-mw 48.3 --drive-low-mw 16.7 --ilim-low 0.126 --pout-floor-dbm 20.2 --mim-spread 0.115
 
 .PHONY: setup tools run design test unit signoff pending crossings clean layout extract pictures curves model amam freq rx rext
 

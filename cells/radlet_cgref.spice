@@ -7,15 +7,19 @@
 * about 40 uA, so vcg falls about 0.4 mV/ns until the comparator restarts the pump. With no drive
 * the res_high_po floor holds vcg near vdd, and the decap, all on vdd in the high range, makes vcg
 * follow the supply ramp (vcg_start, idle bench).
-* Low range (lo = 1): the CG is a current limit. An amplifier drives vcg so that a second replica of
-* the CG (10/0.5 um), its drain rd held at a set point ta (not diode-connected), carries
-* I_ref = (vr - ta) / Rref from one res_high_po, with 0.7 to 1.0 V across the branch (at least
-* 0.6 V at 1.62 V). ta = 0.8 (vr - V_x), V_x the V_SG of a diode-connected low-threshold pfet,
-* so that Rref sees 0.2 vr + 0.8 V_x: the pfet's threshold puts more current at ss_cold and less
-* at ff_hot than a vdd-proportional reference, which the step needs (see the reference below).
-* The CG then limits the switch current to about (W_CG / W_replica) I_ref, less the CS
-* segment's drop. The reference, its set point and the amplifier hang from vr, a pfet switch off
-* in the high range. en is held low, so the pump rests parked.
+* Low range (lo = 1): the CG is a current limit. An amplifier drives vcg so that a replica of the
+* switch's stack, a CG replica (10/0.5 um) over a CS replica (nfet_01v8 1/0.15 um, gate on vr),
+* its drain rd held at a set point ta (not diode-connected), carries I_ref = (vr - ta) / Rref from
+* one res_high_po, with 0.6 to 0.8 V across the branch. ta = V_E + 0.6 (nx - V_E), nx = vr - V_x:
+* V_x the V_SG of a diode-connected low-threshold pfet, V_E the V_EB of a vertical pnp, so that
+* Rref sees 0.4 (vr - V_E) + 0.6 V_x. The pfet's threshold puts more current at the slow corners
+* and less at the fast ones; the pnp's V_EB, which rises as the temperature falls as V_x does,
+* cancels V_x's temperature slope, so that I_ref moves less than 9% from -40 to 85 C (see the
+* reference below). The CG then limits the switch current to about (W_CG / W_replica) I_ref: the
+* CS replica puts the replica's source where the CS segment puts mid, so that the limit follows
+* the segment's strength over process, temperature and supply. The reference, its set point and
+* the amplifier hang from vr, a pfet switch off in the high range. en is held low, so the pump
+* rests parked.
 * Ports: vcg (out), en (pump enable, to radlet_cgpump), lo (0 = high range, 1 = low range,
 * static), vdd, vss.
 .subckt radlet_cgref vcg en lo vdd vss
@@ -59,36 +63,41 @@ xl1p lob lo vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=1
 * dropped at I_ref.
 xsr vr lob vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * --- Reference: Rref (res_high_po w 2.85 um) from vr to rd, the one resistor that sets I_ref;
-* the replica (nfet_g5v0d10v5 10/0.5 um as the CG, body at vss) from rd to vss, gate on vcg.
-* l 12.3 um: about 500 uA at tt. The range bench's step moves about 0.5 dB for 10% of I_ref.
-xrref vr rd vss sky130_fd_pr__res_high_po w=2.85 l=12.3
-xmq rd vcg vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* --- rd's set point ta = 0.8 (vr - V_x): a low-threshold pfet_01v8 diode 10/0.5 um from vr to nx
-* (V_x 0.49 V tt, 0.68 ss_cold, 0.47 ss_hot, 0.33 ff_hot at about 6 uA, DC probe), and a
-* res_high_po divider 40 + 160 um from nx to vss. ta sits at 0.74 to 1.3 V over the corners.
-* Three set points were run on the range bench (low range):
-* - ta = 0.6 vr (I_ref ~ 0.4 vr / Rref, close to vdd-proportional): with Rref for about 370 uA at
-*   tt the step was 6.67 dB tt, 8.59 ss_cold, 5.39 ff_hot: Rref's corner (+10% ss_cold, +17%
-*   ss_hot, -12% ff_hot) and the supply both take current from the slow corners;
-* - ta = 0.7 (vr - V_x): 5.54 dB tt, 6.68 ss_cold, 6.75 ss_hot (18.2% PAE_low), 5.28 ff_hot;
-* - ta = 0.8 (vr - V_x), Rref 12 um: 5.12, 6.10, 6.41 (19.2%) and 5.14 dB: the spread 1.29 dB.
-* ss_hot keeps the largest step: at 85 C the pfet's threshold falls while Rref rises.
+* the CG replica (nfet_g5v0d10v5 10/0.5 um as the CG, body at vss) from rd to qs, gate on vcg, and
+* the CS replica (nfet_01v8 1/0.15 um, 1/600 of the 600 um segment as the CG replica is 1/600 of
+* the CG) from qs to vss, gate on vr as the segment's gate is on vdd. l 31.9 um: I_ref about
+* 190 uA at tt, the switch's current with the segment on and d at 1.5 V 126 mA (cgbias_lo
+* bench). Without the CS replica the limit rose 9% against I_ref at ff, -40 C, where the segment
+* is strongest, and fell at ss, 1.62 V, where its knee shares the limit (range bench and probe
+* decks, design notes).
+xrref vr rd vss sky130_fd_pr__res_high_po w=2.85 l=31.9
+xmq rd vcg qs vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqs qs vr vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- rd's set point: a low-threshold pfet_01v8 diode 10/0.5 um from vr to nx (V_x), a res_high_po
+* divider 80 + 120 um from nx through ta to pe, and a vertical pnp (W 3.4, L 3.4 um, base and
+* collector on vss) from pe: V_E 0.84 V at -40 C, 0.62 V at 85 C at 6 uA, at every process (DC
+* probe). ta = V_E + 0.6 (nx - V_E): 0.93 to 1.25 V over the corners and crossings. With ta =
+* 0.8 nx (no pnp) I_ref rose 25% from 85 to -40 C, with V_x, and the step fell to 3.6 dB at ff,
+* -40 C. The 0.6 share of V_x keeps the threshold's compensation of Rref's corner: with 0.5 the
+* step reached 7.45 dB at ss_cold (range bench).
 xdx nx nx vr vr sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrs1 nx ta vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrs2 ta vss vss sky130_fd_pr__res_high_po w=0.35 l=160
-* --- Amplifier: low-threshold nfet_01v8 pair 20/0.5 um (ta against rd; ta reaches down to 0.74 V
-* at ss_cold, where a 4/0.5 um nfet_01v8 pair starved its res_high_po tail), tail res_high_po
-* 10 um, one load (60 um) on g, the other drain on vr: g falls as rd rises above ta (the replica
-* carries too little), which eases the pull-down and lets vcg rise. With loads on both sides the
-* ta side's 120 um load took its device into triode (oa 10 mV above the tail) and the pair stopped
-* steering: rd sat 150 mV below ta at tt and 400 mV at ff_hot (cgbias_lo bench). The 60 um load
-* puts g's balance near the 0.85 to 0.97 V the pull-down needs; with 120 um g's node (about
-* 170 fF) was slow enough that the loop rang at tt (vcg 1.40 to 1.45 V over 40 ns) and crept at
-* ss_cold (range bench, low range not settled). With lo = 0, g is held at vss by a 1 um nfet.
+xrs1 nx ta vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrs2 ta pe vss sky130_fd_pr__res_high_po w=0.35 l=120
+xqe vss vss pe sky130_fd_pr__pnp_05v5_W3p40L3p40
+* --- Amplifier: low-threshold nfet_01v8 pair 20/0.5 um (ta against rd; a 4/0.5 um nfet_01v8 pair
+* starved its res_high_po tail with ta near 0.74 V), tail res_high_po 3.3 um, one load (20 um) on
+* g, the other drain on vr: g falls as rd rises above ta (the replica carries too little), which
+* eases the pull-down and lets vcg rise. With loads on both sides the ta side's device went into
+* triode and the pair stopped steering (cgbias_lo bench). The loop's second pole is g's node
+* (about 170 fF) on its load: with 60 um on a 10 um tail the loop broken at the replica's gate had
+* 34 deg of phase margin at tt and 22 deg at ff, -40 C, 1.98 V (probe deck, cgbias_lo fixture);
+* 20 um on 3.3 um keeps g's balance (0.93 to 1.21 V) and gives 56 and 37 deg, at least 37 deg at
+* every crossing, and the low range settles at every crossing (range bench). With lo = 0, g is
+* held at vss by a 1 um nfet.
 xo1 vr ta ot vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xo2 g rd ot vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xrot ot vss vss sky130_fd_pr__res_high_po w=0.35 l=10
-xrog vr g vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrot ot vss vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrog vr g vss sky130_fd_pr__res_high_po w=0.35 l=20
 xgz g lob vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- Output stage on vcg, all g5v0d10v5 (vcg reaches 2.6 V in the high range): a pull-down nfet
 * 30/0.5 um from vcg to vss on g (lo rising, it takes vcg from the high range's 2.4 to 2.6 V down to
@@ -102,7 +111,7 @@ xgz g lob vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.5
 xmpd vcg g vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmpu vcg lob vdd wu sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * Transient pull-up: pfets 40/0.5 um in series from vdd, gates lob and g (wells on wu): about off
-* at balance (g 0.85 to 0.97 V, V_SG under a threshold); when vcg falls below its value g drops
+* at balance (g 0.93 to 1.21 V, V_SG under a threshold); when vcg falls below its value g drops
 * and they lift vcg. At the start of a low-range packet mid falls from its rest and the CG's
 * gate-to-source C pulls vcg down. At 10/0.5 um the low range did not settle at ss_hot (range
 * bench, P_DC +0.74% over 30 ns, with the 5/0.5 um static pull-up).
@@ -133,6 +142,8 @@ xcd1 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 xcd2 vcg vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 * estimated wire loads
 cw_rd rd vss 5f
+cw_qs qs vss 2f
+cw_pe pe vss 2f
 cw_g g vss 5f
 cw_us us vss 2f
 .ends radlet_cgref

@@ -170,7 +170,8 @@ HV_PAIRS = (
     ("pump_w2_gs", "xdut.vcg", "xdut.xcgb.xpump.t2"),
     ("pump_w2b_gd", "xdut.xcgb.xpump.t2", "xdut.xcgb.xpump.w2"),
     # radlet_cgref: the high range's replica (gate vcg, source rt), the ladder's diode (gate dn),
-    # the low range's replica (gate vcg, drain rd, source vss), its pull-down on vcg (gate g),
+    # the low range's replica (gate vcg, drain rd, source qs on the CS replica, taken at vss, where
+    # the gate-to-source is the larger), its pull-down on vcg (gate g),
     # its static pull-up (gate lob, source at the bias's vdd, drain vcg) and the transient pull-up
     # pair (gate lob from vdd to us, gate g from us to vcg)
     ("replica_gs", "xdut.vcg", "xdut.xcgb.xref.rt"),

@@ -7,7 +7,8 @@ of its error. The column "From" says which netlists the row's bench simulates: t
 (a [[cell]] with a layout in the configuration) as their extracted netlists, the others as their
 schematics, read from the cells that the bench's deck or command names (a deck that instantiates
 the top level uses every cell); the model bench's rows compare the Verilog-A model, fitted at
-that corner, with the transistor PA on those netlists, and say so. Usage: python3 tools/results_table.py [build/signoff/radlet]
+that corner, with the transistor PA on those netlists, and say so. A row with signoff's `at` key
+shows, at each corner, the least and greatest figure over its runs at the at values. Usage: python3 tools/results_table.py [build/signoff/radlet]
 """
 
 import json
@@ -74,6 +75,25 @@ def sources(config):
     return out
 
 
+def crossing_range(bench_folder, corner, at, figure):
+    """A row with `at`: the least and greatest figure over the corner's runs at every combination
+    of the at values (signoff's folders CORNER_temp_T_vdd_V), or what kept a run from a figure."""
+    keys = sorted(at)
+    combos = [[]]
+    for key in keys:
+        values = at[key] if isinstance(at[key], list) else [at[key]]
+        combos = [c + [(key, v)] for c in combos for v in values]
+    found = []
+    for combo in combos:
+        folder = bench_folder / (corner + "".join(f"_{k}_{v:g}" for k, v in combo))
+        value = figures(folder).get(figure) if folder.exists() else None
+        if value is None:
+            what = "not run" if not folder.exists() else f"none ({failure(folder)})"
+            return f"{what} at " + ", ".join(f"{k} {v:g}" for k, v in combo)
+        found.append(value)
+    return f"{min(found):.4g} to {max(found):.4g} ({len(found)} runs)"
+
+
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/signoff/radlet")
     report = json.loads((out / "report.json").read_text())
@@ -94,6 +114,9 @@ def main(argv):
         for corner in CORNERS:
             if "samples" in row or corner not in only:
                 cells.append("")
+                continue
+            if "at" in row:
+                cells.append(crossing_range(out / "spec" / bench, corner, row["at"], figure))
                 continue
             folder = out / "spec" / bench / corner
             value = figures(folder).get(figure) if folder.exists() else None

@@ -942,3 +942,74 @@ deck" is a copy of a bench with more nodes saved or an ideal element, outside th
     to 26.2%, vcg 1.425 to 1.438 V: one sample falls 0.01 dB under the 5.2 dB aim, none under the
     5 dB row. ss_hot: step 6.46 to 6.60 dB (sigma 0.05 dB), PAE_low 18.51 to 19.06%: every sample
     holds the 18.5% aim. The reference's mismatch moves the step about as much as 10 mV of vcg.
+
+## The low range at the crossings of supply and temperature
+
+Block runs below are `signoff sim signoff/radlet.toml BENCH --samples 0` at the corners named,
+with `at` over -40 and 85 C and 1.62 and 1.98 V (the project rows range_step_crossings,
+pae_low_crossings and vd_cs_crossings); "probe deck" is a copy of a bench outside the project with
+a part changed or more nodes saved. "Loop probe" is a deck outside the project: the low range's
+amplifier loop broken at the reference replica's gate by a series voltage source (the gate draws
+no current), in the cgbias_lo fixture (radlet_cgbias with lo and its supply at vdd, a radlet_sw
+with the segment on and d at 1.5 V), an .ac from 1 kHz to 10 GHz, the phase margin read by
+radlet/loop.py's phase_margin.
+
+121. **The step fell under 5 dB at -40 C with tt and ff transistors (range bench with the new
+    crossing rows, on the circuit of note 112).** ff, -40 C: 3.57 dB at 1.62 V and 3.63 dB at
+    1.98 V; tt, -40 C: 4.85 and 4.61 dB; at 85 C tt 5.86 and 5.95 dB, ss 6.52 and 6.55 dB, ff 5.20
+    and 5.27 dB; ss, -40 C, 1.98 V 5.24 dB; PAE_low 18.87% least (ss_hot). Cause: I_ref =
+    (0.2 vr + 0.8 V_x) / Rref rose 25% from 85 to -40 C with V_x, the low-threshold pfet's V_SG
+    (ff, 1.98 V: 531 against 663 uA; cgbias_lo probe copy with a 0 V source in series with Rref),
+    and the switch's limit rose with it by 35% (152 against 204 mA): the set point had been
+    chosen at ss_cold, the only cold corner among the locked ones. The loop probe gave 34 deg of
+    phase margin at tt, 33 deg at ff_hot and 22 deg at ff, -40 C, 1.98 V.
+122. **Two resistors with a temperature coefficient that the kit models but ngspice does not keep
+    (probe decks, not adopted).** res_xhigh_po's body carries tc1 = -2.5e-3/K in the kit, which
+    would lower I_ref at cold as Rref; its body is a resistor with a voltage-dependent value, and
+    ngspice drops the model's tc1 there: 3615, 3618 and 3611 ohm at -40, 27 and 85 C. res_iso_pw
+    (tc about +3.5e-3/K, written into its expression) on top of ta's divider gave the step the
+    right temperature slope on paper, but ngspice's time step collapsed on its deep-nwell diodes
+    in the cgbias_lo bench's supply ramp and in a two-resistor deck ramped to 1.8 V ("timestep too
+    small", at 12 to 52 ns).
+123. **A temperature-flat I_ref alone does not close the window (probe deck of the range bench,
+    low range, Rref scaled at each cold crossing to give I_ref its 85 C value).** ff, -40 C:
+    4.68 dB at 1.62 V and 4.78 dB at 1.98 V; tt, -40 C: 6.01 and 5.87 dB; ss_cold 7.19 dB. At
+    -40 C the step spread 2.5 dB from ff to ss: the limit rose 9% against I_ref at ff, -40 C,
+    where the segment is strongest, and the segment's knee shares the limit at ss, 1.62 V (the
+    switch's current over I_ref at d 1.5 V: 308 at ff, -40 C, 1.98 V, 263 at ss_cold, 285 at
+    ff_hot; cgbias_lo bench). With 5% less I_ref at cold ff, -40 C, 1.62 V reached only 4.95 dB
+    while ss_cold went to 7.44 dB, over the 7.5 dB window's margin.
+124. **Fix, the reference (radlet_cgref).** (1) A CS replica under the reference replica: an
+    nfet_01v8 1/0.15 um, gate on vr, 1/600 of the 600 um segment as the CG replica is 1/600 of
+    the CG, so that the replica's source sits where the segment puts mid: the switch's limit over
+    I_ref then holds within about 4% over process, temperature and supply (cgbias_lo probe).
+    (2) A vertical pnp (W 3.4, L 3.4 um) at the bottom of ta's divider: ta = V_E + 0.6 (nx - V_E),
+    so that Rref sees 0.4 (vr - V_E) + 0.6 V_x; V_E (0.84 V at -40 C, 0.62 V at 85 C, flat over
+    process) cancels V_x's slope, I_ref moves 8 to 9% from 85 to -40 C (178 against 164 uA at tt,
+    1.62 V). (3) Rref 31.9 um for about 190 uA at tt. Steps before the amplifier was changed (probe
+    deck, divider 100 + 100 um, Rref 35.8 um): 5.55 dB ff, -40 C, 1.62 V, 7.68 dB ss_cold; the
+    low range did not settle at ss and ff, -40 C, 1.98 V (vcg's one-period mean rang by 20 to
+    35 mV with a period of 10 to 15 ns) and the loop probe gave 15 deg at ff, -40 C, 1.98 V and
+    31 deg at tt: the larger Rref had raised the loop's gain. (4) The amplifier's load 20 um and
+    tail 3.3 um (were 60 and 10 um): g's pole rises and the gain falls; phase margin 56 deg at tt,
+    53 deg at ff_hot, 37 deg at ff, -40 C, 1.98 V, 37 deg least over the 27 points of the loop
+    probe (tt, ss, ff at -40, 27, 85 C and 1.62, 1.8, 1.98 V), above the old loop's figure at every
+    point; every crossing settles and vcg's one-period mean moves 0.01 to 0.41 mV.
+125. **The divider's share of V_x (range bench, low range, probe deck).** 0.5 (100 + 100 um, Rref
+    33.9 um): 5.18 dB ff, -40 C, 1.98 V and 7.45 dB ss_cold; 0.6 (80 + 120 um), Rref 31.0 um:
+    5.01 dB ff, -40 C, 1.62 V and 7.04 dB ss_cold; 0.6 with Rref 31.9 um (adopted): 5.20 dB
+    ff, -40 C, 1.62 V, 7.23 dB ss_cold, 5.71 dB ff_hot, 6.18 dB tt, 6.41 dB ss_hot (PAE_low
+    19.32%). Without the CS replica (0.6, Rref 11.3 um): 4.26 dB ff, -40 C, 1.62 V against 6.97 dB
+    ss_cold, a spread the window cannot hold. With a 0.8 um CS replica (Rref 38.6 um): 5.43 to
+    7.23 dB, the same ss_cold.
+126. **The model's step at ss_cold (model bench, model_step_agreement).** On the new reference the
+    model's step lies 0.707 dB from the transistors' at ss_cold (row 0.7 dB; 0.519 before), 0.55
+    at tt, 0.16 at ss_hot and 0.66 at ff_hot. The model's high range lies 0.41 dB over the
+    transistors' at ss_cold, as before, and its low range 0.30 dB under them there (0.70 and
+    0.72 dB over them at tt and ff_hot). Three circuit points were run: the 0.8 um CS replica
+    with Rref 38.6 um gave 0.707 dB, with Rref 36.7 um 0.727 dB, and the 1 um one with Rref
+    33.5 um 0.686 dB at ss_cold but 0.712 dB at ff_hot and a 7.55 dB step at ss_cold, over the
+    window. The switch's DC current at the low range's vcg against V(d) (0.3 to 2.5 V, gs on) is
+    within 4% of the model's at tt and at ss_cold alike, so the miss lies in the model's dynamics
+    of the low range (the drive and vcg within a period), not in its DC limit. Stands in
+    signoff/pending.
