@@ -26,7 +26,10 @@
 * --- Ladder: Ra (res_high_po w 0.35, l 28 um) from vdd to the tap, Rb (l 32 um) to a
 * diode-connected nfet_g5v0d10v5 (5/0.5 um): tap = V_D + 0.53 (vdd - V_D), about 15 uA. The diode
 * halves the tap's supply slope: with a plain 0.75 ladder the regulated vcg spanned 2.19 V
-* (ss_hot) to 2.50 V (ff_hot), almost all of it the tap following vdd (pa bench, probe deck).
+* (ss_hot) to 2.50 V (ff_hot), almost all of it the tap following vdd (pa bench, probe deck). A
+* low-threshold nfet_01v8 1/1 um diode, near its zero-temperature-coefficient point, lowered the
+* tap at -40 C but raised it at ff_hot, 1.98 V (its larger slope against its current): mid
+* reached 1.992 V there and 2.005 V through a range change (design notes).
 xra vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=28
 xrb tap dn vss sky130_fd_pr__res_high_po w=0.35 l=32
 xmd dn dn vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -37,17 +40,18 @@ xmd dn dn vss vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd
 * on the dips of vcg, near the end of start-up.
 xmr vcg vcg rt vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrt rt vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-* --- Error pair: nfet_01v8 4/0.5 um, rt against the tap, tail res_high_po l 31 um (about 20 uA
-* at tt); output e on the tap side with an 80 um load: e is low while vcg is below
+* --- Error pair: nfet_01v8 4/0.5 um, rt against the tap, tail res_high_po l 20 um (about 30 uA
+* at tt); output e on the tap side with a 52 um load: e is low while vcg is below
 * V_tap + V_GS(replica) and crosses about vdd/2 where rt meets the tap. The comparator's delay sets
-* the overshoot at the end of start-up, largest at ff_hot where the pump lifts vcg about
-* 100 mV/ns: with a 128 um load and a 50 um tail the CS drain reached 2.011 V at ff_hot at the
-* end of a packet (range bench), with 64/25 um vcg at ss_hot dipped to 2.198 V after 20 ns
-* (vcg_early, pa bench); 80/31 um: 1.971 V and 2.214 V.
+* the overshoot at a packet's start, largest at the fast and cold corners, where the pump lifts vcg
+* about 100 mV/ns, and with it mid's peak: 80/31 um let vcg reach 3.01 V at ff, -40 C, 1.98 V
+* (2.73 V settled) and mid 2.039 V (range bench); 64/25 um 2.034 V; 52/20 um 1.996 V, with
+* vcg_early at ss_hot 2.254 V (pa bench; 2.287 V at 80/31 um). With a 128 um load and a 50 um tail
+* mid reached 2.011 V at ff_hot at the end of a packet.
 xme1 vdd rt cs vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xme2 e tap cs vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtl cs vss vss sky130_fd_pr__res_high_po w=0.35 l=31
-xrl vdd e vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrtl cs vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrl vdd e vss sky130_fd_pr__res_high_po w=0.35 l=52
 * --- Comparator output: en = NOR(e, lo) (1/4 um): e low (vcg below V_tap + V_GS) lets the pump
 * run in the high range; lo = 1 holds en low, so the pump's clock gate rests.
 xen en e vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

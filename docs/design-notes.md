@@ -1013,3 +1013,22 @@ radlet/loop.py's phase_margin.
     within 4% of the model's at tt and at ss_cold alike, so the miss lies in the model's dynamics
     of the low range (the drive and vcg within a period), not in its DC limit. Stands in
     signoff/pending.
+127. **The CS drain over 2.0 V at a high-range packet's start at -40 C and 1.98 V (range bench with
+    the vd_cs_crossings row).** mid 2.039 V at ff, -40 C, 1.98 V (res and cap low) and 2.023 V at
+    ss, -40 C, 1.98 V, both at the start of the high-range run, with vcg at 3.01 V there against
+    2.73 V settled; after the drive stops vcg rose to 3.11 V and mid to 1.987 V. Cause: the
+    comparator stops the pump late while the pump lifts vcg about 100 mV/ns, and at -40 C vcg
+    settles high (the tap's diode and the replica's V_GS rise as the temperature falls).
+128. **Three repairs of the high range's vcg (pa, range and range_change benches at the four
+    corners, range at the crossings).** (1) The ladder's diode as a low-threshold nfet_01v8 1/1 um
+    near its zero-temperature-coefficient point (V_D 0.85 V at -40 C and 0.86 V at 85 C at tt,
+    against 0.97 and 0.86 V for the nfet_g5v0d10v5 5/0.5 um; DC probe): mid 1.996 V at ff,
+    -40 C, 1.98 V, but its steeper slope against its current raised the tap at ff_hot: vcg 2.569 V
+    (2.528 before), mid 1.992 V and 2.005 V through a range change (row 2.0 V), vcg_early at
+    ss_hot 2.259 V; not adopted. (2) The comparator's tail 25 um and load 64 um (were 31 and
+    80 um): mid 2.034 V at ff, -40 C, 1.98 V; not adopted. (3) Tail 20 um and load 52 um
+    (adopted): mid 1.996 V at ff, -40 C, 1.98 V and 1.995 V at ss, -40 C, 1.98 V, 1.950 V at
+    ff_hot, 1.961 V through a range change at ff_hot; vcg_early 2.254 V at ss_hot (2.287 V
+    before) and 2.238 V after a low-range packet (2.261 V before); vcg_ripple 0.3025 V at ff_hot
+    (0.3037 V before); pout_high and pae_high within 0.1 dB and 0.15 points of before at every
+    corner. The margin at the two cold 1.98 V crossings is 4 to 5 mV.
