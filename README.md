@@ -13,15 +13,18 @@ over every contact column and every switch and driver gate contacted at both end
 from their extracted netlists (capacitance only; the resistance that the drawing adds is measured
 apart, `make rext` and `make rx`); the other blocks are hand-written schematics. Every row of the
 specification is met at every locked corner: output power and PAE in both ranges, the low range's
-step (5.24 to 6.52 dB against 5 to 8 dB), the stress rows and the input match (S11 under -14 dB).
-The low range is a current limit: with `lo` high an amplifier pulls the cascode's gate down to
-where a replica of the cascode carries a reference current, and only a 600 um segment of the
+step (5.71 to 7.23 dB against 5 to 8 dB), the stress rows and the input match (S11 under -14 dB);
+the step, PAE_low and the CS drain are also met at the twelve crossings of -40 and 85 C with 1.62
+and 1.98 V at tt, ss and ff (project rows on the range bench: step 5.20 to 7.23 dB, CS drain
+1.996 V at most). The low range is a current limit: with `lo` high an amplifier pulls the
+cascode's gate down to where a replica of the switch's stack carries a reference current, and only a 600 um segment of the
 switch is driven (Low range, below). The switch stack's drop, the cascode bias's ripple at ff_hot
-in the high range, the bank's off-state residual, the driver rows and the low range's overhead
-budget are not met. The figures are in the table below (Results), each with its run. The
+in the high range, the bank's off-state residual, the driver rows, the low range's overhead
+budget and the model's step at ss_cold are not met. The figures are in the table below (Results), each with its run. The
 behavioural model (model/radlet_pa.va, compiled by OpenVAF) takes its parameters from block
 benches at each corner, each range's switch at that range's own cascode bias, and stands within
-0.7 dB of the transistor PA's output power and of its step at every corner (the model bench); it
+0.7 dB of the transistor PA's output power at every corner and of its step at tt, ss_hot and
+ff_hot (the model bench; 0.71 dB at ss_cold, pending); it
 carries the supply (AM-AM) and frequency sweeps (`make amam`, `make freq`). The datasheet is
 docs/datasheet.md. `signoff/pending` lists each miss with its figure and reason.
 
@@ -35,7 +38,7 @@ docs/datasheet.md. `signoff/pending` lists each miss with its figure and reason.
                                                   lo rests a and b, stops ck;              vcg ▲  (20 k bleeder) │
                                                           ck from its own taper ──► radlet_cgbias (lo):          │
                           high range: doubler clocked by ck, gated by a comparator at tap + V_GS(CG replica);   │
-                          low range: pump parked, amplifier sets vcg so that a CG replica carries I_ref         │
+                          low range: pump parked, amplifier sets vcg so that a CS+CG replica carries I_ref      │
  vdd pin ─┬─ radlet_decap ─────────────────────────────[Lfeed 0.765 nH, Q=10] (finite DC feed) ────────────────┤ d
           │  (each other block fed through its own 20 mohm)         radlet_series_cap: C_sh 0.56 pF (MIM) ─────┤
           │                                  rfout ◄──[Ls 1.64 nH, Q=10]──[C0 20 pF MIM]──────────────────────┘
@@ -55,7 +58,7 @@ a (ga) and half b (gb) in the high range only.
 | radlet_sw | d gs ga gb vcg vss | CS nfet_01v8 (L 0.15) of 600 um (gs), 400 um (ga) and 1000 um (gb) in 4 um fingers, interleaved in two rows, under one CG nfet_g5v0d10v5 row of 240 fingers of 25 um (6000 um, L 0.5); 20 kohm bleeder at mid | layout/radlet_sw.tcl |
 | radlet_cgbias | vcg ck lo vdd vss | wires radlet_cgpump and radlet_cgref | no |
 | radlet_cgpump | vcg ck en lo vdd vss | cross-coupled doubler clocked by ck and gated by en; parked by lo (both output switches off) | no |
-| radlet_cgref | vcg en lo vdd vss | high range: ladder tap + V_GS of a CG replica, comparator (en); low range: a second CG replica at I_ref = (vr - ta) / Rref, ta = 0.8 (vr - V_x), an amplifier driving a pull-down against lo-switched pull-ups; res_high_po floor, 88 pF MIM decap to vdd | no |
+| radlet_cgref | vcg en lo vdd vss | high range: ladder tap + V_GS of a CG replica, comparator (en); low range: a second CG replica over a CS replica at I_ref = (vr - ta) / Rref, ta = V_E + 0.6 (vr - V_x - V_E) (a low-threshold pfet diode and a vertical pnp), an amplifier driving a pull-down against lo-switched pull-ups; res_high_po floor, 88 pF MIM decap to vdd | no |
 | radlet_series_cap | d x vss | C0 (20 pF) and the linear shunt MIM C_sh | no |
 | radlet_capbank | rfout lo vdd vss | bank MIMs (4 x 15.7 um) through g5v0d10v5 switches in mirrored halves, hold resistors, gate inverter, lo pull-down | layout/radlet_capbank.tcl |
 | radlet_decap | vdd vss | 196 pF MOS and 13 pF MIM decoupling | no |
@@ -102,80 +105,85 @@ other figure comes from transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Verdict | From |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= 17 dBm | 20.27 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| pout_high | >= 17 dBm | 20.27 | 18.53 | 18.3 | 20.96 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high | >= 28 % | 34.64 | 33.91 | 30.24 | 32.98 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_high_mismatch | >= 28 % | 34.47422 % (at least 28) at tt sample 7 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| psupply_high | <= 400 mW | 304.4 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_step | >= 5 <= 8 dB | 5.242 | 6.197 | 6.524 | 5.265 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_low | >= 18 % | 25.9 | 23.56 | 18.87 | 23.44 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vdrain_peak | <= 7.3 V | 4.741 | 3.703 | 3.581 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vgd_hv | <= 5.5 V | 3.04 | 2.827 | 2.776 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vd_cs | <= 2.0 V | 1.761 | 1.594 | 1.577 | 1.958 | pass | extracted drv_last, sw, capbank; rest schematic |
+| function_tt | >= 17 dBm | 20.28 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| pout_high | >= 17 dBm | 20.28 | 18.53 | 18.3 | 20.97 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high | >= 28 % | 34.94 | 33.97 | 30.39 | 33.05 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_high_mismatch | >= 28 % | 34.67541 % (at least 28) at tt sample 7 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| psupply_high | <= 400 mW | 302.3 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step | >= 5 <= 8 dB | 6.188 | 7.23 | 6.414 | 5.714 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_low | >= 18 % | 22.37 | 19.95 | 19.31 | 21.86 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vdrain_peak | <= 7.3 V | 4.741 | 3.703 | 3.596 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vgd_hv | <= 5.5 V | 3.031 | 2.831 | 2.752 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vd_cs | <= 2.0 V | 1.728 | 1.586 | 1.55 | 1.95 | pass | extracted drv_last, sw, capbank; rest schematic |
 | ibuf_stability | >= 45 deg | 88.98 | 85.39 | 85.8 | 94.54 | pass | extracted drv_last; rest schematic |
-| ibuf_startup | <= 100 ns | 14.45 | 31.01 | 19.14 | 11.3 | pass | extracted drv_last; rest schematic |
-| model_agreement | <= 0.7 dB | 0.1513 | 0.4115 | 0.311 | 0.06179 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
-| pae_high_stretch (stretch) | >= 40 % | 34.64 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
+| ibuf_startup | <= 100 ns | 14.45 | 31.01 | 19.14 | 11.32 | pass | extracted drv_last; rest schematic |
+| model_agreement | <= 0.7 dB | 0.1575 | 0.4156 | 0.3141 | 0.06322 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
+| pae_high_stretch (stretch) | >= 40 % | 34.94 |  |  |  | not judged | extracted drv_last, sw, capbank; rest schematic |
 | s11_stretch (stretch) | <= -10 dB | -23.88 | -14.83 | -14.11 | -14.24 | not judged | extracted drv_last, sw, capbank; rest schematic |
-| idle_current | <= 5 mA | 1.332 | 0.6174 | 0.8221 | 3.131 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate | <= 0.1 V | 2.913e-07 | 5.57e-08 | 5.553e-07 | 0.0001198 | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_current_mismatch | <= 5 mA | 1.36165 mA (at most 5) at tt sample 10 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
-| idle_gate_mismatch | <= 0.1 V | 3.05841e-07 V (at most 0.1) at tt sample 1 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_current | <= 5 mA | 1.34 | 0.6236 | 0.828 | 3.141 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate | <= 0.1 V | 2.912e-07 | 5.568e-08 | 5.553e-07 | 0.0001198 | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_current_mismatch | <= 5 mA | 1.36564 mA (at most 5) at tt sample 5 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
+| idle_gate_mismatch | <= 0.1 V | 3.06072e-07 V (at most 0.1) at tt sample 1 |  |  |  | pass | extracted drv_last, sw, capbank; rest schematic |
 | sw_stack | <= 0.3 V | 0.4593 | 0.4233 | 0.76 | 0.4932 | fail | extracted |
-| vdd_ripple | <= 50 mV | 18.48 | 11.84 | 8.124 | 28.62 | pass | extracted drv_last, sw, capbank; rest schematic |
-| model_step_agreement | <= 0.7 dB | 0.3899 | 0.5192 | 0.1419 | 0.5988 | pass | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_lo | >= 2.2 V | 2.52 | 2.528 | 2.36 | 2.528 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_range_hi | <= 2.6 V | 2.52 | 2.528 | 2.36 | 2.528 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_ripple | <= 0.3 V | 0.2299 | 0.162 | 0.1545 | 0.3037 | fail | extracted drv_last, sw, capbank; rest schematic |
+| vdd_ripple | <= 50 mV | 17.74 | 11.88 | 8.053 | 28.46 | pass | extracted drv_last, sw, capbank; rest schematic |
+| model_step_agreement | <= 0.7 dB | 0.5473 | 0.7096 | 0.1564 | 0.6622 | fail | model (Verilog-A) against transistors: extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_lo | >= 2.2 V | 2.48 | 2.517 | 2.326 | 2.518 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_range_hi | <= 2.6 V | 2.48 | 2.517 | 2.326 | 2.518 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_ripple | <= 0.3 V | 0.2256 | 0.161 | 0.1511 | 0.3025 | fail | extracted drv_last, sw, capbank; rest schematic |
 | vcg_start | >= 1.46 V | 1.732 | 1.56 | 1.665 | 1.902 | pass | extracted drv_last, sw, capbank; rest schematic |
-| drive_edge | <= 50 ps | 62.7 | 77 | 80.46 | 61.48 | fail | extracted drv_last, sw; rest schematic |
+| drive_edge | <= 50 ps | 62.65 | 77 | 80.45 | 61.47 | fail | extracted drv_last, sw; rest schematic |
 | drive_duty | >= 43 <= 47 % | 55.37 | 52.67 | 56.31 | 55.43 | fail | extracted drv_last, sw; rest schematic |
-| drive_power_high | <= 35 mW | 48.32 |  |  |  | fail | extracted drv_last, sw; rest schematic |
-| drive_power_low | <= 20 mW | 15.21 |  |  |  | pass | extracted drv_last, sw; rest schematic |
-| drive_stop_gate | <= 0.1 V | 0.0001559 | 0.0001149 | 0.0001935 | 0.0003098 | pass | extracted drv_last, sw; rest schematic |
+| drive_power_high | <= 35 mW | 48.33 |  |  |  | fail | extracted drv_last, sw; rest schematic |
+| drive_power_low | <= 20 mW | 15.23 |  |  |  | pass | extracted drv_last, sw; rest schematic |
+| drive_stop_gate | <= 0.1 V | 0.0001563 | 0.0001153 | 0.0001943 | 0.0003099 | pass | extracted drv_last, sw; rest schematic |
 | ibuf_swing | >= 0.6 V | 1.086 | 1.067 | 1.075 | 1.05 | pass | extracted drv_last, sw; rest schematic |
-| packet_end_gate | <= 0.1 V | 0.000877 | 0.000404 | 0.000682 | 0.0013 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_early | >= 2.2 V | 2.418 | 2.444 | 2.287 | 2.396 | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_change | <= 100 ns | 67.37 | 75.33 | 77.2 | 56.64 | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_change_down | <= 100 ns | 17.61 | 29.45 | 24.76 | 15.41 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_early_after_low | >= 2.2 V | 2.409 | 2.395 | 2.261 | 2.37 | pass | extracted drv_last, sw, capbank; rest schematic |
-| change_vdrain_peak | <= 7.3 V | 4.741 | 3.705 | 3.584 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
-| change_vd_cs | <= 2.0 V | 1.771 | 1.606 | 1.588 | 1.969 | pass | extracted drv_last, sw, capbank; rest schematic |
-| change_vgd_hv | <= 5.5 V | 3.06 | 2.827 | 2.776 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
-| range_step_window | >= 5.2 <= 7.5 dB | 5.242 | 6.197 | 6.524 | 5.265 | pass | extracted drv_last, sw, capbank; rest schematic |
-| pae_low_aim | >= 18.5 % | 25.9 | 23.56 | 18.87 | 23.44 | pass | extracted drv_last, sw, capbank; rest schematic |
-| overhead_low_tt | <= 15 mW | 17.14 |  |  |  | fail | extracted drv_last, sw, capbank; rest schematic |
-| overhead_low_ss_hot | <= 11.5 mW |  |  | 12.36 |  | fail | extracted drv_last, sw, capbank; rest schematic |
-| vcg_low_ripple | <= 15 mV | 1.416 | 0.5096 | 1.574 | 0.9776 | pass | extracted drv_last, sw, capbank; rest schematic |
-| vcg_park | <= 10 mV | 5.903e-07 | 1.735e-07 | 2.189e-06 | 8.15e-06 | pass | extracted sw; rest schematic |
+| packet_end_gate | <= 0.1 V | 0.000875 | 0.000404 | 0.000658 | 0.001303 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early | >= 2.2 V | 2.379 | 2.436 | 2.254 | 2.387 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change | <= 100 ns | 46.96 | 58.04 | 56.58 | 39.41 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_change_down | <= 100 ns | 17.62 | 29.84 | 23.93 | 15.4 | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_early_after_low | >= 2.2 V | 2.369 | 2.364 | 2.238 | 2.35 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vdrain_peak | <= 7.3 V | 4.741 | 3.703 | 3.6 | 5.602 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vd_cs | <= 2.0 V | 1.738 | 1.598 | 1.559 | 1.96 | pass | extracted drv_last, sw, capbank; rest schematic |
+| change_vgd_hv | <= 5.5 V | 3.059 | 2.831 | 2.755 | 3.363 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step_window | >= 5.2 <= 7.5 dB | 6.188 | 7.23 | 6.414 | 5.714 | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_low_aim | >= 18.5 % | 22.37 | 19.95 | 19.31 | 21.86 | pass | extracted drv_last, sw, capbank; rest schematic |
+| overhead_low_tt | <= 15 mW | 16.71 |  |  |  | fail | extracted drv_last, sw, capbank; rest schematic |
+| overhead_low_ss_hot | <= 11.5 mW |  |  | 12.03 |  | fail | extracted drv_last, sw, capbank; rest schematic |
+| vcg_low_ripple | <= 15 mV | 0.04626 | 0.07529 | 0.4078 | 0.03352 | pass | extracted drv_last, sw, capbank; rest schematic |
+| range_step_crossings | >= 5 <= 8 dB | 6.086 to 6.34 (4 runs) |  | 6.414 to 7.23 (4 runs) | 5.205 to 5.714 (4 runs) | pass | extracted drv_last, sw, capbank; rest schematic |
+| pae_low_crossings | >= 18 % | 20.61 to 23.81 (4 runs) |  | 19.31 to 23.14 (4 runs) | 21.51 to 26.43 (4 runs) | pass | extracted drv_last, sw, capbank; rest schematic |
+| vd_cs_crossings | <= 2.0 V | 1.575 to 1.946 (4 runs) |  | 1.55 to 1.995 (4 runs) | 1.561 to 1.996 (4 runs) | pass | extracted drv_last, sw, capbank; rest schematic |
+| vcg_park | <= 10 mV | 2.846e-06 | 1.849e-07 | 3.5e-06 | 2.726e-06 | pass | extracted sw; rest schematic |
 
 The model bench's own figures in the same run (`signoff run signoff/radlet.toml`, 2026-12-24,
 bench model, each corner's command.log): the Verilog-A model fitted at that corner against the
 transistor PA on the netlists above, its switch fitted once at the high range's vcg and once at
-the low range's (the segment alone driven). The model's low range lies 0.1 to 0.7 dB from the
-transistors' (its current limit is softer), and its PAE_low 0.3 to 4.3 points above them.
+the low range's (the segment alone driven). The model's low range lies 0.70 and 0.72 dB over the
+transistors' at tt and ff_hot and 0.30 dB under them at ss_cold, where its high range lies
+0.42 dB over them: its step misses the 0.7 dB row there by 0.01 dB (pending; design note 126).
+Its PAE_low lies 0.03 to 5.1 points above the transistors'.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model_agreement: abs(model - transistor Pout), high range, dB | 0.1513 | 0.4115 | 0.311 | 0.06179 |
-| model_step_agreement: abs(model - transistor step), dB | 0.3899 | 0.5192 | 0.1419 | 0.5988 |
-| model Pout, high range, dBm | 20.42 | 18.94 | 18.62 | 21.03 |
-| transistor Pout, high range, dBm | 20.27 | 18.53 | 18.3 | 20.96 |
-| model PAE, high range, % | 35.19 | 34.54 | 32.64 | 32.96 |
-| transistor PAE, high range, % | 34.64 | 33.91 | 30.24 | 32.98 |
-| model step (high - low), dB | 4.854 | 6.72 | 6.666 | 4.666 |
-| transistor step, dB | 5.244 | 6.201 | 6.524 | 5.265 |
-| model Pout, low range, dBm | 15.57 | 12.22 | 11.95 | 16.36 |
-| transistor Pout, low range, dBm | 15.03 | 12.33 | 11.78 | 15.7 |
-| model PAE, low range, % | 30.19 | 23.88 | 20.9 | 28.56 |
-| transistor PAE, low range, % | 25.9 | 23.55 | 18.87 | 23.45 |
-| vcg of the transistor PA, high range (held in the fit), V | 2.52 | 2.528 | 2.36 | 2.528 |
-| vcg of the transistor PA, low range (held in the low range's fit), V | 1.432 | 1.48 | 1.428 | 1.389 |
-| fitted isat (a half), high range, A | 0.4385 | 0.3562 | 0.2954 | 0.5068 |
-| fitted isat, low range (the segment under the low range's vcg), A | 0.1466 | 0.1335 | 0.1067 | 0.1578 |
-| fitted ron_cg, high / low range, ohm | 0.4992 / 1.134 | 0.4075 / 0.9665 | 0.735 / 1.608 | 0.5737 / 1.249 |
-| fitted on-duty, high / low range, % | 54.73 / 53.69 | 52.03 / 49.84 | 56.03 / 54.78 | 54.26 / 53.73 |
-| fitted gate edge, ps | 59.92 | 66.75 | 71.79 | 56.26 |
+| model_agreement: abs(model - transistor Pout), high range, dB | 0.1575 | 0.4156 | 0.3141 | 0.06322 |
+| model_step_agreement: abs(model - transistor step), dB | 0.5473 | 0.7096 | 0.1564 | 0.6622 |
+| model Pout, high range, dBm | 20.44 | 18.95 | 18.62 | 21.03 |
+| transistor Pout, high range, dBm | 20.28 | 18.53 | 18.3 | 20.97 |
+| model PAE, high range, % | 35.55 | 34.99 | 32.82 | 33.05 |
+| transistor PAE, high range, % | 34.94 | 33.97 | 30.39 | 33.05 |
+| model step (high - low), dB | 5.641 | 7.942 | 6.57 | 5.052 |
+| transistor step, dB | 6.188 | 7.232 | 6.414 | 5.714 |
+| model Pout, low range, dBm | 14.8 | 11.01 | 12.05 | 15.98 |
+| transistor Pout, low range, dBm | 14.09 | 11.3 | 11.89 | 15.25 |
+| model PAE, low range, % | 26.94 | 19.98 | 21.33 | 26.97 |
+| transistor PAE, low range, % | 22.37 | 19.95 | 19.31 | 21.86 |
+| vcg of the transistor PA, high range (held in the fit), V | 2.48 | 2.517 | 2.326 | 2.518 |
+| vcg of the transistor PA, low range (held in the low range's fit), V | 1.368 | 1.407 | 1.436 | 1.355 |
+| fitted isat (a half), high range, A | 0.4358 | 0.3557 | 0.2936 | 0.5059 |
+| fitted isat, low range (the segment under the low range's vcg), A | 0.1301 | 0.1149 | 0.1082 | 0.1489 |
+| fitted ron_cg, high / low range, ohm | 0.5089 / 1.305 | 0.4095 / 1.176 | 0.7521 / 1.578 | 0.5762 / 1.329 |
+| fitted on-duty, high / low range, % | 54.74 / 53.69 | 52.03 / 49.84 | 56.03 / 54.78 | 54.26 / 53.73 |
+| fitted gate edge, ps | 59.88 | 66.75 | 71.74 | 56.26 |
 
 The supply power, PAE and S11 figures are at 0 dBm available drive from 50 ohm. The stretch rows
 gate nothing. The drawn blocks' own configurations (signoff/radlet_sw.toml, radlet_drv_last.toml,
@@ -197,36 +205,42 @@ With `lo` high (design review D6, E1 to E4; Radlet architecture, Range switching
 - drv_pre drives only the segment's path: ga and gb rest low with their stages' inputs quiet, and
   ck's taper stops;
 - the vcg pump is parked (both output switches off), and an amplifier in radlet_cgref pulls vcg
-  down to where a 10/0.5 um g5v0d10v5 replica of the cascode, its drain held at ta, carries
-  I_ref = (vr - ta) / Rref (vr: vdd through a switch on in the low range only; ta = 0.8 (vr - V_x),
-  V_x the V_SG of a low-threshold pfet diode). The 6000 um cascode then limits the switch's
-  current during the on-time, and the step is the ratio of the high range's Class-E power to the
-  current-limited low range's.
+  down to where a replica of the switch's stack, a 10/0.5 um g5v0d10v5 replica of the cascode over
+  a 1/0.15 um nfet_01v8 replica of the segment (gate on vr), its drain held at ta, carries
+  I_ref = (vr - ta) / Rref (vr: vdd through a switch on in the low range only;
+  ta = V_E + 0.6 (vr - V_x - V_E), V_x the V_SG of a low-threshold pfet diode, V_E the V_EB of a
+  vertical pnp, whose temperature slopes cancel in I_ref). The 6000 um cascode then limits the
+  switch's current during the on-time, and the step is the ratio of the high range's Class-E
+  power to the current-limited low range's.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| step, dB (row 5 to 8; aim 5.2 to 7.5) | 5.24 | 6.20 | 6.52 | 5.27 | signoff run, range bench |
-| PAE_low, % (row 18; aim 18.5) | 25.9 | 23.6 | 18.9 | 23.4 | signoff run, range bench |
-| Pout low, dBm | 15.03 | 12.33 | 11.78 | 15.70 | signoff run, range bench |
-| vcg in the low range, V (mean over the settled packet) | 1.433 | 1.481 | 1.428 | 1.389 | signoff run, range bench |
-| vcg's one-period mean, largest excursion, mV (row 15) | 1.4 | 0.5 | 1.6 | 1.0 | signoff run, range bench |
-| I_ref, uA | 508 | 493 | 399 | 531 | cgbias_lo bench, probe copy (design note 117) |
-| reference branch's headroom vr - rd, V (aim >= 0.6 at 1.62 V) | 0.78 | 0.84 | 0.72 | 0.73 | the same probe |
-| switch current with the segment on, d at 1.5 V, mA | 142 | 130 | 103 | 152 | signoff run, cgbias_lo bench |
+| step, dB (row 5 to 8; aim 5.2 to 7.5) | 6.19 | 7.23 | 6.41 | 5.71 | signoff run, range bench |
+| step at -40 and 85 C, 1.62 and 1.98 V, dB (range_step_crossings, 5 to 8) | 6.09 to 6.34 | | 6.41 to 7.23 | 5.20 to 5.71 | signoff run, range bench |
+| PAE_low, % (row 18; aim 18.5) | 22.4 | 19.9 | 19.3 | 21.9 | signoff run, range bench |
+| PAE_low at the crossings, % (pae_low_crossings, 18) | 20.6 to 23.8 | | 19.3 to 23.1 | 21.5 to 26.4 | signoff run, range bench |
+| Pout low, dBm | 14.09 | 11.30 | 11.89 | 15.25 | signoff run, range bench |
+| vcg in the low range, V (mean over the settled packet) | 1.369 | 1.407 | 1.437 | 1.355 | signoff run, range bench |
+| vcg's one-period mean, largest excursion, mV (row 15) | 0.05 | 0.08 | 0.41 | 0.03 | signoff run, range bench |
+| I_ref, uA | 193 | 165 | 152 | 231 | cgbias_lo bench, probe copy with a 0 V source in series with Rref (design note 124) |
+| reference branch's headroom vdd - rd, V (aim >= 0.6 at 1.62 V) | 0.74 | 0.70 | 0.68 | 0.78 | the loop probe's operating point (design note 124; 0.62 V least, ff, 85 C, 1.62 V) |
+| amplifier loop's phase margin, broken at the replica's gate, deg | 56 | 62 | 80 | 53 | loop probe (design note 124; 37 deg least, ff and tt, -40 C, 1.98 V) |
+| switch current with the segment on, d at 1.5 V, mA | 126 | 111 | 105 | 143 | signoff run, cgbias_lo bench |
 | vcg with the pump against without it, mV (row 10) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | signoff run, cgbias_lo bench |
-| overhead: buffer + drivers + bias, mW (budget 15 tt, 11.5 ss_hot) | 17.1 | 11.5 | 12.4 | 22.8 | signoff run, range bench |
-| range change, high to low / low to high, ns (row 100) | 67 / 18 | 75 / 29 | 77 / 25 | 57 / 15 | signoff run, range_change bench |
-| vcg_early after a low-range packet, V (row 2.2) | 2.41 | 2.40 | 2.26 | 2.37 | signoff run, range_change bench |
+| overhead: buffer + drivers + bias, mW (budget 15 tt, 11.5 ss_hot) | 16.7 | 11.1 | 12.0 | 22.4 | signoff run, range bench |
+| range change, high to low / low to high, ns (row 100) | 47 / 18 | 58 / 30 | 57 / 24 | 39 / 15 | signoff run, range_change bench |
+| vcg_early after a low-range packet, V (row 2.2) | 2.37 | 2.36 | 2.24 | 2.35 | signoff run, range_change bench |
 
-The step's spread over the corners is 1.28 dB (aim 1.5); over 8 fixed-seed mismatch samples the
-step spans 5.19 to 5.34 dB at tt and 6.46 to 6.60 dB at ss_hot (range bench, design note 120). ss_hot keeps the largest step, and its
-PAE_low is 0.37 points over the 18.5% aim; tt and ff_hot sit 0.04 and 0.07 dB over the 5.2 dB aim
-(0.24 and 0.27 dB over the row). The reference's set point was chosen over three runs (design notes
-111 and 112): a vdd-proportional I_ref spread the step 3.2 dB, since Rref's corner and the supply
-both take current from the slow corners. The overhead misses its budget at tt and ss_hot (pending):
-the segment's gate with the drawn gs bus takes more than the budget assumed (design note 107).
-Through both range changes the drain peaks at 5.60 V, mid at 1.97 V and the g5v0d10v5 devices'
-gate-to-drain at 3.36 V (range_change bench, ff_hot).
+The step's spread over the four corners is 1.52 dB (aim 1.5) and over the twelve crossings of
+-40 and 85 C with 1.62 and 1.98 V at tt, ss and ff 2.03 dB (5.20 dB at ff, -40 C, 1.62 V to
+7.23 dB at ss_cold). ss_cold keeps the largest step (0.27 dB under the 7.5 dB aim), ff, -40 C,
+1.62 V the least (0.20 dB over the row); ss_hot keeps the least PAE_low (0.81 points over the
+18.5% aim). I_ref moves 8 to 9% from 85 to -40 C, against 25% with the earlier set point
+(design notes 121 to 125). The overhead misses its budget at tt and ss_hot (pending): the
+segment's gate with the drawn gs bus takes more than the budget assumed (design note 107). The
+low range over mismatch has not been rerun on this reference (design note 120 gives the earlier
+one). Through both range changes the drain peaks at 5.60 V, mid at 1.96 V and the g5v0d10v5
+devices' gate-to-drain at 3.36 V (range_change bench, ff_hot).
 
 ## The design script's report
 
@@ -250,21 +264,21 @@ square cap_mim_m3_1 sides (typical): C_sh 16.6 um, C0 99.8 um (or 4 x 49.8 um), 
 high range, VDD = 1.80 V (switch 1.10 ohm, coils Q = 10, same R at DC): 20.40 dBm from 203 mW, drain efficiency 54.1%, PAE 43.3% with the drivers, drain peak 4.30 V
   losses: feed coil 32.4 mW, series coil 21.4 mW, switch 39.2 mW, drivers 48.3 mW; d at turn-on 1.47 V
   the same network at the drive's present on-duty 0.530: 20.92 dBm from 241 mW, drain efficiency 51.3%, d at turn-on 1.77 V, switch loss 51.4 mW (with the turn-on charge), drain peak 4.53 V
-low range as built: bank off (58% residual), the CS segment's 2.00 ohm under the cascode as a current limit of 142 mA (a constant sink above its knee) over the on-duty 0.530:
-  16.66 dBm from 118 mW, 3.98 dB below the high range at the same on-duty (20.63 dBm), drain efficiency 39.1%, at the limit over 68% of the on-time, drain peak 3.79 V
-  PAE 33.5% at 1.80 V with the low range's overhead 17.1 mW
+low range as built: bank off (58% residual), the CS segment's 2.00 ohm under the cascode as a current limit of 126 mA (a constant sink above its knee) over the on-duty 0.530:
+  15.98 dBm from 110 mW, 4.65 dB below the high range at the same on-duty (20.63 dBm), drain efficiency 36.0%, at the limit over 75% of the on-time, drain peak 3.57 V
+  PAE 30.4% at 1.80 V with the low range's overhead 16.7 mW
 low range by a short on-duty (a mechanism the design does not use, kept as the network's reference): bank off (2.80 pF of off switch C in series with the MIM: 58% residual), switch 2.00 ohm (the low range's stack), on-duty 0.185 for 6.50 dB down (target 6.5 dB)
   13.61 dBm from 54 mW, drain efficiency 42.8%, drain peak 3.46 V, d at turn-on 1.57 V
-  PAE 28.2% at 1.80 V with half the drivers' high-range power; 29.0% at 1.62 V with the drivers' low-range 17.1 mW
+  PAE 28.2% at 1.80 V with half the drivers' high-range power; 29.2% at 1.62 V with the drivers' low-range 16.7 mW
 ```
 
 The low range as built is modelled as the network with a switch that sinks at most the cascode's
-limit current (142 mA at tt, from the cgbias_lo bench) over the on-time: 16.66 dBm, 3.98 dB below
-the high range. The transistors give 15.03 dBm and 5.24 dB at tt (range bench, signoff run): the
-script's estimate lies 1.6 dB high: in the transistors the drain falls to 0.46 V in the middle of
-the on-time with mid at 0.16 V (range bench, tt, design note 118), so the cascode leaves saturation
-there and carries less than the flat limit that the script assumes, which was itself taken with d
-held at 1.5 V. It serves as a first estimate; the reference is set on the range bench.
+limit current (126 mA at tt, from the cgbias_lo bench) over the on-time: 15.98 dBm, 4.65 dB below
+the high range. The transistors give 14.09 dBm and 6.19 dB at tt (range bench, signoff run): the
+script's estimate lies 1.9 dB high: in the transistors the cascode leaves saturation near the
+drain's minimum in the middle of the on-time (design note 118, on the earlier reference) and
+carries less than the flat limit that the script assumes, which was itself taken with d held at
+1.5 V. It serves as a first estimate; the reference is set on the range bench.
 
 ## Bench and CI times
 
@@ -276,7 +290,7 @@ bench about 1.5 minutes a corner, the range_change bench (two passes of 200 ns) 
 minutes a corner, the model bench about 2 minutes a corner (the transistor PA in both ranges, the
 block decks, the switch deck again at the low range's vcg, and two model runs of about 2 s). Each
 drawn block's own configuration takes under a minute. `make amam` and `make freq` take about 4
-minutes each, `make rx` about 2 minutes, `make crossings` about 33 minutes with 8 workers.
+minutes each, `make rx` about 2 minutes, `make crossings` about 52 minutes with 8 workers.
 `.ci/run` on a clean clone beside ../shared with an empty HOME and the distribution's externally
 managed python3 first on PATH (`PATH=/usr/bin:$PATH`, design review D9; 2026-12-24, at d1f90c5):
 exit 0, every configuration SIGNOFF OPEN, faults 2 of 2 and 1 of 1 caught, `make test` 879 s, of

@@ -1032,3 +1032,26 @@ radlet/loop.py's phase_margin.
     before) and 2.238 V after a low-range packet (2.261 V before); vcg_ripple 0.3025 V at ff_hot
     (0.3037 V before); pout_high and pae_high within 0.1 dB and 0.15 points of before at every
     corner. The margin at the two cold 1.98 V crossings is 4 to 5 mV.
+129. **The drive's ramp (probe copies of the range bench at ff_hot and ss_hot, high range, on this
+    circuit; not a row).** Every bench ramps the drive on and off over 2 ns. With the stop within
+    one carrier period (0.4 ns) mid peaks at 1.982 V at ff_hot (1.950 V with the 2 ns stop) and the
+    drain at 3.81 V at ss_hot (3.60 V); with the start within one period the drain peaks at
+    5.62 V at ff_hot (5.60 V) and 3.59 V at ss_hot. The datasheet asks the integrator for a ramp
+    of at least 2 ns.
+130. **The crossings on this circuit (`make crossings`, docs/crossings.md of 2026-12-24: 92 runs, 5
+    that printed no figure; the range bench at each crossing also runs at -40 and 85 C with 1.62
+    and 1.98 V, the project's crossing rows).** Met where the earlier circuit missed: the step at
+    ss, -40 C, 1.62 V with res and cap low is 5.23 dB (4.92 dB before), and the range bench's CS
+    drain at ss, -40 C, 1.98 V 1.995 V (2.023 V). Missed: with ff transistors and res and cap high
+    the step is 8.43 dB and PAE_low 15.2% (7.86 to 8.43 dB, 14.8 to 19.0% over its -40 and 85 C,
+    1.62 and 1.98 V; the switch's limit 106 mA against 143 mA at ff_hot, cgbias_lo), and with ss
+    and res and cap low 4.18 dB at 85 C, 1.98 V: Rref moves with the passives and V_x with the
+    transistors, and these crossings pair them the other way. The CS drain reaches 2.005 V through
+    a range change at ss, -40 C, 1.98 V (the next high-range packet's pump starts from the low
+    range's vcg), 2.011 V with ff and res and cap high at -40 C, 1.98 V, and 2.025 and 2.035 V at
+    ss and ff, -40 C, 1.98 V with the feed coil's DC resistance at zero. The high range's vcg is
+    2.828 V at ss, -40 C, 1.98 V, 2.18 V at ff, 85 C, 1.62 V and 2.10 V at sf, 85 C, 1.62 V;
+    vcg_early 2.09 and 2.03 V there, 2.01 to 2.20 V after a low-range packet at ff, 85 C, 1.62 V
+    and sf. Supply power 410 mW with ff and res and cap high (413 mW on the earlier circuit, not
+    listed before). The pa and range benches do not settle at fs (P_DC 0.56 to 0.79% over 30 ns).
+    All in signoff/pending (crossings).
